@@ -1,0 +1,47 @@
+* ============================================================================
+* fixtures.spice   board, supply, mixer and mode-drive models
+* ============================================================================
+* Models of the board and of the next stage for every testbench. None of
+* this is part of the IP.
+
+.include ../spice/cicada_lna.spice
+
+* ----------------------------------------------------------------------------
+* Board match
+* ----------------------------------------------------------------------------
+* The gate coil is one value for every bench, corner, mode and mismatch
+* sample, chosen at the typical corner. It is only retuned after extraction.
+.param gate_coil = 9.0n
+
+.subckt board SRC RFIN VSS
+Xgate_coil  SRC RFIN  coil inductance={gate_coil} quality=30
+Cpad        RFIN VSS  150f
+.ends board
+
+* ----------------------------------------------------------------------------
+* Supply feed
+* ----------------------------------------------------------------------------
+.subckt supply_feed SUP VDD
+Lbond  SUP bond  1n
+Rbond  bond VDD  0.2
+.ends supply_feed
+
+* ----------------------------------------------------------------------------
+* Mixer gate load
+* ----------------------------------------------------------------------------
+* RF transconductor of the mixer, on its own supply MVDD
+.subckt mixer_load IN MVDD VSS
+Xcouple  IN gate  sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1
+Xbias    vbias gate VSS  sky130_fd_pr__res_high_po W=0.69 L=41 mult=1 m=1
+Vbias    vbias VSS  0.6
+Xgm      MVDD gate VSS VSS  sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=16
++        ad=4.64 as=5.22 pd=36.64 ps=41.22 nrd=0 nrs=0 sa=0 sb=0 sd=0
+.ends mixer_load
+
+* ----------------------------------------------------------------------------
+* Mode drive
+* ----------------------------------------------------------------------------
+* A standard-cell buffer drives HG so that its edges are those of the chip.
+.subckt mode_drive IN HG VDD VSS
+Xbuffer  IN VSS VSS VDD VDD HG  sky130_fd_sc_hd__buf_2
+.ends mode_drive

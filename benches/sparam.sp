@@ -1,0 +1,68 @@
+* cicada-rx sparam testbench: stability factor mu from 0.1 to 10 GHz
+* ============================================================================
+* sparam.sp   stability factor mu and supply impedance, both modes
+* ============================================================================
+* Port 1 is the source side of the gate coil and port 2 is RFOUT with the
+* mixer load attached, the planes of S11 and gain.
+
+.include fixtures.spice
+
+* ----------------------------------------------------------------------------
+* Bench
+* ----------------------------------------------------------------------------
+.param hg_level = 1
+
+Vport1   src 0  dc 0 portnum 1 z0 50
+Xboard   src rfin 0  board
+
+Vsupply  supply 0  {vdd}
+Xfeed    supply vdd  supply_feed
+Iref     0 ibias  100u
+Iprobe   0 vdd  dc 0 ac 0
+Vmode    mode_in 0  {hg_level*vdd}
+Xmode    mode_in hg vdd 0  mode_drive
+
+Xdut     rfin rfout hg ibias vdd 0  cicada_lna
+
+Vmixer   mvdd 0  1.8
+Xmixer   rfout mvdd 0  mixer_load
+* ideal DC block, part of the port and not of the macro
+Cport2   rfout port2  1u
+Vport2   port2 0  dc 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+
+* ----------------------------------------------------------------------------
+* High gain
+* ----------------------------------------------------------------------------
+sp dec 200 0.1e9 10e9
+let delta = S_1_1*S_2_2 - S_1_2*S_2_1
+let mu = (1 - abs(S_1_1)^2)/(abs(S_2_2 - delta*conj(S_1_1)) + abs(S_1_2*S_2_1))
+meas sp mu_hg_min min mu
+setplot const
+alter Iprobe acmag = 1
+ac dec 200 1e9 4e9
+let zvdd = abs(v(vdd))
+meas ac zvdd_hg max zvdd
+alter Iprobe acmag = 0
+
+* ----------------------------------------------------------------------------
+* Low gain
+* ----------------------------------------------------------------------------
+alterparam hg_level = 0
+reset
+sp dec 200 0.1e9 10e9
+let delta = S_1_1*S_2_2 - S_1_2*S_2_1
+let mu = (1 - abs(S_1_1)^2)/(abs(S_2_2 - delta*conj(S_1_1)) + abs(S_1_2*S_2_1))
+meas sp mu_lg_min min mu
+alter Iprobe acmag = 1
+ac dec 200 1e9 4e9
+let zvdd = abs(v(vdd))
+meas ac zvdd_lg max zvdd
+
+let zvdd_max_ohm = max(ac1.zvdd_hg, zvdd_lg)
+echo "zvdd_max_ohm = $&zvdd_max_ohm"
+.endc
+
+.end

@@ -1,0 +1,80 @@
+* cicada-rx tran testbench: whole macro with a -40 dBm tone and HG toggled
+* ============================================================================
+* tran.sp   transient gain in both modes, supply power, M1 current
+* ============================================================================
+* HG is high until 30 ns and then low. Each window is 24 whole RF cycles
+* (9.836 ns) so that the averages carry no part-cycle error.
+
+.include fixtures.spice
+
+* ----------------------------------------------------------------------------
+* Bench
+* ----------------------------------------------------------------------------
+* -40 dBm available from 50 ohm is 6.325 mV peak of EMF
+Vemf     emf 0  dc 0 sin(0 6.325m 2.44e9)
+Rsource  emf src  50
+Xboard   src rfin 0  board
+
+Vsupply  supply 0  {vdd}
+Xfeed    supply vdd  supply_feed
+Iref     0 ibias  100u
+Vmode    mode_in 0  pwl(0 {vdd} 30n {vdd} 30.2n 0)
+Xmode    mode_in hg vdd 0  mode_drive
+
+Xdut     rfin rfout hg ibias vdd 0  cicada_lna
+
+Vmixer   mvdd 0  1.8
+Xmixer   rfout mvdd 0  mixer_load
+
+.control
+set num_threads=1
+save v(emf) v(supply) v(xmixer.gate) i(Vsupply) i(l.xdut.xsource.lcoil)
+tran 10.2459p 75n 0 10.2459p
+
+* ----------------------------------------------------------------------------
+* Supply power and M1 current, high gain
+* ----------------------------------------------------------------------------
+meas tran supply_avg avg i(Vsupply) from=20n to=29.836n
+meas tran vdd_avg avg v(supply) from=20n to=29.836n
+meas tran m1_avg avg i(l.xdut.xsource.lcoil) from=20n to=29.836n
+
+* ----------------------------------------------------------------------------
+* Fundamental amplitudes
+* ----------------------------------------------------------------------------
+* On a uniform grid of 40 points a cycle, the quadrature sums over whole
+* cycles reject the bias and its slow settling after the mode change.
+linearize v(emf) v(xmixer.gate)
+let phase = 2*pi*2.44e9*time
+let in_phase = v(xmixer.gate)*sin(phase)
+let quadrature = v(xmixer.gate)*cos(phase)
+let source_in = v(emf)*sin(phase)
+let source_quad = v(emf)*cos(phase)
+
+* high gain, cycles 49 to 72 (20 to 29.8 ns)
+let first = 1952
+let last = first + 959
+let out_hg = 2*sqrt(mean(in_phase[first,last])^2 + mean(quadrature[first,last])^2)
+let emf_hg = 2*sqrt(mean(source_in[first,last])^2 + mean(source_quad[first,last])^2)
+
+* low gain, cycles 159 to 182 (65 to 74.8 ns)
+let first = 6344
+let last = first + 959
+let out_lg = 2*sqrt(mean(in_phase[first,last])^2 + mean(quadrature[first,last])^2)
+let emf_lg = 2*sqrt(mean(source_in[first,last])^2 + mean(source_quad[first,last])^2)
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+let gain_hg_db = db(2*out_hg/emf_hg)
+let gain_lg_db = db(2*out_lg/emf_lg)
+let step_db = gain_hg_db - gain_lg_db
+let power_mw = 1e3*tran1.vdd_avg*(-tran1.supply_avg + 100u)
+let i_m1_ma = 1e3*tran1.m1_avg
+echo "gain_hg_db = $&gain_hg_db"
+echo "gain_lg_db = $&gain_lg_db"
+echo "step_db = $&step_db"
+echo "power_mw = $&power_mw"
+echo "i_m1_ma = $&i_m1_ma"
+.endc
+
+.end

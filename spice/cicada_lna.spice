@@ -1,0 +1,42 @@
+* ============================================================================
+* cicada_lna.spice   cicada-rx LNA macro, top level
+* ============================================================================
+* The core and the mode driver come from the xschem leaves, and the coils stay
+* lumped models outside the drawn core.
+
+.include coil.spice
+
+.subckt cicada_lna RFIN RFOUT HG IBIAS VDD VSS
+
+* ----------------------------------------------------------------------------
+* Leaves
+* ----------------------------------------------------------------------------
+Xcore    RFIN gate IBIAS src RFOUT cg_hi cg_lo VDD VSS  cicada_core
+Xdriver  HG cg_hi cg_lo VDD VSS                         mode_driver
+
+* ----------------------------------------------------------------------------
+* Source degeneration
+* ----------------------------------------------------------------------------
+* Ls sets Re(Zin) with the fT of M1, seen through the pad and gate coil
+Xsource  src VSS  coil inductance=1.3n quality=10
+
+* ----------------------------------------------------------------------------
+* Load tank
+* ----------------------------------------------------------------------------
+* tank coil, resonates with about 0.6 pF of cascode drains, trim and mixer
+* gate at 2.44 GHz. A small trim keeps mu above 1 up to 10 GHz, where a
+* larger capacitance at RFOUT pushes |S22| towards 1.
+Xload    VDD RFOUT  coil inductance=7n quality=8
+* trim capacitor, about 0.2 pF, centres the tank
+Xtrim    RFOUT VDD  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+* Q-spoiler, two 300 ohm bars in parallel, sets the gain and the tank Q
+Xspoil1  RFOUT VDD VSS  sky130_fd_pr__res_high_po W=5.73 L=4 mult=1 m=1
+Xspoil2  RFOUT VDD VSS  sky130_fd_pr__res_high_po W=5.73 L=4 mult=1 m=1
+
+* ----------------------------------------------------------------------------
+* Bias isolation
+* ----------------------------------------------------------------------------
+* about 10 kohm, its noise current is small against the gate node
+Xiso     IBIAS gate VSS  sky130_fd_pr__res_high_po W=0.69 L=20 mult=1 m=1
+
+.ends cicada_lna

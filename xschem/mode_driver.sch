@@ -1,0 +1,154 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+L 4 -40 -720 1140 -720 {}
+L 4 -40 -640 1140 -640 {}
+L 4 -40 -550 220 -550 {}
+L 4 300 -550 1140 -550 {}
+T {mode_driver.sch} -30 -710 0 0 0.5 0.5 {}
+T {Cascode-gate drivers for the gain step} -30 -675 0 0 0.3 0.3 {}
+T {Ports} -40 -580 0 0 0.4 0.4 {}
+T {Inverters} 300 -580 0 0 0.4 0.4 {}
+T {INV0} 340 -520 0 0 0.3 0.3 {}
+T {2:1 to the nfet} 340 -490 0 0 0.25 0.25 {}
+T {small input stage, one cell-sized load on hg} 340 -90 0 0 0.25 0.25 {}
+T {INV_HI} 640 -520 0 0 0.3 0.3 {}
+T {2:1 to the nfet} 640 -490 0 0 0.25 0.25 {}
+T {drives the 2.5 pF cg_hi bypass} 640 -90 0 0 0.25 0.25 {}
+T {INV_LO} 940 -520 0 0 0.3 0.3 {}
+T {2:1 to the nfet} 940 -490 0 0 0.25 0.25 {}
+T {drives the 2.5 pF cg_lo bypass} 940 -90 0 0 0.25 0.25 {}
+N 440 -410 440 -430 {lab=vdd}
+N 440 -380 500 -380 {lab=vdd}
+N 440 -150 440 -130 {lab=vss}
+N 440 -180 500 -180 {lab=vss}
+N 400 -380 380 -380 {lab=hg}
+N 380 -380 380 -280 {lab=hg}
+N 380 -280 380 -180 {lab=hg}
+N 380 -180 400 -180 {lab=hg}
+N 340 -280 380 -280 {lab=hg}
+N 440 -350 440 -280 {lab=hg_n}
+N 440 -280 440 -210 {lab=hg_n}
+N 440 -280 500 -280 {lab=hg_n}
+N 740 -410 740 -430 {lab=vdd}
+N 740 -380 800 -380 {lab=vdd}
+N 740 -150 740 -130 {lab=vss}
+N 740 -180 800 -180 {lab=vss}
+N 700 -380 680 -380 {lab=hg_n}
+N 680 -380 680 -280 {lab=hg_n}
+N 680 -280 680 -180 {lab=hg_n}
+N 680 -180 700 -180 {lab=hg_n}
+N 640 -280 680 -280 {lab=hg_n}
+N 740 -350 740 -280 {lab=cg_hi}
+N 740 -280 740 -210 {lab=cg_hi}
+N 740 -280 800 -280 {lab=cg_hi}
+N 1040 -410 1040 -430 {lab=vdd}
+N 1040 -380 1100 -380 {lab=vdd}
+N 1040 -150 1040 -130 {lab=vss}
+N 1040 -180 1100 -180 {lab=vss}
+N 1000 -380 980 -380 {lab=hg}
+N 980 -380 980 -280 {lab=hg}
+N 980 -280 980 -180 {lab=hg}
+N 980 -180 1000 -180 {lab=hg}
+N 940 -280 980 -280 {lab=hg}
+N 1040 -350 1040 -280 {lab=cg_lo}
+N 1040 -280 1040 -210 {lab=cg_lo}
+N 1040 -280 1100 -280 {lab=cg_lo}
+C {devices/ipin.sym} 100 -500 0 0 {name=p1 lab=hg}
+C {devices/opin.sym} 100 -460 0 0 {name=p2 lab=cg_hi}
+C {devices/opin.sym} 100 -420 0 0 {name=p3 lab=cg_lo}
+C {devices/iopin.sym} 100 -380 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} 100 -340 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -380 0 0 {name=MP0
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 -430 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 500 -380 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -180 0 0 {name=MN0
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 -130 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 -180 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 340 -280 0 0 {name=l5 sig_type=std_logic lab=hg}
+C {devices/lab_pin.sym} 500 -280 0 1 {name=l6 sig_type=std_logic lab=hg_n}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -380 0 0 {name=MP_HI
+L=0.15
+W=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 -430 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 800 -380 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -180 0 0 {name=MN_HI
+L=0.15
+W=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 -130 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 -180 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 -280 0 0 {name=l11 sig_type=std_logic lab=hg_n}
+C {devices/lab_pin.sym} 800 -280 0 1 {name=l12 sig_type=std_logic lab=cg_hi}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 -380 0 0 {name=MP_LO
+L=0.15
+W=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1040 -430 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1100 -380 0 1 {name=l14 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 -180 0 0 {name=MN_LO
+L=0.15
+W=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1040 -130 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1100 -180 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 940 -280 0 0 {name=l17 sig_type=std_logic lab=hg}
+C {devices/lab_pin.sym} 1100 -280 0 1 {name=l18 sig_type=std_logic lab=cg_lo}
