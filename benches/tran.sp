@@ -28,15 +28,16 @@ Xmixer   rfout mvdd 0  mixer_load
 
 .control
 set num_threads=1
-save v(emf) v(supply) v(xmixer.gate) i(Vsupply) i(l.xdut.xsource.lcoil)
+save v(emf) v(supply) v(ibias) v(xmixer.gate) i(Vsupply) i(l.xdut.xsource.lcoil)
 tran 10.2459p 75n 0 10.2459p
 
 * ----------------------------------------------------------------------------
-* Supply power and M1 current, high gain
+* Supply power, M1 current and IBIAS pin voltage, high gain
 * ----------------------------------------------------------------------------
 meas tran supply_avg avg i(Vsupply) from=20n to=29.836n
 meas tran vdd_avg avg v(supply) from=20n to=29.836n
 meas tran m1_avg avg i(l.xdut.xsource.lcoil) from=20n to=29.836n
+meas tran ibias_v avg v(ibias) from=20n to=29.836n
 
 * ----------------------------------------------------------------------------
 * Fundamental amplitudes

@@ -67,3 +67,13 @@ at 1.04 to 1.06 at 10 GHz at every corner in the sparam testbench
 (schematic), because the large capacitance at RFOUT drives |S22| towards 1.
 A 7 nH coil with 0.2 pF of trim resonates at the same frequency and raised
 the least mu to 1.26 at ss_hot.
+
+8. Supply impedance above 3 ohm
+===============================
+
+With the bank damping at 2.6 ohm (res_generic_po, W = 20 um), the sparam
+testbench printed zvdd_max_ohm = 3.27 ohm at ss_hot (schematic), above the
+3 ohm that the gain step budget allows. Above the bond-wire resonance the
+damping resistor sets the supply impedance, and the high-resistance corner
+raises it. The resistor is now 2.2 ohm (W = 24 um), which gives 2.82 ohm at
+ss_hot and still damps the 0.4 GHz resonance of the bank with the bond wire.
