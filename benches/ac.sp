@@ -14,16 +14,8 @@ Vemf     emf 0  dc 0 ac 1
 Rsource  emf src  50
 Xboard   src rfin 0  board
 
-Vsupply  supply 0  {vdd}
-Xfeed    supply vdd  supply_feed
-Iref     0 ibias  100u
 Vmode    mode_in 0  {hg_level*vdd}
-Xmode    mode_in hg vdd 0  mode_drive
-
-Xdut     rfin rfout hg ibias vdd 0  cicada_lna
-
-Vmixer   mvdd 0  1.8
-Xmixer   rfout mvdd 0  mixer_load
+Xbed     rfin rfout mode_in vdd  testbed
 
 .control
 set num_threads=1
@@ -33,7 +25,7 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 op
 ac lin 161 2.0e9 2.8e9
-let gain = db(2*v(xmixer.gate)/v(emf))
+let gain = db(2*v(xbed.xmixer.gate)/v(emf))
 let zin = v(src)/(-i(Vemf))
 let s11 = db((zin-50)/(zin+50))
 meas ac gain_hg_db find gain at=2.44e9
@@ -46,7 +38,7 @@ alterparam hg_level = 0
 reset
 op
 ac lin 161 2.0e9 2.8e9
-let gain = db(2*v(xmixer.gate)/v(emf))
+let gain = db(2*v(xbed.xmixer.gate)/v(emf))
 let zin = v(src)/(-i(Vemf))
 let s11 = db((zin-50)/(zin+50))
 meas ac gain_lg_db find gain at=2.44e9

@@ -45,3 +45,18 @@ Xgm      MVDD gate VSS VSS  sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=16
 .subckt mode_drive IN HG VDD VSS
 Xbuffer  IN VSS VSS VDD VDD HG  sky130_fd_sc_hd__buf_2
 .ends mode_drive
+
+* ----------------------------------------------------------------------------
+* Testbed
+* ----------------------------------------------------------------------------
+* The macro as the chip runs it: supply through the bond wire, reference
+* current, buffered mode pin and the mixer gate on its own supply.
+.subckt testbed RFIN RFOUT MODE_IN VDD
+Vsupply  supply 0  {vdd}
+Xfeed    supply VDD  supply_feed
+Iref     0 ibias  100u
+Xmode    MODE_IN hg VDD 0  mode_drive
+Xdut     RFIN RFOUT hg ibias VDD 0  cicada_lna
+Vmixer   mvdd 0  1.8
+Xmixer   RFOUT mvdd 0  mixer_load
+.ends testbed

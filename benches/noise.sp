@@ -20,16 +20,8 @@ Csource  s2 src  1
 Rfloat   src 0  1e9 noisy=0
 Xboard   src rfin 0  board
 
-Vsupply  supply 0  {vdd}
-Xfeed    supply vdd  supply_feed
-Iref     0 ibias  100u
 Vmode    mode_in 0  {vdd}
-Xmode    mode_in hg vdd 0  mode_drive
-
-Xdut     rfin rfout hg ibias vdd 0  cicada_lna
-
-Vmixer   mvdd 0  1.8
-Xmixer   rfout mvdd 0  mixer_load
+Xbed     rfin rfout mode_in vdd  testbed
 
 .control
 set num_threads=1
@@ -38,7 +30,7 @@ let omega = 2*pi*2.44e9
 * ----------------------------------------------------------------------------
 * Matched source, 50 ohm
 * ----------------------------------------------------------------------------
-noise v(xmixer.gate) Vemf lin 1 2.44e9 2.44e9
+noise v(xbed.xmixer.gate) Vemf lin 1 2.44e9 2.44e9
 let density = inoise_spectrum
 echo "inoise_50 = $&density"
 echo "rsource_50 = 50"
@@ -47,13 +39,13 @@ echo "rsource_50 = 50"
 * Resistive sources, 35 and 70 ohm
 * ----------------------------------------------------------------------------
 alter Rsource = 35
-noise v(xmixer.gate) Vemf lin 1 2.44e9 2.44e9
+noise v(xbed.xmixer.gate) Vemf lin 1 2.44e9 2.44e9
 let density = inoise_spectrum
 echo "inoise_r35 = $&density"
 echo "rsource_r35 = 35"
 
 alter Rsource = 70
-noise v(xmixer.gate) Vemf lin 1 2.44e9 2.44e9
+noise v(xbed.xmixer.gate) Vemf lin 1 2.44e9 2.44e9
 let density = inoise_spectrum
 echo "inoise_r70 = $&density"
 echo "rsource_r70 = 70"
@@ -64,7 +56,7 @@ echo "rsource_r70 = 70"
 alter Rsource = 50
 let value = 25/omega
 alter Lsource = $&value
-noise v(xmixer.gate) Vemf lin 1 2.44e9 2.44e9
+noise v(xbed.xmixer.gate) Vemf lin 1 2.44e9 2.44e9
 let density = inoise_spectrum
 echo "inoise_x25p = $&density"
 echo "rsource_x25p = 50"
@@ -72,7 +64,7 @@ echo "rsource_x25p = 50"
 alter Lsource = 1e-15
 let value = 1/(omega*25)
 alter Csource = $&value
-noise v(xmixer.gate) Vemf lin 1 2.44e9 2.44e9
+noise v(xbed.xmixer.gate) Vemf lin 1 2.44e9 2.44e9
 let density = inoise_spectrum
 echo "inoise_x25n = $&density"
 echo "rsource_x25n = 50"

@@ -15,17 +15,9 @@
 Vport1   src 0  dc 0 portnum 1 z0 50
 Xboard   src rfin 0  board
 
-Vsupply  supply 0  {vdd}
-Xfeed    supply vdd  supply_feed
-Iref     0 ibias  100u
 Iprobe   0 vdd  dc 0 ac 0
 Vmode    mode_in 0  {hg_level*vdd}
-Xmode    mode_in hg vdd 0  mode_drive
-
-Xdut     rfin rfout hg ibias vdd 0  cicada_lna
-
-Vmixer   mvdd 0  1.8
-Xmixer   rfout mvdd 0  mixer_load
+Xbed     rfin rfout mode_in vdd  testbed
 * ideal DC block, part of the port and not of the macro
 Cport2   rfout port2  1u
 Vport2   port2 0  dc 0 portnum 2 z0 50

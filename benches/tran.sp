@@ -15,39 +15,31 @@ Vemf     emf 0  dc 0 sin(0 6.325m 2.44e9)
 Rsource  emf src  50
 Xboard   src rfin 0  board
 
-Vsupply  supply 0  {vdd}
-Xfeed    supply vdd  supply_feed
-Iref     0 ibias  100u
 Vmode    mode_in 0  pwl(0 {vdd} 30n {vdd} 30.2n 0)
-Xmode    mode_in hg vdd 0  mode_drive
-
-Xdut     rfin rfout hg ibias vdd 0  cicada_lna
-
-Vmixer   mvdd 0  1.8
-Xmixer   rfout mvdd 0  mixer_load
+Xbed     rfin rfout mode_in vdd  testbed
 
 .control
 set num_threads=1
-save v(emf) v(supply) v(ibias) v(xmixer.gate) i(Vsupply) i(l.xdut.xsource.lcoil)
+save v(emf) v(xbed.supply) v(xbed.ibias) v(xbed.xmixer.gate) i(v.xbed.vsupply) i(l.xbed.xdut.xsource.lcoil)
 tran 10.2459p 75n 0 10.2459p
 
 * ----------------------------------------------------------------------------
 * Supply power, M1 current and IBIAS pin voltage, high gain
 * ----------------------------------------------------------------------------
-meas tran supply_avg avg i(Vsupply) from=20n to=29.836n
-meas tran vdd_avg avg v(supply) from=20n to=29.836n
-meas tran m1_avg avg i(l.xdut.xsource.lcoil) from=20n to=29.836n
-meas tran ibias_v avg v(ibias) from=20n to=29.836n
+meas tran supply_avg avg i(v.xbed.vsupply) from=20n to=29.836n
+meas tran vdd_avg avg v(xbed.supply) from=20n to=29.836n
+meas tran m1_avg avg i(l.xbed.xdut.xsource.lcoil) from=20n to=29.836n
+meas tran ibias_v avg v(xbed.ibias) from=20n to=29.836n
 
 * ----------------------------------------------------------------------------
 * Fundamental amplitudes
 * ----------------------------------------------------------------------------
 * On a uniform grid of 40 points a cycle, the quadrature sums over whole
 * cycles reject the bias and its slow settling after the mode change.
-linearize v(emf) v(xmixer.gate)
+linearize v(emf) v(xbed.xmixer.gate)
 let phase = 2*pi*2.44e9*time
-let in_phase = v(xmixer.gate)*sin(phase)
-let quadrature = v(xmixer.gate)*cos(phase)
+let in_phase = v(xbed.xmixer.gate)*sin(phase)
+let quadrature = v(xbed.xmixer.gate)*cos(phase)
 let source_in = v(emf)*sin(phase)
 let source_quad = v(emf)*cos(phase)
 

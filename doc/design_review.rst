@@ -47,8 +47,10 @@ stated otherwise.
        0.92 GHz with a Q near 29. Every drain current returns through VDD, so
        the supply impedance pulls the gain step down to about 10.2 dB.
      - serious
-     - About 150 pF of nfet_01v8 gate capacitance behind a 2.6 ohm poly
+     - About 150 pF of nfet_01v8 gate capacitance behind a 2.2 ohm poly
        damping resistor, in parallel with 20 pF of MIM, inside the core.
+       The supply impedance is 2.8 ohm or less from 1 to 4 GHz at every
+       corner.
      - The sparam testbench prints zvdd_max_ohm from 1 to 4 GHz beside mu.
        Rows gain_step, mode_step, mu_hg and mu_lg at every corner.
    * - R4

@@ -32,10 +32,11 @@ is now three devices of W = 800 um.
 =================================
 
 In an exploratory flat deck at tt (not kept), the resistance seen at the
-source side of the gate coil rose only from 27 to 40 ohm as Ls went from 0.8
-to 2.5 nH, for any M1 width from 200 to 600 um. The cause is the gate-bulk
-capacitance of M1, which is 67 fF of its 215 fF at the bias point and is not
-bootstrapped by the source, together with the pad shunt. Larger Ls mainly
+source side of the gate coil rose only from 23 to 27 ohm at Ls = 0.8 nH to
+33 to 42 ohm at Ls = 2.5 nH, for M1 widths from 200 to 600 um. The cause is
+the gate-bulk capacitance of M1, which is 67 fF of the 215 fF of a 300 um
+device at the bias point and is not bootstrapped by the source, together with
+the pad shunt. Larger Ls mainly
 costs gain. The fix was to keep Ls at 1.3 nH and tune the fixed gate coil
 (9.0 nH) and the cascode load together, which gives S11 of -14.7 dB or better
 at every corner in ``signoff sim signoff/cicada.toml ac`` (schematic).
@@ -56,8 +57,8 @@ Taking the output amplitude as the RMS less the mean read the low-gain gain
 0.4 dB low at tt, because the mixer gate bias was still settling (20 kohm with
 1 pF) after the mode change moved the DC level of RFOUT. The testbench now
 sums the output against sine and cosine over whole cycles on a uniform grid,
-which rejects the drift. Low gain at tt then reads 5.30 dB against 5.24 dB
-from the ac testbench on the same circuit.
+which rejects the drift. On the present circuit, low gain at tt reads
+7.31 dB in the tran testbench against 7.30 dB in the ac testbench.
 
 7. Stability at 10 GHz with a large tank capacitance
 ====================================================

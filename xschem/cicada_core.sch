@@ -15,6 +15,7 @@ L 4 -40 10 1120 10 {}
 L 4 1220 -310 1920 -310 {}
 T {cicada_core.sch} -30 -1270 0 0 0.5 0.5 {}
 T {LNA core with steering cascode and decoupling} -30 -1235 0 0 0.3 0.3 {}
+T {Written by draw_leaves.py, which is edited instead of this file.} -30 -1190 0 0 0.25 0.25 {}
 T {Ports} -40 -1140 0 0 0.4 0.4 {}
 T {Input device and mirror} 400 -1140 0 0 0.4 0.4 {}
 T {noise and power match at 3.5 mA} 440 -880 0 0 0.25 0.25 {}

@@ -91,7 +91,7 @@ The sources are laid out as below.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics and symbols (cicada_core, mode_driver) |
+| xschem/ | leaf schematics and symbols (cicada_core, mode_driver), the schematics typed out by draw_leaves.py |
 | spice/ | hand-written top level (cicada_lna) and the coil model |
 | benches/ | ngspice testbenches, board and mixer fixtures, the NF measure |
 | signoff/ | sign-off configuration, locked limits and the pending list |
