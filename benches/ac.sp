@@ -21,30 +21,24 @@ Xbed     rfin rfout mode_in vdd  testbed
 set num_threads=1
 
 * ----------------------------------------------------------------------------
-* High gain
+* High gain, then low gain
 * ----------------------------------------------------------------------------
-op
-ac lin 161 2.0e9 2.8e9
-let gain = db(2*v(xbed.xmixer.gate)/v(emf))
-let zin = v(src)/(-i(Vemf))
-let s11 = db((zin-50)/(zin+50))
-meas ac gain_hg_db find gain at=2.44e9
-meas ac s11_hg_db max s11 from=2.40e9 to=2.48e9
+foreach level 1 0
+  set mode = hg
+  if $level = 0
+    set mode = lg
+  end
+  alterparam hg_level = $level
+  reset
+  ac lin 17 2.40e9 2.48e9
+  let gain = db(2*v(xbed.xmixer.gate)/v(emf))
+  let zin = v(src)/(-i(Vemf))
+  let s11 = db((zin-50)/(zin+50))
+  meas ac gain_{$mode}_db find gain at=2.44e9
+  meas ac s11_{$mode}_db max s11 from=2.40e9 to=2.48e9
+end
 
-* ----------------------------------------------------------------------------
-* Low gain
-* ----------------------------------------------------------------------------
-alterparam hg_level = 0
-reset
-op
-ac lin 161 2.0e9 2.8e9
-let gain = db(2*v(xbed.xmixer.gate)/v(emf))
-let zin = v(src)/(-i(Vemf))
-let s11 = db((zin-50)/(zin+50))
-meas ac gain_lg_db find gain at=2.44e9
-meas ac s11_lg_db max s11 from=2.40e9 to=2.48e9
-
-let gain_step_db = ac1.gain_hg_db - gain_lg_db
+let gain_step_db = ac1.gain_hg_db - ac2.gain_lg_db
 echo "gain_step_db = $&gain_step_db"
 .endc
 

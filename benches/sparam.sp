@@ -26,34 +26,27 @@ Vport2   port2 0  dc 0 portnum 2 z0 50
 set num_threads=1
 
 * ----------------------------------------------------------------------------
-* High gain
+* High gain, then low gain
 * ----------------------------------------------------------------------------
-sp dec 200 0.1e9 10e9
-let delta = S_1_1*S_2_2 - S_1_2*S_2_1
-let mu = (1 - abs(S_1_1)^2)/(abs(S_2_2 - delta*conj(S_1_1)) + abs(S_1_2*S_2_1))
-meas sp mu_hg_min min mu
-setplot const
-alter Iprobe acmag = 1
-ac dec 200 1e9 4e9
-let zvdd = abs(v(vdd))
-meas ac zvdd_hg max zvdd
-alter Iprobe acmag = 0
+foreach level 1 0
+  set mode = hg
+  if $level = 0
+    set mode = lg
+  end
+  alterparam hg_level = $level
+  reset
+  sp dec 200 0.1e9 10e9
+  let delta = S_1_1*S_2_2 - S_1_2*S_2_1
+  let mu = (1 - abs(S_1_1)^2)/(abs(S_2_2 - delta*conj(S_1_1)) + abs(S_1_2*S_2_1))
+  meas sp mu_{$mode}_min min mu
+  alter Iprobe acmag = 1
+  ac dec 200 1e9 4e9
+  let zvdd = abs(v(vdd))
+  meas ac zvdd_{$mode} max zvdd
+  alter Iprobe acmag = 0
+end
 
-* ----------------------------------------------------------------------------
-* Low gain
-* ----------------------------------------------------------------------------
-alterparam hg_level = 0
-reset
-sp dec 200 0.1e9 10e9
-let delta = S_1_1*S_2_2 - S_1_2*S_2_1
-let mu = (1 - abs(S_1_1)^2)/(abs(S_2_2 - delta*conj(S_1_1)) + abs(S_1_2*S_2_1))
-meas sp mu_lg_min min mu
-alter Iprobe acmag = 1
-ac dec 200 1e9 4e9
-let zvdd = abs(v(vdd))
-meas ac zvdd_lg max zvdd
-
-let zvdd_max_ohm = max(ac1.zvdd_hg, zvdd_lg)
+let zvdd_max_ohm = max(ac1.zvdd_hg, ac2.zvdd_lg)
 echo "zvdd_max_ohm = $&zvdd_max_ohm"
 .endc
 

@@ -17,38 +17,39 @@ noise testbench now uses a noiseless source (``noisy=0``) and nf.py adds
 2. Negative mobility in one nfet_01v8 bin
 =========================================
 
-A first mirror device of W = 6 um in 3 fingers at L = 0.15 um stopped ngspice
-at 27 C with "u0 at current temperature is not positive" in the bin of total
-widths from 5 to 7 um. MB is 4 fingers (8 um), which lies in the next bin.
+In an exploratory deck at tt (not kept), a first mirror device of W = 6 um in
+3 fingers at L = 0.15 um stopped ngspice at 27 C with "u0 at current
+temperature is not positive". W = 7 um in 7 fingers fails the same way, and
+W = 8 um in 4 fingers simulates, so MB is 4 fingers of 2 um.
 
 3. No model bin for a wide MOS capacitor
 ========================================
 
-The VDD decoupling bank was first one nfet_01v8 of W = 2250 um and L = 8 um.
-The widest bin of the kit ends at 1010 um, so ngspice found no model. The bank
-is now three devices of W = 800 um.
+In an exploratory deck (not kept), the VDD decoupling bank was first one
+nfet_01v8 of W = 2250 um and L = 8 um. The widest bin of the kit ends at 1010
+um, so ngspice found no model. The bank is now three devices of W = 800 um.
 
 4. Input resistance at the source
 =================================
 
 In an exploratory flat deck at tt (not kept), the resistance seen at the
-source side of the gate coil rose only from 23 to 27 ohm at Ls = 0.8 nH to
-33 to 42 ohm at Ls = 2.5 nH, for M1 widths from 200 to 600 um. The cause is
-the gate-bulk capacitance of M1, which is 67 fF of the 215 fF of a 300 um
-device at the bias point and is not bootstrapped by the source, together with
-the pad shunt. Larger Ls mainly
-costs gain. The fix was to keep Ls at 1.3 nH and tune the fixed gate coil
-(9.0 nH) and the cascode load together, which gives S11 of -14.7 dB or better
-at every corner in ``signoff sim signoff/cicada.toml ac`` (schematic).
+source side of the gate coil rose only from 23 to 27 ohm at Ls = 0.8 nH to 33
+to 42 ohm at Ls = 2.5 nH, for M1 widths from 200 to 600 um. The cause is the
+gate-bulk capacitance of M1, which is 67 fF of the 215 fF of a 300 um device
+at the bias point and is not bootstrapped by the source, together with the pad
+shunt. Larger Ls mainly costs gain. The fix was to keep Ls at 1.3 nH and tune
+the fixed gate coil (9.0 nH) and the cascode load together, which gives S11 of
+-14.7 dB or better at every corner in ``signoff sim signoff/cicada.toml ac``
+(schematic).
 
 5. Floating pad node in the noise testbench
 ===========================================
 
 The series capacitor that makes the -j25 ohm source isolated the pad node at
-DC, because the core's DC block closes the other side. ngspice then reached its
-operating point only through its transient fallback, which signoff reported as
-a note on the noise testbench. A noiseless 1 Gohm resistor now gives the node a
-DC path.
+DC, because the core's DC block closes the other side. ngspice then reached
+its operating point only through its transient fallback, which signoff
+reported as a note on the noise testbench. A noiseless 1 Gohm resistor now
+gives the node a DC path.
 
 6. Low-gain amplitude in the tran testbench
 ===========================================
@@ -57,24 +58,25 @@ Taking the output amplitude as the RMS less the mean read the low-gain gain
 0.4 dB low at tt, because the mixer gate bias was still settling (20 kohm with
 1 pF) after the mode change moved the DC level of RFOUT. The testbench now
 sums the output against sine and cosine over whole cycles on a uniform grid,
-which rejects the drift. On the present circuit, low gain at tt reads
-7.31 dB in the tran testbench against 7.30 dB in the ac testbench.
+which rejects the drift. On the present circuit, low gain at tt reads 7.31 dB
+in the tran testbench against 7.30 dB in the ac testbench (both ``signoff
+sim`` at tt, schematic).
 
 7. Stability at 10 GHz with a large tank capacitance
 ====================================================
 
 A tank of 4.5 nH with about 0.8 pF of MIM trim, centred at 2.44 GHz, left mu
-at 1.04 to 1.06 at 10 GHz at every corner in the sparam testbench
-(schematic), because the large capacitance at RFOUT drives |S22| towards 1.
-A 7 nH coil with 0.2 pF of trim resonates at the same frequency and raised
-the least mu to 1.26 at ss_hot.
+at 1.04 to 1.06 at 10 GHz at every corner in the sparam testbench (schematic),
+because the large capacitance at RFOUT drives |S22| towards 1. A 7 nH coil
+with 0.2 pF of trim resonates at the same frequency and raised the least mu to
+1.26 at ss_hot.
 
 8. Supply impedance above 3 ohm
 ===============================
 
 With the bank damping at 2.6 ohm (res_generic_po, W = 20 um), the sparam
-testbench printed zvdd_max_ohm = 3.27 ohm at ss_hot (schematic), above the
-3 ohm that the gain step budget allows. Above the bond-wire resonance the
+testbench printed zvdd_max_ohm = 3.27 ohm at ss_hot (schematic), above the 3
+ohm that the gain step budget allows. Above the bond-wire resonance the
 damping resistor sets the supply impedance, and the high-resistance corner
 raises it. The resistor is now 2.2 ohm (W = 24 um), which gives 2.82 ohm at
 ss_hot and still damps the 0.4 GHz resonance of the bank with the bond wire.
