@@ -2,8 +2,9 @@
 * ============================================================================
 * tran.sp   transient gain in both modes, supply power, M1 current
 * ============================================================================
-* HG is high until 30 ns and then low. Each window is 24 whole RF cycles
-* (9.836 ns) so that the averages carry no part-cycle error.
+* HG is high, low from 30 ns and high again from 60 ns, so both mode changes
+* are judged. Each window is 24 whole RF cycles (9.836 ns) so that the
+* averages carry no part-cycle error.
 
 .include fixtures.spice
 
@@ -15,13 +16,13 @@ Vemf     emf 0  dc 0 sin(0 6.325m 2.44e9)
 Rsource  emf src  50
 Xboard   src rfin 0  board
 
-Vmode    mode_in 0  pwl(0 {vdd} 30n {vdd} 30.2n 0)
+Vmode    mode_in 0  pwl(0 {vdd} 30n {vdd} 30.2n 0 60n 0 60.2n {vdd})
 Xbed     rfin rfout mode_in vdd  testbed
 
 .control
 set num_threads=1
 save v(emf) v(xbed.supply) v(xbed.ibias) v(xbed.xmixer.gate) i(v.xbed.vsupply) i(l.xbed.xdut.xsource.lcoil)
-tran 10.2459p 75n 0 10.2459p
+tran 10.2459p 90n 0 10.2459p
 
 * ----------------------------------------------------------------------------
 * Supply power, M1 current and IBIAS pin voltage, high gain
@@ -43,28 +44,47 @@ let quadrature = v(xbed.xmixer.gate)*cos(phase)
 let source_in = v(emf)*sin(phase)
 let source_quad = v(emf)*cos(phase)
 
-* high gain, cycles 49 to 72 (20 to 29.8 ns)
+* high gain, low gain and high gain again, from 20, 50 and 80 ns
 let first = 1952
 let last = first + 959
-let out_hg = 2*sqrt(mean(in_phase[first,last])^2 + mean(quadrature[first,last])^2)
-let emf_hg = 2*sqrt(mean(source_in[first,last])^2 + mean(source_quad[first,last])^2)
+let out_hg1 = 2*sqrt(mean(in_phase[first,last])^2 + mean(quadrature[first,last])^2)
+let emf_hg1 = 2*sqrt(mean(source_in[first,last])^2 + mean(source_quad[first,last])^2)
 
-* low gain, cycles 159 to 182 (65 to 74.8 ns)
-let first = 6344
+let first = 4880
 let last = first + 959
 let out_lg = 2*sqrt(mean(in_phase[first,last])^2 + mean(quadrature[first,last])^2)
 let emf_lg = 2*sqrt(mean(source_in[first,last])^2 + mean(source_quad[first,last])^2)
 
+let first = 7808
+let last = first + 959
+let out_hg2 = 2*sqrt(mean(in_phase[first,last])^2 + mean(quadrature[first,last])^2)
+let emf_hg2 = 2*sqrt(mean(source_in[first,last])^2 + mean(source_quad[first,last])^2)
+
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-let gain_hg_db = db(2*out_hg/emf_hg)
+* The lower high-gain window is judged, and the step farther from 12 dB.
+let gain_hg1_db = db(2*out_hg1/emf_hg1)
+let gain_hg2_db = db(2*out_hg2/emf_hg2)
 let gain_lg_db = db(2*out_lg/emf_lg)
-let step_db = gain_hg_db - gain_lg_db
+let gain_hg_db = gain_hg1_db
+if gain_hg2_db < gain_hg1_db
+  let gain_hg_db = gain_hg2_db
+end
+let step_down_db = gain_hg1_db - gain_lg_db
+let step_up_db = gain_hg2_db - gain_lg_db
+let step_db = step_down_db
+if abs(step_up_db - 12) > abs(step_down_db - 12)
+  let step_db = step_up_db
+end
 let power_mw = 1e3*tran1.vdd_avg*(-tran1.supply_avg + 100u)
 let i_m1_ma = 1e3*tran1.m1_avg
+echo "gain_hg1_db = $&gain_hg1_db"
+echo "gain_hg2_db = $&gain_hg2_db"
 echo "gain_hg_db = $&gain_hg_db"
 echo "gain_lg_db = $&gain_lg_db"
+echo "step_down_db = $&step_down_db"
+echo "step_up_db = $&step_up_db"
 echo "step_db = $&step_db"
 echo "power_mw = $&power_mw"
 echo "i_m1_ma = $&i_m1_ma"

@@ -34,6 +34,15 @@ Xspoil1  RFOUT VDD VSS  sky130_fd_pr__res_high_po W=5.73 L=4 mult=1 m=1
 Xspoil2  RFOUT VDD VSS  sky130_fd_pr__res_high_po W=5.73 L=4 mult=1 m=1
 
 * ----------------------------------------------------------------------------
+* Undrawn routes
+* ----------------------------------------------------------------------------
+* Estimated loads of the routes outside the drawn core, whose own wiring
+* comes from extraction: RFIN to the pad and RFOUT to the mixer gate, each
+* about 150 um of 10 um wide metal5 to the substrate
+Croute_in   RFIN VSS   30f
+Croute_out  RFOUT VSS  30f
+
+* ----------------------------------------------------------------------------
 * Bias isolation
 * ----------------------------------------------------------------------------
 * about 10 kohm, its noise current is small against the gate node

@@ -10,12 +10,11 @@ L 4 -40 -1110 260 -1110 {}
 L 4 400 -1110 960 -1110 {}
 L 4 1000 -1110 1280 -1110 {}
 L 4 -40 -630 1920 -630 {}
-L 4 -40 -310 1120 -310 {}
+L 4 -40 -310 1920 -310 {}
 L 4 -40 10 1120 10 {}
-L 4 1220 -310 1920 -310 {}
 T {cicada_core.sch} -30 -1270 0 0 0.5 0.5 {}
 T {LNA core with steering cascode and decoupling} -30 -1235 0 0 0.3 0.3 {}
-T {Written by draw_leaves.py, which is edited instead of this file.} -30 -1190 0 0 0.25 0.25 {}
+T {First typed out by a short Python script, now retired. Edit this schematic directly.} -30 -1190 0 0 0.25 0.25 {}
 T {Ports} -40 -1140 0 0 0.4 0.4 {}
 T {Input device and mirror} 400 -1140 0 0 0.4 0.4 {}
 T {noise and power match at 3.5 mA} 440 -880 0 0 0.25 0.25 {}
@@ -44,14 +43,6 @@ T {gate-cap bank, about 50 pF each} 520 220 0 0 0.25 0.25 {}
 T {gate-cap bank, about 50 pF each} 780 220 0 0 0.25 0.25 {}
 T {gate-cap bank, about 50 pF each} 1040 220 0 0 0.25 0.25 {}
 T {The bank is split in three because one instance above W=1000 has no model bin.} -40 300 0 0 0.3 0.3 {}
-T {Estimated wire loads} 1220 -340 0 0 0.4 0.4 {}
-T {Delete these ideal loads once the core layout is drawn, because
-extraction then supplies the real wiring capacitance.} 1220 -290 0 0 0.25 0.25 {}
-T {estimated wire load, pad route} 1220 -100 0 0 0.25 0.25 {}
-T {estimated wire load} 1480 -100 0 0 0.25 0.25 {}
-T {estimated wire load} 1740 -100 0 0 0.25 0.25 {}
-T {estimated wire load} 1220 220 0 0 0.25 0.25 {}
-T {estimated wire load} 1480 220 0 0 0.25 0.25 {}
 N 520 -990 520 -1010 {lab=casc}
 N 480 -960 460 -960 {lab=gate}
 N 520 -930 520 -910 {lab=src}
@@ -114,16 +105,6 @@ N 1120 110 1120 90 {lab=vss}
 N 1080 140 1060 140 {lab=bank}
 N 1120 170 1120 190 {lab=vss}
 N 1120 140 1180 140 {lab=vss}
-N 1280 -210 1280 -230 {lab=rfin}
-N 1280 -150 1280 -130 {lab=vss}
-N 1540 -210 1540 -230 {lab=gate}
-N 1540 -150 1540 -130 {lab=vss}
-N 1800 -210 1800 -230 {lab=casc}
-N 1800 -150 1800 -130 {lab=vss}
-N 1280 110 1280 90 {lab=src}
-N 1280 170 1280 190 {lab=vss}
-N 1540 110 1540 90 {lab=out}
-N 1540 170 1540 190 {lab=vss}
 C {devices/ipin.sym} 100 -1060 0 0 {name=p1 lab=rfin}
 C {devices/iopin.sym} 100 -1020 0 0 {name=p2 lab=gate}
 C {devices/ipin.sym} 100 -980 0 0 {name=p3 lab=ibias}
@@ -306,7 +287,7 @@ C {devices/lab_pin.sym} 320 190 0 1 {name=l50 sig_type=std_logic lab=bank}
 C {sky130_fd_pr/nfet_01v8.sym} 580 140 0 0 {name=MC1
 L=8
 W=800
-nf=160
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -322,7 +303,7 @@ C {devices/lab_pin.sym} 660 140 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 840 140 0 0 {name=MC2
 L=8
 W=800
-nf=160
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -338,7 +319,7 @@ C {devices/lab_pin.sym} 920 140 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 140 0 0 {name=MC3
 L=8
 W=800
-nf=160
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -351,28 +332,3 @@ C {devices/lab_pin.sym} 1120 90 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 140 0 0 {name=l60 sig_type=std_logic lab=bank}
 C {devices/lab_pin.sym} 1120 190 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 140 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1280 -180 0 0 {name=CW1
-m=1
-value=30f}
-C {devices/lab_pin.sym} 1280 -230 0 1 {name=l63 sig_type=std_logic lab=rfin}
-C {devices/lab_pin.sym} 1280 -130 0 1 {name=l64 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1540 -180 0 0 {name=CW2
-m=1
-value=15f}
-C {devices/lab_pin.sym} 1540 -230 0 1 {name=l65 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1540 -130 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1800 -180 0 0 {name=CW3
-m=1
-value=30f}
-C {devices/lab_pin.sym} 1800 -230 0 1 {name=l67 sig_type=std_logic lab=casc}
-C {devices/lab_pin.sym} 1800 -130 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1280 140 0 0 {name=CW4
-m=1
-value=20f}
-C {devices/lab_pin.sym} 1280 90 0 1 {name=l69 sig_type=std_logic lab=src}
-C {devices/lab_pin.sym} 1280 190 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1540 140 0 0 {name=CW5
-m=1
-value=40f}
-C {devices/lab_pin.sym} 1540 90 0 1 {name=l71 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1540 190 0 1 {name=l72 sig_type=std_logic lab=vss}

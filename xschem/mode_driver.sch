@@ -10,7 +10,7 @@ L 4 -40 -550 220 -550 {}
 L 4 300 -550 1140 -550 {}
 T {mode_driver.sch} -30 -710 0 0 0.5 0.5 {}
 T {Cascode-gate drivers for the gain step} -30 -675 0 0 0.3 0.3 {}
-T {Written by draw_leaves.py, which is edited instead of this file.} -30 -630 0 0 0.25 0.25 {}
+T {First typed out by a short Python script, now retired. Edit this schematic directly.} -30 -630 0 0 0.25 0.25 {}
 T {Ports} -40 -580 0 0 0.4 0.4 {}
 T {Inverters} 300 -580 0 0 0.4 0.4 {}
 T {INV0} 340 -520 0 0 0.3 0.3 {}
