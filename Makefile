@@ -2,7 +2,8 @@
 # Makefile   cicada-rx netlists, tests and signoff
 # ============================================================================
 
-PDK_ROOT ?= /opt/pdk
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= python3
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
@@ -14,11 +15,12 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 CELLS    := $(foreach cell,$(CELLS),$(if $(wildcard xschem/$(cell).sym),$(cell)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists test signoff check clean
+.PHONY: all netlists layout plots test signoff check crossings binning clean
 .DELETE_ON_ERROR:
 
-all: netlists
+all: netlists layout
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -33,6 +35,26 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
 	rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+layout: build/layout/cicada_core.gds
+
+# The script exits non-zero on any Tcl error. The folder is emptied first,
+# because Magic reuses stale device cells that it finds there and writes a
+# corrupt GDS.
+build/layout/cicada_core.gds: $(wildcard layout/*.tcl) $(MAGICRC)
+	rm -rf build/layout
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cicada_core.tcl \
+	    < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@grep -E '^core (area|size)' build/layout/magic.log
+	@test -s $@ || { echo "magic wrote no layout" >&2; exit 1; }
+
+plots: build/layout/cicada_core.gds
+	$(PYTHON_EXE) doc/plot_layout.py $< doc/plots/cicada_core.png
 
 # ----------------------------------------------------------------------------
 # Tests and signoff
@@ -50,6 +72,28 @@ check:
 	$(MAKE) all
 	$(MAKE) test
 	$(MAKE) signoff
+
+# ----------------------------------------------------------------------------
+# Records outside CI
+# ----------------------------------------------------------------------------
+
+# The benches on the extracted core at the crossing corners
+crossings: all
+	signoff run crossings/cicada_crossings.toml
+
+# M1 as one device and as its extracted fingers, with and without the
+# binning by finger width that signoff sets
+BINNING_CORNERS := tt ss ff
+
+binning:
+	@for behaviour in hsa plain; do for corner in $(BINNING_CORNERS); do \
+	    folder=build/binning/$$behaviour-$$corner; mkdir -p $$folder; \
+	    echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$corner" > $$folder/corner.lib; \
+	    if [ $$behaviour = hsa ]; then echo "set ngbehavior=hsa" > $$folder/.spiceinit; else : > $$folder/.spiceinit; fi; \
+	    cp benches/finger_binning.sp $$folder/; \
+	    (cd $$folder && ngspice -b finger_binning.sp > run.log 2>&1) || { cat $$folder/run.log; exit 1; }; \
+	    printf '%-6s %-3s %s\n' $$behaviour $$corner "$$(grep -E '^(whole|finger)_ma' $$folder/run.log | tr '\n' ' ')"; \
+	done; done
 
 clean:
 	rm -rf build

@@ -38,11 +38,12 @@ T {dump cascode gate} 520 -100 0 0 0.25 0.25 {}
 T {mirror bias node} 780 -100 0 0 0.25 0.25 {}
 T {VDD decoupling} -40 -20 0 0 0.4 0.4 {}
 T {MIM part, about 20 pF} 0 220 0 0 0.25 0.25 {}
-T {bank damping, about 2.2 ohm} 260 220 0 0 0.25 0.25 {}
+T {bank damping, 0.95 ohm of body and 1.24 ohm of contacts} 260 220 0 0 0.25 0.25 {}
 T {gate-cap bank, about 50 pF each} 520 220 0 0 0.25 0.25 {}
 T {gate-cap bank, about 50 pF each} 780 220 0 0 0.25 0.25 {}
 T {gate-cap bank, about 50 pF each} 1040 220 0 0 0.25 0.25 {}
-T {The bank is split in three because one instance above W=1000 has no model bin.} -40 300 0 0 0.3 0.3 {}
+T {The kit models no poly contact resistance, so RD is sized for 2.2 ohm with its 2 x 246 contacts at 152 ohm each.
+Fingers are 25 um, the widest that keeps every diffusion strip within 15 um of a tap.} -40 300 0 0 0.3 0.3 {}
 N 520 -990 520 -1010 {lab=casc}
 N 480 -960 460 -960 {lab=gate}
 N 520 -930 520 -910 {lab=src}
@@ -277,17 +278,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 60 140 0 0 {name=CVD model=cap_mim_m3_1 W=25 L
 C {devices/lab_pin.sym} 60 90 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 60 190 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_generic_po.sym} 320 140 0 0 {name=RD
-W=24
-L=1.1
+W=28
+L=1.65
 model=res_generic_po
 spiceprefix=X
-mult=1}
+mult=3}
 C {devices/lab_pin.sym} 320 90 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 190 0 1 {name=l50 sig_type=std_logic lab=bank}
 C {sky130_fd_pr/nfet_01v8.sym} 580 140 0 0 {name=MC1
 L=8
 W=800
-nf=16
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -303,7 +304,7 @@ C {devices/lab_pin.sym} 660 140 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 840 140 0 0 {name=MC2
 L=8
 W=800
-nf=16
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -319,7 +320,7 @@ C {devices/lab_pin.sym} 920 140 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 140 0 0 {name=MC3
 L=8
 W=800
-nf=16
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -1,0 +1,144 @@
+# ============================================================================
+# cicada_core.tcl   LNA core layout, blocks placed and wired
+# ============================================================================
+# Run headless from build/layout by make layout. Each block is drawn by the
+# proc of its own file into a cell of its own, lower-left corner at (0, 0),
+# and returns its pins as a dict: net -> list of {layer llx lly urx ury} in um.
+
+if {[catch {
+set here [file dirname [file normalize [info script]]]
+source [file join $here input_row.tcl]
+source [file join $here cascode_row.tcl]
+source [file join $here bank.tcl]
+
+proc build_block {cell draw} {
+    load $cell -silent
+    box values 0 0 0 0
+    set pins [$draw]
+    select top cell
+    set size [box size]
+    return [list $pins [expr {[lindex $size 0] / 200.0}] [expr {[lindex $size 1] / 200.0}]]
+}
+
+proc core_paint {layer llx lly urx ury} {
+    box ${llx}um ${lly}um ${urx}um ${ury}um
+    paint $layer
+}
+
+proc core_place {cell x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell
+}
+
+# Pin of a placed block in core coordinates
+proc core_pin {pins net index x y} {
+    lassign [lindex [dict get $pins $net] $index] layer llx lly urx ury
+    return [list $layer [expr {$llx + $x}] [expr {$lly + $y}] [expr {$urx + $x}] [expr {$ury + $y}]]
+}
+
+# Vertical strap from the top of a lower pin to the bottom of an upper one,
+# over their common width, with a via in the gap where the layers differ.
+array set core_via {metal3-metal4 via3 metal4-metal3 via3 metal4-metal5 via4 metal5-metal4 via4}
+
+proc core_strap {lower upper} {
+    global core_via
+    lassign $lower low_layer low_x0 - low_x1 low_top
+    lassign $upper up_layer up_x0 up_bottom up_x1 -
+    set x0 [expr {max($low_x0, $up_x0)}]
+    set x1 [expr {min($low_x1, $up_x1)}]
+    if {$x1 - $x0 < 3.0} {error "strap of [expr {$x1 - $x0}] um between $lower and $upper"}
+    if {$low_layer eq $up_layer} {
+        core_paint $low_layer $x0 $low_top $x1 $up_bottom
+        return
+    }
+    set middle [expr {($low_top + $up_bottom) / 2.0}]
+    core_paint $low_layer $x0 $low_top $x1 [expr {$middle + 1.0}]
+    core_paint $up_layer $x0 [expr {$middle - 1.0}] $x1 $up_bottom
+    core_paint $core_via($low_layer-$up_layer) [expr {$x0 + 0.5}] [expr {$middle - 0.8}] \
+        [expr {$x1 - 0.5}] [expr {$middle + 0.8}]
+}
+
+# Stub from a pin out to the core edge at x, carrying the port label
+proc core_port {name pin edge_x} {
+    lassign $pin layer llx lly urx ury
+    if {$edge_x < $llx} {set llx $edge_x} else {set urx $edge_x}
+    core_paint $layer $llx $lly $urx $ury
+    box ${llx}um ${lly}um ${urx}um ${ury}um
+    label $name c $layer
+}
+
+# ----------------------------------------------------------------------------
+# Blocks
+# ----------------------------------------------------------------------------
+lassign [build_block core_input   draw_input_row]   input   input_width   input_height
+lassign [build_block core_cascode draw_cascode_row] cascode cascode_width cascode_height
+lassign [build_block core_bank    draw_bank]        bank    bank_width    bank_height
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+# Input row at the bottom, cascode row above it, bank on top. A 6 um column
+# on the left carries the vss spine on metal3 under the port stubs, clear of
+# the cascode row's MIM caps.
+set gap       5.0
+set cascode_x 6.0
+set input_x   16.0
+set bank_x    22.0
+set input_y   0.0
+set cascode_y [expr {$input_y + $input_height + $gap}]
+set bank_y    [expr {$cascode_y + $cascode_height + $gap}]
+
+load cicada_core -silent
+core_place core_input   $input_x   $input_y
+core_place core_cascode $cascode_x $cascode_y
+core_place core_bank    $bank_x    $bank_y
+
+set core_width  [expr {max($input_x + $input_width, $cascode_x + $cascode_width, $bank_x + $bank_width)}]
+set core_height [expr {$bank_y + $bank_height}]
+
+# ----------------------------------------------------------------------------
+# Block to block
+# ----------------------------------------------------------------------------
+core_strap [core_pin $input casc 0 $input_x $input_y] [core_pin $cascode casc 0 $cascode_x $cascode_y]
+core_strap [core_pin $cascode vss 0 $cascode_x $cascode_y] [core_pin $bank vss 0 $bank_x $bank_y]
+core_strap [core_pin $cascode vdd 0 $cascode_x $cascode_y] [core_pin $bank vdd 0 $bank_x $bank_y]
+
+# vss spine from the input row's vss pin up to the cascode row's
+lassign [core_pin $input vss 0 $input_x $input_y] - - input_vss_bottom - input_vss_top
+lassign [core_pin $cascode vss 0 $cascode_x $cascode_y] - - cascode_vss_bottom - cascode_vss_top
+core_paint metal3 0.5 $input_vss_bottom 3.5 [expr {$cascode_vss_top - 0.5}]
+core_paint via3   0.7 [expr {$input_vss_bottom + 0.3}] 3.3 [expr {$input_vss_top - 0.3}]
+core_paint metal4 0.5 [expr {$cascode_vss_top - 6.0}] 3.5 [expr {$cascode_vss_top - 0.5}]
+core_paint via3   0.7 [expr {$cascode_vss_top - 5.8}] 3.3 [expr {$cascode_vss_top - 3.6}]
+core_paint via4   0.7 [expr {$cascode_vss_top - 3.0}] 3.3 [expr {$cascode_vss_top - 0.7}]
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+foreach net {rfin gate ibias vss} {
+    core_port $net [core_pin $input $net 0 $input_x $input_y] 0.0
+}
+foreach net {cg_hi cg_lo} {
+    core_port $net [core_pin $cascode $net 0 $cascode_x $cascode_y] 0.0
+}
+core_port vdd [core_pin $cascode vdd 1 $cascode_x $cascode_y] 0.0
+core_port vss [core_pin $cascode vss 0 $cascode_x $cascode_y] 0.0
+core_port out [core_pin $cascode out 0 $cascode_x $cascode_y] $core_width
+
+lassign [core_pin $input src 0 $input_x $input_y] layer llx lly urx ury
+core_paint $layer $llx $lly $urx [expr {$lly + 3.0}]
+label src c $layer
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+select top cell
+puts [format "core size %.2f x %.2f um" $core_width $core_height]
+puts [format "core area %.0f um2" [expr {$core_width * $core_height}]]
+writeall force
+gds write cicada_core.gds
+} message]} {
+    puts stderr "cicada_core.tcl: $message"
+    exit 1
+}
+quit -noprompt
