@@ -9,11 +9,17 @@
 * ----------------------------------------------------------------------------
 * Board match
 * ----------------------------------------------------------------------------
-* The gate coil is one value for every bench, corner, mode and mismatch
-* sample, chosen at the typical corner. It is only retuned after extraction.
-.param gate_coil = 9.0n
+* The gate coil and the shunt capacitor on the antenna side are one value
+* each for every bench, corner, mode and mismatch sample, chosen once on the
+* extracted core at the typical corner. The capacitor makes the match a pi,
+* because the extracted gate and RFIN capacitance leave about 28 ohm at the
+* source through the coil alone. It is a board part with a Q of 50.
+.param gate_coil = 8.5n
+.param board_cap = 1.1p
 
 .subckt board SRC RFIN VSS
+Cboard      SRC shunt  {board_cap}
+Rboard      shunt VSS  {1/(6.283185307*2.44e9*board_cap*50)}
 Xgate_coil  SRC RFIN  coil inductance={gate_coil} quality=30
 Cpad        RFIN VSS  150f
 .ends board

@@ -18,10 +18,10 @@ T {2:1 to the nfet} 340 -490 0 0 0.25 0.25 {}
 T {small input stage, one cell-sized load on hg} 340 -90 0 0 0.25 0.25 {}
 T {INV_HI} 640 -520 0 0 0.3 0.3 {}
 T {2:1 to the nfet} 640 -490 0 0 0.25 0.25 {}
-T {drives the 2.5 pF cg_hi bypass} 640 -90 0 0 0.25 0.25 {}
+T {drives the 2.5 pF cg_hi bypass within about 1 ns} 640 -90 0 0 0.25 0.25 {}
 T {INV_LO} 940 -520 0 0 0.3 0.3 {}
 T {2:1 to the nfet} 940 -490 0 0 0.25 0.25 {}
-T {drives the 2.5 pF cg_lo bypass} 940 -90 0 0 0.25 0.25 {}
+T {drives the 2.5 pF cg_lo bypass within about 1 ns} 940 -90 0 0 0.25 0.25 {}
 N 440 -410 440 -430 {lab=vdd}
 N 440 -380 500 -380 {lab=vdd}
 N 440 -150 440 -130 {lab=vss}
@@ -95,8 +95,8 @@ C {devices/lab_pin.sym} 340 -280 0 0 {name=l5 sig_type=std_logic lab=hg}
 C {devices/lab_pin.sym} 500 -280 0 1 {name=l6 sig_type=std_logic lab=hg_n}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -380 0 0 {name=MP_HI
 L=0.15
-W=4
-nf=2
+W=16
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -109,8 +109,8 @@ C {devices/lab_pin.sym} 740 -430 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 800 -380 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -180 0 0 {name=MN_HI
 L=0.15
-W=2
-nf=2
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -125,8 +125,8 @@ C {devices/lab_pin.sym} 640 -280 0 0 {name=l11 sig_type=std_logic lab=hg_n}
 C {devices/lab_pin.sym} 800 -280 0 1 {name=l12 sig_type=std_logic lab=cg_hi}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 -380 0 0 {name=MP_LO
 L=0.15
-W=4
-nf=2
+W=16
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -139,8 +139,8 @@ C {devices/lab_pin.sym} 1040 -430 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1100 -380 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 -180 0 0 {name=MN_LO
 L=0.15
-W=2
-nf=2
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
