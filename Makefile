@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout plots test signoff check crossings binning clean
+.PHONY: all netlists layout plots test signoff check crossings binning channel clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -81,19 +81,30 @@ check:
 crossings: all
 	signoff run crossings/cicada_crossings.toml
 
+# One plain ngspice run of a record deck: deck, folder, corner library,
+# start-up line, extra lines for corner.lib
+define record_run
+	mkdir -p $(2); \
+	printf '%s\n' ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(3)" $(5) > $(2)/corner.lib; \
+	echo "$(4)" > $(2)/.spiceinit; cp $(1) $(2)/; \
+	(cd $(2) && ngspice -b $(notdir $(1)) > run.log 2>&1) || { cat $(2)/run.log; exit 1; }; \
+	printf '%-22s %s\n' "$(2)" "$$(grep -E '^[a-z_]+ = ' $(2)/run.log | tr '\n' ' ')"
+endef
+
 # M1 as one device and as its extracted fingers, with and without the
 # binning by finger width that signoff sets
-BINNING_CORNERS := tt ss ff
-
 binning:
-	@for behaviour in hsa plain; do for corner in $(BINNING_CORNERS); do \
-	    folder=build/binning/$$behaviour-$$corner; mkdir -p $$folder; \
-	    echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$corner" > $$folder/corner.lib; \
-	    if [ $$behaviour = hsa ]; then echo "set ngbehavior=hsa" > $$folder/.spiceinit; else : > $$folder/.spiceinit; fi; \
-	    cp benches/finger_binning.sp $$folder/; \
-	    (cd $$folder && ngspice -b finger_binning.sp > run.log 2>&1) || { cat $$folder/run.log; exit 1; }; \
-	    printf '%-6s %-3s %s\n' $$behaviour $$corner "$$(grep -E '^(whole|finger)_ma' $$folder/run.log | tr '\n' ' ')"; \
+	@for behaviour in hsa plain; do for corner in tt ss ff; do \
+	    init=""; [ $$behaviour = hsa ] && init="set ngbehavior=hsa"; \
+	    $(call record_run,benches/finger_binning.sp,build/binning/$$behaviour-$$corner,$$corner,$$init,); \
 	done; done
+
+# Series resistance of the MOS bank at the four sign-off corners
+channel:
+	@for corner in tt:tt:27:1.8 ss_hot:ss:85:1.62 ss_cold:ss:-20:1.62 ff_cold:ff:-20:1.98; do \
+	    set -- $$(echo $$corner | tr : ' '); \
+	    $(call record_run,benches/bank_channel.sp,build/channel/$$1,$$2,set ngbehavior=hsa,".temp $$3" ".param vdd = $$4"); \
+	done
 
 clean:
 	rm -rf build

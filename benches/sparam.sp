@@ -46,6 +46,9 @@ foreach level 1 0
   alter Iprobe acmag = 0
 end
 
+* The kit models neither the damping resistor's 984 poly contacts (about
+* 0.62 ohm) nor the bank's channel (0.66 to 1.39 ohm by make channel), so
+* the bank path carries 1.3 to 2.0 ohm more than simulated here.
 let zvdd_max_ohm = max(ac1.zvdd_hg, ac2.zvdd_lg)
 echo "zvdd_max_ohm = $&zvdd_max_ohm"
 .endc

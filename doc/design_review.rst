@@ -28,8 +28,11 @@ stated otherwise.
        match moves away from the source as well.
      - serious
      - The match is set where the source sees it, through the gate coil and
-       the pad. The core carries a 30 fF estimated load at RFIN on top of the
-       150 fF pad in the board fixture.
+       the pad. Extraction gives the DC block's bottom plate and the core's
+       RFIN wiring (33 fF), and the RFIN route to the pad is a 30 fF estimate
+       in spice/cicada_lna.spice, both on top of the 150 fF pad. After
+       extraction the match became a pi with a board shunt capacitor
+       (doc/match.rst).
      - Rows s11_hg and s11_lg at every corner. The noise testbench prints NF
        at 35 ohm, 70 ohm and 50 +/- j25 ohm beside NF at 50 ohm, and every one
        of them lies above the 50 ohm figure at every corner.
@@ -60,9 +63,10 @@ stated otherwise.
      - Circuit faults go into the mode driver and the top-level SPICE, which
        are simulated from source. The 2:2 steering split becomes a layout
        fault caught by LVS.
-     - Fault cg_lo_from_hg fails row gain_step. The model fault and the
-       layout fault are on the pending list until the model and the layout
-       exist.
+     - Fault cg_lo_from_hg fails row gain_step in ``signoff run
+       signoff/cicada.toml``. Fault high_unit_gate_on_cg_lo fails lvs in
+       ``signoff run signoff/cicada_core.toml``. The model fault is on the
+       pending list until the model exists.
    * - R5
      - A 1:35 mirror over-biases M1 by 20 to 25 % because of DIBL at the
        different drain voltages, so supply power approaches 8 mW.
@@ -76,16 +80,18 @@ stated otherwise.
      - If the testbench tunes the gate coil in every run, S11 can pass at
        each corner with a different board and no single coil that serves.
      - serious
-     - One gate coil value (9.0 nH, chosen at tt) is set once in
+     - One gate coil value and one board shunt capacitor are set once in
        benches/fixtures.spice and used unchanged by every testbench, corner,
-       mode and mismatch sample. It is retuned once after extraction.
+       mode and mismatch sample. They were retuned once on the extracted core
+       at tt (9.0 nH and no capacitor before, 8.5 nH and 1.1 pF after).
      - Every row that uses the board fixture.
    * - m1
      - Gate resistance is not simulated because the kit sets rgatemod = 0.
      - minor
-     - Fingers of 2 um contacted at both ends are planned for the layout,
-       and the estimate is to be carried by the model as a stated NF term.
-     - Pending with the model and the layout.
+     - M1 is drawn as 140 fingers of 2 um, each contacted at both ends
+       through poly bars along the top and bottom of the row. The estimate is
+       to be carried by the model as a stated NF term.
+     - Layout: LVS of cicada_core. The NF term is pending with the model.
    * - m2
      - The first gain estimate was optimistic by about 1 dB.
      - minor
@@ -106,7 +112,92 @@ stated otherwise.
        sparam ports serve mu only.
      - Pending with the model.
 
-2. Blocks with no loop
+2. Review of the first circuit
+==============================
+
+The first circuit, with every row met on the schematic, was reviewed as
+netlists and runs, and the plan for drawing and extraction was read against
+it. The cases below were found, and each is covered by the run named.
+Figures are from the extracted core unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A1
+     - The two leaf schematics were typed out by a 232-line Python writer
+       that was edited instead of the schematics.
+     - serious
+     - The writer and its comparison test are retired. The .sch files are
+       the sources, and each says in its header how it was first typed out.
+     - ``make netlists`` builds from the .sch files, and LVS of cicada_core
+       matches the drawn core.
+   * - A2
+     - The tran testbench toggled HG one way only, so a return to high gain
+       was never judged.
+     - serious
+     - HG is toggled high, low and high. gain_hg_db is the lower high-gain
+       window and step_db the step farther from 12 dB.
+     - Rows function and mode_step at every corner: worst 18.20 dB
+       (ff_cold) and 11.66 dB (ss_hot). The first run found the slow
+       switching of doc/failures.rst section 11.
+   * - A3
+     - Ideal wire loads inside cicada_core would fail LVS and count the
+       wiring twice once it is extracted.
+     - serious
+     - They are deleted from the core. The routes outside it (RFIN to the
+       pad, RFOUT to the mixer) are 30 fF estimates each in
+       spice/cicada_lna.spice.
+     - LVS of cicada_core, and the S11 and gain rows on the extracted core.
+   * - B1
+     - Magic extracts each 2 um finger as its own device, and the kit's
+       corner shifts scale with an instance's total W. ``make binning``
+       (benches/finger_binning.sp at Vgs 0.79 V and Vds 0.9 V) gives one
+       W = 280 um, nf = 140 device and 140 fingers of 2 um 3.89 and 3.89 mA
+       at tt, 2.67 and 2.43 mA at ss, and 5.52 and 5.97 mA at ff with
+       ``set ngbehavior=hsa``. Without it the whole device gives 4.98 mA at
+       tt.
+     - serious
+     - MB is drawn from the same 2 um finger as M1, in line with it, so the
+       mirror tracks. The margins at ss_hot and ff_cold were read first
+       after the first extraction, before retuning (doc/match.rst). The only
+       decks run with plain ngspice are the record decks of ``make binning``
+       and ``make channel``, which write their own .spiceinit.
+     - Every row on the extracted core at every corner.
+   * - B5
+     - The extracted core holds many more devices than the schematic, and
+       the tran testbench runs longer with A2.
+     - minor
+     - The bank is drawn as 96 fingers of 25 um instead of 480 of 5 um. The
+       extracted core holds 532 devices (404 fingers at L = 0.15 um, 96 bank
+       fingers, 6 resistor bars and 26 MIM units). No run was dropped.
+     - ``time signoff sim signoff/cicada.toml tran --corner tt`` took 34 s
+       with the extraction, and ``signoff run signoff/cicada.toml`` 47 s.
+       The CI time is given in the README.
+   * - b1
+     - The kit's res_generic_po has no contact resistance, and the MOS bank
+       has no channel resistance in BSIM4 without its non-quasi-static
+       option, so the supply impedance reads lower than it is.
+     - minor
+     - RD is sized with its contacts and the bank's channel counted, for
+       about 2.2 ohm in all. It is six bars of 28 um by 1.65 um, a body of
+       0.47 ohm, and 984 poly contacts at 152 ohm each (Magic's extraction
+       rules) add 0.62 ohm. ``make channel`` (benches/bank_channel.sp) gives
+       a bank series resistance of 0.94 ohm at tt, 1.39 ohm at ss_hot,
+       0.84 ohm at ss_cold and 0.66 ohm at ff_cold. The damping is then 1.8
+       to 2.5 ohm, of which the testbenches simulate the 0.47 ohm body only.
+       With three bars the damping would have been 2.8 to 3.6 ohm, and an
+       exploratory schematic run with that value put zvdd_max_ohm at 3.3 to
+       3.8 ohm, above the 3 ohm budget.
+     - The sparam testbench's zvdd_max_ohm (1.13 to 1.18 ohm simulated at
+       the four corners), with the estimates beside it in benches/sparam.sp.
+
+3. Blocks with no loop
 ======================
 
 No block of the macro has a feedback loop or is self-biased. The bias is a

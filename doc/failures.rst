@@ -80,3 +80,54 @@ ohm that the gain step budget allows. Above the bond-wire resonance the
 damping resistor sets the supply impedance, and the high-resistance corner
 raises it. The resistor is now 2.2 ohm (W = 24 um), which gives 2.82 ohm at
 ss_hot and still damps the 0.4 GHz resonance of the bank with the bond wire.
+
+9. Stale device cells in the layout folder
+==========================================
+
+A second ``make layout`` after moving the blocks by 2 um wrote a GDS in which
+``signoff run signoff/cicada_core.toml`` found every port shorted to the
+substrate and 17,000 contact errors. Magic had reused the generated device
+cells that the first run left in build/layout. The layout rule now empties
+the folder before Magic starts, and the same script then gave DRC and LVS
+clean.
+
+10. Input match after extraction
+================================
+
+The first ``signoff sim`` runs of ac on the extracted core, with the
+schematic's 9.0 nH gate coil, gave S11 of -6.35 dB at tt, -5.93 dB at ss_hot
+and -6.98 dB at ff_cold, failing s11_hg and s11_lg. The extracted gate, RFIN
+and source capacitance left about 28 ohm at the source. Three attempts are
+recorded in doc/match.rst: the gate coil alone (best -10.95 dB at tt), the
+gate coil with a larger source coil (best -12.25 dB, at 2 dB less gain), and
+a 1.1 pF shunt capacitor on the antenna side with an 8.5 nH gate coil, which
+gives -15.0 dB or better at every corner and was kept.
+
+11. Slow gain step at ss_cold
+=============================
+
+With HG toggled high, low and high, the first whole ``signoff run
+signoff/cicada.toml`` on the extracted core missed mode_step at ss_cold with
+9.58 dB, while the ac testbench gave 11.75 dB there. The low-gain window
+starts 20 ns after the toggle, and an exploratory tran deck (not kept) showed
+the low-gain gain still falling from 16.0 dB at 10 ns to 7.2 dB at 40 ns. The
+mode driver's output inverters (2 um nfet, 4 um pfet) charged the 2.5 pF
+cascode-gate bypasses too slowly at ss_cold. They are now 8 um and 16 um,
+the gain settles within 10 ns, and mode_step reads 11.66 dB or more at every
+corner.
+
+12. Bank fingers too far from a tap
+===================================
+
+MOS bank fingers of 50 um failed Magic's full DRC with LU.2 (n-diffusion
+within 15 um of a p-tap) on every source and drain strip, in the bank's own
+DRC run before it was placed. The bank is drawn with 25 um fingers in six
+rows, each row inside its own tap ring.
+
+13. Damping resistor length
+===========================
+
+The kit's Magic generator draws res_generic_po no shorter than 1.65 um, so
+the schematic's 1.1 um bar could not be drawn. The resistor is 1.65 um long,
+and its width was chosen with its poly contacts counted (section 2 of
+doc/design_review.rst, case b1).

@@ -11,8 +11,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH  = 900
-HEIGHT = 1200
+HEIGHT = 900
 
 # Layers drawn, the rest (implants, markers, text) hidden
 SHOWN = {(65, 20), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44),
@@ -38,12 +37,15 @@ def main(arguments):
         node.visible = (node.source_layer, node.source_datatype) in SHOWN
         layers.next()
 
+    box = view.cellview(0).layout().top_cell().dbbox()
+    width = round(HEIGHT * box.width() / box.height())
+
     view.max_hier()
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.save_image(png, WIDTH, HEIGHT)
+    view.save_image(png, width, HEIGHT)
     print(f"wrote {png}")
 
 

@@ -6,18 +6,20 @@
 # Floorplan (um)
 # ----------------------------------------------------------------------------
 set bank_width      150.0
-set bank_height     170.5
+set bank_height     177.0
 set bank_mos_x      8.5         ;# diffusion left edge of every MOS row
-set bank_mos_y      21.75       ;# center of the first row
+set bank_mos_y      28.25       ;# center of the first row
 set bank_mos_w      132.93      ;# diffusion width of one 16-finger row
 set bank_row_pitch  26.57       ;# adjacent rows share a guard ring side
 set bank_finger     8.29        ;# source/drain stripe pitch
 set bank_trunk      {1.7 142.23}
 set bank_res_x      60.0
 set bank_res_y      1.6
-set bank_res_w      84.42       ;# three 28 um bars
+set bank_res_w      84.42       ;# three 28 um bars a row
+set bank_res_row    6.47        ;# row pitch of the kit's resistor array
+set bank_res_tap    7.29        ;# pitch of the upper head's metal2 islands
 set bank_mim_x      19.48
-set bank_mim_y      12.5
+set bank_mim_y      19.0
 set bank_mim_w      111.04
 set bank_mim_col    28.06       ;# unit pitch of the kit's 25 x 25 array
 set bank_mim_row    26.6
@@ -60,7 +62,8 @@ proc bank_frame {layer outer inner {gap 0}} {
 proc draw_bank {} {
     global bank_width bank_height bank_mos_x bank_mos_y bank_mos_w \
         bank_row_pitch bank_finger bank_trunk bank_res_x bank_res_y \
-        bank_res_w bank_mim_x bank_mim_y bank_mim_w bank_mim_col bank_mim_row
+        bank_res_w bank_res_row bank_res_tap bank_mim_x bank_mim_y \
+        bank_mim_w bank_mim_col bank_mim_row
     set w $bank_width
     set h $bank_height
     set mos_right [expr {$bank_mos_x + $bank_mos_w}]
@@ -85,9 +88,13 @@ proc draw_bank {} {
         incr row
     }
 
-    # Damping resistor and MIM array
+    # Damping resistor, two rows of three bars, and MIM array
+    # The rows keep separate heads instead of sharing the middle one,
+    # because a shared head would double the poly contact resistance,
+    # which the kit's model leaves out.
     set p [sky130::sky130_fd_pr__res_generic_po_defaults]
-    dict set p w 28; dict set p l 1.65; dict set p nx 3; dict set p guard 0
+    dict set p w 28; dict set p l 1.65; dict set p nx 3; dict set p m 2
+    dict set p guard 0
     bank_place sky130_fd_pr__res_generic_po RD $p $bank_res_x $bank_res_y
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set p w 25; dict set p l 25; dict set p nx 4; dict set p ny 4
@@ -149,16 +156,6 @@ proc draw_bank {} {
             [expr {$mos_right - 0.8}] [expr {$y + 11.6}]
     }
 
-    # Damping resistor heads, bars tied in parallel
-    foreach y [list [expr {$bank_res_y + 0.05}] [expr {$bank_res_y + 3.855}]] {
-        bank_paint metal1 [expr {$bank_res_x + 0.02}] $y \
-            [expr {$res_right - 0.02}] [expr {$y + 2.045}]
-        bank_paint via1 [expr {$bank_res_x + 0.3}] [expr {$y + 0.25}] \
-            [expr {$res_right - 0.3}] [expr {$y + 1.8}]
-    }
-    bank_paint metal2 [expr {$bank_res_x - 0.1}] [expr {$bank_res_y + 3.75}] \
-        [expr {$res_right + 0.1}] [expr {$bank_res_y + 6.0}]
-
     # Bottom plate sheet, vss
     set mim_top [expr {$bank_mim_y + 105.8}]
     bank_paint metal3 0 0 [expr {$bank_mim_x + 0.05}] $h
@@ -175,11 +172,28 @@ proc draw_bank {} {
         bank_paint metal3 $bank_mim_x $y $mim_right [expr {$y + 1.3}]
     }
 
-    # Supply stack at the resistor, vdd
-    set y [expr {$bank_res_y - 0.05}]
-    box [expr {$bank_res_x - 0.6}]um [expr {$y - 0.5}]um \
-        [expr {$res_right + 0.6}]um [expr {$y + 2.75}]um
+    # Damping resistor heads, vdd outside and bank between the rows
+    set vdd_low  [expr {$bank_res_y + 0.05}]
+    set vdd_high [expr {$bank_res_y + $bank_res_row + 3.855}]
+    set bank_low [expr {$bank_res_y + 3.855}]
+    set bank_top [expr {$bank_res_y + $bank_res_row + 2.095}]
+    box [expr {$bank_res_x - 0.6}]um [expr {$vdd_low - 0.6}]um \
+        [expr {$res_right + 0.6}]um [expr {$vdd_high + 2.2}]um
     erase metal3
+    foreach {y0 y1} [list $vdd_low [expr {$vdd_low + 2.045}] \
+            $bank_low $bank_top $vdd_high [expr {$vdd_high + 2.045}]] {
+        bank_paint metal1 [expr {$bank_res_x + 0.02}] $y0 \
+            [expr {$res_right - 0.02}] $y1
+    }
+    bank_paint via1 [expr {$bank_res_x + 0.3}] [expr {$vdd_low + 0.25}] \
+        [expr {$res_right - 0.3}] [expr {$vdd_low + 1.8}]
+    bank_paint via1 [expr {$bank_res_x + 0.3}] [expr {$bank_low + 0.25}] \
+        [expr {$res_right - 0.3}] [expr {$bank_top - 0.25}]
+    bank_paint metal2 [expr {$bank_res_x - 0.1}] [expr {$bank_low - 0.105}] \
+        [expr {$res_right + 0.1}] [expr {$bank_top + 0.105}]
+
+    # Lower head supply stack, vdd
+    set y [expr {$vdd_low - 0.1}]
     foreach layer {metal2 metal3} {
         bank_paint $layer [expr {$bank_res_x - 0.1}] $y \
             [expr {$res_right + 0.1}] [expr {$y + 2.25}]
@@ -189,12 +203,33 @@ proc draw_bank {} {
             [expr {$res_right - 0.3}] [expr {$y + 1.9}]
     }
 
+    # Upper head supply stack, vdd
+    # Its metal2 is split into islands, so that the bank reaches the first
+    # gate bus on metal2 risers between them.
+    set y   [expr {$vdd_high - 0.05}]
+    set bus [expr {$bank_mos_y - 13.91}]
+    bank_paint metal3 [expr {$bank_res_x - 0.1}] $y [expr {$res_right + 0.1}] \
+        [expr {$y + 1.775}]
+    bank_paint via3 [expr {$bank_res_x + 0.3}] [expr {$y + 0.35}] \
+        [expr {$res_right - 0.3}] [expr {$y + 1.45}]
+    for {set i 0} {$i < 12} {incr i} {
+        set x [expr {$bank_res_x + 0.02 + $i * $bank_res_tap}]
+        bank_paint metal2 $x $y [expr {$x + 4.19}] [expr {$y + 1.775}]
+        foreach layer {via1 via2} {
+            bank_paint $layer [expr {$x + 0.25}] [expr {$y + 0.35}] \
+                [expr {$x + 3.94}] [expr {$y + 1.45}]
+        }
+        if {$i > 0} {
+            bank_paint metal2 [expr {$x - 2.8}] $bank_top [expr {$x - 0.3}] $bus
+        }
+    }
+
     # Top plates and supply bus, vdd
-    bank_paint metal4 55.0 0 [expr {$w - 0.5}] 12.0
-    bank_paint metal4 0.5 7.0 [expr {$w - 0.5}] 12.0
+    bank_paint metal4 55.0 0 [expr {$w - 0.5}] 18.5
+    bank_paint metal4 0.5 7.0 [expr {$w - 0.5}] 18.5
     foreach c {0 1 2 3} {
         set x [expr {$bank_mim_x + 0.395 + $c * $bank_mim_col}]
-        bank_paint metal4 $x 11.5 [expr {$x + 24.61}] \
+        bank_paint metal4 $x 18.0 [expr {$x + 24.61}] \
             [expr {$bank_mim_y + 1.195}]
         foreach r {0 1 2} {
             set y [expr {$bank_mim_y + 25.405 + $r * $bank_mim_row}]

@@ -38,11 +38,12 @@ T {dump cascode gate} 520 -100 0 0 0.25 0.25 {}
 T {mirror bias node} 780 -100 0 0 0.25 0.25 {}
 T {VDD decoupling} -40 -20 0 0 0.4 0.4 {}
 T {MIM part, about 20 pF} 0 220 0 0 0.25 0.25 {}
-T {bank damping, 0.95 ohm of body and 1.24 ohm of contacts} 260 220 0 0 0.25 0.25 {}
+T {bank damping, 0.47 ohm of body and 0.62 ohm of contacts} 260 220 0 0 0.25 0.25 {}
 T {gate-cap bank, about 50 pF each} 520 220 0 0 0.25 0.25 {}
 T {gate-cap bank, about 50 pF each} 780 220 0 0 0.25 0.25 {}
 T {gate-cap bank, about 50 pF each} 1040 220 0 0 0.25 0.25 {}
-T {The kit models no poly contact resistance, so RD is sized for 2.2 ohm with its 2 x 246 contacts at 152 ohm each.
+T {The kit models no poly contact resistance, so RD is sized with its 2 x 492 contacts at 152 ohm each.
+With the bank channel (0.7 to 1.4 ohm, also not simulated) the damping is 1.8 to 2.5 ohm.
 Fingers are 25 um, the widest that keeps every diffusion strip within 15 um of a tap.} -40 300 0 0 0.3 0.3 {}
 N 520 -990 520 -1010 {lab=casc}
 N 480 -960 460 -960 {lab=gate}
@@ -282,7 +283,7 @@ W=28
 L=1.65
 model=res_generic_po
 spiceprefix=X
-mult=3}
+mult=6}
 C {devices/lab_pin.sym} 320 90 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 190 0 1 {name=l50 sig_type=std_logic lab=bank}
 C {sky130_fd_pr/nfet_01v8.sym} 580 140 0 0 {name=MC1
