@@ -9,8 +9,8 @@ The plan was reviewed before any design work by reviewers who had no part in
 it and who worked only from the requirements and the plan. A second reading of
 the plan added case S1. Each finding below is a case that fails on the plan as
 first written, with the change made and the run that now covers it. Figures
-come from the schematic runs of ``signoff run signoff/cicada.toml`` unless
-stated otherwise.
+come from ``signoff run signoff/cicada.toml`` with the core extracted from its
+layout and the mode driver from its schematic, unless stated otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +34,12 @@ stated otherwise.
        extraction the match became a pi with a board shunt capacitor
        (doc/match.rst).
      - Rows s11_hg and s11_lg at every corner. The noise testbench prints NF
-       at 35 ohm, 70 ohm and 50 +/- j25 ohm beside NF at 50 ohm, and every one
-       of them lies above the 50 ohm figure at every corner.
+       at 35 ohm, 70 ohm and 50 +/- j25 ohm beside NF at 50 ohm. On the
+       extracted core (``signoff sim signoff/cicada.toml noise`` at each
+       corner) NF at 35 ohm, 70 ohm and 50 - j25 ohm lies above the 50 ohm
+       figure everywhere. NF at 50 + j25 ohm lies 0.004 to 0.06 dB below it
+       at tt, ss_cold and ff_cold, so the noise optimum sits slightly on the
+       inductive side of 50 ohm, and within 0.06 dB of it.
    * - R2
      - ngspice runs the source resistor at the corner temperature, so at
        85 C a true 4.5 dB reads about 0.35 dB wrong.
@@ -50,10 +54,12 @@ stated otherwise.
        0.92 GHz with a Q near 29. Every drain current returns through VDD, so
        the supply impedance pulls the gain step down to about 10.2 dB.
      - serious
-     - About 150 pF of nfet_01v8 gate capacitance behind a 2.2 ohm poly
-       damping resistor, in parallel with 20 pF of MIM, inside the core.
-       The supply impedance is 2.8 ohm or less from 1 to 4 GHz at every
-       corner.
+     - About 150 pF of nfet_01v8 gate capacitance behind a poly damping
+       resistor, in parallel with 20 pF of MIM, inside the core. The damping
+       is 1.8 to 2.5 ohm with the resistor's contacts and the bank's channel,
+       of which 0.47 ohm is simulated (case b1). The simulated supply
+       impedance on the extracted core is 1.18 ohm or less from 1 to 4 GHz
+       at every corner.
      - The sparam testbench prints zvdd_max_ohm from 1 to 4 GHz beside mu.
        Rows gain_step, mode_step, mu_hg and mu_lg at every corner.
    * - R4
@@ -73,8 +79,9 @@ stated otherwise.
      - serious
      - The mirror ratio is taken from the typical operating point and not
        from the width ratio alone. At 1:35 by width (MB 4 fingers, M1 140
-       fingers of 2 um) the tran testbench gives 3.41 mA at tt, so the excess
-       predicted by hand is not seen in the kit's models.
+       fingers of 2 um) the tran testbench gives 3.41 mA at tt, on the
+       schematic and on the extracted core alike, so the excess predicted by
+       hand is not seen in the kit's models.
      - Row power at tt. The tran testbench prints i_m1_ma beside power_mw.
    * - S1
      - If the testbench tunes the gate coil in every run, S11 can pass at

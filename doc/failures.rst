@@ -80,6 +80,8 @@ ohm that the gain step budget allows. Above the bond-wire resonance the
 damping resistor sets the supply impedance, and the high-resistance corner
 raises it. The resistor is now 2.2 ohm (W = 24 um), which gives 2.82 ohm at
 ss_hot and still damps the 0.4 GHz resonance of the bank with the bond wire.
+The resistor was later redrawn with its contacts and the bank's channel
+counted (section 13).
 
 9. Stale device cells in the layout folder
 ==========================================
