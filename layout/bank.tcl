@@ -27,21 +27,6 @@ set bank_mim_row    26.6
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-proc bank_paint {layer llx lly urx ury} {
-    box ${llx}um ${lly}um ${urx}um ${ury}um
-    paint $layer
-}
-
-# The kit's MIM array carries the FIXED_BBOX of one unit, so it lands off
-# the box. Every device is moved to put its drawn lower-left corner at x y.
-proc bank_place {device name params x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::$device $name {*}$params
-    select cell $name
-    move to ${x}um ${y}um
-    select clear
-}
-
 # Frame of one layer between two insets from the block edge. Contact
 # layers get their side strips shortened so that no cut array bends.
 proc bank_frame {layer outer inner {gap 0}} {
@@ -49,10 +34,10 @@ proc bank_frame {layer outer inner {gap 0}} {
     set right [expr {$bank_width - $outer}]
     set top   [expr {$bank_height - $outer}]
     set side  [expr {$gap > 0 ? $inner + $gap : $outer}]
-    bank_paint $layer $outer $outer $right $inner
-    bank_paint $layer $outer [expr {$bank_height - $inner}] $right $top
-    bank_paint $layer $outer $side $inner [expr {$bank_height - $side}]
-    bank_paint $layer [expr {$bank_width - $inner}] $side $right \
+    core_paint $layer $outer $outer $right $inner
+    core_paint $layer $outer [expr {$bank_height - $inner}] $right $top
+    core_paint $layer $outer $side $inner [expr {$bank_height - $side}]
+    core_paint $layer [expr {$bank_width - $inner}] $side $right \
         [expr {$bank_height - $side}]
 }
 
@@ -82,7 +67,7 @@ proc draw_bank {} {
     set row 0
     foreach name {MC1A MC1B MC2A MC2B MC3A MC3B} {
         set y [expr {$bank_mos_y + $row * $bank_row_pitch}]
-        bank_place sky130_fd_pr__nfet_01v8 $name $p \
+        core_device sky130_fd_pr__nfet_01v8 $name $p \
             [expr {$bank_mos_x - 0.69}] [expr {$y - 13.55}]
         lappend rows $y
         incr row
@@ -95,10 +80,10 @@ proc draw_bank {} {
     set p [sky130::sky130_fd_pr__res_generic_po_defaults]
     dict set p w 28; dict set p l 1.65; dict set p nx 3; dict set p m 2
     dict set p guard 0
-    bank_place sky130_fd_pr__res_generic_po RD $p $bank_res_x $bank_res_y
+    core_device sky130_fd_pr__res_generic_po RD $p $bank_res_x $bank_res_y
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set p w 25; dict set p l 25; dict set p nx 4; dict set p ny 4
-    bank_place sky130_fd_pr__cap_mim_m3_1 CVD $p $bank_mim_x $bank_mim_y
+    core_device sky130_fd_pr__cap_mim_m3_1 CVD $p $bank_mim_x $bank_mim_y
 
     # Substrate tap ring
     bank_frame psubdiff      0.3   0.9
@@ -112,19 +97,19 @@ proc draw_bank {} {
 
     # Row guard rings to the tap ring, locali under the trunks
     foreach y $rows {
-        bank_paint locali 0.35 [expr {$y - 0.3}] [expr {$bank_mos_x - 0.4}] \
+        core_paint locali 0.35 [expr {$y - 0.3}] [expr {$bank_mos_x - 0.4}] \
             [expr {$y + 0.3}]
-        bank_paint locali [expr {$mos_right + 0.4}] [expr {$y - 0.3}] \
+        core_paint locali [expr {$mos_right + 0.4}] [expr {$y - 0.3}] \
             [expr {$w - 0.35}] [expr {$y + 0.3}]
     }
 
     # Gate buses, bank
     for {set k 0} {$k <= 6} {incr k} {
         set y [expr {$bank_mos_y - 13.91 + $k * $bank_row_pitch}]
-        bank_paint metal1 $bus_left $y $bus_right [expr {$y + 1.25}]
-        bank_paint metal2 $bus_left [expr {$y - 0.36}] $bus_right \
+        core_paint metal1 $bus_left $y $bus_right [expr {$y + 1.25}]
+        core_paint metal2 $bus_left [expr {$y - 0.36}] $bus_right \
             [expr {$y + 1.61}]
-        bank_paint via1 [expr {$bus_left + 0.3}] [expr {$y + 0.15}] \
+        core_paint via1 [expr {$bus_left + 0.3}] [expr {$y + 0.15}] \
             [expr {$bus_right - 0.3}] [expr {$y + 1.1}]
     }
 
@@ -132,44 +117,44 @@ proc draw_bank {} {
     set bottom [expr {$bank_mos_y - 13.91}]
     set top    [expr {$bottom + 6 * $bank_row_pitch + 1.25}]
     foreach x $bank_trunk {
-        bank_paint metal1 $x $bottom [expr {$x + 6}] $top
-        bank_paint metal2 $x [expr {$bottom - 0.36}] [expr {$x + 6}] \
+        core_paint metal1 $x $bottom [expr {$x + 6}] $top
+        core_paint metal2 $x [expr {$bottom - 0.36}] [expr {$x + 6}] \
             [expr {$top + 0.36}]
-        bank_paint via1 [expr {$x + 0.3}] [expr {$bottom + 0.2}] \
+        core_paint via1 [expr {$x + 0.3}] [expr {$bottom + 0.2}] \
             [expr {$x + 5.7}] [expr {$top - 0.2}]
     }
 
     # Source and drain straps, vss
     foreach y $rows {
-        bank_paint metal2 $bank_mos_x [expr {$y - 11.84}] $mos_right \
+        core_paint metal2 $bank_mos_x [expr {$y - 11.84}] $mos_right \
             [expr {$y + 11.84}]
         for {set j 0} {$j <= 16} {incr j} {
             set x [expr {$bank_mos_x + 0.145 + $j * $bank_finger}]
-            bank_paint metal1 [expr {$x - 0.16}] [expr {$y - 11.75}] \
+            core_paint metal1 [expr {$x - 0.16}] [expr {$y - 11.75}] \
                 [expr {$x + 0.16}] [expr {$y + 11.75}]
-            bank_paint via1 [expr {$x - 0.13}] [expr {$y - 11.7}] \
+            core_paint via1 [expr {$x - 0.13}] [expr {$y - 11.7}] \
                 [expr {$x + 0.13}] [expr {$y + 11.7}]
         }
-        bank_paint via2 [expr {$bank_mos_x + 0.8}] [expr {$y - 11.6}] \
+        core_paint via2 [expr {$bank_mos_x + 0.8}] [expr {$y - 11.6}] \
             [expr {$bank_mim_x - 0.5}] [expr {$y + 11.6}]
-        bank_paint via2 [expr {$mim_right + 0.5}] [expr {$y - 11.6}] \
+        core_paint via2 [expr {$mim_right + 0.5}] [expr {$y - 11.6}] \
             [expr {$mos_right - 0.8}] [expr {$y + 11.6}]
     }
 
     # Bottom plate sheet, vss
     set mim_top [expr {$bank_mim_y + 105.8}]
-    bank_paint metal3 0 0 [expr {$bank_mim_x + 0.05}] $h
-    bank_paint metal3 [expr {$mim_right - 0.05}] 0 $w $h
-    bank_paint metal3 0 0 $w [expr {$bank_mim_y + 0.65}]
-    bank_paint metal3 0 [expr {$mim_top - 0.05}] $w $h
+    core_paint metal3 0 0 [expr {$bank_mim_x + 0.05}] $h
+    core_paint metal3 [expr {$mim_right - 0.05}] 0 $w $h
+    core_paint metal3 0 0 $w [expr {$bank_mim_y + 0.65}]
+    core_paint metal3 0 [expr {$mim_top - 0.05}] $w $h
     foreach c {0 1 2} {
         set x [expr {$bank_mim_x + 26.81 + $c * $bank_mim_col}]
-        bank_paint metal3 $x [expr {$bank_mim_y + 0.6}] [expr {$x + 1.3}] \
+        core_paint metal3 $x [expr {$bank_mim_y + 0.6}] [expr {$x + 1.3}] \
             $mim_top
     }
     foreach r {0 1 2} {
         set y [expr {$bank_mim_y + 25.95 + $r * $bank_mim_row}]
-        bank_paint metal3 $bank_mim_x $y $mim_right [expr {$y + 1.3}]
+        core_paint metal3 $bank_mim_x $y $mim_right [expr {$y + 1.3}]
     }
 
     # Damping resistor heads, vdd outside and bank between the rows
@@ -182,24 +167,24 @@ proc draw_bank {} {
     erase metal3
     foreach {y0 y1} [list $vdd_low [expr {$vdd_low + 2.045}] \
             $bank_low $bank_top $vdd_high [expr {$vdd_high + 2.045}]] {
-        bank_paint metal1 [expr {$bank_res_x + 0.02}] $y0 \
+        core_paint metal1 [expr {$bank_res_x + 0.02}] $y0 \
             [expr {$res_right - 0.02}] $y1
     }
-    bank_paint via1 [expr {$bank_res_x + 0.3}] [expr {$vdd_low + 0.25}] \
+    core_paint via1 [expr {$bank_res_x + 0.3}] [expr {$vdd_low + 0.25}] \
         [expr {$res_right - 0.3}] [expr {$vdd_low + 1.8}]
-    bank_paint via1 [expr {$bank_res_x + 0.3}] [expr {$bank_low + 0.25}] \
+    core_paint via1 [expr {$bank_res_x + 0.3}] [expr {$bank_low + 0.25}] \
         [expr {$res_right - 0.3}] [expr {$bank_top - 0.25}]
-    bank_paint metal2 [expr {$bank_res_x - 0.1}] [expr {$bank_low - 0.105}] \
+    core_paint metal2 [expr {$bank_res_x - 0.1}] [expr {$bank_low - 0.105}] \
         [expr {$res_right + 0.1}] [expr {$bank_top + 0.105}]
 
     # Lower head supply stack, vdd
     set y [expr {$vdd_low - 0.1}]
     foreach layer {metal2 metal3} {
-        bank_paint $layer [expr {$bank_res_x - 0.1}] $y \
+        core_paint $layer [expr {$bank_res_x - 0.1}] $y \
             [expr {$res_right + 0.1}] [expr {$y + 2.25}]
     }
     foreach layer {via2 via3} {
-        bank_paint $layer [expr {$bank_res_x + 0.3}] [expr {$y + 0.35}] \
+        core_paint $layer [expr {$bank_res_x + 0.3}] [expr {$y + 0.35}] \
             [expr {$res_right - 0.3}] [expr {$y + 1.9}]
     }
 
@@ -208,46 +193,46 @@ proc draw_bank {} {
     # gate bus on metal2 risers between them.
     set y   [expr {$vdd_high - 0.05}]
     set bus [expr {$bank_mos_y - 13.91}]
-    bank_paint metal3 [expr {$bank_res_x - 0.1}] $y [expr {$res_right + 0.1}] \
+    core_paint metal3 [expr {$bank_res_x - 0.1}] $y [expr {$res_right + 0.1}] \
         [expr {$y + 1.775}]
-    bank_paint via3 [expr {$bank_res_x + 0.3}] [expr {$y + 0.35}] \
+    core_paint via3 [expr {$bank_res_x + 0.3}] [expr {$y + 0.35}] \
         [expr {$res_right - 0.3}] [expr {$y + 1.45}]
     for {set i 0} {$i < 12} {incr i} {
         set x [expr {$bank_res_x + 0.02 + $i * $bank_res_tap}]
-        bank_paint metal2 $x $y [expr {$x + 4.19}] [expr {$y + 1.775}]
+        core_paint metal2 $x $y [expr {$x + 4.19}] [expr {$y + 1.775}]
         foreach layer {via1 via2} {
-            bank_paint $layer [expr {$x + 0.25}] [expr {$y + 0.35}] \
+            core_paint $layer [expr {$x + 0.25}] [expr {$y + 0.35}] \
                 [expr {$x + 3.94}] [expr {$y + 1.45}]
         }
         if {$i > 0} {
-            bank_paint metal2 [expr {$x - 2.8}] $bank_top [expr {$x - 0.3}] $bus
+            core_paint metal2 [expr {$x - 2.8}] $bank_top [expr {$x - 0.3}] $bus
         }
     }
 
     # Top plates and supply bus, vdd
-    bank_paint metal4 55.0 0 [expr {$w - 0.5}] 18.5
-    bank_paint metal4 0.5 7.0 [expr {$w - 0.5}] 18.5
+    core_paint metal4 55.0 0 [expr {$w - 0.5}] 18.5
+    core_paint metal4 0.5 7.0 [expr {$w - 0.5}] 18.5
     foreach c {0 1 2 3} {
         set x [expr {$bank_mim_x + 0.395 + $c * $bank_mim_col}]
-        bank_paint metal4 $x 18.0 [expr {$x + 24.61}] \
+        core_paint metal4 $x 18.0 [expr {$x + 24.61}] \
             [expr {$bank_mim_y + 1.195}]
         foreach r {0 1 2} {
             set y [expr {$bank_mim_y + 25.405 + $r * $bank_mim_row}]
-            bank_paint metal4 $x $y [expr {$x + 24.61}] [expr {$y + 2.39}]
+            core_paint metal4 $x $y [expr {$x + 24.61}] [expr {$y + 2.39}]
         }
     }
 
     # Supply pins
-    bank_paint metal4 0.5 0 53.5 6.5
-    bank_paint via3   1.0 1.0 53.0 6.0
-    bank_paint via4   1.5 0.5 52.5 5.5
-    bank_paint via4   58.0 0.5 [expr {$w - 2.0}] 5.5
+    core_paint metal4 0.5 0 53.5 6.5
+    core_paint via3   1.0 1.0 53.0 6.0
+    core_paint via4   1.5 0.5 52.5 5.5
+    core_paint via4   58.0 0.5 [expr {$w - 2.0}] 5.5
     set pins [dict create \
         vss [list [list metal5 1.0 0.0 53.0 6.0]] \
         vdd [list [list metal5 57.0 0.0 [expr {$w - 1.0}] 6.0]]]
     dict for {net rects} $pins {
         lassign [lindex $rects 0] layer llx lly urx ury
-        bank_paint $layer $llx $lly $urx $ury
+        core_paint $layer $llx $lly $urx $ury
         label $net c $layer
     }
     box ${bus_left}um 20um [expr {$bus_left + 6}]um 26um

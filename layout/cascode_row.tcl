@@ -2,25 +2,8 @@
 # cascode_row.tcl   cascode row, split devices and gate bypass caps
 # ============================================================================
 
-proc cascode_row_box {x0 y0 x1 y1} {
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-}
-
-proc cascode_row_paint {layer x0 y0 x1 y1} {
-    cascode_row_box $x0 $y0 $x1 $y1
-    paint $layer
-}
-
 proc cascode_row_pin {layer x0 y0 x1 y1} {
     list $layer {*}[lmap value [list $x0 $y0 $x1 $y1] {format %.2f $value}]
-}
-
-proc cascode_row_place {device name params x y} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$params
-    select cell $name
-    move to [format %.3fum $x] [format %.3fum $y]
-    select clear
 }
 
 proc draw_cascode_row {} {
@@ -87,7 +70,7 @@ proc draw_cascode_row {} {
     foreach segment $segments {
         lassign $segment kind gate drain
         set sx [expr {$x0 + $index * $pitch}]
-        cascode_row_place sky130_fd_pr__nfet_01v8 $kind$index $mos $sx $yd
+        core_device sky130_fd_pr__nfet_01v8 $kind$index $mos $sx $yd
 
         # Even strips, both ends included, are sources so that neighbouring
         # segments face each other with casc.
@@ -95,25 +78,25 @@ proc draw_cascode_row {} {
         for {set k 0} {$k <= $nf} {incr k} {
             set cx [expr {$sx + $k * $finger}]
             if {$k % 2 == 0} {
-                cascode_row_paint m1   [expr {$cx + 0.03}] [expr {$yd - 0.30}] [expr {$cx + 0.26}] [expr {$yd + 0.50}]
-                cascode_row_paint m1   [expr {$cx - 0.16}] 0.40 [expr {$cx + 0.45}] [expr {$yd - 0.25}]
-                cascode_row_paint via1 [expr {$cx - 0.06}] 0.50 [expr {$cx + 0.35}] 3.30
+                core_paint m1   [expr {$cx + 0.03}] [expr {$yd - 0.30}] [expr {$cx + 0.26}] [expr {$yd + 0.50}]
+                core_paint m1   [expr {$cx - 0.16}] 0.40 [expr {$cx + 0.45}] [expr {$yd - 0.25}]
+                core_paint via1 [expr {$cx - 0.06}] 0.50 [expr {$cx + 0.35}] 3.30
             } else {
-                cascode_row_paint m1   [expr {$cx + 0.03}] [expr {$yd + 2.40}] [expr {$cx + 0.26}] [expr {$yd + 2.65}]
-                cascode_row_paint m1   [expr {$cx - 0.16}] [expr {$yd + 2.60}] [expr {$cx + 0.45}] [expr {$dy1 - 0.10}]
-                cascode_row_paint via1 [expr {$cx - 0.06}] [expr {$dy0 + 0.20}] [expr {$cx + 0.35}] [expr {$dy1 - 0.20}]
+                core_paint m1   [expr {$cx + 0.03}] [expr {$yd + 2.40}] [expr {$cx + 0.26}] [expr {$yd + 2.65}]
+                core_paint m1   [expr {$cx - 0.16}] [expr {$yd + 2.60}] [expr {$cx + 0.45}] [expr {$dy1 - 0.10}]
+                core_paint via1 [expr {$cx - 0.06}] [expr {$dy0 + 0.20}] [expr {$cx + 0.35}] [expr {$dy1 - 0.20}]
             }
         }
 
         # Gate straps and end links
-        cascode_row_paint li [expr {$sx - 0.34}] [expr {$yd - 0.25}] [expr {$sx + 9.27}] [expr {$yd + 0.25}]
-        cascode_row_paint li [expr {$sx - 0.34}] [expr {$yd + 2.63}] [expr {$sx + 9.27}] [expr {$yd + 3.13}]
+        core_paint li [expr {$sx - 0.34}] [expr {$yd - 0.25}] [expr {$sx + 9.27}] [expr {$yd + 0.25}]
+        core_paint li [expr {$sx - 0.34}] [expr {$yd + 2.63}] [expr {$sx + 9.27}] [expr {$yd + 3.13}]
         lassign [dict get $rows $gate] gy0 gy1
         foreach lx [list [expr {$sx - 0.38}] [expr {$sx + 9.05}]] {
-            cascode_row_paint m1   $lx [expr {$yd - 0.05}] [expr {$lx + 0.26}] [expr {$gy1 - 0.10}]
-            cascode_row_paint mcon [expr {$lx + 0.04}] [expr {$yd + 0.04}] [expr {$lx + 0.21}] [expr {$yd + 0.21}]
-            cascode_row_paint mcon [expr {$lx + 0.04}] [expr {$yd + 2.72}] [expr {$lx + 0.21}] [expr {$yd + 2.89}]
-            cascode_row_paint via1 $lx [expr {$gy0 + 0.20}] [expr {$lx + 0.26}] [expr {$gy1 - 0.20}]
+            core_paint m1   $lx [expr {$yd - 0.05}] [expr {$lx + 0.26}] [expr {$gy1 - 0.10}]
+            core_paint mcon [expr {$lx + 0.04}] [expr {$yd + 0.04}] [expr {$lx + 0.21}] [expr {$yd + 0.21}]
+            core_paint mcon [expr {$lx + 0.04}] [expr {$yd + 2.72}] [expr {$lx + 0.21}] [expr {$yd + 2.89}]
+            core_paint via1 $lx [expr {$gy0 + 0.20}] [expr {$lx + 0.26}] [expr {$gy1 - 0.20}]
         }
         incr index
     }
@@ -123,46 +106,46 @@ proc draw_cascode_row {} {
     # ------------------------------------------------------------------------
     dict for {net span} $rows {
         lassign $span ry0 ry1
-        cascode_row_paint m2   $mx0 $ry0 $mx1 $ry1
-        cascode_row_paint via2 [expr {$mx0 + 0.20}] [expr {$ry0 + 0.10}] [expr {$mx1 - 0.20}] [expr {$ry1 - 0.10}]
+        core_paint m2   $mx0 $ry0 $mx1 $ry1
+        core_paint via2 [expr {$mx0 + 0.20}] [expr {$ry0 + 0.10}] [expr {$mx1 - 0.20}] [expr {$ry1 - 0.10}]
         if {$net eq "out"} {
-            cascode_row_paint m3   $mx0 $ry0 $width $ry1
-            cascode_row_paint m4   $mx0 $ry0 $width $ry1
-            cascode_row_paint via3 [expr {$mx0 + 0.20}] [expr {$ry0 + 0.10}] [expr {$mx1 - 0.20}] [expr {$ry1 - 0.10}]
+            core_paint m3   $mx0 $ry0 $width $ry1
+            core_paint m4   $mx0 $ry0 $width $ry1
+            core_paint via3 [expr {$mx0 + 0.20}] [expr {$ry0 + 0.10}] [expr {$mx1 - 0.20}] [expr {$ry1 - 0.10}]
         } else {
-            cascode_row_paint m3   0 $ry0 [expr {$width - 4.00}] $ry1
-            cascode_row_paint m4   0 $ry0 4.00 $ry1
-            cascode_row_paint via3 0.10 [expr {$ry0 + 0.10}] 3.90 [expr {$ry1 - 0.10}]
+            core_paint m3   0 $ry0 [expr {$width - 4.00}] $ry1
+            core_paint m4   0 $ry0 4.00 $ry1
+            core_paint via3 0.10 [expr {$ry0 + 0.10}] 3.90 [expr {$ry1 - 0.10}]
         }
     }
 
     foreach layer {m2 m3 m4} {
-        cascode_row_paint $layer [expr {$x0 - 0.40}] 0 [expr {$xend + 0.40}] 3.50
+        core_paint $layer [expr {$x0 - 0.40}] 0 [expr {$xend + 0.40}] 3.50
     }
-    cascode_row_paint via2 [expr {$x0 - 0.20}] 0.20 [expr {$xend + 0.20}] 3.30
-    cascode_row_paint via3 [expr {$x0 - 0.20}] 0.20 [expr {$xend + 0.20}] 3.30
+    core_paint via2 [expr {$x0 - 0.20}] 0.20 [expr {$xend + 0.20}] 3.30
+    core_paint via3 [expr {$x0 - 0.20}] 0.20 [expr {$xend + 0.20}] 3.30
 
     # ------------------------------------------------------------------------
     # Substrate ring
     # ------------------------------------------------------------------------
     foreach layer {psd li} {
-        cascode_row_paint $layer $rx0 4.10 $rx1 4.55
-        cascode_row_paint $layer $rx0 22.30 $rx1 22.90
-        cascode_row_paint $layer $rx0 4.10 [expr {$rx0 + 0.45}] 22.90
-        cascode_row_paint $layer [expr {$rx1 - 0.45}] 4.10 $rx1 22.90
+        core_paint $layer $rx0 4.10 $rx1 4.55
+        core_paint $layer $rx0 22.30 $rx1 22.90
+        core_paint $layer $rx0 4.10 [expr {$rx0 + 0.45}] 22.90
+        core_paint $layer [expr {$rx1 - 0.45}] 4.10 $rx1 22.90
     }
-    cascode_row_paint psc [expr {$rx0 + 0.14}] 4.24 [expr {$rx1 - 0.14}] 4.41
-    cascode_row_paint psc [expr {$rx0 + 0.14}] 22.44 [expr {$rx1 - 0.14}] 22.76
-    cascode_row_paint psc [expr {$rx0 + 0.14}] 4.24 [expr {$rx0 + 0.31}] 22.76
-    cascode_row_paint psc [expr {$rx1 - 0.31}] 4.24 [expr {$rx1 - 0.14}] 22.76
+    core_paint psc [expr {$rx0 + 0.14}] 4.24 [expr {$rx1 - 0.14}] 4.41
+    core_paint psc [expr {$rx0 + 0.14}] 22.44 [expr {$rx1 - 0.14}] 22.76
+    core_paint psc [expr {$rx0 + 0.14}] 4.24 [expr {$rx0 + 0.31}] 22.76
+    core_paint psc [expr {$rx1 - 0.31}] 4.24 [expr {$rx1 - 0.14}] 22.76
 
     # Top side up to metal3
-    cascode_row_paint m1   [expr {$rx0 + 0.40}] 22.38 [expr {$rx1 - 0.40}] 22.82
-    cascode_row_paint mcon [expr {$rx0 + 0.50}] 22.50 [expr {$rx1 - 0.50}] 22.70
-    cascode_row_paint m2   [expr {$rx0 + 0.40}] 22.35 [expr {$rx1 - 0.40}] 22.85
-    cascode_row_paint via1 [expr {$rx0 + 0.60}] 22.45 [expr {$rx1 - 0.60}] 22.75
-    cascode_row_paint via2 [expr {$rx0 + 0.70}] 22.45 [expr {$rx1 - 0.70}] 22.75
-    cascode_row_paint m3   [expr {$rx0 + 0.40}] 22.30 $width 23.00
+    core_paint m1   [expr {$rx0 + 0.40}] 22.38 [expr {$rx1 - 0.40}] 22.82
+    core_paint mcon [expr {$rx0 + 0.50}] 22.50 [expr {$rx1 - 0.50}] 22.70
+    core_paint m2   [expr {$rx0 + 0.40}] 22.35 [expr {$rx1 - 0.40}] 22.85
+    core_paint via1 [expr {$rx0 + 0.60}] 22.45 [expr {$rx1 - 0.60}] 22.75
+    core_paint via2 [expr {$rx0 + 0.70}] 22.45 [expr {$rx1 - 0.70}] 22.75
+    core_paint m3   [expr {$rx0 + 0.40}] 22.30 $width 23.00
 
     # ------------------------------------------------------------------------
     # Bypass caps
@@ -174,24 +157,24 @@ proc draw_cascode_row {} {
     set index 0
     foreach net $caps {
         set ux [expr {$index * $unit}]
-        cascode_row_place sky130_fd_pr__cap_mim_m3_1 C$index $mim $ux $ycap
+        core_device sky130_fd_pr__cap_mim_m3_1 C$index $mim $ux $ycap
 
         # Top plate down to its row
         lassign [dict get $rows $net] ry0 ry1
-        cascode_row_paint m4   [expr {$ux + 7.70}] [expr {$ry0 + 0.10}] [expr {$ux + 17.70}] [expr {$ycap + 0.40}]
-        cascode_row_paint via3 [expr {$ux + 7.80}] [expr {$ry0 + 0.20}] [expr {$ux + 17.60}] [expr {$ry1 - 0.20}]
+        core_paint m4   [expr {$ux + 7.70}] [expr {$ry0 + 0.10}] [expr {$ux + 17.70}] [expr {$ycap + 0.40}]
+        core_paint via3 [expr {$ux + 7.80}] [expr {$ry0 + 0.20}] [expr {$ux + 17.60}] [expr {$ry1 - 0.20}]
 
         # Bottom plate contact widened and taken down to the ring
         set bx1 [expr {min($ux + 27.60, $width)}]
-        cascode_row_paint m4   [expr {$ux + 25.60}] 22.30 $bx1 [expr {$ycap + 25.34}]
-        cascode_row_paint via3 [expr {$ux + 25.70}] 22.40 [expr {$bx1 - 0.10}] 22.90
+        core_paint m4   [expr {$ux + 25.60}] 22.30 $bx1 [expr {$ycap + 25.34}]
+        core_paint via3 [expr {$ux + 25.70}] 22.40 [expr {$bx1 - 0.10}] 22.90
 
         # Magic does not stack via4 on the cap's own top plate contact, so vdd
         # reaches metal5 on the strap below the unit.
         if {$net eq "vdd"} {
-            cascode_row_paint via4 [expr {$ux + 8.00}] 16.00 [expr {$ux + 17.40}] 23.80
+            core_paint via4 [expr {$ux + 8.00}] 16.00 [expr {$ux + 17.40}] 23.80
         } else {
-            cascode_row_paint via4 [expr {$ux + 25.75}] [expr {$ycap + 0.50}] [expr {$ux + 27.45}] [expr {$ycap + 24.90}]
+            core_paint via4 [expr {$ux + 25.75}] [expr {$ycap + 0.50}] [expr {$ux + 27.45}] [expr {$ycap + 24.90}]
         }
         incr index
     }
@@ -200,8 +183,8 @@ proc draw_cascode_row {} {
     set split [expr {[lsearch $caps vdd] * $unit}]
     set vss5  [list 0 $ycap [expr {$split - 0.20}] $height]
     set vdd5  [list [expr {$split + 1.40}] 15.50 $width $height]
-    cascode_row_paint m5 {*}$vss5
-    cascode_row_paint m5 {*}$vdd5
+    core_paint m5 {*}$vss5
+    core_paint m5 {*}$vdd5
 
     # ------------------------------------------------------------------------
     # Pins
@@ -219,7 +202,7 @@ proc draw_cascode_row {} {
 
     dict for {net rects} $pins {
         foreach rect $rects {
-            cascode_row_box {*}[lrange $rect 1 end]
+            core_box {*}[lrange $rect 1 end]
             label $net c [lindex $rect 0]
         }
     }

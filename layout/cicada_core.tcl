@@ -6,6 +6,33 @@
 # and returns its pins as a dict: net -> list of {layer llx lly urx ury} in um.
 
 if {[catch {
+# ----------------------------------------------------------------------------
+# Drawing helpers, shared by the blocks
+# ----------------------------------------------------------------------------
+# Coordinates are in um, snapped to the 0.005 um grid.
+proc core_um {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc core_box {llx lly urx ury} {
+    box [core_um $llx]um [core_um $lly]um [core_um $urx]um [core_um $ury]um
+}
+
+proc core_paint {layer llx lly urx ury} {
+    core_box $llx $lly $urx $ury
+    paint $layer
+}
+
+# The kit's MIM array carries the FIXED_BBOX of one unit, so it lands off
+# the box. Every device is moved to put its drawn lower-left corner at x y.
+proc core_device {device name params x y} {
+    box [core_um $x]um [core_um $y]um [core_um $x]um [core_um $y]um
+    magic::gencell sky130::$device $name {*}$params
+    select cell $name
+    move to [core_um $x]um [core_um $y]um
+    select clear
+}
+
 set here [file dirname [file normalize [info script]]]
 source [file join $here input_row.tcl]
 source [file join $here cascode_row.tcl]
@@ -18,11 +45,6 @@ proc build_block {cell draw} {
     select top cell
     set size [box size]
     return [list $pins [expr {[lindex $size 0] / 200.0}] [expr {[lindex $size 1] / 200.0}]]
-}
-
-proc core_paint {layer llx lly urx ury} {
-    box ${llx}um ${lly}um ${urx}um ${ury}um
-    paint $layer
 }
 
 proc core_place {cell x y} {
@@ -63,7 +85,6 @@ proc core_port {name pin edge_x} {
     lassign $pin layer llx lly urx ury
     if {$edge_x < $llx} {set llx $edge_x} else {set urx $edge_x}
     core_paint $layer $llx $lly $urx $ury
-    box ${llx}um ${lly}um ${urx}um ${ury}um
     label $name c $layer
 }
 

@@ -6,23 +6,13 @@
 # Helpers
 # ----------------------------------------------------------------------------
 
-proc input_row_um {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc input_row_paint {layer llx lly urx ury} {
-    box [input_row_um $llx]um [input_row_um $lly]um \
-        [input_row_um $urx]um [input_row_um $ury]um
-    paint $layer
-}
-
 proc input_row_width {nf} {
     return [expr {0.48 * $nf + 0.29}]
 }
 
 proc input_row_nfet {name x y nf} {
-    set x [input_row_um $x]
-    set y [input_row_um $y]
+    set x [core_um $x]
+    set y [core_um $y]
     box ${x}um ${y}um ${x}um ${y}um
     set parameters [sky130::sky130_fd_pr__nfet_01v8_defaults]
     dict set parameters w     2
@@ -33,8 +23,8 @@ proc input_row_nfet {name x y nf} {
 }
 
 proc input_row_mim {name x y} {
-    set x [input_row_um $x]
-    set y [input_row_um $y]
+    set x [core_um $x]
+    set y [core_um $y]
     box ${x}um ${y}um ${x}um ${y}um
     set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set parameters w  25
@@ -52,18 +42,18 @@ proc input_row_gate_bars {x yc nf} {
     foreach side {1 -1} {
         set outer [expr {$yc + $side * 1.44}]
         set inner [expr {$yc + $side * 1.11}]
-        input_row_paint poly $left [expr {min($inner, $outer)}] \
+        core_paint poly $left [expr {min($inner, $outer)}] \
             $right [expr {max($inner, $outer)}]
         set low  [expr {$yc + ($side > 0 ? 1.19 : -1.36)}]
         set high [expr {$low + 0.17}]
         for {set finger 0} {$finger < $nf} {incr finger} {
             set gate [expr {$x + 0.385 + 0.48 * $finger}]
-            input_row_paint pc   [expr {$gate - 0.085}] $low [expr {$gate + 0.085}] $high
-            input_row_paint mcon [expr {$gate - 0.085}] $low [expr {$gate + 0.085}] $high
+            core_paint pc   [expr {$gate - 0.085}] $low [expr {$gate + 0.085}] $high
+            core_paint mcon [expr {$gate - 0.085}] $low [expr {$gate + 0.085}] $high
         }
-        input_row_paint li $left $low $right $high
+        core_paint li $left $low $right $high
         set m1low  [expr {$yc + ($side > 0 ? 1.16 : -1.62)}]
-        input_row_paint m1 $left $m1low $right [expr {$m1low + 0.46}]
+        core_paint m1 $left $m1low $right [expr {$m1low + 0.46}]
     }
 }
 
@@ -75,17 +65,17 @@ proc input_row_strip {x k} {
 # Via from a gate bar up to the gate sheet on metal3
 proc input_row_gate_tap {xs yc side} {
     set mid [expr {$yc + $side * 1.39}]
-    input_row_paint via1 [expr {$xs - 0.13}] [expr {$mid - 0.13}] \
+    core_paint via1 [expr {$xs - 0.13}] [expr {$mid - 0.13}] \
         [expr {$xs + 0.13}] [expr {$mid + 0.13}]
-    input_row_paint m2 [expr {$xs - 0.14}] [expr {$mid - 0.2}] \
+    core_paint m2 [expr {$xs - 0.14}] [expr {$mid - 0.2}] \
         [expr {$xs + 0.14}] [expr {$mid + 0.2}]
-    input_row_paint via2 [expr {$xs - 0.14}] [expr {$mid - 0.14}] \
+    core_paint via2 [expr {$xs - 0.14}] [expr {$mid - 0.14}] \
         [expr {$xs + 0.14}] [expr {$mid + 0.14}]
 }
 
 proc input_row_dummy {name x yc} {
     input_row_nfet $name $x [expr {$yc - 1.44}] 2
-    input_row_paint m1 [expr {$x + 0.015}] [expr {$yc - 2.3}] \
+    core_paint m1 [expr {$x + 0.015}] [expr {$yc - 2.3}] \
         [expr {$x + 1.235}] [expr {$yc + 2.3}]
 }
 
@@ -95,18 +85,18 @@ proc input_row_half {name x yc} {
     input_row_gate_bars $x $yc 70
     for {set k 0} {$k <= 70} {incr k} {
         set xs [input_row_strip $x $k]
-        input_row_paint m1 [expr {$xs - 0.13}] [expr {$yc - 1.0}] \
+        core_paint m1 [expr {$xs - 0.13}] [expr {$yc - 1.0}] \
             [expr {$xs + 0.13}] [expr {$yc + 1.0}]
         if {$k % 2 == 0} {
-            input_row_paint via1 [expr {$xs - 0.13}] [expr {$yc + 0.1}] \
+            core_paint via1 [expr {$xs - 0.13}] [expr {$yc + 0.1}] \
                 [expr {$xs + 0.13}] [expr {$yc + 0.9}]
-            input_row_paint m2 [expr {$xs - 0.13}] [expr {$yc + 0.05}] \
+            core_paint m2 [expr {$xs - 0.13}] [expr {$yc + 0.05}] \
                 [expr {$xs + 0.13}] [expr {$yc + 2.8}]
             if {$k > 0 && $k < 70} {input_row_gate_tap $xs $yc -1}
         } else {
-            input_row_paint via1 [expr {$xs - 0.13}] [expr {$yc - 0.9}] \
+            core_paint via1 [expr {$xs - 0.13}] [expr {$yc - 0.9}] \
                 [expr {$xs + 0.13}] [expr {$yc - 0.1}]
-            input_row_paint m2 [expr {$xs - 0.13}] [expr {$yc - 2.8}] \
+            core_paint m2 [expr {$xs - 0.13}] [expr {$yc - 2.8}] \
                 [expr {$xs + 0.13}] [expr {$yc - 0.05}]
             input_row_gate_tap $xs $yc 1
         }
@@ -115,19 +105,18 @@ proc input_row_half {name x yc} {
 
 # Horizontal bus from metal2 up to metal5
 proc input_row_bus {llx lly urx ury} {
-    foreach layer {m2 m3 m4} {input_row_paint $layer $llx $lly $urx $ury}
+    foreach layer {m2 m3 m4} {core_paint $layer $llx $lly $urx $ury}
     foreach via {via2 via3} {
-        input_row_paint $via [expr {$llx + 0.2}] [expr {$lly + 0.2}] \
+        core_paint $via [expr {$llx + 0.2}] [expr {$lly + 0.2}] \
             [expr {$urx - 0.2}] [expr {$ury - 0.2}]
     }
-    input_row_paint via4 [expr {$llx + 0.6}] [expr {$lly + 0.2}] \
+    core_paint via4 [expr {$llx + 0.6}] [expr {$lly + 0.2}] \
         [expr {$urx - 0.2}] [expr {$ury - 0.2}]
 }
 
 proc input_row_label {name rect} {
     lassign $rect layer llx lly urx ury
-    box [input_row_um $llx]um [input_row_um $lly]um \
-        [input_row_um $urx]um [input_row_um $ury]um
+    core_box $llx $lly $urx $ury
     label $name c $layer
 }
 
@@ -168,18 +157,18 @@ proc draw_input_row {} {
     input_row_gate_bars $mb $yc 4
     foreach k {0 2 4} {
         set xs [input_row_strip $mb $k]
-        input_row_paint m1 [expr {$xs - 0.13}] [expr {$yc - 1.62}] \
+        core_paint m1 [expr {$xs - 0.13}] [expr {$yc - 1.62}] \
             [expr {$xs + 0.13}] [expr {$yc + 1.62}]
     }
     foreach k {1 3} {
         set xs [input_row_strip $mb $k]
-        input_row_paint m1 [expr {$xs - 0.13}] [expr {$yc - 1.0}] \
+        core_paint m1 [expr {$xs - 0.13}] [expr {$yc - 1.0}] \
             [expr {$xs + 0.13}] [expr {$yc + 1.0}]
-        input_row_paint via1 [expr {$xs - 0.13}] [expr {$yc - 0.9}] \
+        core_paint via1 [expr {$xs - 0.13}] [expr {$yc - 0.9}] \
             [expr {$xs + 0.13}] [expr {$yc - 0.3}]
-        input_row_paint m2 [expr {$xs - 0.13}] [expr {$yc - 2.25}] \
+        core_paint m2 [expr {$xs - 0.13}] [expr {$yc - 2.25}] \
             [expr {$xs + 0.13}] [expr {$yc - 0.25}]
-        input_row_paint via1 [expr {$xs - 0.13}] [expr {$yc - 2.2}] \
+        core_paint via1 [expr {$xs - 0.13}] [expr {$yc - 2.2}] \
             [expr {$xs + 0.13}] [expr {$yc - 1.9}]
     }
 
@@ -192,96 +181,95 @@ proc draw_input_row {} {
             [list $x0 $bottom [expr {$x0 + 0.5}] $top] \
             [list [expr {$x1 - 0.5}] $bottom $x1 $top]] {
         lassign $strip llx lly urx ury
-        input_row_paint psd $llx $lly $urx $ury
-        input_row_paint li  $llx $lly $urx $ury
-        input_row_paint m1  $llx $lly $urx $ury
+        core_paint psd $llx $lly $urx $ury
+        core_paint li  $llx $lly $urx $ury
+        core_paint m1  $llx $lly $urx $ury
         if {$urx - $llx > $ury - $lly} {
             set mid [expr {($lly + $ury) / 2.0}]
-            input_row_paint psc  [expr {$llx + 0.165}] [expr {$mid - 0.085}] \
+            core_paint psc  [expr {$llx + 0.165}] [expr {$mid - 0.085}] \
                 [expr {$urx - 0.165}] [expr {$mid + 0.085}]
-            input_row_paint mcon [expr {$llx + 0.165}] [expr {$mid - 0.085}] \
+            core_paint mcon [expr {$llx + 0.165}] [expr {$mid - 0.085}] \
                 [expr {$urx - 0.165}] [expr {$mid + 0.085}]
         } else {
             set mid [expr {($llx + $urx) / 2.0}]
-            input_row_paint psc  [expr {$mid - 0.085}] [expr {$lly + 0.165}] \
+            core_paint psc  [expr {$mid - 0.085}] [expr {$lly + 0.165}] \
                 [expr {$mid + 0.085}] [expr {$ury - 0.165}]
-            input_row_paint mcon [expr {$mid - 0.085}] [expr {$lly + 0.165}] \
+            core_paint mcon [expr {$mid - 0.085}] [expr {$lly + 0.165}] \
                 [expr {$mid + 0.085}] [expr {$ury - 0.165}]
         }
     }
 
     # Ring tap up to the vss lane
-    input_row_paint m1 $x0 [expr {$top - 0.5}] [expr {$x0 + 0.8}] [expr {$top + 1.4}]
+    core_paint m1 $x0 [expr {$top - 0.5}] [expr {$x0 + 0.8}] [expr {$top + 1.4}]
     foreach layer {m2 m3} {
-        input_row_paint $layer $x0 [expr {$top + 0.5}] [expr {$x0 + 0.8}] [expr {$top + 1.3}]
+        core_paint $layer $x0 [expr {$top + 0.5}] [expr {$x0 + 0.8}] [expr {$top + 1.3}]
     }
     foreach via {via1 via2 via3} {
-        input_row_paint $via [expr {$x0 + 0.1}] [expr {$top + 0.6}] \
+        core_paint $via [expr {$x0 + 0.1}] [expr {$top + 0.6}] \
             [expr {$x0 + 0.7}] [expr {$top + 1.2}]
     }
 
     # Gate sheet over the row, clear of the mirror tap
     set xmb [input_row_strip $mb 2]
-    input_row_paint m3 [expr {$x0 - 3.0}] [expr {$yc - 1.7}] [expr {$m1b + $half}] [expr {$yc + 1.7}]
-    box [input_row_um [expr {$xmb - 0.8}]]um [input_row_um [expr {$yc - 0.8}]]um \
-        [input_row_um [expr {$xmb + 0.8}]]um [input_row_um [expr {$yc + 0.8}]]um
+    core_paint m3 [expr {$x0 - 3.0}] [expr {$yc - 1.7}] [expr {$m1b + $half}] [expr {$yc + 1.7}]
+    core_box [expr {$xmb - 0.8}] [expr {$yc - 0.8}] [expr {$xmb + 0.8}] [expr {$yc + 0.8}]
     erase m3
 
     # Mirror tap and ibias strip
-    input_row_paint via1 [expr {$xmb - 0.13}] [expr {$yc - 0.3}] \
+    core_paint via1 [expr {$xmb - 0.13}] [expr {$yc - 0.3}] \
         [expr {$xmb + 0.13}] [expr {$yc + 0.3}]
-    input_row_paint m2 [expr {$xmb - 0.14}] [expr {$yc - 0.35}] \
+    core_paint m2 [expr {$xmb - 0.14}] [expr {$yc - 0.35}] \
         [expr {$xmb + 0.14}] [expr {$yc + 0.35}]
-    input_row_paint via2 [expr {$xmb - 0.14}] [expr {$yc - 0.14}] \
+    core_paint via2 [expr {$xmb - 0.14}] [expr {$yc - 0.14}] \
         [expr {$xmb + 0.14}] [expr {$yc + 0.14}]
-    input_row_paint m3 [expr {$xmb - 0.3}] [expr {$yc - 0.3}] \
+    core_paint m3 [expr {$xmb - 0.3}] [expr {$yc - 0.3}] \
         [expr {$xmb + 0.3}] [expr {$yc + 0.3}]
-    input_row_paint via3 [expr {$xmb - 0.16}] [expr {$yc - 0.16}] \
+    core_paint via3 [expr {$xmb - 0.16}] [expr {$yc - 0.16}] \
         [expr {$xmb + 0.16}] [expr {$yc + 0.16}]
-    input_row_paint m4 [expr {$x0 - 0.3}] [expr {$yc - 0.5}] [expr {$xmb + 0.3}] [expr {$yc + 0.5}]
-    input_row_paint m4 [expr {$x0 - 0.3}] [expr {$yc - 0.8}] [expr {$x0 + 1.3}] [expr {$yc + 0.8}]
-    input_row_paint via4 [expr {$x0 - 0.1}] [expr {$yc - 0.6}] [expr {$x0 + 1.1}] [expr {$yc + 0.6}]
-    input_row_paint m5 [expr {$x0 - 0.3}] [expr {$yc - 0.8}] [expr {$x0 + 1.3}] $ycap
+    core_paint m4 [expr {$x0 - 0.3}] [expr {$yc - 0.5}] [expr {$xmb + 0.3}] [expr {$yc + 0.5}]
+    core_paint m4 [expr {$x0 - 0.3}] [expr {$yc - 0.8}] [expr {$x0 + 1.3}] [expr {$yc + 0.8}]
+    core_paint via4 [expr {$x0 - 0.1}] [expr {$yc - 0.6}] [expr {$x0 + 1.1}] [expr {$yc + 0.6}]
+    core_paint m5 [expr {$x0 - 0.3}] [expr {$yc - 0.8}] [expr {$x0 + 1.3}] $ycap
 
     # casc and src buses
     # The casc plate on metal5 starts 1.6 um right of the ibias riser.
     set busleft  [expr {[input_row_strip $m1a 0] - 0.13}]
     set busright [expr {[input_row_strip $m1b 70] + 0.13}]
     input_row_bus $busleft [expr {$top + 0.3}] $busright [expr {$top + 3.3}]
-    input_row_paint m5 [expr {$x0 + 2.9}] [expr {$top + 0.3}] $busright $height
+    core_paint m5 [expr {$x0 + 2.9}] [expr {$top + 0.3}] $busright $height
     input_row_bus $busleft [expr {$bottom - 3.3}] $busright [expr {$bottom - 0.3}]
-    input_row_paint m5 $busleft 0 $busright [expr {$bottom - 0.3}]
+    core_paint m5 $busleft 0 $busright [expr {$bottom - 0.3}]
 
     # DC block
     input_row_mim CDC1 0 0
     input_row_mim CDC2 $pitch 0
     foreach x [list 0 $pitch] {
-        input_row_paint m4 [expr {$x + 25.96}] 0.06 [expr {$x + 28.0}] 25.34
-        input_row_paint via4 [expr {$x + 26.6}] 0.5 [expr {$x + 27.85}] 24.9
-        input_row_paint m4 [expr {$x + 0.395}] 25.0 [expr {$x + 25.005}] 25.8
+        core_paint m4 [expr {$x + 25.96}] 0.06 [expr {$x + 28.0}] 25.34
+        core_paint via4 [expr {$x + 26.6}] 0.5 [expr {$x + 27.85}] 24.9
+        core_paint m4 [expr {$x + 0.395}] 25.0 [expr {$x + 25.005}] 25.8
     }
-    input_row_paint m5 0 0 [expr {$pitch + 28.1}] 25.4
-    input_row_paint m4 0 25.8 [expr {$x0 - 0.8}] [expr {$yc + 1.2}]
-    input_row_paint via3 [expr {$x0 - 2.8}] [expr {$yc - 1.5}] [expr {$x0 - 1.0}] [expr {$yc + 1.0}]
+    core_paint m5 0 0 [expr {$pitch + 28.1}] 25.4
+    core_paint m4 0 25.8 [expr {$x0 - 0.8}] [expr {$yc + 1.2}]
+    core_paint via3 [expr {$x0 - 2.8}] [expr {$yc - 1.5}] [expr {$x0 - 1.0}] [expr {$yc + 1.0}]
 
     # Mirror bypass
     input_row_mim CBB1 0 $ycap
     input_row_mim CBB2 $pitch $ycap
     foreach x [list 0 $pitch] {
-        input_row_paint m3 [expr {$x + 1.0}] [expr {$ycap - 1.0}] \
+        core_paint m3 [expr {$x + 1.0}] [expr {$ycap - 1.0}] \
             [expr {$x + 25.8}] [expr {$ycap + 0.1}]
-        input_row_paint via3 [expr {$x + 1.2}] [expr {$ycap - 0.9}] \
+        core_paint via3 [expr {$x + 1.2}] [expr {$ycap - 0.9}] \
             [expr {$x + 25.6}] [expr {$ycap - 0.55}]
-        input_row_paint m4 [expr {$x + 0.395}] [expr {$ycap + 25.0}] \
+        core_paint m4 [expr {$x + 0.395}] [expr {$ycap + 25.0}] \
             [expr {$x + 25.005}] [expr {$ycap + 25.8}]
     }
-    input_row_paint m4 0 [expr {$top - 0.6}] [expr {$x0 + 0.8}] [expr {$ycap - 0.35}]
+    core_paint m4 0 [expr {$top - 0.6}] [expr {$x0 + 0.8}] [expr {$ycap - 0.35}]
 
     # Plate vias are not allowed over the capacitor contact, so the top
     # plates are joined on metal4 above the capacitors and taken up there.
-    input_row_paint m4 0 [expr {$ycap + 25.8}] [expr {$x0 + 1.3}] [expr {$ycap + 27.2}]
-    input_row_paint via4 0.3 [expr {$ycap + 25.9}] [expr {$x0 + 1.1}] [expr {$ycap + 27.1}]
-    input_row_paint m5 0 $ycap [expr {$x0 + 1.3}] $height
+    core_paint m4 0 [expr {$ycap + 25.8}] [expr {$x0 + 1.3}] [expr {$ycap + 27.2}]
+    core_paint via4 0.3 [expr {$ycap + 25.9}] [expr {$x0 + 1.1}] [expr {$ycap + 27.1}]
+    core_paint m5 0 $ycap [expr {$x0 + 1.3}] $height
 
     # Pins
     set pins [dict create]
@@ -293,7 +281,7 @@ proc draw_input_row {} {
             casc   metal5  [expr {$x0 + 2.9}]  [expr {$height - 3.0}]  $busright               $height \
             src    metal5  $busleft            0                       $busright               3.0] {
         set rect [list $layer]
-        foreach value [list $llx $lly $urx $ury] {lappend rect [input_row_um $value]}
+        foreach value [list $llx $lly $urx $ury] {lappend rect [core_um $value]}
         input_row_label $net $rect
         dict set pins $net [list $rect]
     }
