@@ -91,7 +91,7 @@ The tests, which are the whole of CI (netlists, layout, pytest and sign-off), ru
 make check
 ```
 
-`.ci/run` installs what the project needs and runs `make check`. On a fresh clone with an empty HOME it took 1 min 38 s on an 8-core machine, of which `signoff run` took about 50 s for signoff/cicada.toml and 30 s for signoff/cicada_core.toml. The records outside CI are made by the targets below, and their results are committed in doc/.
+`.ci/run` installs what the project needs and runs `make check`. On a fresh clone with an empty HOME it took 1 min 22 s to 1 min 38 s in three runs on an 8-core machine, of which `signoff run` took about 50 s for signoff/cicada.toml and 30 s for signoff/cicada_core.toml. The records outside CI are made by the targets below, and their results are committed in doc/.
 
 | Target | What it runs |
 |---|---|
