@@ -14,14 +14,17 @@
 * extracted core at the typical corner. The capacitor makes the match a pi,
 * because the extracted gate and RFIN capacitance leave about 28 ohm at the
 * source through the coil alone. It is a board part with a Q of 50.
-.param gate_coil = 8.5n
-.param board_cap = 1.1p
+.param gate_coil         = 8.5n
+.param gate_coil_quality = 30
+.param board_cap         = 1.1p
+.param board_cap_quality = 50
+.param pad_cap           = 150f
 
 .subckt board SRC RFIN VSS
 Cboard      SRC shunt  {board_cap}
-Rboard      shunt VSS  {1/(6.283185307*2.44e9*board_cap*50)}
-Xgate_coil  SRC RFIN  coil inductance={gate_coil} quality=30
-Cpad        RFIN VSS  150f
+Rboard      shunt VSS  {1/(6.283185307*2.44e9*board_cap*board_cap_quality)}
+Xgate_coil  SRC RFIN  coil inductance={gate_coil} quality={gate_coil_quality}
+Cpad        RFIN VSS  {pad_cap}
 .ends board
 
 * ----------------------------------------------------------------------------
@@ -45,6 +48,15 @@ Xgm      MVDD gate VSS VSS  sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=16
 .ends mixer_load
 
 * ----------------------------------------------------------------------------
+* Mixer noise
+* ----------------------------------------------------------------------------
+* Input-referred noise of the mixer, uncorrelated. The voltage noise alone
+* gives it 10 dB NF from 50 ohm. Only the receiver noise run and the model use
+* these figures; mixer_load itself keeps only its devices' noise.
+.param mixer_en = 2.68n
+.param mixer_in = 1p
+
+* ----------------------------------------------------------------------------
 * Mode drive
 * ----------------------------------------------------------------------------
 * A standard-cell buffer drives HG so that its edges are those of the chip.
@@ -66,3 +78,18 @@ Xdut     RFIN RFOUT hg ibias VDD 0  cicada_lna
 Vmixer   mvdd 0  1.8
 Xmixer   RFOUT mvdd 0  mixer_load
 .ends testbed
+
+* ----------------------------------------------------------------------------
+* Noisy mixer
+* ----------------------------------------------------------------------------
+* mixer_load behind the mixer's input noise, en in series and in in shunt.
+* Each is the noise of a resistor through a noiseless controlled source of
+* unit gain. The run must hold Rvoltage and Rcurrent at 290 K with dtemp,
+* because they would otherwise run at the corner temperature.
+.subckt noisy_mixer IN MVDD VSS
+Rvoltage  nv VSS  {mixer_en*mixer_en/(4*1.380649e-23*290)}
+Evoltage  IN inner  nv VSS  1
+Rcurrent  ni VSS  {4*1.380649e-23*290/(mixer_in*mixer_in)}
+Gcurrent  inner VSS  ni VSS  {mixer_in*mixer_in/(4*1.380649e-23*290)}
+Xload     inner MVDD VSS  mixer_load
+.ends noisy_mixer

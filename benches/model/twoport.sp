@@ -1,0 +1,50 @@
+* cicada-rx model deck: macro S-parameters from RFIN to RFOUT, both modes
+* ============================================================================
+* twoport.sp   macro S-parameters at the RFIN and RFOUT pins
+* ============================================================================
+* Port 1 is the RFIN pin with the pad, the model's one reference plane, and
+* port 2 is RFOUT with no mixer. The board and the mixer are applied in the
+* model, so they are left out here.
+
+.include ../fixtures.spice
+
+* ----------------------------------------------------------------------------
+* Bench
+* ----------------------------------------------------------------------------
+.param hg_level = 1
+
+Vsupply  supply 0  {vdd}
+Xfeed    supply vdd  supply_feed
+Iref     0 ibias  100u
+Vmode    mode_in 0  {hg_level*vdd}
+Xmode    mode_in hg vdd 0  mode_drive
+Xdut     rfin rfout hg ibias vdd 0  cicada_lna
+
+Cpad     rfin 0  {pad_cap}
+Vport1   rfin 0  dc 0 portnum 1 z0 50
+* ideal DC block, part of the port and not of the macro
+Cport2   rfout port2  1u
+Vport2   port2 0  dc 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+
+* ----------------------------------------------------------------------------
+* High gain, then low gain
+* ----------------------------------------------------------------------------
+foreach level 1 0
+  set mode = hg
+  if $level = 0
+    set mode = lg
+  end
+  alterparam hg_level = $level
+  reset
+  sp lin 201 1.5e9 3.5e9
+  let Rbase = 50
+  wrs2p twoport_{$mode}.s2p
+  let s21_db = db(S_2_1)
+  meas sp s21_{$mode}_db find s21_db at=2.44e9
+end
+.endc
+
+.end

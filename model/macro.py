@@ -1,0 +1,189 @@
+# ============================================================================
+# macro.py   macro two-port, mixer load and the gain chain
+# ============================================================================
+
+import math
+import pathlib
+from dataclasses import dataclass
+
+import numpy as np
+import skrf
+
+from model import runs
+from model.board import DESIGN, Board
+from model.twoport import cascade, voltage_transfer
+
+Z0    = 50.0
+MODES = ("hg", "lg")
+
+# Every block deck sweeps 1.5 to 3.5 GHz in 201 points (10 MHz steps).
+GRID      = np.linspace(1.5e9, 3.5e9, 201)
+TOLERANCE_HZ = 1.0
+
+MIXER_COLUMNS = ["frequency", "admittance_re", "admittance_im", "transfer_re", "transfer_im"]
+
+# Touchstone frequency units and data formats
+UNITS   = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
+FORMATS = ("ri", "ma", "db")
+
+
+class ReadError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+
+def _grid(path, frequency, grid):
+    if grid is None:
+        if not np.any(np.abs(frequency - DESIGN) < TOLERANCE_HZ):
+            raise ReadError(f"{path}: no point at {DESIGN / 1e9:g} GHz")
+        return
+    if len(frequency) != len(grid):
+        raise ReadError(f"{path}: {len(frequency)} frequencies where the grid has {len(grid)}")
+    if np.max(np.abs(frequency - grid)) > TOLERANCE_HZ:
+        raise ReadError(f"{path}: frequencies are off the grid")
+
+
+def _numbers(path, number, fields, count):
+    if len(fields) != count:
+        raise ReadError(f"{path}:{number}: {len(fields)} fields where {count} are expected")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise ReadError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise ReadError(f"{path}:{number}: value is not finite")
+    return values
+
+
+def read_touchstone(path, grid=GRID):
+    """A two-port Touchstone file as a scikit-rf Network, read strictly.
+
+    With grid None only the 2.44 GHz point is required.
+    """
+    path = pathlib.Path(path)
+    text = runs.read_complete(path, ReadError)
+
+    option = None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("!", 1)[0].strip()
+        if not line:
+            continue
+        if line.startswith("#"):
+            if option is not None:
+                raise ReadError(f"{path}:{number}: second option line")
+            option = line[1:].lower().split()
+            if (len(option) != 5 or option[0] not in UNITS or option[1] != "s"
+                    or option[2] not in FORMATS or option[3] != "r"):
+                raise ReadError(f"{path}:{number}: option line {line!r} is not S-parameters")
+            continue
+        if option is None:
+            raise ReadError(f"{path}:{number}: data ahead of the option line")
+        rows.append(_numbers(path, number, line.split(), 9))
+
+    if option is None or not rows:
+        raise ReadError(f"{path}: no option line or no data")
+    reference = float(option[4])
+    if reference != Z0:
+        raise ReadError(f"{path}: reference is {reference:g} ohm, not {Z0:g}")
+
+    data = np.array(rows)
+    frequency = data[:, 0] * UNITS[option[0]]
+    if np.any(np.diff(frequency) <= 0):
+        raise ReadError(f"{path}: frequencies do not rise")
+    _grid(path, frequency, grid)
+
+    # Touchstone 1 orders a two-port's pairs S11, S21, S12, S22.
+    first, second = data[:, 1::2], data[:, 2::2]
+    if option[2] == "ri":
+        values = first + 1j * second
+    elif option[2] == "ma":
+        values = first * np.exp(1j * np.radians(second))
+    else:
+        values = 10 ** (first / 20) * np.exp(1j * np.radians(second))
+    s = np.empty((len(frequency), 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = values.T
+
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"),
+                        s=s, z0=Z0, name=path.stem)
+
+
+@dataclass(frozen=True)
+class Mixer:
+    frequency:  np.ndarray
+    admittance: np.ndarray
+    transfer:   np.ndarray
+
+    @classmethod
+    def read(cls, path, grid=GRID):
+        """The table of benches/model/mixer.sp, read strictly."""
+        path = pathlib.Path(path)
+        text = runs.read_complete(path, ReadError)
+
+        lines = text.splitlines()
+        if lines[0].split() != MIXER_COLUMNS:
+            raise ReadError(f"{path}:1: header is not {' '.join(MIXER_COLUMNS)}")
+        data = np.array([_numbers(path, number, line.split(), len(MIXER_COLUMNS))
+                         for number, line in enumerate(lines[1:], 2)])
+        if data.size == 0:
+            raise ReadError(f"{path}: no data")
+        frequency = data[:, 0]
+        if np.any(np.diff(frequency) <= 0):
+            raise ReadError(f"{path}: frequencies do not rise")
+        _grid(path, frequency, grid)
+        return cls(frequency, data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4])
+
+
+# ----------------------------------------------------------------------------
+# Gain chain
+# ----------------------------------------------------------------------------
+# Source, board, macro, then the mixer's input admittance as the RFOUT load
+# and its gate transfer. Gain is twice the mixer-gate voltage over the EMF.
+
+@dataclass(frozen=True)
+class Chain:
+    frequency: np.ndarray
+    gate:      np.ndarray
+    rfout:     np.ndarray
+
+    def at(self, frequency=DESIGN):
+        index = int(np.argmin(np.abs(self.frequency - frequency)))
+        if abs(self.frequency[index] - frequency) > TOLERANCE_HZ:
+            raise ReadError(f"no point at {frequency / 1e9:g} GHz")
+        return index
+
+    def gain_db(self, frequency=DESIGN):
+        return 20 * math.log10(abs(self.gate[self.at(frequency)]))
+
+    def rfout_db(self, frequency=DESIGN):
+        return 20 * math.log10(abs(self.rfout[self.at(frequency)]))
+
+
+def chain(frequency, macro_abcd, mixer, board=None, source=Z0):
+    """The gain chain from the source EMF, with macro_abcd at the RFIN plane."""
+    frequency = np.asarray(frequency, dtype=float)
+    if len(mixer.frequency) != len(frequency) or np.max(np.abs(mixer.frequency - frequency)) > TOLERANCE_HZ:
+        raise ReadError("the mixer and the macro are on different frequencies")
+    board = Board.from_fixtures() if board is None else board
+
+    total = cascade(board.abcd(frequency), np.asarray(macro_abcd, dtype=complex))
+    rfout = 2 * voltage_transfer(total, source, 1 / mixer.admittance)
+    return Chain(frequency, rfout * mixer.transfer, rfout)
+
+
+# ----------------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------------
+
+def networks(corner):
+    """The macro in both modes as Networks, from benches/model/twoport.sp."""
+    corner.run("twoport")
+    return {mode: read_touchstone(corner.path(f"twoport_{mode}.s2p")) for mode in MODES}
+
+
+def mixer(corner):
+    corner.run("mixer")
+    return Mixer.read(corner.path("mixer.dat"))

@@ -1,0 +1,218 @@
+# ============================================================================
+# test_linearity.py   cubic term, compression and intercept known answers
+# ============================================================================
+
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from linearity import record
+from model.linearity import (Cubic, LinearityError, available_dbm, compression_point,
+                             emf_amplitude, fit_describing, fit_sweep, plan, read_table,
+                             stepped)
+
+ROOT  = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+CARRIER   = 2.44e9
+PER_CYCLE = 16
+COLUMNS   = ["time", "v(emf)", "v(xbed.xmixer.gate)"]
+
+# y = 10 x - 40 x^3: A_IIP3 = sqrt(4/3 x 10/40) V, A_1dB = sqrt(0.145 x 10/40) V
+A1, A3 = 10.0, -40.0
+
+
+def dbm(amplitude):
+    return 10 * math.log10(amplitude ** 2 / (8 * 50 * 1e-3))
+
+
+# ----------------------------------------------------------------------------
+# Memoryless cubic
+# ----------------------------------------------------------------------------
+
+def test_textbook_points():
+    cubic = Cubic(A1, A3)
+    assert cubic.amplitude_iip3() == pytest.approx(math.sqrt(1 / 3), rel=1e-9)
+    assert cubic.amplitude_1db() == pytest.approx(math.sqrt(0.145 / 4), rel=1e-3)
+    assert cubic.iip3_dbm() == pytest.approx(dbm(math.sqrt(1 / 3)), abs=1e-9)
+    assert cubic.p1db_dbm() == pytest.approx(dbm(math.sqrt(0.145 / 4)), abs=0.01)
+    assert cubic.iip3_dbm() - cubic.p1db_dbm() == pytest.approx(9.64, abs=0.01)
+
+
+def test_drive_refers_the_points_to_the_source():
+    cubic = Cubic(A1, A3)
+    assert cubic.iip3_dbm(drive=2.0) == pytest.approx(cubic.iip3_dbm() - 6.0206, abs=1e-4)
+    assert cubic.p1db_dbm(drive=0.5) == pytest.approx(cubic.p1db_dbm() + 6.0206, abs=1e-4)
+
+
+def test_inverting_cubic_has_points():
+    assert Cubic(-A1, -A3).iip3_dbm() == pytest.approx(Cubic(A1, A3).iip3_dbm())
+
+
+@pytest.mark.parametrize("a1, a3", [(A1, -A3), (-A1, A3), (A1, 0.0), (0.0, A3), (A1, math.nan)])
+def test_expanding_or_empty_cubic_fails(a1, a3):
+    with pytest.raises(LinearityError):
+        Cubic(a1, a3).p1db_dbm()
+    with pytest.raises(LinearityError):
+        Cubic(a1, a3).iip3_dbm()
+
+
+def test_levels_round_trip():
+    assert emf_amplitude(-40) == pytest.approx(6.3246e-3, rel=1e-4)
+    assert available_dbm(emf_amplitude(-12.5)) == pytest.approx(-12.5)
+
+
+def test_dc_sweep_terms():
+    voltage = np.linspace(0.70, 0.86, 81)
+    bias = 0.78
+    current = 3.4e-3 + 0.041 * (voltage - bias) + 0.16 * (voltage - bias) ** 2 - 0.05 * (voltage - bias) ** 3
+    cubic = fit_sweep(bias, voltage, current)
+    assert cubic.a1 == pytest.approx(0.041, rel=1e-6)
+    assert cubic.a3 == pytest.approx(-0.05, rel=1e-6)
+    with pytest.raises(LinearityError, match="expands"):
+        fit_sweep(bias, voltage, 2 * 3.4e-3 - current + 0.082 * (voltage - bias)).p1db_dbm()
+    with pytest.raises(LinearityError, match="outside"):
+        fit_sweep(0.9, voltage, current)
+
+
+# ----------------------------------------------------------------------------
+# Stepped single tone
+# ----------------------------------------------------------------------------
+
+def one_tone(levels, function):
+    count, cycles = int(levels["levels"]), int(levels["cycles"])
+    samples = count * cycles * PER_CYCLE + 1
+    time = np.arange(samples) / (PER_CYCLE * CARRIER)
+    step = np.minimum(np.floor(time * CARRIER / cycles + 1e-9), count - 1)
+    amplitude = emf_amplitude(levels["start_dbm"] + step * levels["step_db"])
+    emf = amplitude * np.sin(2 * np.pi * CARRIER * time)
+    return {"time": time, "v(emf)": emf, "v(xbed.xmixer.gate)": 0.6 + function(emf) / 2}
+
+
+LEVELS = {"carrier": CARRIER, "start_dbm": -40.0, "step_db": 1.0, "levels": 41,
+          "cycles": 6, "settle": 2}
+
+
+def test_fit_recovers_the_cubic():
+    pin, gain = stepped(one_tone(LEVELS, lambda x: A1 * x + A3 * x ** 3), LEVELS, *COLUMNS[1:])
+    low = pin <= -12
+    cubic = fit_describing(emf_amplitude(pin[low]), gain[low])
+    assert cubic.a1 == pytest.approx(A1, rel=1e-6)
+    assert cubic.a3 == pytest.approx(A3, rel=1e-4)
+
+
+def test_swept_compression_matches_the_cubic():
+    pin, gain = stepped(one_tone(LEVELS, lambda x: A1 * x + A3 * x ** 3), LEVELS, *COLUMNS[1:])
+    measured = compression_point(pin, 20 * np.log10(gain))
+    assert measured == pytest.approx(Cubic(A1, A3).p1db_dbm(), abs=0.05)
+
+
+def test_expanding_sweep_fails():
+    pin, gain = stepped(one_tone(LEVELS, lambda x: A1 * x - A3 * x ** 3), LEVELS, *COLUMNS[1:])
+    with pytest.raises(LinearityError, match="less than 1 dB"):
+        compression_point(pin, 20 * np.log10(gain))
+    with pytest.raises(LinearityError, match="expands"):
+        fit_describing(emf_amplitude(pin[:20]), gain[:20]).p1db_dbm()
+
+
+def test_level_off_its_plan_fails():
+    waves = one_tone(LEVELS, lambda x: A1 * x)
+    waves["v(emf)"] = waves["v(emf)"] * 1.02
+    with pytest.raises(LinearityError, match="planned"):
+        stepped(waves, LEVELS, *COLUMNS[1:])
+
+
+def test_short_waves_fail():
+    waves = {name: values[:-PER_CYCLE] for name, values in one_tone(LEVELS, lambda x: x).items()}
+    with pytest.raises(LinearityError, match="end before"):
+        stepped(waves, LEVELS, *COLUMNS[1:])
+
+
+def test_compression_point_reads_between_levels():
+    assert compression_point([-30, -20, -10, 0], [20.0, 20.0, 19.5, 18.5]) == pytest.approx(-5.0)
+    assert compression_point([-30, -20, -10, 0], [20.0, 19.2, 18.9, 18.5]) == pytest.approx(-40 / 3)
+    with pytest.raises(LinearityError, match="rise"):
+        compression_point([-30, -10, -20], [20.0, 19.5, 18.5])
+
+
+# ----------------------------------------------------------------------------
+# Two tones
+# ----------------------------------------------------------------------------
+
+TONES = {"carrier": CARRIER, "window": 24, "start_dbm": -40.0, "step_db": 5.0,
+         "levels": 3, "settle": 4}
+
+
+def two_tone(function, extra=lambda time: 0.0):
+    window, settle = int(TONES["window"]), int(TONES["settle"])
+    span = settle + window
+    count = int(TONES["levels"])
+    time = np.arange(count * span * PER_CYCLE + 1) / (PER_CYCLE * CARRIER)
+    step = np.minimum(np.floor(time * CARRIER / span + 1e-9), count - 1)
+    amplitude = emf_amplitude(TONES["start_dbm"] + step * TONES["step_db"])
+    spacing = CARRIER / window
+    emf = amplitude * (np.sin(2 * np.pi * (CARRIER - spacing) * time)
+                       + np.sin(2 * np.pi * (CARRIER + spacing) * time))
+    return {"time": time, "v(emf)": emf, "v(xbed.xmixer.gate)": function(emf) + extra(time)}
+
+
+def test_two_tone_intercept_of_the_cubic():
+    rows = record.intermodulation(two_tone(lambda x: A1 * x + A3 * x ** 3), TONES, *COLUMNS[1:])
+    found = record.intercept(rows)
+    assert found["iip3_dbm"] == pytest.approx(Cubic(A1, A3).iip3_dbm(), abs=0.05)
+    assert found["im3_slope_min"] == pytest.approx(3.0, abs=0.02)
+    assert found["im3_slope_max"] == pytest.approx(3.0, abs=0.02)
+
+
+@pytest.mark.parametrize("side", [-3, 3])
+def test_two_tone_takes_the_larger_product(side):
+    spacing = CARRIER / TONES["window"]
+    spur = lambda time: 1e-3 * np.sin(2 * np.pi * (CARRIER + side * spacing) * time)
+    rows = record.intermodulation(two_tone(lambda x: A1 * x + A3 * x ** 3, spur), TONES, *COLUMNS[1:])
+    assert rows[0, 2] == pytest.approx(-60.0, abs=0.1)
+
+
+def test_two_tone_levels_must_rise():
+    with pytest.raises(LinearityError, match="rise"):
+        record.intercept([[-30, -20, -80], [-35, -25, -95]])
+
+
+# ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, message", [
+    ("linearity_waves_truncated.dat", "ends mid-line"),
+    ("linearity_waves_garbled.dat",   "not a number"),
+    ("linearity_waves_absent.dat",    "cannot read"),
+])
+def test_wave_reader_fails_on_case(name, message):
+    with pytest.raises(LinearityError, match=message):
+        read_table(CASES / name, COLUMNS, uniform=True)
+
+
+def test_wave_reader_checks_the_header():
+    with pytest.raises(LinearityError, match="header"):
+        read_table(CASES / "linearity_waves_garbled.dat", ["time", "v(emf)", "v(gate)"])
+
+
+def test_decks_hold_their_plans():
+    assert plan(ROOT / "linearity" / "compression_hg.sp")["levels"] == 21
+    assert plan(ROOT / "benches" / "model" / "cubic.sp")["levels"] == 4
+    assert record.two_tone_plan(ROOT / "linearity" / "iip3.sp")["window"] == 96
+    with pytest.raises(LinearityError, match="no .param"):
+        plan(ROOT / "linearity" / "compression.spice")
+
+
+def test_record_fails_without_its_waves(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "linearity.record", "compression",
+                             "linearity/compression_hg.sp"], cwd=ROOT, capture_output=True,
+                            text=True, timeout=30, env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+    assert not (tmp_path / "compression.csv").exists()
