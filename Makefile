@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout plots test signoff check crossings binning channel clean
+.PHONY: all netlists layout plots test signoff check crossings linearity datasheet binning channel clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -80,6 +80,18 @@ check:
 # The benches on the extracted core at the crossing corners
 crossings: all
 	signoff run crossings/cicada_crossings.toml
+
+# Transient linearity of the extracted macro at the four sign-off corners,
+# one simulation at a time
+linearity: all
+	signoff run -j 1 linearity/cicada_linearity.toml
+
+# Datasheet sweeps and edge runs on the extracted core, then its plots. The
+# plots also read the model bench of make signoff and the runs of make
+# linearity.
+datasheet: all
+	signoff run datasheet/cicada_datasheet.toml
+	python3 doc/plot_datasheet.py
 
 # One plain ngspice run of a record deck: deck, folder, corner library,
 # start-up line, extra lines for corner.lib
