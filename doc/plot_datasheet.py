@@ -1,0 +1,357 @@
+#!/usr/bin/env python3
+# ============================================================================
+# plot_datasheet.py   datasheet plots from the datasheet and model runs
+# ============================================================================
+
+import argparse
+import csv
+import json
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+ROOT        = pathlib.Path(__file__).resolve().parent.parent
+RUNS        = ROOT / "build" / "signoff" / "cicada_datasheet" / "spec"
+MODEL       = ROOT / "build" / "signoff" / "cicada" / "spec" / "model" / "tt" / "model.json"
+LINEARITY   = ROOT / "build" / "signoff" / "cicada_linearity" / "spec"
+COMPRESSION = [("high gain", LINEARITY / "compression_hg" / "tt" / "compression.csv"),
+               ("low gain",  LINEARITY / "compression_lg" / "tt" / "compression.csv")]
+PLOTS       = ROOT / "doc" / "plots"
+
+CORNERS   = ("tt", "ss_hot", "ss_cold", "ff_cold")
+MODES     = (("hg", "high gain"), ("lg", "low gain"))
+DATASHEET = "signoff run datasheet/cicada_datasheet.toml"
+PLANE     = "RFIN pin, pad included"
+DPI       = 80
+
+
+class InputError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file whose header line holds NAMES."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}") from None
+    if not text.endswith("\n"):
+        raise InputError(f"{path} is empty or ends mid-line")
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines or lines[0] != list(names):
+        raise InputError(f"{path}: header is not {' '.join(names)}")
+    rows = []
+    for number, fields in enumerate(lines[1:], 2):
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise InputError(f"{path}:{number}: not a number in {' '.join(fields)}") from None
+        if len(values) != len(names) or not all(math.isfinite(value) for value in values):
+            raise InputError(f"{path}:{number}: expected {len(names)} finite numbers")
+        rows.append(values)
+    if len(rows) < 2:
+        raise InputError(f"{path}: fewer than two rows")
+    columns = np.array(rows).T
+    if np.any(np.diff(columns[0]) <= 0):
+        raise InputError(f"{path}: {names[0]} does not rise")
+    return dict(zip(names, columns))
+
+
+def read_compression(path):
+    """Input power and gain from a compression.csv of make linearity."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}") from None
+    if not text.endswith("\n"):
+        raise InputError(f"{path} is empty or ends mid-line")
+    reader = csv.reader(text.splitlines())
+    if next(reader, None) != ["pin_dbm", "gain_db"]:
+        raise InputError(f"{path}: header is not pin_dbm,gain_db")
+    pin, gain = [], []
+    for number, row in enumerate(reader, 2):
+        try:
+            values = [float(field) for field in row]
+        except ValueError:
+            raise InputError(f"{path}:{number}: not a number in {','.join(row)}") from None
+        if len(values) != 2 or not all(math.isfinite(value) for value in values):
+            raise InputError(f"{path}:{number}: expected two finite numbers")
+        pin.append(values[0])
+        gain.append(values[1])
+    if len(pin) < 3:
+        raise InputError(f"{path}: fewer than three points")
+    if np.any(np.diff(pin) <= 0):
+        raise InputError(f"{path}: pin_dbm does not rise")
+    return np.array(pin), np.array(gain)
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise InputError(f"{where} is not a finite number: {value!r}")
+    return float(value)
+
+
+def _pair(value, where):
+    if not isinstance(value, list) or len(value) != 2:
+        raise InputError(f"{where} is not a pair [re, im]: {value!r}")
+    return complex(_number(value[0], where), _number(value[1], where))
+
+
+def read_model(path):
+    """Noise parameters and the board's image of 50 ohm from model.json."""
+    path = pathlib.Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise InputError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from None
+    try:
+        noise = data["noise"]
+        model = {
+            "corner":       str(data["corner"]),
+            "frequency_hz": _number(data["frequency_hz"], "frequency_hz"),
+            "z0_ohm":       _number(data["z0_ohm"], "z0_ohm"),
+            "plane":        str(data["plane"]),
+            "fmin_db":      _number(noise["fmin_db"], "noise.fmin_db"),
+            "rn_ohm":       _number(noise["rn_ohm"], "noise.rn_ohm"),
+            "yopt_s":       _pair(noise["yopt_s"], "noise.yopt_s"),
+            "gamma_opt":    _number(noise["gamma_opt_mag"], "noise.gamma_opt_mag")
+                            * np.exp(1j * np.radians(_number(noise["gamma_opt_deg"], "noise.gamma_opt_deg"))),
+            "residual_db":  _number(noise["residual_db"], "noise.residual_db"),
+            "board_ohm":    _pair(data["board_source_impedance_ohm"], "board_source_impedance_ohm"),
+            "ring":         [(complex(_number(point["r_ohm"], "ring r_ohm"), _number(point["x_ohm"], "ring x_ohm")),
+                              _number(point["nf_db"], "ring nf_db")) for point in noise["ring"]],
+        }
+    except (KeyError, TypeError) as error:
+        raise InputError(f"{path}: missing or malformed field {error}") from None
+    if model["plane"] != PLANE:
+        raise InputError(f"{path}: plane is {model['plane']!r}, not {PLANE!r}")
+    if not model["ring"]:
+        raise InputError(f"{path}: the ring holds no point")
+    if model["rn_ohm"] <= 0 or model["z0_ohm"] <= 0:
+        raise InputError(f"{path}: rn_ohm and z0_ohm must be positive")
+
+    # Yopt and Gamma_opt are written separately, so they must agree.
+    gamma = reflection(1 / model["yopt_s"], model["z0_ohm"])
+    if abs(gamma - model["gamma_opt"]) > 0.01:
+        raise InputError(f"{path}: yopt_s gives Gamma {abs(gamma):.3f} at {np.degrees(np.angle(gamma)):.1f} deg, "
+                         f"not gamma_opt {abs(model['gamma_opt']):.3f} at "
+                         f"{np.degrees(np.angle(model['gamma_opt'])):.1f} deg")
+    return model
+
+
+# ----------------------------------------------------------------------------
+# Measures
+# ----------------------------------------------------------------------------
+
+def reflection(impedance, z0=50.0):
+    return (impedance - z0) / (impedance + z0)
+
+
+def impedance(gamma, z0=50.0):
+    return z0 * (1 + gamma) / (1 - gamma)
+
+
+def noise_figure_db(source, fmin_db, rn_ohm, yopt_s):
+    """F = Fmin + Rn/Gs |Ys - Yopt|^2, for a source impedance in ohm."""
+    admittance = 1 / np.asarray(source, dtype=complex)
+    factor = 10 ** (fmin_db / 10) + rn_ohm / admittance.real * np.abs(admittance - yopt_s) ** 2
+    return 10 * np.log10(factor)
+
+
+def p1db(pin_dbm, gain_db):
+    """Input power where the gain first falls 1 dB below its value at the lowest power."""
+    drop = gain_db[0] - np.asarray(gain_db) - 1
+    beyond = np.flatnonzero(drop >= 0)
+    if not len(beyond):
+        return None
+    index = beyond[0]
+    if index == 0:
+        return float(pin_dbm[0])
+    share = -drop[index - 1] / (drop[index] - drop[index - 1])
+    return float(pin_dbm[index - 1] + share * (pin_dbm[index] - pin_dbm[index - 1]))
+
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+
+def save(figure, name, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / name
+    figure.savefig(path, dpi=DPI, pil_kwargs={"optimize": True})
+    plt.close(figure)
+    print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
+
+
+def plot_gain_s11(runs, folder):
+    figure, (gain_axis, s11_axis) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
+    for tag, mode in MODES:
+        for corner in CORNERS:
+            table = read_table(runs / "sweep" / corner / f"sweep_{tag}.dat", ("frequency", "gain", "s11"))
+            style = dict(linewidth=1.8 if corner == "tt" else 0.8,
+                         color="tab:blue" if tag == "hg" else "tab:orange",
+                         alpha=1.0 if corner == "tt" else 0.5,
+                         label=f"{mode}" if corner == "tt" else None)
+            gain_axis.plot(table["frequency"] / 1e9, table["gain"], **style)
+            s11_axis.plot(table["frequency"] / 1e9, table["s11"], **style)
+    for axis in (gain_axis, s11_axis):
+        axis.axvspan(2.40, 2.48, color="0.9")
+        axis.grid(True, linewidth=0.3)
+    gain_axis.set_ylabel("gain, 2 v(mixer gate)/v(emf) (dB)")
+    s11_axis.set_ylabel("S11 (dB)")
+    s11_axis.set_xlabel("frequency (GHz)")
+    gain_axis.legend(loc="lower center")
+    gain_axis.set_title("Gain and S11, extracted core, bench sweep\n"
+                        f"{DATASHEET}, tt bold, ss_hot, ss_cold and ff_cold thin", fontsize=9)
+    figure.tight_layout()
+    save(figure, "datasheet_gain_s11.png", folder)
+
+
+def plot_nf_frequency(runs, folder):
+    figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    for tag, mode in MODES:
+        for corner in CORNERS:
+            table = read_table(runs / "noise_sweep" / corner / f"noise_{tag}.dat", ("frequency", "nf"))
+            axis.plot(table["frequency"] / 1e9, table["nf"],
+                      linewidth=1.8 if corner == "tt" else 0.8,
+                      color="tab:blue" if tag == "hg" else "tab:orange",
+                      alpha=1.0 if corner == "tt" else 0.5,
+                      label=mode if corner == "tt" else None)
+    axis.axvspan(2.40, 2.48, color="0.9")
+    axis.grid(True, linewidth=0.3)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("NF at 50 ohm, T0 = 290 K (dB)")
+    axis.legend()
+    axis.set_title("Noise figure, extracted core, bench noise_sweep\n"
+                   f"{DATASHEET}, tt bold, ss_hot, ss_cold and ff_cold thin", fontsize=9)
+    figure.tight_layout()
+    save(figure, "datasheet_nf.png", folder)
+
+
+# The grid lines are drawn without antialiasing, which halves the size of the PNG.
+def smith_grid(axis):
+    angle = np.linspace(0, 2 * np.pi, 361)
+    axis.plot(np.cos(angle), np.sin(angle), color="0.3", linewidth=0.8)
+    axis.plot([-1, 1], [0, 0], color="0.6", linewidth=0.4)
+    for resistance in (0.2, 0.5, 1, 2):
+        gamma = reflection(resistance + 1j * np.tan(np.linspace(-1.5699, 1.5699, 721)), 1)
+        axis.plot(gamma.real, gamma.imag, color="0.88", linewidth=0.5, antialiased=False)
+    for reactance in (0.2, 0.5, 1, 2):
+        for sign in (1, -1):
+            gamma = reflection(np.geomspace(1e-3, 1e3, 721) + 1j * sign * reactance, 1)
+            axis.plot(gamma.real, gamma.imag, color="0.88", linewidth=0.5, antialiased=False)
+    axis.set_xlim(-1.05, 1.05)
+    axis.set_ylim(-1.05, 1.05)
+    axis.set_aspect("equal")
+    axis.axis("off")
+
+
+def plot_nf_smith(model, folder):
+    figure, axis = plt.subplots(figsize=(4.8, 5.6))
+    smith_grid(axis)
+
+    z0 = model["z0_ohm"]
+    grid = np.linspace(-0.999, 0.999, 401)
+    gamma = grid[None, :] + 1j * grid[:, None]
+    gamma[np.abs(gamma) >= 0.999] = np.nan
+    with np.errstate(invalid="ignore"):
+        nf = noise_figure_db(impedance(gamma, z0), model["fmin_db"], model["rn_ohm"], model["yopt_s"])
+    levels = model["fmin_db"] + np.array([0.25, 0.5, 1, 2, 3, 5])
+    contours = axis.contour(grid, grid, nf, levels=levels, colors="tab:blue", linewidths=0.8)
+    axis.clabel(contours, fmt="%.2f dB", fontsize=7)
+
+    optimum = model["gamma_opt"]
+    axis.plot(optimum.real, optimum.imag, "x", color="tab:red", markersize=9,
+              label=f"Gamma_opt {abs(optimum):.2f} at {np.degrees(np.angle(optimum)):.0f} deg, "
+                    f"Fmin {model['fmin_db']:.2f} dB")
+    ring = np.array([reflection(source, z0) for source, _ in model["ring"]])
+    axis.plot(ring.real, ring.imag, "o", color="tab:green", markersize=4, label="ring points of the fit")
+    board = reflection(model["board_ohm"], z0)
+    board_nf = noise_figure_db(model["board_ohm"], model["fmin_db"], model["rn_ohm"], model["yopt_s"])
+    axis.plot(board.real, board.imag, "s", color="tab:orange", markersize=6,
+              label=f"board image of 50 ohm, {model['board_ohm'].real:.1f} "
+                    f"{'+' if model['board_ohm'].imag >= 0 else '-'} j{abs(model['board_ohm'].imag):.1f} ohm, "
+                    f"{float(board_nf):.2f} dB")
+    axis.legend(loc="upper center", bbox_to_anchor=(0.5, 0.0), fontsize=7, frameon=False)
+    axis.set_title(f"NF against source impedance at the {model['plane']}, {model['corner']}\n"
+                   f"model fit of the extracted core, Rn {model['rn_ohm']:.1f} ohm, "
+                   f"fit residual {model['residual_db']:.3f} dB", fontsize=9)
+    figure.tight_layout()
+    save(figure, "datasheet_nf_smith.png", folder)
+
+
+def plot_compression(curves, folder):
+    figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    for (label, path), color in zip(curves, ("tab:blue", "tab:orange", "tab:green", "tab:red")):
+        pin, gain = read_compression(path)
+        point = p1db(pin, gain)
+        text = "P1dB not reached" if point is None else f"P1dB {point:.1f} dBm"
+        axis.plot(pin, gain, color=color, label=f"{label}, {text}")
+        if point is not None:
+            axis.plot(point, np.interp(point, pin, gain), "o", color=color)
+    axis.grid(True, linewidth=0.3)
+    axis.set_xlabel("available input power (dBm)")
+    axis.set_ylabel("gain at 2.44 GHz (dB)")
+    axis.legend(fontsize=8)
+    axis.set_title("Compression, extracted core, transient, make linearity, tt", fontsize=9)
+    figure.tight_layout()
+    save(figure, "datasheet_compression.png", folder)
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def curve(text):
+    label, separator, path = text.partition("=")
+    if not separator or not label or not path:
+        raise argparse.ArgumentTypeError(f"expected LABEL=PATH, got {text!r}")
+    return label, pathlib.Path(path)
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="plot_datasheet.py")
+    parser.add_argument("plots", nargs="*", metavar="PLOT",
+                        help=f"plots to draw, of {', '.join(PLOTTERS)} (default: all)")
+    parser.add_argument("--runs", type=pathlib.Path, default=RUNS,
+                        help="spec folder of the datasheet run")
+    parser.add_argument("--model", type=pathlib.Path, default=MODEL, help="model.json of the model bench")
+    parser.add_argument("--compression", type=curve, action="append",
+                        help="LABEL=PATH of a compression.csv, once for each curve")
+    parser.add_argument("--out", type=pathlib.Path, default=PLOTS)
+    options = parser.parse_args(arguments)
+    unknown = [name for name in options.plots if name not in PLOTTERS]
+    if unknown:
+        parser.error(f"no plot {', '.join(unknown)}")
+
+    try:
+        for name in options.plots or PLOTTERS:
+            PLOTTERS[name](options)
+    except InputError as error:
+        sys.exit(f"plot_datasheet.py: {error}")
+
+
+PLOTTERS = {
+    "gain_s11":    lambda options: plot_gain_s11(options.runs, options.out),
+    "nf":          lambda options: plot_nf_frequency(options.runs, options.out),
+    "nf_smith":    lambda options: plot_nf_smith(read_model(options.model), options.out),
+    "compression": lambda options: plot_compression(options.compression or COMPRESSION, options.out),
+}
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,153 @@
+# ============================================================================
+# test_plot_datasheet.py   readers and measures of the datasheet plots
+# ============================================================================
+
+import importlib.util
+import json
+import pathlib
+
+import numpy as np
+import pytest
+
+ROOT  = pathlib.Path(__file__).resolve().parent.parent
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+spec = importlib.util.spec_from_file_location("plot_datasheet", ROOT / "doc" / "plot_datasheet.py")
+plot = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(plot)
+
+
+# ----------------------------------------------------------------------------
+# Noise circles
+# ----------------------------------------------------------------------------
+
+def test_noise_figure_is_fmin_at_the_optimum():
+    yopt = 0.004 - 0.016j
+    assert plot.noise_figure_db(1 / yopt, 1.4, 20, yopt) == pytest.approx(1.4, abs=1e-9)
+
+
+def test_noise_figure_known_point():
+    # Gs = Yopt = 20 mS, Ys = 10 mS: F = 1.2 + 20/0.01 * 0.01^2 = 1.4
+    value = plot.noise_figure_db(100.0, 10 * np.log10(1.2), 20, 0.02)
+    assert value == pytest.approx(10 * np.log10(1.4), abs=1e-9)
+
+
+def test_reflection_and_impedance_invert():
+    assert plot.reflection(50 + 0j) == 0
+    assert plot.reflection(150.0) == pytest.approx(0.5)
+    assert plot.impedance(0.5j) == pytest.approx(50 * (1 + 0.5j) / (1 - 0.5j))
+
+
+# ----------------------------------------------------------------------------
+# Compression
+# ----------------------------------------------------------------------------
+
+def test_p1db_interpolates_the_one_db_point():
+    pin = np.array([-30.0, -20.0, -10.0, 0.0])
+    gain = np.array([18.0, 18.0, 17.5, 16.5])
+    assert plot.p1db(pin, gain) == pytest.approx(-5.0)
+
+
+def test_p1db_takes_the_first_crossing():
+    pin = np.array([-30.0, -20.0, -10.0, 0.0])
+    assert plot.p1db(pin, np.array([10.0, 8.0, 10.0, 7.0])) == pytest.approx(-25.0)
+    assert plot.p1db(pin, np.array([10.0, 10.0, 8.0, 7.0])) == pytest.approx(-15.0)
+
+
+def test_p1db_not_reached():
+    assert plot.p1db(np.array([-30.0, -20.0, -10.0]), np.array([6.0, 5.9, 5.5])) is None
+
+
+def test_compression_case_reads(tmp_path):
+    pin, gain = plot.read_compression(CASES / "datasheet_compression_hg.csv")
+    assert plot.p1db(pin, gain) == pytest.approx(-18.0, abs=0.1)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "pin_dbm,gain_db\n-30,18\n-20,17",
+    "pin,gain\n-30,18\n-20,17\n-10,16\n",
+    "pin_dbm,gain_db\n-30,18\n-20,x\n-10,16\n",
+    "pin_dbm,gain_db\n-30,18\n-20\n-10,16\n",
+    "pin_dbm,gain_db\n-30,18\n-40,17\n-10,16\n",
+    "pin_dbm,gain_db\n-30,18\n-20,nan\n-10,16\n",
+])
+def test_compression_garbled_fails(tmp_path, text):
+    path = tmp_path / "compression.csv"
+    path.write_text(text)
+    with pytest.raises(plot.InputError):
+        plot.read_compression(path)
+
+
+def test_compression_missing_fails(tmp_path):
+    with pytest.raises(plot.InputError):
+        plot.read_compression(tmp_path / "none.csv")
+
+
+# ----------------------------------------------------------------------------
+# Sweep tables
+# ----------------------------------------------------------------------------
+
+def test_table_reads_wrdata(tmp_path):
+    path = tmp_path / "sweep_hg.dat"
+    path.write_text(" frequency gain s11 \n 1e9 10 -5 \n 2e9 12 -20 \n 3e9 9 -6 \n")
+    table = plot.read_table(path, ("frequency", "gain", "s11"))
+    assert list(table["gain"]) == [10, 12, 9]
+    assert list(table["s11"]) == [-5, -20, -6]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " frequency gain s11 \n 1e9 10 -5 \n 2e9 12",
+    " frequency nf \n 1e9 10 \n 2e9 12 \n",
+    " frequency gain s11 \n 1e9 10 -5 \n 2e9 12 \n",
+    " frequency gain s11 \n 2e9 10 -5 \n 1e9 12 -6 \n",
+    " frequency gain s11 \n 1e9 10 -5 \n",
+])
+def test_table_garbled_fails(tmp_path, text):
+    path = tmp_path / "sweep.dat"
+    path.write_text(text)
+    with pytest.raises(plot.InputError):
+        plot.read_table(path, ("frequency", "gain", "s11"))
+
+
+# ----------------------------------------------------------------------------
+# Model file
+# ----------------------------------------------------------------------------
+
+def test_model_case_reads():
+    model = plot.read_model(CASES / "datasheet_model.json")
+    assert model["fmin_db"] == 1.4
+    assert abs(model["gamma_opt"]) == pytest.approx(0.78)
+    assert len(model["ring"]) == 8
+    source, nf = model["ring"][0]
+    assert plot.noise_figure_db(source, model["fmin_db"], model["rn_ohm"], model["yopt_s"]) \
+        == pytest.approx(nf, abs=1e-3)
+
+
+def _broken(tmp_path, change):
+    data = json.loads((CASES / "datasheet_model.json").read_text())
+    change(data)
+    path = tmp_path / "datasheet_model.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data["noise"].pop("rn_ohm"),
+    lambda data: data.update(plane="source side of the gate coil"),
+    lambda data: data["noise"].update(gamma_opt_deg=-78),
+    lambda data: data["noise"].update(yopt_s=[0.004]),
+    lambda data: data["noise"].update(fmin_db="1.4"),
+    lambda data: data["noise"].update(ring=[]),
+])
+def test_model_garbled_fails(tmp_path, change):
+    with pytest.raises(plot.InputError):
+        plot.read_model(_broken(tmp_path, change))
+
+
+def test_model_truncated_fails(tmp_path):
+    path = tmp_path / "datasheet_model.json"
+    path.write_text((CASES / "datasheet_model.json").read_text()[:200])
+    with pytest.raises(plot.InputError):
+        plot.read_model(path)
