@@ -69,10 +69,10 @@ layout and the mode driver from its schematic, unless stated otherwise.
      - Circuit faults go into the mode driver and the top-level SPICE, which
        are simulated from source. The 2:2 steering split becomes a layout
        fault caught by LVS.
-     - Fault cg_lo_from_hg fails row gain_step in ``signoff run
+     - Fault cg_lo_from_hg fails row gain_step and fault
+       source_coil_quality fails the model row rx_nf in ``signoff run
        signoff/cicada.toml``. Fault high_unit_gate_on_cg_lo fails lvs in
-       ``signoff run signoff/cicada_core.toml``. The model fault is on the
-       pending list until the model exists.
+       ``signoff run signoff/cicada_core.toml``.
    * - R5
      - A 1:35 mirror over-biases M1 by 20 to 25 % because of DIBL at the
        different drain voltages, so supply power approaches 8 mW.
@@ -96,9 +96,14 @@ layout and the mode driver from its schematic, unless stated otherwise.
      - Gate resistance is not simulated because the kit sets rgatemod = 0.
      - minor
      - M1 is drawn as 140 fingers of 2 um, each contacted at both ends
-       through poly bars along the top and bottom of the row. The estimate is
-       to be carried by the model as a stated NF term.
-     - Layout: LVS of cicada_core. The NF term is pending with the model.
+       through poly bars along the top and bottom of the row. model/gate.py
+       counts the fingers in the extracted netlist and takes the poly sheet
+       and contact resistance from the kit's Magic rules (48.2 ohm/sq and
+       152 ohm), for 0.93 ohm at nominal sheet resistance. The model adds it
+       as a series noise voltage at the gate.
+     - The model bench prints gate_resistance_ohm and nf_gate_term_db
+       (0.040 to 0.047 dB at 50 ohm over the four corners) and holds the
+       term in nf50_model_db and rx_nf_db.
    * - m2
      - The first gain estimate was optimistic by about 1 dB.
      - minor
@@ -115,9 +120,12 @@ layout and the mode driver from its schematic, unless stated otherwise.
      - The model and the sparam testbench used two reference planes, which
        would count the gate coil twice.
      - minor
-     - The model will use the RFIN pin with the pad as its one plane. The
-       sparam ports serve mu only.
-     - Pending with the model.
+     - The model's block decks (benches/model/) put port 1 at the RFIN pin
+       with the 150 fF pad there, and model/board.py adds the board match in
+       Python. The sparam ports serve mu only.
+     - Row model_gain at every corner: the model's gain equals the ac
+       testbench's to 0.0001 dB. The fitted NF at 50 ohm equals the noise
+       testbench's to 0.0002 dB.
 
 2. Review of the first circuit
 ==============================
@@ -203,8 +211,105 @@ Figures are from the extracted core unless stated otherwise.
        3.8 ohm, above the 3 ohm budget.
      - The sparam testbench's zvdd_max_ohm (1.13 to 1.18 ohm simulated at
        the four corners), with the estimates beside it in benches/sparam.sp.
+   * - B2
+     - The gain is defined at the mixer gate, behind the 1 pF coupling
+       capacitor, so a model that stops at RFOUT reads high. The estimate
+       was 0.4 to 0.5 dB.
+     - serious
+     - The model's chain (model/macro.py) runs from the 50 ohm source
+       through the board, the macro's two-port at the RFIN pin, the mixer's
+       input admittance as the RFOUT load and the mixer's gate transfer,
+       both from the mixer's own block run (benches/model/mixer.sp). The
+       figure that stops at RFOUT reads 0.25 to 0.34 dB above the gain,
+       less than estimated, because the mixer's gate transfer is -0.30 dB
+       at tt.
+     - Row model_gain at every corner (0.0000 dB), the model bench's
+       gain_rfout_db beside it, and tests/test_gain_chain.py with a known
+       RC divider.
+   * - B3
+     - No realistic circuit slip can fail a model row of the specification,
+       because both sides of model_gain come from one netlist and p1db_lg
+       is met with about 10 dB of margin.
+     - serious
+     - The model fault is caught by a row of the project's own, rx_nf, on
+       the model's receiver NF with the given mixer and the gate term,
+       held to the specification's 4.5 dB. The design gives 2.91 to
+       3.70 dB. Three slips of spice/cicada_lna.spice were run with the
+       model bench (section 3).
+     - Fault source_coil_quality fails rx_nf in ``signoff run
+       signoff/cicada.toml``.
+   * - B4
+     - Friis is ill-posed for a capacitive, voltage-driven mixer: the
+       receiver NF depends on which gain and which mixer NF are taken.
+     - serious
+     - The mixer is given by its input noise (2.68 nV/sqrt(Hz) and
+       1 pA/sqrt(Hz), not correlated, in benches/fixtures.spice). Its F is
+       taken at the LNA's output impedance from the two-port (100 to
+       136 ohm over the corners) and the LNA's gain is the available gain
+       there (8.6 to 9.5 dB). benches/model/rx_noise.sp runs the same
+       receiver directly in .noise with the mixer's noise as sources at its
+       input, the resistors that make them held at 290 K through dtemp.
+     - The model bench prints rx_nf_friis_db beside rx_nf_direct_db. The
+       two agree within 0.0001 dB at every corner. tests/test_friis.py
+       covers two unequal stages in both orders.
+   * - b2
+     - IBIAS sits near 0.79 V at tt and 0.84 V at ss_cold, not the 0.6 V
+       first planned.
+     - minor
+     - The datasheet quotes the measured pin voltage at each corner.
+     - The tran testbench's ibias_v in ``signoff run signoff/cicada.toml``
+       (doc/datasheet.rst section 2).
 
-3. Blocks with no loop
+3. Model fault
+==============
+
+Three slips that a designer could type into spice/cicada_lna.spice were run
+with the model bench (``python3 -m model.bench`` on a patched copy, with the
+header and extracted netlist of ``signoff sim`` at the corners named). The
+table below gives what each moved against the unpatched design. Every figure
+is from the model bench on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 18 18 20
+
+   * - Slip
+     - Gain at tt, dB
+     - Model NF at 50 ohm, tt / ss_hot, dB
+     - rx_nf_db, tt / ss_hot, dB
+     - Outcome
+   * - none
+     - 18.48
+     - 2.11 / 2.76
+     - 3.22 / 3.70
+     - every row met
+   * - Isolation resistor L = 2 instead of 20 (1 kohm)
+     - 17.73
+     - 2.79 / 3.45
+     - 3.92 / 4.39
+     - rx_nf met at all four corners (worst 4.39 dB at ss_hot), so not
+       caught. The noise testbench gives 3.41 dB at ss_hot, within the
+       specification's row as well.
+   * - Source coil quality 1 instead of 10 (20 ohm series)
+     - 15.09
+     - 3.32 / 4.24
+     - 5.03 / 5.61
+     - rx_nf fails at tt and ss_hot. The noise testbench gives 3.29 and
+       4.21 dB and the gain is 15.09 and 15.31 dB there, inside the
+       specification's rows at both corners. This is the planted fault.
+   * - Croute_in 30 pF instead of 30 fF
+     - not formed
+     - not formed
+     - not formed
+     - At tt the noise optimum leaves the source ring and the model bench exits
+       with an error, so a row would fail for want of a figure and not on
+       its value. Not used.
+
+The fault is tests/faults/source_coil_quality.patch. It moves the model's
+receiver NF by 1.8 dB at tt, and the rx_nf row, 0.8 dB from its limit in the
+design, catches it by its value.
+
+4. Blocks with no loop
 ======================
 
 No block of the macro has a feedback loop or is self-biased. The bias is a
