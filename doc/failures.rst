@@ -133,3 +133,18 @@ The kit's Magic generator draws res_generic_po no shorter than 1.65 um, so
 the schematic's 1.1 um bar could not be drawn. The resistor is 1.65 um long,
 and its width was chosen with its poly contacts counted (section 2 of
 doc/design_review.rst, case b1).
+
+14. No compression point from M1's DC cubic
+===========================================
+
+The plan took the model's cubic term from a DC sweep of M1 in place. The
+sweep in benches/model/cubic.sp (the reference current from 50 to 200 uA,
+M1's current against its own gate-source voltage) gives a3/a1 of +1.23,
++0.91 and +2.48 per V^2 at tt, ss_hot and ss_cold, so the cubic expands there
+and has no compression point, and -0.03 per V^2 at ff_cold, whose intercept
+lies at 6.5 V of gate-source amplitude. M1 sits near the zero crossing of its
+gm3 at about 12 uA/um. The model now fits its cubic to a one-tone transient
+of the whole chain at four low levels in each mode (doc/linearity.rst), and
+its high-gain IIP3 lies within 0.5 dB of the two-tone transient of ``make
+linearity`` at every corner. The DC sweep stays in the deck and the model
+bench prints m1_a3_over_a1 for the record.
