@@ -145,8 +145,8 @@ Unless stated otherwise the figures of this section come from
 simulates the core extracted from its layout (capacitance only) with the mode
 driver and the HG buffer from their schematics. signoff labels these figures
 "measured on the schematic" because the mode driver is not drawn. Gain is twice
-the mixer-gate voltage over the source EMF, through the board match of section
-5. NF is referred to a 50 ohm source at 290 K. S11 is the worst from 2.40 to
+the mixer-gate voltage over the source EMF, through the board match of
+section 5. NF is referred to a 50 ohm source at 290 K. S11 is the worst from 2.40 to
 2.48 GHz, and mu the least from 0.1 to 10 GHz. Cells marked (model) come from
 the model bench of ``signoff run signoff/cicada.toml`` and cells marked
 (transient) from the runs of ``make linearity``, both on the extracted core.
@@ -423,6 +423,12 @@ it.
      - 1.93
      - 1.63
 
+.. figure:: plots/datasheet_nf_smith.png
+
+   NF contours against source impedance at the RFIN pin, with Gamma_opt, the
+   points of the fit and the board image of 50 ohm, from the model fit to the
+   extracted core (model.json of the model bench at tt).
+
 4.5 Receiver noise
 ------------------
 
@@ -464,11 +470,12 @@ input (benches/model/rx_noise.sp), without the gate resistance.
      - 2.99
      - 2.91
 
-.. figure:: plots/datasheet_nf_smith.png
+4.6 Compression
+---------------
 
-   NF contours against source impedance at the RFIN pin, with Gamma_opt, the
-   points of the fit and the board image of 50 ohm, from the model fit to the
-   extracted core (model.json of the model bench at tt).
+The compression curves below are the single-tone transient runs of ``make
+linearity`` at tt. The P1dB and IIP3 figures at every corner are in sections
+4.1 and 4.2 and in doc/linearity.rst.
 
 .. figure:: plots/datasheet_compression.png
 

@@ -67,7 +67,7 @@ sim`` at tt, schematic).
 
 A tank of 4.5 nH with about 0.8 pF of MIM trim, centred at 2.44 GHz, left mu
 at 1.04 to 1.06 at 10 GHz at every corner in the sparam testbench (schematic),
-because the large capacitance at RFOUT drives |S22| towards 1. A 7 nH coil
+because the large capacitance at RFOUT drives the magnitude of S22 towards 1. A 7 nH coil
 with 0.2 pF of trim resonates at the same frequency and raised the least mu to
 1.26 at ss_hot.
 

@@ -16,6 +16,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from model.runs import read_complete
+
 ROOT        = pathlib.Path(__file__).resolve().parent.parent
 RUNS        = ROOT / "build" / "signoff" / "cicada_datasheet" / "spec"
 MODEL       = ROOT / "build" / "signoff" / "cicada" / "spec" / "model" / "tt" / "model.json"
@@ -42,12 +45,7 @@ class InputError(RuntimeError):
 def read_table(path, names):
     """Columns of an ngspice wrdata file whose header line holds NAMES."""
     path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error.strerror}") from None
-    if not text.endswith("\n"):
-        raise InputError(f"{path} is empty or ends mid-line")
+    text = read_complete(path, InputError)
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines or lines[0] != list(names):
         raise InputError(f"{path}: header is not {' '.join(names)}")
@@ -71,12 +69,7 @@ def read_table(path, names):
 def read_compression(path):
     """Input power and gain from a compression.csv of make linearity."""
     path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error.strerror}") from None
-    if not text.endswith("\n"):
-        raise InputError(f"{path} is empty or ends mid-line")
+    text = read_complete(path, InputError)
     reader = csv.reader(text.splitlines())
     if next(reader, None) != ["pin_dbm", "gain_db"]:
         raise InputError(f"{path}: header is not pin_dbm,gain_db")
