@@ -140,16 +140,21 @@ The corners of the specification are listed below.
 4. Electrical characteristics
 =============================
 
-Unless stated otherwise the figures of this section come from
-``signoff run datasheet/cicada_datasheet.toml`` (make datasheet), which
-simulates the core extracted from its layout (capacitance only) with the mode
-driver and the HG buffer from their schematics. signoff labels these figures
-"measured on the schematic" because the mode driver is not drawn. Gain is twice
-the mixer-gate voltage over the source EMF, through the board match of
-section 5. NF is referred to a 50 ohm source at 290 K. S11 is the worst from 2.40 to
-2.48 GHz, and mu the least from 0.1 to 10 GHz. Cells marked (model) come from
-the model bench of ``signoff run signoff/cicada.toml`` and cells marked
-(transient) from the runs of ``make linearity``, both on the extracted core.
+The figures of this section are taken on the core extracted from its layout
+(capacitance only), with the mode driver and the HG buffer from their
+schematics. signoff labels them "met on the schematic" because the mode
+driver is not drawn. The bench of each figure is named in its row:
+
+- ac, noise and sparam: the testbenches of ``signoff run signoff/cicada.toml``
+  (the low-gain gain is gain_hg_db less gain_step_db of the ac testbench)
+- sweep and noise_sweep: ``signoff run datasheet/cicada_datasheet.toml``
+  (make datasheet)
+- model: the model bench of ``signoff run signoff/cicada.toml``
+- transient and two-tone transient: ``make linearity``.
+
+Gain is twice the mixer-gate voltage over the source EMF, through the board
+match of section 5. NF is referred to a 50 ohm source at 290 K. S11 is the
+worst from 2.40 to 2.48 GHz, and mu the least from 0.1 to 10 GHz.
 
 4.1 High gain
 -------------
@@ -665,7 +670,8 @@ chip must select low gain before such a signal arrives.
 ----------------
 
 The table below repeats the main figures at 1.62 and 1.98 V with tt devices
-at 27 C (bench supply with ``--at vdd``). The 1.80 V column is the tt column
+at 27 C (benches ac, noise_sweep and sweep of ``signoff run
+datasheet/cicada_datasheet.toml``, rows with ``at = {vdd = [1.62, 1.98]}``). The 1.80 V column is the tt column
 of section 4.
 
 .. list-table::
@@ -719,10 +725,12 @@ here, and its figures are in the README.
      - Figures
    * - ``signoff run datasheet/cicada_datasheet.toml``, extracted core, four
        corners, supply edges at tt
-     - Sections 4.1 to 4.3 and 7, and the plots of gain, S11 and NF against
-       frequency, drawn by ``python3 doc/plot_datasheet.py``.
+     - Cells marked (sweep) and (noise_sweep), section 4.3 and 7, and the
+       plots of gain, S11 and NF against frequency, drawn by ``python3
+       doc/plot_datasheet.py``.
    * - ``signoff run signoff/cicada.toml``, extracted core
-     - IBIAS pin voltages in section 2.
+     - Cells marked (ac), (noise) and (sparam), and the IBIAS pin voltages
+       in section 2.
    * - ``signoff run signoff/cicada_core.toml``
      - Area in section 6.
    * - Model bench of ``signoff run signoff/cicada.toml``, extracted core

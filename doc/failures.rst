@@ -13,6 +13,9 @@ ngspice 45, not 290 K, in a two-resistor check deck. ``dtemp`` works but needs
 the corner temperature inside the deck, which the testbench does not know. The
 noise testbench now uses a noiseless source (``noisy=0``) and nf.py adds
 4kT0Rs with T0 = 290 K. The known-answer case in tests/test_nf.py guards it.
+The mixer's noise resistors in benches/model/rx_noise.sp must stay at 290 K
+inside the run, so that deck reads their temperature after an operating
+point and sets dtemp from it.
 
 2. Negative mobility in one nfet_01v8 bin
 =========================================
@@ -138,7 +141,8 @@ doc/design_review.rst, case b1).
 ===========================================
 
 The plan took the model's cubic term from a DC sweep of M1 in place. The
-sweep in benches/model/cubic.sp (the reference current from 50 to 200 uA,
+sweep in benches/model/cubic.sp, run by the model bench of ``signoff run
+signoff/cicada.toml`` on the extracted core, (the reference current from 50 to 200 uA,
 M1's current against its own gate-source voltage) gives a3/a1 of +1.23,
 +0.91 and +2.48 per V^2 at tt, ss_hot and ss_cold, so the cubic expands there
 and has no compression point, and -0.03 per V^2 at ff_cold, whose intercept

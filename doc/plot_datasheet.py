@@ -17,6 +17,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from model import linearity
+from model.linearity import LinearityError, compression_point
+from model.noise import NoiseParameters
 from model.runs import read_complete
 
 ROOT        = pathlib.Path(__file__).resolve().parent.parent
@@ -44,26 +47,10 @@ class InputError(RuntimeError):
 
 def read_table(path, names):
     """Columns of an ngspice wrdata file whose header line holds NAMES."""
-    path = pathlib.Path(path)
-    text = read_complete(path, InputError)
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines or lines[0] != list(names):
-        raise InputError(f"{path}: header is not {' '.join(names)}")
-    rows = []
-    for number, fields in enumerate(lines[1:], 2):
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise InputError(f"{path}:{number}: not a number in {' '.join(fields)}") from None
-        if len(values) != len(names) or not all(math.isfinite(value) for value in values):
-            raise InputError(f"{path}:{number}: expected {len(names)} finite numbers")
-        rows.append(values)
-    if len(rows) < 2:
-        raise InputError(f"{path}: fewer than two rows")
-    columns = np.array(rows).T
-    if np.any(np.diff(columns[0]) <= 0):
-        raise InputError(f"{path}: {names[0]} does not rise")
-    return dict(zip(names, columns))
+    try:
+        return linearity.read_table(path, names)
+    except LinearityError as error:
+        raise InputError(str(error)) from None
 
 
 def read_compression(path):
@@ -158,26 +145,6 @@ def impedance(gamma, z0=50.0):
     return z0 * (1 + gamma) / (1 - gamma)
 
 
-def noise_figure_db(source, fmin_db, rn_ohm, yopt_s):
-    """F = Fmin + Rn/Gs |Ys - Yopt|^2, for a source impedance in ohm."""
-    admittance = 1 / np.asarray(source, dtype=complex)
-    factor = 10 ** (fmin_db / 10) + rn_ohm / admittance.real * np.abs(admittance - yopt_s) ** 2
-    return 10 * np.log10(factor)
-
-
-def p1db(pin_dbm, gain_db):
-    """Input power where the gain first falls 1 dB below its value at the lowest power."""
-    drop = gain_db[0] - np.asarray(gain_db) - 1
-    beyond = np.flatnonzero(drop >= 0)
-    if not len(beyond):
-        return None
-    index = beyond[0]
-    if index == 0:
-        return float(pin_dbm[0])
-    share = -drop[index - 1] / (drop[index] - drop[index - 1])
-    return float(pin_dbm[index - 1] + share * (pin_dbm[index] - pin_dbm[index - 1]))
-
-
 # ----------------------------------------------------------------------------
 # Plots
 # ----------------------------------------------------------------------------
@@ -253,6 +220,11 @@ def smith_grid(axis):
     axis.axis("off")
 
 
+def fitted(model):
+    return NoiseParameters(fmin=10 ** (model["fmin_db"] / 10), rn=model["rn_ohm"],
+                           yopt=complex(model["yopt_s"]))
+
+
 def plot_nf_smith(model, folder):
     figure, axis = plt.subplots(figsize=(4.8, 5.6))
     smith_grid(axis)
@@ -261,8 +233,9 @@ def plot_nf_smith(model, folder):
     grid = np.linspace(-0.999, 0.999, 401)
     gamma = grid[None, :] + 1j * grid[:, None]
     gamma[np.abs(gamma) >= 0.999] = np.nan
+    parameters = fitted(model)
     with np.errstate(invalid="ignore"):
-        nf = noise_figure_db(impedance(gamma, z0), model["fmin_db"], model["rn_ohm"], model["yopt_s"])
+        nf = parameters.figure_db(impedance(gamma, z0))
     levels = model["fmin_db"] + np.array([0.25, 0.5, 1, 2, 3, 5])
     contours = axis.contour(grid, grid, nf, levels=levels, colors="tab:blue", linewidths=0.8)
     axis.clabel(contours, fmt="%.2f dB", fontsize=7)
@@ -274,7 +247,7 @@ def plot_nf_smith(model, folder):
     ring = np.array([reflection(source, z0) for source, _ in model["ring"]])
     axis.plot(ring.real, ring.imag, "o", color="tab:green", markersize=4, label="ring points of the fit")
     board = reflection(model["board_ohm"], z0)
-    board_nf = noise_figure_db(model["board_ohm"], model["fmin_db"], model["rn_ohm"], model["yopt_s"])
+    board_nf = parameters.figure_db(model["board_ohm"])
     axis.plot(board.real, board.imag, "s", color="tab:orange", markersize=6,
               label=f"board image of 50 ohm, {model['board_ohm'].real:.1f} "
                     f"{'+' if model['board_ohm'].imag >= 0 else '-'} j{abs(model['board_ohm'].imag):.1f} ohm, "
@@ -291,7 +264,10 @@ def plot_compression(curves, folder):
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
     for (label, path), color in zip(curves, ("tab:blue", "tab:orange", "tab:green", "tab:red")):
         pin, gain = read_compression(path)
-        point = p1db(pin, gain)
+        try:
+            point = compression_point(pin, gain)
+        except LinearityError:
+            point = None
         text = "P1dB not reached" if point is None else f"P1dB {point:.1f} dBm"
         axis.plot(pin, gain, color=color, label=f"{label}, {text}")
         if point is not None:

@@ -8,7 +8,6 @@ import sys
 
 import numpy as np
 
-from model import spice
 from model.linearity import (LEVEL_TOLERANCE_DB, LinearityError, available_dbm,
                              compression_point, plan, read_table, stepped, tone)
 
@@ -39,14 +38,7 @@ def compression(folder, deck):
 # carrier (1 -/+ 3/window). The larger product is taken.
 
 def two_tone_plan(deck):
-    values = spice.parameters(deck)
-    missing = [name for name in TWO_TONE_PLAN if name not in values]
-    if missing:
-        raise LinearityError(f"{deck}: no .param {', '.join(missing)}")
-    for name in ("window", "levels", "settle"):
-        if values[name] != int(values[name]) or values[name] < 1:
-            raise LinearityError(f"{deck}: {name} = {values[name]:g} is not a count")
-    return {name: values[name] for name in TWO_TONE_PLAN}
+    return plan(deck, TWO_TONE_PLAN, ("window", "levels", "settle"))
 
 
 def intermodulation(waves, levels, source, output):

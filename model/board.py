@@ -32,11 +32,7 @@ class Board:
 
     @classmethod
     def from_fixtures(cls, path=FIXTURES):
-        values = spice.parameters(path)
-        try:
-            return cls(**{name: values[name] for name in cls.__dataclass_fields__})
-        except KeyError as missing:
-            raise ValueError(f"{path}: no .param {missing.args[0]}") from None
+        return cls(**spice.required(path, cls.__dataclass_fields__))
 
     def gate_coil_impedance(self, frequency):
         omega = 2 * np.pi * np.asarray(frequency, dtype=float)

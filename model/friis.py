@@ -41,11 +41,8 @@ class Mixer:
 
     @classmethod
     def from_fixtures(cls, path=FIXTURES):
-        values = spice.parameters(path)
-        try:
-            return cls(voltage_noise=values["mixer_en"], current_noise=values["mixer_in"])
-        except KeyError as missing:
-            raise ValueError(f"{path}: no .param {missing.args[0]}") from None
+        values = spice.required(path, ["mixer_en", "mixer_in"])
+        return cls(voltage_noise=values["mixer_en"], current_noise=values["mixer_in"])
 
     def factor(self, source):
         source = np.asarray(source, dtype=complex)

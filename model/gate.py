@@ -154,9 +154,6 @@ def finger_resistance(width, length, sheet, contact):
 
 def shunt_capacitance(fixtures=FIXTURES, macro=MACRO):
     """Pad and input route capacitance at RFIN."""
-    try:
-        pad = spice.parameters(fixtures)["pad_cap"]
-    except KeyError:
-        raise ValueError(f"{fixtures}: no .param pad_cap") from None
+    pad = spice.required(fixtures, ["pad_cap"])["pad_cap"]
     nodes, _ = spice.instance(macro, ROUTE_CAP)
     return pad + spice.number(nodes[-1])

@@ -139,18 +139,18 @@ def tone(time, wave, frequency):
     return 2 * np.mean(wave * np.exp(-2j * np.pi * frequency * time))
 
 
-def plan(path):
+def plan(path, names=PLAN, counts=("levels", "cycles", "settle")):
     """The level plan of a stepped deck, from its .param lines."""
-    values = spice.parameters(path)
-    missing = [name for name in PLAN if name not in values]
-    if missing:
-        raise LinearityError(f"{path}: no .param {', '.join(missing)}")
-    for name in ("levels", "cycles", "settle"):
+    try:
+        values = spice.required(path, names)
+    except ValueError as error:
+        raise LinearityError(str(error)) from None
+    for name in counts:
         if values[name] != int(values[name]) or values[name] < 1:
             raise LinearityError(f"{path}: {name} = {values[name]:g} is not a count")
-    if values["settle"] >= values["cycles"]:
+    if "cycles" in values and values["settle"] >= values["cycles"]:
         raise LinearityError(f"{path}: settle leaves no cycle to measure")
-    return {name: values[name] for name in PLAN}
+    return values
 
 
 def stepped(waves, levels, source="emf", output="gate"):

@@ -34,6 +34,15 @@ def parameters(path):
     return found
 
 
+def required(path, names):
+    """The named `.param`s of a netlist file; each one must be there."""
+    values = parameters(path)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"{path}: no .param {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
 def instance(path, name):
     """The fields of one instance line, with its key=value pairs, by name."""
     for line in open(path):

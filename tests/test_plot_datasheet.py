@@ -18,19 +18,8 @@ spec.loader.exec_module(plot)
 
 
 # ----------------------------------------------------------------------------
-# Noise circles
+# Reflection
 # ----------------------------------------------------------------------------
-
-def test_noise_figure_is_fmin_at_the_optimum():
-    yopt = 0.004 - 0.016j
-    assert plot.noise_figure_db(1 / yopt, 1.4, 20, yopt) == pytest.approx(1.4, abs=1e-9)
-
-
-def test_noise_figure_known_point():
-    # Gs = Yopt = 20 mS, Ys = 10 mS: F = 1.2 + 20/0.01 * 0.01^2 = 1.4
-    value = plot.noise_figure_db(100.0, 10 * np.log10(1.2), 20, 0.02)
-    assert value == pytest.approx(10 * np.log10(1.4), abs=1e-9)
-
 
 def test_reflection_and_impedance_invert():
     assert plot.reflection(50 + 0j) == 0
@@ -42,25 +31,9 @@ def test_reflection_and_impedance_invert():
 # Compression
 # ----------------------------------------------------------------------------
 
-def test_p1db_interpolates_the_one_db_point():
-    pin = np.array([-30.0, -20.0, -10.0, 0.0])
-    gain = np.array([18.0, 18.0, 17.5, 16.5])
-    assert plot.p1db(pin, gain) == pytest.approx(-5.0)
-
-
-def test_p1db_takes_the_first_crossing():
-    pin = np.array([-30.0, -20.0, -10.0, 0.0])
-    assert plot.p1db(pin, np.array([10.0, 8.0, 10.0, 7.0])) == pytest.approx(-25.0)
-    assert plot.p1db(pin, np.array([10.0, 10.0, 8.0, 7.0])) == pytest.approx(-15.0)
-
-
-def test_p1db_not_reached():
-    assert plot.p1db(np.array([-30.0, -20.0, -10.0]), np.array([6.0, 5.9, 5.5])) is None
-
-
 def test_compression_case_reads(tmp_path):
     pin, gain = plot.read_compression(CASES / "datasheet_compression_hg.csv")
-    assert plot.p1db(pin, gain) == pytest.approx(-18.0, abs=0.1)
+    assert plot.compression_point(pin, gain) == pytest.approx(-18.0, abs=0.1)
 
 
 @pytest.mark.parametrize("text", [
@@ -121,8 +94,7 @@ def test_model_case_reads():
     assert abs(model["gamma_opt"]) == pytest.approx(0.78)
     assert len(model["ring"]) == 8
     source, nf = model["ring"][0]
-    assert plot.noise_figure_db(source, model["fmin_db"], model["rn_ohm"], model["yopt_s"]) \
-        == pytest.approx(nf, abs=1e-3)
+    assert plot.fitted(model).figure_db(source) == pytest.approx(nf, abs=1e-3)
 
 
 def _broken(tmp_path, change):
