@@ -61,7 +61,7 @@ The tests, which are the whole of CI (netlists, layout, pytest and sign-off), ru
 make check
 ```
 
-`.ci/run` installs what the project needs and runs `make check`. On a fresh clone with an empty HOME it took 2 min 36 s and 2 min 45 s in two runs on an 8-core machine, of which `signoff run` took about 2 min for signoff/cicada.toml (about half of it the model fault rerunning the model bench at the four corners) and 40 s for signoff/cicada_core.toml. The records outside CI are made by the targets below, and their results are committed in doc/.
+`.ci/run` installs what the project needs and runs `make check`. On a fresh clone with an empty HOME it took 2 min 36 s to 2 min 45 s in three runs on an 8-core machine, of which `signoff run` took about 2 min for signoff/cicada.toml (about half of it the model fault rerunning the model bench at the four corners) and 40 s for signoff/cicada_core.toml. The records outside CI are made by the targets below, and their results are committed in doc/.
 
 | Target | What it runs |
 |---|---|
