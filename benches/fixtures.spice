@@ -68,13 +68,16 @@ Xbuffer  IN VSS VSS VDD VDD HG  sky130_fd_sc_hd__buf_2
 * Testbed
 * ----------------------------------------------------------------------------
 * The macro as the chip runs it: supply through the bond wire, reference
-* current, buffered mode pin and the mixer gate on its own supply.
-.subckt testbed RFIN RFOUT MODE_IN VDD
+* current, buffered mode pins and the mixer gate on its own supply.
+.param iref     = 100u
+.param wu_level = 0
+.subckt testbed RFIN RFOUT MODE_IN WAKE_IN VDD
 Vsupply  supply 0  {vdd}
 Xfeed    supply VDD  supply_feed
-Iref     0 ibias  100u
+Iref     0 ibias  {iref}
 Xmode    MODE_IN hg VDD 0  mode_drive
-Xdut     RFIN RFOUT hg ibias VDD 0  cicada_lna
+Xwake    WAKE_IN wu VDD 0  mode_drive
+Xdut     RFIN RFOUT hg wu ibias VDD 0  cicada_lna
 Vmixer   mvdd 0  1.8
 Xmixer   RFOUT mvdd 0  mixer_load
 .ends testbed

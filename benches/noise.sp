@@ -21,7 +21,8 @@ Rfloat   src 0  1e9 noisy=0
 Xboard   src rfin 0  board
 
 Vmode    mode_in 0  {vdd}
-Xbed     rfin rfout mode_in vdd  testbed
+Vwake    wake_in 0  {wu_level*vdd}
+Xbed     rfin rfout mode_in wake_in vdd  testbed
 
 .control
 set num_threads=1

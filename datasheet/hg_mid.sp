@@ -22,13 +22,14 @@ Vsupply    supply 0  {vdd}
 Xfeed      supply vdd  supply_feed
 Ireference 0 ibias  100u
 Vhg        hg 0  {hg_level*vdd}
-Xdut       rfin rfout hg ibias vdd 0  cicada_lna
+Vwu        wu 0  {wu_level*vdd}
+Xdut       rfin rfout hg wu ibias vdd 0  cicada_lna
 Vmixer     mvdd 0  1.8
 Xmixer     rfout mvdd 0  mixer_load
 
 * driver copy
 Vdriver    driver_vdd 0  {vdd}
-Xreplica   hg replica_hi replica_lo driver_vdd 0  mode_driver
+Xreplica   hg replica_hi replica_lo 0 replica_wake replica_spoil driver_vdd 0  mode_driver
 
 .control
 set num_threads=1

@@ -18,7 +18,8 @@ Rsource  emf src  50 noisy=0
 Xboard   src rfin 0  board
 
 Vmode    mode_in 0  {hg_level*vdd}
-Xbed     rfin rfout mode_in vdd  testbed
+Vwake    wake_in 0  {wu_level*vdd}
+Xbed     rfin rfout mode_in wake_in vdd  testbed
 
 .control
 set num_threads=1

@@ -19,7 +19,8 @@ Rsource  emf src  50
 Xboard   src rfin 0  board
 
 Vmode    mode_in 0  {hg_level*vdd}
-Xbed     rfin rfout mode_in vdd  testbed
+Vwake    wake_in 0  {wu_level*vdd}
+Xbed     rfin rfout mode_in wake_in vdd  testbed
 
 .tran {1/(40*carrier)} {levels*cycles/carrier} 0 {1/(40*carrier)}
 

@@ -6,13 +6,13 @@
 
 .include coil.spice
 
-.subckt cicada_lna RFIN RFOUT HG IBIAS VDD VSS
+.subckt cicada_lna RFIN RFOUT HG WU IBIAS VDD VSS
 
 * ----------------------------------------------------------------------------
 * Leaves
 * ----------------------------------------------------------------------------
-Xcore    RFIN gate IBIAS src RFOUT cg_hi cg_lo VDD VSS  cicada_core
-Xdriver  HG cg_hi cg_lo VDD VSS                         mode_driver
+Xcore    RFIN gate IBIAS src RFOUT cg_hi cg_lo wake VDD VSS  cicada_core
+Xdriver  HG cg_hi cg_lo WU wake spoil VDD VSS               mode_driver
 
 * ----------------------------------------------------------------------------
 * Source degeneration
@@ -29,9 +29,13 @@ Xsource  src VSS  coil inductance=1.3n quality=10
 Xload    VDD RFOUT  coil inductance=7n quality=8
 * trim capacitor, about 0.2 pF, centres the tank
 Xtrim    RFOUT VDD  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-* Q-spoiler, two 300 ohm bars in parallel, sets the gain and the tank Q
-Xspoil1  RFOUT VDD VSS  sky130_fd_pr__res_high_po W=5.73 L=4 mult=1 m=1
-Xspoil2  RFOUT VDD VSS  sky130_fd_pr__res_high_po W=5.73 L=4 mult=1 m=1
+* Q-spoiler, a fixed bar for wake-up and a switched bar for full bias. The
+* switched bar and its pfet together with the fixed bar make the 150 ohm of
+* the full-bias modes.
+Xspoil_wu  RFOUT VDD VSS  sky130_fd_pr__res_high_po W=1.41 L=4 mult=1 m=1
+Xspoil_fb  RFOUT spoiled VSS  sky130_fd_pr__res_high_po W=5.73 L=2 mult=1 m=1
+Xspoil_sw  spoiled spoil VDD VDD  sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=20
++          ad=5.8 as=6.09 pd=45.8 ps=48.09 nrd=0 nrs=0 sa=0 sb=0 sd=0
 
 * ----------------------------------------------------------------------------
 * Undrawn routes

@@ -45,6 +45,18 @@ T {gate-cap bank, about 50 pF each} 1040 220 0 0 0.25 0.25 {}
 T {The kit models no poly contact resistance, so RD is sized with its 2 x 492 contacts at 152 ohm each.
 With the bank channel (0.7 to 1.4 ohm, also not simulated) the damping is 1.8 to 2.5 ohm.
 Fingers are 25 um, the widest that keeps every diffusion strip within 15 um of a tap.} -40 300 0 0 0.3 0.3 {}
+L 4 1320 -1110 1920 -1110 {}
+T {Wake-up mirror} 1320 -1140 0 0 0.4 0.4 {}
+T {switched into the reference when wake is high, 2 um fingers as M1 and MB} 1320 -880 0 0 0.25 0.25 {}
+T {series switch, a few ohm against the diode} 1620 -840 0 0 0.25 0.25 {}
+N 1440 -990 1440 -1010 {lab=wref}
+N 1400 -960 1380 -960 {lab=ibias}
+N 1440 -930 1440 -910 {lab=vss}
+N 1440 -960 1500 -960 {lab=vss}
+N 1740 -990 1740 -1010 {lab=ibias}
+N 1700 -960 1680 -960 {lab=wake}
+N 1740 -930 1740 -910 {lab=wref}
+N 1740 -960 1800 -960 {lab=vss}
 N 520 -990 520 -1010 {lab=casc}
 N 480 -960 460 -960 {lab=gate}
 N 520 -930 520 -910 {lab=src}
@@ -114,6 +126,7 @@ C {devices/iopin.sym} 100 -940 0 0 {name=p4 lab=src}
 C {devices/opin.sym} 100 -900 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} 100 -860 0 0 {name=p6 lab=cg_hi}
 C {devices/ipin.sym} 100 -820 0 0 {name=p7 lab=cg_lo}
+C {devices/ipin.sym} 100 -700 0 0 {name=p10 lab=wake}
 C {devices/iopin.sym} 100 -780 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} 100 -740 0 0 {name=p9 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -960 0 0 {name=M1
@@ -334,3 +347,35 @@ C {devices/lab_pin.sym} 1120 90 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 140 0 0 {name=l60 sig_type=std_logic lab=bank}
 C {devices/lab_pin.sym} 1120 190 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 140 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 -960 0 0 {name=MW
+L=0.15
+W=68
+nf=34
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1440 -1010 0 1 {name=l63 sig_type=std_logic lab=wref}
+C {devices/lab_pin.sym} 1380 -960 0 0 {name=l64 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1440 -910 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1500 -960 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1740 -1010 0 1 {name=l67 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1680 -960 0 0 {name=l68 sig_type=std_logic lab=wake}
+C {devices/lab_pin.sym} 1740 -910 0 1 {name=l69 sig_type=std_logic lab=wref}
+C {devices/lab_pin.sym} 1800 -960 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 -960 0 0 {name=MS
+L=0.15
+W=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}

@@ -22,6 +22,14 @@ T {drives the 2.5 pF cg_hi bypass within about 1 ns} 640 -90 0 0 0.25 0.25 {}
 T {INV_LO} 940 -520 0 0 0.3 0.3 {}
 T {2:1 to the nfet} 940 -490 0 0 0.25 0.25 {}
 T {drives the 2.5 pF cg_lo bypass within about 1 ns} 940 -90 0 0 0.25 0.25 {}
+L 4 -40 50 1140 50 {}
+T {Wake-up drivers} 300 20 0 0 0.4 0.4 {}
+T {INV_W0} 340 80 0 0 0.3 0.3 {}
+T {input stage, one cell-sized load on wu} 340 410 0 0 0.25 0.25 {}
+T {INV_WAKE} 640 80 0 0 0.3 0.3 {}
+T {gate of the mirror switch in the core} 640 410 0 0 0.25 0.25 {}
+T {INV_SPOIL} 940 80 0 0 0.3 0.3 {}
+T {gate of the spoiler switch, high raises the spoiler} 940 410 0 0 0.25 0.25 {}
 N 440 -410 440 -430 {lab=vdd}
 N 440 -380 500 -380 {lab=vdd}
 N 440 -150 440 -130 {lab=vss}
@@ -61,6 +69,9 @@ N 1040 -280 1100 -280 {lab=cg_lo}
 C {devices/ipin.sym} 100 -500 0 0 {name=p1 lab=hg}
 C {devices/opin.sym} 100 -460 0 0 {name=p2 lab=cg_hi}
 C {devices/opin.sym} 100 -420 0 0 {name=p3 lab=cg_lo}
+C {devices/ipin.sym} 100 -300 0 0 {name=p6 lab=wu}
+C {devices/opin.sym} 100 -260 0 0 {name=p7 lab=wake}
+C {devices/opin.sym} 100 -220 0 0 {name=p8 lab=spoil}
 C {devices/iopin.sym} 100 -380 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} 100 -340 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 420 -380 0 0 {name=MP0
@@ -153,3 +164,129 @@ C {devices/lab_pin.sym} 1040 -130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 -180 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 940 -280 0 0 {name=l17 sig_type=std_logic lab=hg}
 C {devices/lab_pin.sym} 1100 -280 0 1 {name=l18 sig_type=std_logic lab=cg_lo}
+N 440 90 440 70 {lab=vdd}
+N 440 120 500 120 {lab=vdd}
+N 440 350 440 370 {lab=vss}
+N 440 320 500 320 {lab=vss}
+N 400 120 380 120 {lab=wu}
+N 380 120 380 220 {lab=wu}
+N 380 220 380 320 {lab=wu}
+N 380 320 400 320 {lab=wu}
+N 340 220 380 220 {lab=wu}
+N 440 150 440 220 {lab=wu_n}
+N 440 220 440 290 {lab=wu_n}
+N 440 220 500 220 {lab=wu_n}
+C {sky130_fd_pr/pfet_01v8.sym} 420 120 0 0 {name=MP_W0
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 420 320 0 0 {name=MN_W0
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 70 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 500 120 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 440 370 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 320 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 340 220 0 0 {name=l23 sig_type=std_logic lab=wu}
+C {devices/lab_pin.sym} 500 220 0 1 {name=l24 sig_type=std_logic lab=wu_n}
+N 740 90 740 70 {lab=vdd}
+N 740 120 800 120 {lab=vdd}
+N 740 350 740 370 {lab=vss}
+N 740 320 800 320 {lab=vss}
+N 700 120 680 120 {lab=wu_n}
+N 680 120 680 220 {lab=wu_n}
+N 680 220 680 320 {lab=wu_n}
+N 680 320 700 320 {lab=wu_n}
+N 640 220 680 220 {lab=wu_n}
+N 740 150 740 220 {lab=wake}
+N 740 220 740 290 {lab=wake}
+N 740 220 800 220 {lab=wake}
+C {sky130_fd_pr/pfet_01v8.sym} 720 120 0 0 {name=MP_WAKE
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 720 320 0 0 {name=MN_WAKE
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 70 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 800 120 0 1 {name=l26 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 740 370 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 320 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 220 0 0 {name=l29 sig_type=std_logic lab=wu_n}
+C {devices/lab_pin.sym} 800 220 0 1 {name=l30 sig_type=std_logic lab=wake}
+N 1040 90 1040 70 {lab=vdd}
+N 1040 120 1100 120 {lab=vdd}
+N 1040 350 1040 370 {lab=vss}
+N 1040 320 1100 320 {lab=vss}
+N 1000 120 980 120 {lab=wu_n}
+N 980 120 980 220 {lab=wu_n}
+N 980 220 980 320 {lab=wu_n}
+N 980 320 1000 320 {lab=wu_n}
+N 940 220 980 220 {lab=wu_n}
+N 1040 150 1040 220 {lab=spoil}
+N 1040 220 1040 290 {lab=spoil}
+N 1040 220 1100 220 {lab=spoil}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 120 0 0 {name=MP_SPOIL
+L=0.15
+W=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 320 0 0 {name=MN_SPOIL
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1040 70 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1100 120 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1040 370 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1100 320 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 940 220 0 0 {name=l35 sig_type=std_logic lab=wu_n}
+C {devices/lab_pin.sym} 1100 220 0 1 {name=l36 sig_type=std_logic lab=spoil}

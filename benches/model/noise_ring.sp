@@ -29,7 +29,8 @@ Cpad     rfin 0  {pad_cap}
 * Macro, high gain
 * ----------------------------------------------------------------------------
 Vmode    mode_in 0  {vdd}
-Xbed     rfin rfout mode_in vdd  testbed
+Vwake    wake_in 0  {wu_level*vdd}
+Xbed     rfin rfout mode_in wake_in vdd  testbed
 
 .control
 set num_threads=1

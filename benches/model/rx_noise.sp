@@ -21,8 +21,10 @@ Vsupply  supply 0  {vdd}
 Xfeed    supply vdd  supply_feed
 Iref     0 ibias  100u
 Vmode    mode_in 0  {vdd}
+Vwake    wake_in 0  {wu_level*vdd}
 Xmode    mode_in hg vdd 0  mode_drive
-Xdut     rfin rfout hg ibias vdd 0  cicada_lna
+Xwake    wake_in wu vdd 0  mode_drive
+Xdut     rfin rfout hg wu ibias vdd 0  cicada_lna
 Vmixer   mvdd 0  1.8
 Xmixer   rfout mvdd 0  noisy_mixer
 

@@ -17,8 +17,10 @@ Vsupply  supply 0  {vdd}
 Xfeed    supply vdd  supply_feed
 Iref     0 ibias  100u
 Vmode    mode_in 0  {hg_level*vdd}
+Vwake    wake_in 0  {wu_level*vdd}
 Xmode    mode_in hg vdd 0  mode_drive
-Xdut     rfin rfout hg ibias vdd 0  cicada_lna
+Xwake    wake_in wu vdd 0  mode_drive
+Xdut     rfin rfout hg wu ibias vdd 0  cicada_lna
 
 Cpad     rfin 0  {pad_cap}
 Vport1   rfin 0  dc 0 portnum 1 z0 50
