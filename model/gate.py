@@ -30,11 +30,16 @@ def tech_file():
 # Drawn fingers
 # ----------------------------------------------------------------------------
 
+# xschem writes the junction areas as quoted expressions with spaces in them,
+# so each quoted value is closed up before the line is split.
+QUOTED = re.compile(r"'[^']*'")
+
+
 def _lines(path):
-    """Netlist lines with continuations joined and comments dropped."""
+    """Netlist lines with continuations joined, comments dropped and quoted values closed up."""
     joined = []
     for line in open(path):
-        line = line.strip()
+        line = QUOTED.sub(lambda match: match.group(0).replace(" ", ""), line.strip())
         if not line or line.startswith("*"):
             continue
         if line.startswith("+") and joined:

@@ -163,6 +163,16 @@ def test_finger_resistance():
     assert finger_resistance(2.0, 0.15, 48.2, 152.0) == pytest.approx(129.5556, rel=1e-5)
 
 
+# xschem writes junction areas as quoted expressions with spaces in them.
+def test_gate_fingers_of_schematic_netlist(tmp_path):
+    netlist = tmp_path / "cicada_core.spice"
+    netlist.write_text(".subckt cicada_core rfin gate src vss\n"
+                       "XM1 casc gate src vss sky130_fd_pr__nfet_01v8 l=0.15 w=280 nf=140 "
+                       "ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' "
+                       "sa=0 mult=1 m=1\n.ends cicada_core\n")
+    assert fingers(netlist) == [(2.0, 0.15)] * 140
+
+
 def test_gate_netlist_without_core_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt mode_driver hg gate vdd vss\n"
