@@ -15,6 +15,7 @@ from model.board import ROOT
 SOURCE = 50.0
 DECK   = ROOT / "benches" / "model" / "cubic.sp"
 PLAN   = ("carrier", "start_dbm", "step_db", "levels", "cycles", "settle")
+STEPS  = ("start_dbm", "step_db", "levels")
 
 # An EMF level off its plan by more than this means that the deck and its
 # reader disagree on the steps.
@@ -22,6 +23,9 @@ LEVEL_TOLERANCE_DB = 0.05
 
 # 1 dB below the linear gain, as a share of it
 ONE_DB = 1 - 10 ** (-1 / 20)
+
+# Levels up to this one are small-signal in both modes at every corner.
+SMALL_SIGNAL_DBM = -20
 
 
 class LinearityError(ValueError):
@@ -86,6 +90,48 @@ def fit_describing(amplitudes, gains):
     terms = np.column_stack([np.ones_like(amplitudes), 0.75 * amplitudes ** 2])
     (a1, a3), *_ = np.linalg.lstsq(terms, gains, rcond=None)
     return Cubic(float(a1), float(a3))
+
+
+def fit_compression(amplitudes, gains, drop_db=1.0):
+    """The cubic through the small-signal gain that fits the levels up to compression.
+
+    a1 is the gain at the lowest level, as in compression_point, and a3 is
+    fitted to the levels up to the first one drop_db below it.
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if len(amplitudes) < 3 or len(gains) != len(amplitudes):
+        raise LinearityError("a compression fit needs three levels or more")
+    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(gains))):
+        raise LinearityError("a level or a gain is not finite")
+    if np.any(np.diff(amplitudes) <= 0) or amplitudes[0] <= 0 or np.any(gains <= 0):
+        raise LinearityError("the levels must rise and every gain be positive")
+
+    a1 = gains[0]
+    used = slice(1, compression_span(gains, drop_db))
+    terms = 0.75 * amplitudes[used] ** 2
+    a3 = np.sum(terms * (gains[used] - a1)) / np.sum(terms ** 2)
+    return Cubic(float(a1), float(a3))
+
+
+def compression_span(gains, drop_db=1.0):
+    """Count of levels up to and including the first drop_db below the lowest."""
+    gains = np.asarray(gains, dtype=float)
+    past = np.flatnonzero(20 * np.log10(gains / gains[0]) <= -drop_db)
+    if len(past) == 0:
+        raise LinearityError(f"the gain falls by less than {drop_db:g} dB over the levels, "
+                             "so they do not reach compression")
+    return int(past[0]) + 1
+
+
+def worst_error_db(cubic, amplitudes, gains):
+    """Largest distance in dB between the cubic's one-tone gain and the levels."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    model = cubic.a1 + 0.75 * cubic.a3 * amplitudes ** 2
+    if np.any(model * cubic.a1 <= 0):
+        raise LinearityError("the cubic's gain changes sign within the levels")
+    return float(np.max(np.abs(20 * np.log10(np.abs(model / gains)))))
 
 
 def fit_sweep(bias, voltage, current, order=5):
@@ -153,6 +199,13 @@ def plan(path, names=PLAN, counts=("levels", "cycles", "settle")):
     return values
 
 
+def mode_plan(path, mode):
+    """The plan of one mode of a deck whose steps are set per mode (hg_levels, say)."""
+    shared = plan(path, [name for name in PLAN if name not in STEPS], ("cycles", "settle"))
+    own = plan(path, [f"{mode}_{name}" for name in STEPS], (f"{mode}_levels",))
+    return shared | {name: own[f"{mode}_{name}"] for name in STEPS}
+
+
 def stepped(waves, levels, source="emf", output="gate"):
     """Available input power and gain 2 |out| / |emf| at each planned level."""
     time = waves["time"]
@@ -199,15 +252,18 @@ def compression_point(pin, gain_db, drop_db=1.0):
 # ----------------------------------------------------------------------------
 
 def cubics(corner):
-    """The one-tone cubic in each mode, and M1's DC cubic at its bias."""
+    """The small-signal cubic of each mode, the low-gain one through compression, and M1's DC cubic."""
     corner.run("cubic")
-    levels = plan(DECK)
     found = {}
     for mode in ("hg", "lg"):
         waves = read_table(corner.path(f"cubic_{mode}.dat"), ["time", "v(emf)", "v(xmixer.gate)"],
                            uniform=True)
-        pin, gain = stepped(waves, levels, "v(emf)", "v(xmixer.gate)")
-        found[mode] = fit_describing(emf_amplitude(pin), gain)
+        pin, gain = stepped(waves, mode_plan(DECK, mode), "v(emf)", "v(xmixer.gate)")
+        amplitude = emf_amplitude(pin)
+        small = pin <= SMALL_SIGNAL_DBM
+        found[mode] = fit_describing(amplitude[small], gain[small])
+        found[f"{mode}_levels"] = (amplitude, gain)
+    found["lg_compression"] = fit_compression(*found["lg_levels"])
 
     sweep = read_table(corner.path("cubic_m1.dat"), ["i-sweep", "vgs", "drain"])
     bias = np.flatnonzero(np.abs(sweep["i-sweep"] - 100e-6) < 1e-9)
@@ -219,13 +275,17 @@ def cubics(corner):
 
 def figures(corner):
     found = cubics(corner)
+    compression = found["lg_compression"]
+    amplitudes, gains = found["lg_levels"]
+    fitted = slice(0, compression_span(gains))
     return {
-        "p1db_lg_dbm":   found["lg"].p1db_dbm(),
-        "iip3_hg_dbm":   found["hg"].iip3_dbm(),
-        "p1db_hg_dbm":   found["hg"].p1db_dbm(),
-        "iip3_lg_dbm":   found["lg"].iip3_dbm(),
-        "m1_gm_ms":      1e3 * found["m1"].a1,
-        "m1_a3_over_a1": found["m1"].a3 / found["m1"].a1,
+        "p1db_lg_dbm":          compression.p1db_dbm(),
+        "p1db_lg_fit_error_db": worst_error_db(compression, amplitudes[fitted], gains[fitted]),
+        "iip3_hg_dbm":          found["hg"].iip3_dbm(),
+        "p1db_hg_dbm":          found["hg"].p1db_dbm(),
+        "iip3_lg_dbm":          found["lg"].iip3_dbm(),
+        "m1_gm_ms":             1e3 * found["m1"].a1,
+        "m1_a3_over_a1":        found["m1"].a3 / found["m1"].a1,
     }
 
 

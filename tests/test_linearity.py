@@ -13,8 +13,8 @@ import pytest
 
 from linearity import record
 from model.linearity import (Cubic, LinearityError, available_dbm, compression_point,
-                             emf_amplitude, fit_describing, fit_sweep, plan, read_table,
-                             stepped)
+                             emf_amplitude, fit_compression, fit_describing, fit_sweep,
+                             mode_plan, plan, read_table, stepped, worst_error_db)
 
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -120,6 +120,60 @@ def test_expanding_sweep_fails():
         fit_describing(emf_amplitude(pin[:20]), gain[:20]).p1db_dbm()
 
 
+# ----------------------------------------------------------------------------
+# Cubic through compression
+# ----------------------------------------------------------------------------
+
+def test_compression_fit_recovers_the_cubic():
+    pin, gain = stepped(one_tone(LEVELS, lambda x: A1 * x + A3 * x ** 3), LEVELS, *COLUMNS[1:])
+    cubic = fit_compression(emf_amplitude(pin), gain)
+    assert cubic.a3 == pytest.approx(A3, rel=2e-3)
+    assert cubic.p1db_dbm() == pytest.approx(Cubic(A1, A3).p1db_dbm(), abs=0.01)
+
+
+# Only the level 1 dB down lies in the fit, so the cubic passes through it.
+def test_compression_fit_meets_a_known_point():
+    gain = 10 ** (np.array([10.0, 9.0, 7.0]) / 20)
+    cubic = fit_compression(emf_amplitude([-30.0, 0.0, 5.0]), gain)
+    assert cubic.a1 == pytest.approx(gain[0])
+    assert cubic.p1db_dbm() == pytest.approx(0.0, abs=1e-9)
+
+
+# A flat stretch ahead of compression: the small-signal cubic is 10 dB early.
+def test_compression_fit_follows_a_flat_stretch():
+    pin = np.arange(-34.0, 7.0, 2.0)
+    drop_db = np.interp(pin, [-34, -12, -2, 0, 6], [0, -0.55, -0.65, -1.0, -3.0])
+    gain = 10 ** (drop_db / 20)
+    measured = compression_point(pin, drop_db)
+    assert fit_compression(emf_amplitude(pin), gain).p1db_dbm() == pytest.approx(measured, abs=1.5)
+    small = pin <= -20
+    assert fit_describing(emf_amplitude(pin[small]), gain[small]).p1db_dbm() < measured - 5
+
+
+def test_compression_fit_needs_the_1db_point():
+    with pytest.raises(LinearityError, match="do not reach"):
+        fit_compression(emf_amplitude([-30.0, -20.0, -10.0]), 10 ** (np.array([10.0, 9.8, 9.2]) / 20))
+
+
+@pytest.mark.parametrize("amplitudes, gains, message", [
+    ([], [], "three levels"),
+    ([0.01, 0.1], [3.0, 2.0], "three levels"),
+    ([0.01, 0.1, 0.3], [3.0, 2.0], "three levels"),
+    ([0.01, math.nan, 0.3], [3.0, 2.9, 2.0], "not finite"),
+    ([0.01, 0.3, 0.1], [3.0, 2.9, 2.0], "rise"),
+    ([0.01, 0.1, 0.3], [3.0, -2.9, 2.0], "positive"),
+])
+def test_compression_fit_fails_on_bad_levels(amplitudes, gains, message):
+    with pytest.raises(LinearityError, match=message):
+        fit_compression(amplitudes, gains)
+
+
+@pytest.mark.parametrize("deviations", [(-0.5, 0.2), (0.2, -0.5)])
+def test_fit_error_takes_the_worst_level(deviations):
+    gains = 10 ** (np.array([0.0, *deviations]) / 20)
+    assert worst_error_db(Cubic(1.0, 0.0), [0.01, 0.1, 0.2], gains) == pytest.approx(0.5)
+
+
 def test_level_off_its_plan_fails():
     waves = one_tone(LEVELS, lambda x: A1 * x)
     waves["v(emf)"] = waves["v(emf)"] * 1.02
@@ -203,7 +257,8 @@ def test_wave_reader_checks_the_header():
 
 def test_decks_hold_their_plans():
     assert plan(ROOT / "linearity" / "compression_hg.sp")["levels"] == 21
-    assert plan(ROOT / "benches" / "model" / "cubic.sp")["levels"] == 4
+    assert mode_plan(ROOT / "benches" / "model" / "cubic.sp", "hg")["levels"] == 4
+    assert mode_plan(ROOT / "benches" / "model" / "cubic.sp", "lg")["step_db"] == 2
     assert record.two_tone_plan(ROOT / "linearity" / "iip3.sp")["window"] == 96
     with pytest.raises(LinearityError, match="no .param"):
         plan(ROOT / "linearity" / "compression.spice")

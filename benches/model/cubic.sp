@@ -1,28 +1,36 @@
 * cicada-rx model deck: cubic term from stepped one-tone levels, both modes
 * ============================================================================
-* cubic.sp   one-tone gain at four low levels, and M1's DC sweep in place
+* cubic.sp   one-tone gain at stepped levels, and M1's DC sweep in place
 * ============================================================================
 * The EMF steps up by step_db every `cycles` carrier cycles, at a zero
 * crossing of the carrier, and the first `settle` cycles of each level are
-* left out of its measure. The levels stay below 0.2 dB of compression in
-* both modes at every corner, where the gain follows a cubic.
+* left out of its measure.
 
 .include ../fixtures.spice
 
 * ----------------------------------------------------------------------------
 * Levels
 * ----------------------------------------------------------------------------
-.param carrier   = 2.44e9
-.param start_dbm = -32
-.param step_db   = 4
-.param levels    = 4
-.param cycles    = 18
-.param settle    = 6
+* High gain stays below 0.2 dB of compression, where its gain follows a
+* cubic, for the intercept. Low gain runs on past its 1 dB point, because its
+* gain flattens between the small-signal region and compression.
+.param carrier      = 2.44e9
+.param cycles       = 18
+.param settle       = 6
+.param hg_start_dbm = -32
+.param hg_step_db   = 4
+.param hg_levels    = 4
+.param lg_start_dbm = -24
+.param lg_step_db   = 2
+.param lg_levels    = 16
 
 * ----------------------------------------------------------------------------
 * Bench
 * ----------------------------------------------------------------------------
-.param hg_level = 1
+.param hg_level  = 1
+.param start_dbm = {hg_level > 0.5 ? hg_start_dbm : lg_start_dbm}
+.param step_db   = {hg_level > 0.5 ? hg_step_db : lg_step_db}
+.param levels    = {hg_level > 0.5 ? hg_levels : lg_levels}
 
 * EMF peak for P dBm available from 50 ohm is sqrt(0.4) 10^(P/20) V
 Bemf     emf 0  v = {sqrt(0.4)*pow(10, start_dbm/20)}
