@@ -27,8 +27,7 @@ def design_point(network):
 # Gain
 # ----------------------------------------------------------------------------
 
-def gain(corner, board, networks):
-    mixer = macro.mixer(corner)
+def gain(corner, board, networks, mixer):
     chain = macro.chain(networks["hg"].f, networks["hg"].a, mixer, board)
     ac = runs.figures(corner.run(BENCHES / "ac.sp"), ["gain_hg_db"])
     return {
@@ -43,12 +42,12 @@ def gain(corner, board, networks):
 # Noise
 # ----------------------------------------------------------------------------
 
-def noise_figures(corner, board, networks):
-    sources = noise.ring(noise.board_centre(board))
+def noise_figures(corner, board, networks, radius=noise.RING_RADIUS):
+    sources = noise.ring(noise.board_centre(board), radius=radius)
     factors = noise.run_ring(corner, sources)
     parameters, residual_db = noise.fit(sources, factors)
     if not noise.surrounds(sources, parameters.yopt):
-        raise ValueError("the source ring does not surround Gamma_opt")
+        raise ValueError(f"{corner.folder.name}: the source ring does not surround Gamma_opt")
 
     gate = GateResistance.from_layout(corner.netlist)
     with_gate = gate.folded(parameters, corner.kelvin)
@@ -71,6 +70,7 @@ def noise_figures(corner, board, networks):
         "gamma_opt_mag":      abs(gamma),
         "gamma_opt_deg":      math.degrees(np.angle(gamma)),
         "fit_residual_db":    residual_db,
+        "ring_reach":         noise.reach(sources, parameters.yopt),
         "gate_resistance_ohm": gate.resistance,
         "nf_gate_term_db":    float(noise.db(factor_50) - noise.db(bare_50)),
         "nf50_fit_db":        float(noise.db(bare_50)),
@@ -99,6 +99,27 @@ def noise_figures(corner, board, networks):
 
 
 # ----------------------------------------------------------------------------
+# Wake-up
+# ----------------------------------------------------------------------------
+# WU and HG high. The same block decks run with wu_level set. The noise ring
+# stays about the board's image of 50 ohm but is widened, because Gamma_opt
+# moves out towards the edge of the chart at the lower bias and a ring of
+# the full-bias radius only just encloses it at ss_hot.
+
+WAKE_UP     = {"wu_level": 1}
+WAKE_RADIUS = 0.8
+
+
+def wake_up(corner, board, mixer):
+    state = corner.state("wake_up", **WAKE_UP)
+    networks = macro.networks(state)
+    found = gain(state, board, networks, mixer)
+    noise_found, record = noise_figures(state, board, networks, WAKE_RADIUS)
+    found.update(noise_found)
+    return {f"wu_{name}": value for name, value in found.items()}, record
+
+
+# ----------------------------------------------------------------------------
 # Testbench
 # ----------------------------------------------------------------------------
 
@@ -107,10 +128,13 @@ def main():
         corner = runs.Corner()
         board = Board.from_fixtures()
         networks = macro.networks(corner)
-        figures = gain(corner, board, networks)
+        mixer = macro.mixer(corner)
+        figures = gain(corner, board, networks, mixer)
         noise_found, record = noise_figures(corner, board, networks)
         figures.update(noise_found)
         figures.update(linearity.figures(corner))
+        wake_found, wake_record = wake_up(corner, board, mixer)
+        figures.update(wake_found)
     except (runs.RunError, ValueError, OSError) as error:
         sys.exit(f"model: {error}")
 
@@ -126,6 +150,7 @@ def main():
         "z0_ohm":       Z0,
         "plane":        "RFIN pin, pad included",
         "noise":        record,
+        "wake_up":      {"parameters": WAKE_UP, "noise": wake_record},
         "board_source_impedance_ohm": [centre.real, centre.imag],
         "figures":      figures,
     }

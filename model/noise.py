@@ -172,11 +172,16 @@ def board_centre(board=None, frequency=DESIGN):
     return complex(board.source_impedance(frequency)[0])
 
 
-def surrounds(sources, yopt):
-    """Whether the ring of SOURCES (centre first) encloses Yopt."""
+def reach(sources, yopt):
+    """Distance of Zopt from the ring's centre as a share of the ring's radius."""
     centre, edge = sources[0], sources[1:]
     radius = np.min(np.abs(reflection(edge, centre)))
-    return bool(abs(reflection(1 / yopt, centre)) < radius)
+    return float(abs(reflection(1 / yopt, centre)) / radius)
+
+
+def surrounds(sources, yopt):
+    """Whether the ring of SOURCES (centre first) encloses Yopt."""
+    return reach(sources, yopt) < 1
 
 
 def control_block(sources):

@@ -2,6 +2,7 @@
 # runs.py   block runs in ngspice through signoff's header and netlist
 # ============================================================================
 
+import copy
 import os
 import pathlib
 import re
@@ -45,8 +46,18 @@ class Corner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise RunError(f"{path} does not exist")
+        self.parameters = {}
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(SPICEINIT)
+
+    def state(self, name, **parameters):
+        """This corner with some .param values of the decks set, run in a folder of its own."""
+        state = copy.copy(self)
+        state.folder = self.folder / name
+        state.parameters = self.parameters | parameters
+        state.folder.mkdir(parents=True, exist_ok=True)
+        (state.folder / ".spiceinit").write_text(SPICEINIT)
+        return state
 
     @property
     def kelvin(self):
@@ -67,12 +78,16 @@ class Corner:
         deck = source.stem
         title = source.read_text().splitlines()[0]
         run_deck = self.folder / f"{deck}.sp"
+        # ngspice keeps the last .param of a name, so the state's values follow
+        # the deck and override those of the deck and its fixtures.
+        state = [f".param {name} = {value:g}" for name, value in self.parameters.items()]
         run_deck.write_text("\n".join([
             title,
             f".include {self.header}",
             f".include {self.netlist}",
             extra,
             f".include {source}",
+            *state,
             ".end",
             ""]))
 

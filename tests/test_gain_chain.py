@@ -8,6 +8,7 @@ import pathlib
 import numpy as np
 import pytest
 
+from model import runs
 from model.board import DESIGN, Board
 from model.macro import GRID, Mixer, ReadError, chain, read_touchstone
 
@@ -155,3 +156,45 @@ def test_mixer_reader_fails(tmp_path, spoil, message):
     path.write_text("\n".join(spoil(lines)) + "\n")
     with pytest.raises(ReadError, match=message):
         Mixer.read(path)
+
+
+# ----------------------------------------------------------------------------
+# Block runs in a state
+# ----------------------------------------------------------------------------
+
+STATE_DECK = """* state test deck
+.param wu_level = 0
+Vwake  wake 0  {wu_level*1.8}
+Rwake  wake 0  1k
+.control
+op
+echo "wake_v = $&v(wake)"
+.endc
+.end
+"""
+
+
+def corner_in(folder):
+    for name in ("header.spice", "cells.spice"):
+        (folder / name).write_text("* empty\n")
+    return runs.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": str(folder / "run"),
+                        "SIGNOFF_HEADER": str(folder / "header.spice"),
+                        "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+                        "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"})
+
+
+def test_state_overrides_the_deck_parameter(tmp_path):
+    deck = tmp_path / "wake.sp"
+    deck.write_text(STATE_DECK)
+    corner = corner_in(tmp_path)
+    state = corner.state("wake_up", wu_level=1)
+
+    assert runs.figures(corner.run(deck), ["wake_v"])["wake_v"] == pytest.approx(0.0)
+    assert runs.figures(state.run(deck), ["wake_v"])["wake_v"] == pytest.approx(1.8)
+    assert state.folder == corner.folder / "wake_up"
+    assert (state.folder / "wake.log").is_file() and corner.parameters == {}
+
+
+def test_corner_needs_its_environment():
+    with pytest.raises(runs.RunError, match="SIGNOFF_CORNER"):
+        runs.Corner({})

@@ -66,6 +66,12 @@ def test_ring_surrounds_only_what_is_inside():
     assert not noise.surrounds(sources, 1 / (300 + 0j))
 
 
+def test_ring_reach_is_a_share_of_the_radius():
+    sources = noise.ring(50 + 0j, points=8, radius=0.5)
+    assert noise.reach(sources, 1 / (50 + 0j)) == pytest.approx(0.0, abs=1e-6)
+    assert noise.reach(sources, 1 / 150) == pytest.approx(1.0, rel=1e-5)
+
+
 def test_control_block_brackets_negative_values():
     block = noise.control_block([50 + 0j, 30 - 20j])
     assert "compose ring_r values (50) (30)" in block
