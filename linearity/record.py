@@ -2,6 +2,7 @@
 # record.py   compression and IIP3 figures from the linearity runs
 # ============================================================================
 
+import csv
 import os
 import pathlib
 import sys
@@ -10,6 +11,7 @@ import numpy as np
 
 from model.linearity import (LEVEL_TOLERANCE_DB, LinearityError, available_dbm,
                              compression_point, plan, read_table, stepped, tone)
+from model.runs import read_complete
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
 COLUMNS = ["time", "v(emf)", "v(xbed.xmixer.gate)"]
@@ -28,7 +30,13 @@ def compression(folder, deck):
         table.write("pin_dbm,gain_db\n")
         for level, value in zip(pin, gain_db):
             table.write(f"{level:.2f},{value:.4f}\n")
-    return {"gain_db": gain_db[0], "p1db_dbm": compression_point(pin, gain_db)}
+    return {"gain_db": gain_db[0], "p1db_dbm": compression_point(pin, gain_db)} | expansion(pin, gain_db)
+
+
+def expansion(pin, gain_db):
+    """Greatest rise of the gain above the lowest level's, and the level where it peaks."""
+    peak = int(np.argmax(gain_db))
+    return {"expansion_db": float(gain_db[peak] - gain_db[0]), "expansion_dbm": float(pin[peak])}
 
 
 # ----------------------------------------------------------------------------
@@ -88,6 +96,73 @@ def iip3(folder, deck):
 
 
 # ----------------------------------------------------------------------------
+# Model against transient
+# ----------------------------------------------------------------------------
+# Each pair is a model row, its transient row and the largest distance
+# between them at any corner.
+
+AGREEMENT = {"p1db_lg": ("p1db_lg_transient", 1.5),
+             "iip3_hg": ("iip3_hg_transient", 0.5)}
+
+
+def read_values(path):
+    """Row values of a signoff values.csv by (row, where)."""
+    path = pathlib.Path(path)
+    text = read_complete(path, LinearityError)
+    reader = csv.reader(text.splitlines())
+    if next(reader, None) != ["row", "where", "value", "unit", "netlist"]:
+        raise LinearityError(f"{path}:1: header is not row,where,value,unit,netlist")
+    values = {}
+    for number, fields in enumerate(reader, 2):
+        if len(fields) != 5:
+            raise LinearityError(f"{path}:{number}: {len(fields)} fields where 5 are expected")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise LinearityError(f"{path}:{number}: not a number in {fields[2]!r}") from None
+        if not np.isfinite(value):
+            raise LinearityError(f"{path}:{number}: {fields[2]} is not finite")
+        if (fields[0], fields[1]) in values:
+            raise LinearityError(f"{path}:{number}: {fields[0]} at {fields[1]} is repeated")
+        values[(fields[0], fields[1])] = value
+    return values
+
+
+def agreement(values):
+    """Model less transient at every corner of the model rows, and the worst of each pair."""
+    found = {}
+    for model_row, (transient_row, _) in AGREEMENT.items():
+        corners = [where for row, where in values if row == model_row]
+        if not corners:
+            raise LinearityError(f"no value of {model_row}")
+        missing = [where for where in corners if (transient_row, where) not in values]
+        if missing:
+            raise LinearityError(f"no value of {transient_row} at {', '.join(missing)}")
+        differences = {where: values[(model_row, where)] - values[(transient_row, where)]
+                       for where in corners}
+        worst = max(differences, key=lambda where: abs(differences[where]))
+        found[model_row] = {"differences": differences, "worst": worst}
+    return found
+
+
+def compare(paths):
+    """Prints the model's distance from the transient and fails past its bound."""
+    values = {}
+    for path in paths:
+        values.update(read_values(path))
+    status = 0
+    for model_row, result in agreement(values).items():
+        bound = AGREEMENT[model_row][1]
+        for where, difference in result["differences"].items():
+            print(f"{model_row}_difference_db {where} = {difference:+.4f}")
+        worst = result["differences"][result["worst"]]
+        verdict = "within" if abs(worst) <= bound else "outside"
+        print(f"{model_row}: worst {worst:+.2f} dB at {result['worst']}, {verdict} {bound:g} dB")
+        status = status or abs(worst) > bound
+    return status
+
+
+# ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 
@@ -95,8 +170,14 @@ MEASURES = {"compression": compression, "iip3": iip3}
 
 
 def main(arguments):
+    if arguments[:1] == ["compare"] and len(arguments) > 1:
+        try:
+            sys.exit(compare(arguments[1:]))
+        except LinearityError as error:
+            sys.exit(f"record: {error}")
     if len(arguments) != 2 or arguments[0] not in MEASURES:
-        sys.exit("usage: python3 -m linearity.record compression|iip3 DECK")
+        sys.exit("usage: python3 -m linearity.record compression|iip3 DECK\n"
+                 "       python3 -m linearity.record compare VALUES.csv...")
     if not os.environ.get("SIGNOFF_DIR"):
         sys.exit("record: SIGNOFF_DIR is not set")
     try:

@@ -260,6 +260,10 @@ def test_decks_hold_their_plans():
     assert mode_plan(ROOT / "benches" / "model" / "cubic.sp", "hg")["levels"] == 4
     assert mode_plan(ROOT / "benches" / "model" / "cubic.sp", "lg")["step_db"] == 2
     assert record.two_tone_plan(ROOT / "linearity" / "iip3.sp")["window"] == 96
+    assert record.two_tone_plan(ROOT / "linearity" / "iip3_wu.sp")["start_dbm"] == -45
+    assert plan(ROOT / "linearity" / "compression_wu.sp")["levels"] == 22
+    with pytest.raises(LinearityError, match="no .param"):
+        record.two_tone_plan(ROOT / "linearity" / "two_tone.spice")
     with pytest.raises(LinearityError, match="no .param"):
         plan(ROOT / "linearity" / "compression.spice")
 
@@ -271,3 +275,63 @@ def test_record_fails_without_its_waves(tmp_path):
     assert result.returncode != 0
     assert "cannot read" in result.stderr
     assert not (tmp_path / "compression.csv").exists()
+
+
+# ----------------------------------------------------------------------------
+# Model against transient
+# ----------------------------------------------------------------------------
+
+def values_file(folder, rows, header="row,where,value,unit,netlist"):
+    path = folder / "values.csv"
+    path.write_text("\n".join([header, *rows]) + "\n")
+    return path
+
+
+AGREED = ["p1db_lg,tt,-1.0,dBm,extracted", "p1db_lg_transient,tt,-0.5,dBm,extracted",
+          "iip3_hg,tt,-0.5,dBm,extracted", "iip3_hg_transient,tt,-0.8,dBm,extracted"]
+
+
+@pytest.mark.parametrize("model", [(-2.0, -0.4), (-0.4, -2.0)])
+def test_agreement_takes_the_worst_corner(tmp_path, model):
+    rows = AGREED[2:] + [f"p1db_lg,ss_hot,{model[0]},dBm,extracted",
+                         f"p1db_lg,ff_cold,{model[1]},dBm,extracted",
+                         "p1db_lg_transient,ss_hot,-0.9,dBm,extracted",
+                         "p1db_lg_transient,ff_cold,-0.9,dBm,extracted"]
+    found = record.agreement(record.read_values(values_file(tmp_path, rows)))
+    worst = found["p1db_lg"]["worst"]
+    assert worst == ("ss_hot" if model[0] == -2.0 else "ff_cold")
+    assert found["p1db_lg"]["differences"][worst] == pytest.approx(-1.1)
+    assert found["iip3_hg"]["differences"]["tt"] == pytest.approx(0.3)
+
+
+def test_compare_fails_past_its_bound(tmp_path, capsys):
+    assert record.compare([values_file(tmp_path, AGREED)]) == 0
+    far = AGREED[:3] + ["iip3_hg_transient,tt,-1.1,dBm,extracted"]
+    assert record.compare([values_file(tmp_path, far)]) == 1
+    assert "outside 0.5 dB" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("rows, header, message", [
+    (AGREED[:3], None, "no value of iip3_hg_transient at tt"),
+    (AGREED[1:], None, "no value of p1db_lg"),
+    (AGREED + ["p1db_lg,tt,-1.0,dBm,extracted"], None, "repeated"),
+    (AGREED[:3] + ["iip3_hg_transient,tt,low,dBm,extracted"], None, "not a number"),
+    (AGREED[:3] + ["iip3_hg_transient,tt,-0.8"], None, "fields"),
+    (AGREED, "row,where,value", "header"),
+])
+def test_values_must_be_whole(tmp_path, rows, header, message):
+    path = values_file(tmp_path, rows, header or "row,where,value,unit,netlist")
+    with pytest.raises(LinearityError, match=message):
+        record.agreement(record.read_values(path))
+
+
+def test_values_cut_short_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\np1db_lg,tt,-1.0,dB")
+    with pytest.raises(LinearityError, match="ends mid-line"):
+        record.read_values(path)
+
+
+def test_expansion_takes_the_peak():
+    found = record.expansion(np.array([-40.0, -30.0, -20.0, -10.0]), np.array([17.0, 17.5, 20.0, 16.0]))
+    assert found == {"expansion_db": pytest.approx(3.0), "expansion_dbm": -20.0}
