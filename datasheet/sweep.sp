@@ -39,6 +39,8 @@ foreach level 1 0
   op
   let power = 1e3*v(xbed.supply)*(-i(v.xbed.vsupply) + 100u)
   echo "power_{$mode}_mw = $&power"
+  let m1 = 1e3*i(l.xbed.xdut.xsource.lcoil)
+  echo "m1_{$mode}_ma = $&m1"
 
   ac lin 201 1.5e9 3.5e9
   let gain = db(2*v(xbed.xmixer.gate)/v(emf))
