@@ -27,14 +27,25 @@ RUNS        = ROOT / "build" / "signoff" / "cicada_datasheet" / "spec"
 MODEL       = ROOT / "build" / "signoff" / "cicada" / "spec" / "model" / "tt" / "model.json"
 LINEARITY   = ROOT / "build" / "signoff" / "cicada_linearity" / "spec"
 COMPRESSION = [("high gain", LINEARITY / "compression_hg" / "tt" / "compression.csv"),
-               ("low gain",  LINEARITY / "compression_lg" / "tt" / "compression.csv")]
+               ("low gain",  LINEARITY / "compression_lg" / "tt" / "compression.csv"),
+               ("wake-up",   LINEARITY / "compression_wu" / "tt" / "compression.csv")]
 PLOTS       = ROOT / "doc" / "plots"
+SHEET       = ROOT / "doc" / "datasheet.rst"
 
 CORNERS   = ("tt", "ss_hot", "ss_cold", "ff_cold")
 MODES     = (("hg", "high gain"), ("lg", "low gain"))
+COLORS    = {"high gain": "tab:blue", "low gain": "tab:orange", "wake-up": "tab:green"}
+
+# The datasheet runs the benches again with wu_level set for wake-up, and
+# signoff names each such run's folder after the corner and the parameter.
+WAKE_UP    = "wu_level_1.0"
+WAKE_WHERE = "wu_level=1.0"
 DATASHEET = "signoff run datasheet/cicada_datasheet.toml"
 PLANE     = "RFIN pin, pad included"
 DPI       = 80
+
+# The netlist of the core that the runs simulated, for the titles
+CORE = {"netlist": "extracted"}
 
 
 class InputError(RuntimeError):
@@ -89,8 +100,8 @@ def _pair(value, where):
     return complex(_number(value[0], where), _number(value[1], where))
 
 
-def read_model(path):
-    """Noise parameters and the board's image of 50 ohm from model.json."""
+def read_model(path, state=None):
+    """Noise parameters and the board's image of 50 ohm from model.json, in a state of its own if named."""
     path = pathlib.Path(path)
     try:
         data = json.loads(path.read_text())
@@ -99,9 +110,10 @@ def read_model(path):
     except json.JSONDecodeError as error:
         raise InputError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from None
     try:
-        noise = data["noise"]
+        noise = data[state]["noise"] if state else data["noise"]
         model = {
             "corner":       str(data["corner"]),
+            "state":        "wake-up" if state == "wake_up" else "high gain",
             "frequency_hz": _number(data["frequency_hz"], "frequency_hz"),
             "z0_ohm":       _number(data["z0_ohm"], "z0_ohm"),
             "plane":        str(data["plane"]),
@@ -157,17 +169,26 @@ def save(figure, name, folder):
     print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
 
 
-def plot_gain_s11(runs, folder):
-    figure, (gain_axis, s11_axis) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
+def state_runs(runs, bench, name):
+    """(state, corner, path) of each state's run of a bench; wake-up is HG high with WU high."""
     for tag, mode in MODES:
         for corner in CORNERS:
-            table = read_table(runs / "sweep" / corner / f"sweep_{tag}.dat", ("frequency", "gain", "s11"))
-            style = dict(linewidth=1.8 if corner == "tt" else 0.8,
-                         color="tab:blue" if tag == "hg" else "tab:orange",
-                         alpha=1.0 if corner == "tt" else 0.5,
-                         label=f"{mode}" if corner == "tt" else None)
-            gain_axis.plot(table["frequency"] / 1e9, table["gain"], **style)
-            s11_axis.plot(table["frequency"] / 1e9, table["s11"], **style)
+            yield mode, corner, runs / bench / corner / name.format(tag=tag)
+    for corner in CORNERS:
+        yield "wake-up", corner, runs / bench / f"{corner}_{WAKE_UP}" / name.format(tag="hg")
+
+
+def style(state, corner):
+    return dict(linewidth=1.8 if corner == "tt" else 0.8, color=COLORS[state],
+                alpha=1.0 if corner == "tt" else 0.5, label=state if corner == "tt" else None)
+
+
+def plot_gain_s11(runs, folder):
+    figure, (gain_axis, s11_axis) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
+    for state, corner, path in state_runs(runs, "sweep", "sweep_{tag}.dat"):
+        table = read_table(path, ("frequency", "gain", "s11"))
+        gain_axis.plot(table["frequency"] / 1e9, table["gain"], **style(state, corner))
+        s11_axis.plot(table["frequency"] / 1e9, table["s11"], **style(state, corner))
     for axis in (gain_axis, s11_axis):
         axis.axvspan(2.40, 2.48, color="0.9")
         axis.grid(True, linewidth=0.3)
@@ -175,7 +196,7 @@ def plot_gain_s11(runs, folder):
     s11_axis.set_ylabel("S11 (dB)")
     s11_axis.set_xlabel("frequency (GHz)")
     gain_axis.legend(loc="lower center")
-    gain_axis.set_title("Gain and S11, extracted core, bench sweep\n"
+    gain_axis.set_title(f"Gain and S11, {CORE['netlist']} core, bench sweep\n"
                         f"{DATASHEET}, tt bold, ss_hot, ss_cold and ff_cold thin", fontsize=9)
     figure.tight_layout()
     save(figure, "datasheet_gain_s11.png", folder)
@@ -183,20 +204,15 @@ def plot_gain_s11(runs, folder):
 
 def plot_nf_frequency(runs, folder):
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
-    for tag, mode in MODES:
-        for corner in CORNERS:
-            table = read_table(runs / "noise_sweep" / corner / f"noise_{tag}.dat", ("frequency", "nf"))
-            axis.plot(table["frequency"] / 1e9, table["nf"],
-                      linewidth=1.8 if corner == "tt" else 0.8,
-                      color="tab:blue" if tag == "hg" else "tab:orange",
-                      alpha=1.0 if corner == "tt" else 0.5,
-                      label=mode if corner == "tt" else None)
+    for state, corner, path in state_runs(runs, "noise_sweep", "noise_{tag}.dat"):
+        table = read_table(path, ("frequency", "nf"))
+        axis.plot(table["frequency"] / 1e9, table["nf"], **style(state, corner))
     axis.axvspan(2.40, 2.48, color="0.9")
     axis.grid(True, linewidth=0.3)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("NF at 50 ohm, T0 = 290 K (dB)")
     axis.legend()
-    axis.set_title("Noise figure, extracted core, bench noise_sweep\n"
+    axis.set_title(f"Noise figure, {CORE['netlist']} core, bench noise_sweep\n"
                    f"{DATASHEET}, tt bold, ss_hot, ss_cold and ff_cold thin", fontsize=9)
     figure.tight_layout()
     save(figure, "datasheet_nf.png", folder)
@@ -225,7 +241,7 @@ def fitted(model):
                            yopt=complex(model["yopt_s"]))
 
 
-def plot_nf_smith(model, folder):
+def plot_nf_smith(model, folder, name="datasheet_nf_smith.png"):
     figure, axis = plt.subplots(figsize=(4.8, 5.6))
     smith_grid(axis)
 
@@ -253,16 +269,17 @@ def plot_nf_smith(model, folder):
                     f"{'+' if model['board_ohm'].imag >= 0 else '-'} j{abs(model['board_ohm'].imag):.1f} ohm, "
                     f"{float(board_nf):.2f} dB")
     axis.legend(loc="upper center", bbox_to_anchor=(0.5, 0.0), fontsize=7, frameon=False)
-    axis.set_title(f"NF against source impedance at the {model['plane']}, {model['corner']}\n"
-                   f"model fit of the extracted core, Rn {model['rn_ohm']:.1f} ohm, "
+    axis.set_title(f"NF against source impedance at the {model['plane']}\n{model['state']}, {model['corner']}, "
+                   f"model fit of the {CORE['netlist']} core, Rn {model['rn_ohm']:.1f} ohm, "
                    f"fit residual {model['residual_db']:.3f} dB", fontsize=9)
     figure.tight_layout()
-    save(figure, "datasheet_nf_smith.png", folder)
+    save(figure, name, folder)
 
 
 def plot_compression(curves, folder):
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
     for (label, path), color in zip(curves, ("tab:blue", "tab:orange", "tab:green", "tab:red")):
+        color = COLORS.get(label, color)
         pin, gain = read_compression(path)
         try:
             point = compression_point(pin, gain)
@@ -276,9 +293,103 @@ def plot_compression(curves, folder):
     axis.set_xlabel("available input power (dBm)")
     axis.set_ylabel("gain at 2.44 GHz (dB)")
     axis.legend(fontsize=8)
-    axis.set_title("Compression, extracted core, transient, make linearity, tt", fontsize=9)
+    axis.set_title(f"Compression, {CORE['netlist']} core, transient, make linearity, tt", fontsize=9)
     figure.tight_layout()
     save(figure, "datasheet_compression.png", folder)
+
+
+# Each edge of WU is shown over 0.5 us from 0.1 us before it.
+EDGES = (("WU rises", 1e-6), ("WU falls", 3e-6))
+
+
+def plot_wake_change(runs, folder):
+    table = read_table(runs / "wake_change" / "tt" / "wake_change.dat",
+                       ("time", "wu", "wake", "spoil", "gate", "m1_ma"))
+    figure, axes = plt.subplots(2, 2, figsize=(7.2, 5.2), sharex="col", sharey="row")
+    for column, (title, edge) in enumerate(EDGES):
+        shown = (table["time"] >= edge - 0.1e-6) & (table["time"] <= edge + 0.4e-6)
+        time_ns = 1e9 * (table["time"][shown] - edge)
+        current, levels = axes[0, column], axes[1, column]
+        current.plot(time_ns, table["m1_ma"][shown], color="tab:blue")
+        for name, color in (("wu", "0.4"), ("wake", "tab:green"), ("spoil", "tab:red")):
+            levels.plot(time_ns, table[name][shown], color=color, label=name)
+        current.set_title(title, fontsize=9)
+        levels.set_xlabel("time from the WU edge (ns)")
+        for axis in (current, levels):
+            axis.grid(True, linewidth=0.3)
+    axes[0, 0].set_ylabel("M1 current (mA)")
+    axes[1, 0].set_ylabel("level (V)")
+    axes[1, 0].legend(fontsize=8)
+    figure.suptitle(f"Mode change, {CORE['netlist']} core, HG high, no tone, bench wake_change at tt\n"
+                    f"{DATASHEET}", fontsize=9)
+    figure.tight_layout()
+    save(figure, "datasheet_wake_change.png", folder)
+
+
+# ----------------------------------------------------------------------------
+# Wake-up table
+# ----------------------------------------------------------------------------
+# The table of section 4.4 is written between two comment lines of the
+# datasheet from the values of the datasheet run.
+
+TABLE_START = ".. wake-up table, written by plot_datasheet.py wake_table"
+TABLE_END   = ".. end of the wake-up table"
+WAKE_ROWS   = (("wake_gain",  "Gain, dB",                     "{:.2f}"),
+               ("wake_nf",    "NF, dB",                       "{:.2f}"),
+               ("wake_s11",   "S11, dB",                      "{:.2f}"),
+               ("wake_mu",    "mu",                           "{:.3f}"),
+               ("wake_power", "Supply power, mW",             "{:.2f}"),
+               ("wake_m1",    "M1 current, mA",               "{:.3f}"))
+
+
+def read_values(path):
+    """Row values of a signoff values.csv by (row, where), and the netlists that made them."""
+    path = pathlib.Path(path)
+    text = read_complete(path, InputError)
+    reader = csv.reader(text.splitlines())
+    if next(reader, None) != ["row", "where", "value", "unit", "netlist"]:
+        raise InputError(f"{path}:1: header is not row,where,value,unit,netlist")
+    values, netlists = {}, set()
+    for number, fields in enumerate(reader, 2):
+        if len(fields) != 5:
+            raise InputError(f"{path}:{number}: {len(fields)} fields where 5 are expected")
+        try:
+            value = _number(float(fields[2]), f"{path}:{number}")
+        except ValueError:
+            raise InputError(f"{path}:{number}: not a number in {fields[2]!r}") from None
+        values[(fields[0], fields[1])] = value
+        netlists.add(fields[4])
+    return values, netlists
+
+
+def wake_table(values, netlists):
+    """The RST list-table of the wake-up rows at every corner."""
+    lines = [TABLE_START, "",
+             ".. list-table::", "   :header-rows: 1", "   :widths: 40 15 15 15 15", "",
+             "   * - Figure (" + ", ".join(sorted(netlists)) + ")"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    for row, label, form in WAKE_ROWS:
+        lines.append(f"   * - {label}")
+        for corner in CORNERS:
+            where = f"{corner} {WAKE_WHERE}"
+            if (row, where) not in values:
+                raise InputError(f"no value of {row} at {where}")
+            lines.append(f"     - {form.format(values[(row, where)])}")
+    return lines + ["", TABLE_END]
+
+
+def write_wake_table(values_path, sheet):
+    values, netlists = read_values(values_path)
+    text = read_complete(sheet, InputError)
+    lines = text.splitlines()
+    if lines.count(TABLE_START) != 1 or lines.count(TABLE_END) != 1:
+        raise InputError(f"{sheet}: no single wake-up table block")
+    start, end = lines.index(TABLE_START), lines.index(TABLE_END)
+    if end < start:
+        raise InputError(f"{sheet}: the wake-up table block ends before it starts")
+    lines[start:end + 1] = wake_table(values, netlists)
+    pathlib.Path(sheet).write_text("\n".join(lines) + "\n")
+    print(f"wrote the wake-up table of {sheet}")
 
 
 # ----------------------------------------------------------------------------
@@ -301,8 +412,14 @@ def main(arguments):
     parser.add_argument("--model", type=pathlib.Path, default=MODEL, help="model.json of the model bench")
     parser.add_argument("--compression", type=curve, action="append",
                         help="LABEL=PATH of a compression.csv, once for each curve")
+    parser.add_argument("--values", type=pathlib.Path, default=RUNS / "values.csv",
+                        help="values.csv of the datasheet run, for the wake-up table")
+    parser.add_argument("--sheet", type=pathlib.Path, default=SHEET, help="datasheet that holds the table")
+    parser.add_argument("--core", choices=("extracted", "schematic"), default="extracted",
+                        help="netlist of the core in the runs, for the titles")
     parser.add_argument("--out", type=pathlib.Path, default=PLOTS)
     options = parser.parse_args(arguments)
+    CORE["netlist"] = options.core
     unknown = [name for name in options.plots if name not in PLOTTERS]
     if unknown:
         parser.error(f"no plot {', '.join(unknown)}")
@@ -318,6 +435,10 @@ PLOTTERS = {
     "gain_s11":    lambda options: plot_gain_s11(options.runs, options.out),
     "nf":          lambda options: plot_nf_frequency(options.runs, options.out),
     "nf_smith":    lambda options: plot_nf_smith(read_model(options.model), options.out),
+    "nf_smith_wake": lambda options: plot_nf_smith(read_model(options.model, "wake_up"), options.out,
+                                                   "datasheet_nf_smith_wake.png"),
+    "wake_change": lambda options: plot_wake_change(options.runs, options.out),
+    "wake_table":  lambda options: write_wake_table(options.values, options.sheet),
     "compression": lambda options: plot_compression(options.compression or COMPRESSION, options.out),
 }
 

@@ -123,3 +123,87 @@ def test_model_truncated_fails(tmp_path):
     path.write_text((CASES / "datasheet_model.json").read_text()[:200])
     with pytest.raises(plot.InputError):
         plot.read_model(path)
+
+
+def test_model_wake_up_reads():
+    model = plot.read_model(CASES / "datasheet_model.json", "wake_up")
+    assert model["fmin_db"] == 2.9
+    assert model["state"] == "wake-up"
+    assert plot.read_model(CASES / "datasheet_model.json")["state"] == "high gain"
+
+
+def test_model_without_wake_up_fails(tmp_path):
+    with pytest.raises(plot.InputError):
+        plot.read_model(_broken(tmp_path, lambda data: data.pop("wake_up")), "wake_up")
+
+
+# ----------------------------------------------------------------------------
+# Wake-up table and mode change
+# ----------------------------------------------------------------------------
+
+def wake_values(folder, skip=None):
+    rows = ["row,where,value,unit,netlist"]
+    for index, (row, _, _) in enumerate(plot.WAKE_ROWS):
+        for number, corner in enumerate(plot.CORNERS):
+            if (row, corner) != skip:
+                rows.append(f"{row},{corner} wu_level=1.0,{index + number / 10},dB,schematic")
+    path = folder / "values.csv"
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_wake_table_fills_its_block(tmp_path):
+    sheet = tmp_path / "datasheet.rst"
+    sheet.write_text(f"Intro.\n\n{plot.TABLE_START}\n\nold\n\n{plot.TABLE_END}\n\nAfter.\n")
+    plot.write_wake_table(wake_values(tmp_path), sheet)
+    text = sheet.read_text()
+    assert "\nold\n" not in text and text.startswith("Intro.") and text.endswith("After.\n")
+    assert "   * - Figure (schematic)" in text
+    assert "     - 1.30" in text and "     - 3.300" in text
+
+
+def test_wake_table_needs_every_corner(tmp_path):
+    sheet = tmp_path / "datasheet.rst"
+    sheet.write_text(f"{plot.TABLE_START}\n{plot.TABLE_END}\n")
+    with pytest.raises(plot.InputError, match="wake_nf at ff_cold"):
+        plot.write_wake_table(wake_values(tmp_path, ("wake_nf", "ff_cold")), sheet)
+
+
+@pytest.mark.parametrize("text", [
+    "Intro.\n",
+    f"{plot.TABLE_END}\n{plot.TABLE_START}\n",
+    f"{plot.TABLE_START}\n{plot.TABLE_END}\n{plot.TABLE_START}\n",
+])
+def test_wake_table_needs_one_block(tmp_path, text):
+    sheet = tmp_path / "datasheet.rst"
+    sheet.write_text(text)
+    with pytest.raises(plot.InputError, match="block"):
+        plot.write_wake_table(wake_values(tmp_path), sheet)
+    assert sheet.read_text() == text
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "row,where,value,unit,netlist\nwake_gain,tt wu_level=1.0,17.2,dB",
+    "row,where,value\nwake_gain,tt wu_level=1.0,17.2\n",
+    "row,where,value,unit,netlist\nwake_gain,tt wu_level=1.0,high,dB,schematic\n",
+    "row,where,value,unit,netlist\nwake_gain,tt wu_level=1.0,nan,dB,schematic\n",
+])
+def test_values_garbled_fail(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(plot.InputError):
+        plot.read_values(path)
+
+
+def test_wake_change_plot_draws(tmp_path):
+    folder = tmp_path / "wake_change" / "tt"
+    folder.mkdir(parents=True)
+    time = np.arange(0, 5e-6, 1e-9)
+    high = (time >= 1e-6) & (time < 3e-6)
+    current = np.where(high, 0.4, 3.4)
+    lines = [" time wu wake spoil gate m1_ma"]
+    lines += [f" {t:.9e} {1.8 * h} {1.8 * h} {1.8 * h} 0.7 {i}" for t, h, i in zip(time, high, current)]
+    (folder / "wake_change.dat").write_text("\n".join(lines) + "\n")
+    plot.plot_wake_change(tmp_path, tmp_path / "plots")
+    assert (tmp_path / "plots" / "datasheet_wake_change.png").stat().st_size > 0
