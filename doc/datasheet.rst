@@ -10,7 +10,9 @@ receiver of a wearable patient-monitor radio. It is an inductively degenerated
 cascode of nfet_01v8 devices whose input device is sized for a simultaneous
 noise and power match. A split cascode gives a high-gain and a low-gain mode
 12 dB apart, selected by the HG pin. The load is an LC tank with a res_high_po
-Q-spoiler, and it drives the gate of the chip's mixer directly.
+Q-spoiler, and it drives the gate of the chip's mixer directly. The WU pin
+selects a wake-up mode, in which M1 runs at about an eighth of its current
+and the Q-spoiler is raised, for the chip's duty-cycled wake-up receiver.
 
 The macro is shown below with its off-chip match.
 
@@ -21,7 +23,8 @@ The macro is shown below with its off-chip match.
  source ---+---[ gate coil 8.5 nH ]---+- RFIN -|--[ DC block ]--+-- gate of M1
   50 ohm   |                          |       |                |
         1.1 pF                   pad 150 fF   |    IBIAS --[ isolation R ]
-           |                          |       |     (mirror MB)
+           |                          |       |     (mirror MB, and MW through
+           |                          |       |      switch MS when wake is high)
           VSS                        VSS      |
                                               |   M1 drain --> cascode split
                                               |     main 1/4   gate on VDD      --> RFOUT
@@ -29,14 +32,52 @@ The macro is shown below with its off-chip match.
                                               |     dump 3/4   gate cg_lo = !HG --> VDD
                                               |   M1 source --[ source coil 1.3 nH ]-- VSS
                                               |
-                                              |   RFOUT --[ tank 7 nH | trim | Q-spoiler ]-- VDD
+                                              |   RFOUT --[ tank 7 nH | trim | fixed spoiler bar ]-- VDD
+                                              |   RFOUT --[ switched spoiler bar ]--[ pfet, gate spoil ]-- VDD
                                               |   RFOUT --> mixer gate (next stage)
                                               |   HG --> mode_driver --> cg_hi, cg_lo
+                                              |   WU --> mode_driver --> wake, spoil
 
 In high gain the main quarter and the high half of the cascode carry the
 signal current to the tank. In low gain the high half is off and the dump
 half steers three quarters of the current to VDD. M1 always sees the same
 cascode width, so the input match holds in both modes.
+
+WU selects the bias and the load, and HG keeps selecting the cascode split,
+as the table below shows. With WU high the switch MS puts the wake-up mirror
+fingers MW in parallel with MB, so the same 100 uA reference sets a lower M1
+current, and the switched spoiler bar is opened so that only the fixed bar
+loads the tank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 24 28 28
+
+   * - WU
+     - HG
+     - Mode
+     - Cascode units that conduct
+     - Q-spoiler
+   * - 0
+     - 1
+     - high gain
+     - main and high, to RFOUT
+     - both bars, 150 ohm
+   * - 0
+     - 0
+     - low gain
+     - main to RFOUT, dump to VDD
+     - both bars, 150 ohm
+   * - 1
+     - 1
+     - wake-up
+     - main and high, to RFOUT
+     - fixed bar only
+   * - 1
+     - 0
+     - wake-up, low gain
+     - main to RFOUT, dump to VDD
+     - fixed bar only
 
 2. Pins
 =======
@@ -59,6 +100,10 @@ The pins of the macro are listed below.
    * - HG
      - CMOS input
      - High selects high gain and low selects low gain, at 1.8 V CMOS levels.
+   * - WU
+     - CMOS input
+     - High selects the wake-up bias and load, low the full bias, at 1.8 V
+       CMOS levels. HG selects the gain in either state.
    * - IBIAS
      - Current input
      - 100 uA flows into the pin. The pin sits at 0.79 V at tt and at 0.84 V
@@ -294,10 +339,12 @@ The table below gives the low-gain figures at 2.44 GHz.
      - 7.96
      -
 
-The model's low-gain P1dB lies 9 to 11 dB below the transient one, because
-its cubic, fitted below 0.15 dB of compression, cannot follow the flat stretch
-of the low-gain curve (doc/linearity.rst). The specification's row is held on
-the model figure, so it is met with a conservative value.
+The model's low-gain P1dB in the table above comes from the cubic of the last
+extracted run, which was fitted below 0.15 dB of compression and lies 9 to
+11 dB below the transient one. The model now fits the low-gain cubic through
+its 1 dB point (doc/linearity.rst, section 3). On the schematic core it lies
+within 0.3 dB of the transient at every corner, and the extracted figures of
+this row are taken again with the next whole run.
 
 The low-gain NF is that of the macro with the mixer's devices as its load,
 taken with the same noiseless source and 4kT0Rs as the high-gain figure. The
@@ -486,6 +533,227 @@ linearity`` at tt. The P1dB and IIP3 figures at every corner are in sections
 
    Gain against available input power in both modes, extracted core,
    transient runs of ``make linearity`` at tt.
+
+4.7 Wake-up
+-----------
+
+With WU and HG high, M1 runs from the wake-up mirror and the tank is loaded
+by the fixed spoiler bar alone. The figures of this section are taken at
+2.44 GHz on the schematic core, because the drawn core does not yet hold the
+wake-up mirror and its switch. The board match was set on the extracted
+core, so S11 reads near -6 dB in every mode on the schematic core. The
+mirror fingers and the spoiler are first values, and the figures will move
+when they are set.
+
+The table below comes from the datasheet rows wake_gain, wake_nf, wake_s11,
+wake_mu, wake_power and wake_m1, which run the benches ac, noise_sweep,
+sparam and sweep again with ``wu_level = 1``. It was written by ``python3
+doc/plot_datasheet.py wake_table`` from ``signoff sim
+datasheet/cicada_datasheet.toml BENCH --schematic --at wu_level=1`` at the
+four corners, and ``make datasheet`` writes it again from the whole run.
+
+.. wake-up table, written by plot_datasheet.py wake_table
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (schematic)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Gain, dB
+     - 17.22
+     - 16.12
+     - 17.69
+     - 18.46
+   * - NF, dB
+     - 4.42
+     - 6.42
+     - 4.20
+     - 2.94
+   * - S11, dB
+     - -5.80
+     - -5.21
+     - -5.85
+     - -6.31
+   * - mu
+     - 1.086
+     - 1.074
+     - 1.074
+     - 1.105
+   * - Supply power, mW
+     - 1.10
+     - 0.91
+     - 0.87
+     - 1.36
+   * - M1 current, mA
+     - 0.510
+     - 0.459
+     - 0.438
+     - 0.588
+
+.. end of the wake-up table
+
+The power and the M1 current are taken at the operating point, with the
+reference current included in the power. With the first-value mirror M1
+carries 0.44 to 0.59 mA against the planned 0.40 mA, and the power at tt is
+1.10 mW.
+
+The noise parameters below are fitted by the model bench in wake-up, from a
+ring of 12 source impedances about the board's image of 50 ohm at a
+reflection radius of 0.8, wider than the 0.6 of the full-bias fit because
+Gamma_opt lies further out. Reach is the distance of Gamma_opt from the
+ring's centre as a share of that radius. Every figure comes from ``signoff
+sim signoff/cicada.toml model --schematic`` at the four corners (model of
+the schematic core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (model)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Fmin, dB
+     - 2.88
+     - 4.38
+     - 2.73
+     - 1.81
+   * - Rn, ohm
+     - 248
+     - 506
+     - 236
+     - 126
+   * - Gamma_opt
+     - 0.899 at 38.9 deg
+     - 0.913 at 38.8 deg
+     - 0.903 at 39.2 deg
+     - 0.883 at 39.1 deg
+   * - Reach of Gamma_opt in the ring
+     - 0.64
+     - 0.71
+     - 0.65
+     - 0.57
+   * - NF at 50 ohm, fit carried through the board, dB
+     - 4.42
+     - 6.42
+     - 4.20
+     - 2.94
+   * - NF at 50 ohm, noise testbench, dB
+     - 4.42
+     - 6.42
+     - 4.20
+     - 2.94
+   * - Gain, model chain against the ac testbench, dB
+     - 17.22, 0.00
+     - 16.12, 0.00
+     - 17.69, 0.00
+     - 18.46, 0.00
+   * - LNA available gain into the mixer, dB
+     - 5.28
+     - 3.08
+     - 4.76
+     - 7.41
+   * - Receiver NF with the mixer and the gate resistance, dB
+     - 5.52
+     - 7.35
+     - 5.26
+     - 4.07
+
+Rn rises about fourfold against full bias, so the NF grows fast with any
+distance of the source from Gamma_opt. The available gain into the mixer
+falls to 3 to 7 dB, and the mixer then adds 0.9 to 1.1 dB to the receiver NF.
+
+.. figure:: plots/datasheet_nf_smith_wake.png
+
+   NF contours against source impedance at the RFIN pin in wake-up, from the
+   model fit of the schematic core (model.json of ``signoff sim
+   signoff/cicada.toml model --schematic`` at tt).
+
+The gain expands before it compresses in wake-up, because the tone raises
+M1's mean current at this bias. The single-tone and two-tone runs below are
+the linearity benches compression_wu and iip3_wu, run by ``signoff sim
+linearity/cicada_linearity.toml BENCH --schematic`` at the four corners
+(transient, schematic core). P1dB is read where the gain falls 1 dB below
+that of the lowest level, after the expansion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (transient)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Greatest gain expansion, dB, at -10 dBm
+     - 3.29
+     - 4.20
+     - 3.88
+     - 2.18
+   * - Input P1dB, dBm
+     - +0.57
+     - +1.13
+     - -0.57
+     - -0.36
+   * - Input IP3, dBm (-45 to -35 dBm a tone)
+     - -14.07
+     - -16.09
+     - -15.39
+     - -11.22
+
+The IM3 slope between the two-tone levels is 2.10 to 2.99, below 3 at
+ss_hot, so the wake-up IIP3 is a figure at these levels rather than a
+third-order intercept (doc/linearity.rst).
+
+4.8 Mode change
+---------------
+
+WU passes through a standard-cell buffer in the chip and drives the mirror
+switch (wake) and the spoiler switch (spoil) through the mode driver. The
+change was simulated with HG high and no tone (bench wake_change, ``signoff
+sim datasheet/cicada_datasheet.toml wake_change --schematic`` at tt,
+transient, schematic core). A state has settled once M1's current stays
+within 2 % of its mean over the last 0.2 us before the next edge. Times run
+from the WU edge at the buffer's input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - WU rises
+     - WU falls
+   * - M1 current before and after
+     - 3.41 to 0.51 mA
+     - 0.51 to 3.41 mA
+   * - M1 current halfway between its levels
+     - 13.9 ns
+     - 36.4 ns
+   * - M1 current settled within 2 %
+     - 146 ns
+     - 137 ns
+   * - Spoiler switch crosses half the supply
+     - 0.29 ns
+     - 0.30 ns
+   * - M1 current when the spoiler switch changes
+     - 3.41 mA
+     - 0.51 mA
+
+The spoiler switch changes within a nanosecond of WU, together with the
+mirror switch, while M1's gate settles through the isolation resistor. On
+entry the spoiler is raised while M1 still carries its full current, and on
+exit it is put back in while M1 is still at its wake-up current. The mode
+driver does not yet order the two switches.
+
+.. figure:: plots/datasheet_wake_change.png
+
+   M1 current and the WU, wake and spoil levels at each edge of WU, schematic
+   core, bench wake_change at tt.
 
 5. Off-chip match and passives
 ==============================
@@ -711,6 +979,50 @@ of section 4.
      - 6.32 mW
      - 7.57 mW
 
+7.5 WU at mid-rail
+------------------
+
+WU was driven straight from a source at 0, 0.9 and 1.8 V with HG high
+(bench wu_mid, operating point and ac at 2.44 GHz, ``signoff sim
+datasheet/cicada_datasheet.toml wu_mid --schematic`` at tt, schematic core).
+A copy of the mode driver on a supply of its own, with HG high, gives the
+through-current of its WU inverters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - WU 0 V
+     - WU 0.9 V
+     - WU 1.8 V
+   * - Gain
+     - 20.75 dB
+     - 17.22 dB
+     - 17.22 dB
+   * - Supply current from VDD
+     - 3.41 mA
+     - 0.53 mA
+     - 0.51 mA
+   * - M1 current
+     - 3.41 mA
+     - 0.51 mA
+     - 0.51 mA
+   * - Mode driver through-current
+     - 4.9 nA
+     - 21 uA
+     - 4.1 nA
+   * - wake and spoil
+     - 0 V
+     - 1.80 V
+     - 1.80 V
+
+At 0.9 V the macro is in wake-up but only about 20 mV above the driver's
+switching levels. wake crosses half the supply at WU = 0.877 V and spoil at
+0.879 V, and the driver draws at most 94 uA near those levels. WU must
+therefore be driven to the rails, as it is by the chip's sky130_fd_sc_hd
+buffer.
+
 8. Runs
 =======
 
@@ -739,3 +1051,15 @@ here, and its figures are in the README.
        linearity/cicada_linearity.toml``), extracted core
      - Cells marked (transient) and (two-tone transient), and the
        compression curves (doc/linearity.rst).
+   * - ``signoff sim datasheet/cicada_datasheet.toml BENCH --schematic``,
+       benches ac, noise_sweep, sparam and sweep with ``--at wu_level=1``,
+       and wake_change and wu_mid, schematic core
+     - The wake-up table of section 4.7, section 4.8 and 7.5, and the plot
+       of the mode change.
+   * - ``signoff sim signoff/cicada.toml model --schematic``, four corners,
+       model of the schematic core
+     - The wake-up noise parameters and receiver NF of section 4.7 and
+       their NF contours.
+   * - ``signoff sim linearity/cicada_linearity.toml BENCH --schematic``,
+       benches compression_wu and iip3_wu, four corners, schematic core
+     - The wake-up compression and IIP3 of section 4.7.
