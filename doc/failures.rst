@@ -152,3 +152,57 @@ of the whole chain at four low levels in each mode (doc/linearity.rst), and
 its high-gain IIP3 lies within 0.5 dB of the two-tone transient of ``make
 linearity`` at every corner. The DC sweep stays in the deck and the model
 bench prints m1_a3_over_a1 for the record.
+
+15. Low-gain P1dB of the model 10 dB early
+==========================================
+
+The model's low-gain cubic, fitted to one-tone levels from -32 to -20 dBm,
+gave P1dB of -11.1 to -11.8 dBm in the model bench of ``signoff run
+signoff/cicada.toml`` on the extracted core, while the transient of ``make
+linearity`` compressed 1 dB at -0.03 to -2.2 dBm. Below 0.15 dB of
+compression the cubic cannot see the flat stretch that follows. The low-gain
+levels of benches/model/cubic.sp now run from -24 to +6 dBm, and a3 is fitted
+to the levels up to the first one 1 dB down. ``signoff sim
+linearity/cicada_linearity.toml model --schematic`` and the compression_lg
+bench of the same configuration put the two within 0.3 dB at every corner on
+the schematic core. The extracted core has not been run with the new fit.
+
+16. High-gain IIP3 of the model 0.51 dB off at ff_cold
+======================================================
+
+On the schematic core the model's high-gain IIP3 was 0.51 dB below the
+two-tone transient at ff_cold (``signoff sim linearity/cicada_linearity.toml``
+benches model and iip3, ``--schematic``), and the transient's IM3 slope
+reached 3.56 between its two upper levels, so row im3_slope_high missed there
+as well. At -25 dBm a tone the fifth-order term adds to the products, and the
+two-tone mean then holds more than the third-order term of the model. The
+extracted record gave +0.25 to +0.49 dB before, with slopes up to 3.30. A
+one-tone fit with a fifth-order term, used to predict the two-tone figure at
+the transient's own levels, gave -0.20 to +0.28 dB at the four corners in a
+trial on the waves of the same schematic runs. That trial is not in the
+model, which keeps the third-order intercept until the extracted record
+shows whether the miss remains.
+
+17. Wake-up IM3 slope below the third-order band
+================================================
+
+With the wake-up two-tone levels at -45 to -35 dBm a tone, the IM3 slope at
+ss_hot was 2.10 (``signoff sim linearity/cicada_linearity.toml iip3_wu
+--schematic``, four corners). With the levels 5 dB lower it fell to 1.33. M1
+runs near the zero of its gm3 at the wake-up bias, so its products do not
+follow a cubic at small levels. The wake-up slopes and IIP3 are therefore
+kept as record rows with no limit, and the IIP3 is reported as a figure at
+its levels.
+
+18. Wake-up bias and spoiler order on the first values
+======================================================
+
+With the first-value mirror fingers, the wake-up M1 current was 0.44 to
+0.59 mA and the supply power 0.87 to 1.36 mW, 1.10 mW at tt against the
+1.0 mW row (bench sweep of ``signoff sim datasheet/cicada_datasheet.toml
+--schematic --at wu_level=1``, operating point, schematic core). The bench
+wake_change of the same configuration at tt showed the spoiler switch
+changing 0.3 ns after WU, with M1 still at 3.41 mA on entry, so the state of
+high current with the spoiler raised is passed through. Both belong to the
+mirror's finger count and the mode driver's sequencing, which are set in the
+circuit and are not changed by the model or the datasheet.
