@@ -145,6 +145,7 @@ foreach net {cg_hi cg_lo} {
 core_port vdd [core_pin $cascode vdd 1 $cascode_x $cascode_y] 0.0
 core_port vss [core_pin $cascode vss 0 $cascode_x $cascode_y] 0.0
 core_port out [core_pin $cascode out 0 $cascode_x $cascode_y] $core_width
+core_port wake [core_pin $input wake 0 $input_x $input_y] $core_width
 
 lassign [core_pin $input src 0 $input_x $input_y] layer llx lly urx ury
 core_paint $layer $llx $lly $urx [expr {$lly + 3.0}]

@@ -2,6 +2,11 @@
 # input_row.tcl   input device, mirror reference and their capacitors
 # ============================================================================
 
+# Wake-up mirror fingers (MW, 2 um each, split around MB) and the fingers of
+# its series switch (MS, 2 um each). Keep them equal to the schematic.
+set input_row_wake_fingers   34
+set input_row_switch_fingers 2
+
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
@@ -73,6 +78,18 @@ proc input_row_gate_tap {xs yc side} {
         [expr {$xs + 0.14}] [expr {$mid + 0.14}]
 }
 
+# Strip down to the ring's bottom side on metal2
+proc input_row_ground {xs yc} {
+    core_paint m1 [expr {$xs - 0.13}] [expr {$yc - 1.0}] \
+        [expr {$xs + 0.13}] [expr {$yc + 1.0}]
+    core_paint via1 [expr {$xs - 0.13}] [expr {$yc - 0.9}] \
+        [expr {$xs + 0.13}] [expr {$yc - 0.3}]
+    core_paint m2 [expr {$xs - 0.13}] [expr {$yc - 2.25}] \
+        [expr {$xs + 0.13}] [expr {$yc - 0.25}]
+    core_paint via1 [expr {$xs - 0.13}] [expr {$yc - 2.2}] \
+        [expr {$xs + 0.13}] [expr {$yc - 1.9}]
+}
+
 proc input_row_dummy {name x yc} {
     input_row_nfet $name $x [expr {$yc - 1.44}] 2
     core_paint m1 [expr {$x + 0.015}] [expr {$yc - 2.3}] \
@@ -135,14 +152,24 @@ proc draw_input_row {} {
     set half    [input_row_width 70]
 
     # Row placement
+    # MW's halves flank MB so that the mirror tracks M1's halves. MS sits
+    # past the last dummy, clear of the gate lines, with its ibias tap after it.
+    set wake_left  [expr {($::input_row_wake_fingers + 1) / 2}]
+    set wake_right [expr {$::input_row_wake_fingers / 2}]
+    set switch     $::input_row_switch_fingers
     set d1   [expr {$x0 + 0.9}]
     set m1a  [expr {$d1 + $dummy + $gap}]
     set d2   [expr {$m1a + $half + $gap}]
-    set mb   [expr {$d2 + $dummy + $gap}]
-    set d3   [expr {$mb + [input_row_width 4] + $gap}]
+    set mwa  [expr {$d2 + $dummy + $gap}]
+    set mb   [expr {$mwa + [input_row_width $wake_left] + $gap}]
+    set mwb  [expr {$mb + [input_row_width 4] + $gap}]
+    set jog  [expr {$mwb + [input_row_width $wake_right] + 0.5}]
+    set d3   [expr {$jog + 0.85}]
     set m1b  [expr {$d3 + $dummy + $gap}]
     set d4   [expr {$m1b + $half + $gap}]
-    set x1   [expr {$d4 + $dummy + 0.9}]
+    set ms   [expr {$d4 + $dummy + $gap}]
+    set tap  [expr {$ms + [input_row_width $switch] + 0.6}]
+    set x1   [expr {$tap + 1.2}]
 
     # Input device and dummies
     input_row_dummy D1 $d1 $yc
@@ -160,17 +187,71 @@ proc draw_input_row {} {
         core_paint m1 [expr {$xs - 0.13}] [expr {$yc - 1.62}] \
             [expr {$xs + 0.13}] [expr {$yc + 1.62}]
     }
-    foreach k {1 3} {
-        set xs [input_row_strip $mb $k]
+    foreach k {1 3} {input_row_ground [input_row_strip $mb $k] $yc}
+
+    # Wake-up mirror fingers. The strips that face the dummies are vss, the
+    # others are wref and join on metal2 above the row's centre line.
+    input_row_nfet MWA $mwa [expr {$yc - 1.44}] $wake_left
+    input_row_nfet MWB $mwb [expr {$yc - 1.44}] $wake_right
+    foreach {x nf flip} [list $mwa $wake_left 0 $mwb $wake_right $wake_right] {
+        input_row_gate_bars $x $yc $nf
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xs [input_row_strip $x $k]
+            if {($k + $flip) % 2 == 0} {
+                input_row_ground $xs $yc
+            } else {
+                core_paint m1 [expr {$xs - 0.13}] [expr {$yc - 1.0}] \
+                    [expr {$xs + 0.13}] [expr {$yc + 1.0}]
+                core_paint via1 [expr {$xs - 0.13}] [expr {$yc + 0.1}] \
+                    [expr {$xs + 0.13}] [expr {$yc + 0.9}]
+                core_paint m2 [expr {$xs - 0.13}] [expr {$yc + 0.05}] \
+                    [expr {$xs + 0.13}] [expr {$yc + 1.0}]
+            }
+        }
+    }
+    foreach side {1 -1} {
+        set low [expr {$yc + ($side > 0 ? 1.16 : -1.62)}]
+        core_paint m1 [expr {$mwa + 0.22}] $low \
+            [expr {$mwb + 0.48 * $wake_right + 0.07}] [expr {$low + 0.46}]
+    }
+    core_paint m2 [expr {$mwa + 0.3}] [expr {$yc + 0.55}] [expr {$jog + 0.3}] [expr {$yc + 1.0}]
+    core_paint m2 [expr {$jog - 0.3}] [expr {$yc - 0.35}] [expr {$jog + 0.3}] [expr {$yc + 1.0}]
+    core_paint via2 [expr {$jog - 0.14}] [expr {$yc - 0.14}] [expr {$jog + 0.14}] [expr {$yc + 0.14}]
+
+    # Series switch: even strips ibias, odd strips wref
+    input_row_nfet MS $ms [expr {$yc - 1.44}] $switch
+    input_row_gate_bars $ms $yc $switch
+    for {set k 0} {$k <= $switch} {incr k} {
+        set xs [input_row_strip $ms $k]
         core_paint m1 [expr {$xs - 0.13}] [expr {$yc - 1.0}] \
             [expr {$xs + 0.13}] [expr {$yc + 1.0}]
-        core_paint via1 [expr {$xs - 0.13}] [expr {$yc - 0.9}] \
-            [expr {$xs + 0.13}] [expr {$yc - 0.3}]
-        core_paint m2 [expr {$xs - 0.13}] [expr {$yc - 2.25}] \
-            [expr {$xs + 0.13}] [expr {$yc - 0.25}]
-        core_paint via1 [expr {$xs - 0.13}] [expr {$yc - 2.2}] \
-            [expr {$xs + 0.13}] [expr {$yc - 1.9}]
+        if {$k % 2 == 0} {
+            core_paint via1 [expr {$xs - 0.13}] [expr {$yc - 0.95}] \
+                [expr {$xs + 0.13}] [expr {$yc - 0.6}]
+        } else {
+            core_paint via1 [expr {$xs - 0.13}] [expr {$yc - 0.3}] \
+                [expr {$xs + 0.13}] [expr {$yc + 0.3}]
+            core_paint m2 [expr {$xs - 0.14}] [expr {$yc - 0.35}] \
+                [expr {$xs + 0.14}] [expr {$yc + 0.35}]
+            core_paint via2 [expr {$xs - 0.14}] [expr {$yc - 0.14}] \
+                [expr {$xs + 0.14}] [expr {$yc + 0.14}]
+            set last $xs
+        }
     }
+    core_paint m2 [expr {[input_row_strip $ms 0] - 0.13}] [expr {$yc - 1.0}] \
+        [expr {$tap + 0.3}] [expr {$yc - 0.5}]
+    core_paint via2 [expr {$tap - 0.14}] [expr {$yc - 0.89}] [expr {$tap + 0.14}] [expr {$yc - 0.61}]
+    core_paint m3 [expr {$tap - 0.3}] [expr {$yc - 1.05}] [expr {$tap + 0.3}] [expr {$yc - 0.45}]
+    core_paint via3 [expr {$tap - 0.16}] [expr {$yc - 0.91}] [expr {$tap + 0.16}] [expr {$yc - 0.59}]
+    core_paint m4 [expr {$tap - 0.3}] [expr {$yc - 1.05}] [expr {$tap + 0.3}] [expr {$yc + 0.5}]
+
+    # wref on metal3 from the jog to the switch
+    core_paint m3 [expr {$jog - 0.3}] [expr {$yc - 0.3}] [expr {$last + 0.3}] [expr {$yc + 0.3}]
+
+    # wake from the switch's gate to the row's right edge
+    set wake_x [input_row_strip $ms 1]
+    input_row_gate_tap $wake_x $yc 1
+    core_paint m3 [expr {$wake_x - 0.3}] [expr {$yc + 1.1}] $x1 [expr {$yc + 1.7}]
 
     # Substrate ring
     set bottom [expr {$yc - 2.3}]
@@ -209,11 +290,14 @@ proc draw_input_row {} {
             [expr {$x0 + 0.7}] [expr {$top + 1.2}]
     }
 
-    # Gate sheet over the row, clear of the mirror tap
+    # Gate lines on metal3 over the gate bars only, joined at the left end
+    set gate_right [expr {$m1b + $half}]
+    foreach side {1 -1} {
+        set low [expr {$yc + ($side > 0 ? 1.1 : -1.7)}]
+        core_paint m3 [expr {$x0 - 3.0}] $low $gate_right [expr {$low + 0.6}]
+    }
+    core_paint m3 [expr {$x0 - 3.0}] [expr {$yc - 1.7}] [expr {$x0 - 0.8}] [expr {$yc + 1.7}]
     set xmb [input_row_strip $mb 2]
-    core_paint m3 [expr {$x0 - 3.0}] [expr {$yc - 1.7}] [expr {$m1b + $half}] [expr {$yc + 1.7}]
-    core_box [expr {$xmb - 0.8}] [expr {$yc - 0.8}] [expr {$xmb + 0.8}] [expr {$yc + 0.8}]
-    erase m3
 
     # Mirror tap and ibias strip
     core_paint via1 [expr {$xmb - 0.13}] [expr {$yc - 0.3}] \
@@ -226,7 +310,7 @@ proc draw_input_row {} {
         [expr {$xmb + 0.3}] [expr {$yc + 0.3}]
     core_paint via3 [expr {$xmb - 0.16}] [expr {$yc - 0.16}] \
         [expr {$xmb + 0.16}] [expr {$yc + 0.16}]
-    core_paint m4 [expr {$x0 - 0.3}] [expr {$yc - 0.5}] [expr {$xmb + 0.3}] [expr {$yc + 0.5}]
+    core_paint m4 [expr {$x0 - 0.3}] [expr {$yc - 0.5}] [expr {$tap + 0.3}] [expr {$yc + 0.5}]
     core_paint m4 [expr {$x0 - 0.3}] [expr {$yc - 0.8}] [expr {$x0 + 1.3}] [expr {$yc + 0.8}]
     core_paint via4 [expr {$x0 - 0.1}] [expr {$yc - 0.6}] [expr {$x0 + 1.1}] [expr {$yc + 0.6}]
     core_paint m5 [expr {$x0 - 0.3}] [expr {$yc - 0.8}] [expr {$x0 + 1.3}] $ycap
@@ -279,7 +363,8 @@ proc draw_input_row {} {
             vss    metal4  0                   [expr {$top - 0.6}]     3.0                     [expr {$ycap - 0.35}] \
             ibias  metal5  0                   $ycap                   3.0                     $height \
             casc   metal5  [expr {$x0 + 2.9}]  [expr {$height - 3.0}]  $busright               $height \
-            src    metal5  $busleft            0                       $busright               3.0] {
+            src    metal5  $busleft            0                       $busright               3.0 \
+            wake   metal3  [expr {$x1 - 1.0}]  [expr {$yc + 1.1}]      $x1                     [expr {$yc + 1.7}]] {
         set rect [list $layer]
         foreach value [list $llx $lly $urx $ury] {lappend rect [core_um $value]}
         input_row_label $net $rect
