@@ -29,9 +29,11 @@ proc draw_cascode_row {} {
     set caps {cg_hi cg_hi cg_lo cg_lo vdd vdd}
 
     # Rows above the devices: net, bottom, top
+    # out is kept 1 um from vdd, its neighbour, because its coupling there
+    # costs stability.
     set rows {
-        out   {8.70  11.70}
-        vdd   {12.10 15.10}
+        out   {8.70  10.90}
+        vdd   {11.90 15.10}
         cg_hi {15.50 18.50}
         cg_lo {18.90 21.90}
     }
@@ -65,6 +67,8 @@ proc draw_cascode_row {} {
     dict set mos nf      $nf
     dict set mos guard   0
     dict set mos viagate 0
+    dict set mos viasrc  -20
+    dict set mos viadrn  +20
 
     set index 0
     foreach segment $segments {
@@ -78,12 +82,13 @@ proc draw_cascode_row {} {
         for {set k 0} {$k <= $nf} {incr k} {
             set cx [expr {$sx + $k * $finger}]
             if {$k % 2 == 0} {
-                core_paint m1   [expr {$cx + 0.03}] [expr {$yd - 0.30}] [expr {$cx + 0.26}] [expr {$yd + 0.50}]
+                core_paint m1   [expr {$cx + 0.03}] [expr {$yd - 0.30}] [expr {$cx + 0.26}] [expr {$yd + 0.70}]
                 core_paint m1   [expr {$cx - 0.16}] 0.40 [expr {$cx + 0.45}] [expr {$yd - 0.25}]
                 core_paint via1 [expr {$cx - 0.06}] 0.50 [expr {$cx + 0.35}] 3.30
             } else {
-                core_paint m1   [expr {$cx + 0.03}] [expr {$yd + 2.40}] [expr {$cx + 0.26}] [expr {$yd + 2.65}]
-                core_paint m1   [expr {$cx - 0.16}] [expr {$yd + 2.60}] [expr {$cx + 0.45}] [expr {$dy1 - 0.10}]
+                core_paint m1   [expr {$cx + 0.03}] [expr {$yd + 2.20}] [expr {$cx + 0.26}] [expr {$yd + 2.65}]
+                core_paint m1   [expr {$cx + 0.03}] [expr {$yd + 2.60}] [expr {$cx + 0.26}] $dy0
+                core_paint m1   [expr {$cx - 0.16}] $dy0 [expr {$cx + 0.45}] [expr {$dy1 - 0.10}]
                 core_paint via1 [expr {$cx - 0.06}] [expr {$dy0 + 0.20}] [expr {$cx + 0.35}] [expr {$dy1 - 0.20}]
             }
         }
@@ -107,11 +112,36 @@ proc draw_cascode_row {} {
     dict for {net span} $rows {
         lassign $span ry0 ry1
         core_paint m2   $mx0 $ry0 $mx1 $ry1
-        core_paint via2 [expr {$mx0 + 0.20}] [expr {$ry0 + 0.10}] [expr {$mx1 - 0.20}] [expr {$ry1 - 0.10}]
+        if {$net ne "vdd"} {
+            core_paint via2 [expr {$mx0 + 0.20}] [expr {$ry0 + 0.10}] [expr {$mx1 - 0.20}] [expr {$ry1 - 0.10}]
+        }
         if {$net eq "out"} {
             core_paint m3   $mx0 $ry0 $width $ry1
             core_paint m4   $mx0 $ry0 $width $ry1
             core_paint via3 [expr {$mx0 + 0.20}] [expr {$ry0 + 0.10}] [expr {$mx1 - 0.20}] [expr {$ry1 - 0.10}]
+        } elseif {$net eq "vdd"} {
+            # vdd stays on metal2 along out, and takes metal3 only at the left
+            # port and under its cap straps.
+            set spans [list [list 0 [expr {$mx0 + 3.00}]]]
+            set index 0
+            foreach cap $caps {
+                if {$cap eq "vdd"} {
+                    set ux [expr {$index * $unit}]
+                    lappend spans [list [expr {$ux + 7.70}] [expr {$ux + 17.70}]]
+                }
+                incr index
+            }
+            foreach span $spans {
+                lassign $span sx0 sx1
+                core_paint m3 $sx0 $ry0 $sx1 $ry1
+                set vx0 [expr {max($sx0, $mx0) + 0.20}]
+                set vx1 [expr {min($sx1, $mx1) - 0.20}]
+                if {$vx1 > $vx0} {
+                    core_paint via2 $vx0 [expr {$ry0 + 0.10}] $vx1 [expr {$ry1 - 0.10}]
+                }
+            }
+            core_paint m4   0 $ry0 4.00 $ry1
+            core_paint via3 0.10 [expr {$ry0 + 0.10}] 3.90 [expr {$ry1 - 0.10}]
         } else {
             core_paint m3   0 $ry0 [expr {$width - 4.00}] $ry1
             core_paint m4   0 $ry0 4.00 $ry1

@@ -120,7 +120,9 @@ set core_height [expr {$bank_y + $bank_height}]
 # ----------------------------------------------------------------------------
 # Block to block
 # ----------------------------------------------------------------------------
-core_strap [core_pin $input casc 0 $input_x $input_y] [core_pin $cascode casc 0 $cascode_x $cascode_y]
+foreach index {0 1} {
+    core_strap [core_pin $input casc $index $input_x $input_y] [core_pin $cascode casc 0 $cascode_x $cascode_y]
+}
 core_strap [core_pin $cascode vss 0 $cascode_x $cascode_y] [core_pin $bank vss 0 $bank_x $bank_y]
 core_strap [core_pin $cascode vdd 0 $cascode_x $cascode_y] [core_pin $bank vdd 0 $bank_x $bank_y]
 

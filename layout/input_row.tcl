@@ -15,7 +15,7 @@ proc input_row_width {nf} {
     return [expr {0.48 * $nf + 0.29}]
 }
 
-proc input_row_nfet {name x y nf} {
+proc input_row_nfet {name x y nf {contacts {}}} {
     set x [core_um $x]
     set y [core_um $y]
     box ${x}um ${y}um ${x}um ${y}um
@@ -24,6 +24,7 @@ proc input_row_nfet {name x y nf} {
     dict set parameters l     0.15
     dict set parameters nf    $nf
     dict set parameters guard 0
+    foreach {key value} $contacts {dict set parameters $key $value}
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name {*}$parameters
 }
 
@@ -96,14 +97,17 @@ proc input_row_dummy {name x yc} {
         [expr {$x + 1.235}] [expr {$yc + 2.3}]
 }
 
-# Input device half: drains up to casc, sources down to src
+# Input device half: drains up to casc, sources down to src. Metal1 covers
+# only the half of each strip that holds its via, so that casc and src do
+# not face each other along the fingers.
 proc input_row_half {name x yc} {
-    input_row_nfet $name $x [expr {$yc - 1.44}] 70
+    input_row_nfet $name $x [expr {$yc - 1.44}] 70 {viasrc +45 viadrn -45}
     input_row_gate_bars $x $yc 70
     for {set k 0} {$k <= 70} {incr k} {
         set xs [input_row_strip $x $k]
-        core_paint m1 [expr {$xs - 0.13}] [expr {$yc - 1.0}] \
-            [expr {$xs + 0.13}] [expr {$yc + 1.0}]
+        set side [expr {$k % 2 == 0 ? 1 : -1}]
+        core_paint m1 [expr {$xs - 0.13}] [expr {$yc + $side * 0.05}] \
+            [expr {$xs + 0.13}] [expr {$yc + $side * 1.0}]
         if {$k % 2 == 0} {
             core_paint via1 [expr {$xs - 0.13}] [expr {$yc + 0.1}] \
                 [expr {$xs + 0.13}] [expr {$yc + 0.9}]
@@ -320,7 +324,17 @@ proc draw_input_row {} {
     set busleft  [expr {[input_row_strip $m1a 0] - 0.13}]
     set busright [expr {[input_row_strip $m1b 70] + 0.13}]
     input_row_bus $busleft [expr {$top + 0.3}] $busright [expr {$top + 3.3}]
-    core_paint m5 [expr {$x0 + 2.9}] [expr {$top + 0.3}] $busright $height
+    # casc rises to the cascode row on two metal5 straps, one over the
+    # middle of each half, instead of a plate over the whole row.
+    set straps {}
+    foreach x [list $m1a $m1b] {
+        set middle [expr {$x + $half / 2.0}]
+        lappend straps [list [expr {$middle - 4.0}] [expr {$middle + 4.0}]]
+    }
+    foreach strap $straps {
+        lassign $strap sx0 sx1
+        core_paint m5 $sx0 [expr {$top + 0.3}] $sx1 $height
+    }
     input_row_bus $busleft [expr {$bottom - 3.3}] $busright [expr {$bottom - 0.3}]
     core_paint m5 $busleft 0 $busright [expr {$bottom - 0.3}]
 
@@ -362,13 +376,18 @@ proc draw_input_row {} {
             gate   metal4  0                   25.8                    3.0                     [expr {$yc + 1.2}] \
             vss    metal4  0                   [expr {$top - 0.6}]     3.0                     [expr {$ycap - 0.35}] \
             ibias  metal5  0                   $ycap                   3.0                     $height \
-            casc   metal5  [expr {$x0 + 2.9}]  [expr {$height - 3.0}]  $busright               $height \
             src    metal5  $busleft            0                       $busright               3.0 \
             wake   metal3  [expr {$x1 - 1.0}]  [expr {$yc + 1.1}]      $x1                     [expr {$yc + 1.7}]] {
         set rect [list $layer]
         foreach value [list $llx $lly $urx $ury] {lappend rect [core_um $value]}
         input_row_label $net $rect
         dict set pins $net [list $rect]
+    }
+    foreach strap $straps {
+        lassign $strap sx0 sx1
+        set rect [list metal5 [core_um $sx0] [core_um [expr {$height - 3.0}]] [core_um $sx1] [core_um $height]]
+        input_row_label casc $rect
+        dict lappend pins casc $rect
     }
     return $pins
 }
