@@ -83,13 +83,22 @@ proc draw_cascode_row {} {
             set cx [expr {$sx + $k * $finger}]
             if {$k % 2 == 0} {
                 core_paint m1   [expr {$cx + 0.03}] [expr {$yd - 0.30}] [expr {$cx + 0.26}] [expr {$yd + 0.70}]
-                core_paint m1   [expr {$cx - 0.16}] 0.40 [expr {$cx + 0.45}] [expr {$yd - 0.25}]
+                core_paint m1   [expr {$cx - 0.16}] 0.40 [expr {$cx + 0.45}] 3.50
+                core_paint m1   [expr {$cx + 0.03}] 3.40 [expr {$cx + 0.26}] [expr {$yd - 0.25}]
                 core_paint via1 [expr {$cx - 0.06}] 0.50 [expr {$cx + 0.35}] 3.30
             } else {
                 core_paint m1   [expr {$cx + 0.03}] [expr {$yd + 2.20}] [expr {$cx + 0.26}] [expr {$yd + 2.65}]
                 core_paint m1   [expr {$cx + 0.03}] [expr {$yd + 2.60}] [expr {$cx + 0.26}] $dy0
                 core_paint m1   [expr {$cx - 0.16}] $dy0 [expr {$cx + 0.45}] [expr {$dy1 - 0.10}]
-                core_paint via1 [expr {$cx - 0.06}] [expr {$dy0 + 0.20}] [expr {$cx + 0.35}] [expr {$dy1 - 0.20}]
+                if {$drain eq "out"} {
+                    # out has no metal2 row: each drain steps up to metal3 on
+                    # its own pad, via1 low and via2 high.
+                    core_paint via1 [expr {$cx - 0.06}] [expr {$dy0 + 0.10}] [expr {$cx + 0.35}] [expr {$dy0 + 0.90}]
+                    core_paint m2   [expr {$cx - 0.16}] $dy0 [expr {$cx + 0.45}] $dy1
+                    core_paint via2 [expr {$cx - 0.06}] [expr {$dy0 + 1.20}] [expr {$cx + 0.35}] [expr {$dy1 - 0.10}]
+                } else {
+                    core_paint via1 [expr {$cx - 0.06}] [expr {$dy0 + 0.20}] [expr {$cx + 0.35}] [expr {$dy1 - 0.20}]
+                }
             }
         }
 
@@ -111,14 +120,27 @@ proc draw_cascode_row {} {
     # ------------------------------------------------------------------------
     dict for {net span} $rows {
         lassign $span ry0 ry1
-        core_paint m2   $mx0 $ry0 $mx1 $ry1
-        if {$net ne "vdd"} {
+        if {$net ne "out"} {
+            core_paint m2 $mx0 $ry0 $mx1 $ry1
+        }
+        if {$net ni {out vdd}} {
             core_paint via2 [expr {$mx0 + 0.20}] [expr {$ry0 + 0.10}] [expr {$mx1 - 0.20}] [expr {$ry1 - 0.10}]
         }
         if {$net eq "out"} {
-            core_paint m3   $mx0 $ry0 $width $ry1
+            # Metal3 only over the drain pads of the out segments, so that the
+            # vdd drains of the dump segments pass under metal4 alone.
             core_paint m4   $mx0 $ry0 $width $ry1
-            core_paint via3 [expr {$mx0 + 0.20}] [expr {$ry0 + 0.10}] [expr {$mx1 - 0.20}] [expr {$ry1 - 0.10}]
+            set index 0
+            foreach segment $segments {
+                if {[lindex $segment 2] eq "out"} {
+                    set sx [expr {$x0 + $index * $pitch}]
+                    set px0 [expr {$sx + $finger - 0.16}]
+                    set px1 [expr {$sx + ($nf - 1) * $finger + 0.45}]
+                    core_paint m3   $px0 $ry0 $px1 $ry1
+                    core_paint via3 [expr {$px0 + 0.20}] [expr {$ry0 + 0.10}] [expr {$px1 - 0.20}] [expr {$ry1 - 0.10}]
+                }
+                incr index
+            }
         } elseif {$net eq "vdd"} {
             # vdd stays on metal2 along out, and takes metal3 only at the left
             # port and under its cap straps.
