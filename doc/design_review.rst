@@ -316,3 +316,210 @@ No block of the macro has a feedback loop or is self-biased. The bias is a
 mirror from the reference current and the mode driver is static CMOS, so the
 only stability question is the RF one, answered by mu from 0.1 to 10 GHz in
 both modes.
+
+5. Coupling on the input and cascode rows
+=========================================
+
+The review of the drawn core at commit 4b23dd2 found that the wiring of the
+input and cascode rows coupled gate, casc and out to each other and to the
+supplies (case A5). The rows were redrawn with their floorplan, the bank and
+its damping unchanged. The case and its fix are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A5
+     - The extracted core held 42.0 fF from gate to casc, 53.6 fF from casc
+       to out and 63.3 fF from out to vdd, with about 320 fF of wiring on
+       casc. mu at ss_hot was 1.143 against 1.28 with the schematic core.
+     - serious
+     - M1's gate is fed on two narrow metal3 lines over its gate bars
+       instead of a sheet over the row. Metal1 covers only the half of each
+       source and drain strip that holds its via, in M1 and in the cascode
+       row. out has no metal2 row: each drain steps up to metal3 on its own
+       pad, and metal3 lies only over the out segments. The out row is held
+       1 um from vdd, which runs on metal2 along it. casc rises on two
+       metal5 straps instead of a plate.
+     - The coupling table below, printed by doc/coupling.py. Rows mu_hg and
+       mu_lg at every corner, nf_hg at tt.
+
+The table below is printed by ``python3 doc/coupling.py`` from
+build/extracted/cicada_core.spice, written by ``signoff extract
+signoff/cicada_core.toml`` at commit 4b23dd2 (before) and on the redrawn
+core (after). It holds the wiring capacitance only, in fF. The junctions and
+overlaps of the devices stay in their models. wake and wref are the nets of
+the wake-up mirror, which the core at 4b23dd2 did not have.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 14 14
+
+   * - Net
+     - To
+     - Before
+     - After
+   * - gate
+     - casc
+     - 42.0
+     - 33.7
+   * - gate
+     - src
+     - 41.8
+     - 33.6
+   * - gate
+     - vss
+     - 60.5
+     - 61.9
+   * - gate
+     - wref
+     - 0.0
+     - 6.5
+   * - gate
+     - ibias
+     - 8.7
+     - 6.9
+   * - gate
+     - rfin
+     - 209.2
+     - 209.2
+   * - gate
+     - total
+     - 362.2
+     - 351.9
+   * - casc
+     - out
+     - 53.6
+     - 25.8
+   * - casc
+     - src
+     - 53.6
+     - 27.7
+   * - casc
+     - vss
+     - 95.5
+     - 96.2
+   * - casc
+     - vdd
+     - 39.5
+     - 19.9
+   * - casc
+     - cg_hi
+     - 15.5
+     - 12.0
+   * - casc
+     - cg_lo
+     - 15.5
+     - 12.0
+   * - casc
+     - ibias
+     - 5.3
+     - 6.5
+   * - casc
+     - wref
+     - 0.0
+     - 2.4
+   * - casc
+     - total
+     - 320.5
+     - 236.2
+   * - out
+     - vdd
+     - 63.3
+     - 14.5
+   * - out
+     - vss
+     - 17.9
+     - 17.3
+   * - out
+     - cg_hi
+     - 19.4
+     - 15.2
+   * - out
+     - cg_lo
+     - 5.1
+     - 1.0
+   * - out
+     - total
+     - 159.3
+     - 73.8
+
+gate to rfin is mostly the rfin plate over the DC block and lies in parallel
+with it. Of the 25.8 fF left from casc to out, about 20 fF lies between the
+source and drain strips on local interconnect inside the cascode devices,
+which Magic extracts as wiring (the device cells' own extraction gives
+0.137 fF for each pair of strips, 144 pairs). A hierarchical extraction of
+the two rows puts about 60 fF of casc's capacitance to the substrate in the
+cascode row and 44 fF in the input row, mostly under the casc buses.
+
+The stability and noise of the whole macro with the extracted core are given
+below. The before figures are those of the README at 4b23dd2, from its last
+whole ``signoff run signoff/cicada.toml``. The other columns come from ``signoff sim
+signoff/cicada.toml sparam`` and ``noise`` at the corner named, with the
+circuit that carries the wake-up interface. The middle column has the
+wake-up mirror drawn and the gate on its two lines (commit bb8e25e), with
+both rows otherwise as before. The last column is the schematic core in the
+same board (``--schematic``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 16 14 16
+
+   * - Figure
+     - Before, 4b23dd2
+     - Mirror drawn, bb8e25e
+     - Redrawn
+     - Schematic core
+   * - mu, high gain, ss_hot
+     - 1.143
+     - 1.098
+     - 1.145
+     - 1.206
+   * - mu, low gain, ss_hot
+     - 1.152
+     - 1.106
+     - 1.139
+     - 1.194
+   * - mu, high gain, ff_cold
+     -
+     - 1.183
+     - 1.255
+     - 1.337
+   * - mu, low gain, ff_cold
+     -
+     - 1.203
+     - 1.270
+     - 1.363
+   * - mu, high gain, tt
+     -
+     -
+     - 1.194
+     - 1.263
+   * - mu, high gain, ss_cold
+     -
+     -
+     - 1.150
+     - 1.211
+   * - NF at tt, 50 ohm
+     - 2.06 dB
+     - 1.95 dB
+     - 1.92 dB
+     - 1.85 dB
+
+The wake-up interface lowered mu before any drawing changed, since the
+schematic core now gives 1.206 at ss_hot against 1.28 at 4b23dd2. With the
+redrawn rows the extracted core recovers 0.047 of mu at ss_hot and 0.072 at
+ff_cold over the mirror-drawn core, and NF at tt is 0.14 dB below the figure
+at 4b23dd2. The 1.25 stretch for mu is met at ff_cold only. It cannot be met
+at ss_hot by the layout, because the schematic core stays below it there
+(doc/failures.rst section 15).
+
+On the redrawn core the ac testbench gives S11 of -13.8 dB or less in both
+modes, high-gain gain of 20.5 dB or more and a gain step of 11.80 to
+12.02 dB at the four corners (``signoff sim signoff/cicada.toml ac``,
+extracted, one run per corner), so the board was not retuned.

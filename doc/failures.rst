@@ -152,3 +152,64 @@ of the whole chain at four low levels in each mode (doc/linearity.rst), and
 its high-gain IIP3 lies within 0.5 dB of the two-tone transient of ``make
 linearity`` at every corner. The DC sweep stays in the deck and the model
 bench prints m1_a3_over_a1 for the record.
+
+15. Stability stretch after the row redraw
+==========================================
+
+The stretch of 1.25 for mu in both modes at every corner (case A5 of
+doc/design_review.rst) is missed at ss_hot, ss_cold and tt. Each attempt
+below was judged by ``signoff sim signoff/cicada.toml sparam --corner
+ss_hot`` on the extracted core, and the figure is mu in high gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 14
+
+   * - No.
+     - Change to the drawn core
+     - mu
+   * - 0
+     - Wake-up mirror drawn, M1's gate on two metal3 lines (bb8e25e)
+     - 1.098
+   * - 1
+     - Metal1 on 40 % of each cascode strip, at the via's end
+     - 1.119
+   * - 2
+     - out row held 1 um from vdd, narrow vdd drain columns under it
+     - 1.129
+   * - 3
+     - vdd on metal2 along out, metal3 only at its port and cap straps
+     - 1.130
+   * - 4
+     - Metal1 on 20 % of each cascode strip, casc on two metal5 straps,
+       metal1 on half of each strip of M1
+     - 1.131
+   * - 5
+     - out without a metal2 row, on its own drain pads
+     - 1.140
+   * - 6
+     - Metal3 of out only over the out segments
+     - 1.145
+
+The best figures are 1.145 at ss_hot, 1.150 at ss_cold and 1.194 at tt in
+high gain, and 1.255 at ff_cold. The schematic core in the same board gives
+1.206, 1.211, 1.263 and 1.337 at the same corners, so the stretch cannot be
+met at ss_hot and ss_cold by the layout alone. Exploratory runs of the
+ss_hot deck with chosen extracted capacitors set to zero (not kept) showed
+that only the capacitance on out moves mu. With every capacitor on out
+removed, mu reads 1.208, and with every wiring capacitor removed, 1.195. Of
+out's 73.8 fF, about 20 fF lies between the strips of the cascode devices
+and cannot be drawn away. The rest of the gap lies in the circuit: the
+wake-up interface lowered the schematic core's mu at ss_hot from 1.28 to
+1.206. The stretch rows stay open with these figures.
+
+16. Device metal cut short under the strip stubs
+================================================
+
+The first layout with partial source and drain metal on the cascode devices
+(the generator's viasrc and viadrn) failed LVS in ``signoff extract
+signoff/cicada_core.toml``, with out and vdd merged into loose nets. The
+generator's metal1 on a strip then stopped short of the hand-drawn stubs. The source stubs now reach 0.70 um into the device and
+the drain stubs start 0.20 um lower, and the same extraction matches. A
+second trial that dropped the top gate contacts of the cascode devices
+(topc 0) failed LVS the same way and was not kept.
