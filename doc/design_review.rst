@@ -523,3 +523,15 @@ On the redrawn core the ac testbench gives S11 of -13.8 dB or less in both
 modes, high-gain gain of 20.5 dB or more and a gain step of 11.80 to
 12.02 dB at the four corners (``signoff sim signoff/cicada.toml ac``,
 extracted, one run per corner), so the board was not retuned.
+
+The redrawn core carries 85 fF less on out, which moves the tank up.
+Exploratory runs of the ac deck swept from 1.8 to 3.2 GHz at tt (not kept)
+put the high-gain peak at 2.40 GHz against 2.36 GHz for the mirror-drawn
+core, and the wake-up peak (WU high) at 2.57 GHz against 2.45 GHz. The
+wake-up gain at 2.44 GHz falls from 18.71 to 17.39 dB at tt for that reason.
+With 85 fF added back from out to vss in the extracted netlist it reads
+18.65 dB, so the smaller casc wiring does not show at the load in wake-up.
+Less of casc's current now reaches out through the casc to out coupling,
+which offsets the smaller loss to ground. The same 85 fF added back lowers
+mu at ss_hot from 1.145 to 1.113, so part of the stability gained here is
+lost again if the tank trim puts the capacitance back (case A4).
