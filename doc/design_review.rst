@@ -531,7 +531,8 @@ core, and the wake-up peak (WU high) at 2.57 GHz against 2.45 GHz. The
 wake-up gain at 2.44 GHz falls from 18.71 to 17.39 dB at tt for that reason.
 With 85 fF added back from out to vss in the extracted netlist it reads
 18.65 dB, so the smaller casc wiring does not show at the load in wake-up.
-Less of casc's current now reaches out through the casc to out coupling,
-which offsets the smaller loss to ground. The same 85 fF added back lowers
+A likely reason is that less of casc's current now reaches out through the
+casc to out coupling, which offsets the smaller loss to ground. The same
+85 fF added back lowers
 mu at ss_hot from 1.145 to 1.113, so part of the stability gained here is
 lost again if the tank trim puts the capacitance back (case A4).
