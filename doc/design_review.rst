@@ -533,6 +533,6 @@ With 85 fF added back from out to vss in the extracted netlist it reads
 18.65 dB, so the smaller casc wiring does not show at the load in wake-up.
 A likely reason is that less of casc's current now reaches out through the
 casc to out coupling, which offsets the smaller loss to ground. The same
-85 fF added back lowers
-mu at ss_hot from 1.145 to 1.113, so part of the stability gained here is
-lost again if the tank trim puts the capacitance back (case A4).
+85 fF added back lowers mu at ss_hot from 1.145 to 1.113, so part of the
+stability gained here is lost again if the tank trim puts the capacitance
+back (case A4).
