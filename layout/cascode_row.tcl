@@ -67,6 +67,8 @@ proc draw_cascode_row {} {
     dict set mos nf      $nf
     dict set mos guard   0
     dict set mos viagate 0
+    # Metal1 covers a fifth of each strip, sources at the bottom and drains
+    # at the top, so that casc and out do not face each other on metal1.
     dict set mos viasrc  -20
     dict set mos viadrn  +20
 
