@@ -120,7 +120,9 @@ set core_height [expr {$bank_y + $bank_height}]
 # ----------------------------------------------------------------------------
 # Block to block
 # ----------------------------------------------------------------------------
-core_strap [core_pin $input casc 0 $input_x $input_y] [core_pin $cascode casc 0 $cascode_x $cascode_y]
+foreach index {0 1} {
+    core_strap [core_pin $input casc $index $input_x $input_y] [core_pin $cascode casc 0 $cascode_x $cascode_y]
+}
 core_strap [core_pin $cascode vss 0 $cascode_x $cascode_y] [core_pin $bank vss 0 $bank_x $bank_y]
 core_strap [core_pin $cascode vdd 0 $cascode_x $cascode_y] [core_pin $bank vdd 0 $bank_x $bank_y]
 
@@ -145,6 +147,7 @@ foreach net {cg_hi cg_lo} {
 core_port vdd [core_pin $cascode vdd 1 $cascode_x $cascode_y] 0.0
 core_port vss [core_pin $cascode vss 0 $cascode_x $cascode_y] 0.0
 core_port out [core_pin $cascode out 0 $cascode_x $cascode_y] $core_width
+core_port wake [core_pin $input wake 0 $input_x $input_y] $core_width
 
 lassign [core_pin $input src 0 $input_x $input_y] layer llx lly urx ury
 core_paint $layer $llx $lly $urx [expr {$lly + 3.0}]
