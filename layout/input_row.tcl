@@ -4,8 +4,8 @@
 
 # Wake-up mirror fingers (MW, 2 um each, split around MB) and the fingers of
 # its series switch (MS, 2 um each). Keep them equal to the schematic.
-set input_row_wake_fingers   34
-set input_row_switch_fingers 2
+set input_row_wake_fingers   40
+set input_row_switch_fingers 8
 
 # ----------------------------------------------------------------------------
 # Helpers
