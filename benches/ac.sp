@@ -1,6 +1,6 @@
-* cicada-rx ac testbench: gain, gain step and input match in both modes
+* cicada-rx ac testbench: gain, gain step and input match in every mode
 * ============================================================================
-* ac.sp   gain, gain step and S11, both modes
+* ac.sp   gain, gain step, S11 and tank peak, full bias and wake-up
 * ============================================================================
 
 .include fixtures.spice
@@ -41,6 +41,40 @@ end
 
 let gain_step_db = ac1.gain_hg_db - ac2.gain_lg_db
 echo "gain_step_db = $&gain_step_db"
+
+* ----------------------------------------------------------------------------
+* Tank peak, high gain
+* ----------------------------------------------------------------------------
+alterparam hg_level = 1
+reset
+ac lin 101 2.2e9 2.7e9
+let gain = db(2*v(xbed.xmixer.gate)/v(emf))
+let slope = deriv(gain)
+meas ac tank_peak_hz when slope=0 fall=1
+let tank_peak_ghz = ac3.tank_peak_hz/1e9
+echo "tank_peak_ghz = $&tank_peak_ghz"
+
+* ----------------------------------------------------------------------------
+* Wake-up, high gain then low gain
+* ----------------------------------------------------------------------------
+alterparam wu_level = 1
+foreach level 1 0
+  set mode = wu
+  if $level = 0
+    set mode = wu_lg
+  end
+  alterparam hg_level = $level
+  reset
+  ac lin 17 2.40e9 2.48e9
+  let gain = db(2*v(xbed.xmixer.gate)/v(emf))
+  let zin = v(src)/(-i(Vemf))
+  let s11 = db((zin-50)/(zin+50))
+  meas ac gain_{$mode}_db find gain at=2.44e9
+  meas ac s11_{$mode}_db max s11 from=2.40e9 to=2.48e9
+end
+
+let gain_step_wu_db = ac4.gain_wu_db - ac5.gain_wu_lg_db
+echo "gain_step_wu_db = $&gain_step_wu_db"
 .endc
 
 .end

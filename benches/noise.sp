@@ -1,6 +1,6 @@
-* cicada-rx noise testbench: noise figure at 2.44 GHz, high gain
+* cicada-rx noise testbench: noise figure at 2.44 GHz, high gain and wake-up
 * ============================================================================
-* noise.sp   noise figure at 2.44 GHz and four nearby sources
+* noise.sp   noise figure at 2.44 GHz, nearby sources and wake-up
 * ============================================================================
 * The source resistor is noiseless, and nf.py adds 4kT0Rs with T0 = 290 K.
 * That holds the source at 290 K while the circuit runs at the corner
@@ -69,6 +69,17 @@ noise v(xbed.xmixer.gate) Vemf lin 1 2.44e9 2.44e9
 let density = inoise_spectrum
 echo "inoise_x25n = $&density"
 echo "rsource_x25n = 50"
+
+* ----------------------------------------------------------------------------
+* Wake-up, matched source
+* ----------------------------------------------------------------------------
+alterparam wu_level = 1
+reset
+alter Csource = 1
+noise v(xbed.xmixer.gate) Vemf lin 1 2.44e9 2.44e9
+let density = inoise_spectrum
+echo "inoise_wu = $&density"
+echo "rsource_wu = 50"
 .endc
 
 .end

@@ -1,6 +1,6 @@
 * cicada-rx sparam testbench: stability factor mu from 0.1 to 10 GHz
 * ============================================================================
-* sparam.sp   stability factor mu and supply impedance, both modes
+* sparam.sp   stability factor mu and supply impedance, every mode
 * ============================================================================
 * Port 1 is the source side of the gate coil and port 2 is RFOUT with the
 * mixer load attached, the planes of S11 and gain.
@@ -52,6 +52,44 @@ end
 * the bank path carries 1.3 to 2.0 ohm more than simulated here.
 let zvdd_max_ohm = max(ac1.zvdd_hg, ac2.zvdd_lg)
 echo "zvdd_max_ohm = $&zvdd_max_ohm"
+
+* ----------------------------------------------------------------------------
+* Wake-up and the states of the mode change, high gain
+* ----------------------------------------------------------------------------
+* The reference current stands in for M1's current on its way between the
+* modes. With WU high and the reference raised, the spoiler is out while M1
+* still runs above its wake-up current, which the settle bench bounds (row
+* wu_sequence). With WU low and the reference cut, the spoiler is in at the
+* wake-up current and at about a third of the full bias.
+alterparam hg_level = 1
+foreach state 1 2 3 4
+  if $state = 1
+    set name = wu
+    alterparam wu_level = 1
+    alterparam iref = 100u
+  end
+  if $state = 2
+    set name = late
+    alterparam iref = 115u
+  end
+  if $state = 3
+    set name = early
+    alterparam wu_level = 0
+    alterparam iref = 12u
+  end
+  if $state = 4
+    set name = middle
+    alterparam iref = 35u
+  end
+  reset
+  sp dec 200 0.1e9 10e9
+  let delta = S_1_1*S_2_2 - S_1_2*S_2_1
+  let mu = (1 - abs(S_1_1)^2)/(abs(S_2_2 - delta*conj(S_1_1)) + abs(S_1_2*S_2_1))
+  meas sp mu_{$name}_min min mu
+end
+
+let mu_wu_all_min = min(min(sp3.mu_wu_min, sp4.mu_late_min), min(sp5.mu_early_min, sp6.mu_middle_min))
+echo "mu_wu_all_min = $&mu_wu_all_min"
 .endc
 
 .end

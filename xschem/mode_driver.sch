@@ -9,7 +9,7 @@ L 4 -40 -640 1140 -640 {}
 L 4 -40 -550 220 -550 {}
 L 4 300 -550 1140 -550 {}
 T {mode_driver.sch} -30 -710 0 0 0.5 0.5 {}
-T {Cascode-gate drivers for the gain step} -30 -675 0 0 0.3 0.3 {}
+T {Cascode-gate drivers for the gain step, wake-up drivers} -30 -675 0 0 0.3 0.3 {}
 T {First typed out by a short Python script, now retired. Edit this schematic directly.} -30 -630 0 0 0.25 0.25 {}
 T {Ports} -40 -580 0 0 0.4 0.4 {}
 T {Inverters} 300 -580 0 0 0.4 0.4 {}
@@ -252,11 +252,11 @@ N 1040 90 1040 70 {lab=vdd}
 N 1040 120 1100 120 {lab=vdd}
 N 1040 350 1040 370 {lab=vss}
 N 1040 320 1100 320 {lab=vss}
-N 1000 120 980 120 {lab=wu_n}
-N 980 120 980 220 {lab=wu_n}
-N 980 220 980 320 {lab=wu_n}
-N 980 320 1000 320 {lab=wu_n}
-N 940 220 980 220 {lab=wu_n}
+N 1000 120 980 120 {lab=spoil_n}
+N 980 120 980 220 {lab=spoil_n}
+N 980 220 980 320 {lab=spoil_n}
+N 980 320 1000 320 {lab=spoil_n}
+N 940 220 980 220 {lab=spoil_n}
 N 1040 150 1040 220 {lab=spoil}
 N 1040 220 1040 290 {lab=spoil}
 N 1040 220 1100 220 {lab=spoil}
@@ -288,5 +288,123 @@ C {devices/lab_pin.sym} 1040 70 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1100 120 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1040 370 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 320 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 940 220 0 0 {name=l35 sig_type=std_logic lab=wu_n}
+C {devices/lab_pin.sym} 940 220 0 0 {name=l35 sig_type=std_logic lab=spoil_n}
 C {devices/lab_pin.sym} 1100 220 0 1 {name=l36 sig_type=std_logic lab=spoil}
+L 4 -40 470 1140 470 {}
+T {Spoiler sequencing} 300 440 0 0 0.4 0.4 {}
+T {The spoiler is raised about 250 ns after WU rises, once M1 has settled
+near its wake-up current, and restored at once when WU falls.} 300 490 0 0 0.25 0.25 {}
+T {RW, CW} 40 540 0 0 0.3 0.3 {}
+T {about 117 kohm and 2.6 pF} 40 840 0 0 0.25 0.25 {}
+T {INV_DELAY} 340 540 0 0 0.3 0.3 {}
+T {small, its input ramps slowly} 340 840 0 0 0.25 0.25 {}
+T {NAND_SPOIL} 640 540 0 0 0.3 0.3 {}
+T {wu and the delayed wu} 640 840 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 100 650 0 0 {name=RW
+W=0.35
+L=120
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 100 620 0 1 {name=l101 sig_type=std_logic lab=wu_n}
+C {devices/lab_pin.sym} 100 680 0 1 {name=l102 sig_type=std_logic lab=wu_slow}
+C {devices/lab_pin.sym} 80 650 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 730 0 0 {name=CW model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 220 700 0 1 {name=l104 sig_type=std_logic lab=wu_slow}
+C {devices/lab_pin.sym} 220 760 0 1 {name=l105 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 420 620 0 0 {name=MP_DLY
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 590 0 1 {name=l106 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 620 0 0 {name=l107 sig_type=std_logic lab=wu_slow}
+C {devices/lab_pin.sym} 440 650 0 1 {name=l108 sig_type=std_logic lab=wu_late}
+C {devices/lab_pin.sym} 440 620 0 1 {name=l109 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 420 760 0 0 {name=MN_DLY
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 730 0 1 {name=l110 sig_type=std_logic lab=wu_late}
+C {devices/lab_pin.sym} 400 760 0 0 {name=l111 sig_type=std_logic lab=wu_slow}
+C {devices/lab_pin.sym} 440 790 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 760 0 1 {name=l113 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 720 620 0 0 {name=MP_NA
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 590 0 1 {name=l114 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 700 620 0 0 {name=l115 sig_type=std_logic lab=wu}
+C {devices/lab_pin.sym} 740 650 0 1 {name=l116 sig_type=std_logic lab=spoil_n}
+C {devices/lab_pin.sym} 740 620 0 1 {name=l117 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 900 620 0 0 {name=MP_NB
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 590 0 1 {name=l118 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 620 0 0 {name=l119 sig_type=std_logic lab=wu_late}
+C {devices/lab_pin.sym} 920 650 0 1 {name=l120 sig_type=std_logic lab=spoil_n}
+C {devices/lab_pin.sym} 920 620 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 720 720 0 0 {name=MN_NA
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 690 0 1 {name=l122 sig_type=std_logic lab=spoil_n}
+C {devices/lab_pin.sym} 700 720 0 0 {name=l123 sig_type=std_logic lab=wu}
+C {devices/lab_pin.sym} 740 750 0 1 {name=l124 sig_type=std_logic lab=nand_mid}
+C {devices/lab_pin.sym} 740 720 0 1 {name=l125 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 720 820 0 0 {name=MN_NB
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 790 0 1 {name=l126 sig_type=std_logic lab=nand_mid}
+C {devices/lab_pin.sym} 700 820 0 0 {name=l127 sig_type=std_logic lab=wu_late}
+C {devices/lab_pin.sym} 740 850 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 740 820 0 1 {name=l129 sig_type=std_logic lab=vss}
