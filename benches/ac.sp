@@ -17,6 +17,8 @@ Xboard   src rfin 0  board
 Vmode    mode_in 0  {hg_level*vdd}
 Vwake    wake_in 0  {wu_level*vdd}
 Xbed     rfin rfout mode_in wake_in vdd  testbed
+* test current into the tank, off but for the tank run
+Itank    0 rfout  dc 0 ac 0
 
 .control
 set num_threads=1
@@ -43,15 +45,29 @@ let gain_step_db = ac1.gain_hg_db - ac2.gain_lg_db
 echo "gain_step_db = $&gain_step_db"
 
 * ----------------------------------------------------------------------------
-* Tank peak, high gain
+* Tank and gain peaks, high gain
 * ----------------------------------------------------------------------------
+* The tank peak is that of the impedance at RFOUT. The gain peaks lower,
+* where the input match pulls it.
 alterparam hg_level = 1
 reset
 ac lin 101 2.2e9 2.7e9
 let gain = db(2*v(xbed.xmixer.gate)/v(emf))
 let slope = deriv(gain)
+meas ac gain_peak_hz when slope=0 fall=1
+
+alter Vemf acmag = 0
+alter Itank acmag = 1
+ac lin 101 2.2e9 2.7e9
+let impedance = db(v(rfout))
+let slope = deriv(impedance)
 meas ac tank_peak_hz when slope=0 fall=1
-let tank_peak_ghz = ac3.tank_peak_hz/1e9
+alter Vemf acmag = 1
+alter Itank acmag = 0
+
+let gain_peak_ghz = ac3.gain_peak_hz/1e9
+let tank_peak_ghz = ac4.tank_peak_hz/1e9
+echo "gain_peak_ghz = $&gain_peak_ghz"
 echo "tank_peak_ghz = $&tank_peak_ghz"
 
 * ----------------------------------------------------------------------------
@@ -73,7 +89,7 @@ foreach level 1 0
   meas ac s11_{$mode}_db max s11 from=2.40e9 to=2.48e9
 end
 
-let gain_step_wu_db = ac4.gain_wu_db - ac5.gain_wu_lg_db
+let gain_step_wu_db = ac5.gain_wu_db - ac6.gain_wu_lg_db
 echo "gain_step_wu_db = $&gain_step_wu_db"
 .endc
 

@@ -23,19 +23,31 @@ Xsource  src VSS  coil inductance=1.3n quality=10
 * ----------------------------------------------------------------------------
 * Load tank
 * ----------------------------------------------------------------------------
-* tank coil, resonates with about 0.6 pF of cascode drains, trim and mixer
-* gate at 2.44 GHz. A small trim keeps mu above 1 up to 10 GHz, where a
+* tank coil, resonates with about 0.6 pF of cascode drains, trim, spoiler
+* switch and mixer gate. A small trim keeps mu above 1 up to 10 GHz, where a
 * larger capacitance at RFOUT pushes |S22| towards 1.
 Xload    VDD RFOUT  coil inductance=7n quality=8
-* trim capacitor, about 0.2 pF, centres the tank
-Xtrim    RFOUT VDD  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-* Q-spoiler, a fixed bar for wake-up and a switched bar for full bias. The
-* switched bar and its pfet together with the fixed bar make the 150 ohm of
-* the full-bias modes.
-Xspoil_wu  RFOUT VDD VSS  sky130_fd_pr__res_high_po W=1.41 L=4 mult=1 m=1
-Xspoil_fb  RFOUT spoiled VSS  sky130_fd_pr__res_high_po W=5.73 L=2 mult=1 m=1
-Xspoil_sw  spoiled spoil VDD VDD  sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=20
-+          ad=5.8 as=6.09 pd=45.8 ps=48.09 nrd=0 nrs=0 sa=0 sb=0 sd=0
+
+* square trim capacitor, one side sets the tank. The tank is placed at the
+* upper half of the band at tt because it moves 55 MHz down at ss_hot, where
+* the wake-up gain is least.
+.param trim_side = 10.2
+Xtrim    RFOUT VDD  sky130_fd_pr__cap_mim_m3_1 W={trim_side} L={trim_side} MF=1 m=1
+
+* Q-spoiler
+* The fixed bar alone is the wake-up spoiler, about 4.9 kohm. A lower value
+* costs wake-up gain at ss_hot, and with no bar at all mu falls to 1.00.
+Xspoil_wu   RFOUT VDD VSS  sky130_fd_pr__res_high_po W=1.41 L=20 mult=1 m=1
+
+* With the switch on, the two switched bars and the pfet in series with them
+* bring the spoiler back to the full-bias 150 ohm (177 ohm at ss_hot, where
+* the pfet's 98 ohm on-resistance is counted). The pfet is kept small,
+* because its drain capacitance detunes the tank in wake-up, and most of
+* the series resistance is the pfet's.
+Xspoil_fb1  RFOUT spoiled VSS  sky130_fd_pr__res_high_po W=5.73 L=1.28 mult=1 m=1
+Xspoil_fb2  RFOUT spoiled VSS  sky130_fd_pr__res_high_po W=5.73 L=1.28 mult=1 m=1
+Xspoil_sw   spoiled spoil VDD VDD  sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=20
++           ad=5.8 as=6.09 pd=45.8 ps=48.09 nrd=0 nrs=0 sa=0 sb=0 sd=0
 
 * ----------------------------------------------------------------------------
 * Undrawn routes

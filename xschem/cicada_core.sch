@@ -349,8 +349,8 @@ C {devices/lab_pin.sym} 1120 190 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 140 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1420 -960 0 0 {name=MW
 L=0.15
-W=88
-nf=44
+W=80
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
