@@ -152,3 +152,72 @@ of the whole chain at four low levels in each mode (doc/linearity.rst), and
 its high-gain IIP3 lies within 0.5 dB of the two-tone transient of ``make
 linearity`` at every corner. The DC sweep stays in the deck and the model
 bench prints m1_a3_over_a1 for the record.
+
+15. Wake-up mirror current above the width ratio
+================================================
+
+The scratch runs of this section and the next four simulate today's extracted
+core, which was drawn before the wake-up devices, with MW and MS added from
+the schematic (``signoff sim ... --schematic`` on a configuration under
+build/, not committed). With 34 fingers in MW, 38 in the reference in all,
+the tran testbench at tt with WU high gave i_m1_ma = 0.514 and power_mw =
+1.106. At about 1 uA/um M1 runs in moderate inversion, where the drain-voltage
+error of the mirror adds about 40 % to the width ratio. The 4 um series
+switch MS also dropped 45 mV, because its source sits at 0.6 V. MS is now
+16 um in 8 fingers (12 mV) and MW has 40 fingers, which give 0.437 mA and
+0.967 mW at tt in the settle testbench. The wake-up current then spans 0.31
+mA (ss_cold) to 0.58 mA (ff_cold), because M1's drain follows VDD through the
+cascode gate while MB's does not.
+
+16. Spoiler raised before the bias settled
+==========================================
+
+With the first-cut mode driver, whose spoil output followed WU through two
+inverters, the settle testbench at tt showed the spoiler gate crossing
+mid-rail 0.35 ns after WU rose, while M1 still carried 8.4 times its
+wake-up current (spoil_current_ratio = 8.43). The driver now raises the
+spoiler through an RC of res_high_po and cap_mim_m3_1 into an inverter, and
+a NAND with wu restores it at once. At the four corners the spoiler is raised
+184 to 294 ns after WU rises, with M1 within 0.5 % of its wake-up current,
+and restored 0.3 to 0.5 ns after WU falls, before M1's current has risen by
+10 % (3.4 to 4.8 ns).
+
+17. Wake-up gain at ss_hot
+==========================
+
+The first-cut spoiler (a 1.2 kohm fixed bar) gave 12.9 dB of wake-up gain at
+ss_hot in the scratch ac runs, against the 15 dB row, with M1 at 0.32 mA
+there. Raising the bar to 1.6 and 2.1 kohm gave 13.8 and 14.3 dB, and an
+80 um switch with a 3.0 kohm bar, 40 MW fingers and a 10.25 um trim gave
+14.4 dB. The switch's drain
+capacitance hangs on RFOUT only in wake-up, so it moves the wake-up tank
+below the band at ss_hot. The switch is now 40 um, the fixed bar 4.9 kohm
+and MW 40 fingers, and the wake-up gain is 16.0 dB at ss_hot. Its on-resistance
+of 98 ohm at ss_hot is counted in the full-bias spoiler, about 177 ohm there,
+and mu_hg at ss_hot reads 1.137 against 1.143 before the change.
+
+18. Wake-up noise figure at ss_hot
+==================================
+
+The noise testbench gives 9.50 dB at ss_hot in wake-up against the 7.0 dB
+row (6.03 dB at tt, 6.90 dB at ss_cold and 3.46 dB at ff_cold, scratch runs).
+Three attempts are recorded. A 2.1 kohm fixed bar gave 9.61 dB and the 4.9
+kohm bar 9.50 dB, so the spoiler's own noise is not the cause. With 36 MW
+fingers, M1 carries more current and the noise figure is 8.90 dB, but the
+wake-up power at tt then exceeds the 1.0 mW row. The likely cause is M1's
+low current at 85 C together with the cascode's noise, which reaches the
+output through the capacitance of today's cascode node. No run has
+separated the two. The row stays pending until the redrawn core cuts that
+node.
+
+19. High-gain peak below the band
+=================================
+
+On today's extracted core the high-gain gain peaks at 2.30 to 2.35 GHz. The
+tank itself does not. With the old 10 um trim, the impedance at RFOUT peaks
+at 2.49 GHz at tt, and the gain peaks lower because the input match does. A
+7 um trim brings the gain peak to 2.41 GHz, but it moves the tank above
+2.7 GHz and costs 0.3 dB of full-bias gain and 2.3 dB of wake-up gain at
+tt. The trim is set from the tank, so the ac testbench prints the peak of
+the impedance at RFOUT for the row tank_centre (2.447 GHz at tt with a
+10.2 um trim) and the gain peak for the record (2.31 GHz).

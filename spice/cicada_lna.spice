@@ -28,10 +28,10 @@ Xsource  src VSS  coil inductance=1.3n quality=10
 * larger capacitance at RFOUT pushes |S22| towards 1.
 Xload    VDD RFOUT  coil inductance=7n quality=8
 
-* square trim capacitor, one side sets the tank. The tank is placed at the
-* upper half of the band at tt because it moves 55 MHz down at ss_hot, where
-* the wake-up gain is least.
-.param trim_side = 10.2
+* square trim capacitor, one side sets the tank. The tank is placed in the
+* upper half of the band at tt because it moves about 45 MHz down at ss_hot,
+* where the wake-up gain is least.
+.param trim_side = 10.1
 Xtrim    RFOUT VDD  sky130_fd_pr__cap_mim_m3_1 W={trim_side} L={trim_side} MF=1 m=1
 
 * Q-spoiler
@@ -40,14 +40,15 @@ Xtrim    RFOUT VDD  sky130_fd_pr__cap_mim_m3_1 W={trim_side} L={trim_side} MF=1 
 Xspoil_wu   RFOUT VDD VSS  sky130_fd_pr__res_high_po W=1.41 L=20 mult=1 m=1
 
 * With the switch on, the two switched bars and the pfet in series with them
-* bring the spoiler back to the full-bias 150 ohm (177 ohm at ss_hot, where
-* the pfet's 98 ohm on-resistance is counted). The pfet is kept small,
-* because its drain capacitance detunes the tank in wake-up, and most of
-* the series resistance is the pfet's.
-Xspoil_fb1  RFOUT spoiled VSS  sky130_fd_pr__res_high_po W=5.73 L=1.28 mult=1 m=1
-Xspoil_fb2  RFOUT spoiled VSS  sky130_fd_pr__res_high_po W=5.73 L=1.28 mult=1 m=1
-Xspoil_sw   spoiled spoil VDD VDD  sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=20
-+           ad=5.8 as=6.09 pd=45.8 ps=48.09 nrd=0 nrs=0 sa=0 sb=0 sd=0
+* bring the spoiler back to the full-bias 150 ohm (about 177 ohm at ss_hot,
+* where the pfet's 65 ohm on-resistance is counted). The pfet's drain
+* capacitance detunes the tank in wake-up, so a wider pfet costs wake-up gain.
+* A narrower one takes more of the RFOUT swing, and its resistance rising
+* with the swing made the high-gain cubic expand at ff_cold at 40 um.
+Xspoil_fb1  RFOUT spoiled VSS  sky130_fd_pr__res_high_po W=5.73 L=2.33 mult=1 m=1
+Xspoil_fb2  RFOUT spoiled VSS  sky130_fd_pr__res_high_po W=5.73 L=2.33 mult=1 m=1
+Xspoil_sw   spoiled spoil VDD VDD  sky130_fd_pr__pfet_01v8 L=0.15 W=60 nf=30
++           ad=8.7 as=9.28 pd=68.7 ps=73.28 nrd=0 nrs=0 sa=0 sb=0 sd=0
 
 * ----------------------------------------------------------------------------
 * Undrawn routes

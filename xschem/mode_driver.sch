@@ -292,7 +292,7 @@ C {devices/lab_pin.sym} 940 220 0 0 {name=l35 sig_type=std_logic lab=spoil_n}
 C {devices/lab_pin.sym} 1100 220 0 1 {name=l36 sig_type=std_logic lab=spoil}
 L 4 -40 470 1140 470 {}
 T {Spoiler sequencing} 300 440 0 0 0.4 0.4 {}
-T {The spoiler is raised about 250 ns after WU rises, once M1 has settled
+T {The spoiler is raised about 230 ns after WU rises at tt, once M1 has settled
 near its wake-up current, and restored at once when WU falls.} 300 490 0 0 0.25 0.25 {}
 T {RW, CW} 40 540 0 0 0.3 0.3 {}
 T {about 117 kohm and 2.6 pF} 40 840 0 0 0.25 0.25 {}
