@@ -179,7 +179,7 @@ wake-up current (spoil_current_ratio = 8.43). The driver now raises the
 spoiler through an RC of res_high_po and cap_mim_m3_1 into an inverter, and
 a NAND with wu restores it at once. At the four corners the spoiler is raised
 184 to 294 ns after WU rises, with M1 within 0.5 % of its wake-up current,
-and restored 0.3 to 0.5 ns after WU falls, before M1's current has risen by
+and restored 0.32 to 0.53 ns after WU falls, before M1's current has risen by
 10 % (3.4 to 4.8 ns).
 
 17. Wake-up gain at ss_hot
@@ -191,20 +191,25 @@ there. Raising the bar to 1.6 and 2.1 kohm gave 13.8 and 14.3 dB, and an
 80 um switch with a 3.0 kohm bar, 40 MW fingers and a 10.25 um trim gave
 14.4 dB. The switch's drain
 capacitance hangs on RFOUT only in wake-up, so it moves the wake-up tank
-below the band at ss_hot. The switch is now 40 um, the fixed bar 4.9 kohm
-and MW 40 fingers, and the wake-up gain is 16.0 dB at ss_hot. Its on-resistance
-of 98 ohm at ss_hot is counted in the full-bias spoiler, about 177 ohm there,
-and mu_hg at ss_hot reads 1.137 against 1.143 before the change.
+below the band at ss_hot. A 40 um switch with a 4.9 kohm bar and 40 MW
+fingers gave 16.0 dB, but see section 20. The switch is now 60 um, the fixed
+bar 4.9 kohm, MW 40 fingers and the trim 10.1 um, and the wake-up gain is
+15.64 dB at ss_hot in the scratch ``signoff run --only spec,faults``. The
+switch's on-resistance of about 65 ohm at ss_hot is counted in the full-bias
+spoiler, about 177 ohm there, and mu_hg at ss_hot reads 1.138 against 1.143
+before the change.
 
 18. Wake-up noise figure at ss_hot
 ==================================
 
-The noise testbench gives 9.50 dB at ss_hot in wake-up against the 7.0 dB
-row (6.03 dB at tt, 6.90 dB at ss_cold and 3.46 dB at ff_cold, scratch runs).
-Three attempts are recorded. A 2.1 kohm fixed bar gave 9.61 dB and the 4.9
-kohm bar 9.50 dB, so the spoiler's own noise is not the cause. With 36 MW
-fingers, M1 carries more current and the noise figure is 8.90 dB, but the
-wake-up power at tt then exceeds the 1.0 mW row. The likely cause is M1's
+The noise testbench gives 9.52 dB at ss_hot in wake-up against the 7.0 dB
+row (6.04 dB at tt, 6.91 dB at ss_cold and 3.46 dB at ff_cold, scratch
+``signoff run --only spec,faults``). Three attempts are recorded. With the
+40 um switch of section 17, a 2.1 kohm fixed bar gave 9.61 dB and the 4.9
+kohm bar 9.50 dB, so the spoiler's own noise is not the cause. With the final
+spoiler and 36 MW fingers, M1 carries 0.476 mA at tt and the noise figure at
+ss_hot is 8.92 dB, but the wake-up power at tt is then 1.036 mW, over the
+1.0 mW row. The likely cause is M1's
 low current at 85 C together with the cascode's noise, which reaches the
 output through the capacitance of today's cascode node. No run has
 separated the two. The row stays pending until the redrawn core cuts that
@@ -219,5 +224,18 @@ at 2.49 GHz at tt, and the gain peaks lower because the input match does. A
 7 um trim brings the gain peak to 2.41 GHz, but it moves the tank above
 2.7 GHz and costs 0.3 dB of full-bias gain and 2.3 dB of wake-up gain at
 tt. The trim is set from the tank, so the ac testbench prints the peak of
-the impedance at RFOUT for the row tank_centre (2.447 GHz at tt with a
-10.2 um trim) and the gain peak for the record (2.31 GHz).
+the impedance at RFOUT for the row tank_centre (2.471 GHz at tt with a
+10.1 um trim) and the gain peak for the record (2.32 GHz).
+
+20. Expanding high-gain cubic with a narrow spoiler switch
+==========================================================
+
+With the 40 um spoiler switch, the model bench of the scratch ``signoff run
+--only spec`` stopped at ff_cold with "cubic a3/a1 = +0.5186 expands", so
+p1db_lg, model_gain and rx_nf had no value there. Before the switch the
+same bench gave an input IP3 of -0.69 dBm at ff_cold. The narrow switch
+took about half of the RFOUT swing, and its resistance rising with the swing
+is the likely cause. With 80 um the cubic compressed again (IIP3 0.56 dBm at
+ff_cold), and the 60 um switch that was kept gives 2.00 dBm at ff_cold and
+0.26 dBm at ss_cold, with every model row met.
+
