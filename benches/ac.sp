@@ -51,14 +51,14 @@ echo "gain_step_db = $&gain_step_db"
 * where the input match pulls it.
 alterparam hg_level = 1
 reset
-ac lin 101 2.2e9 2.7e9
+ac lin 201 2.0e9 3.0e9
 let gain = db(2*v(xbed.xmixer.gate)/v(emf))
 let slope = deriv(gain)
 meas ac gain_peak_hz when slope=0 fall=1
 
 alter Vemf acmag = 0
 alter Itank acmag = 1
-ac lin 101 2.2e9 2.7e9
+ac lin 201 2.0e9 3.0e9
 let impedance = db(v(rfout))
 let slope = deriv(impedance)
 meas ac tank_peak_hz when slope=0 fall=1

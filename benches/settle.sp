@@ -19,7 +19,19 @@ Xbed     rfin rfout mode_in wake_in vdd  testbed
 .control
 set num_threads=1
 save i(l.xbed.xdut.xsource.lcoil) i(v.xbed.vsupply) v(xbed.supply) v(xbed.xdut.spoil)
++ v(wake_in) v(xbed.xdut.wake) v(xbed.xdut.gate)
 tran 1n 2.05u 0 1n
+
+* waveforms for the datasheet's mode-change plot
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+let wu = v(wake_in)
+let wake = v(xbed.xdut.wake)
+let spoil = v(xbed.xdut.spoil)
+let gate = v(xbed.xdut.gate)
+let m1_ma = 1e3*i(l.xbed.xdut.xsource.lcoil)
+wrdata settle.dat wu wake spoil gate m1_ma
 
 * ----------------------------------------------------------------------------
 * Final values, the last 100 ns of each state

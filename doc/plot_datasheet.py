@@ -25,6 +25,7 @@ from model.runs import read_complete
 ROOT        = pathlib.Path(__file__).resolve().parent.parent
 RUNS        = ROOT / "build" / "signoff" / "cicada_datasheet" / "spec"
 MODEL       = ROOT / "build" / "signoff" / "cicada" / "spec" / "model" / "tt" / "model.json"
+SIGNOFF_VALUES = ROOT / "build" / "signoff" / "cicada" / "spec" / "values.csv"
 LINEARITY   = ROOT / "build" / "signoff" / "cicada_linearity" / "spec"
 COMPRESSION = [("high gain", LINEARITY / "compression_hg" / "tt" / "compression.csv"),
                ("low gain",  LINEARITY / "compression_lg" / "tt" / "compression.csv"),
@@ -298,16 +299,17 @@ def plot_compression(curves, folder):
     save(figure, "datasheet_compression.png", folder)
 
 
-# Each edge of WU is shown over 0.5 us from 0.1 us before it.
-EDGES = (("WU rises", 1e-6), ("WU falls", 3e-6))
+# Each edge of WU in the settle testbench is shown from 50 ns before it to
+# 400 ns after it.
+EDGES = (("WU rises", 50e-9), ("WU falls", 1.05e-6))
 
 
 def plot_wake_change(runs, folder):
-    table = read_table(runs / "wake_change" / "tt" / "wake_change.dat",
+    table = read_table(runs / "settle" / "tt" / "settle.dat",
                        ("time", "wu", "wake", "spoil", "gate", "m1_ma"))
     figure, axes = plt.subplots(2, 2, figsize=(7.2, 5.2), sharex="col", sharey="row")
     for column, (title, edge) in enumerate(EDGES):
-        shown = (table["time"] >= edge - 0.1e-6) & (table["time"] <= edge + 0.4e-6)
+        shown = (table["time"] >= edge - 0.05e-6) & (table["time"] <= edge + 0.4e-6)
         time_ns = 1e9 * (table["time"][shown] - edge)
         current, levels = axes[0, column], axes[1, column]
         current.plot(time_ns, table["m1_ma"][shown], color="tab:blue")
@@ -320,7 +322,7 @@ def plot_wake_change(runs, folder):
     axes[0, 0].set_ylabel("M1 current (mA)")
     axes[1, 0].set_ylabel("level (V)")
     axes[1, 0].legend(fontsize=8)
-    figure.suptitle(f"Mode change, {CORE['netlist']} core, HG high, no tone, bench wake_change at tt\n"
+    figure.suptitle(f"Mode change, {CORE['netlist']} core, HG high, no tone, bench settle at tt\n"
                     f"{DATASHEET}", fontsize=9)
     figure.tight_layout()
     save(figure, "datasheet_wake_change.png", folder)
@@ -330,16 +332,21 @@ def plot_wake_change(runs, folder):
 # Wake-up table
 # ----------------------------------------------------------------------------
 # The table of section 4.4 is written between two comment lines of the
-# datasheet from the values of the datasheet run.
+# datasheet from the values of the sign-off and datasheet runs.
 
 TABLE_START = ".. wake-up table, written by plot_datasheet.py wake_table"
 TABLE_END   = ".. end of the wake-up table"
-WAKE_ROWS   = (("wake_gain",  "Gain, dB",                     "{:.2f}"),
-               ("wake_nf",    "NF, dB",                       "{:.2f}"),
-               ("wake_s11",   "S11, dB",                      "{:.2f}"),
-               ("wake_mu",    "mu",                           "{:.3f}"),
-               ("wake_power", "Supply power, mW",             "{:.2f}"),
-               ("wake_m1",    "M1 current, mA",               "{:.3f}"))
+
+# Run, row, label and format of each line. Gain, NF, S11 and mu are the rows
+# of the sign-off run; the operating point comes from the datasheet's sweep
+# with wu_level set.
+WAKE_ROWS   = (("signoff",   "wu_gain",    "Gain, dB",          "{:.2f}"),
+               ("signoff",   "wu_nf",      "NF, dB",            "{:.2f}"),
+               ("signoff",   "wu_s11",     "S11, dB",           "{:.2f}"),
+               ("signoff",   "wu_mu",      "mu",                "{:.3f}"),
+               ("datasheet", "wake_power", "Supply power, mW",  "{:.2f}"),
+               ("datasheet", "wake_m1",    "M1 current, mA",    "{:.3f}"))
+WAKE_SUFFIX = {"signoff": "", "datasheet": f" {WAKE_WHERE}"}
 
 
 def read_values(path):
@@ -363,23 +370,26 @@ def read_values(path):
 
 
 def wake_table(values, netlists):
-    """The RST list-table of the wake-up rows at every corner."""
+    """The RST list-table of the wake-up rows at every corner; VALUES by run."""
     lines = [TABLE_START, "",
              ".. list-table::", "   :header-rows: 1", "   :widths: 40 15 15 15 15", "",
              "   * - Figure (" + ", ".join(sorted(netlists)) + ")"]
     lines += [f"     - {corner}" for corner in CORNERS]
-    for row, label, form in WAKE_ROWS:
+    for run, row, label, form in WAKE_ROWS:
         lines.append(f"   * - {label}")
         for corner in CORNERS:
-            where = f"{corner} {WAKE_WHERE}"
-            if (row, where) not in values:
-                raise InputError(f"no value of {row} at {where}")
-            lines.append(f"     - {form.format(values[(row, where)])}")
+            where = corner + WAKE_SUFFIX[run]
+            if (row, where) not in values[run]:
+                raise InputError(f"no value of {row} at {where} in the {run} run")
+            lines.append(f"     - {form.format(values[run][(row, where)])}")
     return lines + ["", TABLE_END]
 
 
-def write_wake_table(values_path, sheet):
-    values, netlists = read_values(values_path)
+def write_wake_table(signoff_path, datasheet_path, sheet):
+    values, netlists = {}, set()
+    for run, path in (("signoff", signoff_path), ("datasheet", datasheet_path)):
+        values[run], used = read_values(path)
+        netlists |= used
     text = read_complete(sheet, InputError)
     lines = text.splitlines()
     if lines.count(TABLE_START) != 1 or lines.count(TABLE_END) != 1:
@@ -414,6 +424,8 @@ def main(arguments):
                         help="LABEL=PATH of a compression.csv, once for each curve")
     parser.add_argument("--values", type=pathlib.Path, default=RUNS / "values.csv",
                         help="values.csv of the datasheet run, for the wake-up table")
+    parser.add_argument("--signoff-values", type=pathlib.Path, default=SIGNOFF_VALUES,
+                        help="values.csv of the sign-off run, for the wake-up table")
     parser.add_argument("--sheet", type=pathlib.Path, default=SHEET, help="datasheet that holds the table")
     parser.add_argument("--core", choices=("extracted", "schematic"), default="extracted",
                         help="netlist of the core in the runs, for the titles")
@@ -438,7 +450,7 @@ PLOTTERS = {
     "nf_smith_wake": lambda options: plot_nf_smith(read_model(options.model, "wake_up"), options.out,
                                                    "datasheet_nf_smith_wake.png"),
     "wake_change": lambda options: plot_wake_change(options.runs, options.out),
-    "wake_table":  lambda options: write_wake_table(options.values, options.sheet),
+    "wake_table":  lambda options: write_wake_table(options.signoff_values, options.values, options.sheet),
     "compression": lambda options: plot_compression(options.compression or COMPRESSION, options.out),
 }
 

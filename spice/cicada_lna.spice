@@ -31,7 +31,7 @@ Xload    VDD RFOUT  coil inductance=7n quality=8
 * square trim capacitor, one side sets the tank. The tank is placed in the
 * upper half of the band at tt because it moves about 45 MHz down at ss_hot,
 * where the wake-up gain is least.
-.param trim_side = 10.1
+.param trim_side = 11.75
 Xtrim    RFOUT VDD  sky130_fd_pr__cap_mim_m3_1 W={trim_side} L={trim_side} MF=1 m=1
 
 * Q-spoiler

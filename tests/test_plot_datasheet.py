@@ -142,31 +142,37 @@ def test_model_without_wake_up_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 def wake_values(folder, skip=None):
-    rows = ["row,where,value,unit,netlist"]
-    for index, (row, _, _) in enumerate(plot.WAKE_ROWS):
+    """values.csv files of the sign-off and datasheet runs, one value short at SKIP."""
+    rows = {run: ["row,where,value,unit,netlist"] for run in plot.WAKE_SUFFIX}
+    for index, (run, row, _, _) in enumerate(plot.WAKE_ROWS):
         for number, corner in enumerate(plot.CORNERS):
             if (row, corner) != skip:
-                rows.append(f"{row},{corner} wu_level=1.0,{index + number / 10},dB,schematic")
-    path = folder / "values.csv"
-    path.write_text("\n".join(rows) + "\n")
-    return path
+                where = corner + plot.WAKE_SUFFIX[run]
+                rows[run].append(f"{row},{where},{index + number / 10},dB,schematic")
+    paths = []
+    for run in ("signoff", "datasheet"):
+        path = folder / f"{run}_values.csv"
+        path.write_text("\n".join(rows[run]) + "\n")
+        paths.append(path)
+    return paths
 
 
 def test_wake_table_fills_its_block(tmp_path):
     sheet = tmp_path / "datasheet.rst"
     sheet.write_text(f"Intro.\n\n{plot.TABLE_START}\n\nold\n\n{plot.TABLE_END}\n\nAfter.\n")
-    plot.write_wake_table(wake_values(tmp_path), sheet)
+    plot.write_wake_table(*wake_values(tmp_path), sheet)
     text = sheet.read_text()
     assert "\nold\n" not in text and text.startswith("Intro.") and text.endswith("After.\n")
     assert "   * - Figure (schematic)" in text
-    assert "     - 1.30" in text and "     - 3.300" in text
+    assert "     - 1.30" in text and "     - 3.300" in text and "     - 5.300" in text
 
 
-def test_wake_table_needs_every_corner(tmp_path):
+@pytest.mark.parametrize("missing", [("wu_nf", "ff_cold"), ("wake_m1", "tt")])
+def test_wake_table_needs_every_corner(tmp_path, missing):
     sheet = tmp_path / "datasheet.rst"
     sheet.write_text(f"{plot.TABLE_START}\n{plot.TABLE_END}\n")
-    with pytest.raises(plot.InputError, match="wake_nf at ff_cold"):
-        plot.write_wake_table(wake_values(tmp_path, ("wake_nf", "ff_cold")), sheet)
+    with pytest.raises(plot.InputError, match=f"{missing[0]} at {missing[1]}"):
+        plot.write_wake_table(*wake_values(tmp_path, missing), sheet)
 
 
 @pytest.mark.parametrize("text", [
@@ -178,7 +184,7 @@ def test_wake_table_needs_one_block(tmp_path, text):
     sheet = tmp_path / "datasheet.rst"
     sheet.write_text(text)
     with pytest.raises(plot.InputError, match="block"):
-        plot.write_wake_table(wake_values(tmp_path), sheet)
+        plot.write_wake_table(*wake_values(tmp_path), sheet)
     assert sheet.read_text() == text
 
 
@@ -197,13 +203,13 @@ def test_values_garbled_fail(tmp_path, text):
 
 
 def test_wake_change_plot_draws(tmp_path):
-    folder = tmp_path / "wake_change" / "tt"
+    folder = tmp_path / "settle" / "tt"
     folder.mkdir(parents=True)
-    time = np.arange(0, 5e-6, 1e-9)
-    high = (time >= 1e-6) & (time < 3e-6)
+    time = np.arange(0, 2.05e-6, 1e-9)
+    high = (time >= 50e-9) & (time < 1.05e-6)
     current = np.where(high, 0.4, 3.4)
     lines = [" time wu wake spoil gate m1_ma"]
     lines += [f" {t:.9e} {1.8 * h} {1.8 * h} {1.8 * h} 0.7 {i}" for t, h, i in zip(time, high, current)]
-    (folder / "wake_change.dat").write_text("\n".join(lines) + "\n")
+    (folder / "settle.dat").write_text("\n".join(lines) + "\n")
     plot.plot_wake_change(tmp_path, tmp_path / "plots")
     assert (tmp_path / "plots" / "datasheet_wake_change.png").stat().st_size > 0
