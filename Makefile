@@ -85,6 +85,7 @@ crossings: all
 # one simulation at a time
 linearity: all
 	signoff run -j 1 linearity/cicada_linearity.toml
+	python3 -m linearity.record compare build/signoff/cicada_linearity/spec/values.csv
 
 # Datasheet sweeps and edge runs on the extracted core, then its plots. The
 # plots also read the model bench of make signoff and the runs of make
