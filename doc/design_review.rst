@@ -459,60 +459,73 @@ cascode row and 44 fF in the input row, mostly under the casc buses.
 
 The stability and noise of the whole macro with the extracted core are given
 below. The before figures are those of the README at 4b23dd2, from its last
-whole ``signoff run signoff/cicada.toml``. The other columns come from ``signoff sim
-signoff/cicada.toml sparam`` and ``noise`` at the corner named, with the
-circuit that carries the wake-up interface. The middle column has the
-wake-up mirror drawn and the gate on its two lines (commit bb8e25e), with
-both rows otherwise as before. The last column is the schematic core in the
-same board (``--schematic``).
+whole ``signoff run signoff/cicada.toml``. The next three columns come from
+``signoff sim signoff/cicada.toml sparam`` and ``noise`` at the corner
+named, with the first cut of the wake-up circuit (commit bb37219, whose
+high-gain gain read about 2 dB above the final circuit's). The mirror-drawn column has the wake-up
+mirror drawn and the gate on its two lines (commit bb8e25e), with both rows
+otherwise as before, and the schematic column is the schematic core in the
+same board (``--schematic``). The last column is the final circuit (spoiler
+of section 23 of doc/failures.rst, trim 11.75 um) on the redrawn core, from
+the whole ``signoff run signoff/cicada.toml``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 14 16 14 16
+   :widths: 24 13 14 13 13 13
 
    * - Figure
      - Before, 4b23dd2
      - Mirror drawn, bb8e25e
      - Redrawn
      - Schematic core
+     - Final, redrawn
    * - mu, high gain, ss_hot
      - 1.143
      - 1.098
      - 1.145
      - 1.206
+     - 1.154
    * - mu, low gain, ss_hot
      - 1.152
      - 1.106
      - 1.139
      - 1.194
+     - 1.151
    * - mu, high gain, ff_cold
      -
      - 1.183
      - 1.255
      - 1.337
+     - 1.287
    * - mu, low gain, ff_cold
      -
      - 1.203
      - 1.270
      - 1.363
+     - 1.305
    * - mu, high gain, tt
      -
      -
      - 1.194
      - 1.263
+     - 1.212
    * - mu, high gain, ss_cold
      -
      -
      - 1.150
      - 1.211
+     - 1.159
    * - NF at tt, 50 ohm
      - 2.06 dB
      - 1.95 dB
      - 1.92 dB
      - 1.85 dB
+     - 2.00 dB
 
 The wake-up interface lowered mu before any drawing changed, since the
-schematic core now gives 1.206 at ss_hot against 1.28 at 4b23dd2. With the
+schematic core gave 1.206 at ss_hot against 1.28 at 4b23dd2, and it gives
+1.208 with the final circuit (``signoff sim signoff/cicada.toml sparam
+--schematic``). With the
 redrawn rows the extracted core recovers 0.047 of mu at ss_hot and 0.072 at
 ff_cold over the mirror-drawn core, and NF at tt is 0.14 dB below the figure
 at 4b23dd2. The 1.25 stretch for mu is met at ff_cold only. It cannot be met
@@ -536,3 +549,115 @@ casc to out coupling, which offsets the smaller loss to ground. The same
 85 fF added back lowers mu at ss_hot from 1.145 to 1.113, so part of the
 stability gained here is lost again if the tank trim puts the capacitance
 back (case A4).
+
+6. Wake-up mode
+===============
+
+The wake-up mode and the review of the drawn core brought the cases below.
+Figures come from the whole ``signoff run signoff/cicada.toml`` on the
+redrawn and extracted core unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A4
+     - The high-gain tank peaked at 2.33 GHz on the extracted core, below
+       the band.
+     - minor
+     - The trim was recentred on the redrawn core (11.75 um square). The
+       impedance at RFOUT now peaks at 2.455 GHz at tt (2.39 to 2.46 GHz
+       over the corners). The high-gain gain still peaks at 2.30 to
+       2.35 GHz, because the input network peaks lower. On the core drawn
+       before the redraw, pulling it into the band with a smaller trim cost
+       2.3 dB of wake-up gain at tt (doc/failures.rst section 25).
+     - Row tank_centre at tt. The ac testbench prints gain_peak_ghz beside
+       tank_peak_ghz at every corner.
+   * - A5
+     - Coupling on the input and cascode rows (section 5).
+     - serious
+     - Section 5.
+     - Section 5, and the stretch rows mu_hg_stretch and mu_lg_stretch.
+       Both are missed at tt, ss_hot and ss_cold (1.154 and 1.151 at
+       ss_hot), and met at ff_cold. Every mu minimum lies at 10 GHz, and
+       the schematic core gives 1.208 at ss_hot, so the layout alone cannot
+       reach 1.25 (doc/failures.rst section 19).
+   * - A6
+     - The model's low-gain P1dB came from a cubic fitted at small levels
+       and lay 10 dB below the transient's.
+     - serious
+     - The low-gain cubic is fitted through the describing-function gain up
+       to its 1 dB point. The high-gain IIP3 stays on the small-signal
+       levels.
+     - doc/linearity.rst, from ``make linearity``.
+   * - W1
+     - S11 in wake-up was estimated at -4.6 to -8 dB with the board
+       unchanged.
+     - serious
+     - Not confirmed. The board is unchanged, and S11 in wake-up is
+       -11.29 dB at worst (ss_hot), -10.40 dB in wake-up low gain.
+     - Row wu_s11 at every corner.
+   * - W2
+     - With the main unit alone in wake-up, the cascode's noise and the
+       loss into the cascode node would give an NF near 8.6 dB at ss_hot.
+     - serious
+     - HG sets the split at either bias, so main and high conduct in
+       wake-up, and the cascode node was cut (A5). The row is still
+       missed: 8.47 dB at ss_hot against 7.0 dB, 5.74 dB at tt. The cascode
+       carries 58 % of the output noise at ss_hot, and 7.0 dB needs about
+       1.3 times the current, over the wake-up power row. Four attempts
+       are recorded (doc/failures.rst section 24).
+     - Rows wu_nf (pending, out of reach with its attempts) and
+       wu_nf_typical (stretch), wu_gain (16.49 dB at ss_hot).
+   * - W3
+     - The mirror's drain-voltage error would put M1 over 0.40 mA and the
+       wake-up power over 1.0 mW.
+     - serious
+     - The wake-up fingers were set from the tt operating point: 40 in MW,
+       44 in the reference in all, where the width ratio alone would give
+       fewer (doc/failures.rst section 21).
+     - Row wu_power: 0.965 mW at tt, with i_m1_ma 0.436 beside it.
+   * - W4
+     - The spoiler sets both the wake-up gain and mu, and its switch sits
+       in the full-bias spoiler.
+     - serious
+     - A fixed 4.9 kohm bar is the wake-up spoiler. Two bars and a 60 um
+       pfet in series make the full-bias spoiler, about 177 ohm at ss_hot
+       with the pfet's 65 ohm counted (doc/failures.rst section 23).
+     - Rows wu_gain (16.49 dB at ss_hot) and wu_mu (1.023 at ss_cold), and
+       mu_hg (1.154) and gain_hg (18.16 dB) at every corner.
+   * - W5
+     - The spoiler switch opened in nanoseconds while M1 still carried its
+       full-bias current.
+     - serious
+     - The mode driver raises the spoiler through an RC of res_high_po and
+       cap_mim_m3_1 and restores it at once through a NAND with WU. The
+       spoiler rises 184 to 294 ns after WU rises, with M1 within 0.5 % of
+       its wake-up current, and falls 0.3 to 0.5 ns after WU falls, before
+       M1 has risen by 10 % (3.8 to 5.5 ns).
+     - Row wu_sequence (1.0045 at worst against 1.10) from the settle
+       testbench. Row wu_mu holds wake-up, the spoiler raised at 1.15
+       times the wake-up reference, and the spoiler in at 12 and 35 uA of
+       reference. Fault driver_outputs_swapped fails wu_sequence.
+   * - W6
+     - A fault planted in the mode driver's schematic would move nothing
+       once the driver is drawn.
+     - serious
+     - The wake-up fault swaps the driver's wake and spoil outputs on its
+       instance line in spice/cicada_lna.spice, which stays simulated from
+       source.
+     - Fault driver_outputs_swapped in ``signoff run
+       signoff/cicada.toml``.
+   * - W7
+     - A macro listed only in the models configuration would leave the
+       spoiler, its switch, the trim and the seams unchecked by DRC and
+       LVS.
+     - serious
+     - Not built yet. It belongs to the drawing of the whole macro, which
+       follows this mode.
+     - none yet

@@ -315,18 +315,40 @@ before the change.
 24. Wake-up noise figure at ss_hot
 ==================================
 
-The noise testbench gives 9.52 dB at ss_hot in wake-up against the 7.0 dB
+The noise testbench gave 9.52 dB at ss_hot in wake-up against the 7.0 dB
 row (6.04 dB at tt, 6.91 dB at ss_cold and 3.46 dB at ff_cold, scratch
-``signoff run --only spec,faults``). Three attempts are recorded. With the
-40 um switch of section 23, a 2.1 kohm fixed bar gave 9.61 dB and the 4.9
-kohm bar 9.50 dB, so the spoiler's own noise is not the cause. With the final
-spoiler and 36 MW fingers, M1 carries 0.476 mA at tt and the noise figure at
-ss_hot is 8.92 dB, but the wake-up power at tt is then 1.036 mW, over the
-1.0 mW row. The likely cause is M1's
-low current at 85 C together with the cascode's noise, which reaches the
-output through the capacitance of today's cascode node. No run has
-separated the two. The row stays pending until the redrawn core cuts that
-node.
+``signoff run --only spec,faults`` on the core drawn before the wake-up
+devices). Four attempts are recorded.
+
+1. With the 40 um switch of section 23, a 2.1 kohm fixed bar gave 9.61 dB
+   and the 4.9 kohm bar 9.50 dB, so the spoiler's own noise is not the cause.
+2. With the final spoiler and 36 MW fingers, M1 carries 0.476 mA at tt and
+   the noise figure at ss_hot is 8.92 dB, but the wake-up power at tt is
+   then 1.036 mW, over the 1.0 mW row.
+3. The redrawn input and cascode rows (section 19) cut the wiring on casc
+   from 320 to 236 fF. With the trim recentred (11.75 um), ``signoff run
+   signoff/cicada.toml`` on the extracted core gives 8.47 dB at ss_hot,
+   5.74 dB at tt, 5.89 dB at ss_cold and 3.63 dB at ff_cold, with M1 at
+   0.379 mA at ss_hot and 0.436 mA and 0.965 mW at tt.
+4. The reference current was raised in the noise testbench alone (``signoff
+   sim signoff/cicada.toml noise --corner ss_hot --at iref=100u,120u,150u``,
+   extracted) to find the current that the row needs: 8.47, 7.45 and
+   6.35 dB. About 1.3 times the current, 0.49 mA at ss_hot, reaches 7.0 dB.
+   The mirror gives 1.15 times more at tt than at ss_hot, so that is about
+   0.57 mA and 1.2 mW at tt, over the 1.0 mW row.
+
+A .noise run of the same extracted netlist at ss_hot in wake-up, with its
+contributions summed by device (an exploratory deck, not kept), puts 58 % of
+the circuit's output noise in the cascode units (44 % main and high at
+cg_hi, 15 % main) and 27 % in M1, with the load coil, gate coil, spoiler and
+isolation resistor at 1 to 2 % each. At 0.38 mA the cascode runs in weak
+inversion, where its transconductance at the source cannot exceed
+Id/(n Ut), about 9 to 12 mS. The cascode node still holds about 0.8 pF of
+junctions, overlap and wiring (about 12 mS at 2.44 GHz), so most of the
+cascode's own noise current reaches RFOUT. Neither cutting that node
+further in layout nor the spoiler moves the figure by the 1.5 dB needed, and
+more current breaks the wake-up power row. The row stays unmet with its best
+figure, 8.47 dB at ss_hot, and is listed in signoff/pending.
 
 25. High-gain peak below the band
 =================================
