@@ -20,6 +20,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from model import linearity
 from model.linearity import LinearityError, compression_point
 from model.noise import NoiseParameters
+from model import runs
 from model.runs import read_complete
 
 ROOT        = pathlib.Path(__file__).resolve().parent.parent
@@ -351,22 +352,7 @@ WAKE_SUFFIX = {"signoff": "", "datasheet": f" {WAKE_WHERE}"}
 
 def read_values(path):
     """Row values of a signoff values.csv by (row, where), and the netlists that made them."""
-    path = pathlib.Path(path)
-    text = read_complete(path, InputError)
-    reader = csv.reader(text.splitlines())
-    if next(reader, None) != ["row", "where", "value", "unit", "netlist"]:
-        raise InputError(f"{path}:1: header is not row,where,value,unit,netlist")
-    values, netlists = {}, set()
-    for number, fields in enumerate(reader, 2):
-        if len(fields) != 5:
-            raise InputError(f"{path}:{number}: {len(fields)} fields where 5 are expected")
-        try:
-            value = _number(float(fields[2]), f"{path}:{number}")
-        except ValueError:
-            raise InputError(f"{path}:{number}: not a number in {fields[2]!r}") from None
-        values[(fields[0], fields[1])] = value
-        netlists.add(fields[4])
-    return values, netlists
+    return runs.read_values(path, InputError)
 
 
 def wake_table(values, netlists):

@@ -2,7 +2,6 @@
 # record.py   compression and IIP3 figures from the linearity runs
 # ============================================================================
 
-import csv
 import os
 import pathlib
 import sys
@@ -11,7 +10,7 @@ import numpy as np
 
 from model.linearity import (LEVEL_TOLERANCE_DB, LinearityError, available_dbm,
                              compression_point, plan, read_table, stepped, tone)
-from model.runs import read_complete
+from model import runs
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
 COLUMNS = ["time", "v(emf)", "v(xbed.xmixer.gate)"]
@@ -107,25 +106,7 @@ AGREEMENT = {"p1db_lg": ("p1db_lg_transient", 1.5),
 
 def read_values(path):
     """Row values of a signoff values.csv by (row, where)."""
-    path = pathlib.Path(path)
-    text = read_complete(path, LinearityError)
-    reader = csv.reader(text.splitlines())
-    if next(reader, None) != ["row", "where", "value", "unit", "netlist"]:
-        raise LinearityError(f"{path}:1: header is not row,where,value,unit,netlist")
-    values = {}
-    for number, fields in enumerate(reader, 2):
-        if len(fields) != 5:
-            raise LinearityError(f"{path}:{number}: {len(fields)} fields where 5 are expected")
-        try:
-            value = float(fields[2])
-        except ValueError:
-            raise LinearityError(f"{path}:{number}: not a number in {fields[2]!r}") from None
-        if not np.isfinite(value):
-            raise LinearityError(f"{path}:{number}: {fields[2]} is not finite")
-        if (fields[0], fields[1]) in values:
-            raise LinearityError(f"{path}:{number}: {fields[0]} at {fields[1]} is repeated")
-        values[(fields[0], fields[1])] = value
-    return values
+    return runs.read_values(path, LinearityError)[0]
 
 
 def agreement(values):

@@ -3,6 +3,8 @@
 # ============================================================================
 
 import copy
+import csv
+import math
 import os
 import pathlib
 import re
@@ -123,6 +125,30 @@ def read_complete(path, error=RunError):
     if not text.endswith("\n"):
         raise error(f"{path} is empty or ends mid-line")
     return text
+
+
+def read_values(path, error=RunError):
+    """Row values of a signoff values.csv by (row, where), and the netlists that made them."""
+    path = pathlib.Path(path)
+    text = read_complete(path, error)
+    reader = csv.reader(text.splitlines())
+    if next(reader, None) != ["row", "where", "value", "unit", "netlist"]:
+        raise error(f"{path}:1: header is not row,where,value,unit,netlist")
+    values, netlists = {}, set()
+    for number, fields in enumerate(reader, 2):
+        if len(fields) != 5:
+            raise error(f"{path}:{number}: {len(fields)} fields where 5 are expected")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise error(f"{path}:{number}: not a number in {fields[2]!r}") from None
+        if not math.isfinite(value):
+            raise error(f"{path}:{number}: {fields[2]} is not finite")
+        if (fields[0], fields[1]) in values:
+            raise error(f"{path}:{number}: {fields[0]} at {fields[1]} is repeated")
+        values[(fields[0], fields[1])] = value
+        netlists.add(fields[4])
+    return values, netlists
 
 
 def figures(text, names):

@@ -1,38 +1,57 @@
 # cicada-rx
 
-cicada-rx is a 2.44 GHz low-noise amplifier hard macro on SKY130 for the receiver of a wearable patient-monitor radio. It is an inductively degenerated cascode (nfet_01v8) whose input device is sized for a simultaneous noise and power match, so that the source sees 50 ohm and the noise minimum at the same time. A split cascode gives two gain modes that differ by 12 dB, and an LC tank with a poly Q-spoiler drives the gate of the chip's mixer. The off-chip gate coil, the source coil and the load coil are lumped models with Q of 30, 10 and 8. The core is drawn in Magic, and every transistor figure below is taken on its extracted netlist. doc/datasheet.rst describes both modes, the board match, the layout and the behaviour at the edges.
+cicada-rx is a 2.44 GHz low-noise amplifier hard macro on SKY130 for the receiver of a wearable patient-monitor radio. It is an inductively degenerated cascode (nfet_01v8) whose input device is sized for a simultaneous noise and power match, so that the source sees 50 ohm and the noise minimum at the same time. A split cascode gives two gain modes that differ by 12 dB, and an LC tank with a poly Q-spoiler drives the gate of the chip's mixer. A wake-up mode for the chip's wake-up receiver cuts M1's current to about 0.44 mA and raises the Q-spoiler, while HG still selects the split, so the macro has four states. The off-chip gate coil, the source coil and the load coil are lumped models with Q of 30, 10 and 8. The core is drawn in Magic, and every transistor figure below is taken on its extracted netlist. doc/datasheet.rst describes every mode, the board match, the layout and the behaviour at the edges.
 
 ## 1. Results
 
-The table below comes from the last whole `signoff run signoff/cicada.toml`, which ends `SIGNOFF PASS`. The core is extracted (capacitance only) from its layout and the mode driver is simulated from its schematic, at the corners tt, ss_hot, ss_cold and ff_cold, and over 30 fixed-seed mismatch samples at tt. Rows marked model come from the model bench (`python3 -m model.bench`), which fits its parameters from block runs on the same extracted netlist at each corner. Each figure is the worst over the runs named, and the margin is its distance from the limit. signoff labels the rows "met on the schematic" because the mode driver and the HG buffer are not drawn.
+The table below comes from the last whole `signoff run signoff/cicada.toml`, which ends `SIGNOFF FAIL` on one row of the project's own, the wake-up noise figure (see below). Every row of the specification is met. The core is extracted (capacitance only) from its layout and the mode driver is simulated from its schematic, at the corners tt, ss_hot, ss_cold and ff_cold, and over 30 fixed-seed mismatch samples at tt. Rows marked model come from the model bench (`python3 -m model.bench`), which fits its parameters from block runs on the same extracted netlist at each corner. Each figure is the worst over the runs named, and the margin is its distance from the limit. signoff labels the rows "met on the schematic" because the mode driver is not drawn.
 
 | Row | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
-| Voltage gain at 2.44 GHz, high gain | at least 15 dB | 18.21 dB | ff_cold | 3.21 dB |
-| Noise figure at 2.44 GHz, high gain | at most 4.5 dB | 2.72 dB | ss_hot | 1.78 dB |
-| S11 from 2.40 to 2.48 GHz, high gain | at most -8 dB | -19.89 dB | ss_hot | 11.89 dB |
-| S11 from 2.40 to 2.48 GHz, low gain | at most -8 dB | -15.01 dB | ff_cold | 7.01 dB |
-| Gain step | 10 to 14 dB | 11.71 to 11.78 dB | all corners | 1.71 dB |
-| Stability factor mu, 0.1 to 10 GHz, high gain | above 1 | 1.143 | ss_hot | 0.143 |
-| Stability factor mu, 0.1 to 10 GHz, low gain | above 1 | 1.152 | ss_hot | 0.152 |
-| Input P1dB, low gain (model) | at least -22 dBm | -11.80 dBm | ss_cold | 10.20 dB |
+| Voltage gain at 2.44 GHz, high gain | at least 15 dB | 18.16 dB | ff_cold | 3.16 dB |
+| Noise figure at 2.44 GHz, high gain | at most 4.5 dB | 2.62 dB | ss_hot | 1.88 dB |
+| S11 from 2.40 to 2.48 GHz, high gain | at most -8 dB | -17.67 dB | ff_cold | 9.67 dB |
+| S11 from 2.40 to 2.48 GHz, low gain | at most -8 dB | -13.84 dB | ff_cold | 5.84 dB |
+| Gain step | 10 to 14 dB | 11.68 to 11.86 dB | all corners | 1.68 dB |
+| Stability factor mu, 0.1 to 10 GHz, high gain | above 1 | 1.154 | ss_hot | 0.154 |
+| Stability factor mu, 0.1 to 10 GHz, low gain | above 1 | 1.151 | ss_hot | 0.151 |
+| Input P1dB, low gain (model) | at least -22 dBm | -1.88 dBm | ss_hot | 20.12 dB |
 | Supply power at tt | at most 8 mW | 6.32 mW | tt | 1.68 mW |
 | Model against transistors, high-gain gain | within 0.5 dB | 0.0000 dB | all corners | 0.50 dB |
-| Transient gain, high gain, tt | at least 15 dB | 18.46 dB | tt | 3.46 dB |
-| Transient gain, high gain | at least 15 dB | 18.20 dB | ff_cold | 3.20 dB |
-| Transient gain step, tt | 10 to 14 dB | 11.63 dB | tt | 1.63 dB |
-| Transient gain step, HG toggled high, low and high | 10 to 14 dB | 11.62 to 11.68 dB | all corners | 1.62 dB |
-| Gain step over mismatch | 10 to 14 dB | 11.44 to 11.97 dB | tt, 30 samples | 1.44 dB |
-| High-gain gain over mismatch | at least 15 dB | 17.93 dB | tt, 30 samples | 2.93 dB |
-| High-gain S11 over mismatch | at most -8 dB | -20.92 dB | tt, 30 samples | 12.92 dB |
-| Noise figure over mismatch | at most 4.5 dB | 2.19 dB | tt, 30 samples | 2.31 dB |
-| Receiver NF with the given mixer (model, own row) | at most 4.5 dB | 3.70 dB | ss_hot | 0.80 dB |
-| Noise figure at tt (stretch) | at most 3.0 dB | 2.06 dB | tt | 0.94 dB |
-| Input IP3, high gain (model, stretch) | at least -10 dBm | -1.24 dBm | ss_cold | 8.76 dB |
+| Transient gain, high gain, tt | at least 15 dB | 18.50 dB | tt | 3.50 dB |
+| Transient gain, high gain | at least 15 dB | 18.15 dB | ff_cold | 3.15 dB |
+| Transient gain step, tt | 10 to 14 dB | 11.66 dB | tt | 1.66 dB |
+| Transient gain step, HG toggled high, low and high | 10 to 14 dB | 11.59 to 11.76 dB | all corners | 1.59 dB |
+| Gain step over mismatch | 10 to 14 dB | 11.56 to 11.90 dB | tt, 30 samples | 1.56 dB |
+| High-gain gain over mismatch | at least 15 dB | 18.16 dB | tt, 30 samples | 3.16 dB |
+| High-gain S11 over mismatch | at most -8 dB | -20.15 dB | tt, 30 samples | 12.15 dB |
+| Noise figure over mismatch | at most 4.5 dB | 2.07 dB | tt, 30 samples | 2.43 dB |
+| Receiver NF with the given mixer (model, own row) | at most 4.5 dB | 3.57 dB | ss_hot | 0.93 dB |
+| Noise figure at tt (stretch) | at most 3.0 dB | 2.00 dB | tt | 1.00 dB |
+| Input IP3, high gain (model, stretch) | at least -10 dBm | 0.15 dBm | ss_cold | 10.15 dB |
 
-`signoff run signoff/cicada_core.toml` ends `SIGNOFF PASS`: the drawn core passes DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction, its high-gain gain with the rest as fixtures is 18.21 dB or more at the four corners (margin 3.21 dB), and its area is 51,426 um2 (172.86 um by 297.50 um). The three planted faults are caught: cg_lo_from_hg fails gain_step, source_coil_quality fails the model row rx_nf, and high_unit_gate_on_cg_lo fails lvs.
+The wake-up rows below are the project's own, with WU and HG high unless named. They are in the same run.
 
-The noise figures are referred to a 50 ohm source at 290 K. The transistor rows hold no gate resistance, because the kit's models have rgatemod = 0. The model adds 0.93 ohm from the drawn fingers, worth 0.040 to 0.047 dB at 50 ohm, to its own NF figures and to rx_nf. The model's low-gain P1dB is 9 to 11 dB below the transient compression of `make linearity`, so that row is held on a conservative figure (doc/linearity.rst). The bank's channel and the damping resistor's contacts are not simulated either, and add 1.3 to 2.0 ohm to the simulated 0.47 ohm of damping (doc/design_review.rst, case b1). signoff/pending holds the open items, which CI prints.
+| Row | Limit | Worst | Where | Margin |
+|---|---|---|---|---|
+| wu_gain, gain at 2.44 GHz | at least 15 dB | 16.49 dB | ss_hot | 1.49 dB |
+| wu_nf, noise figure at 2.44 GHz | at most 7.0 dB | 8.47 dB | ss_hot | missed by 1.47 dB |
+| wu_nf_typical, noise figure at tt (stretch) | at most 4.5 dB | 5.74 dB | tt | missed by 1.24 dB |
+| wu_s11, S11 from 2.40 to 2.48 GHz | at most -8 dB | -11.29 dB | ss_hot | 3.29 dB |
+| wu_mu, mu in wake-up and in the states of the mode change | above 1 | 1.023 | ss_cold | 0.023 |
+| wu_power, supply power at tt from a transient (M1 at 0.436 mA) | at most 1.0 mW | 0.965 mW | tt | 0.035 mW |
+| wu_settle, M1 within 2 % after WU rises and falls | at most 1 us | 212 ns | ss_hot | 788 ns |
+| wu_sequence, M1 current at the spoiler edges over its wake-up value | at most 1.10 | 1.0045 | ss_hot | 0.096 |
+| wu_gain_mismatch, gain over mismatch | at least 15 dB | 19.50 dB | tt, 30 samples | 4.50 dB |
+| tank_centre, peak of the tank impedance, high gain | 2.40 to 2.48 GHz | 2.455 GHz | tt | 0.025 GHz |
+| mu_hg_stretch, mu in high gain (stretch) | at least 1.25 | 1.154 | ss_hot | missed by 0.096 |
+| mu_lg_stretch, mu in low gain (stretch) | at least 1.25 | 1.151 | ss_hot | missed by 0.099 |
+
+The wake-up noise figure misses its row at ss_hot (5.74 dB at tt, 5.89 dB at ss_cold, 3.63 dB at ff_cold). At 0.38 mA the cascode runs in weak inversion and gives 58 % of the output noise, and 7.0 dB needs about 1.3 times the current there, which breaks the 1.0 mW wake-up power at tt. After four recorded attempts (doc/failures.rst section 24) the row stays in signoff/pending with its best figure, so the run's verdict is open on it. The mu stretch rows are met at ff_cold only, and the schematic core gives 1.208 at ss_hot, so the redrawn layout alone cannot reach 1.25 (doc/design_review.rst section 5).
+
+`signoff run signoff/cicada_core.toml` ends `SIGNOFF PASS`: the drawn core passes DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction, its high-gain gain with the rest as fixtures is 18.16 dB or more at the four corners (margin 3.16 dB), and its area is 53,215 um2 by signoff's figure (178.75 um by 297.50 um from `make layout`). The four planted faults are caught: cg_lo_from_hg fails gain_step, source_coil_quality fails the model row rx_nf, driver_outputs_swapped (the mode driver's wake and spoil outputs swapped on its instance line) fails wu_sequence, and high_unit_gate_on_cg_lo fails lvs.
+
+The noise figures are referred to a 50 ohm source at 290 K. The transistor rows hold no gate resistance, because the kit's models have rgatemod = 0. The model adds 0.93 ohm from the drawn fingers, worth about 0.04 dB at 50 ohm, to its own NF figures and to rx_nf. The bank's channel and the damping resistor's contacts are not simulated either, and add 1.3 to 2.0 ohm to the simulated 0.47 ohm of damping (doc/design_review.rst, case b1). signoff/pending holds the open items, which CI prints.
 
 ## 2. Pins
 
@@ -42,7 +61,8 @@ The macro's pins are listed below.
 |---|---|---|
 | RFIN | RF input | to the pad and the off-chip gate coil, AC coupled inside |
 | RFOUT | RF output | tank node into the mixer gate, DC at VDD |
-| HG | CMOS input | 1 selects high gain, 0 low gain, 1.8 V levels |
+| HG | CMOS input | 1 selects high gain, 0 low gain, 1.8 V levels, at either bias |
+| WU | CMOS input | 1 selects the wake-up bias and raises the Q-spoiler, 1.8 V levels |
 | IBIAS | current input | 100 uA flows into the pin, which sits at 0.79 V at tt and 0.84 V at ss_cold (tran testbench, extracted core) |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | down-bonded |
