@@ -47,7 +47,8 @@ With the bank channel (0.7 to 1.4 ohm, also not simulated) the damping is 1.8 to
 Fingers are 25 um, the widest that keeps every diffusion strip within 15 um of a tap.} -40 300 0 0 0.3 0.3 {}
 L 4 1320 -1110 1920 -1110 {}
 T {Wake-up mirror} 1320 -1140 0 0 0.4 0.4 {}
-T {switched into the reference when wake is high, 2 um fingers as M1 and MB} 1320 -880 0 0 0.25 0.25 {}
+T {switched into the reference when wake is high, 2 um fingers as M1 and MB;
+40 fingers, set from the tt operating point for M1 near 0.44 mA and 0.97 mW} 1320 -880 0 0 0.25 0.25 {}
 T {series switch, about 120 ohm, small against the diode} 1620 -840 0 0 0.25 0.25 {}
 N 1440 -990 1440 -1010 {lab=wref}
 N 1400 -960 1380 -960 {lab=ibias}
