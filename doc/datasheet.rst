@@ -33,7 +33,7 @@ The macro is shown below with its off-chip match.
                                               |   M1 source --[ source coil 1.3 nH ]-- VSS
                                               |
                                               |   RFOUT --[ tank 7 nH | trim | fixed spoiler bar ]-- VDD
-                                              |   RFOUT --[ switched spoiler bar ]--[ pfet, gate spoil ]-- VDD
+                                              |   RFOUT --[ two switched spoiler bars ]--[ pfet, gate spoil ]-- VDD
                                               |   RFOUT --> mixer gate (next stage)
                                               |   HG --> mode_driver --> cg_hi, cg_lo
                                               |   WU --> mode_driver --> wake, spoil
@@ -46,8 +46,9 @@ cascode width, so the input match holds in both modes.
 WU selects the bias and the load, and HG keeps selecting the cascode split,
 as the table below shows. With WU high the switch MS puts the wake-up mirror
 fingers MW in parallel with MB, so the same 100 uA reference sets a lower M1
-current, and the switched spoiler bar is opened so that only the fixed bar
-loads the tank.
+current. Once M1 has settled near that current, the pfet in series with the
+two switched spoiler bars is turned off, so that only the fixed bar loads the
+tank (section 4.8).
 
 .. list-table::
    :header-rows: 1
@@ -62,22 +63,22 @@ loads the tank.
      - 1
      - high gain
      - main and high, to RFOUT
-     - both bars, 150 ohm
+     - all three bars, 150 ohm
    * - 0
      - 0
      - low gain
      - main to RFOUT, dump to VDD
-     - both bars, 150 ohm
+     - all three bars, 150 ohm
    * - 1
      - 1
      - wake-up
      - main and high, to RFOUT
-     - fixed bar only
+     - fixed bar only, 4.9 kohm
    * - 1
      - 0
      - wake-up, low gain
      - main to RFOUT, dump to VDD
-     - fixed bar only
+     - fixed bar only, 4.9 kohm
 
 2. Pins
 =======
@@ -118,7 +119,7 @@ The pins of the macro are listed below.
 
 The IBIAS voltages are the ``ibias_v`` figures of the tran testbench in
 ``signoff run signoff/cicada.toml`` on the extracted core (0.77 V at ff_cold
-and 0.80 V at ss_hot).
+and 0.80 V at ss_hot), with WU low.
 
 3. Operating conditions
 =======================
@@ -185,15 +186,18 @@ The corners of the specification are listed below.
 4. Electrical characteristics
 =============================
 
-The figures of this section are taken on the core extracted from its layout
-(capacitance only), with the mode driver and the HG buffer from their
-schematics. signoff labels them "met on the schematic" because the mode
-driver is not drawn. The bench of each figure is named in its row:
+The figures of this section are taken on the final circuit, with the core
+extracted from its layout (capacitance only) and the mode driver from its
+schematic. The drawn core holds the wake-up mirror and its switch, so the
+wake-up figures are extracted as well. The testbed holds the standard-cell
+buffers that drive HG and WU in the chip. signoff labels the figures "met on
+the schematic" because the mode driver is not drawn. The bench of
+each figure is named in its row:
 
-- ac, noise and sparam: the testbenches of ``signoff run signoff/cicada.toml``
-  (the low-gain gain is gain_hg_db less gain_step_db of the ac testbench)
-- sweep and noise_sweep: ``signoff run datasheet/cicada_datasheet.toml``
-  (make datasheet)
+- ac, noise, sparam, tran and settle: the testbenches of ``signoff run
+  signoff/cicada.toml``
+- sweep, noise_sweep and settle at tt: ``signoff run -j 5
+  datasheet/cicada_datasheet.toml``, the first step of ``make datasheet``
 - model: the model bench of ``signoff run signoff/cicada.toml``
 - transient and two-tone transient: ``make linearity``.
 
@@ -217,46 +221,46 @@ The table below gives the high-gain figures at 2.44 GHz.
      - ff_cold
      - Limit
    * - Gain, dB (ac)
-     - 18.48
-     - 18.65
-     - 18.91
-     - 18.21
+     - 18.52
+     - 18.87
+     - 19.28
+     - 18.16
      - at least 15
    * - NF, dB (noise)
-     - 2.06
-     - 2.72
-     - 1.89
-     - 1.58
+     - 2.00
+     - 2.62
+     - 1.81
+     - 1.55
      - at most 4.5
    * - S11, dB (ac)
-     - -23.70
-     - -19.89
-     - -21.45
-     - -20.05
+     - -21.77
+     - -23.30
+     - -24.25
+     - -17.67
      - at most -8
    * - mu (sparam)
-     - 1.19
-     - 1.14
+     - 1.21
      - 1.15
-     - 1.26
+     - 1.16
+     - 1.29
      - above 1
    * - Input P1dB, dBm (transient)
-     - -6.43
-     - -7.03
-     - -6.12
-     - -6.70
+     - -5.74
+     - -6.85
+     - -5.83
+     - -5.29
      -
    * - Input IP3, dBm (model)
-     - -0.46
-     - -0.46
-     - -1.24
-     - -0.69
+     - +1.11
+     - +0.63
+     - +0.15
+     - +1.84
      - at least -10 (stretch)
    * - Input IP3, dBm (two-tone transient)
-     - -0.76
-     - -0.74
-     - -1.73
-     - -0.94
+     - +1.08
+     - +0.42
+     - -0.08
+     - +1.82
      -
    * - Supply power, mW (sweep)
      - 6.32
@@ -267,7 +271,9 @@ The table below gives the high-gain figures at 2.44 GHz.
 
 The supply power is taken at the operating point and includes the reference
 current. The transient testbench (tran) gives the same figures within
-0.01 mW, 6.32 mW at tt. The NF at tt meets the stretch limit of 3.0 dB.
+0.01 mW, 6.32 mW at tt. The NF at tt meets the stretch limit of 3.0 dB. mu
+meets the stretch limit of 1.25 at ff_cold only, and every minimum of mu lies
+at 10 GHz.
 
 4.2 Low gain
 ------------
@@ -285,52 +291,52 @@ The table below gives the low-gain figures at 2.44 GHz.
      - ff_cold
      - Limit
    * - Gain, dB (ac)
-     - 6.75
-     - 6.94
-     - 7.17
-     - 6.43
+     - 6.76
+     - 7.19
+     - 7.56
+     - 6.30
      -
    * - Gain step, dB (ac)
-     - 11.73
-     - 11.71
-     - 11.74
-     - 11.78
+     - 11.76
+     - 11.68
+     - 11.72
+     - 11.86
      - 10 to 14
    * - NF, dB (noise_sweep)
-     - 7.69
-     - 8.88
-     - 7.22
-     - 6.67
+     - 7.55
+     - 8.68
+     - 7.02
+     - 6.58
      -
    * - S11, dB (ac)
-     - -18.74
-     - -22.07
-     - -21.08
-     - -15.01
+     - -16.92
+     - -19.59
+     - -18.79
+     - -13.84
      - at most -8
    * - mu (sparam)
-     - 1.20
+     - 1.21
      - 1.15
      - 1.16
-     - 1.28
+     - 1.30
      - above 1
    * - Input P1dB, dBm (model)
-     - -11.15
-     - -10.89
-     - -11.80
-     - -11.36
+     - -0.26
+     - -1.88
+     - -1.42
+     - -1.61
      - at least -22
    * - Input P1dB, dBm (transient)
-     - -0.03
-     - -1.55
-     - -1.32
-     - -2.21
+     - -0.01
+     - -1.72
+     - -1.38
+     - -0.98
      -
    * - Input IP3, dBm (model)
-     - -1.51
-     - -1.26
-     - -2.17
-     - -1.73
+     - -1.29
+     - -1.18
+     - -2.03
+     - -1.29
      -
    * - Supply power, mW (sweep)
      - 6.33
@@ -339,12 +345,11 @@ The table below gives the low-gain figures at 2.44 GHz.
      - 7.96
      -
 
-The model's low-gain P1dB in the table above comes from the cubic of the last
-extracted run, which was fitted below 0.15 dB of compression and lies 9 to
-11 dB below the transient one. The model now fits the low-gain cubic through
-its 1 dB point (doc/linearity.rst, section 3). On the schematic core it lies
-within 0.3 dB of the transient at every corner, and the extracted figures of
-this row are taken again with the next whole run.
+The model's low-gain P1dB comes from a cubic fitted through the 1 dB point of
+the model bench's one-tone levels (doc/linearity.rst, section 3). It lies
+0.04 to 0.63 dB below the transient one, within the 1.5 dB that ``make
+linearity`` holds it to, and its high-gain IIP3 lies within 0.23 dB of the
+two-tone transient.
 
 The low-gain NF is that of the macro with the mixer's devices as its load,
 taken with the same noiseless source and 4kT0Rs as the high-gain figure. The
@@ -354,8 +359,9 @@ mixer's own input noise is not included in either mode.
 ----------------------
 
 The gain and S11 were swept from 1.5 to 3.5 GHz in steps of 10 MHz (bench
-sweep), and the NF from 2.0 to 2.9 GHz (bench noise_sweep). The table below
-gives the band edges at tt.
+sweep), and the NF from 2.0 to 2.9 GHz (bench noise_sweep), both from
+``signoff run -j 5 datasheet/cicada_datasheet.toml`` on the extracted core.
+The table below gives the band edges at tt.
 
 .. list-table::
    :header-rows: 1
@@ -365,32 +371,37 @@ gives the band edges at tt.
      - High gain
      - Low gain
    * - Gain peak
-     - 18.63 dB at 2.33 GHz
-     - 6.79 dB at 2.38 GHz
+     - 18.67 dB at 2.33 GHz
+     - 6.80 dB at 2.39 GHz
    * - Gain within 3 dB of its peak
-     - 1.74 to 2.85 GHz
+     - 1.74 to 2.84 GHz
      - 1.79 to 2.87 GHz
    * - S11 below -10 dB
-     - 2.21 to 2.67 GHz
-     - 2.25 to 2.69 GHz
+     - 2.23 to 2.69 GHz
+     - 2.27 to 2.71 GHz
    * - Least NF from 2.0 to 2.9 GHz
-     - 1.96 dB
-     - 7.53 dB
+     - 1.92 dB
+     - 7.43 dB
 
 Over the four corners the high-gain gain stays within 3 dB of its peak from
-1.78 to 2.80 GHz and S11 stays below -10 dB from 2.23 to 2.64 GHz in high gain
-and from 2.29 to 2.66 GHz in low gain.
+1.78 to 2.78 GHz and S11 stays below -10 dB from 2.26 to 2.67 GHz in high gain
+and from 2.31 to 2.67 GHz in low gain. The gain peaks below the band at 2.30
+to 2.35 GHz because the input network peaks lower than the tank, whose
+impedance peaks at 2.39 to 2.46 GHz (tank_peak_ghz of the ac testbench of
+``signoff run signoff/cicada.toml``).
 
 .. figure:: plots/datasheet_gain_s11.png
 
-   Gain and S11 against frequency in both modes, extracted core, bench sweep
-   of ``signoff run datasheet/cicada_datasheet.toml``. The band from 2.40 to
-   2.48 GHz is shaded.
+   Gain and S11 against frequency in both gain modes and in wake-up,
+   extracted core, bench sweep of ``signoff run -j 5
+   datasheet/cicada_datasheet.toml``. The band from 2.40 to 2.48 GHz is
+   shaded.
 
 .. figure:: plots/datasheet_nf.png
 
-   NF at 50 ohm against frequency in both modes, extracted core, bench
-   noise_sweep of ``signoff run datasheet/cicada_datasheet.toml``.
+   NF at 50 ohm against frequency in both gain modes and in wake-up,
+   extracted core, bench noise_sweep of ``signoff run -j 5
+   datasheet/cicada_datasheet.toml``.
 
 4.4 Noise parameters
 --------------------
@@ -413,40 +424,40 @@ from the model bench of ``signoff run signoff/cicada.toml``.
      - ss_cold
      - ff_cold
    * - Fmin, dB
-     - 1.32
-     - 1.85
-     - 1.21
-     - 0.95
+     - 1.26
+     - 1.75
+     - 1.14
+     - 0.92
    * - Rn, ohm
-     - 57.5
-     - 88.5
-     - 52.0
+     - 57.2
+     - 87.2
+     - 51.1
      - 38.4
    * - Gamma_opt, magnitude
-     - 0.832
-     - 0.840
-     - 0.834
-     - 0.822
+     - 0.837
+     - 0.846
+     - 0.839
+     - 0.827
    * - Gamma_opt, angle
+     - 50.0 deg
      - 50.4 deg
-     - 50.9 deg
-     - 51.0 deg
-     - 49.8 deg
+     - 50.6 deg
+     - 49.3 deg
    * - Residual of the fit, rms
      - 0.0004 dB
      - 0.0006 dB
      - 0.0004 dB
      - 0.0003 dB
-   * - NF at 50 ohm, fit carried through the board
-     - 2.061
-     - 2.718
-     - 1.888
-     - 1.584
-   * - NF at 50 ohm, noise testbench
-     - 2.061
-     - 2.718
-     - 1.888
-     - 1.584
+   * - NF at 50 ohm, fit carried through the board, dB
+     - 2.001
+     - 2.619
+     - 1.814
+     - 1.549
+   * - NF at 50 ohm, noise testbench, dB
+     - 2.001
+     - 2.619
+     - 1.813
+     - 1.549
 
 The kit's models have rgatemod = 0, so no simulation holds the gate
 resistance of M1. The model estimates it from the drawn fingers (140 fingers
@@ -466,20 +477,21 @@ it.
      - ff_cold
    * - Gate-resistance term at 50 ohm, dB
      - 0.046
-     - 0.047
-     - 0.040
+     - 0.048
+     - 0.041
      - 0.043
    * - NF at 50 ohm with the gate resistance, dB
-     - 2.11
-     - 2.76
-     - 1.93
-     - 1.63
+     - 2.05
+     - 2.67
+     - 1.85
+     - 1.59
 
 .. figure:: plots/datasheet_nf_smith.png
 
    NF contours against source impedance at the RFIN pin, with Gamma_opt, the
    points of the fit and the board image of 50 ohm, from the model fit to the
-   extracted core (model.json of the model bench at tt).
+   extracted core (model.json of the model bench of ``signoff run
+   signoff/cicada.toml`` at tt).
 
 4.5 Receiver noise
 ------------------
@@ -488,9 +500,10 @@ The mixer that follows is given by its input noise, 2.68 nV/sqrt(Hz) and
 1 pA/sqrt(Hz), not correlated (10 dB NF from 50 ohm), with the input
 admittance of its gate. Its noise factor is taken at the output impedance of
 the LNA and board, and the LNA's gain is the available gain into it. The
-figures below come from the model bench, high gain. The direct figure is a
-``.noise`` run of the same receiver with the mixer's noise as sources at its
-input (benches/model/rx_noise.sp), without the gate resistance.
+figures below come from the model bench of ``signoff run signoff/cicada.toml``
+on the extracted core, high gain. The direct figure is a ``.noise`` run of
+the same receiver with the mixer's noise as sources at its input
+(benches/model/rx_noise.sp), without the gate resistance.
 
 .. list-table::
    :header-rows: 1
@@ -502,55 +515,52 @@ input (benches/model/rx_noise.sp), without the gate resistance.
      - ss_cold
      - ff_cold
    * - LNA available gain, dB
-     - 9.07
-     - 8.60
-     - 9.01
-     - 9.54
+     - 9.17
+     - 8.82
+     - 9.30
+     - 9.57
    * - Receiver NF, Friis, dB
-     - 3.184
-     - 3.665
-     - 2.958
-     - 2.882
+     - 3.123
+     - 3.536
+     - 2.812
+     - 2.867
    * - Receiver NF, direct .noise, dB
-     - 3.184
-     - 3.665
-     - 2.958
-     - 2.882
+     - 3.124
+     - 3.536
+     - 2.812
+     - 2.867
    * - Receiver NF with the gate resistance, dB (limit 4.5)
-     - 3.22
-     - 3.70
-     - 2.99
-     - 2.91
+     - 3.16
+     - 3.57
+     - 2.84
+     - 2.90
 
 4.6 Compression
 ---------------
 
 The compression curves below are the single-tone transient runs of ``make
-linearity`` at tt. The P1dB and IIP3 figures at every corner are in sections
-4.1 and 4.2 and in doc/linearity.rst.
+linearity`` at tt, on the extracted core. The P1dB and IIP3 figures at every
+corner are in sections 4.1, 4.2 and 4.7 and in doc/linearity.rst.
 
 .. figure:: plots/datasheet_compression.png
 
-   Gain against available input power in both modes, extracted core,
-   transient runs of ``make linearity`` at tt.
+   Gain against available input power in both gain modes and in wake-up,
+   extracted core, transient runs of ``make linearity`` at tt.
 
 4.7 Wake-up
 -----------
 
 With WU and HG high, M1 runs from the wake-up mirror and the tank is loaded
 by the fixed spoiler bar alone. The figures of this section are taken at
-2.44 GHz on the schematic core, because the drawn core does not yet hold the
-wake-up mirror and its switch. The board match was set on the extracted
-core, so S11 reads near -6 dB in every mode on the schematic core. The
-mirror fingers and the spoiler are first values, and the figures will move
-when they are set.
+2.44 GHz on the extracted core, which holds the wake-up mirror and its
+switch. The board match is the one set for full bias.
 
-The table below comes from the datasheet rows wake_gain, wake_nf, wake_s11,
-wake_mu, wake_power and wake_m1, which run the benches ac, noise_sweep,
-sparam and sweep again with ``wu_level = 1``. It was written by ``python3
-doc/plot_datasheet.py wake_table`` from ``signoff sim
-datasheet/cicada_datasheet.toml BENCH --schematic --at wu_level=1`` at the
-four corners, and ``make datasheet`` writes it again from the whole run.
+The table below takes the gain, NF, S11 and mu from the rows wu_gain, wu_nf,
+wu_s11 and wu_mu of ``signoff run signoff/cicada.toml`` (benches ac, noise
+and sparam), and the supply power and M1 current from the rows wake_power
+and wake_m1 of ``signoff run -j 5 datasheet/cicada_datasheet.toml`` (bench
+sweep with ``wu_level = 1``). It is written by ``python3
+doc/plot_datasheet.py wake_table`` from the values.csv of the two runs.
 
 .. wake-up table, written by plot_datasheet.py wake_table
 
@@ -558,56 +568,67 @@ four corners, and ``make datasheet`` writes it again from the whole run.
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Figure (schematic)
+   * - Figure (extracted core)
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
    * - Gain, dB
-     - 17.22
-     - 16.12
-     - 17.69
-     - 18.46
+     - 20.06
+     - 16.49
+     - 18.44
+     - 21.81
    * - NF, dB
-     - 4.42
-     - 6.42
-     - 4.20
-     - 2.94
+     - 5.74
+     - 8.47
+     - 5.89
+     - 3.63
    * - S11, dB
-     - -5.80
-     - -5.21
-     - -5.85
-     - -6.31
+     - -13.51
+     - -11.29
+     - -12.27
+     - -13.31
    * - mu
-     - 1.086
-     - 1.074
-     - 1.074
-     - 1.105
+     - 1.027
+     - 1.026
+     - 1.023
+     - 1.032
    * - Supply power, mW
-     - 1.10
-     - 0.91
-     - 0.87
-     - 1.36
+     - 0.97
+     - 0.78
+     - 0.74
+     - 1.22
    * - M1 current, mA
-     - 0.510
-     - 0.459
-     - 0.438
-     - 0.588
+     - 0.436
+     - 0.379
+     - 0.354
+     - 0.517
 
 .. end of the wake-up table
 
 The power and the M1 current are taken at the operating point, with the
-reference current included in the power. With the first-value mirror M1
-carries 0.44 to 0.59 mA against the planned 0.40 mA, and the power at tt is
-1.10 mW.
+reference current included in the power. M1 carries 0.35 to 0.52 mA, and the
+power at tt is 0.965 mW against the 1.0 mW of row wu_power, which the settle
+testbench gives to within 0.001 mW. The gain meets the 15 dB of row wu_gain
+by 1.49 dB at ss_hot, and S11 stays at -11.29 dB or below.
+
+The NF misses the 7.0 dB of row wu_nf at ss_hot and the 4.5 dB stretch at
+tt. At this current the cascode runs in weak inversion and gives 58 % of the
+output noise at ss_hot. 7.0 dB there needs about 1.3 times the current, which
+would take the wake-up power at tt to about 1.2 mW. The row stays in
+signoff/pending with its four recorded attempts (doc/failures.rst
+section 24).
+
+With HG low in wake-up the ac testbench of the same run gives 5.40 to
+10.49 dB of gain, a gain step of 10.91 to 11.32 dB and S11 of -10.40 dB or
+below (ss_hot).
 
 The noise parameters below are fitted by the model bench in wake-up, from a
 ring of 12 source impedances about the board's image of 50 ohm at a
 reflection radius of 0.8, wider than the 0.6 of the full-bias fit because
 Gamma_opt lies further out. Reach is the distance of Gamma_opt from the
-ring's centre as a share of that radius. Every figure comes from ``signoff
-sim signoff/cicada.toml model --schematic`` at the four corners (model of
-the schematic core).
+ring's centre as a share of that radius. Every figure comes from the model
+bench of ``signoff run signoff/cicada.toml`` (model of the extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -619,66 +640,67 @@ the schematic core).
      - ss_cold
      - ff_cold
    * - Fmin, dB
-     - 2.88
-     - 4.38
-     - 2.73
-     - 1.81
+     - 4.49
+     - 6.79
+     - 4.56
+     - 2.72
    * - Rn, ohm
-     - 248
-     - 506
-     - 236
-     - 126
+     - 422
+     - 1013
+     - 451
+     - 182
    * - Gamma_opt
-     - 0.899 at 38.9 deg
-     - 0.913 at 38.8 deg
-     - 0.903 at 39.2 deg
-     - 0.883 at 39.1 deg
+     - 0.903 at 49.4 deg
+     - 0.919 at 49.5 deg
+     - 0.909 at 49.8 deg
+     - 0.886 at 49.3 deg
    * - Reach of Gamma_opt in the ring
-     - 0.64
-     - 0.71
-     - 0.65
-     - 0.57
+     - 0.50
+     - 0.60
+     - 0.54
+     - 0.40
    * - NF at 50 ohm, fit carried through the board, dB
-     - 4.42
-     - 6.42
-     - 4.20
-     - 2.94
+     - 5.74
+     - 8.47
+     - 5.89
+     - 3.63
    * - NF at 50 ohm, noise testbench, dB
-     - 4.42
-     - 6.42
-     - 4.20
-     - 2.94
+     - 5.74
+     - 8.47
+     - 5.89
+     - 3.63
    * - Gain, model chain against the ac testbench, dB
-     - 17.22, 0.00
-     - 16.12, 0.00
-     - 17.69, 0.00
-     - 18.46, 0.00
+     - 20.06, 0.00
+     - 16.49, 0.00
+     - 18.44, 0.00
+     - 21.81, 0.00
    * - LNA available gain into the mixer, dB
-     - 5.28
-     - 3.08
-     - 4.76
-     - 7.41
+     - 3.72
+     - 0.88
+     - 2.57
+     - 6.43
    * - Receiver NF with the mixer and the gate resistance, dB
-     - 5.52
-     - 7.35
-     - 5.26
-     - 4.07
+     - 6.15
+     - 8.85
+     - 6.34
+     - 4.14
 
-Rn rises about fourfold against full bias, so the NF grows fast with any
-distance of the source from Gamma_opt. The available gain into the mixer
-falls to 3 to 7 dB, and the mixer then adds 0.9 to 1.1 dB to the receiver NF.
+Rn is 5 to 12 times its full-bias value, so the NF grows fast with any
+distance of the source from Gamma_opt. At ss_hot Fmin is itself 6.79 dB,
+within 0.21 dB of the 7.0 dB of row wu_nf. The available gain into the mixer
+falls to 0.9 to 6.4 dB, and the mixer then adds 0.4 to 0.5 dB to the
+receiver NF.
 
 .. figure:: plots/datasheet_nf_smith_wake.png
 
    NF contours against source impedance at the RFIN pin in wake-up, from the
-   model fit of the schematic core (model.json of ``signoff sim
-   signoff/cicada.toml model --schematic`` at tt).
+   model fit of the extracted core (model.json of the model bench of
+   ``signoff run signoff/cicada.toml`` at tt).
 
 The gain expands before it compresses in wake-up, because the tone raises
 M1's mean current at this bias. The single-tone and two-tone runs below are
-the linearity benches compression_wu and iip3_wu, run by ``signoff sim
-linearity/cicada_linearity.toml BENCH --schematic`` at the four corners
-(transient, schematic core). P1dB is read where the gain falls 1 dB below
+the linearity benches compression_wu and iip3_wu of ``make linearity``
+(transient, extracted core). P1dB is read where the gain falls 1 dB below
 that of the lowest level, after the expansion.
 
 .. list-table::
@@ -690,70 +712,132 @@ that of the lowest level, after the expansion.
      - ss_hot
      - ss_cold
      - ff_cold
-   * - Greatest gain expansion, dB, at -10 dBm
-     - 3.29
-     - 4.20
-     - 3.88
-     - 2.18
+   * - Greatest gain expansion, dB
+     - 2.55
+     - 4.29
+     - 4.06
+     - 1.62
+   * - Level of the greatest expansion, dBm
+     - -16
+     - -14
+     - -14
+     - -16
    * - Input P1dB, dBm
-     - +0.57
-     - +1.13
-     - -0.57
-     - -0.36
+     - -4.57
+     - +0.95
+     - -1.17
+     - -8.02
    * - Input IP3, dBm (-45 to -35 dBm a tone)
-     - -14.07
-     - -16.09
-     - -15.39
-     - -11.22
+     - -15.47
+     - -18.35
+     - -17.16
+     - -13.64
 
-The IM3 slope between the two-tone levels is 2.10 to 2.99, below 3 at
-ss_hot, so the wake-up IIP3 is a figure at these levels rather than a
+The IM3 slope between the two-tone levels is 1.70 to 2.93, below 3 at every
+corner, so the wake-up IIP3 is a figure at these levels rather than a
 third-order intercept (doc/linearity.rst).
 
 4.8 Mode change
 ---------------
 
 WU passes through a standard-cell buffer in the chip and drives the mirror
-switch (wake) and the spoiler switch (spoil) through the mode driver. The
-change was simulated with HG high and no tone (bench wake_change, ``signoff
-sim datasheet/cicada_datasheet.toml wake_change --schematic`` at tt,
-transient, schematic core). A state has settled once M1's current stays
-within 2 % of its mean over the last 0.2 us before the next edge. Times run
-from the WU edge at the buffer's input.
+switch (wake) and the spoiler switch (spoil) through the mode driver. wake
+follows WU at once. spoil is raised through an RC of res_high_po and
+cap_mim_m3_1 (about 117 kohm and 2.6 pF) and restored at once through a NAND
+with WU. The spoiler is therefore raised only after M1 has settled near its
+wake-up current, and it is restored as soon as WU falls.
+
+The change was simulated with HG high and no tone by the settle testbench
+(benches/settle.sp), which holds each state for 1 us. A state has settled
+once M1's current stays within 2 % of its mean over the last 0.1 us of the
+state. Times run from the WU edge at the buffer's input. The table below
+comes from the settle bench of ``signoff run -j 5
+datasheet/cicada_datasheet.toml`` at tt (rows wake_entry, wake_exit and
+wake_spoil_current, transient, extracted core).
 
 .. list-table::
    :header-rows: 1
    :widths: 52 24 24
 
-   * - Figure
+   * - Figure at tt
      - WU rises
      - WU falls
    * - M1 current before and after
-     - 3.41 to 0.51 mA
-     - 0.51 to 3.41 mA
-   * - M1 current halfway between its levels
-     - 13.9 ns
-     - 36.4 ns
+     - 3.41 to 0.436 mA
+     - 0.436 to 3.41 mA
    * - M1 current settled within 2 %
-     - 146 ns
-     - 137 ns
+     - 168 ns
+     - 158 ns
+   * - M1 current crosses 1.1 times its wake-up value
+     - 114 ns
+     - 4.6 ns
    * - Spoiler switch crosses half the supply
-     - 0.29 ns
-     - 0.30 ns
+     - 230 ns
+     - 0.40 ns
    * - M1 current when the spoiler switch changes
-     - 3.41 mA
-     - 0.51 mA
+     - 0.438 mA
+     - 0.422 mA
 
-The spoiler switch changes within a nanosecond of WU, together with the
-mirror switch, while M1's gate settles through the isolation resistor. On
-entry the spoiler is raised while M1 still carries its full current, and on
-exit it is put back in while M1 is still at its wake-up current. The mode
-driver does not yet order the two switches.
+On entry the spoiler is raised 116 ns after M1 has come within 10 % of its
+wake-up current, and M1 then carries 1.003 times that current. On exit the
+spoiler is back in before M1 has risen by 10 %. The table below gives the
+same figures at every corner from the settle bench of ``signoff run
+signoff/cicada.toml`` (transient, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (settle)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - M1 current in wake-up, mA
+     - 0.436
+     - 0.379
+     - 0.354
+     - 0.517
+   * - Settled after WU rises, ns
+     - 168
+     - 212
+     - 202
+     - 130
+   * - Settled after WU falls, ns
+     - 158
+     - 200
+     - 188
+     - 122
+   * - Spoiler raised after WU rises, ns
+     - 230
+     - 278
+     - 294
+     - 184
+   * - Spoiler restored after WU falls, ns
+     - 0.40
+     - 0.50
+     - 0.53
+     - 0.32
+   * - M1 current past 1.1 times its wake-up value after WU falls, ns
+     - 4.6
+     - 5.5
+     - 5.0
+     - 3.8
+   * - M1 current at the spoiler edges over its wake-up value
+     - 1.00335
+     - 1.00445
+     - 1.00208
+     - 1.00258
+
+The settling time meets the 1 us of row wu_settle at every corner, and the
+current at the spoiler edges meets the 1.10 of row wu_sequence. Row wu_mu
+holds the states that the change passes through.
 
 .. figure:: plots/datasheet_wake_change.png
 
-   M1 current and the WU, wake and spoil levels at each edge of WU, schematic
-   core, bench wake_change at tt.
+   M1 current and the WU, wake and spoil levels at each edge of WU, extracted
+   core, settle bench of ``signoff run -j 5 datasheet/cicada_datasheet.toml``
+   at tt.
 
 5. Off-chip match and passives
 ==============================
@@ -791,24 +875,31 @@ the macro.
      - 8
      - cicada_lna, not drawn
    * - Tank trim, MIM
-     - 10 um x 10 um
+     - 11.75 um x 11.75 um
      -
      - cicada_lna
-   * - Q-spoiler, two res_high_po bars
-     - 150 ohm
+   * - Q-spoiler, fixed res_high_po bar
+     - 4.9 kohm
+     -
+     - cicada_lna
+   * - Q-spoiler, two switched res_high_po bars and a 60 um pfet
+     - 150 ohm with the fixed bar
      -
      - cicada_lna
 
 The coils are lumped models with a series resistance fixed at 2.44 GHz,
-because Magic extracts no inductance.
+because Magic extracts no inductance. The full-bias spoiler comes to about
+177 ohm at ss_hot, where the pfet's 65 ohm on-resistance is counted.
 
 6. Layout
 =========
 
-The core is drawn in Magic and measures 172.86 um by 297.50 um, 51,426 um2 by
-LVS (``signoff run signoff/cicada_core.toml``), which also passes DRC and
-extraction. The coils, the mode driver and the routes to the pad and to the
-mixer are not part of the drawn core.
+The core is drawn in Magic and holds the wake-up mirror and its switch. It
+measures 178.75 um by 297.50 um (make layout), and its area is 53,215 um2 by
+LVS in ``signoff run signoff/cicada_core.toml``, which also passes DRC and
+extraction. The coils, the tank trim, the spoiler bars and their switch, the
+mode driver and the routes to the pad and to the mixer are not part of the
+drawn core.
 
 .. figure:: plots/cicada_core.png
 
@@ -817,8 +908,9 @@ mixer are not part of the drawn core.
 7. Behaviour at the edges
 =========================
 
-Each case below is one bench of ``signoff run datasheet/cicada_datasheet.toml``
-at tt, on the extracted core.
+Each case below is one bench of ``signoff run -j 5
+datasheet/cicada_datasheet.toml`` at tt, on the extracted core, with WU low
+unless named.
 
 7.1 IBIAS open
 --------------
@@ -836,19 +928,19 @@ With no reference current the mirror carries none, the gate of M1 sits at
      - IBIAS open
    * - Supply current from VDD
      - 3.41 mA
-     - 4.9 nA
+     - 6.4 nA
    * - IBIAS pin voltage
      - 0.79 V
      - 0 V
    * - Gain, high gain
-     - 18.48 dB
-     - -23.84 dB
+     - 18.52 dB
+     - -29.97 dB
    * - Gain, low gain
-     - 6.75 dB
-     - -23.58 dB
+     - 6.76 dB
+     - -29.42 dB
    * - S11 at 2.44 GHz, high gain
-     - -40.7 dB
-     - -2.8 dB
+     - -32.2 dB
+     - -2.7 dB
 
 The input is then mismatched and the signal reaches the mixer only through
 the off devices' capacitance. The return to operation after the current is
@@ -870,17 +962,17 @@ through-current.
      - HG 0.9 V
      - HG 1.8 V
    * - Gain
-     - 6.75 dB
-     - 18.47 dB
-     - 18.48 dB
+     - 6.76 dB
+     - 18.51 dB
+     - 18.52 dB
    * - Supply current from VDD
      - 3.42 mA
      - 3.67 mA
      - 3.41 mA
    * - Mode driver through-current
-     - 3.4 nA
+     - 4.9 nA
      - 0.27 mA
-     - 3.7 nA
+     - 5.3 nA
    * - cg_hi
      - 0 V
      - 1.79 V
@@ -914,33 +1006,34 @@ value from 90 to 100 ns. The gain is taken in windows of four cycles
      - High gain
      - Low gain
    * - Swing at the mixer gate at 0 dBm, peak
-     - 1.80 V
-     - 0.61 V
+     - 1.85 V
+     - 0.62 V
    * - Gain at 0 dBm
-     - 15.02 dB
-     - 5.68 dB
+     - 15.23 dB
+     - 5.70 dB
    * - Supply power at 0 dBm
-     - 21.5 mW
-     - 32.4 mW
+     - 21.4 mW
+     - 32.6 mW
    * - Gain at -40 dBm after recovery
-     - 18.47 dB
-     - 6.74 dB
+     - 18.52 dB
+     - 6.75 dB
    * - Recovery to within 0.1 dB
      - 31.6 ns
      - 26.7 ns
 
 The supply current rises with the tone because M1 rectifies it. In high gain
-the fundamental alone swings the mixer gate from about -1.2 to 2.4 V around
-its 0.6 V bias, beyond the 1.8 V rating of its nfet_01v8. The mixer must tolerate that swing or the
-chip must select low gain before such a signal arrives.
+the fundamental alone swings the mixer gate from about -1.25 to 2.45 V
+around its 0.6 V bias, beyond the 1.8 V rating of its nfet_01v8. The mixer
+must tolerate that swing or the chip must select low gain before such a
+signal arrives.
 
 7.4 Supply edges
 ----------------
 
 The table below repeats the main figures at 1.62 and 1.98 V with tt devices
-at 27 C (benches ac, noise_sweep and sweep of ``signoff run
-datasheet/cicada_datasheet.toml``, rows with ``at = {vdd = [1.62, 1.98]}``). The 1.80 V column is the tt column
-of section 4.
+at 27 C (benches ac, noise_sweep and sweep of ``signoff run -j 5
+datasheet/cicada_datasheet.toml``, rows with ``at = {vdd = [1.62, 1.98]}``).
+The 1.80 V column is the tt column of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -951,29 +1044,29 @@ of section 4.
      - 1.80 V
      - 1.98 V
    * - Gain, high gain
-     - 18.10 dB
      - 18.48 dB
-     - 18.80 dB
+     - 18.52 dB
+     - 18.63 dB
    * - Gain, low gain
-     - 6.40 dB
      - 6.75 dB
-     - 7.05 dB
+     - 6.76 dB
+     - 6.85 dB
    * - Gain step
-     - 11.71 dB
      - 11.73 dB
-     - 11.75 dB
+     - 11.76 dB
+     - 11.78 dB
    * - S11, high gain
-     - -21.83 dB
-     - -23.70 dB
-     - -24.23 dB
+     - -23.34 dB
+     - -21.77 dB
+     - -20.41 dB
    * - S11, low gain
-     - -19.94 dB
-     - -18.74 dB
-     - -17.61 dB
+     - -17.91 dB
+     - -16.92 dB
+     - -15.99 dB
    * - NF, high gain
-     - 2.17 dB
-     - 2.06 dB
-     - 1.97 dB
+     - 2.09 dB
+     - 2.00 dB
+     - 1.92 dB
    * - Supply power, high gain
      - 5.18 mW
      - 6.32 mW
@@ -983,8 +1076,7 @@ of section 4.
 ------------------
 
 WU was driven straight from a source at 0, 0.9 and 1.8 V with HG high
-(bench wu_mid, operating point and ac at 2.44 GHz, ``signoff sim
-datasheet/cicada_datasheet.toml wu_mid --schematic`` at tt, schematic core).
+(bench wu_mid, operating point and ac at 2.44 GHz).
 A copy of the mode driver on a supply of its own, with HG high, gives the
 through-current of its WU inverters.
 
@@ -997,21 +1089,21 @@ through-current of its WU inverters.
      - WU 0.9 V
      - WU 1.8 V
    * - Gain
-     - 20.75 dB
-     - 17.22 dB
-     - 17.22 dB
+     - 18.52 dB
+     - 20.06 dB
+     - 20.06 dB
    * - Supply current from VDD
      - 3.41 mA
-     - 0.53 mA
-     - 0.51 mA
+     - 0.48 mA
+     - 0.44 mA
    * - M1 current
      - 3.41 mA
-     - 0.51 mA
-     - 0.51 mA
+     - 0.44 mA
+     - 0.44 mA
    * - Mode driver through-current
-     - 4.9 nA
-     - 21 uA
-     - 4.1 nA
+     - 5.3 nA
+     - 42 uA
+     - 4.8 nA
    * - wake and spoil
      - 0 V
      - 1.80 V
@@ -1019,14 +1111,15 @@ through-current of its WU inverters.
 
 At 0.9 V the macro is in wake-up but only about 20 mV above the driver's
 switching levels. wake crosses half the supply at WU = 0.877 V and spoil at
-0.879 V, and the driver draws at most 94 uA near those levels. WU must
+0.878 V, and the driver draws at most 68 uA, at WU = 0.88 V. WU must
 therefore be driven to the rails, as it is by the chip's sky130_fd_sc_hd
 buffer.
 
 8. Runs
 =======
 
-The runs behind this datasheet are listed below. Mismatch is not repeated
+Every run below was made on the final circuit, with the core extracted from
+its layout and the mode driver from its schematic. Mismatch is not repeated
 here, and its figures are in the README.
 
 .. list-table::
@@ -1035,31 +1128,27 @@ here, and its figures are in the README.
 
    * - Run
      - Figures
-   * - ``signoff run datasheet/cicada_datasheet.toml``, extracted core, four
-       corners, supply edges at tt
-     - Cells marked (sweep) and (noise_sweep), section 4.3 and 7, and the
-       plots of gain, S11 and NF against frequency, drawn by ``python3
-       doc/plot_datasheet.py``.
-   * - ``signoff run signoff/cicada.toml``, extracted core
-     - Cells marked (ac), (noise) and (sparam), and the IBIAS pin voltages
-       in section 2.
+   * - ``signoff run signoff/cicada.toml``, four corners. It ended with row
+       wu_nf missed at ss_hot, which is kept in signoff/pending.
+     - Cells marked (ac), (noise) and (sparam), the IBIAS pin voltages in
+       section 2, the wake-up gain, NF, S11 and mu of section 4.7, and the
+       settle table at four corners in section 4.8.
+   * - Model bench of ``signoff run signoff/cicada.toml``, model of the
+       extracted core
+     - Cells marked (model), sections 4.4 and 4.5, the wake-up noise
+       parameters and receiver NF of section 4.7, and both NF contour
+       plots.
+   * - ``signoff run -j 5 datasheet/cicada_datasheet.toml``, the first step
+       of ``make datasheet``, four corners with WU low and high, supply
+       edges at tt
+     - Cells marked (sweep) and (noise_sweep), section 4.3, the wake-up
+       power and M1 current of section 4.7, the tt table of section 4.8,
+       section 7, and the plots of gain, S11 and NF against frequency and of
+       the mode change, drawn by ``python3 doc/plot_datasheet.py``.
+   * - ``make linearity`` (``signoff run -j 1
+       linearity/cicada_linearity.toml``), four corners
+     - Cells marked (transient) and (two-tone transient), the wake-up
+       compression and IIP3 of section 4.7, and the compression curves
+       (doc/linearity.rst).
    * - ``signoff run signoff/cicada_core.toml``
      - Area in section 6.
-   * - Model bench of ``signoff run signoff/cicada.toml``, extracted core
-     - Cells marked (model), sections 4.4 and 4.5, and the NF contours.
-   * - ``make linearity`` (``signoff run -j 1
-       linearity/cicada_linearity.toml``), extracted core
-     - Cells marked (transient) and (two-tone transient), and the
-       compression curves (doc/linearity.rst).
-   * - ``signoff sim datasheet/cicada_datasheet.toml BENCH --schematic``,
-       benches ac, noise_sweep, sparam and sweep with ``--at wu_level=1``,
-       and wake_change and wu_mid, schematic core
-     - The wake-up table of section 4.7, section 4.8 and 7.5, and the plot
-       of the mode change.
-   * - ``signoff sim signoff/cicada.toml model --schematic``, four corners,
-       model of the schematic core
-     - The wake-up noise parameters and receiver NF of section 4.7 and
-       their NF contours.
-   * - ``signoff sim linearity/cicada_linearity.toml BENCH --schematic``,
-       benches compression_wu and iip3_wu, four corners, schematic core
-     - The wake-up compression and IIP3 of section 4.7.

@@ -165,23 +165,32 @@ levels of benches/model/cubic.sp now run from -24 to +6 dBm, and a3 is fitted
 to the levels up to the first one 1 dB down. ``signoff sim
 linearity/cicada_linearity.toml model --schematic`` and the compression_lg
 bench of the same configuration put the two within 0.3 dB at every corner on
-the schematic core. The extracted core has not been run with the new fit.
+the schematic core. On the extracted core of the final circuit, ``make
+linearity`` puts the model 0.25, 0.16, 0.04 and 0.63 dB below the transient
+at tt, ss_hot, ss_cold and ff_cold.
 
-16. High-gain IIP3 of the model 0.51 dB off at ff_cold
-======================================================
+16. High-gain IM3 slope above 3.5
+=================================
 
 On the schematic core the model's high-gain IIP3 was 0.51 dB below the
 two-tone transient at ff_cold (``signoff sim linearity/cicada_linearity.toml``
 benches model and iip3, ``--schematic``), and the transient's IM3 slope
 reached 3.56 between its two upper levels, so row im3_slope_high missed there
-as well. At -25 dBm a tone the fifth-order term adds to the products, and the
-two-tone mean then holds more than the third-order term of the model. The
-extracted record gave +0.25 to +0.49 dB before, with slopes up to 3.30. A
-one-tone fit with a fifth-order term, used to predict the two-tone figure at
-the transient's own levels, gave -0.20 to +0.28 dB at the four corners in a
-trial on the waves of the same schematic runs. That trial is not in the
-model, which keeps the third-order intercept until the extracted record
-shows whether the miss remains.
+as well. At -25 dBm a tone the fifth-order term adds to the products. A
+one-tone fit with a fifth-order term gave -0.20 to +0.28 dB in a trial on the
+waves of the same schematic runs, and is not in the model.
+
+On the extracted core of the final circuit, ``make linearity`` puts the model
+within 0.23 dB of the transient's IIP3 at every corner, but the IM3 slope
+between the upper two levels is 3.52 at ss_cold and 3.92 at ff_cold, against
+the record's 3.5. The run therefore ended SIGNOFF FAIL on im3_slope_high, and
+its compare step was run by hand on the finished values. With the levels
+5 dB lower (-40 to -30 dBm a tone, ``signoff sim
+linearity/cicada_linearity.toml iip3`` at ff_cold and ss_cold) the slopes
+spread further, 1.83 to 3.71 at ff_cold and 1.54 to 3.39 at ss_cold, so the
+products there do not follow a cubic either and the levels were kept. The
+high-gain IIP3 at ss_cold and ff_cold is a figure at its levels rather than a
+third-order intercept. The row stays in signoff/pending.
 
 17. Wake-up IM3 slope below the third-order band
 ================================================

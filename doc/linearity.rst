@@ -7,10 +7,10 @@ cicada-rx linearity
 
 Linearity is measured in ngspice transient on the whole macro, with the core
 extracted from its layout and the mode driver from its schematic, at the four
-sign-off corners. The source is 50 ohm behind the board match of
-benches/fixtures.spice, and the output is the mixer gate, so every figure uses
-the gain of the specification (twice the mixer-gate voltage over the source
-EMF). Input levels are the power available from the source. Each level is
+sign-off corners. The drawn core holds the wake-up mirror and its switch. The
+source is 50 ohm behind the board match of benches/fixtures.spice, and the
+output is the mixer gate, so every figure uses the gain of the specification
+(twice the mixer-gate voltage over the source EMF). Input levels are the power available from the source. Each level is
 held for whole carrier cycles and starts at a zero crossing of the carrier,
 and the first cycles of each level are left out of its measure.
 
@@ -58,8 +58,7 @@ fixtures, whose value of 0 they replace.
 
 Each compression run leaves compression.csv (columns pin_dbm and gain_db, one
 row per level) in its folder, build/signoff/cicada_linearity/spec/BENCH/CORNER.
-The whole record took 11.6 minutes on one core before the wake-up benches
-were added.
+The whole record takes about 30 minutes on one core.
 
 The model's figures are then held against the transient ones by
 
@@ -74,11 +73,13 @@ more than 0.5 dB at any corner.
 2. Results
 ==========
 
-The table below comes from one ``signoff run -j 1
-linearity/cicada_linearity.toml`` on the extracted core, which ended SIGNOFF
-PASS, before the wake-up benches were added and with the low-gain cubic still
-fitted below 0.15 dB of compression. The difference is the model figure less
-the transient one.
+The tables below come from one ``make linearity`` on the final circuit, with
+the core extracted from its layout. Its ``signoff run -j 1
+linearity/cicada_linearity.toml`` took 29.7 minutes on one core and ended
+SIGNOFF FAIL on row im3_slope_high, so make stopped before the compare step.
+The differences below were then printed by ``python3 -m linearity.record
+compare build/signoff/cicada_linearity/spec/values.csv`` on the same values,
+which exited zero. The difference is the model figure less the transient one.
 
 .. list-table::
    :header-rows: 1
@@ -89,167 +90,132 @@ the transient one.
      - ss_hot
      - ss_cold
      - ff_cold
-   * - IIP3 high gain, transient, dBm
-     - -0.76
-     - -0.74
-     - -1.73
-     - -0.94
-   * - IIP3 high gain, model, dBm (at least -10, stretch)
-     - -0.46
-     - -0.46
-     - -1.24
-     - -0.69
-   * - Difference, dB
-     - +0.30
-     - +0.28
-     - +0.49
-     - +0.25
-   * - P1dB low gain, transient, dBm
-     - -0.03
-     - -1.55
-     - -1.32
-     - -2.21
+   * - P1dB low gain, transient, dBm (at least -22)
+     - -0.01
+     - -1.72
+     - -1.38
+     - -0.98
    * - P1dB low gain, model, dBm (at least -22)
-     - -11.15
-     - -10.89
-     - -11.80
-     - -11.36
-   * - Difference, dB
-     - -11.12
-     - -9.35
-     - -10.48
-     - -9.15
+     - -0.26
+     - -1.88
+     - -1.42
+     - -1.61
+   * - Difference, dB (within 1.5)
+     - -0.25
+     - -0.16
+     - -0.04
+     - -0.63
+   * - Worst distance of the fitted cubic from the levels, dB
+     - 0.49
+     - 0.35
+     - 0.38
+     - 0.60
+   * - IIP3 high gain, transient, dBm (at least -10, stretch)
+     - +1.08
+     - +0.42
+     - -0.08
+     - +1.82
+   * - IIP3 high gain, model, dBm (at least -10, stretch)
+     - +1.11
+     - +0.63
+     - +0.15
+     - +1.84
+   * - Difference, dB (within 0.5)
+     - +0.03
+     - +0.22
+     - +0.23
+     - +0.03
+   * - IM3 slope between levels, high gain, least to greatest (2.5 to 3.5)
+     - 3.22 to 3.50
+     - 2.95 to 3.19
+     - 3.03 to 3.52
+     - 3.22 to 3.92
    * - P1dB high gain, transient, dBm
-     - -6.43
-     - -7.03
-     - -6.12
-     - -6.70
-   * - IM3 slope between levels, least to greatest
-     - 2.89 to 3.19
-     - 2.87 to 3.14
-     - 2.80 to 3.07
-     - 2.87 to 3.30
+     - -5.74
+     - -6.85
+     - -5.83
+     - -5.29
    * - Small-signal gain at the lowest level, high and low gain, dB
-     - 18.46, 6.73
-     - 18.63, 6.92
-     - 18.89, 7.15
-     - 18.19, 6.42
+     - 18.50, 6.75
+     - 18.85, 7.17
+     - 19.26, 7.54
+     - 18.15, 6.29
 
-Every limit is met at every corner, by 8.3 dB or more for the high-gain IIP3
-and by 10.2 dB or more for the low-gain P1dB. The IM3 slope stays within 2.5
-to 3.5 (rows im3_slope_low and im3_slope_high), so the levels lie in the
-third-order region. The slope falls towards the top level, where higher-order
-terms begin to add.
+Every limit on P1dB and IIP3 is met at every corner, by 9.9 dB or more for
+the high-gain IIP3 and by 20.1 dB or more for the low-gain P1dB. The model's
+low-gain P1dB lies within 0.63 dB of the transient at every corner, inside
+the 1.5 dB of the compare step, and its high-gain IIP3 within 0.23 dB, inside
+0.5 dB.
 
-The model's high-gain IIP3 lies within 0.5 dB of the two-tone transient at
-every corner. Its low-gain P1dB from the small-signal cubic was 9 to 11 dB
-below the transient one. At tt the low-gain transient gain falls by 0.55 dB up
-to -12 dBm, close to the cubic, then stays within 0.1 dB of that level to
--2 dBm before it falls through 1 dB near 0 dBm. The other corners flatten less
-and reach 1 dB between -2.2 and -1.3 dBm. A cubic fitted below 0.15 dB cannot
-follow the flat stretch and reaches 1 dB near -11 dBm, which is why the
-low-gain cubic is now fitted through compression (section 3).
+Row im3_slope_high is missed at ss_cold (3.52) and ff_cold (3.92), and met
+at tt by 0.003. The slope rises between the two upper levels, where the
+fifth-order term adds to the products at -25 dBm a tone. The two-tone IIP3
+at those corners is therefore set partly by that term, while the model's
+intercept holds the third-order term alone. The two still agree within
+0.23 dB, so the miss does not move the model's figure outside its tolerance.
 
-2.1 Schematic core with the wake-up mode
-----------------------------------------
+In low gain the transient gain falls by 0.51 to 0.65 dB up to -12 to -8 dBm
+at tt, ss_hot and ss_cold, rises again by 0.04 to 0.13 dB up to -6 or
+-4 dBm, and then falls through 1 dB between -1.7 and 0 dBm. At ff_cold it
+falls without rising, by 0.90 dB at -4 dBm, and reaches 1 dB at -0.98 dBm.
+The cubic fitted through these levels (section 3) stays within 0.35 to
+0.60 dB of them, the largest distance at ff_cold, where the model's P1dB is
+also furthest from the transient.
 
-The drawn core does not yet hold the wake-up mirror and its switch, so the
-record with the wake-up benches and the new low-gain fit was run on the
-schematic core, one bench at a time, by ``signoff sim
-linearity/cicada_linearity.toml BENCH --schematic -j 2`` at the four corners.
-The transient and model figures below come from those runs, and the
-differences from ``python3 -m linearity.record compare`` on their values.
+2.1 Wake-up
+-----------
+
+The table below comes from the wake-up benches of the same run (WU and HG
+high, transient, extracted core). P1dB is read where the gain falls 1 dB
+below that of the lowest level, after the expansion.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Figure (schematic core)
+   * - Figure (transient)
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
-   * - P1dB low gain, transient, dBm
-     - -7.46
-     - -6.99
-     - -7.13
-     - -8.43
-   * - P1dB low gain, model, dBm (at least -22)
-     - -7.18
-     - -7.01
-     - -7.10
-     - -8.53
-   * - Difference, dB (within 1.5)
-     - +0.28
-     - -0.02
-     - +0.03
-     - -0.10
-   * - Worst distance of the fitted cubic from the levels, dB
-     - 0.24
-     - 0.23
-     - 0.27
-     - 0.13
-   * - IIP3 high gain, transient, dBm
+   * - Small-signal gain at the lowest level, dB
+     - 20.05
+     - 16.57
+     - 18.43
+     - 21.89
+   * - Greatest gain expansion, dB
+     - 2.55
+     - 4.29
+     - 4.06
+     - 1.62
+   * - Level of the greatest expansion, dBm
+     - -16
+     - -14
+     - -14
+     - -16
+   * - P1dB wake-up, dBm
+     - -4.57
      - +0.95
-     - +0.17
-     - +0.10
-     - +1.99
-   * - IIP3 high gain, model, dBm (at least -10, stretch)
-     - +0.84
-     - +0.31
-     - +0.37
-     - +1.49
-   * - Difference, dB (within 0.5)
-     - -0.11
-     - +0.14
-     - +0.27
-     - -0.51
-   * - IM3 slope between levels, high gain, least to greatest
-     - 3.14 to 3.21
-     - 2.98 to 3.09
-     - 2.93 to 3.38
-     - 3.22 to 3.56
-   * - P1dB high gain, transient, dBm
-     - -7.95
-     - -8.91
-     - -8.22
-     - -7.59
-   * - P1dB wake-up, transient, dBm
-     - +0.57
-     - +1.13
-     - -0.57
-     - -0.36
-   * - Greatest gain expansion, wake-up, dB, at -10 dBm
-     - 3.29
-     - 4.20
-     - 3.88
-     - 2.18
-   * - IIP3 wake-up, transient, dBm
-     - -14.07
-     - -16.09
-     - -15.39
-     - -11.22
-   * - IM3 slope between levels, wake-up, least to greatest
-     - 2.70 to 2.90
-     - 2.10 to 2.78
-     - 2.89 to 2.93
-     - 2.83 to 2.99
-
-The low-gain model P1dB lies within 0.3 dB of the transient at every corner.
-The high-gain IIP3 lies within 0.5 dB at three corners and 0.51 dB below the
-transient at ff_cold, where the transient's IM3 slope reaches 3.56 between
-its two upper levels (row im3_slope_high missed on the schematic core). At
-those levels the fifth-order term adds to the products, so the two-tone mean
-is set partly by it, while the model's intercept holds the third-order term
-alone. The extracted record decides the row (doc/failures.rst).
+     - -1.17
+     - -8.02
+   * - IIP3 wake-up, dBm (-45 to -35 dBm a tone)
+     - -15.47
+     - -18.35
+     - -17.16
+     - -13.64
+   * - IM3 slope between levels, least to greatest
+     - 2.26 to 2.83
+     - 1.70 to 2.61
+     - 2.78 to 2.93
+     - 2.80 to 2.92
 
 In wake-up M1 runs in moderate inversion near the zero of its gm3. The gain
-rises by 2.2 to 4.2 dB up to -10 dBm as the tone raises M1's mean current,
-and then compresses through its small-signal value near 0 dBm. The IM3 slope
-departs from 3 at ss_hot, and it fell further (to 1.33) with the tones 5 dB
-lower in one trial run at the four corners, so the wake-up IIP3 is a figure at
-the levels of iip3_wu and not a third-order intercept. The wake-up rows are
-printed for the record and judged by no limit.
+rises by 1.6 to 4.3 dB up to -16 to -14 dBm as the tone raises M1's mean
+current, and then falls through 1 dB below its small-signal value between
+-8.02 and +0.95 dBm. The IM3 slope lies below 3 at every corner and down to
+1.70 at ss_hot, so the wake-up IIP3 is a figure at the levels of iip3_wu and
+not a third-order intercept (doc/failures.rst section 17). The wake-up rows
+are printed for the record and judged by no limit.
 
 3. Model term
 =============
@@ -282,14 +248,15 @@ cycles a level, the last 12 measured).
 The low-gain fit thus reaches into compression, where the flat stretch and
 the fall that follow the small-signal region set a3. Levels that never fall
 1 dB, a fit in which a3 has the sign of a1, and waves that are cut short or
-off their plan stop the model with an error, and it prints no figure. On the
-schematic core the whole model bench, wake-up included, took 28 s for the
-four corners with two cores.
+off their plan stop the model with an error, and it prints no figure. In
+``make linearity`` the model bench takes about six minutes for the four
+corners on one core.
 
 The same deck sweeps the reference current from 50 to 200 uA and reads M1's
 current against its own gate-source voltage, with the gate driven in place
 through the isolation resistor. The ratio a3/a1 of that DC sweep at the
-100 uA bias is listed below (model bench, same run as section 2).
+100 uA bias is listed below (model bench of the run of section 2, extracted
+core).
 
 .. list-table::
    :header-rows: 1
@@ -317,16 +284,15 @@ compresses, but so weakly that its intercept lies at 6.5 V of gate-source
 amplitude. M1's DC cubic is therefore not used for any figure. The
 compression that the transient runs see comes from the rest of the chain,
 which a DC sweep of M1 does not hold. The low-gain intercept from the
-one-tone fit is 0.8 to 1.1 dB below the high-gain one with 12 dB less swing
-at RFOUT, so at these levels the cubic is set on the input side and not by
-the output swing.
+one-tone fit (iip3_lg_dbm, -2.03 to -1.18 dBm) is 1.8 to 3.1 dB below the
+high-gain one with 12 dB less swing at RFOUT, so at these levels the cubic is
+set on the input side and not by the output swing.
 
 4. Runs not made
 ================
 
-The record of section 2 covers the four sign-off corners with the extracted
-core, and section 2.1 the same corners with the schematic core. The
-extracted core with the wake-up devices has not been run for linearity yet,
-nor have the crossing corners and mismatch samples. Low-gain IIP3 and high-gain P1dB have no limit in the
+The record of section 2 covers the four sign-off corners on the extracted
+core. The crossing corners and the mismatch samples have not been run for
+linearity. Low-gain IIP3 and high-gain P1dB have no limit in the
 specification. They are printed for the record (model bench and
 compression_hg) and judged by no row.

@@ -40,8 +40,8 @@ COLORS    = {"high gain": "tab:blue", "low gain": "tab:orange", "wake-up": "tab:
 
 # The datasheet runs the benches again with wu_level set for wake-up, and
 # signoff names each such run's folder after the corner and the parameter.
-WAKE_UP    = "wu_level_1.0"
-WAKE_WHERE = "wu_level=1.0"
+WAKE_UP    = "wu_level_1"
+WAKE_WHERE = "wu_level=1"
 DATASHEET = "signoff run datasheet/cicada_datasheet.toml"
 PLANE     = "RFIN pin, pad included"
 DPI       = 80
@@ -332,7 +332,7 @@ def plot_wake_change(runs, folder):
 # ----------------------------------------------------------------------------
 # Wake-up table
 # ----------------------------------------------------------------------------
-# The table of section 4.4 is written between two comment lines of the
+# The table of section 4.7 is written between two comment lines of the
 # datasheet from the values of the sign-off and datasheet runs.
 
 TABLE_START = ".. wake-up table, written by plot_datasheet.py wake_table"
@@ -355,11 +355,11 @@ def read_values(path):
     return runs.read_values(path, InputError)
 
 
-def wake_table(values, netlists):
+def wake_table(values):
     """The RST list-table of the wake-up rows at every corner; VALUES by run."""
     lines = [TABLE_START, "",
              ".. list-table::", "   :header-rows: 1", "   :widths: 40 15 15 15 15", "",
-             "   * - Figure (" + ", ".join(sorted(netlists)) + ")"]
+             f"   * - Figure ({CORE['netlist']} core)"]
     lines += [f"     - {corner}" for corner in CORNERS]
     for run, row, label, form in WAKE_ROWS:
         lines.append(f"   * - {label}")
@@ -372,10 +372,8 @@ def wake_table(values, netlists):
 
 
 def write_wake_table(signoff_path, datasheet_path, sheet):
-    values, netlists = {}, set()
-    for run, path in (("signoff", signoff_path), ("datasheet", datasheet_path)):
-        values[run], used = read_values(path)
-        netlists |= used
+    values = {run: read_values(path)[0]
+              for run, path in (("signoff", signoff_path), ("datasheet", datasheet_path))}
     text = read_complete(sheet, InputError)
     lines = text.splitlines()
     if lines.count(TABLE_START) != 1 or lines.count(TABLE_END) != 1:
@@ -383,7 +381,7 @@ def write_wake_table(signoff_path, datasheet_path, sheet):
     start, end = lines.index(TABLE_START), lines.index(TABLE_END)
     if end < start:
         raise InputError(f"{sheet}: the wake-up table block ends before it starts")
-    lines[start:end + 1] = wake_table(values, netlists)
+    lines[start:end + 1] = wake_table(values)
     pathlib.Path(sheet).write_text("\n".join(lines) + "\n")
     print(f"wrote the wake-up table of {sheet}")
 
