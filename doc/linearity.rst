@@ -153,6 +153,8 @@ fifth-order term adds to the products at -25 dBm a tone. The two-tone IIP3
 at those corners is therefore set partly by that term, while the model's
 intercept holds the third-order term alone. The two still agree within
 0.23 dB, so the miss does not move the model's figure outside its tolerance.
+A run with the levels 5 dB lower spread the slopes further (doc/failures.rst
+section 16), so the row stays open in signoff/pending.
 
 In low gain the transient gain falls by 0.51 to 0.65 dB up to -12 to -8 dBm
 at tt, ss_hot and ss_cold, rises again by 0.04 to 0.13 dB up to -6 or
