@@ -4,7 +4,7 @@ cicada-rx is a 2.44 GHz low-noise amplifier hard macro on SKY130 for the receive
 
 ## 1. Results
 
-The table below comes from the last whole `signoff run signoff/cicada.toml`, which ends `SIGNOFF FAIL` on one row of the project's own, the wake-up noise figure (see below). Every row of the specification is met. The core is extracted (capacitance only) from its layout and the mode driver is simulated from its schematic, at the corners tt, ss_hot, ss_cold and ff_cold, and over 30 fixed-seed mismatch samples at tt. Rows marked model come from the model bench (`python3 -m model.bench`), which fits its parameters from block runs on the same extracted netlist at each corner. Each figure is the worst over the runs named, and the margin is its distance from the limit. signoff labels the rows "met on the schematic" because the mode driver is not drawn.
+The table below comes from the last whole `signoff run signoff/cicada.toml`, which ends `SIGNOFF OPEN`, open only on one row of the project's own, the wake-up noise figure, which is listed in signoff/pending (see below). Every row of the specification is met. The core is extracted (capacitance only) from its layout and the mode driver is simulated from its schematic, at the corners tt, ss_hot, ss_cold and ff_cold, and over 30 fixed-seed mismatch samples at tt. Rows marked model come from the model bench (`python3 -m model.bench`), which fits its parameters from block runs on the same extracted netlist at each corner. Each figure is the worst over the runs named, and the margin is its distance from the limit. signoff labels the rows "met on the schematic" because the mode driver is not drawn.
 
 | Row | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
@@ -81,11 +81,11 @@ The tests, which are the whole of CI (netlists, layout, pytest and sign-off), ru
 make check
 ```
 
-`.ci/run` installs what the project needs and runs `make check`. On a fresh clone with an empty HOME it took 2 min 36 s to 2 min 45 s in three runs on an 8-core machine, of which `signoff run` took about 2 min for signoff/cicada.toml (about half of it the model fault rerunning the model bench at the four corners) and 40 s for signoff/cicada_core.toml. The records outside CI are made by the targets below, and their results are committed in doc/.
+`.ci/run` installs what the project needs and runs `make check`. On a fresh clone with an empty HOME it took 8 min 31 s on an 8-core machine, of which `signoff run` took about 7.5 min for signoff/cicada.toml (about 5 min of it the three faults, the model fault rerunning the model bench at the four corners) and 1 min for signoff/cicada_core.toml. The records outside CI are made by the targets below, and their results are committed in doc/.
 
 | Target | What it runs |
 |---|---|
-| `make linearity` | two-tone IIP3 and compression of the extracted macro at the four corners (doc/linearity.rst) |
+| `make linearity` | two-tone IIP3 and compression of the extracted macro at the four corners, in both gain modes and wake-up (doc/linearity.rst), about 30 min on one core |
 | `make datasheet` | sweeps and edge runs of the extracted macro, then the plots of doc/datasheet.rst |
 | `make crossings` | every testbench on the extracted core at the crossing corners (doc/crossings.rst) |
 | `make binning` | M1 as one device and as its 140 extracted fingers, with and without the finger-width binning that signoff sets |
