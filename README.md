@@ -81,7 +81,7 @@ The tests, which are the whole of CI (netlists, layout, pytest and sign-off), ru
 make check
 ```
 
-`.ci/run` installs what the project needs and runs `make check`. On a fresh clone with an empty HOME it took 8 min 31 s on an 8-core machine, of which `signoff run` took about 7.5 min for signoff/cicada.toml (about 5 min of it the three faults, the model fault rerunning the model bench at the four corners) and 1 min for signoff/cicada_core.toml. The records outside CI are made by the targets below, and their results are committed in doc/.
+`.ci/run` installs what the project needs and runs `make check`. On a fresh clone with an empty HOME it took 8 min 31 s on an 8-core machine, of which `signoff run` took about 7.5 min for signoff/cicada.toml (about 5 min of it the three faults) and 1 min for signoff/cicada_core.toml. The records outside CI are made by the targets below, and their results are committed in doc/.
 
 | Target | What it runs |
 |---|---|
@@ -110,4 +110,4 @@ The sources are laid out as below.
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | crossings/, linearity/, datasheet/ | configurations and decks of the records outside CI |
 | tests/ | pytest cases, their inputs and the planted faults |
-| doc/ | datasheet, design review, design failures, match, crossings, linearity, the plots and their scripts |
+| doc/ | datasheet, design review, design failures, match, crossings, linearity, the plots and their scripts, and the extracted coupling table (coupling.py) |
