@@ -79,14 +79,20 @@ class Cubic:
         return float(available_dbm(self.amplitude_1db() / abs(drive)))
 
 
-def fit_describing(amplitudes, gains):
-    """The cubic whose one-tone gain a1 + (3/4) a3 A^2 fits the levels."""
+def _levels(amplitudes, gains, fit):
+    """Levels and gains as arrays, three or more and finite, for FIT."""
     amplitudes = np.asarray(amplitudes, dtype=float)
     gains = np.asarray(gains, dtype=float)
     if len(amplitudes) < 3 or len(gains) != len(amplitudes):
-        raise LinearityError("a cubic fit needs three levels or more")
+        raise LinearityError(f"{fit} needs three levels or more")
     if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(gains))):
         raise LinearityError("a level or a gain is not finite")
+    return amplitudes, gains
+
+
+def fit_describing(amplitudes, gains):
+    """The cubic whose one-tone gain a1 + (3/4) a3 A^2 fits the levels."""
+    amplitudes, gains = _levels(amplitudes, gains, "a cubic fit")
     terms = np.column_stack([np.ones_like(amplitudes), 0.75 * amplitudes ** 2])
     (a1, a3), *_ = np.linalg.lstsq(terms, gains, rcond=None)
     return Cubic(float(a1), float(a3))
@@ -98,12 +104,7 @@ def fit_compression(amplitudes, gains, drop_db=1.0):
     a1 is the gain at the lowest level, as in compression_point, and a3 is
     fitted to the levels up to the first one drop_db below it.
     """
-    amplitudes = np.asarray(amplitudes, dtype=float)
-    gains = np.asarray(gains, dtype=float)
-    if len(amplitudes) < 3 or len(gains) != len(amplitudes):
-        raise LinearityError("a compression fit needs three levels or more")
-    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(gains))):
-        raise LinearityError("a level or a gain is not finite")
+    amplitudes, gains = _levels(amplitudes, gains, "a compression fit")
     if np.any(np.diff(amplitudes) <= 0) or amplitudes[0] <= 0 or np.any(gains <= 0):
         raise LinearityError("the levels must rise and every gain be positive")
 
