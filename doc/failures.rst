@@ -371,6 +371,13 @@ tt. The trim is set from the tank, so the ac testbench prints the peak of
 the impedance at RFOUT for the row tank_centre (2.471 GHz at tt with a
 10.1 um trim) and the gain peak for the record (2.32 GHz).
 
+On the redrawn core, with the same trim, ``signoff sim signoff/cicada.toml
+ac`` stopped at tt and ff_cold with "ac4.tank_peak_hz/1e9 invalid": the tank
+had moved above 2.7 GHz, the top of the testbench's sweep, because the core
+now holds 85 fF less on out, so the peak measure failed. The tank sweep now
+runs from 2.0 to 3.0 GHz, and the trim was raised to 11.75 um, which puts the
+tank at 2.455 GHz at tt in the whole ``signoff run signoff/cicada.toml``.
+
 26. Expanding high-gain cubic with a narrow spoiler switch
 ==========================================================
 
