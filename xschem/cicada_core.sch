@@ -24,7 +24,10 @@ whose u0 is negative, and ngspice stops.} 400 -800 0 0 0.25 0.25 {}
 T {DC block} 1000 -1140 0 0 0.4 0.4 {}
 T {bottom plate on the pad side} 1040 -880 0 0 0.25 0.25 {}
 T {Steering cascode} -40 -660 0 0 0.4 0.4 {}
-T {main part, 1/4 of the split} 0 -420 0 0 0.25 0.25 {}
+T {One 2 um finger for each of M1's 140, split 20:60:60, because M1 and the cascode are drawn
+as one stacked row whose casc strips are shared diffusions. casc wiring is the row's metal1 bus,
+about 60 fF by estimate; extraction supplies it, since LVS refuses an ideal capacitor here.} 0 -620 0 0 0.25 0.25 {}
+T {main part, 1/4 of the split, 20 of M1's 140 fingers} 0 -420 0 0 0.25 0.25 {}
 T {high half, 1 of 3 units} 260 -420 0 0 0.25 0.25 {}
 T {high half, 1 of 3 units} 520 -420 0 0 0.25 0.25 {}
 T {high half, 1 of 3 units} 780 -420 0 0 0.25 0.25 {}
@@ -167,8 +170,8 @@ C {devices/lab_pin.sym} 1100 -1010 0 1 {name=l9 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1100 -910 0 1 {name=l10 sig_type=std_logic lab=rfin}
 C {sky130_fd_pr/nfet_01v8.sym} 60 -500 0 0 {name=MM
 L=0.15
-W=72
-nf=36
+W=40
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -183,8 +186,8 @@ C {devices/lab_pin.sym} 80 -450 0 1 {name=l13 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 140 -500 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 320 -500 0 0 {name=MH1
 L=0.15
-W=72
-nf=36
+W=40
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -199,8 +202,8 @@ C {devices/lab_pin.sym} 340 -450 0 1 {name=l17 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 400 -500 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 580 -500 0 0 {name=MH2
 L=0.15
-W=72
-nf=36
+W=40
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -215,8 +218,8 @@ C {devices/lab_pin.sym} 600 -450 0 1 {name=l21 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 660 -500 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 840 -500 0 0 {name=MH3
 L=0.15
-W=72
-nf=36
+W=40
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -231,8 +234,8 @@ C {devices/lab_pin.sym} 860 -450 0 1 {name=l25 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 920 -500 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -500 0 0 {name=MD1
 L=0.15
-W=72
-nf=36
+W=40
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -247,8 +250,8 @@ C {devices/lab_pin.sym} 1120 -450 0 1 {name=l29 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 1180 -500 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 -500 0 0 {name=MD2
 L=0.15
-W=72
-nf=36
+W=40
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -263,8 +266,8 @@ C {devices/lab_pin.sym} 1380 -450 0 1 {name=l33 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 1440 -500 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1620 -500 0 0 {name=MD3
 L=0.15
-W=72
-nf=36
+W=40
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
