@@ -34,8 +34,8 @@ proc core_device {device name params x y} {
 }
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here input_row.tcl]
-source [file join $here cascode_row.tcl]
+source [file join $here stacked_row.tcl]
+source [file join $here bypass.tcl]
 source [file join $here bank.tcl]
 
 proc build_block {cell draw} {
@@ -83,7 +83,7 @@ proc core_strap {lower upper} {
 # Stub from a pin out to the core edge at x, carrying the port label
 proc core_port {name pin edge_x} {
     lassign $pin layer llx lly urx ury
-    if {$edge_x < $llx} {set llx $edge_x} else {set urx $edge_x}
+    if {$edge_x <= $llx} {set llx $edge_x} elseif {$edge_x > $urx} {set urx $edge_x}
     core_paint $layer $llx $lly $urx $ury
     label $name c $layer
 }
@@ -91,66 +91,65 @@ proc core_port {name pin edge_x} {
 # ----------------------------------------------------------------------------
 # Blocks
 # ----------------------------------------------------------------------------
-lassign [build_block core_input   draw_input_row]   input   input_width   input_height
-lassign [build_block core_cascode draw_cascode_row] cascode cascode_width cascode_height
+lassign [build_block core_stacked draw_stacked_row] stacked stacked_width stacked_height
+lassign [build_block core_bypass  draw_bypass]      bypass  bypass_width  bypass_height
 lassign [build_block core_bank    draw_bank]        bank    bank_width    bank_height
 
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# Input row at the bottom, cascode row above it, bank on top. A 6 um column
-# on the left carries the vss spine on metal3 under the port stubs, clear of
-# the cascode row's MIM caps.
+# Stacked row with its rows at the bottom, gate bypass caps above it, bank on
+# top. The row block's left column carries the vss spine on metal3 under the
+# port stubs.
 set gap       5.0
-set cascode_x 6.0
-set input_x   16.0
+set stacked_x 0.0
+set stacked_y 0.0
+set bypass_x  0.0
+set bypass_y  [expr {$stacked_y + $stacked_height + 0.6}]
 set bank_x    22.0
-set input_y   0.0
-set cascode_y [expr {$input_y + $input_height + $gap}]
-set bank_y    [expr {$cascode_y + $cascode_height + $gap}]
+set bank_y    [expr {$bypass_y + $bypass_height + $gap}]
 
 load cicada_core -silent
-core_place core_input   $input_x   $input_y
-core_place core_cascode $cascode_x $cascode_y
+core_place core_stacked $stacked_x $stacked_y
+core_place core_bypass  $bypass_x  $bypass_y
 core_place core_bank    $bank_x    $bank_y
 
-set core_width  [expr {max($input_x + $input_width, $cascode_x + $cascode_width, $bank_x + $bank_width)}]
+set core_width  [expr {max($stacked_x + $stacked_width, $bypass_x + $bypass_width, $bank_x + $bank_width)}]
 set core_height [expr {$bank_y + $bank_height}]
 
 # ----------------------------------------------------------------------------
 # Block to block
 # ----------------------------------------------------------------------------
-foreach index {0 1} {
-    core_strap [core_pin $input casc $index $input_x $input_y] [core_pin $cascode casc 0 $cascode_x $cascode_y]
-}
-core_strap [core_pin $cascode vss 0 $cascode_x $cascode_y] [core_pin $bank vss 0 $bank_x $bank_y]
-core_strap [core_pin $cascode vdd 0 $cascode_x $cascode_y] [core_pin $bank vdd 0 $bank_x $bank_y]
+core_strap [core_pin $bypass vss 0 $bypass_x $bypass_y] [core_pin $bank vss 0 $bank_x $bank_y]
+core_strap [core_pin $bypass vdd 0 $bypass_x $bypass_y] [core_pin $bank vdd 0 $bank_x $bank_y]
+core_strap [core_pin $stacked vss 0 $stacked_x $stacked_y] [core_pin $bypass vss 1 $bypass_x $bypass_y]
 
-# vss spine from the input row's vss pin up to the cascode row's
-lassign [core_pin $input vss 0 $input_x $input_y] - - input_vss_bottom - input_vss_top
-lassign [core_pin $cascode vss 0 $cascode_x $cascode_y] - - cascode_vss_bottom - cascode_vss_top
-core_paint metal3 0.5 $input_vss_bottom 3.5 [expr {$cascode_vss_top - 0.5}]
-core_paint via3   0.7 [expr {$input_vss_bottom + 0.3}] 3.3 [expr {$input_vss_top - 0.3}]
-core_paint metal4 0.5 [expr {$cascode_vss_top - 6.0}] 3.5 [expr {$cascode_vss_top - 0.5}]
-core_paint via3   0.7 [expr {$cascode_vss_top - 5.8}] 3.3 [expr {$cascode_vss_top - 3.6}]
-core_paint via4   0.7 [expr {$cascode_vss_top - 3.0}] 3.3 [expr {$cascode_vss_top - 0.7}]
+# Each cap strap on metal4 down to its own row, crossing the rows above it
+foreach net {cg_hi cg_lo vdd} {
+    lassign [dict get $stacked_row_rows $net] row_bottom row_top
+    set row_bottom [expr {$stacked_y + $stacked_row_yc + $row_bottom}]
+    set row_top    [expr {$stacked_y + $stacked_row_yc + $row_top}]
+    set count [llength [dict get $bypass $net]]
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [core_pin $bypass $net $index $bypass_x $bypass_y] layer llx lly urx -
+        if {$layer ne "metal4"} continue
+        core_paint metal4 $llx [expr {$row_bottom + 0.1}] $urx $lly
+        core_paint via3 [expr {$llx + 0.1}] [expr {$row_bottom + 0.2}] \
+            [expr {$urx - 0.1}] [expr {$row_top - 0.2}]
+    }
+}
 
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-foreach net {rfin gate ibias vss} {
-    core_port $net [core_pin $input $net 0 $input_x $input_y] 0.0
+foreach net {rfin gate vss cg_hi cg_lo vdd ibias} {
+    core_port $net [core_pin $stacked $net 0 $stacked_x $stacked_y] 0.0
 }
-foreach net {cg_hi cg_lo} {
-    core_port $net [core_pin $cascode $net 0 $cascode_x $cascode_y] 0.0
-}
-core_port vdd [core_pin $cascode vdd 1 $cascode_x $cascode_y] 0.0
-core_port vss [core_pin $cascode vss 0 $cascode_x $cascode_y] 0.0
-core_port out [core_pin $cascode out 0 $cascode_x $cascode_y] $core_width
-core_port wake [core_pin $input wake 0 $input_x $input_y] $core_width
+core_port out  [core_pin $stacked out 0 $stacked_x $stacked_y] $core_width
+core_port wake [core_pin $stacked wake 0 $stacked_x $stacked_y] $core_width
 
-lassign [core_pin $input src 0 $input_x $input_y] layer llx lly urx ury
-core_paint $layer $llx $lly $urx [expr {$lly + 3.0}]
+lassign [core_pin $stacked src 0 $stacked_x $stacked_y] layer llx lly urx ury
+core_box $llx $lly $urx $ury
 label src c $layer
 
 # ----------------------------------------------------------------------------
