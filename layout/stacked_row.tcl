@@ -166,13 +166,17 @@ proc stacked_row_half {x yc pairs} {
     set right [expr {$x + [stacked_row_width $gates]}]
 
     # Diffusion and strip contacts
+    # A casc strip carries no current along its length, so its contact is
+    # kept short in the middle, to keep its li clear of the src and drain
+    # strips beside it.
     core_paint ndiff $x [expr {$yc - 1.0}] $right [expr {$yc + 1.0}]
     for {set k 0} {$k <= $gates} {incr k} {
         set xs [stacked_row_strip $x $k]
-        core_paint ndc [expr {$xs - 0.085}] [expr {$yc - 0.94}] \
-            [expr {$xs + 0.085}] [expr {$yc + 0.94}]
-        core_paint li [expr {$xs - 0.085}] [expr {$yc - 1.02}] \
-            [expr {$xs + 0.085}] [expr {$yc + 1.02}]
+        set reach [expr {$k % 2 ? 0.255 : 0.94}]
+        core_paint ndc [expr {$xs - 0.085}] [expr {$yc - $reach}] \
+            [expr {$xs + 0.085}] [expr {$yc + $reach}]
+        core_paint li [expr {$xs - 0.085}] [expr {$yc - $reach - 0.08}] \
+            [expr {$xs + 0.085}] [expr {$yc + $reach + 0.08}]
     }
 
     # Gates
@@ -216,15 +220,15 @@ proc stacked_row_half {x yc pairs} {
         set xs [stacked_row_strip $x $k]
         switch [expr {$k % 4}] {
             0 {
-                stacked_row_band $xs [expr {$yc - 0.95}] [expr {$yc - 0.36}]
+                stacked_row_band $xs [expr {$yc - 0.95}] [expr {$yc - 0.5}]
                 core_paint m2 [expr {$xs - 0.13}] [expr {$yc - 3.2}] \
-                    [expr {$xs + 0.13}] [expr {$yc - 0.36}]
+                    [expr {$xs + 0.13}] [expr {$yc - 0.5}]
             }
             1 - 3 {
                 stacked_row_band $xs [expr {$yc - 0.2}] [expr {$yc + 0.2}] 0
             }
             2 {
-                stacked_row_band $xs [expr {$yc + 0.36}] [expr {$yc + 0.95}]
+                stacked_row_band $xs [expr {$yc + 0.5}] [expr {$yc + 0.95}]
 
                 # Input gate tap below the drain
                 core_paint via1 [expr {$xs - 0.13}] [expr {$yc - 1.7}] \
@@ -257,7 +261,7 @@ proc stacked_row_half {x yc pairs} {
         core_paint via1 [expr {$source - 0.13}] [expr {$yc + 1.2}] \
             [expr {$source + 0.13}] [expr {$yc + 1.55}]
         stacked_row_riser $source [expr {$yc + 1.15}] $gate $yc
-        stacked_row_riser $xd [expr {$yc + 0.36}] $drain $yc
+        stacked_row_riser $xd [expr {$yc + 0.5}] $drain $yc
         incr pair
     }
 }
@@ -559,12 +563,6 @@ proc draw_stacked_row {} {
         lassign [dict get $stacked_row_rows $net] ry0 ry1
         core_paint m3 $sx0 [expr {$yc + $ry0}] $sx1 [expr {$yc + $ry1}]
     }
-
-    # out doubled on metal4 along the halves, short of the ibias riser
-    lassign [dict get $stacked_row_rows out] ry0 ry1
-    core_paint m4 [stacked_row_strip $m1a 0] [expr {$yc + $ry0}] $gate_right [expr {$yc + $ry1}]
-    core_paint via3 [expr {[stacked_row_strip $m1a 0] + 0.2}] [expr {$yc + $ry0 + 0.2}] \
-        [expr {$gate_right - 0.2}] [expr {$yc + $ry1 - 0.2}]
 
     # ibias from the switch's tap up to its row
     lassign [dict get $stacked_row_rows ibias] ry0 ry1
