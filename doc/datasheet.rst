@@ -894,8 +894,10 @@ because Magic extracts no inductance. The full-bias spoiler comes to about
 6. Layout
 =========
 
-The core is drawn in Magic and holds the wake-up mirror and its switch. It
-measures 178.75 um by 297.50 um (make layout), and its area is 53,215 um2 by
+The core is drawn in Magic and holds the wake-up mirror and its switch. M1
+and the cascode share one stacked row, in which every casc strip is a
+diffusion between one input finger and one cascode finger. The core
+measures 176.95 um by 264.40 um (make layout), and its area is 46,819 um2 by
 LVS in ``signoff run signoff/cicada_core.toml``, which also passes DRC and
 extraction. The coils, the tank trim, the spoiler bars and their switch, the
 mode driver and the routes to the pad and to the mixer are not part of the

@@ -351,103 +351,138 @@ its damping unchanged. The case and its fix are listed below.
 
 The table below is printed by ``python3 doc/coupling.py`` from
 build/extracted/cicada_core.spice, written by ``signoff extract
-signoff/cicada_core.toml`` at commit 4b23dd2 (before) and on the redrawn
-core (after). It holds the wiring capacitance only, in fF. The junctions and
+signoff/cicada_core.toml`` at commit 4b23dd2 (before), on the redrawn core
+(after) and on the stacked row of M1 and the cascode at commit c68fb83
+(stacked). It holds the wiring capacitance only, in fF. The junctions and
 overlaps of the devices stay in their models. wake and wref are the nets of
-the wake-up mirror, which the core at 4b23dd2 did not have.
+the wake-up mirror, which the core at 4b23dd2 did not have. The stacked
+row's new pairs under 3 fF (gate to cg_hi, cg_lo and vdd, out to ibias, wref
+and wake) are counted in the totals only.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 14 14
+   :widths: 16 16 14 14 14
 
    * - Net
      - To
      - Before
      - After
+     - Stacked
    * - gate
      - casc
      - 42.0
      - 33.7
+     - 9.8
    * - gate
      - src
      - 41.8
      - 33.6
+     - 34.4
    * - gate
      - vss
      - 60.5
      - 61.9
+     - 54.6
    * - gate
      - wref
      - 0.0
      - 6.5
+     - 0.2
    * - gate
      - ibias
      - 8.7
      - 6.9
+     - 0.7
    * - gate
      - rfin
      - 209.2
      - 209.2
+     - 205.4
+   * - gate
+     - out
+     - 0.0
+     - 0.0
+     - 5.3
    * - gate
      - total
      - 362.2
      - 351.9
+     - 318.6
    * - casc
      - out
      - 53.6
      - 25.8
+     - 8.0
    * - casc
      - src
      - 53.6
      - 27.7
+     - 14.0
    * - casc
      - vss
      - 95.5
      - 96.2
+     - 5.9
    * - casc
      - vdd
      - 39.5
      - 19.9
+     - 6.1
    * - casc
      - cg_hi
      - 15.5
      - 12.0
+     - 1.7
    * - casc
      - cg_lo
      - 15.5
      - 12.0
+     - 1.7
    * - casc
      - ibias
      - 5.3
      - 6.5
+     - 0.4
    * - casc
      - wref
      - 0.0
      - 2.4
+     - 0.4
    * - casc
      - total
      - 320.5
      - 236.2
+     - 48.0
    * - out
      - vdd
      - 63.3
      - 14.5
+     - 22.1
    * - out
      - vss
      - 17.9
      - 17.3
+     - 15.9
    * - out
      - cg_hi
      - 19.4
      - 15.2
+     - 16.4
    * - out
      - cg_lo
      - 5.1
      - 1.0
+     - 11.2
+   * - out
+     - src
+     - 0.0
+     - 0.0
+     - 5.3
    * - out
      - total
      - 159.3
      - 73.8
+     - 86.2
 
 gate to rfin is mostly the rfin plate over the DC block and lies in parallel
 with it. Of the 25.8 fF left from casc to out, about 20 fF lies between the
@@ -456,6 +491,53 @@ which Magic extracts as wiring (the device cells' own extraction gives
 0.137 fF for each pair of strips, 144 pairs). A hierarchical extraction of
 the two rows puts about 60 fF of casc's capacitance to the substrate in the
 cascode row and 44 fF in the input row, mostly under the casc buses.
+
+On the stacked row casc holds 48.0 fF of wiring. Each casc strip is
+contacted by one cut in its middle under a metal1 bus, and the two halves of
+the row join on metal4 over the mirror, so most of what is left lies between
+those contacts and the source and drain strips beside them. out gains
+12.4 fF of wiring over the redrawn core, because its drains rise on metal2
+beside the gate risers of the cascode pairs and its row runs the length of
+the stacked row. The input gates are contacted at the bar below the row
+only, the end away from the cascode gates.
+
+The stacked row was judged in the whole board by ``signoff sim
+signoff/cicada.toml ac sparam noise --corner ss_hot --samples 0`` and ``ac
+--corner tt`` on the extracted core, with the trim and every board value as
+at commit e262dfa. The table below compares it with the same runs at
+e262dfa.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure, extracted core
+     - e262dfa
+     - Stacked, c68fb83
+   * - Gain, high gain, ss_hot
+     - 18.87 dB
+     - 18.85 dB
+   * - Gain, wake-up, ss_hot
+     - 16.49 dB
+     - 19.58 dB
+   * - NF, high gain, ss_hot
+     - 2.62 dB
+     - 2.38 dB
+   * - NF, wake-up, ss_hot
+     - 8.47 dB
+     - 6.19 dB
+   * - mu, high gain, ss_hot
+     - 1.154
+     - 1.171
+   * - mu, wake-up and mode change, ss_hot
+     - 1.026
+     - 1.030
+   * - Tank peak, ss_hot
+     - 2.391 GHz
+     - 2.425 GHz
+   * - Tank peak, tt
+     - 2.455 GHz
+     - 2.455 GHz
 
 The stability and noise of the whole macro with the extracted core are given
 below. The before figures are those of the README at 4b23dd2, from its last

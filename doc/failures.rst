@@ -390,3 +390,29 @@ is the likely cause. With 80 um the cubic compressed again (IIP3 0.56 dBm at
 ff_cold), and the 60 um switch that was kept gives 2.00 dBm at ff_cold and
 0.26 dBm at ss_cold, with every model row met.
 
+
+27. First cut of the stacked row
+================================
+
+The first stacked row of M1 and the cascode passed LVS, but ``python3
+doc/coupling.py`` on its extraction (``signoff extract
+signoff/cicada_core.toml``) gave 77.4 fF of wiring on casc against the
+60 fF budget, with 26.0 fF to src and 16.1 fF to out. Every casc strip was
+contacted over its whole 2 um, like the source and drain strips, so its li
+faced them along the full finger. A casc strip carries no current along its
+length, because each one lies between an input finger and a cascode finger.
+Its contact is now one cut in the middle under the casc bus, which gives
+50.2 fF. Moving the metal1 bands of the source and drain strips 0.3 um from
+the bus took it to 48.6 fF.
+
+The out row was first doubled on metal4 along the row, as the old cascode
+row's out row was. On the stacked row that added 12.6 fF to out (98.8 fF
+against 86.2 fF without it), so out stays on metal3 alone.
+
+Magic's DRC also stopped the first cut on the li enclosure of the strip
+contacts (the li must reach 0.08 um past the cut at the strip ends, as the
+kit's generator draws it), on the 0.4 um spacing of metal3 pads to the wide
+src bus, and on poly enclosure of the end contacts of the input gate bar.
+The port stubs for rfin and gate came out empty, because their pins already
+touched the core's left edge. core_port now keeps the pin itself in that
+case.

@@ -49,7 +49,7 @@ The wake-up rows below are the project's own, with WU and HG high unless named. 
 
 The wake-up noise figure misses its row at ss_hot (5.74 dB at tt, 5.89 dB at ss_cold, 3.63 dB at ff_cold). At 0.38 mA the cascode runs in weak inversion and gives 58 % of the output noise, and 7.0 dB needs about 1.3 times the current there, which breaks the 1.0 mW wake-up power at tt. After four recorded attempts (doc/failures.rst section 24) the row stays in signoff/pending with its best figure, so the run's verdict is open on it. The mu stretch rows are met at ff_cold only, and the schematic core gives 1.208 at ss_hot, so the redrawn layout alone cannot reach 1.25 (doc/design_review.rst section 5).
 
-`signoff run signoff/cicada_core.toml` ends `SIGNOFF PASS`: the drawn core passes DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction, its high-gain gain with the rest as fixtures is 18.16 dB or more at the four corners (margin 3.16 dB), and its area is 53,215 um2 by signoff's figure (178.75 um by 297.50 um from `make layout`). The four planted faults are caught: cg_lo_from_hg fails gain_step, source_coil_quality fails the model row rx_nf, driver_outputs_swapped (the mode driver's wake and spoil outputs swapped on its instance line) fails wu_sequence, and high_unit_gate_on_cg_lo fails lvs.
+`signoff run signoff/cicada_core.toml` ends `SIGNOFF PASS`: the drawn core passes DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction, its high-gain gain with the rest as fixtures is 17.91 dB or more at the four corners (margin 2.91 dB), and its area is 46,819 um2 by signoff's figure (176.95 um by 264.40 um from `make layout`). The four planted faults are caught: cg_lo_from_hg fails gain_step, source_coil_quality fails the model row rx_nf, driver_outputs_swapped (the mode driver's wake and spoil outputs swapped on its instance line) fails wu_sequence, and high_unit_gate_on_cg_lo fails lvs.
 
 The noise figures are referred to a 50 ohm source at 290 K. The transistor rows hold no gate resistance, because the kit's models have rgatemod = 0. The model adds 0.93 ohm from the drawn fingers, worth about 0.04 dB at 50 ohm, to its own NF figures and to rx_nf. The bank's channel and the damping resistor's contacts are not simulated either, and add 1.3 to 2.0 ohm to the simulated 0.47 ohm of damping (doc/design_review.rst, case b1). signoff/pending holds the open items, which CI prints.
 
