@@ -110,10 +110,11 @@ def poly_resistance(tech=None):
 # ----------------------------------------------------------------------------
 # Gate resistance
 # ----------------------------------------------------------------------------
-# Each finger is a poly bar contacted once at both ends, so its distributed
-# part is Rsh W / (12 L) and its two contacts are in parallel. The sheet
-# resistance is nominal at every corner, and the kit's rgatemod = 0 leaves it
-# out of every simulation.
+# Each finger of the stacked row is a poly bar contacted once, at its end on
+# the input gate bar, because the cascode gates hold the other end. Its
+# distributed part is then Rsh W / (3 L) in series with one contact. The
+# sheet resistance is nominal at every corner, and the kit's rgatemod = 0
+# leaves it out of every simulation.
 
 @dataclass(frozen=True)
 class GateResistance:
@@ -154,7 +155,7 @@ class GateResistance:
 
 
 def finger_resistance(width, length, sheet, contact):
-    return sheet * width / (12 * length) + contact / 2
+    return sheet * width / (3 * length) + contact
 
 
 def shunt_capacitance(fixtures=FIXTURES, macro=MACRO):

@@ -156,17 +156,18 @@ def test_empty_ring_log_fails():
 # Gate resistance
 # ----------------------------------------------------------------------------
 
-# Five fingers of 2 um by 0.15 um: R_finger = 48.2 * 2 / 1.8 + 152 / 2.
+# Five fingers of 2 um by 0.15 um, each contacted at one end:
+# R_finger = 48.2 * 2 / 0.45 + 152.
 def test_gate_resistance_of_hand_netlist():
     assert len(fingers(CASES / "noise_gate_core.spice")) == 5
     assert poly_resistance(CASES / "noise_gate.tech") == (48.2, 152.0)
     gate = GateResistance.from_layout(CASES / "noise_gate_core.spice", CASES / "noise_gate.tech")
-    assert gate.resistance == pytest.approx(129.5556 / 5, rel=1e-5)
+    assert gate.resistance == pytest.approx(366.2222 / 5, rel=1e-5)
     assert gate.capacitance == pytest.approx(180e-15, rel=1e-9)
 
 
 def test_finger_resistance():
-    assert finger_resistance(2.0, 0.15, 48.2, 152.0) == pytest.approx(129.5556, rel=1e-5)
+    assert finger_resistance(2.0, 0.15, 48.2, 152.0) == pytest.approx(366.2222, rel=1e-5)
 
 
 # xschem writes junction areas as quoted expressions with spaces in them.
