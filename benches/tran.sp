@@ -1,6 +1,6 @@
 * cicada-rx tran testbench: whole macro with a -40 dBm tone and HG toggled
 * ============================================================================
-* tran.sp   transient gain in both modes, supply power, M1 current
+* tran.sp   transient gain, supply power, M1 current and headroom
 * ============================================================================
 * HG is high, low from 30 ns and high again from 60 ns, so both mode changes
 * are judged. Each window is 24 whole RF cycles (9.836 ns) so that the
@@ -20,9 +20,22 @@ Vmode    mode_in 0  pwl(0 {vdd} 30n {vdd} 30.2n 0 60n 0 60.2n {vdd})
 Vwake    wake_in 0  {wu_level*vdd}
 Xbed     rfin rfout mode_in wake_in vdd  testbed
 
+* ----------------------------------------------------------------------------
+* M1 replica finger
+* ----------------------------------------------------------------------------
+* A testbench probe, not part of the IP. The extracted core renumbers M1's
+* fingers, so its saturation voltage is read from one finger of the same
+* size held at M1's gate, drain and bulk voltages from src.
+Ereplica_drain  replica_drain 0  xbed.xdut.xcore.casc xbed.xdut.src  1
+Ereplica_gate   replica_gate 0   xbed.xdut.gate xbed.xdut.src        1
+Ereplica_bulk   replica_bulk 0   0 xbed.xdut.src                     1
+Xreplica  replica_drain replica_gate 0 replica_bulk  sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
++         ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+
 .control
 set num_threads=1
 save v(emf) v(xbed.supply) v(xbed.ibias) v(xbed.xmixer.gate) i(v.xbed.vsupply) i(l.xbed.xdut.xsource.lcoil)
+save v(replica_drain) @m.xreplica.msky130_fd_pr__nfet_01v8[vdsat]
 tran 10.2459p 90n 0 10.2459p
 
 * ----------------------------------------------------------------------------
@@ -32,6 +45,12 @@ meas tran supply_avg avg i(v.xbed.vsupply) from=20n to=29.836n
 meas tran vdd_avg avg v(xbed.supply) from=20n to=29.836n
 meas tran m1_avg avg i(l.xbed.xdut.xsource.lcoil) from=20n to=29.836n
 meas tran ibias_v avg v(xbed.ibias) from=20n to=29.836n
+
+* ----------------------------------------------------------------------------
+* M1 drain headroom, high gain
+* ----------------------------------------------------------------------------
+meas tran m1_vds avg v(replica_drain) from=20n to=29.836n
+meas tran m1_vdsat avg @m.xreplica.msky130_fd_pr__nfet_01v8[vdsat] from=20n to=29.836n
 
 * ----------------------------------------------------------------------------
 * Fundamental amplitudes
@@ -80,6 +99,9 @@ if abs(step_up_db - 12) > abs(step_down_db - 12)
 end
 let power_mw = 1e3*tran1.vdd_avg*(-tran1.supply_avg + 100u)
 let i_m1_ma = 1e3*tran1.m1_avg
+let m1_vds_v = tran1.m1_vds
+let m1_vdsat_v = tran1.m1_vdsat
+let m1_vds_margin_v = m1_vds_v - m1_vdsat_v
 echo "gain_hg1_db = $&gain_hg1_db"
 echo "gain_hg2_db = $&gain_hg2_db"
 echo "gain_hg_db = $&gain_hg_db"
@@ -89,6 +111,9 @@ echo "step_up_db = $&step_up_db"
 echo "step_db = $&step_db"
 echo "power_mw = $&power_mw"
 echo "i_m1_ma = $&i_m1_ma"
+echo "m1_vds_v = $&m1_vds_v"
+echo "m1_vdsat_v = $&m1_vdsat_v"
+echo "m1_vds_margin_v = $&m1_vds_margin_v"
 .endc
 
 .end
