@@ -390,3 +390,84 @@ is the likely cause. With 80 um the cubic compressed again (IIP3 0.56 dBm at
 ff_cold), and the 60 um switch that was kept gives 2.00 dBm at ff_cold and
 0.26 dBm at ss_cold, with every model row met.
 
+
+27. Stability of the schematic core at ss_hot after the wake-up work
+====================================================================
+
+Section 19 gives the schematic core's mu in high gain at ss_hot as 1.28
+before the wake-up work and 1.206 after it. Both figures were reproduced with
+``signoff sim signoff/cicada.toml sparam --corner ss_hot --schematic`` on
+checkouts of 4b23dd2 (1.280), of bb37219, the first-cut wake-up interface on
+which section 19 was measured (1.206), and of d699707, the landed wake-up
+mode (1.208). The wake-up changes were then undone one at a time on
+temporary copies of spice/cicada_lna.spice and of the built netlists, and
+the runs give mu_hg_min below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 62 12
+
+   * - Checkout
+     - Change undone
+     - mu
+   * - 4b23dd2
+     - none, before the wake-up work (trim 10 um, spoiler two 300 ohm bars)
+     - 1.280
+   * - bb37219
+     - none (trim 10 um)
+     - 1.206
+   * - bb37219
+     - 1.2 kohm fixed bar removed
+     - 1.177
+   * - bb37219
+     - switched bar and 40 um pfet replaced by the two 300 ohm bars
+     - 1.310
+   * - bb37219
+     - both, the spoiler as before the wake-up work
+     - 1.280
+   * - bb37219
+     - pfet replaced by an ideal 97 ohm, so that its capacitance is gone
+     - 1.206
+   * - bb37219
+     - MW and MS removed
+     - 1.206
+   * - bb37219
+     - wake-up devices of the mode driver removed, spoil and wake held low
+     - 1.205
+   * - d699707
+     - none (trim 11.75 um)
+     - 1.208
+   * - d699707
+     - trim back to 10 um
+     - 1.273
+   * - d699707
+     - 4.9 kohm fixed bar removed
+     - 1.204
+   * - d699707
+     - switched bars and 60 um pfet replaced by the two 300 ohm bars
+     - 1.218
+   * - d699707
+     - pfet replaced by an ideal 65 ohm
+     - 1.209
+   * - d699707
+     - MW and MS removed
+     - 1.208
+   * - d699707
+     - wake-up devices of the mode driver removed
+     - 1.207
+   * - d699707
+     - trim 10 um and the spoiler as before the wake-up work
+     - 1.280
+
+The fall has two parts. On bb37219 it came from the first-cut spoiler,
+whose full-bias value at ss_hot was 255 ohm (214 ohm at tt) against 174 ohm
+for the two bars before it. These values are the real part of the
+spoiler's impedance at 2.44 GHz in a small ngspice deck with the kit's
+models at each corner, not kept. The spoiler's retuning for the wake-up gain
+(section 23) brought it back to 178 ohm at ss_hot, which recovered mu, but
+the trim then grew from 10 to 11.75 um to recentre the tank on the redrawn
+extracted core (section 25), and that took mu back to 1.208. The pfet's
+capacitance, the wake-up mirror and the driver's new loads each move mu by
+0.002 or less. The trim is therefore the part that holds mu down on the
+landed design, and it is the reason for the damping resistor in series with
+it.
