@@ -471,3 +471,15 @@ capacitance, the wake-up mirror and the driver's new loads each move mu by
 0.002 or less. The trim is therefore the part that holds mu down on the
 landed design, and it is the reason for the damping resistor in series with
 it.
+
+28. Trim sweeps that did not move
+=================================
+
+``signoff sim signoff/cicada.toml sparam --corner tt --at trim_damping=5,10
+--at trim_side=11.75,12.25`` printed mu_hg_min = 1.2808 for all four points
+on the extracted core. Both parameters were set by ``.param`` lines inside
+the subcircuit cicada_lna, where a local value overrides the global one that
+the testbench gets from ``--at``, so every sweep of the trim ran the value
+in the file. trim_side and trim_damping are now global parameters at the top
+of spice/cicada_lna.spice, and the same sweep moves the tank (2.455 GHz at
+tt with trim_side = 11.75 and 2.398 GHz with 12.25, undamped).
