@@ -10,8 +10,8 @@
 * Tank trim
 * ----------------------------------------------------------------------------
 * Global, not inside the subcircuit, so that a testbench sweep can set them
-.param trim_side    = 11.5
-.param trim_damping = 12.5
+.param trim_side    = 11.25
+.param trim_damping = 20
 
 .subckt cicada_lna RFIN RFOUT HG WU IBIAS VDD VSS
 
@@ -36,9 +36,9 @@ Xsource  src VSS  coil inductance=1.3n quality=10
 Xload    VDD RFOUT  coil inductance=7n quality=8
 
 * square trim capacitor, one side sets the tank. The tank is placed in the
-* upper half of the band at tt because it moves about 45 MHz down at ss_hot,
-* where the wake-up gain is least. The damping below lowers the peak by about
-* 30 MHz, so the trim is 11.5 um where 11.75 um centred it undamped.
+* upper half of the band at tt because it moves about 30 MHz down at ss_hot,
+* where the wake-up gain is least. The damping below lowers the peak, so the
+* trim is 11.25 um for 2.458 GHz at tt.
 Xtrim    RFOUT trim_foot  sky130_fd_pr__cap_mim_m3_1 W={trim_side} L={trim_side} MF=1 m=1
 
 * trim damping
@@ -46,10 +46,10 @@ Xtrim    RFOUT trim_foot  sky130_fd_pr__cap_mim_m3_1 W={trim_side} L={trim_side}
 * falls, and raises mu at 10 GHz. It sits on the trim's VDD side so that its
 * poly does not load RFOUT. trim_damping is the total resistance, and the kit
 * models only the body: at 40 um wide the 2 x 117 contacts at 152 ohm each
-* add 2.6 ohm, so the body is trim_damping - 2.6 ohm (9.9 ohm, L = 8.2 um).
-* 12.5 ohm is about the least that holds mu at 1.25 in both full-bias modes at
-* every corner (1.275 at ss_cold), and 15 ohm takes the wake-up gain at ss_hot
-* below 15 dB over mismatch.
+* add 2.6 ohm, so the body is trim_damping - 2.6 ohm (17.4 ohm, L = 14.4 um).
+* 20 ohm holds mu at 1.42 in full bias and 1.13 in wake-up at every corner,
+* for 0.3 dB of gain and 0.05 dB of wake-up NF at ss_hot against 12.5 ohm.
+* At 25 ohm the wake-up gain at ss_hot falls towards 16.9 dB.
 Xtrim_damp  trim_foot VDD  sky130_fd_pr__res_generic_po W=40 L={(trim_damping-2.6)*40/48.2} m=1
 
 * Q-spoiler
