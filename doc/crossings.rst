@@ -55,15 +55,15 @@ core, with the match of doc/match.rst.
 ==========
 
 The table below comes from ``signoff run -j 5 crossings/cicada_crossings.toml``
-(the command of ``make crossings``, on five cores) on the redrawn and
-extracted core, with the mode driver from its schematic. The run took 1 min
-49 s and ended SIGNOFF FAIL on one row only. Every row of the specification
-holds at every crossing. Gain falls to 17.39 dB at 85 C and 1.62 V with the
-low-value Q-spoiler (ff_hot_1v62_low_rc), 2.4 dB above the limit. The wake-up noise figure misses
-its 7.0 dB row at the three crossings at 85 C and 1.62 V, as it does at
-ss_hot among the sign-off corners (doc/failures.rst section 24). The
-wake-up rows hold otherwise, with the least wake-up gain 16.69 dB and the least
-mu 1.027.
+(the command of ``make crossings``, on five cores) on the extracted core with
+M1 and the cascode in one stacked row, the tank trim of 11.25 um with its
+20 ohm damping resistor, and the mode driver from its schematic. The run took
+1 min 13 s and ended SIGNOFF PASS: every row holds at every crossing. Gain
+falls to 17.09 dB at 85 C and 1.62 V with the low-value Q-spoiler
+(ff_hot_1v62_low_rc), 2.1 dB above the limit. The wake-up noise figure is
+6.41 dB at ss_hot_low_rc, the worst crossing, against its 7.0 dB row, and the
+least wake-up gain is 16.15 dB there. The least mu is 1.406 in full bias and
+1.127 in wake-up.
 
 .. list-table::
    :header-rows: 1
@@ -77,107 +77,107 @@ mu 1.027.
      - ss_hot low
      - ff_cold 1.98 high
    * - Gain, dB (at least 15)
-     - 18.52
-     - 17.98
-     - 17.39
-     - 18.82
-     - 17.55
-     - 19.69
+     - 18.07
+     - 17.63
+     - 17.09
+     - 18.32
+     - 17.22
+     - 19.09
    * - NF, dB (at most 4.5)
-     - 2.00
-     - 1.89
-     - 2.45
-     - 2.35
-     - 2.72
-     - 1.47
+     - 1.88
+     - 1.76
+     - 2.30
+     - 2.20
+     - 2.50
+     - 1.41
    * - S11 high gain, dB (at most -8)
-     - -21.77
-     - -19.97
-     - -22.87
-     - -20.80
-     - -20.66
-     - -20.62
+     - -18.80
+     - -17.52
+     - -19.47
+     - -24.66
+     - -18.27
+     - -17.87
    * - S11 low gain, dB (at most -8)
-     - -16.92
-     - -16.49
-     - -17.49
-     - -20.09
-     - -17.13
-     - -15.40
+     - -14.42
+     - -14.11
+     - -15.01
+     - -17.00
+     - -14.79
+     - -13.13
    * - Gain step, dB (10 to 14)
-     - 11.76
-     - 11.75
-     - 11.74
      - 11.69
-     - 11.71
-     - 11.83
+     - 11.70
+     - 11.72
+     - 11.65
+     - 11.67
+     - 11.73
    * - mu high gain (above 1)
-     - 1.212
-     - 1.230
-     - 1.258
-     - 1.175
-     - 1.225
-     - 1.191
+     - 1.435
+     - 1.406
+     - 1.449
+     - 1.460
+     - 1.412
+     - 1.462
    * - mu low gain (above 1)
-     - 1.214
-     - 1.230
-     - 1.261
-     - 1.175
-     - 1.221
-     - 1.202
+     - 1.457
+     - 1.422
+     - 1.474
+     - 1.484
+     - 1.424
+     - 1.498
    * - Transient gain, dB (at least 15)
-     - 18.50
-     - 17.97
-     - 17.38
-     - 18.79
-     - 17.54
-     - 19.67
+     - 18.06
+     - 17.62
+     - 17.08
+     - 18.31
+     - 17.21
+     - 19.07
    * - Transient step, dB (10 to 14)
-     - 11.66
-     - 11.66
-     - 11.64
-     - 11.60
+     - 11.59
      - 11.61
-     - 11.74
+     - 11.62
+     - 11.55
+     - 11.57
+     - 11.63
    * - Wake-up gain, dB (at least 15)
-     - 20.06
-     - 18.26
-     - 17.69
-     - 18.05
-     - 16.69
-     - 22.64
+     - 19.40
+     - 17.38
+     - 17.20
+     - 18.42
+     - 16.15
+     - 22.12
    * - Wake-up NF, dB (at most 7.0)
-     - 5.74
-     - 6.02
-     - 7.17
-     - 7.04
-     - 8.63
-     - 3.55
+     - 4.25
+     - 4.34
+     - 5.35
+     - 5.31
+     - 6.41
+     - 2.73
    * - Wake-up S11, dB (at most -8)
-     - -13.51
-     - -12.05
-     - -12.18
-     - -12.24
-     - -10.81
-     - -14.34
+     - -12.15
+     - -11.44
+     - -11.03
+     - -12.30
+     - -10.67
+     - -11.60
    * - Wake-up mu, all states (above 1)
-     - 1.027
-     - 1.027
-     - 1.034
-     - 1.029
-     - 1.030
-     - 1.027
+     - 1.161
+     - 1.127
+     - 1.144
+     - 1.198
+     - 1.136
+     - 1.189
    * - Wake-up settling, ns (at most 1000)
-     - 168
-     - 128
-     - 137
-     - 217
-     - 134
-     - 205
+     - 165
+     - 125
+     - 135
+     - 213
+     - 132
+     - 203
    * - Current at the spoiler edges (at most 1.10)
      - 1.003
      - 1.003
-     - 1.006
+     - 1.005
      - 1.004
      - 1.006
      - 1.002
