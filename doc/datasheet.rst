@@ -198,7 +198,8 @@ each figure is named in its row:
   signoff/cicada.toml``
 - sweep, noise_sweep and settle at tt: ``signoff run -j 5
   datasheet/cicada_datasheet.toml``, the first step of ``make datasheet``
-- model: the model bench of ``signoff run signoff/cicada.toml``
+- model and model_noise: the model's linearity and noise benches of
+  ``signoff run signoff/cicada.toml``
 - transient and two-tone transient: ``make linearity``.
 
 Gain is twice the mixer-gate voltage over the source EMF, through the board
@@ -406,13 +407,13 @@ impedance peaks at 2.39 to 2.46 GHz (tank_peak_ghz of the ac testbench of
 4.4 Noise parameters
 --------------------
 
-The noise parameters below are fitted by the model bench to ``.noise`` runs
+The noise parameters below are fitted by the model_noise bench to ``.noise`` runs
 of the extracted core at 2.44 GHz, at 13 source impedances (a ring of 12
 about the board's image of 50 ohm, and that image). They are referred to the
 RFIN pin with the 150 fF pad included, where the board presents its image of
 the 50 ohm source, 33.5 + j106.2 ohm (model/board.py, from the parts in
 benches/fixtures.spice). Gamma_opt is referred to 50 ohm. Every figure comes
-from the model bench of ``signoff run signoff/cicada.toml``.
+from the model_noise bench of ``signoff run signoff/cicada.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -490,7 +491,7 @@ it.
 
    NF contours against source impedance at the RFIN pin, with Gamma_opt, the
    points of the fit and the board image of 50 ohm, from the model fit to the
-   extracted core (model.json of the model bench of ``signoff run
+   extracted core (model.json of the model_noise bench of ``signoff run
    signoff/cicada.toml`` at tt).
 
 4.5 Receiver noise
@@ -500,8 +501,8 @@ The mixer that follows is given by its input noise, 2.68 nV/sqrt(Hz) and
 1 pA/sqrt(Hz), not correlated (10 dB NF from 50 ohm), with the input
 admittance of its gate. Its noise factor is taken at the output impedance of
 the LNA and board, and the LNA's gain is the available gain into it. The
-figures below come from the model bench of ``signoff run signoff/cicada.toml``
-on the extracted core, high gain. The direct figure is a ``.noise`` run of
+figures below come from the model_noise bench of ``signoff run
+signoff/cicada.toml`` on the extracted core, high gain. The direct figure is a ``.noise`` run of
 the same receiver with the mixer's noise as sources at its input
 (benches/model/rx_noise.sp), without the gate resistance.
 
@@ -623,12 +624,13 @@ With HG low in wake-up the ac testbench of the same run gives 5.40 to
 10.49 dB of gain, a gain step of 10.91 to 11.32 dB and S11 of -10.40 dB or
 below (ss_hot).
 
-The noise parameters below are fitted by the model bench in wake-up, from a
+The noise parameters below are fitted by the model_noise bench in wake-up, from a
 ring of 12 source impedances about the board's image of 50 ohm at a
 reflection radius of 0.8, wider than the 0.6 of the full-bias fit because
 Gamma_opt lies further out. Reach is the distance of Gamma_opt from the
-ring's centre as a share of that radius. Every figure comes from the model
-bench of ``signoff run signoff/cicada.toml`` (model of the extracted core).
+ring's centre as a share of that radius. Every figure comes from the
+model_noise bench of ``signoff run signoff/cicada.toml`` (model of the
+extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -694,7 +696,7 @@ receiver NF.
 .. figure:: plots/datasheet_nf_smith_wake.png
 
    NF contours against source impedance at the RFIN pin in wake-up, from the
-   model fit of the extracted core (model.json of the model bench of
+   model fit of the extracted core (model.json of the model_noise bench of
    ``signoff run signoff/cicada.toml`` at tt).
 
 The gain expands before it compresses in wake-up, because the tone raises
@@ -1133,8 +1135,8 @@ here, and its figures are in the README.
      - Cells marked (ac), (noise) and (sparam), the IBIAS pin voltages in
        section 2, the wake-up gain, NF, S11 and mu of section 4.7, and the
        settle table at four corners in section 4.8.
-   * - Model bench of ``signoff run signoff/cicada.toml``, model of the
-       extracted core
+   * - Benches model and model_noise of ``signoff run signoff/cicada.toml``,
+       model of the extracted core
      - Cells marked (model), sections 4.4 and 4.5, the wake-up noise
        parameters and receiver NF of section 4.7, and both NF contour
        plots.

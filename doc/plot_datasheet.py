@@ -25,7 +25,7 @@ from model.runs import read_complete
 
 ROOT        = pathlib.Path(__file__).resolve().parent.parent
 RUNS        = ROOT / "build" / "signoff" / "cicada_datasheet" / "spec"
-MODEL       = ROOT / "build" / "signoff" / "cicada" / "spec" / "model" / "tt" / "model.json"
+MODEL       = ROOT / "build" / "signoff" / "cicada" / "spec" / "model_noise" / "tt" / "model.json"
 SIGNOFF_VALUES = ROOT / "build" / "signoff" / "cicada" / "spec" / "values.csv"
 LINEARITY   = ROOT / "build" / "signoff" / "cicada_linearity" / "spec"
 COMPRESSION = [("high gain", LINEARITY / "compression_hg" / "tt" / "compression.csv"),
@@ -403,7 +403,7 @@ def main(arguments):
                         help=f"plots to draw, of {', '.join(PLOTTERS)} (default: all)")
     parser.add_argument("--runs", type=pathlib.Path, default=RUNS,
                         help="spec folder of the datasheet run")
-    parser.add_argument("--model", type=pathlib.Path, default=MODEL, help="model.json of the model bench")
+    parser.add_argument("--model", type=pathlib.Path, default=MODEL, help="model.json of the model_noise bench")
     parser.add_argument("--compression", type=curve, action="append",
                         help="LABEL=PATH of a compression.csv, once for each curve")
     parser.add_argument("--values", type=pathlib.Path, default=RUNS / "values.csv",

@@ -1,5 +1,5 @@
 # ============================================================================
-# bench.py   model testbench: block runs and figures at one corner
+# bench.py   model testbenches: noise, and linearity with gain
 # ============================================================================
 
 import json
@@ -120,38 +120,56 @@ def wake_up(corner, board, mixer):
 
 
 # ----------------------------------------------------------------------------
-# Testbench
+# Testbenches
 # ----------------------------------------------------------------------------
+# Each part runs the block runs it needs and returns its figures with the
+# records that model.json keeps beside them.
 
-def main():
+def noise_part(corner, board):
+    networks = macro.networks(corner)
+    mixer = macro.mixer(corner)
+    figures, record = noise_figures(corner, board, networks)
+    wake_found, wake_record = wake_up(corner, board, mixer)
+    figures.update(wake_found)
+    centre = noise.board_centre(board)
+    return figures, {
+        "noise":   record,
+        "wake_up": {"parameters": WAKE_UP, "noise": wake_record},
+        "board_source_impedance_ohm": [centre.real, centre.imag],
+    }
+
+
+def linearity_part(corner, board):
+    networks = macro.networks(corner)
+    figures = gain(corner, board, networks, macro.mixer(corner))
+    figures.update(linearity.figures(corner))
+    return figures, {}
+
+
+PARTS = {"noise": noise_part, "linearity": linearity_part}
+
+
+def main(arguments=sys.argv[1:]):
+    if len(arguments) != 1 or arguments[0] not in PARTS:
+        sys.exit(f"usage: python3 -m model.bench {'|'.join(PARTS)}")
+    part = arguments[0]
     try:
         corner = runs.Corner()
-        board = Board.from_fixtures()
-        networks = macro.networks(corner)
-        mixer = macro.mixer(corner)
-        figures = gain(corner, board, networks, mixer)
-        noise_found, record = noise_figures(corner, board, networks)
-        figures.update(noise_found)
-        figures.update(linearity.figures(corner))
-        wake_found, wake_record = wake_up(corner, board, mixer)
-        figures.update(wake_found)
+        figures, record = PARTS[part](corner, Board.from_fixtures())
     except (runs.RunError, ValueError, OSError) as error:
-        sys.exit(f"model: {error}")
+        sys.exit(f"model {part}: {error}")
 
     for name, value in figures.items():
         if not math.isfinite(value):
-            sys.exit(f"model: {name} is {value}")
+            sys.exit(f"model {part}: {name} is {value}")
         print(f"{name} = {value:.4f}")
 
-    centre = noise.board_centre(board)
     summary = {
         "corner":       corner.name,
         "frequency_hz": DESIGN,
         "z0_ohm":       Z0,
         "plane":        "RFIN pin, pad included",
-        "noise":        record,
-        "wake_up":      {"parameters": WAKE_UP, "noise": wake_record},
-        "board_source_impedance_ohm": [centre.real, centre.imag],
+        **record,
         "figures":      figures,
     }
     corner.path("model.json").write_text(json.dumps(summary, indent=2) + "\n")

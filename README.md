@@ -4,7 +4,7 @@ cicada-rx is a 2.44 GHz low-noise amplifier hard macro on SKY130 for the receive
 
 ## 1. Results
 
-The table below comes from the last whole `signoff run signoff/cicada.toml`, which ends `SIGNOFF OPEN`, open only on one row of the project's own, the wake-up noise figure, which is listed in signoff/pending (see below). Every row of the specification is met. The core is extracted (capacitance only) from its layout and the mode driver is simulated from its schematic, at the corners tt, ss_hot, ss_cold and ff_cold, and over 30 fixed-seed mismatch samples at tt. Rows marked model come from the model bench (`python3 -m model.bench`), which fits its parameters from block runs on the same extracted netlist at each corner. Each figure is the worst over the runs named, and the margin is its distance from the limit. signoff labels the rows "met on the schematic" because the mode driver is not drawn.
+The table below comes from the last whole `signoff run signoff/cicada.toml`, which ends `SIGNOFF OPEN`, open only on one row of the project's own, the wake-up noise figure, which is listed in signoff/pending (see below). Every row of the specification is met. The core is extracted (capacitance only) from its layout and the mode driver is simulated from its schematic, at the corners tt, ss_hot, ss_cold and ff_cold, and over 30 fixed-seed mismatch samples at tt. Rows marked model come from the model's two benches, which fit their parameters from block runs on the same extracted netlist at each corner: bench model (`python3 -m model.bench linearity`) gives the cubic figures and the gain check, and bench model_noise (`python3 -m model.bench noise`) the noise fit, the receiver NF and the wake-up figures. Each figure is the worst over the runs named, and the margin is its distance from the limit. signoff labels the rows "met on the schematic" because the mode driver is not drawn.
 
 | Row | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
@@ -94,7 +94,7 @@ make check
 
 ## 4. Sign-off
 
-The project needs ngspice, xschem, Magic, netgen, KLayout and `signoff` on PATH, and the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off: it runs the testbenches and the model bench at every corner and over mismatch, checks the drawn core's DRC and LVS, simulates its extracted netlist, applies the planted faults, and holds each figure to the specification. Its last line decides, and only `SIGNOFF PASS` is signed off. The Python parts use numpy, scipy, scikit-rf, pytest and matplotlib, all installed from PyPI by `.ci/run`.
+The project needs ngspice, xschem, Magic, netgen, KLayout and `signoff` on PATH, and the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off: it runs the testbenches and the model benches at every corner and over mismatch, checks the drawn core's DRC and LVS, simulates its extracted netlist, applies the planted faults, and holds each figure to the specification. Its last line decides, and only `SIGNOFF PASS` is signed off. The Python parts use numpy, scipy, scikit-rf, pytest and matplotlib, all installed from PyPI by `.ci/run`.
 
 ## 5. Repository
 
