@@ -48,20 +48,21 @@ echo "gain_step_db = $&gain_step_db"
 * Tank and gain peaks, high gain
 * ----------------------------------------------------------------------------
 * The tank peak is that of the impedance at RFOUT. The gain peaks lower,
-* where the input match pulls it.
+* where the input match pulls it. Each peak is the largest value on a 1 MHz
+* grid. A peak beyond the sweep reads as the sweep's edge, which fails
+* tank_centre, where a search for a zero slope would find nothing and void
+* the run.
 alterparam hg_level = 1
 reset
-ac lin 201 2.0e9 3.0e9
+ac lin 1001 2.0e9 3.0e9
 let gain = db(2*v(xbed.xmixer.gate)/v(emf))
-let slope = deriv(gain)
-meas ac gain_peak_hz when slope=0 fall=1
+meas ac gain_peak_hz max_at gain
 
 alter Vemf acmag = 0
 alter Itank acmag = 1
-ac lin 201 2.0e9 3.0e9
+ac lin 1001 2.0e9 3.0e9
 let impedance = db(v(rfout))
-let slope = deriv(impedance)
-meas ac tank_peak_hz when slope=0 fall=1
+meas ac tank_peak_hz max_at impedance
 alter Vemf acmag = 1
 alter Itank acmag = 0
 

@@ -508,3 +508,20 @@ the testbench gets from ``--at``, so every sweep of the trim ran the value
 in the file. trim_side and trim_damping are now global parameters at the top
 of spice/cicada_lna.spice, and the same sweep moves the tank (2.455 GHz at
 tt with trim_side = 11.75 and 2.398 GHz with 12.25, undamped).
+
+30. Tank peak beyond the sweep under a fault
+============================================
+
+With the trim damped by 20 ohm, ``signoff run signoff/cicada.toml`` failed
+its faults check on cg_lo_from_hg: under that fault the ac testbench stopped
+at ff_cold with "measure tank_peak_hz when(WHEN): out of interval", so
+gain_step had no value there and the fault counted as a crash, not a catch.
+With cg_lo following HG, the dump units conduct in high gain, and the
+impedance at RFOUT rose to the top of the 2.0 to 3.0 GHz sweep with no
+maximum inside it (38.1 to 39.2 dB ohm at ff_cold, a scratch run of the
+patched copy). The search for a zero slope found nothing. Both peaks of the
+ac testbench are now the largest value on a 1 MHz grid (``meas ac ...
+max_at``), so a peak beyond the sweep reads as its edge and fails
+tank_centre. The same peaks read to the megahertz as before at the four
+corners, and ``signoff run -j 6 signoff/cicada.toml --only faults`` catches
+all three faults.
