@@ -95,15 +95,17 @@ layout and the mode driver from its schematic, unless stated otherwise.
    * - m1
      - Gate resistance is not simulated because the kit sets rgatemod = 0.
      - minor
-     - M1 is drawn as 140 fingers of 2 um, each contacted at both ends
-       through poly bars along the top and bottom of the row. model/gate.py
-       counts the fingers in the extracted netlist and takes the poly sheet
-       and contact resistance from the kit's Magic rules (48.2 ohm/sq and
-       152 ohm), for 0.93 ohm at nominal sheet resistance. The model adds it
-       as a series noise voltage at the gate.
-     - The model bench prints gate_resistance_ohm and nf_gate_term_db
-       (0.040 to 0.047 dB at 50 ohm over the four corners) and holds the
-       term in nf50_model_db and rx_nf_db.
+     - M1 is drawn as 140 fingers of 2 um. In the stacked row each is
+       contacted at one end, on the gate bar below the row, because the
+       cascode gates hold the other end (both ends were contacted before,
+       for 0.93 ohm). model/gate.py counts the fingers in the extracted
+       netlist and takes the poly sheet and contact resistance from the
+       kit's Magic rules (48.2 ohm/sq and 152 ohm), for 2.62 ohm at nominal
+       sheet resistance. The model adds it as a series noise voltage at the
+       gate.
+     - The noise bench of the model prints gate_resistance_ohm and
+       nf_gate_term_db (0.118 to 0.141 dB at 50 ohm over the four corners)
+       and holds the term in nf50_model_db and rx_nf_db.
    * - m2
      - The first gain estimate was optimistic by about 1 dB.
      - minor
@@ -743,3 +745,213 @@ redrawn and extracted core unless stated otherwise.
      - Not built yet. It belongs to the drawing of the whole macro, which
        follows this mode.
      - none yet
+
+7. Cascode node
+===============
+
+The review of the wake-up mode (main at d699707) found the cases below. M1
+and the cascode were then drawn as one stacked row, and the tank trim was
+damped by a series resistor. Figures come from the whole ``signoff run -j 5
+signoff/cicada.toml`` at commit 6a25a9f on the extracted core, which ended
+SIGNOFF PASS, unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A7
+     - The wake-up noise row was declared out of reach at 8.47 dB (ss_hot)
+       against 7.0 dB. casc held about 1.1 pF, of which 236 fF was wiring
+       between two rows, so most of the cascode's own noise current reached
+       RFOUT.
+     - serious
+     - M1 and the cascode are one stacked row. Every casc strip is a
+       diffusion shared by one input gate and one cascode gate, and one
+       metal1 bus over the row joins the casc strips. The cascode has M1's
+       140 fingers of 2 um, split 20:60:60 and interdigitated, mirrored
+       between the row's two halves. casc holds 48.0 fF of wiring
+       (section 5).
+     - Row wu_nf: 6.35 dB at ss_hot, 4.25 dB at tt (stretch wu_nf_typical
+       met). nf_hg 2.41 dB at ss_hot. Coupling table of section 5.
+   * - A8
+     - The out_of_reach entry of wu_nf listed sentences, which signoff
+       reads as missing files, so every run printed an error line.
+     - serious
+     - The row is met, so the entry and the pending row are removed.
+     - ``signoff run signoff/cicada.toml`` prints no error line.
+   * - A9
+     - mu was 1.154 at ss_hot against the 1.25 stretch, and the wake-up
+       mode was stable by 0.023. Every minimum lay at 10 GHz, set by the
+       capacitance on RFOUT, to which the trim belongs.
+     - serious
+     - A res_generic_po resistor of 20 ohm, contacts counted, is in series
+       with the trim, and the trim is 11.25 um. Damping from 12.5 to 25 ohm
+       was swept with the trim on the stacked core (table below). 20 ohm
+       keeps the wake-up gain at ss_hot 1.4 dB above its 16 dB budget and
+       gives wu_mu 1.13 or more.
+     - Stretch rows mu_hg_stretch and mu_lg_stretch met at every corner
+       (1.418 and 1.434 at ss_cold). Row wu_mu 1.132 at ff_cold, row
+       tank_centre 2.458 GHz at tt, row wu_gain 17.42 dB at ss_hot.
+   * - A10
+     - The fall of the schematic core's mu at ss_hot from 1.28 to 1.21
+       during the wake-up work was put on the wake-up interface without
+       naming the part.
+     - minor
+     - Found on the schematic core by undoing the changes one at a time. On
+       the first cut it was the spoiler (255 ohm at ss_hot against 174 ohm
+       before), and on the landed design the trim grown from 10 to
+       11.75 um. The pfet's capacitance, the wake-up mirror and the driver
+       move mu by 0.002 or less.
+     - doc/failures.rst section 28, with its runs.
+   * - A11
+     - Row im3_slope_high of the linearity record missed at ff_cold (3.92)
+       and ss_cold (3.52), with products near the solver's own error.
+     - minor
+     - One attempt with tightened transient tolerances and a finer step
+       (doc/linearity.rst).
+     - ``make linearity``.
+   * - C1
+     - A first estimate took its mu gains from a tank left detuned.
+     - serious
+     - Every trial below keeps the tank in the band at tt.
+     - Row tank_centre with mu at every corner, in the sweep below.
+   * - C2
+     - A first estimate lowered the full-bias spoiler, which would cost
+       1.2 dB of gain at every corner.
+     - serious
+     - The spoiler stays as it is (two bars and the 60 um pfet).
+     - gain_hg 17.73 dB at ff_cold, nf_hg 2.41 dB at ss_hot.
+   * - C3
+     - The model bench, with its cubic transient, was rerun whole at every
+       corner by the fault source_coil_quality, and CI took 17.5 minutes.
+     - serious
+     - The model is two benches. model (``python3 -m model.bench
+       linearity``) gives the cubic figures and the gain check, and
+       model_noise (``python3 -m model.bench noise``) the noise fit, the
+       receiver NF and the wake-up figures. rx_nf reads model_noise, so the
+       fault reruns only the short bench.
+     - The CI time in the README.
+
+The figures below compare the landed core with the stacked row before and
+after the trim was damped. The landed column comes from ``signoff sim
+signoff/cicada.toml ac sparam noise settle --corner tt,ss_hot,ss_cold,ff_cold
+--samples 0`` at e262dfa, whose core is drawn as at d699707. The stacked
+column has the stacked row with the trim as landed (11.75 um, undamped):
+sparam and settle from the same command at commit aab9874, and ac and noise
+at ss_hot from ``signoff sim signoff/cicada.toml ac sparam noise --corner
+ss_hot --samples 0`` at c68fb83, on the same core. The final column is the
+whole run named above. All three are on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 16 16
+
+   * - Figure
+     - Landed
+     - Stacked row
+     - Final
+   * - casc wiring (coupling table)
+     - 236.2 fF
+     - 48.0 fF
+     - 48.0 fF
+   * - NF, wake-up, ss_hot
+     - 8.47 dB
+     - 6.19 dB
+     - 6.35 dB
+   * - NF, high gain, ss_hot
+     - 2.62 dB
+     - 2.38 dB
+     - 2.41 dB
+   * - Gain, wake-up, ss_hot
+     - 16.49 dB
+     - 19.58 dB
+     - 17.42 dB
+   * - mu, high gain, tt / ss_hot / ss_cold / ff_cold
+     - 1.212 / 1.154 / 1.159 / 1.287
+     - 1.233 / 1.171 / 1.176 / 1.318
+     - 1.435 / 1.434 / 1.418 / 1.476
+   * - mu, low gain, tt / ss_hot / ss_cold / ff_cold
+     - 1.214 / 1.151 / 1.158 / 1.305
+     - 1.246 / 1.175 / 1.182 / 1.347
+     - 1.457 / 1.447 / 1.434 / 1.517
+   * - mu, wake-up and mode change, tt / ss_hot / ss_cold / ff_cold
+     - 1.027 / 1.026 / 1.023 / 1.032
+     - 1.031 / 1.030 / 1.027 / 1.033
+     - 1.161 / 1.191 / 1.181 / 1.132
+   * - Wake-up power at tt (M1 current)
+     - 0.965 mW (0.436 mA)
+     - 0.950 mW (0.428 mA)
+     - 0.950 mW (0.428 mA)
+
+The trim and its damping were set from the sweep below, ``signoff sim
+signoff/cicada.toml sparam --corner tt,ss_hot,ss_cold,ff_cold`` and ``ac
+noise --corner tt,ss_hot``, both with ``--samples 0 --at
+trim_damping=12.5,15,20,25 --at trim_side=11.25,11.5,11.75``, on the
+stacked core at commit 2c27df3. Each mu is the least over the four corners,
+and the damping is the total resistance with the contacts counted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 11 11 11 11 12 12 11 11
+
+   * - Damping
+     - Trim
+     - mu high gain
+     - mu low gain
+     - mu wake-up
+     - Tank at tt
+     - Wake-up gain, ss_hot
+     - NF, ss_hot
+     - Wake-up NF, ss_hot
+   * - 12.5 ohm
+     - 11.5 um
+     - 1.314
+     - 1.326
+     - 1.094
+     - 2.452 GHz
+     - 18.24 dB
+     - 2.40 dB
+     - 6.29 dB
+   * - 15 ohm
+     - 11.5 um
+     - 1.350
+     - 1.363
+     - 1.108
+     - 2.446 GHz
+     - 17.94 dB
+     - 2.40 dB
+     - 6.31 dB
+   * - 20 ohm
+     - 11.25 um
+     - 1.418
+     - 1.434
+     - 1.132
+     - 2.458 GHz
+     - 17.42 dB
+     - 2.41 dB
+     - 6.35 dB
+   * - 25 ohm
+     - 11.25 um
+     - 1.487
+     - 1.506
+     - 1.158
+     - 2.447 GHz
+     - 16.93 dB
+     - 2.41 dB
+     - 6.39 dB
+
+The stacked row leaves mu where it was, because the trim that holds the tank
+centred puts back the capacitance that the row takes off RFOUT. The damping
+buys mu above the band at the cost of 0.5 dB of high-gain gain at ss_hot and
+2.2 dB of wake-up gain there. At 12.5 ohm the wake-up mode is still stable
+by less than 0.10. M1's drain sits at 0.651 V at ss_cold in full bias against
+a saturation voltage of 0.075 V (m1_vds_v and m1_vdsat_v of the tran
+testbench, from a replica finger held at M1's voltages), and the wake-up
+fingers stay at 40 in MW: M1 carries 0.428 mA and 0.950 mW at tt, and each
+finger fewer would add about 2 % of current and 0.017 mW (an estimate from
+raising the reference in the settle testbench on the schematic core).
