@@ -390,3 +390,94 @@ is the likely cause. With 80 um the cubic compressed again (IIP3 0.56 dBm at
 ff_cold), and the 60 um switch that was kept gives 2.00 dBm at ff_cold and
 0.26 dBm at ss_cold, with every model row met.
 
+
+27. High-gain IM3 slope at tightened solver tolerances
+======================================================
+
+Row im3_slope_high missed at ff_cold (3.92) and ss_cold (3.52) with the
+two-tone deck at ngspice's default tolerances and 40 time points a carrier
+cycle (section 16), where the products lie 51 to 77 dB below the tones. One
+attempt moved the levels 5 dB lower with a tightened solver, and further
+runs kept the record's levels with the same solver. Each was run by
+``signoff sim linearity/cicada_linearity.toml iip3 --corner C --out
+build/...`` on the extracted core, one corner a run, with linearity/iip3.sp
+and the .tran line of linearity/two_tone.spice edited for the run. The
+tightened solver is ``.options reltol=1e-5 abstol=1e-15 vntol=1e-9
+chgtol=1e-18 method=gear trtol=1`` with a step and a largest step of 1/160
+of the carrier period.
+
+The runs are listed below, with the larger product at the mixer gate for
+each level and the slopes between adjacent levels, lower pair first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 16 24 12 10 10
+
+   * - Corner
+     - Levels, dBm a tone
+     - Solver
+     - Product, dBV
+     - IM3 slopes
+     - IIP3, dBm
+     - Run time
+   * - ff_cold
+     - -35, -30, -25
+     - default, 40 points
+     - -103.98, -84.37, -68.26
+     - 3.92, 3.22
+     - +1.82
+     - 60 s
+   * - ff_cold
+     - -40, -35, -30
+     - tightened, 160 points
+     - -106.08, -100.36, -85.33
+     - 1.14, 3.01
+     - +0.20
+     - 764 s
+   * - ff_cold
+     - -35, -30, -25
+     - tightened, 160 points
+     - -101.12, -85.24, -68.49
+     - 3.17, 3.35
+     - +1.54
+     - 743 s
+   * - tt
+     - -35, -30, -25
+     - tightened, 160 points
+     - -97.63, -84.00, -67.38
+     - 2.73, 3.32
+     - +0.74
+     - 858 s
+   * - ss_cold
+     - -35, -30, -25
+     - tightened, 160 points
+     - -95.25, -80.53, -64.80
+     - 2.94, 3.14
+     - -0.29
+     - 971 s
+   * - ss_hot
+     - -35, -30, -25
+     - tightened, 160 points
+     - -95.20, -82.89, -66.77
+     - 2.46, 3.23
+     - +0.22
+     - 961 s
+
+At the lower levels the product at -40 dBm lies only 5.7 dB below the one at
+-35 dBm, so the least slope fell to 1.14, below the 2.5 of row
+im3_slope_low. The product at -35 dBm at ff_cold moved by 2.9 to 3.6 dB
+between the solvers, and by 0.8 dB between the two tightened runs, which
+hold it as the first level once and as the second once. At the default
+solver the product of the lowest level is therefore within the integration
+error, and the steep slope at ff_cold lay between the two lower levels
+rather than where the fifth-order term adds.
+
+At the record's levels the tightened solver brings im3_slope_high within
+3.5 at all four corners, but im3_slope_low then misses at ss_hot (2.46
+against 2.5, 2.95 at the default solver), and the model's IIP3 lies 0.30 to
+0.44 dB above the transient at every corner against 0.03 to 0.23 dB
+before. Neither setting meets both slope rows at every corner, and
+one corner takes 12 to 16 minutes against one, so the decks were kept at the
+default solver and row im3_slope_high stays in signoff/pending. The 0.8 dB
+that the level before moves a product points at the 12 settling cycles of
+each level as the next thing to lengthen; it was not run.
