@@ -1,57 +1,65 @@
 # cicada-rx
 
-cicada-rx is a 2.44 GHz low-noise amplifier hard macro on SKY130 for the receiver of a wearable patient-monitor radio. It is an inductively degenerated cascode (nfet_01v8) whose input device is sized for a simultaneous noise and power match, so that the source sees 50 ohm and the noise minimum at the same time. A split cascode gives two gain modes that differ by 12 dB, and an LC tank with a poly Q-spoiler drives the gate of the chip's mixer. A wake-up mode for the chip's wake-up receiver cuts M1's current to about 0.44 mA and raises the Q-spoiler, while HG still selects the split, so the macro has four states. The off-chip gate coil, the source coil and the load coil are lumped models with Q of 30, 10 and 8. The core is drawn in Magic, and every transistor figure below is taken on its extracted netlist. doc/datasheet.rst describes every mode, the board match, the layout and the behaviour at the edges.
+cicada-rx is a 2.44 GHz low-noise amplifier hard macro on SKY130 for the receiver of a wearable patient-monitor radio. It is an inductively degenerated cascode (nfet_01v8) whose input device is sized for a simultaneous noise and power match, so that the source sees 50 ohm and the noise minimum at the same time. A split cascode gives two gain modes that differ by 12 dB, and an LC tank with a poly Q-spoiler drives the gate of the chip's mixer. A wake-up mode for the chip's wake-up receiver cuts M1's current to about 0.43 mA and raises the Q-spoiler, while HG still selects the split, so the macro has four states. The off-chip gate coil, the source coil and the load coil are lumped models with Q of 30, 10 and 8. The core is drawn in Magic, and every transistor figure below is taken on its extracted netlist. doc/datasheet.rst describes every mode, the board match, the layout and the behaviour at the edges.
 
 ## 1. Results
 
-The table below comes from the last whole `signoff run signoff/cicada.toml`, which ends `SIGNOFF OPEN`, open only on one row of the project's own, the wake-up noise figure, which is listed in signoff/pending (see below). Every row of the specification is met. The core is extracted (capacitance only) from its layout and the mode driver is simulated from its schematic, at the corners tt, ss_hot, ss_cold and ff_cold, and over 30 fixed-seed mismatch samples at tt. Rows marked model come from the model's two benches, which fit their parameters from block runs on the same extracted netlist at each corner: bench model (`python3 -m model.bench linearity`) gives the cubic figures and the gain check, and bench model_noise (`python3 -m model.bench noise`) the noise fit, the receiver NF and the wake-up figures. Each figure is the worst over the runs named, and the margin is its distance from the limit. signoff labels the rows "met on the schematic" because the mode driver is not drawn.
+The table below comes from the last whole `signoff run signoff/cicada.toml` (commit 6a25a9f, `-j 5`), which ends `SIGNOFF PASS`: every row of the specification and every row of the project's own is met. The core is extracted (capacitance only) from its layout and the mode driver is simulated from its schematic, at the corners tt, ss_hot, ss_cold and ff_cold, and over 30 fixed-seed mismatch samples at tt. Rows marked model come from the model's two benches, which fit their parameters from block runs on the same extracted netlist at each corner: bench model (`python3 -m model.bench linearity`) gives the cubic figures and the gain check, and bench model_noise (`python3 -m model.bench noise`) the noise fit, the receiver NF and the wake-up figures. Each figure is the worst over the runs named, and the margin is its distance from the limit. signoff labels the rows "met on the schematic" because the mode driver is not drawn.
 
 | Row | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
-| Voltage gain at 2.44 GHz, high gain | at least 15 dB | 18.16 dB | ff_cold | 3.16 dB |
-| Noise figure at 2.44 GHz, high gain | at most 4.5 dB | 2.62 dB | ss_hot | 1.88 dB |
-| S11 from 2.40 to 2.48 GHz, high gain | at most -8 dB | -17.67 dB | ff_cold | 9.67 dB |
-| S11 from 2.40 to 2.48 GHz, low gain | at most -8 dB | -13.84 dB | ff_cold | 5.84 dB |
-| Gain step | 10 to 14 dB | 11.68 to 11.86 dB | all corners | 1.68 dB |
-| Stability factor mu, 0.1 to 10 GHz, high gain | above 1 | 1.154 | ss_hot | 0.154 |
-| Stability factor mu, 0.1 to 10 GHz, low gain | above 1 | 1.151 | ss_hot | 0.151 |
-| Input P1dB, low gain (model) | at least -22 dBm | -1.88 dBm | ss_hot | 20.12 dB |
-| Supply power at tt | at most 8 mW | 6.32 mW | tt | 1.68 mW |
+| Voltage gain at 2.44 GHz, high gain | at least 15 dB | 17.73 dB | ff_cold | 2.73 dB |
+| Noise figure at 2.44 GHz, high gain | at most 4.5 dB | 2.41 dB | ss_hot | 2.09 dB |
+| S11 from 2.40 to 2.48 GHz, high gain | at most -8 dB | -15.48 dB | ff_cold | 7.48 dB |
+| S11 from 2.40 to 2.48 GHz, low gain | at most -8 dB | -11.97 dB | ff_cold | 3.97 dB |
+| Gain step | 10 to 14 dB | 11.60 to 11.80 dB | all corners | 1.60 dB |
+| Stability factor mu, 0.1 to 10 GHz, high gain | above 1 | 1.418 | ss_cold | 0.418 |
+| Stability factor mu, 0.1 to 10 GHz, low gain | above 1 | 1.434 | ss_cold | 0.434 |
+| Input P1dB, low gain (model) | at least -22 dBm | -4.25 dBm | ss_hot | 17.75 dB |
+| Supply power at tt | at most 8 mW | 6.18 mW | tt | 1.82 mW |
 | Model against transistors, high-gain gain | within 0.5 dB | 0.0000 dB | all corners | 0.50 dB |
-| Transient gain, high gain, tt | at least 15 dB | 18.50 dB | tt | 3.50 dB |
-| Transient gain, high gain | at least 15 dB | 18.15 dB | ff_cold | 3.15 dB |
-| Transient gain step, tt | 10 to 14 dB | 11.66 dB | tt | 1.66 dB |
-| Transient gain step, HG toggled high, low and high | 10 to 14 dB | 11.59 to 11.76 dB | all corners | 1.59 dB |
-| Gain step over mismatch | 10 to 14 dB | 11.56 to 11.90 dB | tt, 30 samples | 1.56 dB |
-| High-gain gain over mismatch | at least 15 dB | 18.16 dB | tt, 30 samples | 3.16 dB |
-| High-gain S11 over mismatch | at most -8 dB | -20.15 dB | tt, 30 samples | 12.15 dB |
-| Noise figure over mismatch | at most 4.5 dB | 2.07 dB | tt, 30 samples | 2.43 dB |
-| Receiver NF with the given mixer (model, own row) | at most 4.5 dB | 3.57 dB | ss_hot | 0.93 dB |
-| Noise figure at tt (stretch) | at most 3.0 dB | 2.00 dB | tt | 1.00 dB |
-| Input IP3, high gain (model, stretch) | at least -10 dBm | 0.15 dBm | ss_cold | 10.15 dB |
+| Transient gain, high gain, tt | at least 15 dB | 18.06 dB | tt | 3.06 dB |
+| Transient gain, high gain | at least 15 dB | 17.72 dB | ff_cold | 2.72 dB |
+| Transient gain step, tt | 10 to 14 dB | 11.59 dB | tt | 1.59 dB |
+| Transient gain step, HG toggled high, low and high | 10 to 14 dB | 11.50 to 11.70 dB | all corners | 1.50 dB |
+| Gain step over mismatch | 10 to 14 dB | 11.48 to 12.01 dB | tt, 30 samples | 1.48 dB |
+| High-gain gain over mismatch | at least 15 dB | 17.73 dB | tt, 30 samples | 2.73 dB |
+| High-gain S11 over mismatch | at most -8 dB | -17.80 dB | tt, 30 samples | 9.80 dB |
+| Noise figure over mismatch | at most 4.5 dB | 1.95 dB | tt, 30 samples | 2.55 dB |
+| Receiver NF with the given mixer (model, own row) | at most 4.5 dB | 3.60 dB | ss_hot | 0.90 dB |
+| Noise figure at tt (stretch) | at most 3.0 dB | 1.88 dB | tt | 1.12 dB |
+| Input IP3, high gain (model, stretch) | at least -10 dBm | 0.21 dBm | ss_cold | 10.21 dB |
 
-The wake-up rows below are the project's own, with WU and HG high unless named. They are in the same run.
+The wake-up rows below are the project's own, with WU and HG high unless named, together with the tank and stability margins. They are in the same run.
 
 | Row | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
-| wu_gain, gain at 2.44 GHz | at least 15 dB | 16.49 dB | ss_hot | 1.49 dB |
-| wu_nf, noise figure at 2.44 GHz | at most 7.0 dB | 8.47 dB | ss_hot | missed by 1.47 dB |
-| wu_nf_typical, noise figure at tt (stretch) | at most 4.5 dB | 5.74 dB | tt | missed by 1.24 dB |
-| wu_s11, S11 from 2.40 to 2.48 GHz | at most -8 dB | -11.29 dB | ss_hot | 3.29 dB |
-| wu_mu, mu in wake-up and in the states of the mode change | above 1 | 1.023 | ss_cold | 0.023 |
-| wu_power, supply power at tt from a transient (M1 at 0.436 mA) | at most 1.0 mW | 0.965 mW | tt | 0.035 mW |
-| wu_settle, M1 within 2 % after WU rises and falls | at most 1 us | 212 ns | ss_hot | 788 ns |
-| wu_sequence, M1 current at the spoiler edges over its wake-up value | at most 1.10 | 1.0045 | ss_hot | 0.096 |
-| wu_gain_mismatch, gain over mismatch | at least 15 dB | 19.50 dB | tt, 30 samples | 4.50 dB |
-| tank_centre, peak of the tank impedance, high gain | 2.40 to 2.48 GHz | 2.455 GHz | tt | 0.025 GHz |
-| mu_hg_stretch, mu in high gain (stretch) | at least 1.25 | 1.154 | ss_hot | missed by 0.096 |
-| mu_lg_stretch, mu in low gain (stretch) | at least 1.25 | 1.151 | ss_hot | missed by 0.099 |
+| wu_gain, gain at 2.44 GHz | at least 15 dB | 17.42 dB | ss_hot | 2.42 dB |
+| wu_nf, noise figure at 2.44 GHz | at most 7.0 dB | 6.35 dB | ss_hot | 0.65 dB |
+| wu_nf_typical, noise figure at tt (stretch) | at most 4.5 dB | 4.25 dB | tt | 0.25 dB |
+| wu_s11, S11 from 2.40 to 2.48 GHz | at most -8 dB | -10.94 dB | ff_cold | 2.94 dB |
+| wu_mu, mu in wake-up and in the states of the mode change | above 1 | 1.132 | ff_cold | 0.132 |
+| wu_power, supply power at tt from a transient (M1 at 0.428 mA) | at most 1.0 mW | 0.950 mW | tt | 0.050 mW |
+| wu_settle, M1 within 2 % after WU rises and falls | at most 1 us | 209 ns | ss_hot | 791 ns |
+| wu_sequence, M1 current at the spoiler edges over its wake-up value | at most 1.10 | 1.0040 | ss_hot | 0.096 |
+| wu_gain_mismatch, gain over mismatch | at least 15 dB | 18.87 dB | tt, 30 samples | 3.87 dB |
+| tank_centre, peak of the tank impedance, high gain | 2.40 to 2.48 GHz | 2.458 GHz | tt | 0.022 GHz |
+| mu_hg_stretch, mu in high gain (stretch) | at least 1.25 | 1.418 | ss_cold | 0.168 |
+| mu_lg_stretch, mu in low gain (stretch) | at least 1.25 | 1.434 | ss_cold | 0.184 |
 
-The wake-up noise figure misses its row at ss_hot (5.74 dB at tt, 5.89 dB at ss_cold, 3.63 dB at ff_cold). At 0.38 mA the cascode runs in weak inversion and gives 58 % of the output noise, and 7.0 dB needs about 1.3 times the current there, which breaks the 1.0 mW wake-up power at tt. After four recorded attempts (doc/failures.rst section 24) the row stays in signoff/pending with its best figure, so the run's verdict is open on it. The mu stretch rows are met at ff_cold only, and the schematic core gives 1.208 at ss_hot, so the redrawn layout alone cannot reach 1.25 (doc/design_review.rst section 5).
+The least mu lies at 10 GHz in every mode. It is given at each corner below, from the same run.
+
+| mu | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| high gain | 1.435 | 1.434 | 1.418 | 1.476 |
+| low gain | 1.457 | 1.447 | 1.434 | 1.517 |
+| wake-up and the mode change | 1.161 | 1.191 | 1.181 | 1.132 |
+
+M1 and the cascode are drawn as one stacked row, whose casc strips are diffusions shared by one input gate and one cascode gate, so casc holds 48 fF of wiring where the two separate rows held 236 fF. That cut takes the wake-up noise figure at ss_hot from 8.47 to 6.35 dB and the high-gain one from 2.62 to 2.41 dB. A 20 ohm resistor in series with the tank trim damps RFOUT above the band and raises mu from 1.154 to 1.418 at worst in full bias and from 1.023 to 1.132 in wake-up. doc/design_review.rst section 7 gives the figures before and after, with the sweep that set the trim.
 
 `signoff run signoff/cicada_core.toml` ends `SIGNOFF PASS`: the drawn core passes DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction, its high-gain gain with the rest as fixtures is 17.91 dB or more at the four corners (margin 2.91 dB), and its area is 46,819 um2 by signoff's figure (176.95 um by 264.40 um from `make layout`). The four planted faults are caught: cg_lo_from_hg fails gain_step, source_coil_quality fails the model row rx_nf, driver_outputs_swapped (the mode driver's wake and spoil outputs swapped on its instance line) fails wu_sequence, and high_unit_gate_on_cg_lo fails lvs.
 
-The noise figures are referred to a 50 ohm source at 290 K. The transistor rows hold no gate resistance, because the kit's models have rgatemod = 0. The model adds 0.93 ohm from the drawn fingers, worth about 0.04 dB at 50 ohm, to its own NF figures and to rx_nf. The bank's channel and the damping resistor's contacts are not simulated either, and add 1.3 to 2.0 ohm to the simulated 0.47 ohm of damping (doc/design_review.rst, case b1). signoff/pending holds the open items, which CI prints.
+The noise figures are referred to a 50 ohm source at 290 K. The transistor rows hold no gate resistance, because the kit's models have rgatemod = 0. The model adds 2.62 ohm from the drawn fingers, each contacted at one end in the stacked row, worth 0.12 to 0.14 dB at 50 ohm, to its own NF figures and to rx_nf. The bank's channel and the damping resistor's contacts are not simulated either, and add 1.3 to 2.0 ohm to the simulated 0.47 ohm of damping (doc/design_review.rst, case b1). signoff/pending holds the open items, which CI prints.
 
 ## 2. Pins
 
