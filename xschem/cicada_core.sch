@@ -26,7 +26,7 @@ T {bottom plate on the pad side} 1040 -880 0 0 0.25 0.25 {}
 T {Steering cascode} -40 -660 0 0 0.4 0.4 {}
 T {One 2 um finger for each of M1's 140, split 20:60:60, because M1 and the cascode are drawn
 as one stacked row whose casc strips are shared diffusions. casc wiring is the row's metal1 bus,
-about 60 fF by estimate; extraction supplies it, since LVS refuses an ideal capacitor here.} 0 -620 0 0 0.25 0.25 {}
+estimated at 60 fF and 48 fF as extracted; extraction supplies it, since LVS refuses an ideal capacitor here.} 0 -620 0 0 0.25 0.25 {}
 T {main part, 1/4 of the split, 20 of M1's 140 fingers} 0 -420 0 0 0.25 0.25 {}
 T {high half, 1 of 3 units} 260 -420 0 0 0.25 0.25 {}
 T {high half, 1 of 3 units} 520 -420 0 0 0.25 0.25 {}
