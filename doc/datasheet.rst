@@ -26,22 +26,25 @@ The macro is shown below with its off-chip match.
            |                          |       |     (mirror MB, and MW through
            |                          |       |      switch MS when wake is high)
           VSS                        VSS      |
-                                              |   M1 drain --> cascode split
-                                              |     main 1/4   gate on VDD      --> RFOUT
-                                              |     high 3/4   gate cg_hi = HG  --> RFOUT
-                                              |     dump 3/4   gate cg_lo = !HG --> VDD
+                                              |   M1 drain --> cascode split, 140 fingers
+                                              |     main 20    gate on VDD      --> RFOUT
+                                              |     high 60    gate cg_hi = HG  --> RFOUT
+                                              |     dump 60    gate cg_lo = !HG --> VDD
                                               |   M1 source --[ source coil 1.3 nH ]-- VSS
                                               |
-                                              |   RFOUT --[ tank 7 nH | trim | fixed spoiler bar ]-- VDD
+                                              |   RFOUT --[ tank 7 nH | trim + 20 ohm | fixed spoiler bar ]-- VDD
                                               |   RFOUT --[ two switched spoiler bars ]--[ pfet, gate spoil ]-- VDD
                                               |   RFOUT --> mixer gate (next stage)
                                               |   HG --> mode_driver --> cg_hi, cg_lo
                                               |   WU --> mode_driver --> wake, spoil
 
-In high gain the main quarter and the high half of the cascode carry the
-signal current to the tank. In low gain the high half is off and the dump
-half steers three quarters of the current to VDD. M1 always sees the same
-cascode width, so the input match holds in both modes.
+The cascode has as many fingers as M1 (140 of 2 um), split 20:60:60 into
+the main, high and dump units. In high gain the main and high units carry
+the signal current to the tank. In low gain the high unit is off and the dump
+unit steers three quarters of the current to VDD. M1 always sees 80 cascode
+fingers, so the input match holds in both modes. A 20 ohm poly resistor in
+series with the tank trim damps RFOUT above the band and raises mu at
+10 GHz (section 4.1).
 
 WU selects the bias and the load, and HG keeps selecting the cascode split,
 as the table below shows. With WU high the switch MS puts the wake-up mirror
@@ -877,7 +880,11 @@ the macro.
      - 8
      - cicada_lna, not drawn
    * - Tank trim, MIM
-     - 11.75 um x 11.75 um
+     - 11.25 um x 11.25 um
+     -
+     - cicada_lna
+   * - Trim damping, res_generic_po, W 40 um, L 14.4 um, on the trim's VDD side
+     - 20 ohm
      -
      - cicada_lna
    * - Q-spoiler, fixed res_high_po bar
@@ -893,21 +900,40 @@ The coils are lumped models with a series resistance fixed at 2.44 GHz,
 because Magic extracts no inductance. The full-bias spoiler comes to about
 177 ohm at ss_hot, where the pfet's 65 ohm on-resistance is counted.
 
+The 20 ohm of the trim damping include 2.6 ohm in its two rows of contacts,
+which the kit's res_generic_po model leaves out. The body is sized for the
+remaining 17.4 ohm, so the simulations hold 17.4 ohm and the contacts add
+the rest. With the damping in place the trim sets the tank peak at
+2.458 GHz at tt (row tank_centre).
+
 6. Layout
 =========
 
-The core is drawn in Magic and holds the wake-up mirror and its switch. M1
-and the cascode share one stacked row, in which every casc strip is a
-diffusion between one input finger and one cascode finger. The core
-measures 176.95 um by 264.40 um (make layout), and its area is 46,819 um2 by
-LVS in ``signoff run signoff/cicada_core.toml``, which also passes DRC and
-extraction. The coils, the tank trim, the spoiler bars and their switch, the
-mode driver and the routes to the pad and to the mixer are not part of the
-drawn core.
+The core is drawn in Magic (layout/cicada_core.tcl) and holds M1, the
+cascode, the bias mirror with the wake-up mirror and its switch, the DC
+block, the bypass capacitors and the decoupling bank. M1 and the cascode are drawn as one
+stacked row (layout/stacked_row.tcl). Every casc strip is a diffusion shared
+by one M1 gate and one cascode gate, and one metal1 bus over the row joins
+the casc strips. The cascode has M1's 140 fingers of 2 um, drawn as seven
+units of 20 (MM, MH1 to MH3 and MD1 to MD3) and interdigitated, in mirror
+order between the row's two halves. Its extraction holds 48.0 fF of wiring
+on casc, against 236.2 fF when the cascode was a row of its own
+(doc/design_review.rst section 5). M1's gates are contacted at one end only,
+because the cascode gates hold the other end (section 4.4).
+
+The core measures 176.95 um by 264.40 um (make layout), and its area is
+46,819 um2 by signoff's figure in ``signoff run -j 5
+signoff/cicada_core.toml``. That run ends SIGNOFF PASS, with DRC, LVS and
+extraction passed and a high-gain gain of 17.73 dB or more at the four
+corners (row core_gain_hg, extracted core with the rest of the macro as
+fixtures). The coils, the tank trim and its damping resistor, the spoiler
+bars and their switch, the isolation resistor, the mode driver and the
+routes to the pad and to the mixer are not part of the drawn core.
 
 .. figure:: plots/cicada_core.png
 
-   The drawn core, from build/layout/cicada_core.gds by ``make plots``.
+   The drawn core with the stacked row, from build/layout/cicada_core.gds
+   by ``make plots``.
 
 7. Behaviour at the edges
 =========================
