@@ -121,8 +121,8 @@ The pins of the macro are listed below.
      - Down-bonded.
 
 The IBIAS voltages are the ``ibias_v`` figures of the tran testbench in
-``signoff run signoff/cicada.toml`` on the extracted core (0.77 V at ff_cold
-and 0.80 V at ss_hot), with WU low.
+``signoff run -j 5 signoff/cicada.toml`` on the extracted core (0.77 V at
+ff_cold and 0.80 V at ss_hot), with WU low.
 
 3. Operating conditions
 =======================
@@ -192,17 +192,17 @@ The corners of the specification are listed below.
 The figures of this section are taken on the final circuit, with the core
 extracted from its layout (capacitance only) and the mode driver from its
 schematic. The drawn core holds the wake-up mirror and its switch, so the
-wake-up figures are extracted as well. The testbed holds the standard-cell
-buffers that drive HG and WU in the chip. signoff labels the figures "met on
-the schematic" because the mode driver is not drawn. The bench of
-each figure is named in its row:
+wake-up figures are extracted as well. The testbenches hold the
+standard-cell buffers that drive HG and WU in the chip. signoff labels the
+figures "met on the schematic" because the mode driver is not drawn. The
+bench of each figure is named in its row:
 
-- ac, noise, sparam, tran and settle: the testbenches of ``signoff run
+- ac, noise, sparam, tran and settle: the testbenches of ``signoff run -j 5
   signoff/cicada.toml``
 - sweep, noise_sweep and settle at tt: ``signoff run -j 5
   datasheet/cicada_datasheet.toml``, the first step of ``make datasheet``
 - model and model_noise: the model's linearity and noise benches of
-  ``signoff run signoff/cicada.toml``
+  ``signoff run -j 5 signoff/cicada.toml``, fitted to the extracted core
 - transient and two-tone transient: ``make linearity``.
 
 Gain is twice the mixer-gate voltage over the source EMF, through the board
@@ -225,28 +225,28 @@ The table below gives the high-gain figures at 2.44 GHz.
      - ff_cold
      - Limit
    * - Gain, dB (ac)
-     - 18.52
-     - 18.87
-     - 19.28
-     - 18.16
+     - 18.07
+     - 18.35
+     - 18.76
+     - 17.73
      - at least 15
    * - NF, dB (noise)
-     - 2.00
-     - 2.62
-     - 1.81
-     - 1.55
+     - 1.88
+     - 2.41
+     - 1.68
+     - 1.49
      - at most 4.5
    * - S11, dB (ac)
-     - -21.77
-     - -23.30
-     - -24.25
-     - -17.67
+     - -18.80
+     - -22.15
+     - -20.82
+     - -15.48
      - at most -8
    * - mu (sparam)
-     - 1.21
-     - 1.15
-     - 1.16
-     - 1.29
+     - 1.435
+     - 1.434
+     - 1.418
+     - 1.476
      - above 1
    * - Input P1dB, dBm (transient)
      - -5.74
@@ -255,10 +255,10 @@ The table below gives the high-gain figures at 2.44 GHz.
      - -5.29
      -
    * - Input IP3, dBm (model)
-     - +1.11
-     - +0.63
-     - +0.15
-     - +1.84
+     - +1.30
+     - +0.61
+     - +0.21
+     - +2.28
      - at least -10 (stretch)
    * - Input IP3, dBm (two-tone transient)
      - +1.08
@@ -267,17 +267,24 @@ The table below gives the high-gain figures at 2.44 GHz.
      - +1.82
      -
    * - Supply power, mW (sweep)
-     - 6.32
-     - 5.17
-     - 4.81
-     - 7.95
+     - 6.18
+     - 5.05
+     - 4.70
+     - 7.77
      - at most 8 at tt
 
 The supply power is taken at the operating point and includes the reference
 current. The transient testbench (tran) gives the same figures within
-0.01 mW, 6.32 mW at tt. The NF at tt meets the stretch limit of 3.0 dB. mu
-meets the stretch limit of 1.25 at ff_cold only, and every minimum of mu lies
-at 10 GHz.
+0.01 mW, 6.18 mW at tt. The NF at tt meets the stretch limit of 3.0 dB.
+
+mu meets the stretch limit of 1.25 at every corner in both gain modes (rows
+mu_hg_stretch and mu_lg_stretch, least 1.418 and 1.434 at ss_cold), and
+every minimum of mu in these modes lies at 10 GHz. There the capacitance on
+RFOUT pushes the magnitude of S22 towards 1, and the trim is part of it. The 20 ohm in
+series with the trim (section 5) damps it at 10 GHz, where its reactance is
+small. The sweep of trim and damping that set both values is in
+doc/design_review.rst section 7, and the part that held mu down before is
+traced in doc/failures.rst section 28.
 
 4.2 Low gain
 ------------
@@ -295,40 +302,40 @@ The table below gives the low-gain figures at 2.44 GHz.
      - ff_cold
      - Limit
    * - Gain, dB (ac)
+     - 6.38
      - 6.76
-     - 7.19
-     - 7.56
-     - 6.30
+     - 7.13
+     - 5.93
      -
    * - Gain step, dB (ac)
-     - 11.76
-     - 11.68
-     - 11.72
-     - 11.86
+     - 11.69
+     - 11.60
+     - 11.63
+     - 11.80
      - 10 to 14
    * - NF, dB (noise_sweep)
-     - 7.55
-     - 8.68
-     - 7.02
-     - 6.58
+     - 7.29
+     - 8.28
+     - 6.78
+     - 6.46
      -
    * - S11, dB (ac)
-     - -16.92
-     - -19.59
-     - -18.79
-     - -13.84
+     - -14.42
+     - -16.69
+     - -15.79
+     - -11.97
      - at most -8
    * - mu (sparam)
-     - 1.21
-     - 1.15
-     - 1.16
-     - 1.30
+     - 1.457
+     - 1.447
+     - 1.434
+     - 1.517
      - above 1
    * - Input P1dB, dBm (model)
-     - -0.26
-     - -1.88
-     - -1.42
-     - -1.61
+     - -1.90
+     - -4.25
+     - -3.37
+     - -1.40
      - at least -22
    * - Input P1dB, dBm (transient)
      - -0.01
@@ -337,16 +344,16 @@ The table below gives the low-gain figures at 2.44 GHz.
      - -0.98
      -
    * - Input IP3, dBm (model)
-     - -1.29
-     - -1.18
-     - -2.03
-     - -1.29
+     - -0.55
+     - -0.79
+     - -1.47
+     - -0.29
      -
    * - Supply power, mW (sweep)
-     - 6.33
-     - 5.18
-     - 4.82
-     - 7.96
+     - 6.18
+     - 5.06
+     - 4.71
+     - 7.78
      -
 
 The model's low-gain P1dB comes from a cubic fitted through the 1 dB point of
@@ -375,24 +382,26 @@ The table below gives the band edges at tt.
      - High gain
      - Low gain
    * - Gain peak
-     - 18.67 dB at 2.33 GHz
-     - 6.80 dB at 2.39 GHz
+     - 18.14 dB at 2.36 GHz
+     - 6.38 dB at 2.43 GHz
    * - Gain within 3 dB of its peak
-     - 1.74 to 2.84 GHz
-     - 1.79 to 2.87 GHz
+     - 1.75 to 2.90 GHz
+     - 1.81 to 2.94 GHz
    * - S11 below -10 dB
-     - 2.23 to 2.69 GHz
-     - 2.27 to 2.71 GHz
+     - 2.25 to 2.72 GHz
+     - 2.30 to 2.75 GHz
    * - Least NF from 2.0 to 2.9 GHz
-     - 1.92 dB
-     - 7.43 dB
+     - 1.84 dB
+     - 7.24 dB
 
 Over the four corners the high-gain gain stays within 3 dB of its peak from
-1.78 to 2.78 GHz and S11 stays below -10 dB from 2.26 to 2.67 GHz in high gain
-and from 2.31 to 2.67 GHz in low gain. The gain peaks below the band at 2.30
-to 2.35 GHz because the input network peaks lower than the tank, whose
-impedance peaks at 2.39 to 2.46 GHz (tank_peak_ghz of the ac testbench of
-``signoff run signoff/cicada.toml``).
+1.79 to 2.85 GHz and S11 stays below -10 dB from 2.28 to 2.69 GHz in high gain
+and from 2.35 to 2.72 GHz in low gain. The high-gain gain peaks below the band
+at 2.34 to 2.38 GHz because the input network peaks lower than the tank,
+whose impedance peaks at 2.421 to 2.458 GHz (tank_peak_ghz of the ac
+testbench of ``signoff run -j 5 signoff/cicada.toml``, read on a 1 MHz
+grid). Row tank_centre holds the tt peak, 2.458 GHz, within 2.40 to
+2.48 GHz.
 
 .. figure:: plots/datasheet_gain_s11.png
 
@@ -416,7 +425,7 @@ about the board's image of 50 ohm, and that image). They are referred to the
 RFIN pin with the 150 fF pad included, where the board presents its image of
 the 50 ohm source, 33.5 + j106.2 ohm (model/board.py, from the parts in
 benches/fixtures.spice). Gamma_opt is referred to 50 ohm. Every figure comes
-from the model_noise bench of ``signoff run signoff/cicada.toml``.
+from the model_noise bench of ``signoff run -j 5 signoff/cicada.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -428,47 +437,49 @@ from the model_noise bench of ``signoff run signoff/cicada.toml``.
      - ss_cold
      - ff_cold
    * - Fmin, dB
-     - 1.26
-     - 1.75
      - 1.14
-     - 0.92
+     - 1.54
+     - 1.02
+     - 0.86
    * - Rn, ohm
-     - 57.2
-     - 87.2
-     - 51.1
-     - 38.4
+     - 55.4
+     - 83.1
+     - 49.1
+     - 37.7
    * - Gamma_opt, magnitude
-     - 0.837
+     - 0.844
+     - 0.854
      - 0.846
-     - 0.839
-     - 0.827
+     - 0.830
    * - Gamma_opt, angle
-     - 50.0 deg
-     - 50.4 deg
-     - 50.6 deg
-     - 49.3 deg
+     - 48.9 deg
+     - 49.4 deg
+     - 49.5 deg
+     - 48.2 deg
    * - Residual of the fit, rms
      - 0.0004 dB
      - 0.0006 dB
      - 0.0004 dB
      - 0.0003 dB
    * - NF at 50 ohm, fit carried through the board, dB
-     - 2.001
-     - 2.619
-     - 1.814
-     - 1.549
+     - 1.879
+     - 2.407
+     - 1.683
+     - 1.487
    * - NF at 50 ohm, noise testbench, dB
-     - 2.001
-     - 2.619
-     - 1.813
-     - 1.549
+     - 1.879
+     - 2.407
+     - 1.683
+     - 1.487
 
 The kit's models have rgatemod = 0, so no simulation holds the gate
-resistance of M1. The model estimates it from the drawn fingers (140 fingers
-of 2 um by 0.15 um, each contacted at both ends, 48.2 ohm/sq poly and 152 ohm
-contacts from the kit's Magic rules) as 0.93 ohm at nominal sheet resistance,
-and adds it as a series noise voltage at the gate. Only the rows below carry
-it.
+resistance of M1. The model estimates it from the drawn fingers as 2.62 ohm
+at nominal sheet resistance, and adds it as a series noise voltage at the
+gate. In the stacked row each of the 140 fingers (2 um by 0.15 um) is
+contacted once, at its end on the input gate bar, because the cascode gates
+hold the other end. A gate fed from one end counts a third of its poly
+resistance (48.2 ohm/sq), in series with one 152 ohm contact, both from the
+kit's Magic rules. Only the rows below carry the gate resistance.
 
 .. list-table::
    :header-rows: 1
@@ -480,21 +491,21 @@ it.
      - ss_cold
      - ff_cold
    * - Gate-resistance term at 50 ohm, dB
-     - 0.046
-     - 0.048
-     - 0.041
-     - 0.043
+     - 0.133
+     - 0.141
+     - 0.118
+     - 0.123
    * - NF at 50 ohm with the gate resistance, dB
-     - 2.05
-     - 2.67
-     - 1.85
-     - 1.59
+     - 2.01
+     - 2.55
+     - 1.80
+     - 1.61
 
 .. figure:: plots/datasheet_nf_smith.png
 
    NF contours against source impedance at the RFIN pin, with Gamma_opt, the
    points of the fit and the board image of 50 ohm, from the model fit to the
-   extracted core (model.json of the model_noise bench of ``signoff run
+   extracted core (model.json of the model_noise bench of ``signoff run -j 5
    signoff/cicada.toml`` at tt).
 
 4.5 Receiver noise
@@ -504,9 +515,9 @@ The mixer that follows is given by its input noise, 2.68 nV/sqrt(Hz) and
 1 pA/sqrt(Hz), not correlated (10 dB NF from 50 ohm), with the input
 admittance of its gate. Its noise factor is taken at the output impedance of
 the LNA and board, and the LNA's gain is the available gain into it. The
-figures below come from the model_noise bench of ``signoff run
-signoff/cicada.toml`` on the extracted core, high gain. The direct figure is a ``.noise`` run of
-the same receiver with the mixer's noise as sources at its input
+figures below come from the model_noise bench of ``signoff run -j 5
+signoff/cicada.toml`` on the extracted core, high gain. The direct figure is
+a ``.noise`` run of the same receiver with the mixer's noise as sources at its input
 (benches/model/rx_noise.sp), without the gate resistance.
 
 .. list-table::
@@ -519,25 +530,25 @@ the same receiver with the mixer's noise as sources at its input
      - ss_cold
      - ff_cold
    * - LNA available gain, dB
-     - 9.17
-     - 8.82
-     - 9.30
-     - 9.57
+     - 8.96
+     - 8.60
+     - 9.05
+     - 9.33
    * - Receiver NF, Friis, dB
-     - 3.123
-     - 3.536
-     - 2.812
-     - 2.867
+     - 3.154
+     - 3.492
+     - 2.843
+     - 2.948
    * - Receiver NF, direct .noise, dB
-     - 3.124
-     - 3.536
-     - 2.812
-     - 2.867
-   * - Receiver NF with the gate resistance, dB (limit 4.5)
-     - 3.16
-     - 3.57
-     - 2.84
-     - 2.90
+     - 3.154
+     - 3.492
+     - 2.843
+     - 2.948
+   * - Receiver NF with the gate resistance, dB (row rx_nf, at most 4.5)
+     - 3.25
+     - 3.60
+     - 2.93
+     - 3.04
 
 4.6 Compression
 ---------------
@@ -560,8 +571,8 @@ by the fixed spoiler bar alone. The figures of this section are taken at
 switch. The board match is the one set for full bias.
 
 The table below takes the gain, NF, S11 and mu from the rows wu_gain, wu_nf,
-wu_s11 and wu_mu of ``signoff run signoff/cicada.toml`` (benches ac, noise
-and sparam), and the supply power and M1 current from the rows wake_power
+wu_s11 and wu_mu of ``signoff run -j 5 signoff/cicada.toml`` (benches ac,
+noise and sparam), and the supply power and M1 current from the rows wake_power
 and wake_m1 of ``signoff run -j 5 datasheet/cicada_datasheet.toml`` (bench
 sweep with ``wu_level = 1``). It is written by ``python3
 doc/plot_datasheet.py wake_table`` from the values.csv of the two runs.
@@ -578,53 +589,60 @@ doc/plot_datasheet.py wake_table`` from the values.csv of the two runs.
      - ss_cold
      - ff_cold
    * - Gain, dB
-     - 20.06
-     - 16.49
-     - 18.44
-     - 21.81
+     - 19.40
+     - 17.42
+     - 18.85
+     - 20.78
    * - NF, dB
-     - 5.74
-     - 8.47
-     - 5.89
-     - 3.63
+     - 4.25
+     - 6.35
+     - 4.29
+     - 2.77
    * - S11, dB
-     - -13.51
-     - -11.29
-     - -12.27
-     - -13.31
+     - -12.15
+     - -12.01
+     - -12.90
+     - -10.94
    * - mu
-     - 1.027
-     - 1.026
-     - 1.023
-     - 1.032
+     - 1.161
+     - 1.191
+     - 1.181
+     - 1.132
    * - Supply power, mW
-     - 0.97
-     - 0.78
-     - 0.74
-     - 1.22
+     - 0.95
+     - 0.76
+     - 0.72
+     - 1.21
    * - M1 current, mA
-     - 0.436
-     - 0.379
-     - 0.354
-     - 0.517
+     - 0.428
+     - 0.371
+     - 0.347
+     - 0.509
 
 .. end of the wake-up table
 
 The power and the M1 current are taken at the operating point, with the
-reference current included in the power. M1 carries 0.35 to 0.52 mA, and the
-power at tt is 0.965 mW against the 1.0 mW of row wu_power, which the settle
-testbench gives to within 0.001 mW. The gain meets the 15 dB of row wu_gain
-by 1.49 dB at ss_hot, and S11 stays at -11.29 dB or below.
+reference current included in the power. With 40 MW fingers in the wake-up
+mirror, M1 carries 0.35 to 0.51 mA, and the power at tt is 0.950 mW against
+the 1.0 mW of row wu_power, which the settle testbench gives to within
+0.001 mW. The gain meets the 15 dB of row wu_gain by 2.42 dB at ss_hot, and
+S11 stays at -10.94 dB or below (ff_cold).
 
-The NF misses the 7.0 dB of row wu_nf at ss_hot and the 4.5 dB stretch at
-tt. At this current the cascode runs in weak inversion and gives 58 % of the
-output noise at ss_hot. 7.0 dB there needs about 1.3 times the current, which
-would take the wake-up power at tt to about 1.2 mW. The row stays in
-signoff/pending with its four recorded attempts (doc/failures.rst
-section 24).
+The NF meets the 7.0 dB of row wu_nf by 0.65 dB at ss_hot, and the 4.5 dB of
+the stretch row wu_nf_typical at tt (4.25 dB). At this current the cascode
+runs in weak inversion, and much of its own noise current reaches RFOUT
+through the capacitance on the cascode node (casc). The stacked row of
+section 6 cut the wiring on casc from 236.2 to 48.0 fF. That took the NF at
+ss_hot from 8.47 to 6.19 dB, and the damped trim of section 5 then added
+0.16 dB, while the wake-up power at tt went from 0.965 to 0.950 mW
+(doc/design_review.rst sections 5 and 7). The attempts that came before it are recorded in
+doc/failures.rst section 24.
 
-With HG low in wake-up the ac testbench of the same run gives 5.40 to
-10.49 dB of gain, a gain step of 10.91 to 11.32 dB and S11 of -10.40 dB or
+mu in wake-up and in the states that the mode change passes through is 1.132
+or more (row wu_mu, least at ff_cold), with its minima at 3.7 to 7.3 GHz.
+
+With HG low in wake-up the ac testbench of the same run gives 6.43 to
+9.03 dB of gain, a gain step of 10.99 to 11.75 dB and S11 of -10.52 dB or
 below (ss_hot).
 
 The noise parameters below are fitted by the model_noise bench in wake-up, from a
@@ -632,7 +650,7 @@ ring of 12 source impedances about the board's image of 50 ohm at a
 reflection radius of 0.8, wider than the 0.6 of the full-bias fit because
 Gamma_opt lies further out. Reach is the distance of Gamma_opt from the
 ring's centre as a share of that radius. Every figure comes from the
-model_noise bench of ``signoff run signoff/cicada.toml`` (model of the
+model_noise bench of ``signoff run -j 5 signoff/cicada.toml`` (model of the
 extracted core).
 
 .. list-table::
@@ -645,62 +663,66 @@ extracted core).
      - ss_cold
      - ff_cold
    * - Fmin, dB
-     - 4.49
-     - 6.79
-     - 4.56
-     - 2.72
+     - 3.12
+     - 4.88
+     - 3.15
+     - 1.91
    * - Rn, ohm
-     - 422
-     - 1013
-     - 451
-     - 182
+     - 265
+     - 565
+     - 271
+     - 131
    * - Gamma_opt
-     - 0.903 at 49.4 deg
-     - 0.919 at 49.5 deg
-     - 0.909 at 49.8 deg
-     - 0.886 at 49.3 deg
+     - 0.901 at 48.4 deg
+     - 0.914 at 48.4 deg
+     - 0.905 at 48.8 deg
+     - 0.887 at 48.4 deg
    * - Reach of Gamma_opt in the ring
+     - 0.47
+     - 0.55
      - 0.50
-     - 0.60
-     - 0.54
      - 0.40
    * - NF at 50 ohm, fit carried through the board, dB
-     - 5.74
-     - 8.47
-     - 5.89
-     - 3.63
+     - 4.25
+     - 6.35
+     - 4.29
+     - 2.77
    * - NF at 50 ohm, noise testbench, dB
-     - 5.74
-     - 8.47
-     - 5.89
-     - 3.63
+     - 4.25
+     - 6.35
+     - 4.29
+     - 2.77
    * - Gain, model chain against the ac testbench, dB
-     - 20.06, 0.00
-     - 16.49, 0.00
-     - 18.44, 0.00
-     - 21.81, 0.00
+     - 19.40, 0.00
+     - 17.42, 0.00
+     - 18.85, 0.00
+     - 20.78, 0.00
    * - LNA available gain into the mixer, dB
-     - 3.72
-     - 0.88
-     - 2.57
-     - 6.43
+     - 4.87
+     - 2.12
+     - 3.58
+     - 7.39
+   * - Gate-resistance term at 50 ohm, dB
+     - 0.078
+     - 0.057
+     - 0.065
+     - 0.092
    * - Receiver NF with the mixer and the gate resistance, dB
-     - 6.15
-     - 8.85
-     - 6.34
-     - 4.14
+     - 5.04
+     - 7.05
+     - 5.10
+     - 3.59
 
-Rn is 5 to 12 times its full-bias value, so the NF grows fast with any
-distance of the source from Gamma_opt. At ss_hot Fmin is itself 6.79 dB,
-within 0.21 dB of the 7.0 dB of row wu_nf. The available gain into the mixer
-falls to 0.9 to 6.4 dB, and the mixer then adds 0.4 to 0.5 dB to the
-receiver NF.
+Rn is 3.5 to 7 times its full-bias value, so the NF grows fast with any
+distance of the source from Gamma_opt. At ss_hot the board's image of 50 ohm
+gives 1.46 dB above Fmin. The available gain into the mixer falls to 2.1 to
+7.4 dB, and the mixer then adds 0.65 to 0.75 dB to the receiver NF.
 
 .. figure:: plots/datasheet_nf_smith_wake.png
 
    NF contours against source impedance at the RFIN pin in wake-up, from the
    model fit of the extracted core (model.json of the model_noise bench of
-   ``signoff run signoff/cicada.toml`` at tt).
+   ``signoff run -j 5 signoff/cicada.toml`` at tt).
 
 The gain expands before it compresses in wake-up, because the tone raises
 M1's mean current at this bias. The single-tone and two-tone runs below are
@@ -768,25 +790,25 @@ wake_spoil_current, transient, extracted core).
      - WU rises
      - WU falls
    * - M1 current before and after
-     - 3.41 to 0.436 mA
-     - 0.436 to 3.41 mA
+     - 3.33 to 0.428 mA
+     - 0.428 to 3.33 mA
    * - M1 current settled within 2 %
-     - 168 ns
-     - 158 ns
+     - 165 ns
+     - 156 ns
    * - M1 current crosses 1.1 times its wake-up value
-     - 114 ns
-     - 4.6 ns
+     - 112 ns
+     - 4.3 ns
    * - Spoiler switch crosses half the supply
      - 230 ns
      - 0.40 ns
    * - M1 current when the spoiler switch changes
-     - 0.438 mA
-     - 0.422 mA
+     - 0.429 mA
+     - 0.424 mA
 
-On entry the spoiler is raised 116 ns after M1 has come within 10 % of its
+On entry the spoiler is raised 118 ns after M1 has come within 10 % of its
 wake-up current, and M1 then carries 1.003 times that current. On exit the
 spoiler is back in before M1 has risen by 10 %. The table below gives the
-same figures at every corner from the settle bench of ``signoff run
+same figures at every corner from the settle bench of ``signoff run -j 5
 signoff/cicada.toml`` (transient, extracted core).
 
 .. list-table::
@@ -799,20 +821,20 @@ signoff/cicada.toml`` (transient, extracted core).
      - ss_cold
      - ff_cold
    * - M1 current in wake-up, mA
-     - 0.436
-     - 0.379
-     - 0.354
-     - 0.517
+     - 0.428
+     - 0.371
+     - 0.347
+     - 0.509
    * - Settled after WU rises, ns
-     - 168
-     - 212
-     - 202
-     - 130
+     - 165
+     - 209
+     - 199
+     - 128
    * - Settled after WU falls, ns
-     - 158
-     - 200
-     - 188
-     - 122
+     - 156
+     - 198
+     - 185
+     - 120
    * - Spoiler raised after WU rises, ns
      - 230
      - 278
@@ -824,15 +846,15 @@ signoff/cicada.toml`` (transient, extracted core).
      - 0.53
      - 0.32
    * - M1 current past 1.1 times its wake-up value after WU falls, ns
-     - 4.6
-     - 5.5
-     - 5.0
-     - 3.8
+     - 4.3
+     - 5.2
+     - 4.7
+     - 3.5
    * - M1 current at the spoiler edges over its wake-up value
-     - 1.00335
-     - 1.00445
-     - 1.00208
-     - 1.00258
+     - 1.00307
+     - 1.00404
+     - 1.00187
+     - 1.00241
 
 The settling time meets the 1 us of row wu_settle at every corner, and the
 current at the spoiler edges meets the 1.10 of row wu_sequence. Row wu_mu
