@@ -961,8 +961,8 @@ routes to the pad and to the mixer are not part of the drawn core.
 =========================
 
 Each case below is one bench of ``signoff run -j 5
-datasheet/cicada_datasheet.toml`` at tt, on the extracted core, with WU low
-unless named.
+datasheet/cicada_datasheet.toml`` at tt, on the extracted core (transistor
+simulation), with WU low unless named.
 
 7.1 IBIAS open
 --------------
@@ -979,20 +979,20 @@ With no reference current the mirror carries none, the gate of M1 sits at
      - 100 uA into IBIAS
      - IBIAS open
    * - Supply current from VDD
-     - 3.41 mA
-     - 6.4 nA
+     - 3.33 mA
+     - 6.1 nA
    * - IBIAS pin voltage
      - 0.79 V
      - 0 V
    * - Gain, high gain
-     - 18.52 dB
-     - -29.97 dB
+     - 18.07 dB
+     - -25.84 dB
    * - Gain, low gain
-     - 6.76 dB
-     - -29.42 dB
+     - 6.38 dB
+     - -25.53 dB
    * - S11 at 2.44 GHz, high gain
-     - -32.2 dB
-     - -2.7 dB
+     - -24.5 dB
+     - -2.3 dB
 
 The input is then mismatched and the signal reaches the mixer only through
 the off devices' capacitance. The return to operation after the current is
@@ -1014,13 +1014,13 @@ through-current.
      - HG 0.9 V
      - HG 1.8 V
    * - Gain
-     - 6.76 dB
-     - 18.51 dB
-     - 18.52 dB
+     - 6.38 dB
+     - 18.06 dB
+     - 18.07 dB
    * - Supply current from VDD
-     - 3.42 mA
-     - 3.67 mA
-     - 3.41 mA
+     - 3.33 mA
+     - 3.59 mA
+     - 3.33 mA
    * - Mode driver through-current
      - 4.9 nA
      - 0.27 mA
@@ -1058,24 +1058,25 @@ value from 90 to 100 ns. The gain is taken in windows of four cycles
      - High gain
      - Low gain
    * - Swing at the mixer gate at 0 dBm, peak
-     - 1.85 V
-     - 0.62 V
+     - 1.70 V
+     - 0.56 V
    * - Gain at 0 dBm
-     - 15.23 dB
-     - 5.70 dB
+     - 14.54 dB
+     - 4.82 dB
    * - Supply power at 0 dBm
-     - 21.4 mW
-     - 32.6 mW
+     - 19.0 mW
+     - 29.8 mW
    * - Gain at -40 dBm after recovery
-     - 18.52 dB
-     - 6.75 dB
+     - 18.06 dB
+     - 6.37 dB
    * - Recovery to within 0.1 dB
-     - 31.6 ns
+     - 26.7 ns
      - 26.7 ns
 
-The supply current rises with the tone because M1 rectifies it. In high gain
-the fundamental alone swings the mixer gate from about -1.25 to 2.45 V
-around its 0.6 V bias, beyond the 1.8 V rating of its nfet_01v8. The mixer
+Both modes recover within the same four-cycle window. The supply current
+rises with the tone because M1 rectifies it. In high gain the fundamental
+alone swings the mixer gate from about -1.10 to 2.30 V around its 0.6 V
+bias, beyond the 1.8 V rating of its nfet_01v8. The mixer
 must tolerate that swing or the chip must select low gain before such a
 signal arrives.
 
@@ -1096,33 +1097,33 @@ The 1.80 V column is the tt column of section 4.
      - 1.80 V
      - 1.98 V
    * - Gain, high gain
-     - 18.48 dB
-     - 18.52 dB
-     - 18.63 dB
+     - 18.06 dB
+     - 18.07 dB
+     - 18.16 dB
    * - Gain, low gain
-     - 6.75 dB
-     - 6.76 dB
-     - 6.85 dB
+     - 6.38 dB
+     - 6.38 dB
+     - 6.45 dB
    * - Gain step
-     - 11.73 dB
-     - 11.76 dB
-     - 11.78 dB
+     - 11.67 dB
+     - 11.69 dB
+     - 11.71 dB
    * - S11, high gain
-     - -23.34 dB
-     - -21.77 dB
-     - -20.41 dB
+     - -20.09 dB
+     - -18.80 dB
+     - -17.73 dB
    * - S11, low gain
-     - -17.91 dB
-     - -16.92 dB
-     - -15.99 dB
+     - -15.27 dB
+     - -14.42 dB
+     - -13.66 dB
    * - NF, high gain
-     - 2.09 dB
-     - 2.00 dB
-     - 1.92 dB
+     - 1.95 dB
+     - 1.88 dB
+     - 1.82 dB
    * - Supply power, high gain
-     - 5.18 mW
-     - 6.32 mW
-     - 7.57 mW
+     - 5.05 mW
+     - 6.18 mW
+     - 7.41 mW
 
 7.5 WU at mid-rail
 ------------------
@@ -1141,17 +1142,17 @@ through-current of its WU inverters.
      - WU 0.9 V
      - WU 1.8 V
    * - Gain
-     - 18.52 dB
-     - 20.06 dB
-     - 20.06 dB
+     - 18.07 dB
+     - 19.40 dB
+     - 19.40 dB
    * - Supply current from VDD
-     - 3.41 mA
-     - 0.48 mA
-     - 0.44 mA
+     - 3.33 mA
+     - 0.47 mA
+     - 0.43 mA
    * - M1 current
-     - 3.41 mA
-     - 0.44 mA
-     - 0.44 mA
+     - 3.33 mA
+     - 0.43 mA
+     - 0.43 mA
    * - Mode driver through-current
      - 5.3 nA
      - 42 uA
@@ -1170,9 +1171,10 @@ buffer.
 8. Runs
 =======
 
-Every run below was made on the final circuit, with the core extracted from
-its layout and the mode driver from its schematic. Mismatch is not repeated
-here, and its figures are in the README.
+Every run below was made on the final circuit (the stacked core and the
+damped trim), with the core extracted from its layout and the mode driver
+from its schematic. Mismatch is not repeated here, and its figures are in
+the README.
 
 .. list-table::
    :header-rows: 1
@@ -1180,19 +1182,21 @@ here, and its figures are in the README.
 
    * - Run
      - Figures
-   * - ``signoff run signoff/cicada.toml``, four corners. It ended with row
-       wu_nf missed at ss_hot, which is kept in signoff/pending.
+   * - ``signoff run -j 5 signoff/cicada.toml`` at commit 6a25a9f, four
+       corners. It ended SIGNOFF PASS with every row met, wu_nf and the
+       stretch rows included.
      - Cells marked (ac), (noise) and (sparam), the IBIAS pin voltages in
-       section 2, the wake-up gain, NF, S11 and mu of section 4.7, and the
-       settle table at four corners in section 4.8.
-   * - Benches model and model_noise of ``signoff run signoff/cicada.toml``,
-       model of the extracted core
+       section 2, the tank peaks of section 4.3, the wake-up gain, NF, S11
+       and mu of section 4.7, and the settle table at four corners in
+       section 4.8.
+   * - Benches model and model_noise of ``signoff run -j 5
+       signoff/cicada.toml``, model of the extracted core
      - Cells marked (model), sections 4.4 and 4.5, the wake-up noise
        parameters and receiver NF of section 4.7, and both NF contour
        plots.
    * - ``signoff run -j 5 datasheet/cicada_datasheet.toml``, the first step
-       of ``make datasheet``, four corners with WU low and high, supply
-       edges at tt
+       of ``make datasheet``, at commit 08e9aa9, four corners with WU low
+       and high, supply edges at tt. It ended SIGNOFF PASS in 61 s.
      - Cells marked (sweep) and (noise_sweep), section 4.3, the wake-up
        power and M1 current of section 4.7, the tt table of section 4.8,
        section 7, and the plots of gain, S11 and NF against frequency and of
@@ -1202,5 +1206,5 @@ here, and its figures are in the README.
      - Cells marked (transient) and (two-tone transient), the wake-up
        compression and IIP3 of section 4.7, and the compression curves
        (doc/linearity.rst).
-   * - ``signoff run signoff/cicada_core.toml``
-     - Area in section 6.
+   * - ``signoff run -j 5 signoff/cicada_core.toml``, ended SIGNOFF PASS
+     - Area, DRC, LVS and row core_gain_hg in section 6.
