@@ -280,9 +280,9 @@ current. The transient testbench (tran) gives the same figures within
 mu meets the stretch limit of 1.25 at every corner in both gain modes (rows
 mu_hg_stretch and mu_lg_stretch, least 1.418 and 1.434 at ss_cold), and
 every minimum of mu in these modes lies at 10 GHz. There the capacitance on
-RFOUT pushes the magnitude of S22 towards 1, and the trim is part of it. The 20 ohm in
-series with the trim (section 5) damps it at 10 GHz, where its reactance is
-small. The sweep of trim and damping that set both values is in
+RFOUT pushes the magnitude of S22 towards 1, and the trim is part of it. The
+20 ohm in series with the trim (section 5) damps it at 10 GHz, where its
+reactance is small. The sweep of trim and damping that set both values is in
 doc/design_review.rst section 7, and the part that held mu down before is
 traced in doc/failures.rst section 28.
 
