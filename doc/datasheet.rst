@@ -249,10 +249,10 @@ The table below gives the high-gain figures at 2.44 GHz.
      - 1.476
      - above 1
    * - Input P1dB, dBm (transient)
-     - -5.74
-     - -6.85
-     - -5.83
+     - -4.57
+     - -6.01
      - -5.29
+     - -3.64
      -
    * - Input IP3, dBm (model)
      - +1.30
@@ -261,10 +261,10 @@ The table below gives the high-gain figures at 2.44 GHz.
      - +2.28
      - at least -10 (stretch)
    * - Input IP3, dBm (two-tone transient)
-     - +1.08
-     - +0.42
-     - -0.08
-     - +1.82
+     - +1.15
+     - +0.27
+     - -0.20
+     - +2.26
      -
    * - Supply power, mW (sweep)
      - 6.18
@@ -338,10 +338,10 @@ The table below gives the low-gain figures at 2.44 GHz.
      - -1.40
      - at least -22
    * - Input P1dB, dBm (transient)
-     - -0.01
-     - -1.72
-     - -1.38
-     - -0.98
+     - -1.55
+     - -4.04
+     - -3.25
+     - -0.50
      -
    * - Input IP3, dBm (model)
      - -0.55
@@ -358,9 +358,11 @@ The table below gives the low-gain figures at 2.44 GHz.
 
 The model's low-gain P1dB comes from a cubic fitted through the 1 dB point of
 the model bench's one-tone levels (doc/linearity.rst, section 3). It lies
-0.04 to 0.63 dB below the transient one, within the 1.5 dB that ``make
-linearity`` holds it to, and its high-gain IIP3 lies within 0.23 dB of the
-two-tone transient.
+0.12 to 0.90 dB below the transient one, within the 1.5 dB that ``make
+linearity`` holds it to, and its high-gain IIP3 lies 0.02 to 0.41 dB above
+the two-tone transient, within 0.5 dB. These differences were printed by
+``python3 -m linearity.record compare`` on the values of the linearity run
+(section 8).
 
 The low-gain NF is that of the macro with the mixer's devices as its load,
 taken with the same noiseless source and 4kT0Rs as the high-gain figure. The
@@ -740,27 +742,27 @@ that of the lowest level, after the expansion.
      - ss_cold
      - ff_cold
    * - Greatest gain expansion, dB
-     - 2.55
-     - 4.29
-     - 4.06
-     - 1.62
+     - 2.34
+     - 3.30
+     - 3.37
+     - 1.58
    * - Level of the greatest expansion, dBm
-     - -16
+     - -14
+     - -12
      - -14
      - -14
-     - -16
    * - Input P1dB, dBm
-     - -4.57
-     - +0.95
-     - -1.17
-     - -8.02
+     - -3.01
+     - -1.12
+     - -2.49
+     - -4.89
    * - Input IP3, dBm (-45 to -35 dBm a tone)
-     - -15.47
-     - -18.35
-     - -17.16
-     - -13.64
+     - -13.98
+     - -16.44
+     - -15.06
+     - -11.44
 
-The IM3 slope between the two-tone levels is 1.70 to 2.93, below 3 at every
+The IM3 slope between the two-tone levels is 1.61 to 2.98, below 3 at every
 corner, so the wake-up IIP3 is a figure at these levels rather than a
 third-order intercept (doc/linearity.rst).
 
@@ -1202,7 +1204,11 @@ the README.
        section 7, and the plots of gain, S11 and NF against frequency and of
        the mode change, drawn by ``python3 doc/plot_datasheet.py``.
    * - ``make linearity`` (``signoff run -j 1
-       linearity/cicada_linearity.toml``), four corners
+       linearity/cicada_linearity.toml``), four corners, 19.8 minutes on
+       one core. It ended SIGNOFF FAIL only on the pending entry of row
+       im3_slope_high, which the run met at every corner (3.20 to 3.498), so
+       make stopped before its compare step. ``python3 -m linearity.record
+       compare`` was then run on the same values.csv and exited zero.
      - Cells marked (transient) and (two-tone transient), the wake-up
        compression and IIP3 of section 4.7, and the compression curves
        (doc/linearity.rst).
