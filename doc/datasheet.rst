@@ -421,8 +421,8 @@ grid). Row tank_centre holds the tt peak, 2.458 GHz, within 2.40 to
 4.4 Noise parameters
 --------------------
 
-The noise parameters below are fitted by the model_noise bench to ``.noise`` runs
-of the extracted core at 2.44 GHz, at 13 source impedances (a ring of 12
+The noise parameters below are fitted by the model_noise bench to ``.noise``
+runs of the extracted core at 2.44 GHz, at 13 source impedances (a ring of 12
 about the board's image of 50 ohm, and that image). They are referred to the
 RFIN pin with the 150 fF pad included, where the board presents its image of
 the 50 ohm source, 33.5 + j106.2 ohm (model/board.py, from the parts in
@@ -518,9 +518,9 @@ The mixer that follows is given by its input noise, 2.68 nV/sqrt(Hz) and
 admittance of its gate. Its noise factor is taken at the output impedance of
 the LNA and board, and the LNA's gain is the available gain into it. The
 figures below come from the model_noise bench of ``signoff run -j 5
-signoff/cicada.toml`` on the extracted core, high gain. The direct figure is
-a ``.noise`` run of the same receiver with the mixer's noise as sources at its input
-(benches/model/rx_noise.sp), without the gate resistance.
+signoff/cicada.toml`` on the extracted core, high gain. The direct figure is a
+``.noise`` run of the same receiver with the mixer's noise as sources at its
+input (benches/model/rx_noise.sp), without the gate resistance.
 
 .. list-table::
    :header-rows: 1
@@ -637,8 +637,8 @@ through the capacitance on the cascode node (casc). The stacked row of
 section 6 cut the wiring on casc from 236.2 to 48.0 fF. That took the NF at
 ss_hot from 8.47 to 6.19 dB, and the damped trim of section 5 then added
 0.16 dB, while the wake-up power at tt went from 0.965 to 0.950 mW
-(doc/design_review.rst sections 5 and 7). The attempts that came before it are recorded in
-doc/failures.rst section 24.
+(doc/design_review.rst sections 5 and 7). The attempts that came before it
+are recorded in doc/failures.rst section 24.
 
 mu in wake-up and in the states that the mode change passes through is 1.132
 or more (row wu_mu, least at ff_cold), with its minima at 3.7 to 7.3 GHz.
@@ -647,13 +647,13 @@ With HG low in wake-up the ac testbench of the same run gives 6.43 to
 9.03 dB of gain, a gain step of 10.99 to 11.75 dB and S11 of -10.52 dB or
 below (ss_hot).
 
-The noise parameters below are fitted by the model_noise bench in wake-up, from a
-ring of 12 source impedances about the board's image of 50 ohm at a
+The noise parameters below are fitted by the model_noise bench in wake-up,
+from a ring of 12 source impedances about the board's image of 50 ohm at a
 reflection radius of 0.8, wider than the 0.6 of the full-bias fit because
-Gamma_opt lies further out. Reach is the distance of Gamma_opt from the
-ring's centre as a share of that radius. Every figure comes from the
-model_noise bench of ``signoff run -j 5 signoff/cicada.toml`` (model of the
-extracted core).
+Gamma_opt lies further out. Reach is the distance of Gamma_opt from the ring's
+centre as a share of that radius. Every figure comes from the model_noise
+bench of ``signoff run -j 5 signoff/cicada.toml`` (model of the extracted
+core).
 
 .. list-table::
    :header-rows: 1
@@ -933,17 +933,17 @@ the rest. With the damping in place the trim sets the tank peak at
 6. Layout
 =========
 
-The core is drawn in Magic (layout/cicada_core.tcl) and holds M1, the
-cascode, the bias mirror with the wake-up mirror and its switch, the DC
-block, the bypass capacitors and the decoupling bank. M1 and the cascode are drawn as one
+The core is drawn in Magic (layout/cicada_core.tcl) and holds M1, the cascode,
+the bias mirror with the wake-up mirror and its switch, the DC block, the
+bypass capacitors and the decoupling bank. M1 and the cascode are drawn as one
 stacked row (layout/stacked_row.tcl). Every casc strip is a diffusion shared
-by one M1 gate and one cascode gate, and one metal1 bus over the row joins
-the casc strips. The cascode has M1's 140 fingers of 2 um, drawn as seven
-units of 20 (MM, MH1 to MH3 and MD1 to MD3) and interdigitated, in mirror
-order between the row's two halves. Its extraction holds 48.0 fF of wiring
-on casc, against 236.2 fF when the cascode was a row of its own
-(doc/design_review.rst section 5). M1's gates are contacted at one end only,
-because the cascode gates hold the other end (section 4.4).
+by one M1 gate and one cascode gate, and one metal1 bus over the row joins the
+casc strips. The cascode has M1's 140 fingers of 2 um, drawn as seven units of
+20 (MM, MH1 to MH3 and MD1 to MD3) and interdigitated, in mirror order between
+the row's two halves. Its extraction holds 48.0 fF of wiring on casc, against
+236.2 fF when the cascode was a row of its own (doc/design_review.rst
+section 5). M1's gates are contacted at one end only, because the cascode
+gates hold the other end (section 4.4).
 
 The core measures 176.95 um by 264.40 um (make layout), and its area is
 46,819 um2 by signoff's figure in ``signoff run -j 5
