@@ -26,22 +26,25 @@ The macro is shown below with its off-chip match.
            |                          |       |     (mirror MB, and MW through
            |                          |       |      switch MS when wake is high)
           VSS                        VSS      |
-                                              |   M1 drain --> cascode split
-                                              |     main 1/4   gate on VDD      --> RFOUT
-                                              |     high 3/4   gate cg_hi = HG  --> RFOUT
-                                              |     dump 3/4   gate cg_lo = !HG --> VDD
+                                              |   M1 drain --> cascode split, 140 fingers
+                                              |     main 20    gate on VDD      --> RFOUT
+                                              |     high 60    gate cg_hi = HG  --> RFOUT
+                                              |     dump 60    gate cg_lo = !HG --> VDD
                                               |   M1 source --[ source coil 1.3 nH ]-- VSS
                                               |
-                                              |   RFOUT --[ tank 7 nH | trim | fixed spoiler bar ]-- VDD
+                                              |   RFOUT --[ tank 7 nH | trim + 20 ohm | fixed spoiler bar ]-- VDD
                                               |   RFOUT --[ two switched spoiler bars ]--[ pfet, gate spoil ]-- VDD
                                               |   RFOUT --> mixer gate (next stage)
                                               |   HG --> mode_driver --> cg_hi, cg_lo
                                               |   WU --> mode_driver --> wake, spoil
 
-In high gain the main quarter and the high half of the cascode carry the
-signal current to the tank. In low gain the high half is off and the dump
-half steers three quarters of the current to VDD. M1 always sees the same
-cascode width, so the input match holds in both modes.
+The cascode has as many fingers as M1 (140 of 2 um), split 20:60:60 into
+the main, high and dump units. In high gain the main and high units carry
+the signal current to the tank. In low gain the high unit is off and the dump
+unit steers three quarters of the current to VDD. M1 always sees 80 cascode
+fingers, so the input match holds in both modes. A 20 ohm poly resistor in
+series with the tank trim damps RFOUT above the band and raises mu at
+10 GHz (section 4.1).
 
 WU selects the bias and the load, and HG keeps selecting the cascode split,
 as the table below shows. With WU high the switch MS puts the wake-up mirror
@@ -118,8 +121,8 @@ The pins of the macro are listed below.
      - Down-bonded.
 
 The IBIAS voltages are the ``ibias_v`` figures of the tran testbench in
-``signoff run signoff/cicada.toml`` on the extracted core (0.77 V at ff_cold
-and 0.80 V at ss_hot), with WU low.
+``signoff run -j 5 signoff/cicada.toml`` on the extracted core (0.77 V at
+ff_cold and 0.80 V at ss_hot), with WU low.
 
 3. Operating conditions
 =======================
@@ -189,17 +192,17 @@ The corners of the specification are listed below.
 The figures of this section are taken on the final circuit, with the core
 extracted from its layout (capacitance only) and the mode driver from its
 schematic. The drawn core holds the wake-up mirror and its switch, so the
-wake-up figures are extracted as well. The testbed holds the standard-cell
-buffers that drive HG and WU in the chip. signoff labels the figures "met on
-the schematic" because the mode driver is not drawn. The bench of
-each figure is named in its row:
+wake-up figures are extracted as well. The testbenches hold the
+standard-cell buffers that drive HG and WU in the chip. signoff labels the
+figures "met on the schematic" because the mode driver is not drawn. The
+bench of each figure is named in its row:
 
-- ac, noise, sparam, tran and settle: the testbenches of ``signoff run
+- ac, noise, sparam, tran and settle: the testbenches of ``signoff run -j 5
   signoff/cicada.toml``
 - sweep, noise_sweep and settle at tt: ``signoff run -j 5
   datasheet/cicada_datasheet.toml``, the first step of ``make datasheet``
 - model and model_noise: the model's linearity and noise benches of
-  ``signoff run signoff/cicada.toml``
+  ``signoff run -j 5 signoff/cicada.toml``, fitted to the extracted core
 - transient and two-tone transient: ``make linearity``.
 
 Gain is twice the mixer-gate voltage over the source EMF, through the board
@@ -222,59 +225,66 @@ The table below gives the high-gain figures at 2.44 GHz.
      - ff_cold
      - Limit
    * - Gain, dB (ac)
-     - 18.52
-     - 18.87
-     - 19.28
-     - 18.16
+     - 18.07
+     - 18.35
+     - 18.76
+     - 17.73
      - at least 15
    * - NF, dB (noise)
-     - 2.00
-     - 2.62
-     - 1.81
-     - 1.55
+     - 1.88
+     - 2.41
+     - 1.68
+     - 1.49
      - at most 4.5
    * - S11, dB (ac)
-     - -21.77
-     - -23.30
-     - -24.25
-     - -17.67
+     - -18.80
+     - -22.15
+     - -20.82
+     - -15.48
      - at most -8
    * - mu (sparam)
-     - 1.21
-     - 1.15
-     - 1.16
-     - 1.29
+     - 1.435
+     - 1.434
+     - 1.418
+     - 1.476
      - above 1
    * - Input P1dB, dBm (transient)
-     - -5.74
-     - -6.85
-     - -5.83
+     - -4.57
+     - -6.01
      - -5.29
+     - -3.64
      -
    * - Input IP3, dBm (model)
-     - +1.11
-     - +0.63
-     - +0.15
-     - +1.84
+     - +1.30
+     - +0.61
+     - +0.21
+     - +2.28
      - at least -10 (stretch)
    * - Input IP3, dBm (two-tone transient)
-     - +1.08
-     - +0.42
-     - -0.08
-     - +1.82
+     - +1.15
+     - +0.27
+     - -0.20
+     - +2.26
      -
    * - Supply power, mW (sweep)
-     - 6.32
-     - 5.17
-     - 4.81
-     - 7.95
+     - 6.18
+     - 5.05
+     - 4.70
+     - 7.77
      - at most 8 at tt
 
 The supply power is taken at the operating point and includes the reference
 current. The transient testbench (tran) gives the same figures within
-0.01 mW, 6.32 mW at tt. The NF at tt meets the stretch limit of 3.0 dB. mu
-meets the stretch limit of 1.25 at ff_cold only, and every minimum of mu lies
-at 10 GHz.
+0.01 mW, 6.18 mW at tt. The NF at tt meets the stretch limit of 3.0 dB.
+
+mu meets the stretch limit of 1.25 at every corner in both gain modes (rows
+mu_hg_stretch and mu_lg_stretch, least 1.418 and 1.434 at ss_cold), and
+every minimum of mu in these modes lies at 10 GHz. There the capacitance on
+RFOUT pushes the magnitude of S22 towards 1, and the trim is part of it. The
+20 ohm in series with the trim (section 5) damps it at 10 GHz, where its
+reactance is small. The sweep of trim and damping that set both values is in
+doc/design_review.rst section 7, and the part that held mu down before is
+traced in doc/failures.rst section 28.
 
 4.2 Low gain
 ------------
@@ -292,65 +302,67 @@ The table below gives the low-gain figures at 2.44 GHz.
      - ff_cold
      - Limit
    * - Gain, dB (ac)
+     - 6.38
      - 6.76
-     - 7.19
-     - 7.56
-     - 6.30
+     - 7.13
+     - 5.93
      -
    * - Gain step, dB (ac)
-     - 11.76
-     - 11.68
-     - 11.72
-     - 11.86
+     - 11.69
+     - 11.60
+     - 11.63
+     - 11.80
      - 10 to 14
    * - NF, dB (noise_sweep)
-     - 7.55
-     - 8.68
-     - 7.02
-     - 6.58
+     - 7.29
+     - 8.28
+     - 6.78
+     - 6.46
      -
    * - S11, dB (ac)
-     - -16.92
-     - -19.59
-     - -18.79
-     - -13.84
+     - -14.42
+     - -16.69
+     - -15.79
+     - -11.97
      - at most -8
    * - mu (sparam)
-     - 1.21
-     - 1.15
-     - 1.16
-     - 1.30
+     - 1.457
+     - 1.447
+     - 1.434
+     - 1.517
      - above 1
    * - Input P1dB, dBm (model)
-     - -0.26
-     - -1.88
-     - -1.42
-     - -1.61
+     - -1.90
+     - -4.25
+     - -3.37
+     - -1.40
      - at least -22
    * - Input P1dB, dBm (transient)
-     - -0.01
-     - -1.72
-     - -1.38
-     - -0.98
+     - -1.55
+     - -4.04
+     - -3.25
+     - -0.50
      -
    * - Input IP3, dBm (model)
-     - -1.29
-     - -1.18
-     - -2.03
-     - -1.29
+     - -0.55
+     - -0.79
+     - -1.47
+     - -0.29
      -
    * - Supply power, mW (sweep)
-     - 6.33
-     - 5.18
-     - 4.82
-     - 7.96
+     - 6.18
+     - 5.06
+     - 4.71
+     - 7.78
      -
 
 The model's low-gain P1dB comes from a cubic fitted through the 1 dB point of
 the model bench's one-tone levels (doc/linearity.rst, section 3). It lies
-0.04 to 0.63 dB below the transient one, within the 1.5 dB that ``make
-linearity`` holds it to, and its high-gain IIP3 lies within 0.23 dB of the
-two-tone transient.
+0.12 to 0.90 dB below the transient one, within the 1.5 dB that ``make
+linearity`` holds it to, and its high-gain IIP3 lies 0.02 to 0.41 dB above
+the two-tone transient, within 0.5 dB. These differences were printed by
+``python3 -m linearity.record compare`` on the values of the linearity run
+(section 8).
 
 The low-gain NF is that of the macro with the mixer's devices as its load,
 taken with the same noiseless source and 4kT0Rs as the high-gain figure. The
@@ -372,24 +384,26 @@ The table below gives the band edges at tt.
      - High gain
      - Low gain
    * - Gain peak
-     - 18.67 dB at 2.33 GHz
-     - 6.80 dB at 2.39 GHz
+     - 18.14 dB at 2.36 GHz
+     - 6.38 dB at 2.43 GHz
    * - Gain within 3 dB of its peak
-     - 1.74 to 2.84 GHz
-     - 1.79 to 2.87 GHz
+     - 1.75 to 2.90 GHz
+     - 1.81 to 2.94 GHz
    * - S11 below -10 dB
-     - 2.23 to 2.69 GHz
-     - 2.27 to 2.71 GHz
+     - 2.25 to 2.72 GHz
+     - 2.30 to 2.75 GHz
    * - Least NF from 2.0 to 2.9 GHz
-     - 1.92 dB
-     - 7.43 dB
+     - 1.84 dB
+     - 7.24 dB
 
 Over the four corners the high-gain gain stays within 3 dB of its peak from
-1.78 to 2.78 GHz and S11 stays below -10 dB from 2.26 to 2.67 GHz in high gain
-and from 2.31 to 2.67 GHz in low gain. The gain peaks below the band at 2.30
-to 2.35 GHz because the input network peaks lower than the tank, whose
-impedance peaks at 2.39 to 2.46 GHz (tank_peak_ghz of the ac testbench of
-``signoff run signoff/cicada.toml``).
+1.79 to 2.85 GHz and S11 stays below -10 dB from 2.28 to 2.69 GHz in high gain
+and from 2.35 to 2.72 GHz in low gain. The high-gain gain peaks below the band
+at 2.34 to 2.38 GHz because the input network peaks lower than the tank,
+whose impedance peaks at 2.421 to 2.458 GHz (tank_peak_ghz of the ac
+testbench of ``signoff run -j 5 signoff/cicada.toml``, read on a 1 MHz
+grid). Row tank_centre holds the tt peak, 2.458 GHz, within 2.40 to
+2.48 GHz.
 
 .. figure:: plots/datasheet_gain_s11.png
 
@@ -407,13 +421,13 @@ impedance peaks at 2.39 to 2.46 GHz (tank_peak_ghz of the ac testbench of
 4.4 Noise parameters
 --------------------
 
-The noise parameters below are fitted by the model_noise bench to ``.noise`` runs
-of the extracted core at 2.44 GHz, at 13 source impedances (a ring of 12
+The noise parameters below are fitted by the model_noise bench to ``.noise``
+runs of the extracted core at 2.44 GHz, at 13 source impedances (a ring of 12
 about the board's image of 50 ohm, and that image). They are referred to the
 RFIN pin with the 150 fF pad included, where the board presents its image of
 the 50 ohm source, 33.5 + j106.2 ohm (model/board.py, from the parts in
 benches/fixtures.spice). Gamma_opt is referred to 50 ohm. Every figure comes
-from the model_noise bench of ``signoff run signoff/cicada.toml``.
+from the model_noise bench of ``signoff run -j 5 signoff/cicada.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -425,47 +439,49 @@ from the model_noise bench of ``signoff run signoff/cicada.toml``.
      - ss_cold
      - ff_cold
    * - Fmin, dB
-     - 1.26
-     - 1.75
      - 1.14
-     - 0.92
+     - 1.54
+     - 1.02
+     - 0.86
    * - Rn, ohm
-     - 57.2
-     - 87.2
-     - 51.1
-     - 38.4
+     - 55.4
+     - 83.1
+     - 49.1
+     - 37.7
    * - Gamma_opt, magnitude
-     - 0.837
+     - 0.844
+     - 0.854
      - 0.846
-     - 0.839
-     - 0.827
+     - 0.830
    * - Gamma_opt, angle
-     - 50.0 deg
-     - 50.4 deg
-     - 50.6 deg
-     - 49.3 deg
+     - 48.9 deg
+     - 49.4 deg
+     - 49.5 deg
+     - 48.2 deg
    * - Residual of the fit, rms
      - 0.0004 dB
      - 0.0006 dB
      - 0.0004 dB
      - 0.0003 dB
    * - NF at 50 ohm, fit carried through the board, dB
-     - 2.001
-     - 2.619
-     - 1.814
-     - 1.549
+     - 1.879
+     - 2.407
+     - 1.683
+     - 1.487
    * - NF at 50 ohm, noise testbench, dB
-     - 2.001
-     - 2.619
-     - 1.813
-     - 1.549
+     - 1.879
+     - 2.407
+     - 1.683
+     - 1.487
 
 The kit's models have rgatemod = 0, so no simulation holds the gate
-resistance of M1. The model estimates it from the drawn fingers (140 fingers
-of 2 um by 0.15 um, each contacted at both ends, 48.2 ohm/sq poly and 152 ohm
-contacts from the kit's Magic rules) as 0.93 ohm at nominal sheet resistance,
-and adds it as a series noise voltage at the gate. Only the rows below carry
-it.
+resistance of M1. The model estimates it from the drawn fingers as 2.62 ohm
+at nominal sheet resistance, and adds it as a series noise voltage at the
+gate. In the stacked row each of the 140 fingers (2 um by 0.15 um) is
+contacted once, at its end on the input gate bar, because the cascode gates
+hold the other end. A gate fed from one end counts a third of its poly
+resistance (48.2 ohm/sq), in series with one 152 ohm contact, both from the
+kit's Magic rules. Only the rows below carry the gate resistance.
 
 .. list-table::
    :header-rows: 1
@@ -477,21 +493,21 @@ it.
      - ss_cold
      - ff_cold
    * - Gate-resistance term at 50 ohm, dB
-     - 0.046
-     - 0.048
-     - 0.041
-     - 0.043
+     - 0.133
+     - 0.141
+     - 0.118
+     - 0.123
    * - NF at 50 ohm with the gate resistance, dB
-     - 2.05
-     - 2.67
-     - 1.85
-     - 1.59
+     - 2.01
+     - 2.55
+     - 1.80
+     - 1.61
 
 .. figure:: plots/datasheet_nf_smith.png
 
    NF contours against source impedance at the RFIN pin, with Gamma_opt, the
    points of the fit and the board image of 50 ohm, from the model fit to the
-   extracted core (model.json of the model_noise bench of ``signoff run
+   extracted core (model.json of the model_noise bench of ``signoff run -j 5
    signoff/cicada.toml`` at tt).
 
 4.5 Receiver noise
@@ -501,10 +517,10 @@ The mixer that follows is given by its input noise, 2.68 nV/sqrt(Hz) and
 1 pA/sqrt(Hz), not correlated (10 dB NF from 50 ohm), with the input
 admittance of its gate. Its noise factor is taken at the output impedance of
 the LNA and board, and the LNA's gain is the available gain into it. The
-figures below come from the model_noise bench of ``signoff run
-signoff/cicada.toml`` on the extracted core, high gain. The direct figure is a ``.noise`` run of
-the same receiver with the mixer's noise as sources at its input
-(benches/model/rx_noise.sp), without the gate resistance.
+figures below come from the model_noise bench of ``signoff run -j 5
+signoff/cicada.toml`` on the extracted core, high gain. The direct figure is a
+``.noise`` run of the same receiver with the mixer's noise as sources at its
+input (benches/model/rx_noise.sp), without the gate resistance.
 
 .. list-table::
    :header-rows: 1
@@ -516,25 +532,25 @@ the same receiver with the mixer's noise as sources at its input
      - ss_cold
      - ff_cold
    * - LNA available gain, dB
-     - 9.17
-     - 8.82
-     - 9.30
-     - 9.57
+     - 8.96
+     - 8.60
+     - 9.05
+     - 9.33
    * - Receiver NF, Friis, dB
-     - 3.123
-     - 3.536
-     - 2.812
-     - 2.867
+     - 3.154
+     - 3.492
+     - 2.843
+     - 2.948
    * - Receiver NF, direct .noise, dB
-     - 3.124
-     - 3.536
-     - 2.812
-     - 2.867
-   * - Receiver NF with the gate resistance, dB (limit 4.5)
-     - 3.16
-     - 3.57
-     - 2.84
-     - 2.90
+     - 3.154
+     - 3.492
+     - 2.843
+     - 2.948
+   * - Receiver NF with the gate resistance, dB (row rx_nf, at most 4.5)
+     - 3.25
+     - 3.60
+     - 2.93
+     - 3.04
 
 4.6 Compression
 ---------------
@@ -557,8 +573,8 @@ by the fixed spoiler bar alone. The figures of this section are taken at
 switch. The board match is the one set for full bias.
 
 The table below takes the gain, NF, S11 and mu from the rows wu_gain, wu_nf,
-wu_s11 and wu_mu of ``signoff run signoff/cicada.toml`` (benches ac, noise
-and sparam), and the supply power and M1 current from the rows wake_power
+wu_s11 and wu_mu of ``signoff run -j 5 signoff/cicada.toml`` (benches ac,
+noise and sparam), and the supply power and M1 current from the rows wake_power
 and wake_m1 of ``signoff run -j 5 datasheet/cicada_datasheet.toml`` (bench
 sweep with ``wu_level = 1``). It is written by ``python3
 doc/plot_datasheet.py wake_table`` from the values.csv of the two runs.
@@ -575,62 +591,69 @@ doc/plot_datasheet.py wake_table`` from the values.csv of the two runs.
      - ss_cold
      - ff_cold
    * - Gain, dB
-     - 20.06
-     - 16.49
-     - 18.44
-     - 21.81
+     - 19.40
+     - 17.42
+     - 18.85
+     - 20.78
    * - NF, dB
-     - 5.74
-     - 8.47
-     - 5.89
-     - 3.63
+     - 4.25
+     - 6.35
+     - 4.29
+     - 2.77
    * - S11, dB
-     - -13.51
-     - -11.29
-     - -12.27
-     - -13.31
+     - -12.15
+     - -12.01
+     - -12.90
+     - -10.94
    * - mu
-     - 1.027
-     - 1.026
-     - 1.023
-     - 1.032
+     - 1.161
+     - 1.191
+     - 1.181
+     - 1.132
    * - Supply power, mW
-     - 0.97
-     - 0.78
-     - 0.74
-     - 1.22
+     - 0.95
+     - 0.76
+     - 0.72
+     - 1.21
    * - M1 current, mA
-     - 0.436
-     - 0.379
-     - 0.354
-     - 0.517
+     - 0.428
+     - 0.371
+     - 0.347
+     - 0.509
 
 .. end of the wake-up table
 
 The power and the M1 current are taken at the operating point, with the
-reference current included in the power. M1 carries 0.35 to 0.52 mA, and the
-power at tt is 0.965 mW against the 1.0 mW of row wu_power, which the settle
-testbench gives to within 0.001 mW. The gain meets the 15 dB of row wu_gain
-by 1.49 dB at ss_hot, and S11 stays at -11.29 dB or below.
+reference current included in the power. With 40 MW fingers in the wake-up
+mirror, M1 carries 0.35 to 0.51 mA, and the power at tt is 0.950 mW against
+the 1.0 mW of row wu_power, which the settle testbench gives to within
+0.001 mW. The gain meets the 15 dB of row wu_gain by 2.42 dB at ss_hot, and
+S11 stays at -10.94 dB or below (ff_cold).
 
-The NF misses the 7.0 dB of row wu_nf at ss_hot and the 4.5 dB stretch at
-tt. At this current the cascode runs in weak inversion and gives 58 % of the
-output noise at ss_hot. 7.0 dB there needs about 1.3 times the current, which
-would take the wake-up power at tt to about 1.2 mW. The row stays in
-signoff/pending with its four recorded attempts (doc/failures.rst
-section 24).
+The NF meets the 7.0 dB of row wu_nf by 0.65 dB at ss_hot, and the 4.5 dB of
+the stretch row wu_nf_typical at tt (4.25 dB). At this current the cascode
+runs in weak inversion, and much of its own noise current reaches RFOUT
+through the capacitance on the cascode node (casc). The stacked row of
+section 6 cut the wiring on casc from 236.2 to 48.0 fF. That took the NF at
+ss_hot from 8.47 to 6.19 dB, and the damped trim of section 5 then added
+0.16 dB, while the wake-up power at tt went from 0.965 to 0.950 mW
+(doc/design_review.rst sections 5 and 7). The attempts that came before it
+are recorded in doc/failures.rst section 24.
 
-With HG low in wake-up the ac testbench of the same run gives 5.40 to
-10.49 dB of gain, a gain step of 10.91 to 11.32 dB and S11 of -10.40 dB or
+mu in wake-up and in the states that the mode change passes through is 1.132
+or more (row wu_mu, least at ff_cold), with its minima at 3.7 to 7.3 GHz.
+
+With HG low in wake-up the ac testbench of the same run gives 6.43 to
+9.03 dB of gain, a gain step of 10.99 to 11.75 dB and S11 of -10.52 dB or
 below (ss_hot).
 
-The noise parameters below are fitted by the model_noise bench in wake-up, from a
-ring of 12 source impedances about the board's image of 50 ohm at a
+The noise parameters below are fitted by the model_noise bench in wake-up,
+from a ring of 12 source impedances about the board's image of 50 ohm at a
 reflection radius of 0.8, wider than the 0.6 of the full-bias fit because
-Gamma_opt lies further out. Reach is the distance of Gamma_opt from the
-ring's centre as a share of that radius. Every figure comes from the
-model_noise bench of ``signoff run signoff/cicada.toml`` (model of the
-extracted core).
+Gamma_opt lies further out. Reach is the distance of Gamma_opt from the ring's
+centre as a share of that radius. Every figure comes from the model_noise
+bench of ``signoff run -j 5 signoff/cicada.toml`` (model of the extracted
+core).
 
 .. list-table::
    :header-rows: 1
@@ -642,62 +665,66 @@ extracted core).
      - ss_cold
      - ff_cold
    * - Fmin, dB
-     - 4.49
-     - 6.79
-     - 4.56
-     - 2.72
+     - 3.12
+     - 4.88
+     - 3.15
+     - 1.91
    * - Rn, ohm
-     - 422
-     - 1013
-     - 451
-     - 182
+     - 265
+     - 565
+     - 271
+     - 131
    * - Gamma_opt
-     - 0.903 at 49.4 deg
-     - 0.919 at 49.5 deg
-     - 0.909 at 49.8 deg
-     - 0.886 at 49.3 deg
+     - 0.901 at 48.4 deg
+     - 0.914 at 48.4 deg
+     - 0.905 at 48.8 deg
+     - 0.887 at 48.4 deg
    * - Reach of Gamma_opt in the ring
+     - 0.47
+     - 0.55
      - 0.50
-     - 0.60
-     - 0.54
      - 0.40
    * - NF at 50 ohm, fit carried through the board, dB
-     - 5.74
-     - 8.47
-     - 5.89
-     - 3.63
+     - 4.25
+     - 6.35
+     - 4.29
+     - 2.77
    * - NF at 50 ohm, noise testbench, dB
-     - 5.74
-     - 8.47
-     - 5.89
-     - 3.63
+     - 4.25
+     - 6.35
+     - 4.29
+     - 2.77
    * - Gain, model chain against the ac testbench, dB
-     - 20.06, 0.00
-     - 16.49, 0.00
-     - 18.44, 0.00
-     - 21.81, 0.00
+     - 19.40, 0.00
+     - 17.42, 0.00
+     - 18.85, 0.00
+     - 20.78, 0.00
    * - LNA available gain into the mixer, dB
-     - 3.72
-     - 0.88
-     - 2.57
-     - 6.43
+     - 4.87
+     - 2.12
+     - 3.58
+     - 7.39
+   * - Gate-resistance term at 50 ohm, dB
+     - 0.078
+     - 0.057
+     - 0.065
+     - 0.092
    * - Receiver NF with the mixer and the gate resistance, dB
-     - 6.15
-     - 8.85
-     - 6.34
-     - 4.14
+     - 5.04
+     - 7.05
+     - 5.10
+     - 3.59
 
-Rn is 5 to 12 times its full-bias value, so the NF grows fast with any
-distance of the source from Gamma_opt. At ss_hot Fmin is itself 6.79 dB,
-within 0.21 dB of the 7.0 dB of row wu_nf. The available gain into the mixer
-falls to 0.9 to 6.4 dB, and the mixer then adds 0.4 to 0.5 dB to the
-receiver NF.
+Rn is 3.5 to 7 times its full-bias value, so the NF grows fast with any
+distance of the source from Gamma_opt. At ss_hot the board's image of 50 ohm
+gives 1.46 dB above Fmin. The available gain into the mixer falls to 2.1 to
+7.4 dB, and the mixer then adds 0.65 to 0.75 dB to the receiver NF.
 
 .. figure:: plots/datasheet_nf_smith_wake.png
 
    NF contours against source impedance at the RFIN pin in wake-up, from the
    model fit of the extracted core (model.json of the model_noise bench of
-   ``signoff run signoff/cicada.toml`` at tt).
+   ``signoff run -j 5 signoff/cicada.toml`` at tt).
 
 The gain expands before it compresses in wake-up, because the tone raises
 M1's mean current at this bias. The single-tone and two-tone runs below are
@@ -715,27 +742,27 @@ that of the lowest level, after the expansion.
      - ss_cold
      - ff_cold
    * - Greatest gain expansion, dB
-     - 2.55
-     - 4.29
-     - 4.06
-     - 1.62
+     - 2.34
+     - 3.30
+     - 3.37
+     - 1.58
    * - Level of the greatest expansion, dBm
-     - -16
+     - -14
+     - -12
      - -14
      - -14
-     - -16
    * - Input P1dB, dBm
-     - -4.57
-     - +0.95
-     - -1.17
-     - -8.02
+     - -3.01
+     - -1.12
+     - -2.49
+     - -4.89
    * - Input IP3, dBm (-45 to -35 dBm a tone)
-     - -15.47
-     - -18.35
-     - -17.16
-     - -13.64
+     - -13.98
+     - -16.44
+     - -15.06
+     - -11.44
 
-The IM3 slope between the two-tone levels is 1.70 to 2.93, below 3 at every
+The IM3 slope between the two-tone levels is 1.61 to 2.98, below 3 at every
 corner, so the wake-up IIP3 is a figure at these levels rather than a
 third-order intercept (doc/linearity.rst).
 
@@ -765,25 +792,25 @@ wake_spoil_current, transient, extracted core).
      - WU rises
      - WU falls
    * - M1 current before and after
-     - 3.41 to 0.436 mA
-     - 0.436 to 3.41 mA
+     - 3.33 to 0.428 mA
+     - 0.428 to 3.33 mA
    * - M1 current settled within 2 %
-     - 168 ns
-     - 158 ns
+     - 165 ns
+     - 156 ns
    * - M1 current crosses 1.1 times its wake-up value
-     - 114 ns
-     - 4.6 ns
+     - 112 ns
+     - 4.3 ns
    * - Spoiler switch crosses half the supply
      - 230 ns
      - 0.40 ns
    * - M1 current when the spoiler switch changes
-     - 0.438 mA
-     - 0.422 mA
+     - 0.429 mA
+     - 0.424 mA
 
-On entry the spoiler is raised 116 ns after M1 has come within 10 % of its
+On entry the spoiler is raised 118 ns after M1 has come within 10 % of its
 wake-up current, and M1 then carries 1.003 times that current. On exit the
 spoiler is back in before M1 has risen by 10 %. The table below gives the
-same figures at every corner from the settle bench of ``signoff run
+same figures at every corner from the settle bench of ``signoff run -j 5
 signoff/cicada.toml`` (transient, extracted core).
 
 .. list-table::
@@ -796,20 +823,20 @@ signoff/cicada.toml`` (transient, extracted core).
      - ss_cold
      - ff_cold
    * - M1 current in wake-up, mA
-     - 0.436
-     - 0.379
-     - 0.354
-     - 0.517
+     - 0.428
+     - 0.371
+     - 0.347
+     - 0.509
    * - Settled after WU rises, ns
-     - 168
-     - 212
-     - 202
-     - 130
+     - 165
+     - 209
+     - 199
+     - 128
    * - Settled after WU falls, ns
-     - 158
-     - 200
-     - 188
-     - 122
+     - 156
+     - 198
+     - 185
+     - 120
    * - Spoiler raised after WU rises, ns
      - 230
      - 278
@@ -821,15 +848,15 @@ signoff/cicada.toml`` (transient, extracted core).
      - 0.53
      - 0.32
    * - M1 current past 1.1 times its wake-up value after WU falls, ns
-     - 4.6
-     - 5.5
-     - 5.0
-     - 3.8
+     - 4.3
+     - 5.2
+     - 4.7
+     - 3.5
    * - M1 current at the spoiler edges over its wake-up value
-     - 1.00335
-     - 1.00445
-     - 1.00208
-     - 1.00258
+     - 1.00307
+     - 1.00404
+     - 1.00187
+     - 1.00241
 
 The settling time meets the 1 us of row wu_settle at every corner, and the
 current at the spoiler edges meets the 1.10 of row wu_sequence. Row wu_mu
@@ -877,7 +904,11 @@ the macro.
      - 8
      - cicada_lna, not drawn
    * - Tank trim, MIM
-     - 11.75 um x 11.75 um
+     - 11.25 um x 11.25 um
+     -
+     - cicada_lna
+   * - Trim damping, res_generic_po, W 40 um, L 14.4 um, on the trim's VDD side
+     - 20 ohm
      -
      - cicada_lna
    * - Q-spoiler, fixed res_high_po bar
@@ -893,28 +924,47 @@ The coils are lumped models with a series resistance fixed at 2.44 GHz,
 because Magic extracts no inductance. The full-bias spoiler comes to about
 177 ohm at ss_hot, where the pfet's 65 ohm on-resistance is counted.
 
+The 20 ohm of the trim damping include 2.6 ohm in its two rows of contacts,
+which the kit's res_generic_po model leaves out. The body is sized for the
+remaining 17.4 ohm, so the simulations hold 17.4 ohm and the contacts add
+the rest. With the damping in place the trim sets the tank peak at
+2.458 GHz at tt (row tank_centre).
+
 6. Layout
 =========
 
-The core is drawn in Magic and holds the wake-up mirror and its switch. M1
-and the cascode share one stacked row, in which every casc strip is a
-diffusion between one input finger and one cascode finger. The core
-measures 176.95 um by 264.40 um (make layout), and its area is 46,819 um2 by
-LVS in ``signoff run signoff/cicada_core.toml``, which also passes DRC and
-extraction. The coils, the tank trim, the spoiler bars and their switch, the
-mode driver and the routes to the pad and to the mixer are not part of the
-drawn core.
+The core is drawn in Magic (layout/cicada_core.tcl) and holds M1, the cascode,
+the bias mirror with the wake-up mirror and its switch, the DC block, the
+bypass capacitors and the decoupling bank. M1 and the cascode are drawn as one
+stacked row (layout/stacked_row.tcl). Every casc strip is a diffusion shared
+by one M1 gate and one cascode gate, and one metal1 bus over the row joins the
+casc strips. The cascode has M1's 140 fingers of 2 um, drawn as seven units of
+20 (MM, MH1 to MH3 and MD1 to MD3) and interdigitated, in mirror order between
+the row's two halves. Its extraction holds 48.0 fF of wiring on casc, against
+236.2 fF when the cascode was a row of its own (doc/design_review.rst
+section 5). M1's gates are contacted at one end only, because the cascode
+gates hold the other end (section 4.4).
+
+The core measures 176.95 um by 264.40 um (make layout), and its area is
+46,819 um2 by signoff's figure in ``signoff run -j 5
+signoff/cicada_core.toml``. That run ends SIGNOFF PASS, with DRC, LVS and
+extraction passed and a high-gain gain of 17.73 dB or more at the four
+corners (row core_gain_hg, extracted core with the rest of the macro as
+fixtures). The coils, the tank trim and its damping resistor, the spoiler
+bars and their switch, the isolation resistor, the mode driver and the
+routes to the pad and to the mixer are not part of the drawn core.
 
 .. figure:: plots/cicada_core.png
 
-   The drawn core, from build/layout/cicada_core.gds by ``make plots``.
+   The drawn core with the stacked row, from build/layout/cicada_core.gds
+   by ``make plots``.
 
 7. Behaviour at the edges
 =========================
 
 Each case below is one bench of ``signoff run -j 5
-datasheet/cicada_datasheet.toml`` at tt, on the extracted core, with WU low
-unless named.
+datasheet/cicada_datasheet.toml`` at tt, on the extracted core (transistor
+simulation), with WU low unless named.
 
 7.1 IBIAS open
 --------------
@@ -931,20 +981,20 @@ With no reference current the mirror carries none, the gate of M1 sits at
      - 100 uA into IBIAS
      - IBIAS open
    * - Supply current from VDD
-     - 3.41 mA
-     - 6.4 nA
+     - 3.33 mA
+     - 6.1 nA
    * - IBIAS pin voltage
      - 0.79 V
      - 0 V
    * - Gain, high gain
-     - 18.52 dB
-     - -29.97 dB
+     - 18.07 dB
+     - -25.84 dB
    * - Gain, low gain
-     - 6.76 dB
-     - -29.42 dB
+     - 6.38 dB
+     - -25.53 dB
    * - S11 at 2.44 GHz, high gain
-     - -32.2 dB
-     - -2.7 dB
+     - -24.5 dB
+     - -2.3 dB
 
 The input is then mismatched and the signal reaches the mixer only through
 the off devices' capacitance. The return to operation after the current is
@@ -966,13 +1016,13 @@ through-current.
      - HG 0.9 V
      - HG 1.8 V
    * - Gain
-     - 6.76 dB
-     - 18.51 dB
-     - 18.52 dB
+     - 6.38 dB
+     - 18.06 dB
+     - 18.07 dB
    * - Supply current from VDD
-     - 3.42 mA
-     - 3.67 mA
-     - 3.41 mA
+     - 3.33 mA
+     - 3.59 mA
+     - 3.33 mA
    * - Mode driver through-current
      - 4.9 nA
      - 0.27 mA
@@ -1010,24 +1060,25 @@ value from 90 to 100 ns. The gain is taken in windows of four cycles
      - High gain
      - Low gain
    * - Swing at the mixer gate at 0 dBm, peak
-     - 1.85 V
-     - 0.62 V
+     - 1.70 V
+     - 0.56 V
    * - Gain at 0 dBm
-     - 15.23 dB
-     - 5.70 dB
+     - 14.54 dB
+     - 4.82 dB
    * - Supply power at 0 dBm
-     - 21.4 mW
-     - 32.6 mW
+     - 19.0 mW
+     - 29.8 mW
    * - Gain at -40 dBm after recovery
-     - 18.52 dB
-     - 6.75 dB
+     - 18.06 dB
+     - 6.37 dB
    * - Recovery to within 0.1 dB
-     - 31.6 ns
+     - 26.7 ns
      - 26.7 ns
 
-The supply current rises with the tone because M1 rectifies it. In high gain
-the fundamental alone swings the mixer gate from about -1.25 to 2.45 V
-around its 0.6 V bias, beyond the 1.8 V rating of its nfet_01v8. The mixer
+Both modes recover within the same four-cycle window. The supply current
+rises with the tone because M1 rectifies it. In high gain the fundamental
+alone swings the mixer gate from about -1.10 to 2.30 V around its 0.6 V
+bias, beyond the 1.8 V rating of its nfet_01v8. The mixer
 must tolerate that swing or the chip must select low gain before such a
 signal arrives.
 
@@ -1048,33 +1099,33 @@ The 1.80 V column is the tt column of section 4.
      - 1.80 V
      - 1.98 V
    * - Gain, high gain
-     - 18.48 dB
-     - 18.52 dB
-     - 18.63 dB
+     - 18.06 dB
+     - 18.07 dB
+     - 18.16 dB
    * - Gain, low gain
-     - 6.75 dB
-     - 6.76 dB
-     - 6.85 dB
+     - 6.38 dB
+     - 6.38 dB
+     - 6.45 dB
    * - Gain step
-     - 11.73 dB
-     - 11.76 dB
-     - 11.78 dB
+     - 11.67 dB
+     - 11.69 dB
+     - 11.71 dB
    * - S11, high gain
-     - -23.34 dB
-     - -21.77 dB
-     - -20.41 dB
+     - -20.09 dB
+     - -18.80 dB
+     - -17.73 dB
    * - S11, low gain
-     - -17.91 dB
-     - -16.92 dB
-     - -15.99 dB
+     - -15.27 dB
+     - -14.42 dB
+     - -13.66 dB
    * - NF, high gain
-     - 2.09 dB
-     - 2.00 dB
-     - 1.92 dB
+     - 1.95 dB
+     - 1.88 dB
+     - 1.82 dB
    * - Supply power, high gain
-     - 5.18 mW
-     - 6.32 mW
-     - 7.57 mW
+     - 5.05 mW
+     - 6.18 mW
+     - 7.41 mW
 
 7.5 WU at mid-rail
 ------------------
@@ -1093,17 +1144,17 @@ through-current of its WU inverters.
      - WU 0.9 V
      - WU 1.8 V
    * - Gain
-     - 18.52 dB
-     - 20.06 dB
-     - 20.06 dB
+     - 18.07 dB
+     - 19.40 dB
+     - 19.40 dB
    * - Supply current from VDD
-     - 3.41 mA
-     - 0.48 mA
-     - 0.44 mA
+     - 3.33 mA
+     - 0.47 mA
+     - 0.43 mA
    * - M1 current
-     - 3.41 mA
-     - 0.44 mA
-     - 0.44 mA
+     - 3.33 mA
+     - 0.43 mA
+     - 0.43 mA
    * - Mode driver through-current
      - 5.3 nA
      - 42 uA
@@ -1122,9 +1173,10 @@ buffer.
 8. Runs
 =======
 
-Every run below was made on the final circuit, with the core extracted from
-its layout and the mode driver from its schematic. Mismatch is not repeated
-here, and its figures are in the README.
+Every run below was made on the final circuit (the stacked core and the
+damped trim), with the core extracted from its layout and the mode driver
+from its schematic. Mismatch is not repeated here, and its figures are in
+the README.
 
 .. list-table::
    :header-rows: 1
@@ -1132,27 +1184,33 @@ here, and its figures are in the README.
 
    * - Run
      - Figures
-   * - ``signoff run signoff/cicada.toml``, four corners. It ended with row
-       wu_nf missed at ss_hot, which is kept in signoff/pending.
+   * - ``signoff run -j 5 signoff/cicada.toml`` at commit 6a25a9f, four
+       corners. It ended SIGNOFF PASS with every row met, wu_nf and the
+       stretch rows included.
      - Cells marked (ac), (noise) and (sparam), the IBIAS pin voltages in
-       section 2, the wake-up gain, NF, S11 and mu of section 4.7, and the
-       settle table at four corners in section 4.8.
-   * - Benches model and model_noise of ``signoff run signoff/cicada.toml``,
-       model of the extracted core
+       section 2, the tank peaks of section 4.3, the wake-up gain, NF, S11
+       and mu of section 4.7, and the settle table at four corners in
+       section 4.8.
+   * - Benches model and model_noise of ``signoff run -j 5
+       signoff/cicada.toml``, model of the extracted core
      - Cells marked (model), sections 4.4 and 4.5, the wake-up noise
        parameters and receiver NF of section 4.7, and both NF contour
        plots.
    * - ``signoff run -j 5 datasheet/cicada_datasheet.toml``, the first step
-       of ``make datasheet``, four corners with WU low and high, supply
-       edges at tt
+       of ``make datasheet``, at commit 08e9aa9, four corners with WU low
+       and high, supply edges at tt. It ended SIGNOFF PASS in 61 s.
      - Cells marked (sweep) and (noise_sweep), section 4.3, the wake-up
        power and M1 current of section 4.7, the tt table of section 4.8,
        section 7, and the plots of gain, S11 and NF against frequency and of
        the mode change, drawn by ``python3 doc/plot_datasheet.py``.
    * - ``make linearity`` (``signoff run -j 1
-       linearity/cicada_linearity.toml``), four corners
+       linearity/cicada_linearity.toml``), four corners, 19.8 minutes on
+       one core. It ended SIGNOFF FAIL only on the pending entry of row
+       im3_slope_high, which the run met at every corner (3.20 to 3.498), so
+       make stopped before its compare step. ``python3 -m linearity.record
+       compare`` was then run on the same values.csv and exited zero.
      - Cells marked (transient) and (two-tone transient), the wake-up
        compression and IIP3 of section 4.7, and the compression curves
        (doc/linearity.rst).
-   * - ``signoff run signoff/cicada_core.toml``
-     - Area in section 6.
+   * - ``signoff run -j 5 signoff/cicada_core.toml``, ended SIGNOFF PASS
+     - Area, DRC, LVS and row core_gain_hg in section 6.
