@@ -812,9 +812,12 @@ SIGNOFF PASS, unless stated otherwise.
      - Row im3_slope_high of the linearity record missed at ff_cold (3.92)
        and ss_cold (3.52), with products near the solver's own error.
      - minor
-     - One attempt with tightened transient tolerances and a finer step
-       (doc/linearity.rst).
-     - ``make linearity``.
+     - One attempt at lower levels with tightened transient tolerances and
+       a finer step made the low slope fall to 1.14, and the tightened
+       solver at the record's levels missed im3_slope_low at ss_hot, so the
+       decks were kept (doc/failures.rst section 31). On the stacked core
+       the record meets the row at every corner, 3.498 at worst (ff_cold).
+     - ``make linearity`` (doc/linearity.rst section 2).
    * - C1
      - A first estimate took its mu gains from a tank left detuned.
      - serious

@@ -617,3 +617,8 @@ one corner takes 12 to 16 minutes against one, so the decks were kept at the
 default solver and row im3_slope_high stays in signoff/pending. The 0.8 dB
 that the level before moves a product points at the 12 settling cycles of
 each level as the next thing to lengthen; it was not run.
+
+On the stacked core with the damped trim, ``make linearity`` at the default
+solver and the record's levels meets im3_slope_high at every corner (3.20
+to 3.50, 3.498 at ff_cold) and im3_slope_low too (2.90 or more), so the row
+left signoff/pending (doc/linearity.rst section 2).
