@@ -57,7 +57,7 @@ The least mu lies at 10 GHz in every mode. It is given at each corner below, fro
 
 M1 and the cascode are drawn as one stacked row, whose casc strips are diffusions shared by one input gate and one cascode gate, so casc holds 48 fF of wiring where the two separate rows held 236 fF. That cut takes the wake-up noise figure at ss_hot from 8.47 to 6.35 dB and the high-gain one from 2.62 to 2.41 dB. A 20 ohm resistor in series with the tank trim damps RFOUT above the band and raises mu from 1.154 to 1.418 at worst in full bias and from 1.023 to 1.132 in wake-up. doc/design_review.rst section 7 gives the figures before and after, with the sweep that set the trim.
 
-`signoff run signoff/cicada_core.toml` ends `SIGNOFF PASS`: the drawn core passes DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction, its high-gain gain with the rest as fixtures is 17.91 dB or more at the four corners (margin 2.91 dB), and its area is 46,819 um2 by signoff's figure (176.95 um by 264.40 um from `make layout`). The four planted faults are caught: cg_lo_from_hg fails gain_step, source_coil_quality fails the model row rx_nf, driver_outputs_swapped (the mode driver's wake and spoil outputs swapped on its instance line) fails wu_sequence, and high_unit_gate_on_cg_lo fails lvs.
+`signoff run signoff/cicada_core.toml` ends `SIGNOFF PASS`: the drawn core passes DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction, its high-gain gain with the rest as fixtures is 17.73 dB or more at the four corners (margin 2.73 dB), and its area is 46,819 um2 by signoff's figure (176.95 um by 264.40 um from `make layout`). The four planted faults are caught: cg_lo_from_hg fails gain_step, source_coil_quality fails the model row rx_nf, driver_outputs_swapped (the mode driver's wake and spoil outputs swapped on its instance line) fails wu_sequence, and high_unit_gate_on_cg_lo fails lvs.
 
 The noise figures are referred to a 50 ohm source at 290 K. The transistor rows hold no gate resistance, because the kit's models have rgatemod = 0. The model adds 2.62 ohm from the drawn fingers, each contacted at one end in the stacked row, worth 0.12 to 0.14 dB at 50 ohm, to its own NF figures and to rx_nf. The bank's channel and the damping resistor's contacts are not simulated either, and add 1.3 to 2.0 ohm to the simulated 0.47 ohm of damping (doc/design_review.rst, case b1). signoff/pending holds the open items, which CI prints.
 
