@@ -1204,11 +1204,10 @@ the README.
        section 7, and the plots of gain, S11 and NF against frequency and of
        the mode change, drawn by ``python3 doc/plot_datasheet.py``.
    * - ``make linearity`` (``signoff run -j 1
-       linearity/cicada_linearity.toml``), four corners, 19.8 minutes on
-       one core. It ended SIGNOFF FAIL only on the pending entry of row
-       im3_slope_high, which the run met at every corner (3.20 to 3.498), so
-       make stopped before its compare step. ``python3 -m linearity.record
-       compare`` was then run on the same values.csv and exited zero.
+       linearity/cicada_linearity.toml`` and its compare step), four
+       corners, 18 min 24 s on one core. It ended SIGNOFF PASS with every
+       row met, im3_slope_high included (3.20 to 3.498), and the compare
+       step exited zero.
      - Cells marked (transient) and (two-tone transient), the wake-up
        compression and IIP3 of section 4.7, and the compression curves
        (doc/linearity.rst).

@@ -76,7 +76,7 @@ more than 0.5 dB at any corner.
 The tables below come from ``make linearity`` on the circuit with M1 and the
 cascode in one stacked row and the damped tank trim, with the core extracted
 from its layout. Its ``signoff run -j 1 linearity/cicada_linearity.toml``
-took RUNTIME on one core and ended SIGNOFF PASS, and the compare step
+took 18 min 24 s with the compare step on one core and ended SIGNOFF PASS, and the compare step
 ``python3 -m linearity.record compare
 build/signoff/cicada_linearity/spec/values.csv`` exited zero. The
 difference is the model figure less the transient one.

@@ -272,7 +272,7 @@ def plot_nf_smith(model, folder, name="datasheet_nf_smith.png"):
                     f"{float(board_nf):.2f} dB")
     axis.legend(loc="upper center", bbox_to_anchor=(0.5, 0.0), fontsize=7, frameon=False)
     axis.set_title(f"NF against source impedance at the {model['plane']}\n{model['state']}, {model['corner']}, "
-                   f"model fit of the {CORE['netlist']} core, Rn {model['rn_ohm']:.1f} ohm, "
+                   f"model fit of the {CORE['netlist']} core\nRn {model['rn_ohm']:.1f} ohm, "
                    f"fit residual {model['residual_db']:.3f} dB", fontsize=9)
     figure.tight_layout()
     save(figure, name, folder)
