@@ -93,7 +93,7 @@ make check
 
 | Target | What it runs |
 |---|---|
-| `make linearity` | two-tone IIP3 and compression of the extracted macro at the four corners, in both gain modes and wake-up (doc/linearity.rst), about 30 min on one core |
+| `make linearity` | two-tone IIP3 and compression of the extracted macro at the four corners, in both gain modes and wake-up (doc/linearity.rst), about 18 min on one core |
 | `make datasheet` | sweeps and edge runs of the extracted macro, then the plots of doc/datasheet.rst |
 | `make crossings` | every testbench on the extracted core at the crossing corners (doc/crossings.rst) |
 | `make binning` | M1 as one device and as its 140 extracted fingers, with and without the finger-width binning that signoff sets |
