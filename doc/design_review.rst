@@ -838,7 +838,8 @@ SIGNOFF PASS, unless stated otherwise.
        model_noise (``python3 -m model.bench noise``) the noise fit, the
        receiver NF and the wake-up figures. rx_nf reads model_noise, so the
        fault reruns only the short bench.
-     - The CI time in the README.
+     - The CI time in the README: 3 min 21 s on a fresh clone, 2 min 38 s
+       of it for signoff/cicada.toml.
 
 The figures below compare the landed core with the stacked row before and
 after the trim was damped. The landed column comes from ``signoff sim

@@ -89,7 +89,7 @@ The tests, which are the whole of CI (netlists, layout, pytest and sign-off), ru
 make check
 ```
 
-`.ci/run` installs what the project needs and runs `make check`. On a fresh clone with an empty HOME it took 8 min 31 s on an 8-core machine, of which `signoff run` took about 7.5 min for signoff/cicada.toml (about 5 min of it the three faults) and 1 min for signoff/cicada_core.toml. The records outside CI are made by the targets below, and their results are committed in doc/.
+`.ci/run` installs what the project needs and runs `make check`. On a fresh clone of commit 7590aae with an empty HOME it took 3 min 21 s on an 8-core machine whose packages were already installed. `signoff run` took 2 min 38 s for signoff/cicada.toml (its spec check 99 s and the three faults 63 s, as signoff prints them) and 28 s for signoff/cicada_core.toml. The fault source_coil_quality reruns only the short model_noise bench, since the model is split in two. The records outside CI are made by the targets below, and their results are committed in doc/.
 
 | Target | What it runs |
 |---|---|
