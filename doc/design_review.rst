@@ -955,7 +955,35 @@ buys mu above the band at the cost of 0.5 dB of high-gain gain at ss_hot and
 2.2 dB of wake-up gain there. At 12.5 ohm the wake-up mode is still stable
 by less than 0.10. M1's drain sits at 0.651 V at ss_cold in full bias against
 a saturation voltage of 0.075 V (m1_vds_v and m1_vdsat_v of the tran
-testbench, from a replica finger held at M1's voltages), and the wake-up
-fingers stay at 40 in MW: M1 carries 0.428 mA and 0.950 mW at tt, and each
-finger fewer would add about 2 % of current and 0.017 mW (an estimate from
-raising the reference in the settle testbench on the schematic core).
+testbench, from a replica finger held at M1's voltages).
+
+The wake-up fingers were set again from the tt operating point on the final
+circuit, by ``signoff sim signoff/cicada.toml settle noise --corner
+tt,ss_hot --samples 0`` with MW drawn and netlisted at each count (extracted
+core, every count passing DRC and LVS). MW stays at 40 fingers, which keeps
+5 % of the wake-up power row in hand while wu_nf has 0.65 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 22 22
+
+   * - MW fingers
+     - M1 at tt
+     - Wake-up power at tt
+     - Wake-up NF at tt
+     - Wake-up NF at ss_hot
+   * - 40
+     - 0.428 mA
+     - 0.950 mW
+     - 4.25 dB
+     - 6.35 dB
+   * - 39
+     - 0.437 mA
+     - 0.966 mW
+     - 4.19 dB
+     - 6.25 dB
+   * - 38
+     - 0.446 mA
+     - 0.983 mW
+     - 4.12 dB
+     - 6.15 dB

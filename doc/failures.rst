@@ -622,3 +622,17 @@ On the stacked core with the damped trim, ``make linearity`` at the default
 solver and the record's levels meets im3_slope_high at every corner (3.20
 to 3.50, 3.498 at ff_cold) and im3_slope_low too (2.90 or more), so the row
 left signoff/pending (doc/linearity.rst section 2).
+
+32. Odd wake-up finger counts broke LVS
+=======================================
+
+Drawing MW with 38 or 39 fingers for the finger count of design review
+section 7 failed LVS in ``signoff run signoff/cicada_core.toml --only
+drc,lvs``, with one source/drain strip on a net of its own and an extra
+device on vss. MW is drawn in two halves around MB. The wref riser of the
+left half was placed on its last strip but one, which is a vss strip when
+that half has an odd count, and the wref line of the right half started at
+its second strip, which misses the first wref strip when that half has an
+odd count. Both now take the first and last wref strip by the parity of
+each half. With 38, 39 and 40 fingers the core passes DRC and LVS, and the
+extraction at 40 is the same as before the change.

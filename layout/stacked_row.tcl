@@ -406,11 +406,14 @@ proc draw_stacked_row {} {
         core_paint m1 [expr {$mwa + 0.22}] $low \
             [expr {$mwb + 0.48 * $wake_right + 0.07}] [expr {$low + 0.46}]
     }
-    set wref_a [stacked_row_strip $mwa [expr {$wake_left - 1}]]
+    # MWA's wref strips are the odd ones, MWB's those of the other parity
+    # when its finger count is odd.
+    set wref_a [stacked_row_strip $mwa [expr {$wake_left - 1 + $wake_left % 2}]]
     core_paint m2 [expr {[stacked_row_strip $mwa 1] - 0.13}] [expr {$yc + 0.55}] \
         [expr {$wref_a + 0.13}] [expr {$yc + 1.0}]
     stacked_row_riser $wref_a [expr {$yc + 0.55}] wref $yc
-    core_paint m2 [expr {[stacked_row_strip $mwb 1] - 0.13}] [expr {$yc + 0.55}] \
+    set wref_b [stacked_row_strip $mwb [expr {1 - $wake_right % 2}]]
+    core_paint m2 [expr {$wref_b - 0.13}] [expr {$yc + 0.55}] \
         [expr {$jog + 0.3}] [expr {$yc + 1.0}]
     core_paint m2 [expr {$jog - 0.3}] [expr {$yc + 0.55}] [expr {$jog + 0.3}] [expr {$yc + 1.0}]
     stacked_row_riser $jog [expr {$yc + 0.55}] wref $yc
