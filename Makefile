@@ -40,18 +40,24 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
 # Layout
 # ----------------------------------------------------------------------------
 
-layout: build/layout/cicada_core.gds
+# Every drawn cell has its own script, layout/CELL.tcl, run in a folder of its
+# own. The folder is emptied first, because Magic reuses stale device cells
+# that it finds there and writes a corrupt GDS. A script exits non-zero on any
+# Tcl error and writes CELL.gds in its folder, which is moved up beside the
+# others.
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+DRAWN := $(foreach cell,$(DRAWN),$(if $(wildcard xschem/$(cell).sch spice/$(cell).spice),$(cell)))
 
-# The script exits non-zero on any Tcl error. The folder is emptied first,
-# because Magic reuses stale device cells that it finds there and writes a
-# corrupt GDS.
-build/layout/cicada_core.gds: $(wildcard layout/*.tcl) $(MAGICRC)
-	rm -rf build/layout
-	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cicada_core.tcl \
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl) $(MAGICRC)
+	rm -rf build/layout/$*
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl \
 	    < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
-	@grep -E '^core (area|size)' build/layout/magic.log
-	@test -s $@ || { echo "magic wrote no layout" >&2; exit 1; }
+	@grep -E '^[a-z_]+ (area|size) ' build/layout/$*/magic.log || true
+	@test -s build/layout/$*/$*.gds || { echo "magic wrote no layout for $*" >&2; exit 1; }
+	mv build/layout/$*/$*.gds $@
 
 plots: build/layout/cicada_core.gds
 	$(PYTHON_EXE) doc/plot_layout.py $< doc/plots/cicada_core.png

@@ -1,7 +1,7 @@
 # ============================================================================
 # cicada_core.tcl   LNA core layout, blocks placed and wired
 # ============================================================================
-# Run headless from build/layout by make layout. Each block is drawn by the
+# Run headless from build/layout/cicada_core by make layout. Each block is drawn by the
 # proc of its own file into a cell of its own, lower-left corner at (0, 0),
 # and returns its pins as a dict: net -> list of {layer llx lly urx ury} in um.
 
