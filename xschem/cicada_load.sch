@@ -39,7 +39,9 @@ T {60 um, spoil low turns it on. Its drain capacitance
 stays on the tank in wake-up, so a wider switch costs
 wake-up gain. A narrower one takes more of the RFOUT
 swing, and at 40 um its resistance rising with the swing
-made the high-gain cubic expand at ff_cold.} 1160 -240 0 0 0.2 0.2 {}
+made the high-gain cubic expand at ff_cold. nrd and nrs
+are 0 as in the extracted layout, because the spoiler
+was set with the channel's resistance alone.} 1160 -240 0 0 0.2 0.2 {}
 N 360 -430 360 -450 {lab=out}
 N 360 -370 360 -350 {lab=trim_foot}
 N 360 -280 360 -300 {lab=trim_foot}
@@ -106,7 +108,7 @@ nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
+nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
