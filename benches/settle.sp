@@ -18,8 +18,8 @@ Xbed     rfin rfout mode_in wake_in vdd  testbed
 
 .control
 set num_threads=1
-save i(l.xbed.xdut.xsource.lcoil) i(v.xbed.vsupply) v(xbed.supply) v(xbed.xdut.spoil)
-+ v(wake_in) v(xbed.xdut.wake) v(xbed.xdut.gate)
+save i(l.xbed.xdut.xsource.lcoil) i(v.xbed.vsupply) v(xbed.supply) v(xbed.xdut.xmacro.spoil)
++ v(wake_in) v(xbed.xdut.xmacro.wake) v(xbed.xdut.xmacro.gate)
 tran 1n 2.05u 0 1n
 
 * waveforms for the datasheet's mode-change plot
@@ -27,9 +27,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 let wu = v(wake_in)
-let wake = v(xbed.xdut.wake)
-let spoil = v(xbed.xdut.spoil)
-let gate = v(xbed.xdut.gate)
+let wake = v(xbed.xdut.xmacro.wake)
+let spoil = v(xbed.xdut.xmacro.spoil)
+let gate = v(xbed.xdut.xmacro.gate)
 let m1_ma = 1e3*i(l.xbed.xdut.xsource.lcoil)
 wrdata settle.dat wu wake spoil gate m1_ma
 
@@ -61,8 +61,8 @@ let settle_ns = max(settle_up_ns, settle_down_ns)
 * and restored before M1 leaves it. The ratio at each spoiler edge bounds
 * the late state of the sparam bench.
 let half = vdd_avg/2
-meas tran spoil_up when v(xbed.xdut.spoil)=$&half rise=1 from=50n to=1.05u
-meas tran spoil_down when v(xbed.xdut.spoil)=$&half fall=1 from=1.05u to=2.05u
+meas tran spoil_up when v(xbed.xdut.xmacro.spoil)=$&half rise=1 from=50n to=1.05u
+meas tran spoil_down when v(xbed.xdut.xmacro.spoil)=$&half fall=1 from=1.05u to=2.05u
 meas tran current_up find i(l.xbed.xdut.xsource.lcoil) at=$&spoil_up
 meas tran current_down find i(l.xbed.xdut.xsource.lcoil) at=$&spoil_down
 let leave_level = 1.1*wu_final

@@ -26,8 +26,8 @@ Xbed     rfin rfout mode_in wake_in vdd  testbed
 * A testbench probe, not part of the IP. The extracted core renumbers M1's
 * fingers, so its saturation voltage is read from one finger of the same
 * size held at M1's gate, drain and bulk voltages from src.
-Ereplica_drain  replica_drain 0  xbed.xdut.xcore.casc xbed.xdut.src  1
-Ereplica_gate   replica_gate 0   xbed.xdut.gate xbed.xdut.src        1
+Ereplica_drain  replica_drain 0  xbed.xdut.xmacro.xcore_casc xbed.xdut.src  1
+Ereplica_gate   replica_gate 0   xbed.xdut.xmacro.gate xbed.xdut.src        1
 Ereplica_bulk   replica_bulk 0   0 xbed.xdut.src                     1
 Xreplica  replica_drain replica_gate 0 replica_bulk  sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
 +         ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0

@@ -52,8 +52,8 @@ foreach level 1 0.5 0
   let supply_ma = -1e3*i(Vsupply)
   let driver_ma = -1e3*i(Vdriver)
   let m1_ma = 1e3*i(l.xdut.xsource.lcoil)
-  let cg_hi_v = v(xdut.cg_hi)
-  let cg_lo_v = v(xdut.cg_lo)
+  let cg_hi_v = v(xdut.xmacro.cg_hi)
+  let cg_lo_v = v(xdut.xmacro.cg_lo)
   let power = 1e3*v(supply)*(-i(Vsupply) + 100u)
   let rail = v(supply)
   set rail = "$&rail"

@@ -54,7 +54,7 @@ foreach current 100u 0
     let supply_ma = -1e3*i(Vsupply)
     let m1_ma = 1e3*i(l.xdut.xsource.lcoil)
     let ibias_v = v(ibias)
-    let gate_v = v(xdut.gate)
+    let gate_v = v(xdut.xmacro.gate)
     echo "supply_{$case}_{$mode}_ma = $&supply_ma"
     echo "m1_{$case}_{$mode}_ma = $&m1_ma"
     echo "ibias_{$case}_{$mode}_v = $&ibias_v"

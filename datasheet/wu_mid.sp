@@ -49,8 +49,8 @@ foreach level 0 0.5 1
   let supply_ma = -1e3*i(Vsupply)
   let driver_ma = -1e3*i(Vdriver)
   let m1_ma = 1e3*i(l.xdut.xsource.lcoil)
-  let wake_v = v(xdut.wake)
-  let spoil_v = v(xdut.spoil)
+  let wake_v = v(xdut.xmacro.wake)
+  let spoil_v = v(xdut.xmacro.spoil)
   let power = 1e3*v(supply)*(-i(Vsupply) + 100u)
   let rail = v(supply)
   set rail = "$&rail"

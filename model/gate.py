@@ -17,7 +17,7 @@ ROOT     = pathlib.Path(__file__).resolve().parent.parent
 FIXTURES = ROOT / "benches" / "fixtures.spice"
 MACRO    = ROOT / "spice" / "cicada_lna.spice"
 
-CORE      = "cicada_core"
+CELL      = "cicada_macro"
 GATE_NET  = "gate"
 ROUTE_CAP = "Croute_in"
 
@@ -49,7 +49,7 @@ def _lines(path):
     return joined
 
 
-def fingers(netlist, subckt=CORE, gate=GATE_NET):
+def fingers(netlist, subckt=CELL, gate=GATE_NET):
     """(width, length) of every transistor finger of SUBCKT whose gate is GATE."""
     found, inside, seen = [], False, False
     for line in _lines(netlist):

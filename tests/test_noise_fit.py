@@ -159,9 +159,9 @@ def test_empty_ring_log_fails():
 # Five fingers of 2 um by 0.15 um, each contacted at one end:
 # R_finger = 48.2 * 2 / 0.45 + 152.
 def test_gate_resistance_of_hand_netlist():
-    assert len(fingers(CASES / "noise_gate_core.spice")) == 5
+    assert len(fingers(CASES / "noise_gate_macro.spice")) == 5
     assert poly_resistance(CASES / "noise_gate.tech") == (48.2, 152.0)
-    gate = GateResistance.from_layout(CASES / "noise_gate_core.spice", CASES / "noise_gate.tech")
+    gate = GateResistance.from_layout(CASES / "noise_gate_macro.spice", CASES / "noise_gate.tech")
     assert gate.resistance == pytest.approx(366.2222 / 5, rel=1e-5)
     assert gate.capacitance == pytest.approx(180e-15, rel=1e-9)
 
@@ -172,15 +172,15 @@ def test_finger_resistance():
 
 # xschem writes junction areas as quoted expressions with spaces in them.
 def test_gate_fingers_of_schematic_netlist(tmp_path):
-    netlist = tmp_path / "cicada_core.spice"
-    netlist.write_text(".subckt cicada_core rfin gate src vss\n"
+    netlist = tmp_path / "cicada_macro.spice"
+    netlist.write_text(".subckt cicada_macro rfin gate src vss\n"
                        "XM1 casc gate src vss sky130_fd_pr__nfet_01v8 l=0.15 w=280 nf=140 "
                        "ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' "
-                       "sa=0 mult=1 m=1\n.ends cicada_core\n")
+                       "sa=0 mult=1 m=1\n.ends cicada_macro\n")
     assert fingers(netlist) == [(2.0, 0.15)] * 140
 
 
-def test_gate_netlist_without_core_fails(tmp_path):
+def test_gate_netlist_without_macro_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt mode_driver hg gate vdd vss\n"
                        "X0 vdd gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")

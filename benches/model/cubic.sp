@@ -66,7 +66,7 @@ option numdgt=9
 * The reference current moves M1's gate through the isolation resistor. The
 * sweep holds 100 uA, the bias, as a point.
 dc Iref 50u 200u 1u
-let vgs = v(xdut.gate) - v(xdut.src)
+let vgs = v(xdut.xmacro.gate) - v(xdut.src)
 let drain = i(l.xdut.xsource.lcoil)
 wrdata cubic_m1.dat vgs drain
 
