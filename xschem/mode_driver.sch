@@ -295,21 +295,12 @@ T {Spoiler sequencing} 300 440 0 0 0.4 0.4 {}
 T {The spoiler is raised about 230 ns after WU rises at tt, once M1 has settled
 near its wake-up current, and restored at once when WU falls.} 300 490 0 0 0.25 0.25 {}
 T {RW, CW} 40 540 0 0 0.3 0.3 {}
-T {about 117 kohm and 2.6 pF} 40 840 0 0 0.25 0.25 {}
+T {about 120 kohm and 2.65 pF} 40 840 0 0 0.25 0.25 {}
 T {INV_DELAY} 340 540 0 0 0.3 0.3 {}
 T {small, its input ramps slowly} 340 840 0 0 0.25 0.25 {}
 T {NAND_SPOIL} 640 540 0 0 0.3 0.3 {}
 T {wu and the delayed wu} 640 840 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 100 650 0 0 {name=RW
-W=0.35
-L=120
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 100 620 0 1 {name=l101 sig_type=std_logic lab=wu_n}
-C {devices/lab_pin.sym} 100 680 0 1 {name=l102 sig_type=std_logic lab=wu_slow}
-C {devices/lab_pin.sym} 80 650 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 730 0 0 {name=CW model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 730 0 0 {name=CW model=cap_mim_m3_1 W=18 L=18 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 220 700 0 1 {name=l104 sig_type=std_logic lab=wu_slow}
 C {devices/lab_pin.sym} 220 760 0 1 {name=l105 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 420 620 0 0 {name=MP_DLY
@@ -408,3 +399,112 @@ C {devices/lab_pin.sym} 740 790 0 1 {name=l126 sig_type=std_logic lab=nand_mid}
 C {devices/lab_pin.sym} 700 820 0 0 {name=l127 sig_type=std_logic lab=wu_late}
 C {devices/lab_pin.sym} 740 850 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 740 820 0 1 {name=l129 sig_type=std_logic lab=vss}
+L 4 -40 880 1140 880 {}
+T {Delay resistor} 300 890 0 0 0.4 0.4 {}
+T {RW1 to RW13: the kit's 0.35 um resistor in 13 segments of 8.34 um in series, drawn side by side.} 40 930 0 0 0.25 0.25 {}
+T {With the heads of the extra segments they hold the resistance of one 120 um bar.} 40 955 0 0 0.25 0.25 {}
+T {CW: four 18 um units hold the area of one 36 um plate, since the kit's unit stops at 30 um.} 40 980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 60 1070 0 0 {name=RW1
+L=8.34
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 60 1040 0 1 {name=l200 sig_type=std_logic lab=wu_n}
+C {devices/lab_pin.sym} 60 1100 0 1 {name=l201 sig_type=std_logic lab=rw1}
+C {devices/lab_pin.sym} 40 1070 0 0 {name=l202 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 140 1070 0 0 {name=RW2
+L=8.34
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 140 1040 0 1 {name=l203 sig_type=std_logic lab=rw1}
+C {devices/lab_pin.sym} 140 1100 0 1 {name=l204 sig_type=std_logic lab=rw2}
+C {devices/lab_pin.sym} 120 1070 0 0 {name=l205 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 220 1070 0 0 {name=RW3
+L=8.34
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 220 1040 0 1 {name=l206 sig_type=std_logic lab=rw2}
+C {devices/lab_pin.sym} 220 1100 0 1 {name=l207 sig_type=std_logic lab=rw3}
+C {devices/lab_pin.sym} 200 1070 0 0 {name=l208 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 1070 0 0 {name=RW4
+L=8.34
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 1040 0 1 {name=l209 sig_type=std_logic lab=rw3}
+C {devices/lab_pin.sym} 300 1100 0 1 {name=l210 sig_type=std_logic lab=rw4}
+C {devices/lab_pin.sym} 280 1070 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 380 1070 0 0 {name=RW5
+L=8.34
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 380 1040 0 1 {name=l212 sig_type=std_logic lab=rw4}
+C {devices/lab_pin.sym} 380 1100 0 1 {name=l213 sig_type=std_logic lab=rw5}
+C {devices/lab_pin.sym} 360 1070 0 0 {name=l214 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 460 1070 0 0 {name=RW6
+L=8.34
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 460 1040 0 1 {name=l215 sig_type=std_logic lab=rw5}
+C {devices/lab_pin.sym} 460 1100 0 1 {name=l216 sig_type=std_logic lab=rw6}
+C {devices/lab_pin.sym} 440 1070 0 0 {name=l217 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 540 1070 0 0 {name=RW7
+L=8.34
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 540 1040 0 1 {name=l218 sig_type=std_logic lab=rw6}
+C {devices/lab_pin.sym} 540 1100 0 1 {name=l219 sig_type=std_logic lab=rw7}
+C {devices/lab_pin.sym} 520 1070 0 0 {name=l220 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 620 1070 0 0 {name=RW8
+L=8.34
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 620 1040 0 1 {name=l221 sig_type=std_logic lab=rw7}
+C {devices/lab_pin.sym} 620 1100 0 1 {name=l222 sig_type=std_logic lab=rw8}
+C {devices/lab_pin.sym} 600 1070 0 0 {name=l223 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 1070 0 0 {name=RW9
+L=8.34
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 700 1040 0 1 {name=l224 sig_type=std_logic lab=rw8}
+C {devices/lab_pin.sym} 700 1100 0 1 {name=l225 sig_type=std_logic lab=rw9}
+C {devices/lab_pin.sym} 680 1070 0 0 {name=l226 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 780 1070 0 0 {name=RW10
+L=8.34
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 780 1040 0 1 {name=l227 sig_type=std_logic lab=rw9}
+C {devices/lab_pin.sym} 780 1100 0 1 {name=l228 sig_type=std_logic lab=rw10}
+C {devices/lab_pin.sym} 760 1070 0 0 {name=l229 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 860 1070 0 0 {name=RW11
+L=8.34
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 860 1040 0 1 {name=l230 sig_type=std_logic lab=rw10}
+C {devices/lab_pin.sym} 860 1100 0 1 {name=l231 sig_type=std_logic lab=rw11}
+C {devices/lab_pin.sym} 840 1070 0 0 {name=l232 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 940 1070 0 0 {name=RW12
+L=8.34
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 940 1040 0 1 {name=l233 sig_type=std_logic lab=rw11}
+C {devices/lab_pin.sym} 940 1100 0 1 {name=l234 sig_type=std_logic lab=rw12}
+C {devices/lab_pin.sym} 920 1070 0 0 {name=l235 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1020 1070 0 0 {name=RW13
+L=8.34
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1020 1040 0 1 {name=l236 sig_type=std_logic lab=rw12}
+C {devices/lab_pin.sym} 1020 1100 0 1 {name=l237 sig_type=std_logic lab=wu_slow}
+C {devices/lab_pin.sym} 1000 1070 0 0 {name=l238 sig_type=std_logic lab=vss}
