@@ -636,3 +636,24 @@ its second strip, which misses the first wref strip when that half has an
 odd count. Both now take the first and last wref strip by the parity of
 each half. With 38, 39 and 40 fingers the core passes DRC and LVS, and the
 extraction at 40 is the same as before the change.
+
+33. Mode driver vias drawn at their cut size
+============================================
+
+The first layout of the mode driver passed Magic's DRC but failed LVS in
+``signoff run signoff/mode_driver.toml --only drc,lvs,pex``, with 29 nets in
+the layout against 14 in the schematic and every port short of its gates and
+drains. The script painted via1 as a 0.15 um square, the size of the cut,
+but Magic draws a via with its metal enclosure, so a 0.15 um via1 writes no
+cut to the GDS and no line reached its track. Via1 is now painted 0.26 um
+square, via2 0.28 um and via3 0.32 um, as in the core's scripts, and the
+driver passes DRC and LVS.
+
+34. Gate contacts of the mode driver near the pfet diffusion
+============================================================
+
+Magic's full rules then gave 44 errors "poly contact spacing to P-diffusion
+< 0.235um (licon.9 + psdm.5a)" on the pfet gate contacts, which sat 0.22 um
+from the diffusion. The contacts and their poly bars were moved out by
+0.03 um on both rows (contacts 0.25 to 0.42 um from the channel edge of the
+diffusion, bars to 0.50 um), which clears the rule with the same channel.
