@@ -48,19 +48,29 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 DRAWN := $(foreach cell,$(DRAWN),$(if $(wildcard xschem/$(cell).sch spice/$(cell).spice),$(cell)))
 
-layout: $(DRAWN:%=build/layout/%.gds)
+LEAVES := cicada_core mode_driver cicada_load bias_iso
+
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/cicada_macro.lef
 
 build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl) $(MAGICRC)
-	rm -rf build/layout/$*
+	rm -rf build/layout/$* build/layout/$*.lef
 	@mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl \
 	    < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
 	@grep -E '^[a-z_]+ (area|size) ' build/layout/$*/magic.log || true
 	@test -s build/layout/$*/$*.gds || { echo "magic wrote no layout for $*" >&2; exit 1; }
 	mv build/layout/$*/$*.gds $@
+	[ ! -f build/layout/$*/$*.lef ] || mv build/layout/$*/$*.lef build/layout/$*.lef
 
-plots: build/layout/cicada_core.gds
-	$(PYTHON_EXE) doc/plot_layout.py $< doc/plots/cicada_core.png
+# The macro is placed from its leaves' GDS and writes its LEF beside its GDS.
+build/layout/cicada_macro.gds: $(LEAVES:%=build/layout/%.gds)
+
+build/layout/cicada_macro.lef: build/layout/cicada_macro.gds
+	@test -s $@ || { echo "magic wrote no LEF for cicada_macro" >&2; exit 1; }
+
+plots: build/layout/cicada_core.gds build/layout/cicada_macro.gds
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/cicada_core.gds doc/plots/cicada_core.png
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/cicada_macro.gds doc/plots/cicada_macro.png
 
 # ----------------------------------------------------------------------------
 # Tests and signoff

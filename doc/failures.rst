@@ -636,3 +636,15 @@ its second strip, which misses the first wref strip when that half has an
 odd count. Both now take the first and last wref strip by the parity of
 each half. With 38, 39 and 40 fingers the core passes DRC and LVS, and the
 extraction at 40 is the same as before the change.
+
+33. Spoiler switch resistance from the schematic's default nrd
+==============================================================
+
+With the load drawn as its own leaf, the first ``signoff sim
+signoff/cicada_core.toml core_ac --corner tt --samples 0`` gave 18.68 dB,
+against 18.07 dB with the same devices written by hand in
+spice/cicada_lna.spice. The leaf's 60 um spoiler pfet had taken the kit
+symbol's default nrd and nrs of 0.29/W, which add diffusion resistance in
+series with the switch, so the full-bias spoiler rose above its 150 ohm. The
+hand-written line had nrd = nrs = 0, as has the extracted layout. The leaf now
+sets both to 0, and the run gives 18.07 dB again.
