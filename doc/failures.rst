@@ -657,3 +657,14 @@ Magic's full rules then gave 44 errors "poly contact spacing to P-diffusion
 from the diffusion. The contacts and their poly bars were moved out by
 0.03 um on both rows (contacts 0.25 to 0.42 um from the channel edge of the
 diffusion, bars to 0.50 um), which clears the rule with the same channel.
+35. Spoiler switch resistance from the schematic's default nrd
+==============================================================
+
+With the load drawn as its own leaf, the first ``signoff sim
+signoff/cicada_core.toml core_ac --corner tt --samples 0`` gave 18.68 dB,
+against 18.07 dB with the same devices written by hand in
+spice/cicada_lna.spice. The leaf's 60 um spoiler pfet had taken the kit
+symbol's default nrd and nrs of 0.29/W, which add diffusion resistance in
+series with the switch, so the full-bias spoiler rose above its 150 ohm. The
+hand-written line had nrd = nrs = 0, as has the extracted layout. The leaf now
+sets both to 0, and the run gives 18.07 dB again.
