@@ -11,6 +11,7 @@ import skrf
 
 from model import runs
 from model.board import DESIGN, Board
+from model.noise import NoiseParameters
 from model.twoport import cascade, voltage_transfer
 
 Z0    = 50.0
@@ -58,16 +59,26 @@ def _numbers(path, number, fields, count):
     return values
 
 
-def read_touchstone(path, grid=GRID):
+def _first(path, number, fields):
+    try:
+        return float(fields[0])
+    except ValueError:
+        raise ReadError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
+
+
+def read_touchstone(path, grid=GRID, noise_grid=None):
     """A two-port Touchstone file as a scikit-rf Network, read strictly.
 
-    With grid None only the 2.44 GHz point is required.
+    With grid None only the 2.44 GHz point is required. A noise block, the
+    rows after the S-parameters whose frequency starts again, is set on the
+    Network as scikit-rf sets it (noise_parameters() gives it back). With a
+    noise_grid the block must be there, on exactly those frequencies.
     """
     path = pathlib.Path(path)
     text = runs.read_complete(path, ReadError)
 
     option = None
-    rows = []
+    rows, noise_rows = [], []
     for number, line in enumerate(text.splitlines(), 1):
         line = line.split("!", 1)[0].strip()
         if not line:
@@ -82,7 +93,16 @@ def read_touchstone(path, grid=GRID):
             continue
         if option is None:
             raise ReadError(f"{path}:{number}: data ahead of the option line")
-        rows.append(_numbers(path, number, line.split(), 9))
+
+        # The noise block starts at the first row whose frequency does not rise.
+        fields = line.split()
+        restarts = bool(rows) and _first(path, number, fields) <= rows[-1][0]
+        if restarts and not noise_rows and len(fields) == 9:
+            raise ReadError(f"{path}:{number}: frequencies do not rise")
+        if noise_rows or restarts:
+            noise_rows.append(_numbers(path, number, fields, 5))
+        else:
+            rows.append(_numbers(path, number, fields, 9))
 
     if option is None or not rows:
         raise ReadError(f"{path}: no option line or no data")
@@ -92,8 +112,6 @@ def read_touchstone(path, grid=GRID):
 
     data = np.array(rows)
     frequency = data[:, 0] * UNITS[option[0]]
-    if np.any(np.diff(frequency) <= 0):
-        raise ReadError(f"{path}: frequencies do not rise")
     _grid(path, frequency, grid)
 
     # Touchstone 1 orders a two-port's pairs S11, S21, S12, S22.
@@ -107,8 +125,64 @@ def read_touchstone(path, grid=GRID):
     s = np.empty((len(frequency), 2, 2), dtype=complex)
     s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = values.T
 
-    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"),
-                        s=s, z0=Z0, name=path.stem)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"),
+                           s=s, z0=Z0, name=path.stem)
+    if noise_rows:
+        _noise_block(path, network, np.array(noise_rows), UNITS[option[0]], noise_grid)
+    elif noise_grid is not None:
+        raise ReadError(f"{path}: no noise block")
+    return network
+
+
+# Rows of frequency, Fmin in dB, |Gamma_opt|, its angle in degrees and Rn
+# over the reference impedance
+def _noise_block(path, network, data, unit, grid):
+    frequency = data[:, 0] * unit
+    fmin_db, magnitude, angle, rn = data[:, 1:].T
+    if np.any(np.diff(frequency) <= 0):
+        raise ReadError(f"{path}: noise frequencies do not rise")
+    if grid is not None:
+        if len(frequency) != len(grid):
+            raise ReadError(f"{path}: {len(frequency)} noise frequencies where the grid has {len(grid)}")
+        if np.max(np.abs(frequency - grid)) > TOLERANCE_HZ:
+            raise ReadError(f"{path}: noise frequencies are off the grid")
+    if np.any(fmin_db < 0) or np.any(magnitude >= 1) or np.any(magnitude < 0) or np.any(rn < 0):
+        raise ReadError(f"{path}: noise parameters out of range "
+                        "(Fmin below 0 dB, |Gamma_opt| not below 1 or Rn negative)")
+    network.set_noise_a(skrf.Frequency.from_f(frequency, unit="Hz"), nfmin_db=fmin_db,
+                        gamma_opt=magnitude * np.exp(1j * np.radians(angle)), rn=rn * Z0)
+
+
+def noise_parameters(network):
+    """The noise block of NETWORK as (frequency, NoiseParameters) pairs."""
+    if not network.noisy:
+        raise ReadError(f"{network.name}: no noise block")
+    scale = 4 * skrf.constants.K_BOLTZMANN * skrf.constants.T0
+    return [(frequency, NoiseParameters.from_correlation(
+                 correlation[0, 0].real / scale, correlation[1, 0] / scale,
+                 correlation[1, 1].real / scale))
+            for frequency, correlation in zip(network.noise_freq.f, network.noise)]
+
+
+def write_touchstone(path, network, noise=(), comments=()):
+    """NETWORK as a Touchstone 1 two-port in GHz, RI at 50 ohm, with NOISE
+    ((frequency, NoiseParameters) pairs) as its noise block."""
+    lines = [f"! {comment}" for comment in comments]
+    lines += [f"# GHz S RI R {Z0:g}",
+              "! GHz         " + "".join(f"{name:>17}" for name in
+                                         ("Re S11", "Im S11", "Re S21", "Im S21",
+                                          "Re S12", "Im S12", "Re S22", "Im S22"))]
+    for frequency, s in zip(network.f, network.s):
+        pairs = (s[0, 0], s[1, 0], s[0, 1], s[1, 1])
+        lines.append(f"{frequency / 1e9:9.4f}    "
+                     + "".join(f"{part:17.8e}" for value in pairs for part in (value.real, value.imag)))
+    if noise:
+        lines.append(f"! GHz          Fmin dB  |Gamma_opt|   angle deg    Rn/{Z0:g}")
+        for frequency, parameters in noise:
+            gamma = parameters.gamma_opt(Z0)
+            lines.append(f"{frequency / 1e9:9.4f}    {parameters.fmin_db:9.6f}  {abs(gamma):11.6f}"
+                         f"  {math.degrees(np.angle(gamma)):10.4f}  {parameters.rn / Z0:9.6f}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
 @dataclass(frozen=True)
