@@ -5,6 +5,7 @@
 import json
 import math
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -14,6 +15,8 @@ from model.gate import GateResistance
 from model.twoport import Z0, available_gain, cascade, output_impedance
 
 BENCHES = runs.ROOT / "benches"
+
+DESIGN_COLUMN = int(np.argmin(np.abs(noise.NOISE_GRID - DESIGN)))
 
 
 def design_point(network):
@@ -27,8 +30,14 @@ def design_point(network):
 # Gain
 # ----------------------------------------------------------------------------
 
+def chain_gain_db(network, mixer, board):
+    band = macro.on_grid(network)
+    return macro.chain(band.f, band.a, mixer, board).gain_db()
+
+
 def gain(corner, board, networks, mixer):
-    chain = macro.chain(networks["hg"].f, networks["hg"].a, mixer, board)
+    band = macro.on_grid(networks["hg"])
+    chain = macro.chain(band.f, band.a, mixer, board)
     ac = runs.figures(corner.run(BENCHES / "ac.sp"), ["gain_hg_db"])
     return {
         "gain_model_db": chain.gain_db(),
@@ -42,18 +51,83 @@ def gain(corner, board, networks, mixer):
 # Noise
 # ----------------------------------------------------------------------------
 
-def noise_figures(corner, board, networks, radius=noise.RING_RADIUS):
+@dataclass(frozen=True)
+class RingFit:
+    parameters:   noise.NoiseParameters
+    with_gate:    noise.NoiseParameters
+    band:         list
+    figures:      dict
+    band_figures: dict
+    record:       dict
+
+
+def noise_fit(corner, board, radius=noise.RING_RADIUS):
+    """Noise parameters from one ring at each frequency of the noise grid, with
+    the gate resistance folded in (band), and their figures at 2.44 GHz."""
     sources = noise.ring(noise.board_centre(board), radius=radius)
     factors = noise.run_ring(corner, sources)
-    parameters, residual_db = noise.fit(sources, factors)
-    if not noise.surrounds(sources, parameters.yopt):
-        raise ValueError(f"{corner.folder.name}: the source ring does not surround Gamma_opt")
+    fits = noise.fit_band(sources, factors)
+    parameters, residual_db = fits[DESIGN_COLUMN]
+
+    # The ring's elements move its points with frequency, so Gamma_opt is held
+    # inside the ring as it stands at each frequency.
+    reaches = [noise.reach(noise.swept(sources, frequency), fitted.yopt)
+               for frequency, (fitted, _) in zip(noise.NOISE_GRID, fits)]
+    outside = [frequency for frequency, reach in zip(noise.NOISE_GRID, reaches) if reach >= 1]
+    if not noise.surrounds(sources, parameters.yopt) or outside:
+        where = ", ".join(f"{frequency / 1e9:.2f}" for frequency in outside) or "2.44"
+        raise ValueError(f"{corner.folder.name}: the source ring does not surround "
+                         f"Gamma_opt at {where} GHz")
 
     gate = GateResistance.from_layout(corner.netlist)
-    with_gate = gate.folded(parameters, corner.kelvin)
+    band = [(frequency, gate.folded(fitted, corner.kelvin, frequency))
+            for frequency, (fitted, _) in zip(noise.NOISE_GRID, fits)]
+    with_gate = band[DESIGN_COLUMN][1]
     network = board.abcd(DESIGN)
     factor_50 = noise.through(network, with_gate, corner.kelvin)[0]
     bare_50 = noise.through(network, parameters, corner.kelvin)[0]
+
+    gamma = parameters.gamma_opt()
+    figures = {
+        "nfmin_db":            parameters.fmin_db,
+        "rn_ohm":              parameters.rn,
+        "gamma_opt_mag":       abs(gamma),
+        "gamma_opt_deg":       math.degrees(np.angle(gamma)),
+        "fit_residual_db":     residual_db,
+        "ring_reach":          noise.reach(sources, parameters.yopt),
+        "gate_resistance_ohm": gate.resistance,
+        "nf_gate_term_db":     float(noise.db(factor_50) - noise.db(bare_50)),
+        "nf50_fit_db":         float(noise.db(bare_50)),
+        "nf50_model_db":       float(noise.db(factor_50)),
+    }
+    band_figures = {
+        "fit_residual_band_db": max(residual for _, residual in fits),
+        "ring_reach_band":      max(reaches),
+    }
+    record = {
+        "fmin_db":       parameters.fmin_db,
+        "rn_ohm":        parameters.rn,
+        "yopt_s":        [parameters.yopt.real, parameters.yopt.imag],
+        "gamma_opt_mag": abs(gamma),
+        "gamma_opt_deg": math.degrees(np.angle(gamma)),
+        "residual_db":   residual_db,
+        "ring":          [{"r_ohm": z.real, "x_ohm": z.imag, "nf_db": float(noise.db(f))}
+                          for z, f in zip(sources, factors[:, DESIGN_COLUMN])],
+        "with_gate_resistance": {"fmin_db": with_gate.fmin_db, "rn_ohm": with_gate.rn,
+                                 "yopt_s": [with_gate.yopt.real, with_gate.yopt.imag]},
+        "band": [{"frequency_hz": frequency, "fmin_db": fitted.fmin_db, "rn_ohm": fitted.rn,
+                  "yopt_s": [fitted.yopt.real, fitted.yopt.imag], "residual_db": residual}
+                 for frequency, (fitted, residual) in zip(noise.NOISE_GRID, fits)],
+    }
+    return RingFit(parameters, with_gate, band, figures, band_figures, record)
+
+
+def noise_figures(corner, board, networks, radius=noise.RING_RADIUS):
+    fit = noise_fit(corner, board, radius)
+    figures, record = dict(fit.figures), dict(fit.record)
+    network = board.abcd(DESIGN)
+    factor_50 = noise.through(network, fit.with_gate, corner.kelvin)[0]
+    bare_50 = noise.through(network, fit.parameters, corner.kelvin)[0]
 
     bench = runs.figures(corner.run(BENCHES / "noise.sp"), ["inoise_50"])
     bench_50 = noise.noise_factor(bench["inoise_50"], Z0)
@@ -63,39 +137,17 @@ def noise_figures(corner, board, networks, radius=noise.RING_RADIUS):
     lna = cascade(network, design_point(networks["hg"]))
     direct = runs.figures(corner.run("rx_noise"), ["inoise_rx"])
 
-    gamma = parameters.gamma_opt()
-    figures = {
-        "nfmin_db":           parameters.fmin_db,
-        "rn_ohm":             parameters.rn,
-        "gamma_opt_mag":      abs(gamma),
-        "gamma_opt_deg":      math.degrees(np.angle(gamma)),
-        "fit_residual_db":    residual_db,
-        "ring_reach":         noise.reach(sources, parameters.yopt),
-        "gate_resistance_ohm": gate.resistance,
-        "nf_gate_term_db":    float(noise.db(factor_50) - noise.db(bare_50)),
-        "nf50_fit_db":        float(noise.db(bare_50)),
-        "nf50_model_db":      float(noise.db(factor_50)),
+    figures.update({
         "nf50_noise_bench_db": float(noise.db(bench_50)),
         "rx_nf_db":           float(noise.db(friis.receiver(lna, factor_50, mixer))[0]),
         "rx_nf_friis_db":     float(noise.db(friis.receiver(lna, bare_50, mixer))[0]),
         "rx_nf_direct_db":    float(noise.db(noise.noise_factor(direct["inoise_rx"], Z0))),
         "lna_gain_available_db": float(10 * np.log10(available_gain(lna, Z0))[0]),
-    }
+    })
+    figures.update(fit.band_figures)
     output = complex(output_impedance(lna, Z0)[0])
-    record = {
-        "fmin_db":       parameters.fmin_db,
-        "rn_ohm":        parameters.rn,
-        "yopt_s":        [parameters.yopt.real, parameters.yopt.imag],
-        "gamma_opt_mag": abs(gamma),
-        "gamma_opt_deg": math.degrees(np.angle(gamma)),
-        "residual_db":   residual_db,
-        "ring":          [{"r_ohm": z.real, "x_ohm": z.imag, "nf_db": float(noise.db(f))}
-                          for z, f in zip(sources, factors)],
-        "with_gate_resistance": {"fmin_db": with_gate.fmin_db, "rn_ohm": with_gate.rn,
-                                 "yopt_s": [with_gate.yopt.real, with_gate.yopt.imag]},
-        "lna_output_impedance_ohm": [output.real, output.imag],
-    }
-    return figures, record
+    record["lna_output_impedance_ohm"] = [output.real, output.imag]
+    return figures, record, fit.band
 
 
 # ----------------------------------------------------------------------------
@@ -114,9 +166,27 @@ def wake_up(corner, board, mixer):
     state = corner.state("wake_up", **WAKE_UP)
     networks = macro.networks(state)
     found = gain(state, board, networks, mixer)
-    noise_found, record = noise_figures(state, board, networks, WAKE_RADIUS)
+    noise_found, record, _ = noise_figures(state, board, networks, WAKE_RADIUS)
     found.update(noise_found)
     return {f"wu_{name}": value for name, value in found.items()}, record
+
+
+# ----------------------------------------------------------------------------
+# Low gain
+# ----------------------------------------------------------------------------
+# HG and WU low. Only the ring runs in this state; the transistor benches
+# give the low-gain NF at 50 ohm.
+
+LOW_GAIN = {"hg_level": 0}
+
+
+def low_gain(corner, board, networks, mixer):
+    state = corner.state("low_gain", **LOW_GAIN)
+    fit = noise_fit(state, board)
+    found = dict(fit.figures)
+    found["gain_model_db"] = chain_gain_db(networks["lg"], mixer, board)
+    found.update(fit.band_figures)
+    return {f"lg_{name}": value for name, value in found.items()}, fit.record
 
 
 # ----------------------------------------------------------------------------
@@ -128,13 +198,17 @@ def wake_up(corner, board, mixer):
 def noise_part(corner, board):
     networks = macro.networks(corner)
     mixer = macro.mixer(corner)
-    figures, record = noise_figures(corner, board, networks)
+    figures, record, _ = noise_figures(corner, board, networks)
+    figures["gain_model_db"] = chain_gain_db(networks["hg"], mixer, board)
+    low_found, low_record = low_gain(corner, board, networks, mixer)
     wake_found, wake_record = wake_up(corner, board, mixer)
+    figures.update(low_found)
     figures.update(wake_found)
     centre = noise.board_centre(board)
     return figures, {
-        "noise":   record,
-        "wake_up": {"parameters": WAKE_UP, "noise": wake_record},
+        "noise":    record,
+        "low_gain": {"parameters": LOW_GAIN, "noise": low_record},
+        "wake_up":  {"parameters": WAKE_UP, "noise": wake_record},
         "board_source_impedance_ohm": [centre.real, centre.imag],
     }
 

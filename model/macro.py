@@ -17,8 +17,10 @@ from model.twoport import cascade, voltage_transfer
 Z0    = 50.0
 MODES = ("hg", "lg")
 
-# Every block deck sweeps 1.5 to 3.5 GHz in 201 points (10 MHz steps).
-GRID      = np.linspace(1.5e9, 3.5e9, 201)
+# twoport.sp sweeps 0.1 to 10 GHz and mixer.sp 1.5 to 3.5 GHz, both in 10 MHz
+# steps. The gain chain runs on the second.
+SWEEP        = np.linspace(0.1e9, 10e9, 991).round()
+GRID         = np.linspace(1.5e9, 3.5e9, 201)
 TOLERANCE_HZ = 1.0
 
 MIXER_COLUMNS = ["frequency", "admittance_re", "admittance_im", "transfer_re", "transfer_im"]
@@ -253,9 +255,18 @@ def chain(frequency, macro_abcd, mixer, board=None, source=Z0):
 # ----------------------------------------------------------------------------
 
 def networks(corner):
-    """The macro in both modes as Networks, from benches/model/twoport.sp."""
+    """The macro in both modes over the whole sweep, from benches/model/twoport.sp."""
     corner.run("twoport")
-    return {mode: read_touchstone(corner.path(f"twoport_{mode}.s2p")) for mode in MODES}
+    return {mode: read_touchstone(corner.path(f"twoport_{mode}.s2p"), SWEEP) for mode in MODES}
+
+
+def on_grid(network, grid=GRID):
+    """NETWORK at the frequencies of GRID, each of which it must hold."""
+    index = np.argmin(np.abs(network.f[:, None] - grid[None, :]), axis=0)
+    if np.max(np.abs(network.f[index] - grid)) > TOLERANCE_HZ:
+        raise ReadError(f"{network.name}: not every frequency of the grid is there")
+    return skrf.Network(frequency=skrf.Frequency.from_f(network.f[index], unit="Hz"),
+                        s=network.s[index], z0=Z0, name=network.name)
 
 
 def mixer(corner):

@@ -18,6 +18,14 @@ T0        = 290.0
 RING_POINTS = 12
 RING_RADIUS = 0.6
 
+# Every ring sweeps 2.30 to 2.60 GHz in 10 MHz steps, 2.44 GHz included.
+NOISE_GRID = np.linspace(2.30e9, 2.60e9, 31).round()
+
+# The source elements of noise_ring.sp, set at 2.44 GHz
+RING_OMEGA = 6.283185307 * DESIGN
+SHORT_L    = 1e-15
+SHORT_C    = 1.0
+
 
 class RingError(ValueError):
     pass
@@ -166,6 +174,16 @@ def _printed(value):
     return float(f"{value:.6g}")
 
 
+def swept(sources, frequency):
+    """The ring's source impedances at FREQUENCY, from the elements set at 2.44 GHz."""
+    sources = np.asarray(sources, dtype=complex)
+    inductance = np.where(sources.imag > 0, sources.imag / RING_OMEGA, SHORT_L)
+    with np.errstate(divide="ignore"):
+        capacitance = np.where(sources.imag < 0, -1 / (RING_OMEGA * sources.imag), SHORT_C)
+    omega = 2 * np.pi * frequency
+    return sources.real + 1j * (omega * inductance - 1 / (omega * capacitance))
+
+
 def board_centre(board=None, frequency=DESIGN):
     """RFIN-plane image of 50 ohm through the board."""
     board = board or Board.from_fixtures()
@@ -184,8 +202,8 @@ def surrounds(sources, yopt):
     return reach(sources, yopt) < 1
 
 
-def control_block(sources):
-    """The .control block that composes ring_r and ring_x for noise_ring.sp."""
+def control_block(sources, grid=NOISE_GRID):
+    """The .control block that composes the ring and its sweep for noise_ring.sp."""
     # compose reads "20 -20" as one difference, so every value is bracketed.
     def values(numbers):
         return " ".join(f"({value:.6g})" for value in numbers)
@@ -193,6 +211,9 @@ def control_block(sources):
     return "\n".join([".control",
                       f"compose ring_r values {values(sources.real)}",
                       f"compose ring_x values {values(sources.imag)}",
+                      f"let noise_points = {len(grid)}",
+                      f"let noise_start = {grid[0]:.6g}",
+                      f"let noise_stop = {grid[-1]:.6g}",
                       ".endc"])
 
 
@@ -200,19 +221,31 @@ def control_block(sources):
 # Ring log
 # ----------------------------------------------------------------------------
 
-POINT   = re.compile(r"^ring_point\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
-COUNT   = re.compile(r"^ring_points\s*=\s*(\S+)\s*$")
-PRINTED = 1e-5
+POINT       = re.compile(r"^ring_point\s+(\S+)\s+(\S+)\s+(\S+)((?:\s+\S+)+)\s*$")
+COUNT       = re.compile(r"^ring_points\s*=\s*(\S+)\s*$")
+FREQUENCIES = "ring_frequencies"
+PRINTED     = 1e-5
 
 
-def read_ring(text, sources):
-    """Input noise densities of the ring log, in the order of SOURCES."""
+def read_ring(text, sources, grid=NOISE_GRID):
+    """Input noise densities of the ring log, one row for each of SOURCES and
+    one column for each frequency of GRID."""
     sources = np.asarray(sources, dtype=complex)
+    grid = np.asarray(grid, dtype=float)
     if not text.endswith("\n"):
         raise RingError("ring log is empty or ends mid-line")
 
-    densities, count = {}, None
+    densities, count, frequencies = {}, None, None
     for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith(FREQUENCIES):
+            if frequencies is not None:
+                raise RingError(f"line {number}: repeated frequencies")
+            frequencies = _floats(line.split()[1:], number)
+            if (len(frequencies) != len(grid)
+                    or np.any(np.abs(frequencies - grid) > PRINTED * grid)):
+                raise RingError(f"line {number}: the ring ran at other frequencies than "
+                                f"{len(grid)} from {grid[0] / 1e9:g} to {grid[-1] / 1e9:g} GHz")
+            continue
         if line.startswith("ring_points"):
             match = COUNT.match(line)
             if not match or count is not None:
@@ -225,20 +258,23 @@ def read_ring(text, sources):
         if not match:
             raise RingError(f"line {number}: garbled point: {line!r}")
         index = _integer(match.group(1), number)
-        try:
-            r, x, density = (float(field) for field in match.group(2, 3, 4))
-        except ValueError:
-            raise RingError(f"line {number}: garbled point: {line!r}") from None
+        r, x = _floats(match.group(2, 3), number)
+        values = _floats(match.group(4).split(), number)
         if index in densities or not 0 <= index < len(sources):
             raise RingError(f"line {number}: point {index} is repeated or not in the ring")
         scale = abs(sources[index])
         if abs(complex(r, x) - sources[index]) > PRINTED * scale:
             raise RingError(f"line {number}: point {index} ran at {r}{x:+}j, "
                             f"not at {sources[index]:.6g}")
-        if not (math.isfinite(density) and density > 0):
-            raise RingError(f"line {number}: {density} is not a noise density")
-        densities[index] = density
+        if len(values) != len(grid):
+            raise RingError(f"line {number}: point {index} has {len(values)} densities "
+                            f"where {len(grid)} are expected")
+        if not np.all(np.isfinite(values) & (values > 0)):
+            raise RingError(f"line {number}: point {index} holds a value that is not a noise density")
+        densities[index] = values
 
+    if frequencies is None:
+        raise RingError("ring log has no frequencies")
     if count is None:
         raise RingError("ring log has no point count, so it is cut short")
     if count != len(sources):
@@ -247,6 +283,13 @@ def read_ring(text, sources):
     if missing:
         raise RingError(f"ring log has no point {', '.join(map(str, missing))}")
     return np.array([densities[index] for index in range(len(sources))])
+
+
+def _floats(fields, number):
+    try:
+        return np.array([float(field) for field in fields])
+    except ValueError:
+        raise RingError(f"line {number}: not a number in {' '.join(fields)!r}") from None
 
 
 def _integer(field, number):
@@ -259,10 +302,18 @@ def _integer(field, number):
     return int(value)
 
 
-def run_ring(corner, sources):
-    """F of the macro at each source impedance, from noise_ring.sp at CORNER."""
-    log = corner.run("noise_ring", control_block(sources))
-    return noise_factor(read_ring(log, sources), np.asarray(sources))
+def run_ring(corner, sources, grid=NOISE_GRID):
+    """F at each source impedance (rows) and frequency of GRID (columns), from
+    noise_ring.sp at CORNER."""
+    densities = read_ring(corner.run("noise_ring", control_block(sources, grid)), sources, grid)
+    impedances = np.column_stack([swept(sources, frequency) for frequency in grid])
+    return noise_factor(densities, impedances)
+
+
+def fit_band(sources, factors, grid=NOISE_GRID):
+    """Noise parameters and the rms error in dB at each frequency of GRID."""
+    return [fit(swept(sources, frequency), factors[:, column])
+            for column, frequency in enumerate(grid)]
 
 
 # ----------------------------------------------------------------------------

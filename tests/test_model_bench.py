@@ -59,14 +59,18 @@ def test_noise_part_runs_no_cubic(monkeypatch):
         raise AssertionError("the noise part ran the cubic")
 
     monkeypatch.setattr(bench.linearity, "figures", cubic)
-    monkeypatch.setattr(bench.macro, "networks", lambda corner: {})
+    monkeypatch.setattr(bench.macro, "networks", lambda corner: {"hg": None})
     monkeypatch.setattr(bench.macro, "mixer", lambda corner: None)
     monkeypatch.setattr(bench.noise, "board_centre", lambda board: 50 + 0j)
-    monkeypatch.setattr(bench, "noise_figures", lambda *arguments: ({"rx_nf_db": 3.0}, {}))
+    monkeypatch.setattr(bench, "chain_gain_db", lambda *arguments: 18.0)
+    monkeypatch.setattr(bench, "noise_figures",
+                        lambda *arguments: ({"rx_nf_db": 3.0, "nf50_model_db": 2.0}, {}, []))
+    monkeypatch.setattr(bench, "low_gain", lambda *arguments: ({"lg_nf50_model_db": 7.0}, {}))
     monkeypatch.setattr(bench, "wake_up", lambda *arguments: ({"wu_rx_nf_db": 6.0}, {}))
     figures, record = bench.noise_part(None, None)
-    assert figures == {"rx_nf_db": 3.0, "wu_rx_nf_db": 6.0}
-    assert set(record) == {"noise", "wake_up", "board_source_impedance_ohm"}
+    assert figures == {"rx_nf_db": 3.0, "nf50_model_db": 2.0, "gain_model_db": 18.0,
+                       "lg_nf50_model_db": 7.0, "wu_rx_nf_db": 6.0}
+    assert set(record) == {"noise", "low_gain", "wake_up", "board_source_impedance_ohm"}
 
 
 def test_unknown_part_stops():

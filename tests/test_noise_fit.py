@@ -113,14 +113,15 @@ def test_lossless_network_moves_the_source():
 # ----------------------------------------------------------------------------
 
 CASE_RING = noise.ring(50 + 0j, points=8, radius=0.5)
+CASE_GRID = [2.44e9]
 
 
 def read_case(name):
-    return noise.read_ring((CASES / name).read_text(), CASE_RING)
+    return noise.read_ring((CASES / name).read_text(), CASE_RING, CASE_GRID)
 
 
 def test_ring_log_gives_known_parameters():
-    densities = read_case("noise_ring_good.log")
+    densities = read_case("noise_ring_good.log")[:, 0]
     parameters, residual_db = noise.fit(CASE_RING, noise.noise_factor(densities, CASE_RING))
     assert residual_db < 1e-4
     assert parameters.fmin == pytest.approx(KNOWN.fmin, rel=1e-4)
@@ -138,18 +139,90 @@ def test_bad_ring_log_fails(name):
 def test_ring_log_cut_at_a_line_fails():
     text = (CASES / "noise_ring_good.log").read_text()
     with pytest.raises(noise.RingError):
-        noise.read_ring(text[:text.index("ring_point 7")], CASE_RING)
+        noise.read_ring(text[:text.index("ring_point 7")], CASE_RING, CASE_GRID)
 
 
 def test_ring_log_of_another_ring_fails():
     text = (CASES / "noise_ring_good.log").read_text()
     with pytest.raises(noise.RingError):
-        noise.read_ring(text, noise.ring(50 + 0j, points=8, radius=0.4))
+        noise.read_ring(text, noise.ring(50 + 0j, points=8, radius=0.4), CASE_GRID)
 
 
 def test_empty_ring_log_fails():
     with pytest.raises(noise.RingError):
-        noise.read_ring("", CASE_RING)
+        noise.read_ring("", CASE_RING, CASE_GRID)
+
+
+def test_ring_log_at_other_frequencies_fails():
+    text = (CASES / "noise_ring_good.log").read_text()
+    with pytest.raises(noise.RingError, match="other frequencies"):
+        noise.read_ring(text, CASE_RING, [2.45e9])
+    with pytest.raises(noise.RingError, match="other frequencies"):
+        noise.read_ring(text, CASE_RING, [2.44e9, 2.45e9])
+
+
+def test_ring_log_without_frequencies_fails():
+    text = (CASES / "noise_ring_good.log").read_text().replace("ring_frequencies 2.44E+09\n", "")
+    with pytest.raises(noise.RingError, match="no frequencies"):
+        noise.read_ring(text, CASE_RING, CASE_GRID)
+
+
+# ----------------------------------------------------------------------------
+# Swept ring
+# ----------------------------------------------------------------------------
+# The log of a ring swept over three frequencies, written here from known
+# parameters that move with frequency, as noise_ring.sp prints it.
+
+SWEEP_GRID = np.array([2.30e9, 2.44e9, 2.60e9])
+
+
+def known_at(frequency):
+    scale = frequency / 2.44e9
+    return noise.NoiseParameters(fmin=1.3 * scale, rn=40.0 * scale, yopt=1 / (30 + 20j * scale))
+
+
+def swept_log(sources, grid=SWEEP_GRID):
+    densities = np.column_stack([
+        np.sqrt((known_at(frequency).factor(noise.swept(sources, frequency)) - 1)
+                * 4 * noise.BOLTZMANN * noise.T0 * sources.real)
+        for frequency in grid])
+    lines = ["ring_frequencies " + " ".join(f"{frequency:.6g}" for frequency in grid)]
+    for index, (source, row) in enumerate(zip(sources, densities)):
+        lines.append(f"ring_point {index} {source.real:.6g} {source.imag:.6g} "
+                     + " ".join(f"{density:.6g}" for density in row))
+    lines.append(f"ring_points = {len(sources)}")
+    return "\n".join(lines) + "\n"
+
+
+def test_swept_source_follows_its_element():
+    sources = np.array([50 + 0j, 30 + 40j, 30 - 40j])
+    at_design = noise.swept(sources, 2.44e9)
+    assert at_design == pytest.approx(sources, abs=1e-4)
+    higher = noise.swept(sources, 2.60e9)
+    assert higher[1].imag == pytest.approx(40 * 2.60 / 2.44, rel=1e-6)
+    assert higher[2].imag == pytest.approx(-40 * 2.44 / 2.60, rel=1e-6)
+    assert higher.real == pytest.approx(sources.real)
+
+
+def test_swept_ring_gives_parameters_at_each_frequency():
+    sources = noise.ring(33.5 + 106j)
+    densities = noise.read_ring(swept_log(sources), sources, SWEEP_GRID)
+    impedances = np.column_stack([noise.swept(sources, frequency) for frequency in SWEEP_GRID])
+    fits = noise.fit_band(sources, noise.noise_factor(densities, impedances), SWEEP_GRID)
+    for frequency, (parameters, residual_db) in zip(SWEEP_GRID, fits):
+        known = known_at(frequency)
+        assert residual_db < 1e-4
+        assert parameters.fmin == pytest.approx(known.fmin, rel=1e-4)
+        assert parameters.rn == pytest.approx(known.rn, rel=1e-3)
+        assert parameters.yopt == pytest.approx(known.yopt, rel=1e-3)
+
+
+def test_swept_ring_with_a_short_point_fails():
+    sources = noise.ring(33.5 + 106j)
+    lines = swept_log(sources).splitlines()
+    lines[3] = " ".join(lines[3].split()[:-1])
+    with pytest.raises(noise.RingError, match="2 densities where 3"):
+        noise.read_ring("\n".join(lines) + "\n", sources, SWEEP_GRID)
 
 
 # ----------------------------------------------------------------------------

@@ -2,9 +2,9 @@
 * ============================================================================
 * noise_ring.sp   macro noise at the RFIN plane, source swept
 * ============================================================================
-* The run composes the vectors ring_r and ring_x (ohm at 2.44 GHz) ahead of
-* this deck. The source resistor is noiseless, so the model adds 4kT0Rs with
-* T0 = 290 K.
+* The run composes the vectors ring_r and ring_x (ohm at 2.44 GHz) and the
+* sweep noise_points, noise_start and noise_stop ahead of this deck. The
+* source resistor is noiseless, so the model adds 4kT0Rs with T0 = 290 K.
 
 .include ../fixtures.spice
 
@@ -12,7 +12,8 @@
 * Source
 * ----------------------------------------------------------------------------
 * Only one of Lsource and Csource carries the reactance, the other is left
-* near a short at 2.44 GHz.
+* near a short at 2.44 GHz. Away from 2.44 GHz the reactance follows the
+* element, and the model takes each source impedance at each frequency.
 .param ring_omega = {6.283185307*2.44e9}
 .param source_r   = 50
 .param source_x   = 0
@@ -26,9 +27,11 @@ Rfloat   rfin 0  1e9 noisy=0
 Cpad     rfin 0  {pad_cap}
 
 * ----------------------------------------------------------------------------
-* Macro, high gain
+* Macro
 * ----------------------------------------------------------------------------
-Vmode    mode_in 0  {vdd}
+.param hg_level = 1
+
+Vmode    mode_in 0  {hg_level*vdd}
 Vwake    wake_in 0  {wu_level*vdd}
 Xbed     rfin rfout mode_in wake_in vdd  testbed
 
@@ -39,7 +42,8 @@ set num_threads=1
 * Ring
 * ----------------------------------------------------------------------------
 * Every let is made in the const plot, because each noise run opens a new
-* plot and a counter kept in one would be lost.
+* plot and a counter kept in one would be lost. A swept noise run leaves its
+* integrated noise as the current plot, so the spectra are one plot back.
 setplot const
 let ring_index = 0
 let ring_count = length(ring_r)
@@ -50,8 +54,12 @@ while ring_index < ring_count
   alterparam source_r = $&source_r
   alterparam source_x = $&source_x
   reset
-  noise v(xbed.xmixer.gate) Vemf lin 1 2.44e9 2.44e9
-  echo "ring_point $&ring_index $&source_r $&source_x $&inoise_spectrum"
+  noise v(xbed.xmixer.gate) Vemf lin $&noise_points $&noise_start $&noise_stop
+  setplot previous
+  if ring_index = 0
+    echo ring_frequencies $&frequency
+  end
+  echo ring_point $&ring_index $&source_r $&source_x $&inoise_spectrum
   setplot const
   let ring_index = ring_index + 1
 end

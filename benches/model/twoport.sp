@@ -41,7 +41,7 @@ foreach level 1 0
   end
   alterparam hg_level = $level
   reset
-  sp lin 201 1.5e9 3.5e9
+  sp lin 991 0.1e9 10e9
   let Rbase = 50
   wrs2p twoport_{$mode}.s2p
   let s21_db = db(S_2_1)
