@@ -8,9 +8,10 @@ import sys
 from dataclasses import dataclass
 
 import numpy as np
+import skrf
 
-from model import friis, linearity, macro, noise, runs
-from model.board import DESIGN, Board
+from model import friis, linearity, macro, noise, runs, spice
+from model.board import DESIGN, FIXTURES, Board
 from model.gate import GateResistance
 from model.twoport import Z0, available_gain, cascade, output_impedance
 
@@ -166,16 +167,17 @@ def wake_up(corner, board, mixer):
     state = corner.state("wake_up", **WAKE_UP)
     networks = macro.networks(state)
     found = gain(state, board, networks, mixer)
-    noise_found, record, _ = noise_figures(state, board, networks, WAKE_RADIUS)
+    noise_found, record, band = noise_figures(state, board, networks, WAKE_RADIUS)
     found.update(noise_found)
-    return {f"wu_{name}": value for name, value in found.items()}, record
+    view = View(networks["hg"], band, found["nf50_model_db"], found["gain_model_db"])
+    return {f"wu_{name}": value for name, value in found.items()}, record, view
 
 
 # ----------------------------------------------------------------------------
 # Low gain
 # ----------------------------------------------------------------------------
-# HG and WU low. Only the ring runs in this state; the transistor benches
-# give the low-gain NF at 50 ohm.
+# HG and WU low. Only the ring runs in this state, for the low-gain view; the
+# transistor benches give the low-gain NF at 50 ohm.
 
 LOW_GAIN = {"hg_level": 0}
 
@@ -186,7 +188,86 @@ def low_gain(corner, board, networks, mixer):
     found = dict(fit.figures)
     found["gain_model_db"] = chain_gain_db(networks["lg"], mixer, board)
     found.update(fit.band_figures)
-    return {f"lg_{name}": value for name, value in found.items()}, fit.record
+    view = View(networks["lg"], fit.band, found["nf50_model_db"], found["gain_model_db"])
+    return {f"lg_{name}": value for name, value in found.items()}, fit.record, view
+
+
+# ----------------------------------------------------------------------------
+# Touchstone views
+# ----------------------------------------------------------------------------
+# One two-port for each mode at this corner, with its noise block, written
+# here and read back with scikit-rf. NF at 50 ohm through the board and the
+# gain into the mixer at 2.44 GHz are taken again from the file, and their
+# distance from the bench's own figures is the view's error.
+
+VIEW_NAME = "cicada_macro_{mode}_{corner}.s2p"
+VIEW_MODES = {
+    "hg": "high gain, HG high and WU low",
+    "lg": "low gain, HG low and WU low",
+    "wu": "wake-up, HG high and WU high",
+}
+
+
+@dataclass(frozen=True)
+class View:
+    network: skrf.Network
+    noise:   list
+    nf50_db: float
+    gain_db: float
+
+
+def view_header(corner, mode, gate_resistance):
+    fixtures = spice.required(FIXTURES, ["pad_cap", "iref"])
+    first, last = noise.NOISE_GRID[0] / 1e9, noise.NOISE_GRID[-1] / 1e9
+    return [
+        f"cicada_macro {mode}: {VIEW_MODES[mode]}, corner {corner.name}",
+        "Written by the model_noise bench of cicada-rx (python3 -m model.bench noise)",
+        f"Reference impedance {Z0:g} ohm at both ports",
+        f"Port 1 is the RFIN pin with the {fixtures['pad_cap'] * 1e15:g} fF pad included, "
+        "port 2 is RFOUT behind an ideal DC block",
+        f"Bias: VDD {corner.vdd:g} V through the bond wire, IBIAS {fixtures['iref'] * 1e6:g} uA "
+        f"into the pin, {corner.temp:g} C",
+        "Source and tank coils of spice/cicada_lna.spice included",
+        f"S-parameters {macro.SWEEP[0] / 1e9:g} to {macro.SWEEP[-1] / 1e9:g} GHz in 10 MHz steps "
+        "from ngspice .sp, with no mixer at RFOUT",
+        f"Noise parameters {first:.2f} to {last:.2f} GHz in 10 MHz steps, fitted to ngspice "
+        f".noise at {noise.RING_POINTS + 1} source impedances with the source at 290 K",
+        "Noise taken with the mixer gate at RFOUT, and with M1's gate resistance "
+        f"({gate_resistance:.2f} ohm, estimated from the drawn fingers) added",
+    ]
+
+
+def read_back(path, board, mixer, kelvin):
+    """Gain and NF at 50 ohm at 2.44 GHz of a view, as scikit-rf reads it."""
+    try:
+        network = skrf.Network(str(path))
+    except Exception as error:
+        raise ValueError(f"{path}: scikit-rf cannot read it ({error})") from None
+    if not network.noisy:
+        raise ValueError(f"{path}: scikit-rf finds no noise block")
+    index = int(np.argmin(np.abs(network.f - DESIGN)))
+    if abs(network.f[index] - DESIGN) > macro.TOLERANCE_HZ:
+        raise ValueError(f"{path}: no point at {DESIGN / 1e9:g} GHz")
+
+    # scikit-rf gives NaN noise outside the noise block, so only 2.44 GHz is taken.
+    point = network[index:index + 1]
+    parameters = noise.NoiseParameters(fmin=float(point.nfmin[0]), rn=float(point.rn[0]),
+                                       yopt=complex(point.y_opt[0]))
+    factor = noise.through(board.abcd(DESIGN), parameters, kelvin)[0]
+    return chain_gain_db(network, mixer, board), float(noise.db(factor))
+
+
+def write_views(corner, board, mixer, views, gate_resistance):
+    figures = {}
+    for mode, view in views.items():
+        path = corner.path(VIEW_NAME.format(mode=mode, corner=corner.name))
+        macro.write_touchstone(path, view.network, view.noise,
+                               view_header(corner, mode, gate_resistance))
+        gain_db, nf50_db = read_back(path, board, mixer, corner.kelvin)
+        figures[f"view_{mode}_gain_error_db"] = abs(gain_db - view.gain_db)
+        figures[f"view_{mode}_nf_error_db"] = abs(nf50_db - view.nf50_db)
+    figures["view_error_db"] = max(figures.values())
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -198,12 +279,16 @@ def low_gain(corner, board, networks, mixer):
 def noise_part(corner, board):
     networks = macro.networks(corner)
     mixer = macro.mixer(corner)
-    figures, record, _ = noise_figures(corner, board, networks)
-    figures["gain_model_db"] = chain_gain_db(networks["hg"], mixer, board)
-    low_found, low_record = low_gain(corner, board, networks, mixer)
-    wake_found, wake_record = wake_up(corner, board, mixer)
+    figures, record, band = noise_figures(corner, board, networks)
+    high = View(networks["hg"], band, figures["nf50_model_db"],
+                chain_gain_db(networks["hg"], mixer, board))
+    figures["gain_model_db"] = high.gain_db
+    low_found, low_record, low = low_gain(corner, board, networks, mixer)
+    wake_found, wake_record, wake = wake_up(corner, board, mixer)
     figures.update(low_found)
     figures.update(wake_found)
+    figures.update(write_views(corner, board, mixer, {"hg": high, "lg": low, "wu": wake},
+                               figures["gate_resistance_ohm"]))
     centre = noise.board_centre(board)
     return figures, {
         "noise":    record,
