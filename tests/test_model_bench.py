@@ -46,6 +46,7 @@ def test_rows_sit_on_their_part():
     found = parts()
     benches = dict(rows())
     assert found[benches["rx_nf"]] == ["noise"]
+    assert found[benches["view_error"]] == ["noise"]
     for name in ("p1db_lg", "model_gain", "iip3_hg"):
         assert found[benches[name]] == ["linearity"]
 
