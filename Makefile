@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout plots test signoff check crossings linearity datasheet binning channel clean
+.PHONY: all netlists layout plots test signoff check views crossings linearity datasheet binning channel clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -78,6 +78,24 @@ check:
 	$(MAKE) all
 	$(MAKE) test
 	$(MAKE) signoff
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+
+# The macro's LEF from make layout, its blackbox and the Touchstone views that
+# the model_noise bench wrote in the last make signoff, three modes at each
+# corner. The blackbox's pins must be the LEF's, and every view must hold its
+# noise block.
+VIEWS_LEF := build/layout/cicada_macro.lef
+VIEWS_RUN := build/signoff/cicada
+
+views: layout
+	rm -rf build/views
+	@test -s $(VIEWS_LEF) || { echo "views: $(VIEWS_LEF) was not written by make layout" >&2; exit 1; }
+	python3 -m views.pins views/cicada_macro.sv $(VIEWS_LEF)
+	python3 -m views.gather signoff/cicada.toml $(VIEWS_RUN) build/views
+	cp $(VIEWS_LEF) views/cicada_macro.sv build/views/
 
 # ----------------------------------------------------------------------------
 # Records outside CI

@@ -1,18 +1,24 @@
 # ============================================================================
-# test_views.py   blackbox pins against LEF pins
+# test_views.py   blackbox pins, LEF pins and the gathered Touchstone views
 # ============================================================================
 
+import json
 import pathlib
 import subprocess
 import sys
 
+import numpy as np
 import pytest
+import skrf
 
-from views import pins
+from model import macro, noise
+from views import gather, pins
 
 ROOT     = pathlib.Path(__file__).resolve().parent.parent
 CASES    = ROOT / "tests" / "cases"
 BLACKBOX = ROOT / "views" / "cicada_macro.sv"
+CONFIG   = ROOT / "signoff" / "cicada.toml"
+CORNERS  = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 
 def run(module, *arguments):
@@ -89,3 +95,71 @@ def test_lef_of_another_macro_fails(tmp_path):
     path.write_text((CASES / "views_macro_match.lef").read_text().replace("cicada_macro", "nokit_macro"))
     result = run("views.pins", BLACKBOX, path)
     assert result.returncode != 0 and "no MACRO cicada_macro" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Gathered Touchstone views
+# ----------------------------------------------------------------------------
+# A run folder of signoff's form, with views of a matched 3 dB attenuator
+
+def attenuator():
+    frequency = skrf.Frequency.from_f(macro.SWEEP, unit="Hz")
+    s = np.zeros((len(macro.SWEEP), 2, 2), dtype=complex)
+    s[:, 1, 0] = s[:, 0, 1] = 10 ** (-3 / 20)
+    return skrf.Network(frequency=frequency, s=s, z0=50)
+
+
+def run_folder(tmp_path):
+    folder = tmp_path / "cicada"
+    network = attenuator()
+    block = [(frequency, noise.NoiseParameters(fmin=2.0, rn=25.0, yopt=1 / 50))
+             for frequency in noise.NOISE_GRID]
+    for corner in CORNERS:
+        (folder / "spec" / "model_noise" / corner).mkdir(parents=True)
+        for mode in ("hg", "lg", "wu"):
+            path = folder / "spec" / "model_noise" / corner / f"cicada_macro_{mode}_{corner}.s2p"
+            macro.write_touchstone(path, network, block, [f"{mode} at {corner}"])
+    (folder / "report.json").write_text(json.dumps({"verdict": "PASS"}))
+    return folder
+
+
+def test_corners_come_from_the_locked_limits():
+    assert gather.corners(CONFIG) == CORNERS
+
+
+def test_gather_copies_the_twelve_views(tmp_path):
+    result = run("views.gather", CONFIG, run_folder(tmp_path), tmp_path / "views")
+    assert result.returncode == 0, result.stderr
+    assert len(list((tmp_path / "views").glob("cicada_macro_*.s2p"))) == 12
+
+
+def test_gather_fails_on_a_missing_view(tmp_path):
+    folder = run_folder(tmp_path)
+    (folder / "spec" / "model_noise" / "ss_cold" / "cicada_macro_lg_ss_cold.s2p").unlink()
+    result = run("views.gather", CONFIG, folder, tmp_path / "views")
+    assert result.returncode != 0 and "cicada_macro_lg_ss_cold.s2p is missing" in result.stderr
+
+
+def test_gather_fails_on_a_view_without_its_noise_block(tmp_path):
+    folder = run_folder(tmp_path)
+    path = folder / "spec" / "model_noise" / "ff_cold" / "cicada_macro_wu_ff_cold.s2p"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-len(noise.NOISE_GRID) - 1]) + "\n")
+    result = run("views.gather", CONFIG, folder, tmp_path / "views")
+    assert result.returncode != 0 and "no noise block" in result.stderr
+
+
+def test_gather_fails_on_a_cut_noise_block(tmp_path):
+    folder = run_folder(tmp_path)
+    path = folder / "spec" / "model_noise" / "tt" / "cicada_macro_hg_tt.s2p"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-5]) + "\n")
+    result = run("views.gather", CONFIG, folder, tmp_path / "views")
+    assert result.returncode != 0 and "26 noise frequencies where the grid has 31" in result.stderr
+
+
+def test_gather_needs_a_whole_run(tmp_path):
+    folder = run_folder(tmp_path)
+    (folder / "report.json").unlink()
+    result = run("views.gather", CONFIG, folder, tmp_path / "views")
+    assert result.returncode != 0 and "holds no sign-off run" in result.stderr
