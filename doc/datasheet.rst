@@ -868,6 +868,112 @@ holds the states that the change passes through.
    core, settle bench of ``signoff run -j 5 datasheet/cicada_datasheet.toml``
    at tt.
 
+4.9 Touchstone views
+--------------------
+
+The model_noise bench writes one two-port of the macro for each mode at each
+corner, cicada_macro_MODE_CORNER.s2p in its run folder, with MODE hg (HG high,
+WU low), lg (HG low, WU low) or wu (HG high, WU high). ``make views`` gathers
+the twelve files of the last ``make signoff`` in build/views, with the LEF
+abstract and the SystemVerilog blackbox (views/cicada_macro.sv). The files
+are built, never committed. Their form is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - Format
+     - Touchstone 1, two-port, GHz, real and imaginary parts
+   * - Reference impedance
+     - 50 ohm at both ports
+   * - Port 1
+     - RFIN pin with the 150 fF pad included, the model's reference plane
+   * - Port 2
+     - RFOUT behind an ideal DC block, with no mixer load
+   * - S-parameters
+     - 0.1 to 10 GHz in 10 MHz steps (ngspice ``.sp``)
+   * - Noise block
+     - 2.30 to 2.60 GHz in 10 MHz steps: Fmin in dB, Gamma_opt as magnitude
+       and angle, Rn over 50 ohm
+   * - Bias
+     - the corner's VDD through the bond wire, 100 uA into IBIAS, the
+       corner's temperature, all stated in the header
+   * - Included
+     - the source and tank coils of spice/cicada_lna.spice
+
+The noise parameters are fitted at every frequency of the block from the same
+rings as section 4.4, each ring point being one ``.noise`` sweep whose source
+impedance follows its inductor or capacitor away from 2.44 GHz. The fit is
+referred to a source at 290 K, and the rings are run with the mixer gate at
+RFOUT, so the noise of its devices is part of them. The files carry M1's
+estimated gate resistance (section 4.4), so their NF at 50 ohm is the model's
+figure with that term. Gamma_opt must lie inside the ring at each frequency,
+or the bench fails.
+
+The bench reads each file back with scikit-rf and takes NF at 50 ohm through
+the board and the gain into the mixer at 2.44 GHz from it again. Row
+view_error holds the largest distance from the bench's own figures to
+0.01 dB. ``signoff sim signoff/cicada.toml model_noise --corner C --samples 0
+-j 1`` at commit 79805ec (model of the extracted core) gave 1.6e-6 dB or less
+in NF and no difference in gain at tt and ss_hot. ss_cold and ff_cold were
+not run for this table.
+
+The low-gain noise parameters at 2.44 GHz below come from the same runs,
+without the gate resistance, as in section 4.4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Low gain (model)
+     - tt
+     - ss_hot
+   * - Fmin, dB
+     - 6.48
+     - 7.44
+   * - Rn, ohm
+     - 494
+     - 649
+   * - Gamma_opt
+     - 0.856 at 46.2 deg
+     - 0.857 at 47.3 deg
+   * - NF at 50 ohm, fit carried through the board, dB
+     - 7.29
+     - 8.28
+   * - Gain into the mixer, model chain, dB
+     - 6.38
+     - 6.76
+
+Over the block the high-gain fit at tt moves as below (same runs, without
+the gate resistance). The rms residual of every fit in the three modes is
+0.004 dB or less at both corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - High gain, tt (model)
+     - 2.30 GHz
+     - 2.44 GHz
+     - 2.60 GHz
+   * - Fmin, dB
+     - 1.08
+     - 1.14
+     - 1.22
+   * - Rn, ohm
+     - 56.2
+     - 55.4
+     - 54.7
+   * - Gamma_opt
+     - 0.850 at 46.6 deg
+     - 0.844 at 48.9 deg
+     - 0.836 at 51.5 deg
+
+The low-gain NF at 50 ohm agrees with the noise_sweep column of section 4.2,
+which comes from the transistor runs of another configuration.
+
 5. Off-chip match and passives
 ==============================
 
@@ -1213,3 +1319,7 @@ the README.
        (doc/linearity.rst).
    * - ``signoff run -j 5 signoff/cicada_core.toml``, ended SIGNOFF PASS
      - Area, DRC, LVS and row core_gain_hg in section 6.
+   * - ``signoff sim signoff/cicada.toml model_noise --corner C --samples 0
+       -j 1`` at commit 79805ec, C tt and ss_hot, model of the extracted
+       core
+     - Section 4.9.

@@ -89,7 +89,7 @@ The tests, which are the whole of CI (netlists, layout, pytest and sign-off), ru
 make check
 ```
 
-`.ci/run` installs what the project needs and runs `make check`. On a fresh clone of commit 7590aae with an empty HOME it took 3 min 21 s on an 8-core machine whose packages were already installed. `signoff run` took 2 min 38 s for signoff/cicada.toml (its spec check 99 s and the three faults 63 s, as signoff prints them) and 28 s for signoff/cicada_core.toml. The fault source_coil_quality reruns only the short model_noise bench, since the model is split in two. The records outside CI are made by the targets below, and their results are committed in doc/.
+`.ci/run` installs what the project needs and runs `make check`, then `make views`, which gathers the macro's LEF, its blackbox (views/cicada_macro.sv) and the twelve Touchstone views that bench model_noise wrote in that sign-off run in build/views (doc/datasheet.rst section 4.9). On a fresh clone of commit 7590aae, before the views, with an empty HOME it took 3 min 21 s on an 8-core machine whose packages were already installed. `signoff run` took 2 min 38 s for signoff/cicada.toml (its spec check 99 s and the three faults 63 s, as signoff prints them) and 28 s for signoff/cicada_core.toml. The fault source_coil_quality reruns only the short model_noise bench, since the model is split in two. With its low-gain ring, its rings swept from 2.30 to 2.60 GHz and the views, that bench took 37 s at tt and 40 s at ss_hot on one core (`signoff sim ... model_noise --corner C -j 1`), against 31 and 32 s before. The records outside CI are made by the targets below, and their results are committed in doc/.
 
 | Target | What it runs |
 |---|---|
@@ -115,6 +115,7 @@ The sources are laid out as below.
 | layout/ | the Magic script of the core and the procs of its three blocks |
 | benches/ | ngspice testbenches, board and mixer fixtures, the NF measure, the record decks, and the model's block decks (benches/model/) |
 | model/ | the Python model and its testbench |
+| views/ | the macro's SystemVerilog blackbox and the scripts of `make views` |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | crossings/, linearity/, datasheet/ | configurations and decks of the records outside CI |
 | tests/ | pytest cases, their inputs and the planted faults |
