@@ -636,3 +636,19 @@ its second strip, which misses the first wref strip when that half has an
 odd count. Both now take the first and last wref strip by the parity of
 each half. With 38, 39 and 40 fingers the core passes DRC and LVS, and the
 extraction at 40 is the same as before the change.
+
+33. The low-gain ring left Gamma_opt under the source-coil fault
+=================================================================
+
+The first low-gain noise ring of the model_noise bench took the full-bias
+radius of 0.6 about the board's image of 50 ohm, and the bench holds
+Gamma_opt inside the ring at every frequency of the noise block. On the
+design the reach was 0.57 at most, but with the planted fault
+source_coil_quality, run as ``signoff sim signoff/cicada.toml model_noise
+--samples 0 -j 2`` in a patched copy, the low-gain Gamma_opt reached 0.99
+of the radius at tt and left the ring at 2.30 and 2.31 GHz at ff_cold. The
+bench stopped there, so rx_nf gave no value at ff_cold and the fault was
+caught only by a crash. The low-gain ring now takes the wake-up radius of
+0.8. Its reach is then 0.75 at most under the fault and 0.47 at most on the
+design, the fit residual stays below 0.004 dB, and the same run gives rx_nf
+of 4.51 to 5.30 dB at the four corners, above the 4.5 dB limit at each.
