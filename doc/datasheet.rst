@@ -915,40 +915,52 @@ or the bench fails.
 The bench reads each file back with scikit-rf and takes NF at 50 ohm through
 the board and the gain into the mixer at 2.44 GHz from it again. Row
 view_error holds the largest distance from the bench's own figures to
-0.01 dB. ``signoff sim signoff/cicada.toml model_noise --corner C --samples 0
--j 1`` at commit 79805ec (model of the extracted core) gave 1.6e-6 dB or less
-in NF and no difference in gain at tt and ss_hot. ss_cold and ff_cold were
-not run for this table.
+0.01 dB. ``signoff sim signoff/cicada.toml model_noise --corner C --samples 0``
+at commit 25cd769, at the four corners (model of the extracted core), gave
+2.4e-6 dB or less in NF and no difference in gain.
 
 The low-gain noise parameters at 2.44 GHz below come from the same runs,
-without the gate resistance, as in section 4.4.
+without the gate resistance, as in section 4.4. The low-gain ring has the
+wake-up radius of 0.8 (doc/failures.rst section 33).
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 24 24
+   :widths: 40 15 15 15 15
 
    * - Low gain (model)
      - tt
      - ss_hot
+     - ss_cold
+     - ff_cold
    * - Fmin, dB
      - 6.48
      - 7.44
+     - 6.01
+     - 5.64
    * - Rn, ohm
      - 494
      - 649
+     - 421
+     - 390
    * - Gamma_opt
      - 0.856 at 46.2 deg
      - 0.857 at 47.3 deg
+     - 0.855 at 46.8 deg
+     - 0.858 at 44.7 deg
    * - NF at 50 ohm, fit carried through the board, dB
      - 7.29
      - 8.28
+     - 6.78
+     - 6.46
    * - Gain into the mixer, model chain, dB
      - 6.38
      - 6.76
+     - 7.13
+     - 5.93
 
 Over the block the high-gain fit at tt moves as below (same runs, without
 the gate resistance). The rms residual of every fit in the three modes is
-0.004 dB or less at both corners.
+0.004 dB or less at the four corners.
 
 .. list-table::
    :header-rows: 1
@@ -1319,7 +1331,6 @@ the README.
        (doc/linearity.rst).
    * - ``signoff run -j 5 signoff/cicada_core.toml``, ended SIGNOFF PASS
      - Area, DRC, LVS and row core_gain_hg in section 6.
-   * - ``signoff sim signoff/cicada.toml model_noise --corner C --samples 0
-       -j 1`` at commit 79805ec, C tt and ss_hot, model of the extracted
-       core
+   * - ``signoff sim signoff/cicada.toml model_noise --corner C --samples 0``
+       at commit 25cd769, four corners, model of the extracted core
      - Section 4.9.
