@@ -204,6 +204,11 @@ def surrounds(sources, yopt):
 
 def control_block(sources, grid=NOISE_GRID):
     """The .control block that composes the ring and its sweep for noise_ring.sp."""
+    # A one-point noise run makes no integrated-noise plot, and the deck would
+    # then read its spectra from the plot before.
+    if len(grid) < 2:
+        raise ValueError("the ring sweeps two or more frequencies")
+
     # compose reads "20 -20" as one difference, so every value is bracketed.
     def values(numbers):
         return " ".join(f"({value:.6g})" for value in numbers)

@@ -76,6 +76,12 @@ def test_control_block_brackets_negative_values():
     block = noise.control_block([50 + 0j, 30 - 20j])
     assert "compose ring_r values (50) (30)" in block
     assert "compose ring_x values (0) (-20)" in block
+    assert "let noise_points = 31" in block and "let noise_start = 2.3e+09" in block
+
+
+def test_control_block_needs_a_sweep():
+    with pytest.raises(ValueError):
+        noise.control_block([50 + 0j], [2.44e9])
 
 
 # ----------------------------------------------------------------------------
