@@ -648,3 +648,20 @@ symbol's default nrd and nrs of 0.29/W, which add diffusion resistance in
 series with the switch, so the full-bias spoiler rose above its 150 ohm. The
 hand-written line had nrd = nrs = 0, as has the extracted layout. The leaf now
 sets both to 0, and the run gives 18.07 dB again.
+
+34. Tank low with the macro extracted
+=====================================
+
+The first whole extraction of the macro put about 26 fF more on RFOUT than
+the extracted core alone carries (111.9 fF of wiring against 86.2 fF, from
+build/extracted/ of ``signoff extract``): 10.8 fF to vss from the load's out
+band and its straps, and 13.4 fF to trim_foot around the trim's own plates.
+With the 11.25 um trim the ac testbench on the extracted macro (``signoff
+sim`` at tt on a configuration under build/, not committed, that lists the
+macro with its layout) gave a tank peak of 2.410 GHz at tt, 10 MHz inside
+row tank_centre and in the lower half of the band. Trims of 10.6 and 10.8 um
+gave 2.473 and 2.452 GHz. The trim is now 10.75 um, which gives 2.457 GHz at
+tt and 2.423 to 2.435 GHz at the other three corners, with gain_wu at ss_hot
+17.50 dB and the least mu 1.384 in high gain (ss_cold), 1.399 in low gain
+(ss_cold) and 1.133 in wake-up (ff_cold) from the sparam testbench on the
+same netlist.

@@ -3,9 +3,9 @@
 # ============================================================================
 # Run headless from build/layout/cicada_load by make layout.
 
-# Side of the square tank trim in um. The schematic has 11.25; keep both
-# equal, since LVS compares the sizes.
-set load_trim_side 11.25
+# Side of the square tank trim in um, retuned on the extracted macro. The
+# schematic has 10.75; keep both equal, since LVS compares the sizes.
+set load_trim_side 10.75
 
 if {[catch {
 # ----------------------------------------------------------------------------

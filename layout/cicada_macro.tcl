@@ -57,58 +57,160 @@ proc macro_net {name layer llx lly urx ury} {
 # Generated device cells of different leaves may share a name, and Magic
 # would then merge them, so every name read twice is made unique.
 gds unique yes
-foreach leaf {cicada_core cicada_load bias_iso} {
+foreach leaf {cicada_core mode_driver cicada_load bias_iso} {
     gds read ../$leaf.gds
 }
 
 # Leaf sizes (um), as their scripts print them
-set core_size {176.95 264.40}
-set load_size {46.00 59.00}
-set iso_size  {4.00 25.82}
+set core_size   {176.95 264.40}
+set driver_size {38.00 54.20}
+set load_size   {46.00 59.00}
+set iso_size    {4.00 25.82}
+
+# Driver pins in its own frame: bottom and top of each metal2 pad on its
+# right edge, and of hg and wu on its left edge. vdd is its metal3 band
+# along the top, vss its metal3 sheet below y 42.1.
+set driver_pins {
+    cg_lo {44.55 45.55}
+    cg_hi {45.75 46.75}
+    wake  {46.95 47.95}
+    spoil {48.15 49.15}
+    hg    {48.75 49.75}
+    wu    {49.95 50.95}
+}
+set driver_vdd {51.2 54.2}
+set driver_vss_top 42.1
 
 # ----------------------------------------------------------------------------
 # Floorplan (um)
 # ----------------------------------------------------------------------------
-# The core sits on the macro's bottom edge, so its rfin plate and its src
-# plate are pins where they are. The load stands beside the core's out port
-# with its out band down to the bottom edge. The isolation resistor faces
-# the core's gate and ibias ports. wake and spoil leave the driver, run over
-# the core's top, and come down on the right.
-set core_x  60.0
-set core_y  0.0
-set load_x  [expr {$core_x + 181.0}]
-set load_y  0.0
-set iso_x   [expr {$core_x - 8.0}]
-set iso_y   28.6925
+# The core and the load sit on the macro's bottom edge, so the core's rfin
+# and src plates and the load's out band are pins where they end. The load
+# stands beside the core's out port. The driver faces the core's left edge
+# from the macro's left edge, and the isolation resistor stands next to the
+# core's gate and ibias ports. wake and spoil run up between the driver and
+# the core, over the core's top, and down on the right.
+set driver_x 0.0
+set driver_y 0.0
+set core_x   58.0
+set core_y   0.0
+set iso_x    51.5
+set iso_y    28.6925
+set load_x   [expr {$core_x + 181.0}]
+set load_y   0.0
 
-# Lines over the top, inner to outer: bottom edge and height of each
-set top_y   [expr {$core_y + [lindex $core_size 1]}]
-set wake_y  [list [expr {$top_y + 1.6}] 0.6]
-set spoil_y [list [expr {$top_y + 3.0}] 0.6]
-set vdd_y   [list [expr {$top_y + 4.6}] 5.0]
-set vss_y   [list [expr {$top_y + 10.6}] 5.0]
-set macro_top [expr {$top_y + 15.6}]
+# Columns between the driver and the core, left to right: x and width
+set left_vdd   {39.0 2.0}
+set left_vss   {39.0 5.0}
+set left_spoil {42.5 0.6}
+set left_wake  {44.0 0.6}
+set cg_lo_via  {45.5 1.0}
+set cg_hi_via  {47.2 1.0}
+set ibias_x    {49.0 1.0}
 
-# Their columns on the right
-set wake_x  [list [expr {$core_x + 179.3}] 0.6]
-set spoil_x [list [expr {$load_x + 11.85}] 0.5]
-set vdd_x   [list [expr {$load_x + 24.0}] 5.0]
-set vss_x   [list [expr {$load_x + 29.5}] 5.0]
+# Columns on the right
+set right_wake  [list [expr {$core_x + 179.3}] 0.6]
+set right_spoil [list [expr {$load_x + 11.85}] 0.5]
+set right_vdd   [list [expr {$load_x + 24.0}] 5.0]
+set right_vss   [list [expr {$load_x + 31.5}] 5.0]
+
+# Lines over the core's top: bottom edge and height. wake and spoil nest,
+# wake inside; vdd on metal4 and vss on metal5 share one band.
+set top_y     [expr {$core_y + [lindex $core_size 1]}]
+set wake_y    [list [expr {$top_y + 1.6}] 0.6]
+set spoil_y   [list [expr {$top_y + 3.0}] 0.6]
+set supply_y  [list [expr {$top_y + 4.6}] 6.0]
+set macro_top [expr {$top_y + 10.6}]
+
+# The left vdd comes down onto the driver's band here
+set driver_vdd_drop {20.0 30.0}
 
 load cicada_macro -silent
-macro_place cicada_core $core_x $core_y {*}$core_size
-macro_place cicada_load $load_x $load_y {*}$load_size
-macro_place bias_iso    $iso_x  $iso_y  {*}$iso_size
+macro_place mode_driver $driver_x $driver_y {*}$driver_size
+macro_place cicada_core $core_x   $core_y   {*}$core_size
+macro_place cicada_load $load_x   $load_y   {*}$load_size
+macro_place bias_iso    $iso_x    $iso_y    {*}$iso_size
 
-set macro_right [expr {$load_x + [lindex $load_size 0]}]
+set driver_right [expr {$driver_x + [lindex $driver_size 0]}]
+set iso_right    [expr {$iso_x + [lindex $iso_size 0]}]
+set macro_right  [expr {$load_x + [lindex $load_size 0]}]
+
+# Driver pad, in macro coordinates
+proc driver_pad {net} {
+    global driver_pins driver_y
+    lassign [dict get $driver_pins $net] y0 y1
+    return [list [expr {$driver_y + $y0}] [expr {$driver_y + $y1}]]
+}
+
+# ----------------------------------------------------------------------------
+# Driver to core
+# ----------------------------------------------------------------------------
+# cg_lo and cg_hi leave the driver on metal2 in the opposite order to the
+# core's ports, so each rises to metal4 at its own via and cg_lo turns up
+# past cg_hi. cg_lo stays 0.4 um below the isolation resistor's ibias pad.
+lassign [driver_pad cg_lo] y0 y1
+lassign $cg_lo_via x0 width
+set x1 [expr {$x0 + $width}]
+macro_paint m2 $driver_right $y0 $x1 $y1
+macro_paint via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+macro_paint via3 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+macro_paint m4 $x0 $y0 $x1 [expr {$core_y + 51.15}]
+macro_paint m4 $x0 [expr {$core_y + 48.7}] [expr {$core_x + 1.0}] [expr {$core_y + 51.15}]
+set cg_lo_net [list $x0 [expr {$core_y + 48.7}] [expr {$x0 + 1.0}] [expr {$core_y + 51.15}]]
+
+lassign [driver_pad cg_hi] y0 y1
+lassign $cg_hi_via x0 width
+set x1 [expr {$x0 + $width}]
+macro_paint m2 $driver_right $y0 $x1 $y1
+macro_paint via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+macro_paint via3 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+macro_paint m4 $x0 [expr {$core_y + 45.5}] [expr {$core_x + 1.0}] [expr {$core_y + 47.5}]
+set cg_hi_net [list $x0 [expr {$core_y + 45.5}] [expr {$x0 + 1.0}] [expr {$core_y + 47.5}]]
+
+# ----------------------------------------------------------------------------
+# Isolation resistor to the core
+# ----------------------------------------------------------------------------
+set gate_strap [list $iso_right [expr {$iso_y + 0.86}] [expr {$core_x + 1.0}] [expr {$iso_y + 2.965}]]
+macro_paint m4 {*}$gate_strap
+macro_paint m4 $iso_right [expr {$core_y + 52.1}] [expr {$core_x + 1.0}] [expr {$core_y + 53.1}]
+
+# IBIAS comes up from the bottom edge on metal2, clear of the driver's
+# lines, and meets the resistor's upper pad on metal4.
+lassign $ibias_x x0 width
+set x1 [expr {$x0 + $width}]
+set pad_y0 [expr {$iso_y + 22.855}]
+set pad_y1 [expr {$iso_y + 24.96}]
+macro_paint m2 $x0 $core_y $x1 $pad_y1
+macro_paint via2 [expr {$x0 + 0.1}] [expr {$pad_y0 + 0.2}] [expr {$x1 - 0.1}] [expr {$pad_y1 - 0.2}]
+macro_paint via3 [expr {$x0 + 0.1}] [expr {$pad_y0 + 0.2}] [expr {$x1 - 0.1}] [expr {$pad_y1 - 0.2}]
+macro_paint m4 $x0 $pad_y0 [expr {$iso_x + 3.0}] $pad_y1
+
+# ----------------------------------------------------------------------------
+# Left supplies
+# ----------------------------------------------------------------------------
+# vss joins the driver's sheet, the isolation resistor's ring and the
+# core's vss port on one metal3 strap below the driver's pads.
+set vss_y0 [expr {$core_y + 37.7}]
+set vss_y1 [expr {$core_y + 41.5}]
+macro_paint m3 [expr {$driver_right - 1.0}] $vss_y0 [expr {$core_x + 1.0}] $vss_y1
+
+# vdd leaves the driver's band on metal3, comes down beside the driver and
+# rises to metal4 under the cg lines into the core's vdd port.
+lassign $driver_vdd y0 y1
+lassign $left_vdd x0 width
+set x1 [expr {$x0 + $width}]
+macro_paint m3 [expr {$driver_right - 1.0}] [expr {$driver_y + $y0}] $x1 [expr {$driver_y + $y1}]
+macro_paint m3 $x0 [expr {$core_y + 42.0}] $x1 [expr {$driver_y + $y1}]
+macro_paint via3 [expr {$x0 + 0.1}] [expr {$core_y + 42.1}] [expr {$x1 - 0.1}] [expr {$core_y + 43.9}]
+macro_paint m4 $x0 [expr {$core_y + 41.7}] [expr {$core_x + 1.0}] [expr {$core_y + 44.0}]
 
 # ----------------------------------------------------------------------------
 # Core to load
 # ----------------------------------------------------------------------------
 # out leaves the core on metal3, rises to metal4 at once and meets the load's
-# band 4 um away. wake passes under it on metal2, the one crossing of an RF
-# line by a digital one, because the core has wake beside out on its right
-# edge and the driver stands on its left.
+# band 4 um away. wake passes under it on metal2: the core has wake next to
+# out on its right edge and the driver on its left, so wake must cross out
+# or the RFIN and src plates, and out is crossed once, at right angles.
 set out_y0 [expr {$core_y + 38.5}]
 set out_y1 [expr {$core_y + 40.7}]
 macro_paint m3   [expr {$core_x + 176.5}] $out_y0 [expr {$core_x + 178.3}] $out_y1
@@ -116,55 +218,105 @@ macro_paint via3 [expr {$core_x + 177.2}] [expr {$out_y0 + 0.1}] \
     [expr {$core_x + 178.2}] [expr {$out_y1 - 0.1}]
 macro_paint m4   [expr {$core_x + 177.1}] $out_y0 [expr {$load_x + 1.0}] $out_y1
 
-# wake from its port out to the riser
-set wake_y0 [expr {$core_y + 36.6}]
-set wake_y1 [expr {$core_y + 37.2}]
-lassign $wake_x wake_left wake_width
-set wake_right [expr {$wake_left + $wake_width}]
-macro_paint m3   [expr {$core_x + 176.5}] $wake_y0 $wake_right $wake_y1
-macro_paint via2 $wake_left $wake_y0 $wake_right $wake_y1
+# ----------------------------------------------------------------------------
+# wake and spoil
+# ----------------------------------------------------------------------------
+# Each leaves the driver on metal2, rises in its own column to its own
+# height over the core and comes down on the right, wake to the core's wake
+# port and spoil to the load.
+set wake_port_y0 [expr {$core_y + 36.6}]
+set wake_port_y1 [expr {$core_y + 37.2}]
+lassign $right_wake x0 width
+set x1 [expr {$x0 + $width}]
+macro_paint m3   [expr {$core_x + 176.5}] $wake_port_y0 $x1 $wake_port_y1
+macro_paint via2 $x0 $wake_port_y0 $x1 $wake_port_y1
 
-# ----------------------------------------------------------------------------
-# Right-hand columns
-# ----------------------------------------------------------------------------
-# Each line rises from its leaf to its own height over the core and turns
-# left there, so the four lines nest and never cross.
-set layers {wake m2 spoil m2 vdd m4 vss m3}
-set column_bottom [list wake $wake_y0 spoil [expr {$load_y + 58.0}] \
-    vdd [expr {$load_y + 59.5}] vss [expr {$load_y + 58.0}]]
-foreach {net layer} $layers {
-    lassign [set ${net}_x] x0 width
-    lassign [set ${net}_y] y0 height
-    macro_paint $layer $x0 [dict get $column_bottom $net] [expr {$x0 + $width}] \
-        [expr {$y0 + $height}]
+foreach net {wake spoil} {
+    lassign [driver_pad $net] pad_y0 pad_y1
+    set stub_y0 [expr {$pad_y0 + 0.2}]
+    set stub_y1 [expr {$pad_y1 - 0.2}]
+    lassign [set left_$net] left width
+    lassign [set right_$net] right -
+    lassign [set ${net}_y] line_y0 height
+    set line_y1 [expr {$line_y0 + $height}]
+    macro_paint m2 $driver_right $stub_y0 [expr {$left + $width}] $stub_y1
+    macro_paint m2 $left $stub_y0 [expr {$left + $width}] $line_y1
+    macro_paint m2 $left $line_y0 [expr {$right + $width}] $line_y1
+    set bottom [expr {$net eq "wake" ? $wake_port_y0 : $load_y + 58.0}]
+    macro_paint m2 $right $bottom [expr {$right + $width}] $line_y1
 }
 
-# The vdd column steps down to the width of the load's pin, clear of the
-# load's own metal4 below it. The load's vss pin is on metal2 under the
-# metal3 column.
+# ----------------------------------------------------------------------------
+# Supply band over the core
+# ----------------------------------------------------------------------------
+# vdd on metal4 and vss on metal5 share the band over the core's top, and
+# their pins are on its upper edge.
+lassign $supply_y band_y0 height
+set band_y1 [expr {$band_y0 + $height}]
+lassign $driver_vdd_drop drop_x0 drop_x1
+macro_paint m4 $drop_x0 $band_y0 [expr {[lindex $right_vdd 0] + [lindex $right_vdd 1]}] $band_y1
+macro_paint m5 [lindex $left_vss 0] $band_y0 [expr {[lindex $right_vss 0] + [lindex $right_vss 1]}] $band_y1
+
+# vdd down onto the driver's band
+lassign $driver_vdd y0 y1
+macro_paint m4 $drop_x0 [expr {$driver_y + $y0}] $drop_x1 $band_y1
+macro_paint via3 [expr {$drop_x0 + 0.2}] [expr {$driver_y + $y0 + 0.2}] \
+    [expr {$drop_x1 - 0.2}] [expr {$driver_y + $y1 - 0.2}]
+
+# vss down beside the driver onto its metal3 strap
+lassign $left_vss x0 width
+set x1 [expr {$x0 + $width}]
+macro_paint m5 $x0 [expr {$vss_y0 - 0.2}] $x1 $band_y1
+macro_paint m4 $x0 $vss_y0 $x1 [expr {$vss_y1 - 0.2}]
+macro_paint via4 [expr {$x0 + 0.3}] [expr {$vss_y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$vss_y1 - 0.5}]
+macro_paint via3 [expr {$x0 + 0.3}] [expr {$vss_y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$vss_y1 - 0.5}]
+
+# Right: vdd steps down to the width of the load's pin, clear of the load's
+# own metal4 below it. vss runs from the load's metal2 pin to a via stack
+# beside it, under the vss column.
+lassign $right_vdd x0 width
+macro_paint m4 $x0 [expr {$load_y + 59.5}] [expr {$x0 + $width}] $band_y1
 macro_paint m4 [expr {$load_x + 25.0}] [expr {$load_y + 58.0}] [expr {$load_x + 28.0}] \
     [expr {$load_y + 60.0}]
-lassign $vss_x x0 width
-macro_paint via2 [expr {$load_x + 29.1}] [expr {$load_y + 58.1}] \
-    [expr {$load_x + 31.9}] [expr {$load_y + 58.9}]
-
-# ----------------------------------------------------------------------------
-# Isolation resistor to the core
-# ----------------------------------------------------------------------------
-set iso_right [expr {$iso_x + [lindex $iso_size 0]}]
-macro_paint m4 $iso_right [expr {$iso_y + 0.86}] [expr {$core_x + 1.0}] [expr {$iso_y + 2.965}]
-macro_paint m4 $iso_right [expr {$core_y + 52.1}] [expr {$core_x + 1.0}] [expr {$core_y + 53.1}]
-macro_paint m3 $iso_right [expr {$iso_y + 9.0}] [expr {$core_x + 1.0}] [expr {$iso_y + 15.0}]
+lassign $right_vss x0 width
+set stack [list [expr {$load_x + 32.8}] [expr {$load_y + 57.0}] [expr {$load_x + 35.8}] \
+    [expr {$load_y + 59.0}]]
+lassign $stack sx0 sy0 sx1 sy1
+macro_paint m2 [expr {$load_x + 29.0}] $sy0 $sx1 $sy1
+foreach layer {m3 m4} {
+    macro_paint $layer {*}$stack
+}
+foreach via {via2 via3 via4} {
+    macro_paint $via [expr {$sx0 + 0.2}] [expr {$sy0 + 0.2}] [expr {$sx1 - 0.2}] [expr {$sy1 - 0.2}]
+}
+macro_paint m5 $x0 $sy0 [expr {$x0 + $width}] $band_y1
 
 # ----------------------------------------------------------------------------
 # Pins and inner nets
 # ----------------------------------------------------------------------------
+# Pins are in the schematic's order.
+lassign [driver_pad hg] hg_y0 hg_y1
+lassign [driver_pad wu] wu_y0 wu_y1
+lassign $ibias_x x0 width
 macro_pin RFIN  metal5 [expr {$core_x + 1.0}] $core_y [expr {$core_x + 55.0}] [expr {$core_y + 2.0}]
 macro_pin RFOUT metal4 $load_x $load_y [expr {$load_x + 4.0}] [expr {$load_y + 2.0}]
+macro_pin HG    metal2 $driver_x $hg_y0 [expr {$driver_x + 1.0}] $hg_y1
+macro_pin WU    metal2 $driver_x $wu_y0 [expr {$driver_x + 1.0}] $wu_y1
+macro_pin IBIAS metal2 $x0 $core_y [expr {$x0 + $width}] [expr {$core_y + 2.0}]
 macro_pin src   metal5 [expr {$core_x + 115.8}] $core_y [expr {$core_x + 169.065}] [expr {$core_y + 3.0}]
+macro_pin VDD   metal4 $drop_x0 [expr {$band_y1 - 2.0}] [expr {$core_x + 60.0}] $band_y1
+macro_pin VSS   metal5 [expr {$core_x + 80.0}] [expr {$band_y1 - 2.0}] [expr {$core_x + 160.0}] $band_y1
+foreach {name use} {VDD power VSS ground} {
+    port $name use $use
+}
 
-macro_net gate  metal4 $iso_right [expr {$iso_y + 0.86}] [expr {$core_x + 1.0}] [expr {$iso_y + 2.965}]
-macro_net wake  metal2 $wake_left [expr {$wake_y1 + 2.0}] $wake_right [expr {$wake_y1 + 4.0}]
+macro_net gate  metal4 {*}$gate_strap
+macro_net cg_hi metal4 {*}$cg_hi_net
+macro_net cg_lo metal4 {*}$cg_lo_net
+lassign $left_wake x0 width
+macro_net wake  metal2 $x0 [expr {$core_y + 60.0}] [expr {$x0 + $width}] [expr {$core_y + 62.0}]
+lassign $left_spoil x0 width
+macro_net spoil metal2 $x0 [expr {$core_y + 60.0}] [expr {$x0 + $width}] [expr {$core_y + 62.0}]
 
 # ----------------------------------------------------------------------------
 # Output
