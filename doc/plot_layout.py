@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# plot_layout.py   picture of the drawn core from its GDS
+# plot_layout.py   picture of a drawn cell from its GDS
 # ============================================================================
 # Run with $PYTHON_EXE, whose Python has the klayout module:
 #   $PYTHON_EXE doc/plot_layout.py build/layout/cicada_core.gds doc/plots/cicada_core.png

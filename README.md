@@ -72,8 +72,24 @@ The macro's pins are listed below.
 | HG | CMOS input | 1 selects high gain, 0 low gain, 1.8 V levels, at either bias |
 | WU | CMOS input | 1 selects the wake-up bias and raises the Q-spoiler, 1.8 V levels |
 | IBIAS | current input | 100 uA flows into the pin, which sits at 0.79 V at tt and 0.84 V at ss_cold (tran testbench of the run in section 1, extracted core) |
+| src | RF, to the source coil | source of M1, joined to VSS off chip through the 1.3 nH source coil, carries M1's 3.4 mA |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | down-bonded |
+
+The drawn macro (layout/cicada_macro.tcl) is 285.00 um by 275.00 um, 78,375 um2 as `make layout` prints it and 78,381 um2 by signoff's figure. The core and the load sit on the bottom edge, the mode driver faces the core's left edge from the left edge, and the bias isolation resistor stands between them beside the core's gate and ibias ports. wake and spoil rise between the driver and the core, cross over the core's top and come down on the right, and vdd (metal4) and vss (metal5) share one band over the core's top. The pins are listed below, in macro coordinates from build/layout/cicada_macro.lef, with the lower-left corner at the origin.
+
+| Pin | Layer | Box (um) |
+|---|---|---|
+| RFIN | metal5 | 59.000, 0.000 to 113.000, 2.000 |
+| RFOUT | metal4 | 239.000, 0.000 to 243.000, 2.000 |
+| HG | metal2 | 0.000, 48.750 to 1.000, 49.750 |
+| WU | metal2 | 0.000, 49.950 to 1.000, 50.950 |
+| IBIAS | metal2 | 49.000, 0.000 to 50.000, 2.000 |
+| src | metal5 | 173.800, 0.000 to 227.065, 3.000 |
+| VDD | metal4 | 20.000, 273.000 to 118.000, 275.000 |
+| VSS | metal5 | 138.000, 273.000 to 218.000, 275.000 |
+
+`signoff run signoff/cicada_macro.toml -j 2` checks the macro's DRC, LVS, extraction and LEF, and the load and the isolation resistor on their own. Its own row, the high-gain gain at 2.44 GHz on the extracted macro with the board, coils and mixer as fixtures, is 18.12 dB at worst (ff_cold) against 15 dB, and 18.40, 18.65 and 19.06 dB at tt, ss_hot and ss_cold.
 
 ## 3. Use
 
@@ -98,7 +114,7 @@ make check
 | `make crossings` | every testbench on the extracted core at the crossing corners (doc/crossings.rst) |
 | `make binning` | M1 as one device and as its 140 extracted fingers, with and without the finger-width binning that signoff sets |
 | `make channel` | the series channel resistance of the MOS decoupling bank at the four corners |
-| `make plots` | the layout picture, with `$PYTHON_EXE`, whose Python has the klayout module |
+| `make plots` | the layout pictures of the core and the macro, with `$PYTHON_EXE`, whose Python has the klayout module |
 
 ## 4. Sign-off
 
@@ -110,9 +126,9 @@ The sources are laid out as below.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics and symbols (cicada_core, mode_driver), edited directly |
-| spice/ | hand-written top level (cicada_lna) and the coil model |
-| layout/ | the Magic script of the core and the procs of its three blocks |
+| xschem/ | leaf schematics and symbols (cicada_core, mode_driver, cicada_load, bias_iso), edited directly |
+| spice/ | hand-written macro level (cicada_macro), top level (cicada_lna) and the coil model |
+| layout/ | the Magic script of each drawn leaf and of the macro, and the procs of the core's three blocks |
 | benches/ | ngspice testbenches, board and mixer fixtures, the NF measure, the record decks, and the model's block decks (benches/model/) |
 | model/ | the Python model and its testbench |
 | signoff/ | sign-off configurations, locked limits and the pending list |
