@@ -223,7 +223,9 @@ macro_paint m4   [expr {$core_x + 177.1}] $out_y0 [expr {$load_x + 1.0}] $out_y1
 # ----------------------------------------------------------------------------
 # Each leaves the driver on metal2, rises in its own column to its own
 # height over the core and comes down on the right, wake to the core's wake
-# port and spoil to the load.
+# port and spoil to the load. spoil climbs to metal3 past the vdd riser, so
+# the two lines never share a layer where they meet, whichever driver pad
+# each starts from.
 set wake_port_y0 [expr {$core_y + 36.6}]
 set wake_port_y1 [expr {$core_y + 37.2}]
 lassign $right_wake x0 width
@@ -231,7 +233,9 @@ set x1 [expr {$x0 + $width}]
 macro_paint m3   [expr {$core_x + 176.5}] $wake_port_y0 $x1 $wake_port_y1
 macro_paint via2 $x0 $wake_port_y0 $x1 $wake_port_y1
 
-foreach net {wake spoil} {
+set spoil_via_x [expr {[lindex $left_vdd 0] + [lindex $left_vdd 1] + 0.6}]
+set spoil_pin_y [expr {$load_y + 58.0}]
+foreach {net layer} {wake m2 spoil m3} {
     lassign [driver_pad $net] pad_y0 pad_y1
     set stub_y0 [expr {$pad_y0 + 0.2}]
     set stub_y1 [expr {$pad_y1 - 0.2}]
@@ -239,11 +243,24 @@ foreach net {wake spoil} {
     lassign [set right_$net] right -
     lassign [set ${net}_y] line_y0 height
     set line_y1 [expr {$line_y0 + $height}]
-    macro_paint m2 $driver_right $stub_y0 [expr {$left + $width}] $stub_y1
-    macro_paint m2 $left $stub_y0 [expr {$left + $width}] $line_y1
-    macro_paint m2 $left $line_y0 [expr {$right + $width}] $line_y1
-    set bottom [expr {$net eq "wake" ? $wake_port_y0 : $load_y + 58.0}]
-    macro_paint m2 $right $bottom [expr {$right + $width}] $line_y1
+    set bottom [expr {$net eq "wake" ? $wake_port_y0 : $spoil_pin_y}]
+    if {$layer eq "m2"} {
+        macro_paint m2 $driver_right $stub_y0 [expr {$left + $width}] $stub_y1
+    } else {
+        macro_paint m2 $driver_right $stub_y0 [expr {$spoil_via_x + 0.6}] $stub_y1
+        macro_paint via2 [expr {$spoil_via_x + 0.1}] [expr {$stub_y0 + 0.1}] \
+            [expr {$spoil_via_x + 0.5}] [expr {$stub_y1 - 0.1}]
+        macro_paint m3 $spoil_via_x $stub_y0 [expr {$left + $width}] $stub_y1
+        macro_paint m2 [expr {$right - 0.15}] $bottom [expr {$right + $width + 0.15}] \
+            [expr {$bottom + 1.0}]
+        macro_paint via2 $right [expr {$bottom + 0.15}] [expr {$right + $width}] \
+            [expr {$bottom + 0.85}]
+        macro_paint m3 [expr {$right - 0.15}] $bottom [expr {$right + $width + 0.15}] \
+            [expr {$bottom + 1.0}]
+    }
+    macro_paint $layer $left $stub_y0 [expr {$left + $width}] $line_y1
+    macro_paint $layer $left $line_y0 [expr {$right + $width}] $line_y1
+    macro_paint $layer $right $bottom [expr {$right + $width}] $line_y1
 }
 
 # ----------------------------------------------------------------------------
@@ -316,7 +333,7 @@ macro_net cg_lo metal4 {*}$cg_lo_net
 lassign $left_wake x0 width
 macro_net wake  metal2 $x0 [expr {$core_y + 60.0}] [expr {$x0 + $width}] [expr {$core_y + 62.0}]
 lassign $left_spoil x0 width
-macro_net spoil metal2 $x0 [expr {$core_y + 60.0}] [expr {$x0 + $width}] [expr {$core_y + 62.0}]
+macro_net spoil metal3 $x0 [expr {$core_y + 60.0}] [expr {$x0 + $width}] [expr {$core_y + 62.0}]
 
 # ----------------------------------------------------------------------------
 # Output
