@@ -323,7 +323,18 @@ macro_pin IBIAS metal2 $x0 $core_y [expr {$x0 + $width}] [expr {$core_y + 2.0}]
 macro_pin src   metal5 [expr {$core_x + 115.8}] $core_y [expr {$core_x + 169.065}] [expr {$core_y + 3.0}]
 macro_pin VDD   metal4 $drop_x0 [expr {$band_y1 - 2.0}] [expr {$core_x + 60.0}] $band_y1
 macro_pin VSS   metal5 [expr {$core_x + 80.0}] [expr {$band_y1 - 2.0}] [expr {$core_x + 160.0}] $band_y1
-foreach {name use} {VDD power VSS ground} {
+# Directions and uses for the LEF, as the blackbox declares them
+foreach {name class use} {
+    RFIN  input  analog
+    RFOUT output analog
+    HG    input  signal
+    WU    input  signal
+    IBIAS input  analog
+    src   inout  analog
+    VDD   inout  power
+    VSS   inout  ground
+} {
+    port $name class $class
     port $name use $use
 }
 
