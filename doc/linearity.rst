@@ -73,6 +73,19 @@ more than 0.5 dB at any corner.
 2. Results
 ==========
 
+``make linearity`` was run again at commit f0b0198 on the whole macro
+extracted from its layout (every on-chip device drawn, the trim 10.75 um). It
+ended SIGNOFF PASS in 29 min 12 s on one core, with other runs beside it, and
+its compare step exited zero: the model's low-gain P1dB lies 0.13 to 0.76 dB
+below the transient one (worst at ff_cold, bound 1.5 dB) and its high-gain
+IIP3 0.00 to 0.44 dB above it (worst at ss_cold, bound 0.5 dB). Its worst
+figures are a low-gain transient P1dB of -4.09 dBm (ss_hot), a two-tone IIP3
+of -0.22 dBm (ss_cold), IM3 slopes of 2.84 to 3.50 and a wake-up IIP3 of
+-16.31 to -11.17 dBm. That configuration still takes the kit's HG buffer
+fixture from its schematic, so signoff labels those rows "on the schematic",
+while every device of the macro is extracted. The tables below were not
+renewed from that run and keep the run named next.
+
 The tables below come from ``make linearity`` on the circuit with M1 and the
 cascode in one stacked row and the damped tank trim, with the core extracted
 from its layout. Its ``signoff run -j 1 linearity/cicada_linearity.toml``
