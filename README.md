@@ -80,7 +80,7 @@ The macro's pins are listed below.
 | RFOUT | RF output | tank node into the mixer gate, DC at VDD |
 | HG | CMOS input | 1 selects high gain, 0 low gain, 1.8 V levels, at either bias |
 | WU | CMOS input | 1 selects the wake-up bias and raises the Q-spoiler, 1.8 V levels |
-| IBIAS | current input | 100 uA flows into the pin, which sits at 0.79 V at tt and 0.84 V at ss_cold (tran testbench of the run in section 1, extracted core) |
+| IBIAS | current input | 100 uA flows into the pin, which sits at 0.79 V at tt and 0.84 V at ss_cold (tran testbench of the run in section 1, extracted macro) |
 | src | RF, to the source coil | source of M1, joined to VSS off chip through the 1.3 nH source coil, carries M1's 3.4 mA |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | down-bonded |
