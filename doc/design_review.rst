@@ -732,19 +732,18 @@ redrawn and extracted core unless stated otherwise.
      - A fault planted in the mode driver's schematic would move nothing
        once the driver is drawn.
      - serious
-     - The wake-up fault swaps the driver's wake and spoil outputs on its
-       instance line in spice/cicada_lna.spice, which stays simulated from
-       source.
-     - Fault driver_outputs_swapped in ``signoff run
-       signoff/cicada.toml``.
+     - The wake-up fault first swapped the driver's wake and spoil outputs
+       on its instance line in spice/cicada_lna.spice. With the driver
+       drawn it patches a schematic and its Magic script together
+       (section 8).
+     - Section 8.
    * - W7
      - A macro listed only in the models configuration would leave the
        spoiler, its switch, the trim and the seams unchecked by DRC and
        LVS.
      - serious
-     - Not built yet. It belongs to the drawing of the whole macro, which
-       follows this mode.
-     - none yet
+     - Closed with the drawn macro (section 8).
+     - Section 8.
 
 7. Cascode node
 ===============
@@ -987,3 +986,112 @@ core, every count passing DRC and LVS). MW stays at 40 fingers, which keeps
      - 0.983 mW
      - 4.12 dB
      - 6.15 dB
+
+8. Whole macro
+==============
+
+Every on-chip device is now drawn: the core, the mode driver with its RC
+delay, the load leaf (the three spoiler bars, their 60 um pfet switch, the
+trim and its damping resistor) and the bias isolation resistor.
+layout/cicada_macro.tcl places the four leaves into cicada_macro and labels
+its pins on the boundary, and spice/cicada_macro.spice is its schematic, one
+hand-written level over the leaves. spice/cicada_lna.spice keeps only the
+coils and the route estimates to the pad and the mixer. The extracted macro
+puts about 26 fF more on RFOUT than the core alone, so the trim was cut from
+11.25 to 10.75 um (doc/failures.rst section 37). Figures come from the whole
+``signoff run -j 6 signoff/cicada.toml`` at commit 23f0e07 on the extracted
+macro, which ended SIGNOFF PASS with no error line, and from the runs of the
+other configurations at the same commit, each of which ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W6
+     - Once the mode driver is drawn, a fault planted in its schematic
+       changes only an LVS reference.
+     - serious
+     - The circuit faults patch what is simulated from source, or a leaf's
+       schematic and its Magic script together, so that LVS stays clean
+       and a testbench must catch them. cg_lo_from_hg feeds the driver's
+       INV_LO from hg_n in xschem/mode_driver.sch and layout/mode_driver.tcl.
+       driver_outputs_swapped swaps the wake and spoil outputs where the
+       macro wires them, in spice/cicada_macro.spice and
+       layout/cicada_macro.tcl. source_coil_quality still patches the
+       source coil in spice/cicada_lna.spice.
+     - The faults check of ``signoff run signoff/cicada.toml``:
+       cg_lo_from_hg fails gain_step, driver_outputs_swapped fails
+       wu_sequence and source_coil_quality fails rx_nf (3 of 3 caught).
+   * - W7
+     - signoff/cicada.toml is kind models and runs no DRC, LVS or lef
+       check, so the spoiler, its switch, the trim, the isolation resistor
+       and the seams between leaves would go unchecked there.
+     - serious
+     - signoff/cicada_macro.toml (kind analog, with the locked
+       cicada_macro.limits.toml) runs DRC, LVS, extraction and the lef
+       check on the macro, seams included, and DRC and LVS on the load
+       and the isolation resistor alone. signoff/mode_driver.toml does the
+       same for the driver. signoff/cicada.toml lists the macro with its
+       layout, so every row there runs on the macro extracted whole.
+     - drc, lvs, pex and lef of signoff/cicada_macro.toml, with its own row
+       macro_gain_hg (18.12 dB at ff_cold, at least 15 dB) and its layout
+       fault cg_hi_strap_on_cg_lo, a strap of the assembly drawn onto the
+       next port, which fails lvs. signoff/mode_driver.toml with its own
+       row cg_edge (3.58 ns at ss_cold, at most 4 ns).
+   * - C4
+     - The Touchstone views could not be checked where they were first
+       planned: the block runs exist only inside a sign-off run, the
+       project's reader refused a noise block, and no low-gain noise
+       parameters existed.
+     - serious
+     - The model_noise bench writes a Touchstone two-port with its noise
+       block for high gain, low gain and wake-up at its corner (S from 0.1
+       to 10 GHz, noise from 2.30 to 2.60 GHz, port 1 the RFIN pin with
+       the pad, port 2 RFOUT) and reads each back with scikit-rf. The noise
+       rings have a low-gain state. model/macro.py reads the noise block.
+       ``make views`` writes the LEF with Magic and gathers it, the
+       SystemVerilog blackbox and the twelve views in build/views, and
+       fails when the blackbox's pins differ from the LEF's.
+     - Own row view_error (0.0000 dB at every corner, at most 0.01 dB),
+       tests/test_touchstone.py on tests/cases/twoport_noise.s2p, and
+       ``make views`` in .ci/run after the sign-off.
+
+Before and after, on the extracted core alone (commit 6a25a9f, the trim
+11.25 um) and on the extracted macro (commit 23f0e07, the trim 10.75 um):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Core extracted
+     - Macro extracted
+   * - Tank peak at tt
+     - 2.458 GHz
+     - 2.457 GHz
+   * - High-gain gain, ff_cold
+     - 17.73 dB
+     - 18.12 dB
+   * - High-gain NF, ss_hot
+     - 2.41 dB
+     - 2.39 dB
+   * - Wake-up NF, ss_hot
+     - 6.35 dB
+     - 6.36 dB
+   * - Wake-up gain, ss_hot
+     - 17.42 dB
+     - 17.50 dB
+   * - Least mu, high gain
+     - 1.418 (ss_cold)
+     - 1.384 (ss_cold)
+   * - Least mu, wake-up
+     - 1.132 (ff_cold)
+     - 1.133 (ff_cold)
+   * - Receiver NF, ss_hot (model)
+     - 3.60 dB
+     - 3.53 dB
