@@ -585,31 +585,31 @@ doc/plot_datasheet.py wake_table`` from the values.csv of the two runs.
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Figure (extracted core)
+   * - Figure (extracted macro)
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
    * - Gain, dB
-     - 19.40
-     - 17.42
-     - 18.85
-     - 20.78
+     - 19.87
+     - 17.50
+     - 19.00
+     - 21.49
    * - NF, dB
-     - 4.25
-     - 6.35
-     - 4.29
-     - 2.77
+     - 4.26
+     - 6.36
+     - 4.30
+     - 2.78
    * - S11, dB
-     - -12.15
-     - -12.01
-     - -12.90
-     - -10.94
+     - -12.61
+     - -12.26
+     - -13.26
+     - -11.17
    * - mu
-     - 1.161
+     - 1.162
      - 1.191
      - 1.181
-     - 1.132
+     - 1.133
    * - Supply power, mW
      - 0.95
      - 0.76

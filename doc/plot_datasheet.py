@@ -46,8 +46,8 @@ DATASHEET = "signoff run datasheet/cicada_datasheet.toml"
 PLANE     = "RFIN pin, pad included"
 DPI       = 80
 
-# The netlist of the core that the runs simulated, for the titles
-CORE = {"netlist": "extracted"}
+# The netlist of the macro that the runs simulated, for the titles
+MACRO = {"netlist": "extracted"}
 
 
 class InputError(RuntimeError):
@@ -198,7 +198,7 @@ def plot_gain_s11(runs, folder):
     s11_axis.set_ylabel("S11 (dB)")
     s11_axis.set_xlabel("frequency (GHz)")
     gain_axis.legend(loc="lower center")
-    gain_axis.set_title(f"Gain and S11, {CORE['netlist']} core, bench sweep\n"
+    gain_axis.set_title(f"Gain and S11, {MACRO['netlist']} macro, bench sweep\n"
                         f"{DATASHEET}, tt bold, ss_hot, ss_cold and ff_cold thin", fontsize=9)
     figure.tight_layout()
     save(figure, "datasheet_gain_s11.png", folder)
@@ -214,7 +214,7 @@ def plot_nf_frequency(runs, folder):
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("NF at 50 ohm, T0 = 290 K (dB)")
     axis.legend()
-    axis.set_title(f"Noise figure, {CORE['netlist']} core, bench noise_sweep\n"
+    axis.set_title(f"Noise figure, {MACRO['netlist']} macro, bench noise_sweep\n"
                    f"{DATASHEET}, tt bold, ss_hot, ss_cold and ff_cold thin", fontsize=9)
     figure.tight_layout()
     save(figure, "datasheet_nf.png", folder)
@@ -272,7 +272,7 @@ def plot_nf_smith(model, folder, name="datasheet_nf_smith.png"):
                     f"{float(board_nf):.2f} dB")
     axis.legend(loc="upper center", bbox_to_anchor=(0.5, 0.0), fontsize=7, frameon=False)
     axis.set_title(f"NF against source impedance at the {model['plane']}\n{model['state']}, {model['corner']}, "
-                   f"model fit of the {CORE['netlist']} core\nRn {model['rn_ohm']:.1f} ohm, "
+                   f"model fit of the {MACRO['netlist']} macro\nRn {model['rn_ohm']:.1f} ohm, "
                    f"fit residual {model['residual_db']:.3f} dB", fontsize=9)
     figure.tight_layout()
     save(figure, name, folder)
@@ -295,7 +295,7 @@ def plot_compression(curves, folder):
     axis.set_xlabel("available input power (dBm)")
     axis.set_ylabel("gain at 2.44 GHz (dB)")
     axis.legend(fontsize=8)
-    axis.set_title(f"Compression, {CORE['netlist']} core, transient, make linearity, tt", fontsize=9)
+    axis.set_title(f"Compression, {MACRO['netlist']} macro, transient, make linearity, tt", fontsize=9)
     figure.tight_layout()
     save(figure, "datasheet_compression.png", folder)
 
@@ -323,7 +323,7 @@ def plot_wake_change(runs, folder):
     axes[0, 0].set_ylabel("M1 current (mA)")
     axes[1, 0].set_ylabel("level (V)")
     axes[1, 0].legend(fontsize=8)
-    figure.suptitle(f"Mode change, {CORE['netlist']} core, HG high, no tone, bench settle at tt\n"
+    figure.suptitle(f"Mode change, {MACRO['netlist']} macro, HG high, no tone, bench settle at tt\n"
                     f"{DATASHEET}", fontsize=9)
     figure.tight_layout()
     save(figure, "datasheet_wake_change.png", folder)
@@ -359,7 +359,7 @@ def wake_table(values):
     """The RST list-table of the wake-up rows at every corner; VALUES by run."""
     lines = [TABLE_START, "",
              ".. list-table::", "   :header-rows: 1", "   :widths: 40 15 15 15 15", "",
-             f"   * - Figure ({CORE['netlist']} core)"]
+             f"   * - Figure ({MACRO['netlist']} macro)"]
     lines += [f"     - {corner}" for corner in CORNERS]
     for run, row, label, form in WAKE_ROWS:
         lines.append(f"   * - {label}")
@@ -411,11 +411,11 @@ def main(arguments):
     parser.add_argument("--signoff-values", type=pathlib.Path, default=SIGNOFF_VALUES,
                         help="values.csv of the sign-off run, for the wake-up table")
     parser.add_argument("--sheet", type=pathlib.Path, default=SHEET, help="datasheet that holds the table")
-    parser.add_argument("--core", choices=("extracted", "schematic"), default="extracted",
-                        help="netlist of the core in the runs, for the titles")
+    parser.add_argument("--netlist", choices=("extracted", "schematic"), default="extracted",
+                        help="netlist of the macro in the runs, for the titles")
     parser.add_argument("--out", type=pathlib.Path, default=PLOTS)
     options = parser.parse_args(arguments)
-    CORE["netlist"] = options.core
+    MACRO["netlist"] = options.netlist
     unknown = [name for name in options.plots if name not in PLOTTERS]
     if unknown:
         parser.error(f"no plot {', '.join(unknown)}")

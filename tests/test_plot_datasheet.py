@@ -163,7 +163,7 @@ def test_wake_table_fills_its_block(tmp_path):
     plot.write_wake_table(*wake_values(tmp_path), sheet)
     text = sheet.read_text()
     assert "\nold\n" not in text and text.startswith("Intro.") and text.endswith("After.\n")
-    assert "   * - Figure (extracted core)" in text
+    assert "   * - Figure (extracted macro)" in text
     assert "     - 1.30" in text and "     - 3.300" in text and "     - 5.300" in text
 
 
