@@ -13,6 +13,9 @@ noise and power match. A split cascode gives a high-gain and a low-gain mode
 Q-spoiler, and it drives the gate of the chip's mixer directly. The WU pin
 selects a wake-up mode, in which M1 runs at about an eighth of its current
 and the Q-spoiler is raised, for the chip's duty-cycled wake-up receiver.
+Every on-chip device is drawn in Magic, in four leaves placed into one macro
+(section 6), and the figures of this datasheet are taken on the macro
+extracted from that layout unless a figure names another source.
 
 The macro is shown below with its off-chip match.
 
@@ -113,6 +116,10 @@ The pins of the macro are listed below.
      - 100 uA flows into the pin. The pin sits at 0.79 V at tt and at 0.84 V
        at ss_cold, so the reference source needs at least that much
        compliance below its own supply.
+   * - src
+     - RF, to the source coil
+     - Source of M1, joined to VSS through the 1.3 nH source coil outside
+       the macro. It carries M1's current, 3.33 mA at tt in full bias.
    * - VDD
      - Supply
      - 1.62 to 1.98 V.
@@ -120,9 +127,68 @@ The pins of the macro are listed below.
      - Ground
      - Down-bonded.
 
-The IBIAS voltages are the ``ibias_v`` figures of the tran testbench in
-``signoff run -j 5 signoff/cicada.toml`` on the extracted core (0.77 V at
-ff_cold and 0.80 V at ss_hot), with WU low.
+The IBIAS voltages and the src current are the ``ibias_v`` and ``i_m1_ma``
+figures of the tran testbench in ``signoff run -j 6 signoff/cicada.toml`` at
+commit 23f0e07 on the extracted macro (0.77 V at ff_cold and 0.80 V at
+ss_hot), with WU low.
+
+The pins of the abstract are listed below as build/layout/cicada_macro.lef
+gives them after ``make layout``, in macro coordinates with the lower-left
+corner at the origin. The directions and uses agree with the blackbox
+views/cicada_macro.sv, which ``make views`` checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 36 14 14
+
+   * - Pin
+     - Layer
+     - Box, um
+     - Direction
+     - Use
+   * - RFIN
+     - met5
+     - 59.000, 0.000 to 113.000, 2.000
+     - input
+     - analog
+   * - RFOUT
+     - met4
+     - 239.000, 0.000 to 243.000, 2.000
+     - output
+     - analog
+   * - HG
+     - met2
+     - 0.000, 48.750 to 1.000, 49.750
+     - input
+     - signal
+   * - WU
+     - met2
+     - 0.000, 49.950 to 1.000, 50.950
+     - input
+     - signal
+   * - IBIAS
+     - met2
+     - 49.000, 0.000 to 50.000, 2.000
+     - input
+     - analog
+   * - src
+     - met5
+     - 173.800, 0.000 to 227.065, 3.000
+     - inout
+     - analog
+   * - VDD
+     - met4
+     - 20.000, 273.000 to 118.000, 275.000
+     - inout
+     - power
+   * - VSS
+     - met5
+     - 138.000, 273.000 to 218.000, 275.000
+     - inout
+     - ground
+
+RFIN, RFOUT, IBIAS and src leave the bottom edge, HG and WU the left edge,
+and VDD and VSS the top edge.
 
 3. Operating conditions
 =======================
@@ -189,21 +255,27 @@ The corners of the specification are listed below.
 4. Electrical characteristics
 =============================
 
-The figures of this section are taken on the final circuit, with the core
-extracted from its layout (capacitance only) and the mode driver from its
-schematic. The drawn core holds the wake-up mirror and its switch, so the
-wake-up figures are extracted as well. The testbenches hold the
-standard-cell buffers that drive HG and WU in the chip. signoff labels the
-figures "met on the schematic" because the mode driver is not drawn. The
-bench of each figure is named in its row:
+The figures of this section are taken on the whole macro extracted from its
+layout (capacitance only), with the seams between its four leaves: the core,
+the mode driver, the load (spoiler bars, their pfet switch, the 10.75 um
+trim and its damping resistor) and the isolation resistor. The testbenches
+hold the standard-cell buffers that drive HG and WU in the chip. The
+sign-off run extracts them from the kit's layout. The datasheet run takes
+them from the kit's SPICE netlist, so signoff labels its figures "measured on
+the schematic", although the macro is extracted there too. The bench of each
+figure is named in its row:
 
-- ac, noise, sparam, tran and settle: the testbenches of ``signoff run -j 5
-  signoff/cicada.toml``
-- sweep, noise_sweep and settle at tt: ``signoff run -j 5
-  datasheet/cicada_datasheet.toml``, the first step of ``make datasheet``
+- ac, noise, sparam, tran and settle: the testbenches of ``signoff run -j 6
+  signoff/cicada.toml`` at commit 23f0e07
+- sweep, noise_sweep and settle at tt: ``signoff run -j 3
+  datasheet/cicada_datasheet.toml`` at commit f0b0198, the first step of
+  ``make datasheet``
 - model and model_noise: the model's linearity and noise benches of
-  ``signoff run -j 5 signoff/cicada.toml``, fitted to the extracted core
-- transient and two-tone transient: ``make linearity``.
+  ``signoff run -j 6 signoff/cicada.toml`` at commit 23f0e07, fitted to the
+  extracted macro
+- transient and two-tone transient: ``make linearity``, taken on the
+  extracted core with the 11.25 um trim and the rest of the macro simulated
+  from source, before the macro was drawn (section 8).
 
 Gain is twice the mixer-gate voltage over the source EMF, through the board
 match of section 5. NF is referred to a 50 ohm source at 290 K. S11 is the
@@ -225,28 +297,28 @@ The table below gives the high-gain figures at 2.44 GHz.
      - ff_cold
      - Limit
    * - Gain, dB (ac)
-     - 18.07
-     - 18.35
-     - 18.76
-     - 17.73
+     - 18.40
+     - 18.65
+     - 19.06
+     - 18.12
      - at least 15
    * - NF, dB (noise)
-     - 1.88
-     - 2.41
-     - 1.68
-     - 1.49
+     - 1.86
+     - 2.39
+     - 1.67
+     - 1.47
      - at most 4.5
    * - S11, dB (ac)
-     - -18.80
-     - -22.15
-     - -20.82
-     - -15.48
+     - -19.38
+     - -22.91
+     - -21.53
+     - -15.93
      - at most -8
    * - mu (sparam)
-     - 1.435
-     - 1.434
-     - 1.418
-     - 1.476
+     - 1.400
+     - 1.398
+     - 1.384
+     - 1.436
      - above 1
    * - Input P1dB, dBm (transient)
      - -4.57
@@ -255,10 +327,10 @@ The table below gives the high-gain figures at 2.44 GHz.
      - -3.64
      -
    * - Input IP3, dBm (model)
-     - +1.30
-     - +0.61
-     - +0.21
-     - +2.28
+     - +1.27
+     - +0.63
+     - +0.23
+     - +2.09
      - at least -10 (stretch)
    * - Input IP3, dBm (two-tone transient)
      - +1.15
@@ -278,7 +350,7 @@ current. The transient testbench (tran) gives the same figures within
 0.01 mW, 6.18 mW at tt. The NF at tt meets the stretch limit of 3.0 dB.
 
 mu meets the stretch limit of 1.25 at every corner in both gain modes (rows
-mu_hg_stretch and mu_lg_stretch, least 1.418 and 1.434 at ss_cold), and
+mu_hg_stretch and mu_lg_stretch, least 1.384 and 1.399 at ss_cold), and
 every minimum of mu in these modes lies at 10 GHz. There the capacitance on
 RFOUT pushes the magnitude of S22 towards 1, and the trim is part of it. The
 20 ohm in series with the trim (section 5) damps it at 10 GHz, where its
@@ -302,40 +374,40 @@ The table below gives the low-gain figures at 2.44 GHz.
      - ff_cold
      - Limit
    * - Gain, dB (ac)
-     - 6.38
-     - 6.76
-     - 7.13
-     - 5.93
+     - 6.72
+     - 7.06
+     - 7.43
+     - 6.33
      -
    * - Gain step, dB (ac)
      - 11.69
-     - 11.60
+     - 11.59
      - 11.63
      - 11.80
      - 10 to 14
    * - NF, dB (noise_sweep)
-     - 7.29
-     - 8.28
-     - 6.78
-     - 6.46
+     - 7.23
+     - 8.22
+     - 6.73
+     - 6.38
      -
    * - S11, dB (ac)
-     - -14.42
-     - -16.69
-     - -15.79
-     - -11.97
+     - -14.63
+     - -16.94
+     - -16.03
+     - -12.13
      - at most -8
    * - mu (sparam)
-     - 1.457
-     - 1.447
-     - 1.434
-     - 1.517
+     - 1.421
+     - 1.410
+     - 1.399
+     - 1.473
      - above 1
    * - Input P1dB, dBm (model)
-     - -1.90
-     - -4.25
-     - -3.37
-     - -1.40
+     - -1.96
+     - -4.28
+     - -3.39
+     - -1.50
      - at least -22
    * - Input P1dB, dBm (transient)
      - -1.55
@@ -344,10 +416,10 @@ The table below gives the low-gain figures at 2.44 GHz.
      - -0.50
      -
    * - Input IP3, dBm (model)
-     - -0.55
+     - -0.57
      - -0.79
      - -1.47
-     - -0.29
+     - -0.32
      -
    * - Supply power, mW (sweep)
      - 6.18
@@ -357,12 +429,16 @@ The table below gives the low-gain figures at 2.44 GHz.
      -
 
 The model's low-gain P1dB comes from a cubic fitted through the 1 dB point of
-the model bench's one-tone levels (doc/linearity.rst, section 3). It lies
-0.12 to 0.90 dB below the transient one, within the 1.5 dB that ``make
-linearity`` holds it to, and its high-gain IIP3 lies 0.02 to 0.41 dB above
-the two-tone transient, within 0.5 dB. These differences were printed by
-``python3 -m linearity.record compare`` on the values of the linearity run
-(section 8).
+the model bench's one-tone levels (doc/linearity.rst, section 3). In the
+linearity record, on the extracted core, it lay 0.12 to 0.90 dB below the
+transient one, within the 1.5 dB that ``make linearity`` holds it to, and
+the high-gain IIP3 of the model lay 0.02 to 0.41 dB above the two-tone
+transient, within 0.5 dB. These differences were printed by ``python3 -m
+linearity.record compare`` on the values of the linearity run and the model
+of the sign-off run at commit 6a25a9f (section 8). On the extracted macro
+the model's figures moved from those by 0.10 dB or less in low-gain P1dB and
+by 0.19 dB or less in high-gain IIP3 (ff_cold). The transient columns are
+those of the linearity record until it is run again on the extracted macro.
 
 The low-gain NF is that of the macro with the mixer's devices as its load,
 taken with the same noiseless source and 4kT0Rs as the high-gain figure. The
@@ -373,8 +449,8 @@ mixer's own input noise is not included in either mode.
 
 The gain and S11 were swept from 1.5 to 3.5 GHz in steps of 10 MHz (bench
 sweep), and the NF from 2.0 to 2.9 GHz (bench noise_sweep), both from
-``signoff run -j 5 datasheet/cicada_datasheet.toml`` on the extracted core.
-The table below gives the band edges at tt.
+``signoff run -j 3 datasheet/cicada_datasheet.toml`` at commit f0b0198 on the
+extracted macro. The table below gives the band edges at tt.
 
 .. list-table::
    :header-rows: 1
@@ -384,50 +460,51 @@ The table below gives the band edges at tt.
      - High gain
      - Low gain
    * - Gain peak
-     - 18.14 dB at 2.36 GHz
-     - 6.38 dB at 2.43 GHz
+     - 18.48 dB at 2.36 GHz
+     - 6.72 dB at 2.43 GHz
    * - Gain within 3 dB of its peak
-     - 1.75 to 2.90 GHz
-     - 1.81 to 2.94 GHz
+     - 1.76 to 2.89 GHz
+     - 1.83 to 2.94 GHz
    * - S11 below -10 dB
-     - 2.25 to 2.72 GHz
+     - 2.25 to 2.71 GHz
      - 2.30 to 2.75 GHz
    * - Least NF from 2.0 to 2.9 GHz
-     - 1.84 dB
-     - 7.24 dB
+     - 1.82 dB
+     - 7.17 dB
 
 Over the four corners the high-gain gain stays within 3 dB of its peak from
-1.79 to 2.85 GHz and S11 stays below -10 dB from 2.28 to 2.69 GHz in high gain
-and from 2.35 to 2.72 GHz in low gain. The high-gain gain peaks below the band
+1.80 to 2.84 GHz and S11 stays below -10 dB from 2.28 to 2.68 GHz in high gain
+and from 2.35 to 2.71 GHz in low gain. The high-gain gain peaks below the band
 at 2.34 to 2.38 GHz because the input network peaks lower than the tank,
-whose impedance peaks at 2.421 to 2.458 GHz (tank_peak_ghz of the ac
-testbench of ``signoff run -j 5 signoff/cicada.toml``, read on a 1 MHz
-grid). Row tank_centre holds the tt peak, 2.458 GHz, within 2.40 to
-2.48 GHz.
+whose impedance peaks at 2.424 to 2.457 GHz (tank_peak_ghz of the ac
+testbench of ``signoff run -j 6 signoff/cicada.toml`` at commit 23f0e07,
+read on a 1 MHz grid). Row tank_centre holds the tt peak, 2.457 GHz, within
+2.40 to 2.48 GHz.
 
 .. figure:: plots/datasheet_gain_s11.png
 
    Gain and S11 against frequency in both gain modes and in wake-up,
-   extracted core, bench sweep of ``signoff run -j 5
-   datasheet/cicada_datasheet.toml``. The band from 2.40 to 2.48 GHz is
-   shaded.
+   extracted macro, bench sweep of ``signoff run -j 3
+   datasheet/cicada_datasheet.toml`` at commit f0b0198. The band from 2.40
+   to 2.48 GHz is shaded.
 
 .. figure:: plots/datasheet_nf.png
 
    NF at 50 ohm against frequency in both gain modes and in wake-up,
-   extracted core, bench noise_sweep of ``signoff run -j 5
-   datasheet/cicada_datasheet.toml``.
+   extracted macro, bench noise_sweep of ``signoff run -j 3
+   datasheet/cicada_datasheet.toml`` at commit f0b0198.
 
 4.4 Noise parameters
 --------------------
 
 The noise parameters below are fitted by the model_noise bench to ``.noise``
-runs of the extracted core at 2.44 GHz, at 13 source impedances (a ring of 12
+runs of the extracted macro at 2.44 GHz, at 13 source impedances (a ring of 12
 about the board's image of 50 ohm, and that image). They are referred to the
 RFIN pin with the 150 fF pad included, where the board presents its image of
 the 50 ohm source, 33.5 + j106.2 ohm (model/board.py, from the parts in
 benches/fixtures.spice). Gamma_opt is referred to 50 ohm. Every figure comes
-from the model_noise bench of ``signoff run -j 5 signoff/cicada.toml``.
+from the model_noise bench of ``signoff run -j 6 signoff/cicada.toml`` at
+commit 23f0e07.
 
 .. list-table::
    :header-rows: 1
@@ -439,40 +516,40 @@ from the model_noise bench of ``signoff run -j 5 signoff/cicada.toml``.
      - ss_cold
      - ff_cold
    * - Fmin, dB
-     - 1.14
-     - 1.54
-     - 1.02
-     - 0.86
+     - 1.13
+     - 1.52
+     - 1.01
+     - 0.84
    * - Rn, ohm
-     - 55.4
-     - 83.1
-     - 49.1
-     - 37.7
+     - 54.8
+     - 82.4
+     - 48.7
+     - 37.1
    * - Gamma_opt, magnitude
      - 0.844
      - 0.854
      - 0.846
      - 0.830
    * - Gamma_opt, angle
-     - 48.9 deg
-     - 49.4 deg
-     - 49.5 deg
-     - 48.2 deg
+     - 49.1 deg
+     - 49.6 deg
+     - 49.7 deg
+     - 48.4 deg
    * - Residual of the fit, rms
      - 0.0004 dB
      - 0.0006 dB
      - 0.0004 dB
      - 0.0003 dB
    * - NF at 50 ohm, fit carried through the board, dB
-     - 1.879
-     - 2.407
-     - 1.683
-     - 1.487
+     - 1.864
+     - 2.393
+     - 1.672
+     - 1.471
    * - NF at 50 ohm, noise testbench, dB
-     - 1.879
-     - 2.407
-     - 1.683
-     - 1.487
+     - 1.865
+     - 2.393
+     - 1.672
+     - 1.471
 
 The kit's models have rgatemod = 0, so no simulation holds the gate
 resistance of M1. The model estimates it from the drawn fingers as 2.62 ohm
@@ -493,22 +570,22 @@ kit's Magic rules. Only the rows below carry the gate resistance.
      - ss_cold
      - ff_cold
    * - Gate-resistance term at 50 ohm, dB
-     - 0.133
+     - 0.134
      - 0.141
      - 0.118
-     - 0.123
+     - 0.124
    * - NF at 50 ohm with the gate resistance, dB
-     - 2.01
-     - 2.55
-     - 1.80
-     - 1.61
+     - 2.00
+     - 2.53
+     - 1.79
+     - 1.59
 
 .. figure:: plots/datasheet_nf_smith.png
 
    NF contours against source impedance at the RFIN pin, with Gamma_opt, the
    points of the fit and the board image of 50 ohm, from the model fit to the
-   extracted core (model.json of the model_noise bench of ``signoff run -j 5
-   signoff/cicada.toml`` at tt).
+   extracted macro (model.json of the model_noise bench of ``signoff run -j 6
+   signoff/cicada.toml`` at commit 23f0e07, tt).
 
 4.5 Receiver noise
 ------------------
@@ -517,8 +594,9 @@ The mixer that follows is given by its input noise, 2.68 nV/sqrt(Hz) and
 1 pA/sqrt(Hz), not correlated (10 dB NF from 50 ohm), with the input
 admittance of its gate. Its noise factor is taken at the output impedance of
 the LNA and board, and the LNA's gain is the available gain into it. The
-figures below come from the model_noise bench of ``signoff run -j 5
-signoff/cicada.toml`` on the extracted core, high gain. The direct figure is a
+figures below come from the model_noise bench of ``signoff run -j 6
+signoff/cicada.toml`` at commit 23f0e07 on the extracted macro, high gain.
+The direct figure is a
 ``.noise`` run of the same receiver with the mixer's noise as sources at its
 input (benches/model/rx_noise.sp), without the gate resistance.
 
@@ -532,31 +610,32 @@ input (benches/model/rx_noise.sp), without the gate resistance.
      - ss_cold
      - ff_cold
    * - LNA available gain, dB
-     - 8.96
-     - 8.60
-     - 9.05
-     - 9.33
+     - 9.12
+     - 8.75
+     - 9.20
+     - 9.52
    * - Receiver NF, Friis, dB
-     - 3.154
-     - 3.492
-     - 2.843
-     - 2.948
+     - 3.060
+     - 3.417
+     - 2.766
+     - 2.828
    * - Receiver NF, direct .noise, dB
-     - 3.154
-     - 3.492
-     - 2.843
-     - 2.948
+     - 3.060
+     - 3.417
+     - 2.766
+     - 2.828
    * - Receiver NF with the gate resistance, dB (row rx_nf, at most 4.5)
-     - 3.25
-     - 3.60
-     - 2.93
-     - 3.04
+     - 3.16
+     - 3.53
+     - 2.86
+     - 2.92
 
 4.6 Compression
 ---------------
 
 The compression curves below are the single-tone transient runs of ``make
-linearity`` at tt, on the extracted core. The P1dB and IIP3 figures at every
+linearity`` at tt, on the extracted core with the rest of the macro
+simulated from source (section 8). The P1dB and IIP3 figures at every
 corner are in sections 4.1, 4.2 and 4.7 and in doc/linearity.rst.
 
 .. figure:: plots/datasheet_compression.png
@@ -569,14 +648,16 @@ corner are in sections 4.1, 4.2 and 4.7 and in doc/linearity.rst.
 
 With WU and HG high, M1 runs from the wake-up mirror and the tank is loaded
 by the fixed spoiler bar alone. The figures of this section are taken at
-2.44 GHz on the extracted core, which holds the wake-up mirror and its
-switch. The board match is the one set for full bias.
+2.44 GHz on the extracted macro, whose core holds the wake-up mirror and its
+switch and whose load holds the spoiler bars and their pfet switch. The board
+match is the one set for full bias.
 
 The table below takes the gain, NF, S11 and mu from the rows wu_gain, wu_nf,
-wu_s11 and wu_mu of ``signoff run -j 5 signoff/cicada.toml`` (benches ac,
-noise and sparam), and the supply power and M1 current from the rows wake_power
-and wake_m1 of ``signoff run -j 5 datasheet/cicada_datasheet.toml`` (bench
-sweep with ``wu_level = 1``). It is written by ``python3
+wu_s11 and wu_mu of ``signoff run -j 6 signoff/cicada.toml`` at commit
+23f0e07 (benches ac, noise and sparam), and the supply power and M1 current
+from the rows wake_power and wake_m1 of ``signoff run -j 3
+datasheet/cicada_datasheet.toml`` at commit f0b0198 (bench sweep with
+``wu_level = 1``). It is written by ``python3
 doc/plot_datasheet.py wake_table`` from the values.csv of the two runs.
 
 .. wake-up table, written by plot_datasheet.py wake_table
@@ -627,24 +708,25 @@ The power and the M1 current are taken at the operating point, with the
 reference current included in the power. With 40 MW fingers in the wake-up
 mirror, M1 carries 0.35 to 0.51 mA, and the power at tt is 0.950 mW against
 the 1.0 mW of row wu_power, which the settle testbench gives to within
-0.001 mW. The gain meets the 15 dB of row wu_gain by 2.42 dB at ss_hot, and
-S11 stays at -10.94 dB or below (ff_cold).
+0.001 mW. The gain meets the 15 dB of row wu_gain by 2.50 dB at ss_hot, and
+S11 stays at -11.17 dB or below (ff_cold).
 
-The NF meets the 7.0 dB of row wu_nf by 0.65 dB at ss_hot, and the 4.5 dB of
-the stretch row wu_nf_typical at tt (4.25 dB). At this current the cascode
+The NF meets the 7.0 dB of row wu_nf by 0.64 dB at ss_hot, and the 4.5 dB of
+the stretch row wu_nf_typical at tt (4.26 dB). At this current the cascode
 runs in weak inversion, and much of its own noise current reaches RFOUT
 through the capacitance on the cascode node (casc). The stacked row of
 section 6 cut the wiring on casc from 236.2 to 48.0 fF. That took the NF at
 ss_hot from 8.47 to 6.19 dB, and the damped trim of section 5 then added
 0.16 dB, while the wake-up power at tt went from 0.965 to 0.950 mW
-(doc/design_review.rst sections 5 and 7). The attempts that came before it
+(doc/design_review.rst sections 5 and 7, on the extracted core). The drawn
+macro with the 10.75 um trim gives 6.36 dB. The attempts that came before it
 are recorded in doc/failures.rst section 24.
 
-mu in wake-up and in the states that the mode change passes through is 1.132
-or more (row wu_mu, least at ff_cold), with its minima at 3.7 to 7.3 GHz.
+mu in wake-up and in the states that the mode change passes through is 1.133
+or more (row wu_mu, least at ff_cold), with its minima at 3.8 to 7.3 GHz.
 
-With HG low in wake-up the ac testbench of the same run gives 6.43 to
-9.03 dB of gain, a gain step of 10.99 to 11.75 dB and S11 of -10.52 dB or
+With HG low in wake-up the ac testbench of the same run gives 6.59 to
+9.91 dB of gain, a gain step of 10.91 to 11.59 dB and S11 of -10.57 dB or
 below (ss_hot).
 
 The noise parameters below are fitted by the model_noise bench in wake-up,
@@ -652,8 +734,8 @@ from a ring of 12 source impedances about the board's image of 50 ohm at a
 reflection radius of 0.8, wider than the 0.6 of the full-bias fit because
 Gamma_opt lies further out. Reach is the distance of Gamma_opt from the ring's
 centre as a share of that radius. Every figure comes from the model_noise
-bench of ``signoff run -j 5 signoff/cicada.toml`` (model of the extracted
-core).
+bench of ``signoff run -j 6 signoff/cicada.toml`` at commit 23f0e07 (model of
+the extracted macro).
 
 .. list-table::
    :header-rows: 1
@@ -665,71 +747,72 @@ core).
      - ss_cold
      - ff_cold
    * - Fmin, dB
-     - 3.12
-     - 4.88
+     - 3.13
+     - 4.89
      - 3.15
      - 1.91
    * - Rn, ohm
-     - 265
-     - 565
-     - 271
-     - 131
+     - 266
+     - 566
+     - 272
+     - 132
    * - Gamma_opt
-     - 0.901 at 48.4 deg
-     - 0.914 at 48.4 deg
-     - 0.905 at 48.8 deg
-     - 0.887 at 48.4 deg
+     - 0.901 at 48.5 deg
+     - 0.914 at 48.5 deg
+     - 0.906 at 48.9 deg
+     - 0.887 at 48.5 deg
    * - Reach of Gamma_opt in the ring
      - 0.47
      - 0.55
-     - 0.50
+     - 0.51
      - 0.40
    * - NF at 50 ohm, fit carried through the board, dB
-     - 4.25
-     - 6.35
-     - 4.29
-     - 2.77
+     - 4.26
+     - 6.36
+     - 4.30
+     - 2.78
    * - NF at 50 ohm, noise testbench, dB
-     - 4.25
-     - 6.35
-     - 4.29
-     - 2.77
+     - 4.26
+     - 6.36
+     - 4.30
+     - 2.78
    * - Gain, model chain against the ac testbench, dB
-     - 19.40, 0.00
-     - 17.42, 0.00
-     - 18.85, 0.00
-     - 20.78, 0.00
+     - 19.87, 0.00
+     - 17.50, 0.00
+     - 19.00, 0.00
+     - 21.49, 0.00
    * - LNA available gain into the mixer, dB
-     - 4.87
-     - 2.12
-     - 3.58
-     - 7.39
+     - 4.81
+     - 2.08
+     - 3.54
+     - 7.33
    * - Gate-resistance term at 50 ohm, dB
-     - 0.078
+     - 0.077
      - 0.057
      - 0.065
      - 0.092
    * - Receiver NF with the mixer and the gate resistance, dB
+     - 4.96
+     - 7.02
      - 5.04
-     - 7.05
-     - 5.10
-     - 3.59
+     - 3.48
 
-Rn is 3.5 to 7 times its full-bias value, so the NF grows fast with any
+Rn is 3.6 to 6.9 times its full-bias value, so the NF grows fast with any
 distance of the source from Gamma_opt. At ss_hot the board's image of 50 ohm
-gives 1.46 dB above Fmin. The available gain into the mixer falls to 2.1 to
-7.4 dB, and the mixer then adds 0.65 to 0.75 dB to the receiver NF.
+gives 1.47 dB above Fmin. The available gain into the mixer falls to 2.1 to
+7.3 dB, and the mixer then adds 0.60 to 0.68 dB to the receiver NF.
 
 .. figure:: plots/datasheet_nf_smith_wake.png
 
    NF contours against source impedance at the RFIN pin in wake-up, from the
-   model fit of the extracted core (model.json of the model_noise bench of
-   ``signoff run -j 5 signoff/cicada.toml`` at tt).
+   model fit of the extracted macro (model.json of the model_noise bench of
+   ``signoff run -j 6 signoff/cicada.toml`` at commit 23f0e07, tt).
 
 The gain expands before it compresses in wake-up, because the tone raises
 M1's mean current at this bias. The single-tone and two-tone runs below are
 the linearity benches compression_wu and iip3_wu of ``make linearity``
-(transient, extracted core). P1dB is read where the gain falls 1 dB below
+(transient, extracted core with the rest of the macro from source). P1dB is
+read where the gain falls 1 dB below
 that of the lowest level, after the expansion.
 
 .. list-table::
