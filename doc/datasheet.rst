@@ -134,7 +134,7 @@ ss_hot), with WU low.
 
 The pins of the abstract are listed below as build/layout/cicada_macro.lef
 gives them after ``make layout``, in macro coordinates with the lower-left
-corner at the origin. The directions and uses agree with the blackbox
+corner at the origin. The directions agree with the blackbox
 views/cicada_macro.sv, which ``make views`` checks.
 
 .. list-table::
@@ -641,7 +641,8 @@ corner are in sections 4.1, 4.2 and 4.7 and in doc/linearity.rst.
 .. figure:: plots/datasheet_compression.png
 
    Gain against available input power in both gain modes and in wake-up,
-   extracted core, transient runs of ``make linearity`` at tt.
+   extracted core before the macro was drawn, transient runs of ``make
+   linearity`` at tt.
 
 4.7 Wake-up
 -----------
@@ -863,9 +864,9 @@ The change was simulated with HG high and no tone by the settle testbench
 (benches/settle.sp), which holds each state for 1 us. A state has settled
 once M1's current stays within 2 % of its mean over the last 0.1 us of the
 state. Times run from the WU edge at the buffer's input. The table below
-comes from the settle bench of ``signoff run -j 5
-datasheet/cicada_datasheet.toml`` at tt (rows wake_entry, wake_exit and
-wake_spoil_current, transient, extracted core).
+comes from the settle bench of ``signoff run -j 3
+datasheet/cicada_datasheet.toml`` at commit f0b0198 at tt (rows wake_entry,
+wake_exit and wake_spoil_current, transient, extracted macro).
 
 .. list-table::
    :header-rows: 1
@@ -878,23 +879,23 @@ wake_spoil_current, transient, extracted core).
      - 3.33 to 0.428 mA
      - 0.428 to 3.33 mA
    * - M1 current settled within 2 %
-     - 165 ns
+     - 166 ns
      - 156 ns
    * - M1 current crosses 1.1 times its wake-up value
      - 112 ns
-     - 4.3 ns
+     - 4.4 ns
    * - Spoiler switch crosses half the supply
-     - 230 ns
-     - 0.40 ns
+     - 244 ns
+     - 0.54 ns
    * - M1 current when the spoiler switch changes
      - 0.429 mA
-     - 0.424 mA
+     - 0.426 mA
 
-On entry the spoiler is raised 118 ns after M1 has come within 10 % of its
-wake-up current, and M1 then carries 1.003 times that current. On exit the
+On entry the spoiler is raised 132 ns after M1 has come within 10 % of its
+wake-up current, and M1 then carries 1.002 times that current. On exit the
 spoiler is back in before M1 has risen by 10 %. The table below gives the
-same figures at every corner from the settle bench of ``signoff run -j 5
-signoff/cicada.toml`` (transient, extracted core).
+same figures at every corner from the settle bench of ``signoff run -j 6
+signoff/cicada.toml`` at commit 23f0e07 (transient, extracted macro).
 
 .. list-table::
    :header-rows: 1
@@ -911,45 +912,48 @@ signoff/cicada.toml`` (transient, extracted core).
      - 0.347
      - 0.509
    * - Settled after WU rises, ns
-     - 165
-     - 209
-     - 199
+     - 166
+     - 210
+     - 200
      - 128
    * - Settled after WU falls, ns
      - 156
      - 198
-     - 185
+     - 186
      - 120
    * - Spoiler raised after WU rises, ns
-     - 230
-     - 278
-     - 294
-     - 184
+     - 244
+     - 295
+     - 315
+     - 197
    * - Spoiler restored after WU falls, ns
-     - 0.40
-     - 0.50
-     - 0.53
-     - 0.32
+     - 0.57
+     - 0.76
+     - 0.78
+     - 0.46
    * - M1 current past 1.1 times its wake-up value after WU falls, ns
-     - 4.3
-     - 5.2
-     - 4.7
-     - 3.5
+     - 4.4
+     - 5.4
+     - 4.9
+     - 3.7
    * - M1 current at the spoiler edges over its wake-up value
-     - 1.00307
-     - 1.00404
-     - 1.00187
-     - 1.00241
+     - 1.00198
+     - 1.00273
+     - 1.00105
+     - 1.00150
 
 The settling time meets the 1 us of row wu_settle at every corner, and the
 current at the spoiler edges meets the 1.10 of row wu_sequence. Row wu_mu
-holds the states that the change passes through.
+holds the states that the change passes through. Against the sign-off run
+at commit 6a25a9f, with the mode driver from its schematic and the load from
+source, the spoiler is raised 13 to 21 ns later and restored 0.14 to
+0.26 ns later, while the settling times moved by 1 ns or less.
 
 .. figure:: plots/datasheet_wake_change.png
 
    M1 current and the WU, wake and spoil levels at each edge of WU, extracted
-   core, settle bench of ``signoff run -j 5 datasheet/cicada_datasheet.toml``
-   at tt.
+   macro, settle bench of ``signoff run -j 3 datasheet/cicada_datasheet.toml``
+   at commit f0b0198, tt.
 
 4.9 Touchstone views
 --------------------
@@ -957,9 +961,46 @@ holds the states that the change passes through.
 The model_noise bench writes one two-port of the macro for each mode at each
 corner, cicada_macro_MODE_CORNER.s2p in its run folder, with MODE hg (HG high,
 WU low), lg (HG low, WU low) or wu (HG high, WU high). ``make views`` gathers
-the twelve files of the last ``make signoff`` in build/views, with the LEF
-abstract and the SystemVerilog blackbox (views/cicada_macro.sv). The files
-are built, never committed. Their form is given below.
+the twelve files of the last sign-off run (build/signoff/cicada) in
+build/views, with the LEF abstract and the SystemVerilog blackbox, after
+checking that the blackbox and the LEF have the same pins and directions.
+The views of the macro are listed below. Only the blackbox is committed, and
+every other view is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 30 20
+
+   * - View
+     - Holds
+     - Made by
+     - Where ``make views`` puts it
+   * - LEF abstract
+     - Size 285.000 by 275.000 um, the eight pins of section 2 with layer,
+       box, direction and use, and every other shape as obstruction
+     - ``make layout`` (layout/cicada_macro.tcl), as
+       build/layout/cicada_macro.lef
+     - build/views/cicada_macro.lef
+   * - SystemVerilog blackbox
+     - Module cicada_macro with its eight pins as wires, in the LEF's
+       directions, and no behaviour
+     - views/cicada_macro.sv, committed
+     - build/views/cicada_macro.sv
+   * - GDS
+     - The drawn macro with its four leaves, every layer
+     - ``make layout``, as build/layout/cicada_macro.gds
+     - not copied, stays in build/layout
+   * - Touchstone, 12 files
+     - S-parameters and noise parameters of one mode at one corner, in the
+       form given below
+     - bench model_noise of ``signoff run signoff/cicada.toml``, in
+       build/signoff/cicada/spec/model_noise/CORNER
+     - build/views/cicada_macro_MODE_CORNER.s2p, MODE hg, lg or wu, CORNER
+       tt, ss_hot, ss_cold or ff_cold
+
+``make views`` at commit f0b0198, on the sign-off run at commit 23f0e07,
+gathered the twelve files and found the same eight pins in the blackbox and
+the LEF. The form of the Touchstone files is given below.
 
 .. list-table::
    :header-rows: 1
@@ -998,13 +1039,13 @@ or the bench fails.
 The bench reads each file back with scikit-rf and takes NF at 50 ohm through
 the board and the gain into the mixer at 2.44 GHz from it again. Row
 view_error holds the largest distance from the bench's own figures to
-0.01 dB. ``signoff sim signoff/cicada.toml model_noise --corner C --samples 0``
-at commit 25cd769, at the four corners (model of the extracted core), gave
-2.4e-6 dB or less in NF and no difference in gain.
+0.01 dB. In ``signoff run -j 6 signoff/cicada.toml`` at commit 23f0e07
+(model of the extracted macro) the files gave 3.8e-6 dB or less in NF and no
+difference in gain at the four corners.
 
 The low-gain noise parameters at 2.44 GHz below come from the same runs,
 without the gate resistance, as in section 4.4. The low-gain ring has the
-wake-up radius of 0.8 (doc/failures.rst section 33).
+wake-up radius of 0.8 (doc/failures.rst section 36).
 
 .. list-table::
    :header-rows: 1
@@ -1016,30 +1057,30 @@ wake-up radius of 0.8 (doc/failures.rst section 33).
      - ss_cold
      - ff_cold
    * - Fmin, dB
-     - 6.48
-     - 7.44
-     - 6.01
-     - 5.64
+     - 6.41
+     - 7.38
+     - 5.95
+     - 5.57
    * - Rn, ohm
-     - 494
-     - 649
-     - 421
-     - 390
+     - 485
+     - 639
+     - 415
+     - 382
    * - Gamma_opt
-     - 0.856 at 46.2 deg
-     - 0.857 at 47.3 deg
-     - 0.855 at 46.8 deg
-     - 0.858 at 44.7 deg
+     - 0.857 at 46.3 deg
+     - 0.857 at 47.4 deg
+     - 0.855 at 47.0 deg
+     - 0.858 at 44.8 deg
    * - NF at 50 ohm, fit carried through the board, dB
-     - 7.29
-     - 8.28
-     - 6.78
-     - 6.46
-   * - Gain into the mixer, model chain, dB
+     - 7.23
+     - 8.22
+     - 6.73
      - 6.38
-     - 6.76
-     - 7.13
-     - 5.93
+   * - Gain into the mixer, model chain, dB
+     - 6.72
+     - 7.06
+     - 7.43
+     - 6.33
 
 Over the block the high-gain fit at tt moves as below (same runs, without
 the gate resistance). The rms residual of every fit in the three modes is
@@ -1054,17 +1095,17 @@ the gate resistance). The rms residual of every fit in the three modes is
      - 2.44 GHz
      - 2.60 GHz
    * - Fmin, dB
-     - 1.08
-     - 1.14
-     - 1.22
+     - 1.07
+     - 1.13
+     - 1.20
    * - Rn, ohm
-     - 56.2
-     - 55.4
-     - 54.7
+     - 55.6
+     - 54.8
+     - 54.0
    * - Gamma_opt
-     - 0.850 at 46.6 deg
-     - 0.844 at 48.9 deg
-     - 0.836 at 51.5 deg
+     - 0.850 at 46.7 deg
+     - 0.844 at 49.1 deg
+     - 0.836 at 51.7 deg
 
 The low-gain NF at 50 ohm agrees with the noise_sweep column of section 4.2,
 which comes from the transistor runs of another configuration.
@@ -1073,8 +1114,9 @@ which comes from the transistor runs of another configuration.
 ==============================
 
 The match is a pi section on the board, set once on the extracted core at tt
-and used for every corner and mode (doc/match.rst). The parts below complete
-the macro.
+and used for every corner and mode (doc/match.rst), and it is kept for the
+extracted macro. The parts below complete the macro, and the drawn parts of
+its load and bias are listed with them.
 
 .. list-table::
    :header-rows: 1
@@ -1105,21 +1147,27 @@ the macro.
      - 8
      - cicada_lna, not drawn
    * - Tank trim, MIM
-     - 11.25 um x 11.25 um
+     - 10.75 um x 10.75 um
      -
-     - cicada_lna
-   * - Trim damping, res_generic_po, W 40 um, L 14.4 um, on the trim's VDD side
+     - cicada_load, drawn
+   * - Trim damping, res_generic_po, W 40 um, L 14.44 um, on the trim's VDD
+       side
      - 20 ohm
      -
-     - cicada_lna
-   * - Q-spoiler, fixed res_high_po bar
+     - cicada_load, drawn
+   * - Q-spoiler, fixed res_high_po bar, W 1.41 um, L 20 um
      - 4.9 kohm
      -
-     - cicada_lna
-   * - Q-spoiler, two switched res_high_po bars and a 60 um pfet
+     - cicada_load, drawn
+   * - Q-spoiler, two switched res_high_po bars (W 5.73 um, L 2.33 um) and a
+       60 um pfet
      - 150 ohm with the fixed bar
      -
-     - cicada_lna
+     - cicada_load, drawn
+   * - Bias isolation resistor, res_high_po, W 0.69 um, L 20 um
+     -
+     -
+     - bias_iso, drawn
 
 The coils are lumped models with a series resistance fixed at 2.44 GHz,
 because Magic extracts no inductance. The full-bias spoiler comes to about
@@ -1128,44 +1176,115 @@ because Magic extracts no inductance. The full-bias spoiler comes to about
 The 20 ohm of the trim damping include 2.6 ohm in its two rows of contacts,
 which the kit's res_generic_po model leaves out. The body is sized for the
 remaining 17.4 ohm, so the simulations hold 17.4 ohm and the contacts add
-the rest. With the damping in place the trim sets the tank peak at
-2.458 GHz at tt (row tank_centre).
+the rest. The trim was 11.25 um on the extracted core. The extracted macro
+puts about 26 fF more on RFOUT, mostly from the load's out band and its
+straps and around the trim's own plates, and at 11.25 um the tank peaked at
+2.410 GHz at tt. The trim is therefore 10.75 um, which sets the tank peak at
+2.457 GHz at tt (row tank_centre) and 2.424 to 2.435 GHz at the other
+corners (doc/failures.rst section 37).
 
 6. Layout
 =========
 
-The core is drawn in Magic (layout/cicada_core.tcl) and holds M1, the cascode,
-the bias mirror with the wake-up mirror and its switch, the DC block, the
-bypass capacitors and the decoupling bank. M1 and the cascode are drawn as one
-stacked row (layout/stacked_row.tcl). Every casc strip is a diffusion shared
-by one M1 gate and one cascode gate, and one metal1 bus over the row joins the
-casc strips. The cascode has M1's 140 fingers of 2 um, drawn as seven units of
-20 (MM, MH1 to MH3 and MD1 to MD3) and interdigitated, in mirror order between
-the row's two halves. Its extraction holds 48.0 fF of wiring on casc, against
-236.2 fF when the cascode was a row of its own (doc/design_review.rst
+Every on-chip device of the macro is drawn in Magic, in four leaves with a
+script each, and layout/cicada_macro.tcl places the leaves and draws the
+straps, pins and supply band between them. The macro measures 285.00 um by
+275.00 um, 78,375 um2 as ``make layout`` prints it and 78,381 um2 by
+signoff's figure. The leaves are listed below with their sizes as their
+scripts print them in ``make layout``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 42 18
+
+   * - Leaf
+     - Script
+     - Contents
+     - Size, um
+   * - cicada_core
+     - layout/cicada_core.tcl
+     - M1 and the cascode, the bias mirror with the wake-up mirror and its
+       switch, the DC block, the bypass capacitors and the decoupling bank
+     - 176.95 x 264.40
+   * - cicada_load
+     - layout/cicada_load.tcl
+     - The tank trim with its damping resistor, the three spoiler bars and
+       the pfet switch
+     - 46.00 x 59.00
+   * - mode_driver
+     - layout/mode_driver.tcl
+     - The HG and WU gates that drive cg_hi, cg_lo, wake and spoil, with the
+       RC and NAND that delay spoil
+     - 38.00 x 54.20
+   * - bias_iso
+     - layout/bias_iso.tcl
+     - The bias isolation resistor between IBIAS and the gate of M1
+     - 4.00 x 25.82
+
+The core and the load sit on the macro's bottom edge, so the core's RFIN and
+src plates and the load's out band end in pins on that edge, and the load
+stands beside the core's out port. The mode driver sits in the lower-left
+corner and faces the core's left edge, and the isolation resistor stands
+between them, next to the core's gate and ibias ports. wake and spoil rise
+in columns of their own between the driver and the core, cross over the
+core's top and come down on the right, wake to the core and spoil to the
+load. spoil climbs to metal3 where it passes the vdd riser, so the two lines
+never share a layer where they meet. vdd on metal4 and vss on metal5 share
+one band over the core's top, and their pins are on the macro's top edge.
+
+.. figure:: plots/cicada_macro.png
+
+   The drawn macro, with the mode driver at the lower left, the core in the
+   middle, the load at the lower right and the supply band along the top,
+   from build/layout/cicada_macro.gds by ``make plots`` at commit f0b0198.
+
+In the core, M1 and the cascode are drawn as one stacked row
+(layout/stacked_row.tcl). Every casc strip is a diffusion shared by one M1
+gate and one cascode gate, and one metal1 bus over the row joins the casc
+strips. The cascode has M1's 140 fingers of 2 um, drawn as seven units of 20
+(MM, MH1 to MH3 and MD1 to MD3) and interdigitated, in mirror order between
+the row's two halves. The core's extraction holds 48.0 fF of wiring on casc,
+against 236.2 fF when the cascode was a row of its own (doc/design_review.rst
 section 5). M1's gates are contacted at one end only, because the cascode
 gates hold the other end (section 4.4).
-
-The core measures 176.95 um by 264.40 um (make layout), and its area is
-46,819 um2 by signoff's figure in ``signoff run -j 5
-signoff/cicada_core.toml``. That run ends SIGNOFF PASS, with DRC, LVS and
-extraction passed and a high-gain gain of 17.73 dB or more at the four
-corners (row core_gain_hg, extracted core with the rest of the macro as
-fixtures). The coils, the tank trim and its damping resistor, the spoiler
-bars and their switch, the isolation resistor, the mode driver and the
-routes to the pad and to the mixer are not part of the drawn core.
 
 .. figure:: plots/cicada_core.png
 
    The drawn core with the stacked row, from build/layout/cicada_core.gds
    by ``make plots``.
 
+The layout runs below were made at commit 23f0e07, and each ended SIGNOFF
+PASS. The areas are signoff's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Run
+     - Checks passed
+   * - ``signoff run signoff/cicada_macro.toml``
+     - DRC, LVS and extraction of the macro, of the load (2,715 um2) and of
+       the isolation resistor (101 um2), the macro's LEF, its own rows, among
+       them the high-gain gain of the extracted macro with the board, coils
+       and mixer as fixtures, and its planted fault
+   * - ``signoff run signoff/cicada_core.toml``
+     - DRC, LVS and extraction of the core (46,819 um2), row core_gain_hg on
+       the extracted core with the rest of the macro as fixtures, and its
+       planted fault
+   * - ``signoff run signoff/mode_driver.toml``
+     - DRC, LVS and extraction of the driver (2,060 um2) and its own rows,
+       among them the cascode-gate edges at ss_cold
+
+The coils, the pad and the routes from the macro's pins to the pad and to
+the mixer are not drawn. The coils are lumped models (section 5), and each
+route is a 30 fF estimate in spice/cicada_lna.spice.
+
 7. Behaviour at the edges
 =========================
 
-Each case below is one bench of ``signoff run -j 5
-datasheet/cicada_datasheet.toml`` at tt, on the extracted core (transistor
-simulation), with WU low unless named.
+Each case below is one bench of ``signoff run -j 3
+datasheet/cicada_datasheet.toml`` at commit f0b0198 at tt, on the extracted
+macro (transistor simulation), with WU low unless named.
 
 7.1 IBIAS open
 --------------
@@ -1188,14 +1307,14 @@ With no reference current the mirror carries none, the gate of M1 sits at
      - 0.79 V
      - 0 V
    * - Gain, high gain
-     - 18.07 dB
-     - -25.84 dB
+     - 18.40 dB
+     - -25.47 dB
    * - Gain, low gain
-     - 6.38 dB
-     - -25.53 dB
+     - 6.72 dB
+     - -25.17 dB
    * - S11 at 2.44 GHz, high gain
-     - -24.5 dB
-     - -2.3 dB
+     - -25.7 dB
+     - -2.4 dB
 
 The input is then mismatched and the signal reaches the mixer only through
 the off devices' capacitance. The return to operation after the current is
@@ -1204,9 +1323,9 @@ restored was not simulated.
 7.2 HG at mid-rail
 ------------------
 
-HG was driven straight from a source at 0, 0.9 and 1.8 V (bench hg_mid), and
-a copy of the mode driver on a supply of its own gives the driver's
-through-current.
+HG was driven straight from a source at 0, 0.9 and 1.8 V (bench hg_mid). The
+extracted macro is flat, so a copy of the mode driver from its schematic, on
+a supply of its own beside the macro, gives the driver's through-current.
 
 .. list-table::
    :header-rows: 1
@@ -1217,12 +1336,12 @@ through-current.
      - HG 0.9 V
      - HG 1.8 V
    * - Gain
-     - 6.38 dB
-     - 18.06 dB
-     - 18.07 dB
+     - 6.71 dB
+     - 18.39 dB
+     - 18.40 dB
    * - Supply current from VDD
      - 3.33 mA
-     - 3.59 mA
+     - 3.60 mA
      - 3.33 mA
    * - Mode driver through-current
      - 4.9 nA
@@ -1261,24 +1380,24 @@ value from 90 to 100 ns. The gain is taken in windows of four cycles
      - High gain
      - Low gain
    * - Swing at the mixer gate at 0 dBm, peak
-     - 1.70 V
-     - 0.56 V
+     - 1.73 V
+     - 0.58 V
    * - Gain at 0 dBm
-     - 14.54 dB
-     - 4.82 dB
+     - 14.69 dB
+     - 5.13 dB
    * - Supply power at 0 dBm
-     - 19.0 mW
-     - 29.8 mW
+     - 18.6 mW
+     - 29.7 mW
    * - Gain at -40 dBm after recovery
-     - 18.06 dB
-     - 6.37 dB
+     - 18.39 dB
+     - 6.71 dB
    * - Recovery to within 0.1 dB
      - 26.7 ns
      - 26.7 ns
 
 Both modes recover within the same four-cycle window. The supply current
 rises with the tone because M1 rectifies it. In high gain the fundamental
-alone swings the mixer gate from about -1.10 to 2.30 V around its 0.6 V
+alone swings the mixer gate from about -1.13 to 2.33 V around its 0.6 V
 bias, beyond the 1.8 V rating of its nfet_01v8. The mixer
 must tolerate that swing or the chip must select low gain before such a
 signal arrives.
@@ -1287,9 +1406,9 @@ signal arrives.
 ----------------
 
 The table below repeats the main figures at 1.62 and 1.98 V with tt devices
-at 27 C (benches ac, noise_sweep and sweep of ``signoff run -j 5
-datasheet/cicada_datasheet.toml``, rows with ``at = {vdd = [1.62, 1.98]}``).
-The 1.80 V column is the tt column of section 4.
+at 27 C (benches ac, noise_sweep and sweep of ``signoff run -j 3
+datasheet/cicada_datasheet.toml`` at commit f0b0198, rows with ``at = {vdd =
+[1.62, 1.98]}``). The 1.80 V column is the tt column of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -1300,29 +1419,29 @@ The 1.80 V column is the tt column of section 4.
      - 1.80 V
      - 1.98 V
    * - Gain, high gain
-     - 18.06 dB
-     - 18.07 dB
-     - 18.16 dB
+     - 18.37 dB
+     - 18.40 dB
+     - 18.50 dB
    * - Gain, low gain
-     - 6.38 dB
-     - 6.38 dB
-     - 6.45 dB
+     - 6.70 dB
+     - 6.72 dB
+     - 6.80 dB
    * - Gain step
      - 11.67 dB
      - 11.69 dB
-     - 11.71 dB
+     - 11.70 dB
    * - S11, high gain
-     - -20.09 dB
-     - -18.80 dB
-     - -17.73 dB
+     - -20.72 dB
+     - -19.38 dB
+     - -18.27 dB
    * - S11, low gain
-     - -15.27 dB
-     - -14.42 dB
-     - -13.66 dB
+     - -15.49 dB
+     - -14.63 dB
+     - -13.85 dB
    * - NF, high gain
-     - 1.95 dB
-     - 1.88 dB
-     - 1.82 dB
+     - 1.94 dB
+     - 1.86 dB
+     - 1.80 dB
    * - Supply power, high gain
      - 5.05 mW
      - 6.18 mW
@@ -1332,8 +1451,8 @@ The 1.80 V column is the tt column of section 4.
 ------------------
 
 WU was driven straight from a source at 0, 0.9 and 1.8 V with HG high
-(bench wu_mid, operating point and ac at 2.44 GHz).
-A copy of the mode driver on a supply of its own, with HG high, gives the
+(bench wu_mid, operating point and ac at 2.44 GHz). The copy of the mode
+driver from its schematic, on a supply of its own with HG high, gives the
 through-current of its WU inverters.
 
 .. list-table::
@@ -1345,9 +1464,9 @@ through-current of its WU inverters.
      - WU 0.9 V
      - WU 1.8 V
    * - Gain
-     - 18.07 dB
-     - 19.40 dB
-     - 19.40 dB
+     - 18.40 dB
+     - 19.87 dB
+     - 19.87 dB
    * - Supply current from VDD
      - 3.33 mA
      - 0.47 mA
@@ -1374,10 +1493,13 @@ buffer.
 8. Runs
 =======
 
-Every run below was made on the final circuit (the stacked core and the
-damped trim), with the core extracted from its layout and the mode driver
-from its schematic. Mismatch is not repeated here, and its figures are in
-the README.
+Every run below was made on the drawn design with the stacked core and the
+damped trim. The sign-off, datasheet and crossings runs simulate the whole
+macro extracted from its layout, with the 10.75 um trim. The linearity
+record was made before the macro was drawn, on the extracted core with the
+11.25 um trim and the mode driver, load and isolation resistor simulated
+from source, and its figures are kept until it is run on the extracted
+macro. Mismatch is not repeated here, and its figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -1385,35 +1507,45 @@ the README.
 
    * - Run
      - Figures
-   * - ``signoff run -j 5 signoff/cicada.toml`` at commit 6a25a9f, four
-       corners. It ended SIGNOFF PASS with every row met, wu_nf and the
-       stretch rows included.
-     - Cells marked (ac), (noise) and (sparam), the IBIAS pin voltages in
-       section 2, the tank peaks of section 4.3, the wake-up gain, NF, S11
-       and mu of section 4.7, and the settle table at four corners in
-       section 4.8.
-   * - Benches model and model_noise of ``signoff run -j 5
-       signoff/cicada.toml``, model of the extracted core
+   * - ``signoff run -j 6 signoff/cicada.toml`` at commit 23f0e07, four
+       corners, extracted macro. It ended SIGNOFF PASS with every row met,
+       wu_nf and the stretch rows included, and printed no error line.
+       Commit f0b0198 changes only the pin directions of the LEF.
+     - Cells marked (ac), (noise) and (sparam), the IBIAS pin voltages and
+       src current in section 2, the tank peaks of section 4.3, the
+       wake-up gain, NF, S11 and mu of section 4.7, and the settle table at
+       four corners in section 4.8.
+   * - Benches model and model_noise of the same run, model of the
+       extracted macro
      - Cells marked (model), sections 4.4 and 4.5, the wake-up noise
-       parameters and receiver NF of section 4.7, and both NF contour
-       plots.
-   * - ``signoff run -j 5 datasheet/cicada_datasheet.toml``, the first step
-       of ``make datasheet``, at commit 08e9aa9, four corners with WU low
-       and high, supply edges at tt. It ended SIGNOFF PASS in 61 s.
+       parameters and receiver NF of section 4.7, section 4.9 with its
+       read-back of the Touchstone files, and both NF contour plots.
+   * - ``signoff run -j 3 datasheet/cicada_datasheet.toml``, the first step
+       of ``make datasheet``, at commit f0b0198 after ``make netlists
+       layout``, four corners with WU low and high, supply edges at tt,
+       extracted macro. It ended SIGNOFF PASS in 2 min 2 s (spec check
+       121 s).
      - Cells marked (sweep) and (noise_sweep), section 4.3, the wake-up
        power and M1 current of section 4.7, the tt table of section 4.8,
        section 7, and the plots of gain, S11 and NF against frequency and of
        the mode change, drawn by ``python3 doc/plot_datasheet.py``.
+   * - ``signoff run -j 3 crossings/cicada_crossings.toml`` (``make
+       crossings``) at commit f0b0198, extracted macro. It ended SIGNOFF
+       PASS in 3 min 3 s.
+     - doc/crossings.rst.
    * - ``make linearity`` (``signoff run -j 1
        linearity/cicada_linearity.toml`` and its compare step), four
-       corners, 18 min 24 s on one core. It ended SIGNOFF PASS with every
-       row met, im3_slope_high included (3.20 to 3.498), and the compare
-       step exited zero.
+       corners, 18 min 24 s on one core, extracted core before the macro
+       was drawn. It ended SIGNOFF PASS with every row met, im3_slope_high
+       included (3.20 to 3.498), and the compare step exited zero.
      - Cells marked (transient) and (two-tone transient), the wake-up
-       compression and IIP3 of section 4.7, and the compression curves
+       compression and IIP3 of section 4.7, the compression plot of section
+       4.6 and the model-against-transient differences of section 4.2
        (doc/linearity.rst).
-   * - ``signoff run -j 5 signoff/cicada_core.toml``, ended SIGNOFF PASS
-     - Area, DRC, LVS and row core_gain_hg in section 6.
-   * - ``signoff sim signoff/cicada.toml model_noise --corner C --samples 0``
-       at commit 25cd769, four corners, model of the extracted core
-     - Section 4.9.
+   * - ``signoff run signoff/cicada_macro.toml``, ``signoff run
+       signoff/cicada_core.toml`` and ``signoff run signoff/mode_driver.toml``
+       at commit 23f0e07, each ended SIGNOFF PASS
+     - Areas, DRC, LVS, extraction and LEF in section 6.
+   * - ``make layout`` and ``make views`` at commit f0b0198
+     - Sizes of the macro and its leaves in section 6, the LEF pins of
+       section 2 and the views of section 4.9.
