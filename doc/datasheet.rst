@@ -21,7 +21,7 @@ The macro is shown below with its off-chip match.
 
 ::
 
-                  off-chip                    |              cicada_lna
+                  off-chip                    |   cicada_lna: cicada_macro and its coils
                                               |
  source ---+---[ gate coil 8.5 nH ]---+- RFIN -|--[ DC block ]--+-- gate of M1
   50 ohm   |                          |       |                |
@@ -33,7 +33,7 @@ The macro is shown below with its off-chip match.
                                               |     main 20    gate on VDD      --> RFOUT
                                               |     high 60    gate cg_hi = HG  --> RFOUT
                                               |     dump 60    gate cg_lo = !HG --> VDD
-                                              |   M1 source --[ source coil 1.3 nH ]-- VSS
+                                              |   M1 source = src --[ source coil 1.3 nH ]-- VSS
                                               |
                                               |   RFOUT --[ tank 7 nH | trim + 20 ohm | fixed spoiler bar ]-- VDD
                                               |   RFOUT --[ two switched spoiler bars ]--[ pfet, gate spoil ]-- VDD
