@@ -13,12 +13,15 @@ noise and power match. A split cascode gives a high-gain and a low-gain mode
 Q-spoiler, and it drives the gate of the chip's mixer directly. The WU pin
 selects a wake-up mode, in which M1 runs at about an eighth of its current
 and the Q-spoiler is raised, for the chip's duty-cycled wake-up receiver.
+Every on-chip device is drawn in Magic, in four leaves placed into one macro
+(section 6), and the figures of this datasheet are taken on the macro
+extracted from that layout unless a figure names another source.
 
 The macro is shown below with its off-chip match.
 
 ::
 
-                  off-chip                    |              cicada_lna
+                  off-chip                    |   cicada_lna: cicada_macro and its coils
                                               |
  source ---+---[ gate coil 8.5 nH ]---+- RFIN -|--[ DC block ]--+-- gate of M1
   50 ohm   |                          |       |                |
@@ -30,7 +33,7 @@ The macro is shown below with its off-chip match.
                                               |     main 20    gate on VDD      --> RFOUT
                                               |     high 60    gate cg_hi = HG  --> RFOUT
                                               |     dump 60    gate cg_lo = !HG --> VDD
-                                              |   M1 source --[ source coil 1.3 nH ]-- VSS
+                                              |   M1 source = src --[ source coil 1.3 nH ]-- VSS
                                               |
                                               |   RFOUT --[ tank 7 nH | trim + 20 ohm | fixed spoiler bar ]-- VDD
                                               |   RFOUT --[ two switched spoiler bars ]--[ pfet, gate spoil ]-- VDD
@@ -113,6 +116,10 @@ The pins of the macro are listed below.
      - 100 uA flows into the pin. The pin sits at 0.79 V at tt and at 0.84 V
        at ss_cold, so the reference source needs at least that much
        compliance below its own supply.
+   * - src
+     - RF, to the source coil
+     - Source of M1, joined to VSS through the 1.3 nH source coil outside
+       the macro. It carries M1's current, 3.33 mA at tt in full bias.
    * - VDD
      - Supply
      - 1.62 to 1.98 V.
@@ -120,9 +127,68 @@ The pins of the macro are listed below.
      - Ground
      - Down-bonded.
 
-The IBIAS voltages are the ``ibias_v`` figures of the tran testbench in
-``signoff run -j 5 signoff/cicada.toml`` on the extracted core (0.77 V at
-ff_cold and 0.80 V at ss_hot), with WU low.
+The IBIAS voltages and the src current are the ``ibias_v`` and ``i_m1_ma``
+figures of the tran testbench in ``signoff run -j 6 signoff/cicada.toml`` at
+commit 23f0e07 on the extracted macro (0.77 V at ff_cold and 0.80 V at
+ss_hot), with WU low.
+
+The pins of the abstract are listed below as build/layout/cicada_macro.lef
+gives them after ``make layout``, in macro coordinates with the lower-left
+corner at the origin. The directions agree with the blackbox
+views/cicada_macro.sv, which ``make views`` checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 36 14 14
+
+   * - Pin
+     - Layer
+     - Box, um
+     - Direction
+     - Use
+   * - RFIN
+     - met5
+     - 59.000, 0.000 to 113.000, 2.000
+     - input
+     - analog
+   * - RFOUT
+     - met4
+     - 239.000, 0.000 to 243.000, 2.000
+     - output
+     - analog
+   * - HG
+     - met2
+     - 0.000, 48.750 to 1.000, 49.750
+     - input
+     - signal
+   * - WU
+     - met2
+     - 0.000, 49.950 to 1.000, 50.950
+     - input
+     - signal
+   * - IBIAS
+     - met2
+     - 49.000, 0.000 to 50.000, 2.000
+     - input
+     - analog
+   * - src
+     - met5
+     - 173.800, 0.000 to 227.065, 3.000
+     - inout
+     - analog
+   * - VDD
+     - met4
+     - 20.000, 273.000 to 118.000, 275.000
+     - inout
+     - power
+   * - VSS
+     - met5
+     - 138.000, 273.000 to 218.000, 275.000
+     - inout
+     - ground
+
+RFIN, RFOUT, IBIAS and src leave the bottom edge, HG and WU the left edge,
+and VDD and VSS the top edge.
 
 3. Operating conditions
 =======================
@@ -189,21 +255,27 @@ The corners of the specification are listed below.
 4. Electrical characteristics
 =============================
 
-The figures of this section are taken on the final circuit, with the core
-extracted from its layout (capacitance only) and the mode driver from its
-schematic. The drawn core holds the wake-up mirror and its switch, so the
-wake-up figures are extracted as well. The testbenches hold the
-standard-cell buffers that drive HG and WU in the chip. signoff labels the
-figures "met on the schematic" because the mode driver is not drawn. The
-bench of each figure is named in its row:
+The figures of this section are taken on the whole macro extracted from its
+layout (capacitance only), with the seams between its four leaves: the core,
+the mode driver, the load (spoiler bars, their pfet switch, the 10.75 um
+trim and its damping resistor) and the isolation resistor. The testbenches
+hold the standard-cell buffers that drive HG and WU in the chip. The
+sign-off run extracts them from the kit's layout. The datasheet run takes
+them from the kit's SPICE netlist, so signoff labels its figures "measured on
+the schematic", although the macro is extracted there too. The bench of each
+figure is named in its row:
 
-- ac, noise, sparam, tran and settle: the testbenches of ``signoff run -j 5
-  signoff/cicada.toml``
-- sweep, noise_sweep and settle at tt: ``signoff run -j 5
-  datasheet/cicada_datasheet.toml``, the first step of ``make datasheet``
+- ac, noise, sparam, tran and settle: the testbenches of ``signoff run -j 6
+  signoff/cicada.toml`` at commit 23f0e07
+- sweep, noise_sweep and settle at tt: ``signoff run -j 3
+  datasheet/cicada_datasheet.toml`` at commit f0b0198, the first step of
+  ``make datasheet``
 - model and model_noise: the model's linearity and noise benches of
-  ``signoff run -j 5 signoff/cicada.toml``, fitted to the extracted core
-- transient and two-tone transient: ``make linearity``.
+  ``signoff run -j 6 signoff/cicada.toml`` at commit 23f0e07, fitted to the
+  extracted macro
+- transient and two-tone transient: ``make linearity``, taken on the
+  extracted core with the 11.25 um trim and the rest of the macro simulated
+  from source, before the macro was drawn (section 8).
 
 Gain is twice the mixer-gate voltage over the source EMF, through the board
 match of section 5. NF is referred to a 50 ohm source at 290 K. S11 is the
@@ -225,28 +297,28 @@ The table below gives the high-gain figures at 2.44 GHz.
      - ff_cold
      - Limit
    * - Gain, dB (ac)
-     - 18.07
-     - 18.35
-     - 18.76
-     - 17.73
+     - 18.40
+     - 18.65
+     - 19.06
+     - 18.12
      - at least 15
    * - NF, dB (noise)
-     - 1.88
-     - 2.41
-     - 1.68
-     - 1.49
+     - 1.86
+     - 2.39
+     - 1.67
+     - 1.47
      - at most 4.5
    * - S11, dB (ac)
-     - -18.80
-     - -22.15
-     - -20.82
-     - -15.48
+     - -19.38
+     - -22.91
+     - -21.53
+     - -15.93
      - at most -8
    * - mu (sparam)
-     - 1.435
-     - 1.434
-     - 1.418
-     - 1.476
+     - 1.400
+     - 1.398
+     - 1.384
+     - 1.436
      - above 1
    * - Input P1dB, dBm (transient)
      - -4.57
@@ -255,10 +327,10 @@ The table below gives the high-gain figures at 2.44 GHz.
      - -3.64
      -
    * - Input IP3, dBm (model)
-     - +1.30
-     - +0.61
-     - +0.21
-     - +2.28
+     - +1.27
+     - +0.63
+     - +0.23
+     - +2.09
      - at least -10 (stretch)
    * - Input IP3, dBm (two-tone transient)
      - +1.15
@@ -278,7 +350,7 @@ current. The transient testbench (tran) gives the same figures within
 0.01 mW, 6.18 mW at tt. The NF at tt meets the stretch limit of 3.0 dB.
 
 mu meets the stretch limit of 1.25 at every corner in both gain modes (rows
-mu_hg_stretch and mu_lg_stretch, least 1.418 and 1.434 at ss_cold), and
+mu_hg_stretch and mu_lg_stretch, least 1.384 and 1.399 at ss_cold), and
 every minimum of mu in these modes lies at 10 GHz. There the capacitance on
 RFOUT pushes the magnitude of S22 towards 1, and the trim is part of it. The
 20 ohm in series with the trim (section 5) damps it at 10 GHz, where its
@@ -302,40 +374,40 @@ The table below gives the low-gain figures at 2.44 GHz.
      - ff_cold
      - Limit
    * - Gain, dB (ac)
-     - 6.38
-     - 6.76
-     - 7.13
-     - 5.93
+     - 6.72
+     - 7.06
+     - 7.43
+     - 6.33
      -
    * - Gain step, dB (ac)
      - 11.69
-     - 11.60
+     - 11.59
      - 11.63
      - 11.80
      - 10 to 14
    * - NF, dB (noise_sweep)
-     - 7.29
-     - 8.28
-     - 6.78
-     - 6.46
+     - 7.23
+     - 8.22
+     - 6.73
+     - 6.38
      -
    * - S11, dB (ac)
-     - -14.42
-     - -16.69
-     - -15.79
-     - -11.97
+     - -14.63
+     - -16.94
+     - -16.03
+     - -12.13
      - at most -8
    * - mu (sparam)
-     - 1.457
-     - 1.447
-     - 1.434
-     - 1.517
+     - 1.421
+     - 1.410
+     - 1.399
+     - 1.473
      - above 1
    * - Input P1dB, dBm (model)
-     - -1.90
-     - -4.25
-     - -3.37
-     - -1.40
+     - -1.96
+     - -4.28
+     - -3.39
+     - -1.50
      - at least -22
    * - Input P1dB, dBm (transient)
      - -1.55
@@ -344,10 +416,10 @@ The table below gives the low-gain figures at 2.44 GHz.
      - -0.50
      -
    * - Input IP3, dBm (model)
-     - -0.55
+     - -0.57
      - -0.79
      - -1.47
-     - -0.29
+     - -0.32
      -
    * - Supply power, mW (sweep)
      - 6.18
@@ -357,12 +429,16 @@ The table below gives the low-gain figures at 2.44 GHz.
      -
 
 The model's low-gain P1dB comes from a cubic fitted through the 1 dB point of
-the model bench's one-tone levels (doc/linearity.rst, section 3). It lies
-0.12 to 0.90 dB below the transient one, within the 1.5 dB that ``make
-linearity`` holds it to, and its high-gain IIP3 lies 0.02 to 0.41 dB above
-the two-tone transient, within 0.5 dB. These differences were printed by
-``python3 -m linearity.record compare`` on the values of the linearity run
-(section 8).
+the model bench's one-tone levels (doc/linearity.rst, section 3). In the
+linearity record, on the extracted core, it lay 0.12 to 0.90 dB below the
+transient one, within the 1.5 dB that ``make linearity`` holds it to, and
+the high-gain IIP3 of the model lay 0.02 to 0.41 dB above the two-tone
+transient, within 0.5 dB. These differences were printed by ``python3 -m
+linearity.record compare`` on the values of the linearity run and the model
+of the sign-off run at commit 6a25a9f (section 8). On the extracted macro
+the model's figures moved from those by 0.10 dB or less in low-gain P1dB and
+by 0.19 dB or less in high-gain IIP3 (ff_cold). The transient columns are
+those of the linearity record until it is run again on the extracted macro.
 
 The low-gain NF is that of the macro with the mixer's devices as its load,
 taken with the same noiseless source and 4kT0Rs as the high-gain figure. The
@@ -373,8 +449,8 @@ mixer's own input noise is not included in either mode.
 
 The gain and S11 were swept from 1.5 to 3.5 GHz in steps of 10 MHz (bench
 sweep), and the NF from 2.0 to 2.9 GHz (bench noise_sweep), both from
-``signoff run -j 5 datasheet/cicada_datasheet.toml`` on the extracted core.
-The table below gives the band edges at tt.
+``signoff run -j 3 datasheet/cicada_datasheet.toml`` at commit f0b0198 on the
+extracted macro. The table below gives the band edges at tt.
 
 .. list-table::
    :header-rows: 1
@@ -384,50 +460,51 @@ The table below gives the band edges at tt.
      - High gain
      - Low gain
    * - Gain peak
-     - 18.14 dB at 2.36 GHz
-     - 6.38 dB at 2.43 GHz
+     - 18.48 dB at 2.36 GHz
+     - 6.72 dB at 2.43 GHz
    * - Gain within 3 dB of its peak
-     - 1.75 to 2.90 GHz
-     - 1.81 to 2.94 GHz
+     - 1.76 to 2.89 GHz
+     - 1.83 to 2.94 GHz
    * - S11 below -10 dB
-     - 2.25 to 2.72 GHz
+     - 2.25 to 2.71 GHz
      - 2.30 to 2.75 GHz
    * - Least NF from 2.0 to 2.9 GHz
-     - 1.84 dB
-     - 7.24 dB
+     - 1.82 dB
+     - 7.17 dB
 
 Over the four corners the high-gain gain stays within 3 dB of its peak from
-1.79 to 2.85 GHz and S11 stays below -10 dB from 2.28 to 2.69 GHz in high gain
-and from 2.35 to 2.72 GHz in low gain. The high-gain gain peaks below the band
+1.80 to 2.84 GHz and S11 stays below -10 dB from 2.28 to 2.68 GHz in high gain
+and from 2.35 to 2.71 GHz in low gain. The high-gain gain peaks below the band
 at 2.34 to 2.38 GHz because the input network peaks lower than the tank,
-whose impedance peaks at 2.421 to 2.458 GHz (tank_peak_ghz of the ac
-testbench of ``signoff run -j 5 signoff/cicada.toml``, read on a 1 MHz
-grid). Row tank_centre holds the tt peak, 2.458 GHz, within 2.40 to
-2.48 GHz.
+whose impedance peaks at 2.424 to 2.457 GHz (tank_peak_ghz of the ac
+testbench of ``signoff run -j 6 signoff/cicada.toml`` at commit 23f0e07,
+read on a 1 MHz grid). Row tank_centre holds the tt peak, 2.457 GHz, within
+2.40 to 2.48 GHz.
 
 .. figure:: plots/datasheet_gain_s11.png
 
    Gain and S11 against frequency in both gain modes and in wake-up,
-   extracted core, bench sweep of ``signoff run -j 5
-   datasheet/cicada_datasheet.toml``. The band from 2.40 to 2.48 GHz is
-   shaded.
+   extracted macro, bench sweep of ``signoff run -j 3
+   datasheet/cicada_datasheet.toml`` at commit f0b0198. The band from 2.40
+   to 2.48 GHz is shaded.
 
 .. figure:: plots/datasheet_nf.png
 
    NF at 50 ohm against frequency in both gain modes and in wake-up,
-   extracted core, bench noise_sweep of ``signoff run -j 5
-   datasheet/cicada_datasheet.toml``.
+   extracted macro, bench noise_sweep of ``signoff run -j 3
+   datasheet/cicada_datasheet.toml`` at commit f0b0198.
 
 4.4 Noise parameters
 --------------------
 
 The noise parameters below are fitted by the model_noise bench to ``.noise``
-runs of the extracted core at 2.44 GHz, at 13 source impedances (a ring of 12
+runs of the extracted macro at 2.44 GHz, at 13 source impedances (a ring of 12
 about the board's image of 50 ohm, and that image). They are referred to the
 RFIN pin with the 150 fF pad included, where the board presents its image of
 the 50 ohm source, 33.5 + j106.2 ohm (model/board.py, from the parts in
 benches/fixtures.spice). Gamma_opt is referred to 50 ohm. Every figure comes
-from the model_noise bench of ``signoff run -j 5 signoff/cicada.toml``.
+from the model_noise bench of ``signoff run -j 6 signoff/cicada.toml`` at
+commit 23f0e07.
 
 .. list-table::
    :header-rows: 1
@@ -439,40 +516,40 @@ from the model_noise bench of ``signoff run -j 5 signoff/cicada.toml``.
      - ss_cold
      - ff_cold
    * - Fmin, dB
-     - 1.14
-     - 1.54
-     - 1.02
-     - 0.86
+     - 1.13
+     - 1.52
+     - 1.01
+     - 0.84
    * - Rn, ohm
-     - 55.4
-     - 83.1
-     - 49.1
-     - 37.7
+     - 54.8
+     - 82.4
+     - 48.7
+     - 37.1
    * - Gamma_opt, magnitude
      - 0.844
      - 0.854
      - 0.846
      - 0.830
    * - Gamma_opt, angle
-     - 48.9 deg
-     - 49.4 deg
-     - 49.5 deg
-     - 48.2 deg
+     - 49.1 deg
+     - 49.6 deg
+     - 49.7 deg
+     - 48.4 deg
    * - Residual of the fit, rms
      - 0.0004 dB
      - 0.0006 dB
      - 0.0004 dB
      - 0.0003 dB
    * - NF at 50 ohm, fit carried through the board, dB
-     - 1.879
-     - 2.407
-     - 1.683
-     - 1.487
+     - 1.864
+     - 2.393
+     - 1.672
+     - 1.471
    * - NF at 50 ohm, noise testbench, dB
-     - 1.879
-     - 2.407
-     - 1.683
-     - 1.487
+     - 1.865
+     - 2.393
+     - 1.672
+     - 1.471
 
 The kit's models have rgatemod = 0, so no simulation holds the gate
 resistance of M1. The model estimates it from the drawn fingers as 2.62 ohm
@@ -493,22 +570,22 @@ kit's Magic rules. Only the rows below carry the gate resistance.
      - ss_cold
      - ff_cold
    * - Gate-resistance term at 50 ohm, dB
-     - 0.133
+     - 0.134
      - 0.141
      - 0.118
-     - 0.123
+     - 0.124
    * - NF at 50 ohm with the gate resistance, dB
-     - 2.01
-     - 2.55
-     - 1.80
-     - 1.61
+     - 2.00
+     - 2.53
+     - 1.79
+     - 1.59
 
 .. figure:: plots/datasheet_nf_smith.png
 
    NF contours against source impedance at the RFIN pin, with Gamma_opt, the
    points of the fit and the board image of 50 ohm, from the model fit to the
-   extracted core (model.json of the model_noise bench of ``signoff run -j 5
-   signoff/cicada.toml`` at tt).
+   extracted macro (model.json of the model_noise bench of ``signoff run -j 6
+   signoff/cicada.toml`` at commit 23f0e07, tt).
 
 4.5 Receiver noise
 ------------------
@@ -517,8 +594,9 @@ The mixer that follows is given by its input noise, 2.68 nV/sqrt(Hz) and
 1 pA/sqrt(Hz), not correlated (10 dB NF from 50 ohm), with the input
 admittance of its gate. Its noise factor is taken at the output impedance of
 the LNA and board, and the LNA's gain is the available gain into it. The
-figures below come from the model_noise bench of ``signoff run -j 5
-signoff/cicada.toml`` on the extracted core, high gain. The direct figure is a
+figures below come from the model_noise bench of ``signoff run -j 6
+signoff/cicada.toml`` at commit 23f0e07 on the extracted macro, high gain.
+The direct figure is a
 ``.noise`` run of the same receiver with the mixer's noise as sources at its
 input (benches/model/rx_noise.sp), without the gate resistance.
 
@@ -532,51 +610,55 @@ input (benches/model/rx_noise.sp), without the gate resistance.
      - ss_cold
      - ff_cold
    * - LNA available gain, dB
-     - 8.96
-     - 8.60
-     - 9.05
-     - 9.33
+     - 9.12
+     - 8.75
+     - 9.20
+     - 9.52
    * - Receiver NF, Friis, dB
-     - 3.154
-     - 3.492
-     - 2.843
-     - 2.948
+     - 3.060
+     - 3.417
+     - 2.766
+     - 2.828
    * - Receiver NF, direct .noise, dB
-     - 3.154
-     - 3.492
-     - 2.843
-     - 2.948
+     - 3.060
+     - 3.417
+     - 2.766
+     - 2.828
    * - Receiver NF with the gate resistance, dB (row rx_nf, at most 4.5)
-     - 3.25
-     - 3.60
-     - 2.93
-     - 3.04
+     - 3.16
+     - 3.53
+     - 2.86
+     - 2.92
 
 4.6 Compression
 ---------------
 
 The compression curves below are the single-tone transient runs of ``make
-linearity`` at tt, on the extracted core. The P1dB and IIP3 figures at every
+linearity`` at tt, on the extracted core with the rest of the macro
+simulated from source (section 8). The P1dB and IIP3 figures at every
 corner are in sections 4.1, 4.2 and 4.7 and in doc/linearity.rst.
 
 .. figure:: plots/datasheet_compression.png
 
    Gain against available input power in both gain modes and in wake-up,
-   extracted core, transient runs of ``make linearity`` at tt.
+   extracted core before the macro was drawn, transient runs of ``make
+   linearity`` at tt.
 
 4.7 Wake-up
 -----------
 
 With WU and HG high, M1 runs from the wake-up mirror and the tank is loaded
 by the fixed spoiler bar alone. The figures of this section are taken at
-2.44 GHz on the extracted core, which holds the wake-up mirror and its
-switch. The board match is the one set for full bias.
+2.44 GHz on the extracted macro, whose core holds the wake-up mirror and its
+switch and whose load holds the spoiler bars and their pfet switch. The board
+match is the one set for full bias.
 
 The table below takes the gain, NF, S11 and mu from the rows wu_gain, wu_nf,
-wu_s11 and wu_mu of ``signoff run -j 5 signoff/cicada.toml`` (benches ac,
-noise and sparam), and the supply power and M1 current from the rows wake_power
-and wake_m1 of ``signoff run -j 5 datasheet/cicada_datasheet.toml`` (bench
-sweep with ``wu_level = 1``). It is written by ``python3
+wu_s11 and wu_mu of ``signoff run -j 6 signoff/cicada.toml`` at commit
+23f0e07 (benches ac, noise and sparam), and the supply power and M1 current
+from the rows wake_power and wake_m1 of ``signoff run -j 3
+datasheet/cicada_datasheet.toml`` at commit f0b0198 (bench sweep with
+``wu_level = 1``). It is written by ``python3
 doc/plot_datasheet.py wake_table`` from the values.csv of the two runs.
 
 .. wake-up table, written by plot_datasheet.py wake_table
@@ -585,31 +667,31 @@ doc/plot_datasheet.py wake_table`` from the values.csv of the two runs.
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Figure (extracted core)
+   * - Figure (extracted macro)
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
    * - Gain, dB
-     - 19.40
-     - 17.42
-     - 18.85
-     - 20.78
+     - 19.87
+     - 17.50
+     - 19.00
+     - 21.49
    * - NF, dB
-     - 4.25
-     - 6.35
-     - 4.29
-     - 2.77
+     - 4.26
+     - 6.36
+     - 4.30
+     - 2.78
    * - S11, dB
-     - -12.15
-     - -12.01
-     - -12.90
-     - -10.94
+     - -12.61
+     - -12.26
+     - -13.26
+     - -11.17
    * - mu
-     - 1.161
+     - 1.162
      - 1.191
      - 1.181
-     - 1.132
+     - 1.133
    * - Supply power, mW
      - 0.95
      - 0.76
@@ -627,24 +709,25 @@ The power and the M1 current are taken at the operating point, with the
 reference current included in the power. With 40 MW fingers in the wake-up
 mirror, M1 carries 0.35 to 0.51 mA, and the power at tt is 0.950 mW against
 the 1.0 mW of row wu_power, which the settle testbench gives to within
-0.001 mW. The gain meets the 15 dB of row wu_gain by 2.42 dB at ss_hot, and
-S11 stays at -10.94 dB or below (ff_cold).
+0.001 mW. The gain meets the 15 dB of row wu_gain by 2.50 dB at ss_hot, and
+S11 stays at -11.17 dB or below (ff_cold).
 
-The NF meets the 7.0 dB of row wu_nf by 0.65 dB at ss_hot, and the 4.5 dB of
-the stretch row wu_nf_typical at tt (4.25 dB). At this current the cascode
+The NF meets the 7.0 dB of row wu_nf by 0.64 dB at ss_hot, and the 4.5 dB of
+the stretch row wu_nf_typical at tt (4.26 dB). At this current the cascode
 runs in weak inversion, and much of its own noise current reaches RFOUT
 through the capacitance on the cascode node (casc). The stacked row of
 section 6 cut the wiring on casc from 236.2 to 48.0 fF. That took the NF at
 ss_hot from 8.47 to 6.19 dB, and the damped trim of section 5 then added
 0.16 dB, while the wake-up power at tt went from 0.965 to 0.950 mW
-(doc/design_review.rst sections 5 and 7). The attempts that came before it
+(doc/design_review.rst sections 5 and 7, on the extracted core). The drawn
+macro with the 10.75 um trim gives 6.36 dB. The attempts that came before it
 are recorded in doc/failures.rst section 24.
 
-mu in wake-up and in the states that the mode change passes through is 1.132
-or more (row wu_mu, least at ff_cold), with its minima at 3.7 to 7.3 GHz.
+mu in wake-up and in the states that the mode change passes through is 1.133
+or more (row wu_mu, least at ff_cold), with its minima at 3.8 to 7.3 GHz.
 
-With HG low in wake-up the ac testbench of the same run gives 6.43 to
-9.03 dB of gain, a gain step of 10.99 to 11.75 dB and S11 of -10.52 dB or
+With HG low in wake-up the ac testbench of the same run gives 6.59 to
+9.91 dB of gain, a gain step of 10.91 to 11.59 dB and S11 of -10.57 dB or
 below (ss_hot).
 
 The noise parameters below are fitted by the model_noise bench in wake-up,
@@ -652,8 +735,8 @@ from a ring of 12 source impedances about the board's image of 50 ohm at a
 reflection radius of 0.8, wider than the 0.6 of the full-bias fit because
 Gamma_opt lies further out. Reach is the distance of Gamma_opt from the ring's
 centre as a share of that radius. Every figure comes from the model_noise
-bench of ``signoff run -j 5 signoff/cicada.toml`` (model of the extracted
-core).
+bench of ``signoff run -j 6 signoff/cicada.toml`` at commit 23f0e07 (model of
+the extracted macro).
 
 .. list-table::
    :header-rows: 1
@@ -665,71 +748,72 @@ core).
      - ss_cold
      - ff_cold
    * - Fmin, dB
-     - 3.12
-     - 4.88
+     - 3.13
+     - 4.89
      - 3.15
      - 1.91
    * - Rn, ohm
-     - 265
-     - 565
-     - 271
-     - 131
+     - 266
+     - 566
+     - 272
+     - 132
    * - Gamma_opt
-     - 0.901 at 48.4 deg
-     - 0.914 at 48.4 deg
-     - 0.905 at 48.8 deg
-     - 0.887 at 48.4 deg
+     - 0.901 at 48.5 deg
+     - 0.914 at 48.5 deg
+     - 0.906 at 48.9 deg
+     - 0.887 at 48.5 deg
    * - Reach of Gamma_opt in the ring
      - 0.47
      - 0.55
-     - 0.50
+     - 0.51
      - 0.40
    * - NF at 50 ohm, fit carried through the board, dB
-     - 4.25
-     - 6.35
-     - 4.29
-     - 2.77
+     - 4.26
+     - 6.36
+     - 4.30
+     - 2.78
    * - NF at 50 ohm, noise testbench, dB
-     - 4.25
-     - 6.35
-     - 4.29
-     - 2.77
+     - 4.26
+     - 6.36
+     - 4.30
+     - 2.78
    * - Gain, model chain against the ac testbench, dB
-     - 19.40, 0.00
-     - 17.42, 0.00
-     - 18.85, 0.00
-     - 20.78, 0.00
+     - 19.87, 0.00
+     - 17.50, 0.00
+     - 19.00, 0.00
+     - 21.49, 0.00
    * - LNA available gain into the mixer, dB
-     - 4.87
-     - 2.12
-     - 3.58
-     - 7.39
+     - 4.81
+     - 2.08
+     - 3.54
+     - 7.33
    * - Gate-resistance term at 50 ohm, dB
-     - 0.078
+     - 0.077
      - 0.057
      - 0.065
      - 0.092
    * - Receiver NF with the mixer and the gate resistance, dB
+     - 4.96
+     - 7.02
      - 5.04
-     - 7.05
-     - 5.10
-     - 3.59
+     - 3.48
 
-Rn is 3.5 to 7 times its full-bias value, so the NF grows fast with any
+Rn is 3.6 to 6.9 times its full-bias value, so the NF grows fast with any
 distance of the source from Gamma_opt. At ss_hot the board's image of 50 ohm
-gives 1.46 dB above Fmin. The available gain into the mixer falls to 2.1 to
-7.4 dB, and the mixer then adds 0.65 to 0.75 dB to the receiver NF.
+gives 1.47 dB above Fmin. The available gain into the mixer falls to 2.1 to
+7.3 dB, and the mixer then adds 0.60 to 0.68 dB to the receiver NF.
 
 .. figure:: plots/datasheet_nf_smith_wake.png
 
    NF contours against source impedance at the RFIN pin in wake-up, from the
-   model fit of the extracted core (model.json of the model_noise bench of
-   ``signoff run -j 5 signoff/cicada.toml`` at tt).
+   model fit of the extracted macro (model.json of the model_noise bench of
+   ``signoff run -j 6 signoff/cicada.toml`` at commit 23f0e07, tt).
 
 The gain expands before it compresses in wake-up, because the tone raises
 M1's mean current at this bias. The single-tone and two-tone runs below are
 the linearity benches compression_wu and iip3_wu of ``make linearity``
-(transient, extracted core). P1dB is read where the gain falls 1 dB below
+(transient, extracted core with the rest of the macro from source). P1dB is
+read where the gain falls 1 dB below
 that of the lowest level, after the expansion.
 
 .. list-table::
@@ -780,9 +864,9 @@ The change was simulated with HG high and no tone by the settle testbench
 (benches/settle.sp), which holds each state for 1 us. A state has settled
 once M1's current stays within 2 % of its mean over the last 0.1 us of the
 state. Times run from the WU edge at the buffer's input. The table below
-comes from the settle bench of ``signoff run -j 5
-datasheet/cicada_datasheet.toml`` at tt (rows wake_entry, wake_exit and
-wake_spoil_current, transient, extracted core).
+comes from the settle bench of ``signoff run -j 3
+datasheet/cicada_datasheet.toml`` at commit f0b0198 at tt (rows wake_entry,
+wake_exit and wake_spoil_current, transient, extracted macro).
 
 .. list-table::
    :header-rows: 1
@@ -795,23 +879,23 @@ wake_spoil_current, transient, extracted core).
      - 3.33 to 0.428 mA
      - 0.428 to 3.33 mA
    * - M1 current settled within 2 %
-     - 165 ns
+     - 166 ns
      - 156 ns
    * - M1 current crosses 1.1 times its wake-up value
      - 112 ns
-     - 4.3 ns
+     - 4.4 ns
    * - Spoiler switch crosses half the supply
-     - 230 ns
-     - 0.40 ns
+     - 244 ns
+     - 0.54 ns
    * - M1 current when the spoiler switch changes
      - 0.429 mA
-     - 0.424 mA
+     - 0.426 mA
 
-On entry the spoiler is raised 118 ns after M1 has come within 10 % of its
-wake-up current, and M1 then carries 1.003 times that current. On exit the
+On entry the spoiler is raised 132 ns after M1 has come within 10 % of its
+wake-up current, and M1 then carries 1.002 times that current. On exit the
 spoiler is back in before M1 has risen by 10 %. The table below gives the
-same figures at every corner from the settle bench of ``signoff run -j 5
-signoff/cicada.toml`` (transient, extracted core).
+same figures at every corner from the settle bench of ``signoff run -j 6
+signoff/cicada.toml`` at commit 23f0e07 (transient, extracted macro).
 
 .. list-table::
    :header-rows: 1
@@ -828,45 +912,48 @@ signoff/cicada.toml`` (transient, extracted core).
      - 0.347
      - 0.509
    * - Settled after WU rises, ns
-     - 165
-     - 209
-     - 199
+     - 166
+     - 210
+     - 200
      - 128
    * - Settled after WU falls, ns
      - 156
      - 198
-     - 185
+     - 186
      - 120
    * - Spoiler raised after WU rises, ns
-     - 230
-     - 278
-     - 294
-     - 184
+     - 244
+     - 295
+     - 315
+     - 197
    * - Spoiler restored after WU falls, ns
-     - 0.40
-     - 0.50
-     - 0.53
-     - 0.32
+     - 0.57
+     - 0.76
+     - 0.78
+     - 0.46
    * - M1 current past 1.1 times its wake-up value after WU falls, ns
-     - 4.3
-     - 5.2
-     - 4.7
-     - 3.5
+     - 4.4
+     - 5.4
+     - 4.9
+     - 3.7
    * - M1 current at the spoiler edges over its wake-up value
-     - 1.00307
-     - 1.00404
-     - 1.00187
-     - 1.00241
+     - 1.00198
+     - 1.00273
+     - 1.00105
+     - 1.00150
 
 The settling time meets the 1 us of row wu_settle at every corner, and the
 current at the spoiler edges meets the 1.10 of row wu_sequence. Row wu_mu
-holds the states that the change passes through.
+holds the states that the change passes through. Against the sign-off run
+at commit 6a25a9f, with the mode driver from its schematic and the load from
+source, the spoiler is raised 13 to 21 ns later and restored 0.14 to
+0.26 ns later, while the settling times moved by 1 ns or less.
 
 .. figure:: plots/datasheet_wake_change.png
 
    M1 current and the WU, wake and spoil levels at each edge of WU, extracted
-   core, settle bench of ``signoff run -j 5 datasheet/cicada_datasheet.toml``
-   at tt.
+   macro, settle bench of ``signoff run -j 3 datasheet/cicada_datasheet.toml``
+   at commit f0b0198, tt.
 
 4.9 Touchstone views
 --------------------
@@ -874,9 +961,46 @@ holds the states that the change passes through.
 The model_noise bench writes one two-port of the macro for each mode at each
 corner, cicada_macro_MODE_CORNER.s2p in its run folder, with MODE hg (HG high,
 WU low), lg (HG low, WU low) or wu (HG high, WU high). ``make views`` gathers
-the twelve files of the last ``make signoff`` in build/views, with the LEF
-abstract and the SystemVerilog blackbox (views/cicada_macro.sv). The files
-are built, never committed. Their form is given below.
+the twelve files of the last sign-off run (build/signoff/cicada) in
+build/views, with the LEF abstract and the SystemVerilog blackbox, after
+checking that the blackbox and the LEF have the same pins and directions.
+The views of the macro are listed below. Only the blackbox is committed, and
+every other view is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 30 20
+
+   * - View
+     - Holds
+     - Made by
+     - Where ``make views`` puts it
+   * - LEF abstract
+     - Size 285.000 by 275.000 um, the eight pins of section 2 with layer,
+       box, direction and use, and every other shape as obstruction
+     - ``make layout`` (layout/cicada_macro.tcl), as
+       build/layout/cicada_macro.lef
+     - build/views/cicada_macro.lef
+   * - SystemVerilog blackbox
+     - Module cicada_macro with its eight pins as wires, in the LEF's
+       directions, and no behaviour
+     - views/cicada_macro.sv, committed
+     - build/views/cicada_macro.sv
+   * - GDS
+     - The drawn macro with its four leaves, every layer
+     - ``make layout``, as build/layout/cicada_macro.gds
+     - not copied, stays in build/layout
+   * - Touchstone, 12 files
+     - S-parameters and noise parameters of one mode at one corner, in the
+       form given below
+     - bench model_noise of ``signoff run signoff/cicada.toml``, in
+       build/signoff/cicada/spec/model_noise/CORNER
+     - build/views/cicada_macro_MODE_CORNER.s2p, MODE hg, lg or wu, CORNER
+       tt, ss_hot, ss_cold or ff_cold
+
+``make views`` at commit f0b0198, on the sign-off run at commit 23f0e07,
+gathered the twelve files and found the same eight pins in the blackbox and
+the LEF. The form of the Touchstone files is given below.
 
 .. list-table::
    :header-rows: 1
@@ -915,13 +1039,13 @@ or the bench fails.
 The bench reads each file back with scikit-rf and takes NF at 50 ohm through
 the board and the gain into the mixer at 2.44 GHz from it again. Row
 view_error holds the largest distance from the bench's own figures to
-0.01 dB. ``signoff sim signoff/cicada.toml model_noise --corner C --samples 0``
-at commit 25cd769, at the four corners (model of the extracted core), gave
-2.4e-6 dB or less in NF and no difference in gain.
+0.01 dB. In ``signoff run -j 6 signoff/cicada.toml`` at commit 23f0e07
+(model of the extracted macro) the files gave 3.8e-6 dB or less in NF and no
+difference in gain at the four corners.
 
 The low-gain noise parameters at 2.44 GHz below come from the same runs,
 without the gate resistance, as in section 4.4. The low-gain ring has the
-wake-up radius of 0.8 (doc/failures.rst section 33).
+wake-up radius of 0.8 (doc/failures.rst section 36).
 
 .. list-table::
    :header-rows: 1
@@ -933,30 +1057,30 @@ wake-up radius of 0.8 (doc/failures.rst section 33).
      - ss_cold
      - ff_cold
    * - Fmin, dB
-     - 6.48
-     - 7.44
-     - 6.01
-     - 5.64
+     - 6.41
+     - 7.38
+     - 5.95
+     - 5.57
    * - Rn, ohm
-     - 494
-     - 649
-     - 421
-     - 390
+     - 485
+     - 639
+     - 415
+     - 382
    * - Gamma_opt
-     - 0.856 at 46.2 deg
-     - 0.857 at 47.3 deg
-     - 0.855 at 46.8 deg
-     - 0.858 at 44.7 deg
+     - 0.857 at 46.3 deg
+     - 0.857 at 47.4 deg
+     - 0.855 at 47.0 deg
+     - 0.858 at 44.8 deg
    * - NF at 50 ohm, fit carried through the board, dB
-     - 7.29
-     - 8.28
-     - 6.78
-     - 6.46
-   * - Gain into the mixer, model chain, dB
+     - 7.23
+     - 8.22
+     - 6.73
      - 6.38
-     - 6.76
-     - 7.13
-     - 5.93
+   * - Gain into the mixer, model chain, dB
+     - 6.72
+     - 7.06
+     - 7.43
+     - 6.33
 
 Over the block the high-gain fit at tt moves as below (same runs, without
 the gate resistance). The rms residual of every fit in the three modes is
@@ -971,17 +1095,17 @@ the gate resistance). The rms residual of every fit in the three modes is
      - 2.44 GHz
      - 2.60 GHz
    * - Fmin, dB
-     - 1.08
-     - 1.14
-     - 1.22
+     - 1.07
+     - 1.13
+     - 1.20
    * - Rn, ohm
-     - 56.2
-     - 55.4
-     - 54.7
+     - 55.6
+     - 54.8
+     - 54.0
    * - Gamma_opt
-     - 0.850 at 46.6 deg
-     - 0.844 at 48.9 deg
-     - 0.836 at 51.5 deg
+     - 0.850 at 46.7 deg
+     - 0.844 at 49.1 deg
+     - 0.836 at 51.7 deg
 
 The low-gain NF at 50 ohm agrees with the noise_sweep column of section 4.2,
 which comes from the transistor runs of another configuration.
@@ -990,8 +1114,9 @@ which comes from the transistor runs of another configuration.
 ==============================
 
 The match is a pi section on the board, set once on the extracted core at tt
-and used for every corner and mode (doc/match.rst). The parts below complete
-the macro.
+and used for every corner and mode (doc/match.rst), and it is kept for the
+extracted macro. The parts below complete the macro, and the drawn parts of
+its load and bias are listed with them.
 
 .. list-table::
    :header-rows: 1
@@ -1022,21 +1147,27 @@ the macro.
      - 8
      - cicada_lna, not drawn
    * - Tank trim, MIM
-     - 11.25 um x 11.25 um
+     - 10.75 um x 10.75 um
      -
-     - cicada_lna
-   * - Trim damping, res_generic_po, W 40 um, L 14.4 um, on the trim's VDD side
+     - cicada_load, drawn
+   * - Trim damping, res_generic_po, W 40 um, L 14.44 um, on the trim's VDD
+       side
      - 20 ohm
      -
-     - cicada_lna
-   * - Q-spoiler, fixed res_high_po bar
+     - cicada_load, drawn
+   * - Q-spoiler, fixed res_high_po bar, W 1.41 um, L 20 um
      - 4.9 kohm
      -
-     - cicada_lna
-   * - Q-spoiler, two switched res_high_po bars and a 60 um pfet
+     - cicada_load, drawn
+   * - Q-spoiler, two switched res_high_po bars (W 5.73 um, L 2.33 um) and a
+       60 um pfet
      - 150 ohm with the fixed bar
      -
-     - cicada_lna
+     - cicada_load, drawn
+   * - Bias isolation resistor, res_high_po, W 0.69 um, L 20 um
+     -
+     -
+     - bias_iso, drawn
 
 The coils are lumped models with a series resistance fixed at 2.44 GHz,
 because Magic extracts no inductance. The full-bias spoiler comes to about
@@ -1045,44 +1176,115 @@ because Magic extracts no inductance. The full-bias spoiler comes to about
 The 20 ohm of the trim damping include 2.6 ohm in its two rows of contacts,
 which the kit's res_generic_po model leaves out. The body is sized for the
 remaining 17.4 ohm, so the simulations hold 17.4 ohm and the contacts add
-the rest. With the damping in place the trim sets the tank peak at
-2.458 GHz at tt (row tank_centre).
+the rest. The trim was 11.25 um on the extracted core. The extracted macro
+puts about 26 fF more on RFOUT, mostly from the load's out band and its
+straps and around the trim's own plates, and at 11.25 um the tank peaked at
+2.410 GHz at tt. The trim is therefore 10.75 um, which sets the tank peak at
+2.457 GHz at tt (row tank_centre) and 2.424 to 2.435 GHz at the other
+corners (doc/failures.rst section 37).
 
 6. Layout
 =========
 
-The core is drawn in Magic (layout/cicada_core.tcl) and holds M1, the cascode,
-the bias mirror with the wake-up mirror and its switch, the DC block, the
-bypass capacitors and the decoupling bank. M1 and the cascode are drawn as one
-stacked row (layout/stacked_row.tcl). Every casc strip is a diffusion shared
-by one M1 gate and one cascode gate, and one metal1 bus over the row joins the
-casc strips. The cascode has M1's 140 fingers of 2 um, drawn as seven units of
-20 (MM, MH1 to MH3 and MD1 to MD3) and interdigitated, in mirror order between
-the row's two halves. Its extraction holds 48.0 fF of wiring on casc, against
-236.2 fF when the cascode was a row of its own (doc/design_review.rst
+Every on-chip device of the macro is drawn in Magic, in four leaves with a
+script each, and layout/cicada_macro.tcl places the leaves and draws the
+straps, pins and supply band between them. The macro measures 285.00 um by
+275.00 um, 78,375 um2 as ``make layout`` prints it and 78,381 um2 by
+signoff's figure. The leaves are listed below with their sizes as their
+scripts print them in ``make layout``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 42 18
+
+   * - Leaf
+     - Script
+     - Contents
+     - Size, um
+   * - cicada_core
+     - layout/cicada_core.tcl
+     - M1 and the cascode, the bias mirror with the wake-up mirror and its
+       switch, the DC block, the bypass capacitors and the decoupling bank
+     - 176.95 x 264.40
+   * - cicada_load
+     - layout/cicada_load.tcl
+     - The tank trim with its damping resistor, the three spoiler bars and
+       the pfet switch
+     - 46.00 x 59.00
+   * - mode_driver
+     - layout/mode_driver.tcl
+     - The HG and WU gates that drive cg_hi, cg_lo, wake and spoil, with the
+       RC and NAND that delay spoil
+     - 38.00 x 54.20
+   * - bias_iso
+     - layout/bias_iso.tcl
+     - The bias isolation resistor between IBIAS and the gate of M1
+     - 4.00 x 25.82
+
+The core and the load sit on the macro's bottom edge, so the core's RFIN and
+src plates and the load's out band end in pins on that edge, and the load
+stands beside the core's out port. The mode driver sits in the lower-left
+corner and faces the core's left edge, and the isolation resistor stands
+between them, next to the core's gate and ibias ports. wake and spoil rise
+in columns of their own between the driver and the core, cross over the
+core's top and come down on the right, wake to the core and spoil to the
+load. spoil climbs to metal3 where it passes the vdd riser, so the two lines
+never share a layer where they meet. vdd on metal4 and vss on metal5 share
+one band over the core's top, and their pins are on the macro's top edge.
+
+.. figure:: plots/cicada_macro.png
+
+   The drawn macro, with the mode driver at the lower left, the core in the
+   middle, the load at the lower right and the supply band along the top,
+   from build/layout/cicada_macro.gds by ``make plots`` at commit f0b0198.
+
+In the core, M1 and the cascode are drawn as one stacked row
+(layout/stacked_row.tcl). Every casc strip is a diffusion shared by one M1
+gate and one cascode gate, and one metal1 bus over the row joins the casc
+strips. The cascode has M1's 140 fingers of 2 um, drawn as seven units of 20
+(MM, MH1 to MH3 and MD1 to MD3) and interdigitated, in mirror order between
+the row's two halves. The core's extraction holds 48.0 fF of wiring on casc,
+against 236.2 fF when the cascode was a row of its own (doc/design_review.rst
 section 5). M1's gates are contacted at one end only, because the cascode
 gates hold the other end (section 4.4).
-
-The core measures 176.95 um by 264.40 um (make layout), and its area is
-46,819 um2 by signoff's figure in ``signoff run -j 5
-signoff/cicada_core.toml``. That run ends SIGNOFF PASS, with DRC, LVS and
-extraction passed and a high-gain gain of 17.73 dB or more at the four
-corners (row core_gain_hg, extracted core with the rest of the macro as
-fixtures). The coils, the tank trim and its damping resistor, the spoiler
-bars and their switch, the isolation resistor, the mode driver and the
-routes to the pad and to the mixer are not part of the drawn core.
 
 .. figure:: plots/cicada_core.png
 
    The drawn core with the stacked row, from build/layout/cicada_core.gds
    by ``make plots``.
 
+The layout runs below were made at commit 23f0e07, and each ended SIGNOFF
+PASS. The areas are signoff's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Run
+     - Checks passed
+   * - ``signoff run signoff/cicada_macro.toml``
+     - DRC, LVS and extraction of the macro, of the load (2,715 um2) and of
+       the isolation resistor (101 um2), the macro's LEF, its own rows, among
+       them the high-gain gain of the extracted macro with the board, coils
+       and mixer as fixtures, and its planted fault
+   * - ``signoff run signoff/cicada_core.toml``
+     - DRC, LVS and extraction of the core (46,819 um2), row core_gain_hg on
+       the extracted core with the rest of the macro as fixtures, and its
+       planted fault
+   * - ``signoff run signoff/mode_driver.toml``
+     - DRC, LVS and extraction of the driver (2,060 um2) and its own rows,
+       among them the cascode-gate edges at ss_cold
+
+The coils, the pad and the routes from the macro's pins to the pad and to
+the mixer are not drawn. The coils are lumped models (section 5), and each
+route is a 30 fF estimate in spice/cicada_lna.spice.
+
 7. Behaviour at the edges
 =========================
 
-Each case below is one bench of ``signoff run -j 5
-datasheet/cicada_datasheet.toml`` at tt, on the extracted core (transistor
-simulation), with WU low unless named.
+Each case below is one bench of ``signoff run -j 3
+datasheet/cicada_datasheet.toml`` at commit f0b0198 at tt, on the extracted
+macro (transistor simulation), with WU low unless named.
 
 7.1 IBIAS open
 --------------
@@ -1105,14 +1307,14 @@ With no reference current the mirror carries none, the gate of M1 sits at
      - 0.79 V
      - 0 V
    * - Gain, high gain
-     - 18.07 dB
-     - -25.84 dB
+     - 18.40 dB
+     - -25.47 dB
    * - Gain, low gain
-     - 6.38 dB
-     - -25.53 dB
+     - 6.72 dB
+     - -25.17 dB
    * - S11 at 2.44 GHz, high gain
-     - -24.5 dB
-     - -2.3 dB
+     - -25.7 dB
+     - -2.4 dB
 
 The input is then mismatched and the signal reaches the mixer only through
 the off devices' capacitance. The return to operation after the current is
@@ -1121,9 +1323,9 @@ restored was not simulated.
 7.2 HG at mid-rail
 ------------------
 
-HG was driven straight from a source at 0, 0.9 and 1.8 V (bench hg_mid), and
-a copy of the mode driver on a supply of its own gives the driver's
-through-current.
+HG was driven straight from a source at 0, 0.9 and 1.8 V (bench hg_mid). The
+extracted macro is flat, so a copy of the mode driver from its schematic, on
+a supply of its own beside the macro, gives the driver's through-current.
 
 .. list-table::
    :header-rows: 1
@@ -1134,12 +1336,12 @@ through-current.
      - HG 0.9 V
      - HG 1.8 V
    * - Gain
-     - 6.38 dB
-     - 18.06 dB
-     - 18.07 dB
+     - 6.71 dB
+     - 18.39 dB
+     - 18.40 dB
    * - Supply current from VDD
      - 3.33 mA
-     - 3.59 mA
+     - 3.60 mA
      - 3.33 mA
    * - Mode driver through-current
      - 4.9 nA
@@ -1178,24 +1380,24 @@ value from 90 to 100 ns. The gain is taken in windows of four cycles
      - High gain
      - Low gain
    * - Swing at the mixer gate at 0 dBm, peak
-     - 1.70 V
-     - 0.56 V
+     - 1.73 V
+     - 0.58 V
    * - Gain at 0 dBm
-     - 14.54 dB
-     - 4.82 dB
+     - 14.69 dB
+     - 5.13 dB
    * - Supply power at 0 dBm
-     - 19.0 mW
-     - 29.8 mW
+     - 18.6 mW
+     - 29.7 mW
    * - Gain at -40 dBm after recovery
-     - 18.06 dB
-     - 6.37 dB
+     - 18.39 dB
+     - 6.71 dB
    * - Recovery to within 0.1 dB
      - 26.7 ns
      - 26.7 ns
 
 Both modes recover within the same four-cycle window. The supply current
 rises with the tone because M1 rectifies it. In high gain the fundamental
-alone swings the mixer gate from about -1.10 to 2.30 V around its 0.6 V
+alone swings the mixer gate from about -1.13 to 2.33 V around its 0.6 V
 bias, beyond the 1.8 V rating of its nfet_01v8. The mixer
 must tolerate that swing or the chip must select low gain before such a
 signal arrives.
@@ -1204,9 +1406,9 @@ signal arrives.
 ----------------
 
 The table below repeats the main figures at 1.62 and 1.98 V with tt devices
-at 27 C (benches ac, noise_sweep and sweep of ``signoff run -j 5
-datasheet/cicada_datasheet.toml``, rows with ``at = {vdd = [1.62, 1.98]}``).
-The 1.80 V column is the tt column of section 4.
+at 27 C (benches ac, noise_sweep and sweep of ``signoff run -j 3
+datasheet/cicada_datasheet.toml`` at commit f0b0198, rows with ``at = {vdd =
+[1.62, 1.98]}``). The 1.80 V column is the tt column of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -1217,29 +1419,29 @@ The 1.80 V column is the tt column of section 4.
      - 1.80 V
      - 1.98 V
    * - Gain, high gain
-     - 18.06 dB
-     - 18.07 dB
-     - 18.16 dB
+     - 18.37 dB
+     - 18.40 dB
+     - 18.50 dB
    * - Gain, low gain
-     - 6.38 dB
-     - 6.38 dB
-     - 6.45 dB
+     - 6.70 dB
+     - 6.72 dB
+     - 6.80 dB
    * - Gain step
      - 11.67 dB
      - 11.69 dB
-     - 11.71 dB
+     - 11.70 dB
    * - S11, high gain
-     - -20.09 dB
-     - -18.80 dB
-     - -17.73 dB
+     - -20.72 dB
+     - -19.38 dB
+     - -18.27 dB
    * - S11, low gain
-     - -15.27 dB
-     - -14.42 dB
-     - -13.66 dB
+     - -15.49 dB
+     - -14.63 dB
+     - -13.85 dB
    * - NF, high gain
-     - 1.95 dB
-     - 1.88 dB
-     - 1.82 dB
+     - 1.94 dB
+     - 1.86 dB
+     - 1.80 dB
    * - Supply power, high gain
      - 5.05 mW
      - 6.18 mW
@@ -1249,8 +1451,8 @@ The 1.80 V column is the tt column of section 4.
 ------------------
 
 WU was driven straight from a source at 0, 0.9 and 1.8 V with HG high
-(bench wu_mid, operating point and ac at 2.44 GHz).
-A copy of the mode driver on a supply of its own, with HG high, gives the
+(bench wu_mid, operating point and ac at 2.44 GHz). The copy of the mode
+driver from its schematic, on a supply of its own with HG high, gives the
 through-current of its WU inverters.
 
 .. list-table::
@@ -1262,9 +1464,9 @@ through-current of its WU inverters.
      - WU 0.9 V
      - WU 1.8 V
    * - Gain
-     - 18.07 dB
-     - 19.40 dB
-     - 19.40 dB
+     - 18.40 dB
+     - 19.87 dB
+     - 19.87 dB
    * - Supply current from VDD
      - 3.33 mA
      - 0.47 mA
@@ -1291,10 +1493,13 @@ buffer.
 8. Runs
 =======
 
-Every run below was made on the final circuit (the stacked core and the
-damped trim), with the core extracted from its layout and the mode driver
-from its schematic. Mismatch is not repeated here, and its figures are in
-the README.
+Every run below was made on the drawn design with the stacked core and the
+damped trim. The sign-off, datasheet and crossings runs simulate the whole
+macro extracted from its layout, with the 10.75 um trim. The linearity
+record was made before the macro was drawn, on the extracted core with the
+11.25 um trim and the mode driver, load and isolation resistor simulated
+from source, and its figures are kept until it is run on the extracted
+macro. Mismatch is not repeated here, and its figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -1302,35 +1507,45 @@ the README.
 
    * - Run
      - Figures
-   * - ``signoff run -j 5 signoff/cicada.toml`` at commit 6a25a9f, four
-       corners. It ended SIGNOFF PASS with every row met, wu_nf and the
-       stretch rows included.
-     - Cells marked (ac), (noise) and (sparam), the IBIAS pin voltages in
-       section 2, the tank peaks of section 4.3, the wake-up gain, NF, S11
-       and mu of section 4.7, and the settle table at four corners in
-       section 4.8.
-   * - Benches model and model_noise of ``signoff run -j 5
-       signoff/cicada.toml``, model of the extracted core
+   * - ``signoff run -j 6 signoff/cicada.toml`` at commit 23f0e07, four
+       corners, extracted macro. It ended SIGNOFF PASS with every row met,
+       wu_nf and the stretch rows included, and printed no error line.
+       Commit f0b0198 changes only the pin directions of the LEF.
+     - Cells marked (ac), (noise) and (sparam), the IBIAS pin voltages and
+       src current in section 2, the tank peaks of section 4.3, the
+       wake-up gain, NF, S11 and mu of section 4.7, and the settle table at
+       four corners in section 4.8.
+   * - Benches model and model_noise of the same run, model of the
+       extracted macro
      - Cells marked (model), sections 4.4 and 4.5, the wake-up noise
-       parameters and receiver NF of section 4.7, and both NF contour
-       plots.
-   * - ``signoff run -j 5 datasheet/cicada_datasheet.toml``, the first step
-       of ``make datasheet``, at commit 08e9aa9, four corners with WU low
-       and high, supply edges at tt. It ended SIGNOFF PASS in 61 s.
+       parameters and receiver NF of section 4.7, section 4.9 with its
+       read-back of the Touchstone files, and both NF contour plots.
+   * - ``signoff run -j 3 datasheet/cicada_datasheet.toml``, the first step
+       of ``make datasheet``, at commit f0b0198 after ``make netlists
+       layout``, four corners with WU low and high, supply edges at tt,
+       extracted macro. It ended SIGNOFF PASS in 2 min 2 s (spec check
+       121 s).
      - Cells marked (sweep) and (noise_sweep), section 4.3, the wake-up
        power and M1 current of section 4.7, the tt table of section 4.8,
        section 7, and the plots of gain, S11 and NF against frequency and of
        the mode change, drawn by ``python3 doc/plot_datasheet.py``.
+   * - ``signoff run -j 3 crossings/cicada_crossings.toml`` (``make
+       crossings``) at commit f0b0198, extracted macro. It ended SIGNOFF
+       PASS in 3 min 3 s.
+     - doc/crossings.rst.
    * - ``make linearity`` (``signoff run -j 1
        linearity/cicada_linearity.toml`` and its compare step), four
-       corners, 18 min 24 s on one core. It ended SIGNOFF PASS with every
-       row met, im3_slope_high included (3.20 to 3.498), and the compare
-       step exited zero.
+       corners, 18 min 24 s on one core, extracted core before the macro
+       was drawn. It ended SIGNOFF PASS with every row met, im3_slope_high
+       included (3.20 to 3.498), and the compare step exited zero.
      - Cells marked (transient) and (two-tone transient), the wake-up
-       compression and IIP3 of section 4.7, and the compression curves
+       compression and IIP3 of section 4.7, the compression plot of section
+       4.6 and the model-against-transient differences of section 4.2
        (doc/linearity.rst).
-   * - ``signoff run -j 5 signoff/cicada_core.toml``, ended SIGNOFF PASS
-     - Area, DRC, LVS and row core_gain_hg in section 6.
-   * - ``signoff sim signoff/cicada.toml model_noise --corner C --samples 0``
-       at commit 25cd769, four corners, model of the extracted core
-     - Section 4.9.
+   * - ``signoff run signoff/cicada_macro.toml``, ``signoff run
+       signoff/cicada_core.toml`` and ``signoff run signoff/mode_driver.toml``
+       at commit 23f0e07, each ended SIGNOFF PASS
+     - Areas, DRC, LVS, extraction and LEF in section 6.
+   * - ``make layout`` and ``make views`` at commit f0b0198
+     - Sizes of the macro and its leaves in section 6, the LEF pins of
+       section 2 and the views of section 4.9.
