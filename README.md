@@ -113,7 +113,7 @@ The tests, which are the whole of CI (netlists, layout, pytest and sign-off), ru
 make check
 ```
 
-`.ci/run` installs what the project needs and runs `make check`, then `make views`, which gathers the macro's LEF, its blackbox (views/cicada_macro.sv) and the twelve Touchstone views that bench model_noise wrote in that sign-off run in build/views (doc/datasheet.rst section 4.9). On a fresh clone of commit 7590aae, before the views, with an empty HOME it took 3 min 21 s on an 8-core machine whose packages were already installed. `signoff run` took 2 min 38 s for signoff/cicada.toml (its spec check 99 s and the three faults 63 s, as signoff prints them) and 28 s for signoff/cicada_core.toml. The fault source_coil_quality reruns only the short model_noise bench, since the model is split in two. With its low-gain ring, its rings swept from 2.30 to 2.60 GHz and the views, that bench took 41 s at tt and 42 s at ss_hot on one core (`signoff sim ... model_noise --corner C -j 1`, signoff's own steps included), against 33 and 35 s before, in runs made one after the other. The records outside CI are made by the targets below, and their results are committed in doc/.
+`.ci/run` installs what the project needs and runs `make check`, then `make views`, which gathers the macro's LEF, its blackbox (views/cicada_macro.sv) and the twelve Touchstone views that bench model_noise wrote in that sign-off run in build/views (doc/datasheet.rst section 4.9). On a fresh clone of commit dfe50b3 with an empty HOME, `.ci/run` took 5 min 47 s on an 8-core machine whose packages were already installed, and every configuration ended `SIGNOFF PASS`. signoff printed these check times: for signoff/cicada.toml the spec check 133 s and the three faults 88 s, for signoff/cicada_macro.toml DRC 21 s, LVS 9 s, extraction 8 s, the spec check 11 s and its fault 18 s, for signoff/cicada_core.toml DRC 16 s, the spec check 9 s and its fault 19 s, and for signoff/mode_driver.toml the spec check 20 s. The fault source_coil_quality reruns only the short model_noise bench, since the model is split in two. With its low-gain ring, its rings swept from 2.30 to 2.60 GHz and the views, that bench took 41 s at tt and 42 s at ss_hot on one core (`signoff sim ... model_noise --corner C -j 1`, signoff's own steps included), against 33 and 35 s before, in runs made one after the other. The records outside CI are made by the targets below, and their results are committed in doc/.
 
 | Target | What it runs |
 |---|---|
