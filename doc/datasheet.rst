@@ -273,9 +273,8 @@ figure is named in its row:
 - model and model_noise: the model's linearity and noise benches of
   ``signoff run -j 6 signoff/cicada.toml`` at commit 23f0e07, fitted to the
   extracted macro
-- transient and two-tone transient: ``make linearity``, taken on the
-  extracted core with the 11.25 um trim and the rest of the macro simulated
-  from source, before the macro was drawn (section 8).
+- transient and two-tone transient: ``make linearity`` at commit f0b0198 on
+  the extracted macro (section 8).
 
 Gain is twice the mixer-gate voltage over the source EMF, through the board
 match of section 5. NF is referred to a 50 ohm source at 290 K. S11 is the
@@ -321,10 +320,10 @@ The table below gives the high-gain figures at 2.44 GHz.
      - 1.436
      - above 1
    * - Input P1dB, dBm (transient)
-     - -4.57
-     - -6.01
-     - -5.29
-     - -3.64
+     - -5.04
+     - -6.41
+     - -5.56
+     - -4.16
      -
    * - Input IP3, dBm (model)
      - +1.27
@@ -333,10 +332,10 @@ The table below gives the high-gain figures at 2.44 GHz.
      - +2.09
      - at least -10 (stretch)
    * - Input IP3, dBm (two-tone transient)
-     - +1.15
-     - +0.27
-     - -0.20
-     - +2.26
+     - +1.06
+     - +0.24
+     - -0.22
+     - +2.09
      -
    * - Supply power, mW (sweep)
      - 6.18
@@ -410,10 +409,10 @@ The table below gives the low-gain figures at 2.44 GHz.
      - -1.50
      - at least -22
    * - Input P1dB, dBm (transient)
-     - -1.55
-     - -4.04
-     - -3.25
-     - -0.50
+     - -1.59
+     - -4.09
+     - -3.28
+     - -0.74
      -
    * - Input IP3, dBm (model)
      - -0.57
@@ -430,15 +429,13 @@ The table below gives the low-gain figures at 2.44 GHz.
 
 The model's low-gain P1dB comes from a cubic fitted through the 1 dB point of
 the model bench's one-tone levels (doc/linearity.rst, section 3). In the
-linearity record, on the extracted core, it lay 0.12 to 0.90 dB below the
-transient one, within the 1.5 dB that ``make linearity`` holds it to, and
-the high-gain IIP3 of the model lay 0.02 to 0.41 dB above the two-tone
-transient, within 0.5 dB. These differences were printed by ``python3 -m
-linearity.record compare`` on the values of the linearity run and the model
-of the sign-off run at commit 6a25a9f (section 8). On the extracted macro
-the model's figures moved from those by 0.10 dB or less in low-gain P1dB and
-by 0.19 dB or less in high-gain IIP3 (ff_cold). The transient columns are
-those of the linearity record until it is run again on the extracted macro.
+linearity record on the extracted macro (``make linearity`` at commit
+f0b0198) it lay 0.13 to 0.76 dB below the transient one, within the 1.5 dB
+that ``make linearity`` holds it to, and the high-gain IIP3 of the model lay
+0.00 to 0.44 dB above the two-tone transient, within 0.5 dB. These
+differences were printed by ``python3 -m linearity.record compare`` on the
+values of that run, whose model bench gives the same figures as the
+sign-off run at commit 23f0e07 within 0.003 dB.
 
 The low-gain NF is that of the macro with the mixer's devices as its load,
 taken with the same noiseless source and 4kT0Rs as the high-gain figure. The
@@ -634,15 +631,13 @@ input (benches/model/rx_noise.sp), without the gate resistance.
 ---------------
 
 The compression curves below are the single-tone transient runs of ``make
-linearity`` at tt, on the extracted core with the rest of the macro
-simulated from source (section 8). The P1dB and IIP3 figures at every
+linearity`` at tt, on the extracted macro at commit f0b0198 (section 8). The P1dB and IIP3 figures at every
 corner are in sections 4.1, 4.2 and 4.7 and in doc/linearity.rst.
 
 .. figure:: plots/datasheet_compression.png
 
    Gain against available input power in both gain modes and in wake-up,
-   extracted core before the macro was drawn, transient runs of ``make
-   linearity`` at tt.
+   extracted macro, transient runs of ``make linearity`` at tt.
 
 4.7 Wake-up
 -----------
@@ -812,7 +807,7 @@ gives 1.47 dB above Fmin. The available gain into the mixer falls to 2.1 to
 The gain expands before it compresses in wake-up, because the tone raises
 M1's mean current at this bias. The single-tone and two-tone runs below are
 the linearity benches compression_wu and iip3_wu of ``make linearity``
-(transient, extracted core with the rest of the macro from source). P1dB is
+(transient, extracted macro, commit f0b0198). P1dB is
 read where the gain falls 1 dB below
 that of the lowest level, after the expansion.
 
@@ -826,27 +821,27 @@ that of the lowest level, after the expansion.
      - ss_cold
      - ff_cold
    * - Greatest gain expansion, dB
-     - 2.34
-     - 3.30
-     - 3.37
-     - 1.58
+     - 2.08
+     - 3.17
+     - 3.22
+     - 1.29
    * - Level of the greatest expansion, dBm
      - -14
      - -12
      - -14
-     - -14
+     - -16
    * - Input P1dB, dBm
-     - -3.01
-     - -1.12
-     - -2.49
-     - -4.89
+     - -3.95
+     - -1.34
+     - -2.77
+     - -6.95
    * - Input IP3, dBm (-45 to -35 dBm a tone)
-     - -13.98
-     - -16.44
-     - -15.06
-     - -11.44
+     - -13.77
+     - -16.31
+     - -14.85
+     - -11.17
 
-The IM3 slope between the two-tone levels is 1.61 to 2.98, below 3 at every
+The IM3 slope between the two-tone levels is 1.56 to 2.94, below 3 at every
 corner, so the wake-up IIP3 is a figure at these levels rather than a
 third-order intercept (doc/linearity.rst).
 
@@ -1496,10 +1491,7 @@ buffer.
 Every run below was made on the drawn design with the stacked core and the
 damped trim. The sign-off, datasheet and crossings runs simulate the whole
 macro extracted from its layout, with the 10.75 um trim. The linearity
-record was made before the macro was drawn, on the extracted core with the
-11.25 um trim and the mode driver, load and isolation resistor simulated
-from source, and its figures are kept until it is run on the extracted
-macro. Mismatch is not repeated here, and its figures are in the README.
+record was run on the extracted macro at commit f0b0198 too. Mismatch is not repeated here, and its figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -1535,9 +1527,10 @@ macro. Mismatch is not repeated here, and its figures are in the README.
      - doc/crossings.rst.
    * - ``make linearity`` (``signoff run -j 1
        linearity/cicada_linearity.toml`` and its compare step), four
-       corners, 18 min 24 s on one core, extracted core before the macro
-       was drawn. It ended SIGNOFF PASS with every row met, im3_slope_high
-       included (3.20 to 3.498), and the compare step exited zero.
+       corners, at commit f0b0198, extracted macro, 29 min 12 s on one core
+       with other runs beside it. It ended SIGNOFF PASS with every row met,
+       im3_slope_high included (3.21 to 3.495), and the compare step exited
+       zero.
      - Cells marked (transient) and (two-tone transient), the wake-up
        compression and IIP3 of section 4.7, the compression plot of section
        4.6 and the model-against-transient differences of section 4.2

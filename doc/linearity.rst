@@ -5,9 +5,9 @@ cicada-rx linearity
 1. Method
 =========
 
-Linearity is measured in ngspice transient on the whole macro, with the core
-extracted from its layout and the mode driver from its schematic, at the four
-sign-off corners. The drawn core holds the wake-up mirror and its switch. The
+Linearity is measured in ngspice transient on the whole macro, extracted
+from its layout with every on-chip device drawn, at the four sign-off
+corners. The drawn core holds the wake-up mirror and its switch. The
 source is 50 ohm behind the board match of benches/fixtures.spice, and the
 output is the mixer gate, so every figure uses the gain of the specification
 (twice the mixer-gate voltage over the source EMF). Input levels are the power available from the source. Each level is
@@ -73,26 +73,16 @@ more than 0.5 dB at any corner.
 2. Results
 ==========
 
-``make linearity`` was run again at commit f0b0198 on the whole macro
-extracted from its layout (every on-chip device drawn, the trim 10.75 um). It
-ended SIGNOFF PASS in 29 min 12 s on one core, with other runs beside it, and
-its compare step exited zero: the model's low-gain P1dB lies 0.13 to 0.76 dB
-below the transient one (worst at ff_cold, bound 1.5 dB) and its high-gain
-IIP3 0.00 to 0.44 dB above it (worst at ss_cold, bound 0.5 dB). Its worst
-figures are a low-gain transient P1dB of -4.09 dBm (ss_hot), a two-tone IIP3
-of -0.22 dBm (ss_cold), IM3 slopes of 2.84 to 3.50 and a wake-up IIP3 of
--16.31 to -11.17 dBm. That configuration still takes the kit's HG buffer
-fixture from its schematic, so signoff labels those rows "on the schematic",
-while every device of the macro is extracted. The tables below were not
-renewed from that run and keep the run named next.
-
-The tables below come from ``make linearity`` on the circuit with M1 and the
-cascode in one stacked row and the damped tank trim, with the core extracted
-from its layout. Its ``signoff run -j 1 linearity/cicada_linearity.toml``
-took 18 min 24 s with the compare step on one core and ended SIGNOFF PASS, and the compare step
-``python3 -m linearity.record compare
-build/signoff/cicada_linearity/spec/values.csv`` exited zero. The
-difference is the model figure less the transient one.
+The tables below come from ``make linearity`` at commit f0b0198 on the whole
+macro extracted from its layout (every on-chip device drawn, the tank trim
+10.75 um). Its ``signoff run -j 1 linearity/cicada_linearity.toml`` took
+29 min 12 s with the compare step on one core, with other runs beside it,
+and ended SIGNOFF PASS, and the compare step ``python3 -m linearity.record
+compare build/signoff/cicada_linearity/spec/values.csv`` exited zero. That
+configuration takes the kit's HG buffer fixture of the testbench from its
+SPICE netlist, so signoff labels the transient rows "on the schematic",
+while every device of the macro is extracted. The difference is the model
+figure less the transient one.
 
 .. list-table::
    :header-rows: 1
@@ -104,77 +94,72 @@ difference is the model figure less the transient one.
      - ss_cold
      - ff_cold
    * - P1dB low gain, transient, dBm (at least -22)
-     - -1.55
-     - -4.04
-     - -3.25
-     - -0.50
+     - -1.59
+     - -4.09
+     - -3.28
+     - -0.74
    * - P1dB low gain, model, dBm (at least -22)
-     - -1.90
-     - -4.25
-     - -3.37
-     - -1.40
+     - -1.95
+     - -4.28
+     - -3.41
+     - -1.50
    * - Difference, dB (within 1.5)
-     - -0.35
-     - -0.21
-     - -0.12
-     - -0.90
+     - -0.36
+     - -0.18
+     - -0.13
+     - -0.76
    * - Worst distance of the fitted cubic from the levels, dB
-     - 0.45
+     - 0.46
      - 0.31
-     - 0.35
+     - 0.36
      - 0.56
    * - IIP3 high gain, transient, dBm (at least -10, stretch)
-     - +1.15
-     - +0.27
-     - -0.20
-     - +2.26
+     - +1.06
+     - +0.24
+     - -0.22
+     - +2.09
    * - IIP3 high gain, model, dBm (at least -10, stretch)
-     - +1.30
-     - +0.61
-     - +0.21
-     - +2.28
+     - +1.27
+     - +0.63
+     - +0.23
+     - +2.09
    * - Difference, dB (within 0.5)
-     - +0.15
-     - +0.34
-     - +0.41
-     - +0.02
+     - +0.21
+     - +0.39
+     - +0.44
+     - +0.00
    * - IM3 slope between levels, high gain, least to greatest (2.5 to 3.5)
-     - 3.24 to 3.24
-     - 2.90 to 3.20
-     - 3.10 to 3.34
-     - 3.28 to 3.50
+     - 3.18 to 3.25
+     - 2.84 to 3.21
+     - 3.10 to 3.32
+     - 3.27 to 3.50
    * - P1dB high gain, transient, dBm
-     - -4.57
-     - -6.01
-     - -5.29
-     - -3.64
+     - -5.04
+     - -6.41
+     - -5.56
+     - -4.16
    * - Small-signal gain at the lowest level, high and low gain, dB
-     - 18.06, 6.37
-     - 18.34, 6.75
-     - 18.74, 7.12
-     - 17.72, 5.93
+     - 18.39, 6.71
+     - 18.63, 7.05
+     - 19.04, 7.42
+     - 18.11, 6.32
 
-Every limit on P1dB and IIP3 is met at every corner, by 9.8 dB or more for
-the high-gain IIP3 and by 17.7 dB or more for the low-gain P1dB. The model's
-low-gain P1dB lies within 0.90 dB of the transient at every corner, inside
-the 1.5 dB of the compare step, and its high-gain IIP3 within 0.41 dB, inside
-0.5 dB. The transient P1dB in low gain lies 1.5 to 2.3 dB lower at tt,
-ss_hot and ss_cold than on the core drawn before the stacked row (-0.01 to
--1.72 dBm), and 0.5 dB higher at ff_cold. Its cause was not traced by a run.
+Every limit on P1dB and IIP3 is met at every corner, by 9.7 dB or more for
+the high-gain IIP3 and by 17.9 dB or more for the low-gain P1dB. The model's
+low-gain P1dB lies within 0.76 dB of the transient at every corner, inside
+the 1.5 dB of the compare step, and its high-gain IIP3 within 0.44 dB, inside
+0.5 dB. Against the previous record on the extracted core alone (trim
+11.25 um, the rest of the macro simulated from source), the transient
+low-gain P1dB moved by 0.04 to 0.24 dB and the high-gain IIP3 by 0.02 to
+0.17 dB, and the small-signal gains rose by 0.29 to 0.39 dB with the gain of
+the whole macro.
 
-Row im3_slope_high is met at every corner, by 0.002 at ff_cold (3.498). On
+Row im3_slope_high is met at every corner, by 0.005 at ff_cold (3.495). On
 the core drawn before the stacked row it missed at ss_cold (3.52) and
 ff_cold (3.92), where the product at the lowest level lay within the
 solver's error (doc/failures.rst sections 16 and 31). The margin at ff_cold
 is thin, so a later change to the output stage should be judged by this row
-again.
-
-In low gain the transient gain falls by 0.56 to 0.67 dB up to -10 to
--8 dBm at tt, ss_hot and ss_cold. At tt and ss_cold it then holds, or rises
-by 0.04 dB, up to -4 or -6 dBm and falls through 1 dB at -1.55 and
--3.25 dBm. At ss_hot it falls on without a flat stretch and reaches 1 dB at
--4.04 dBm. At ff_cold it falls by 0.83 dB up to -2 dBm and reaches 1 dB at
--0.50 dBm. The cubic fitted through these levels (section 3) stays within
+again. The cubic fitted through the low-gain levels (section 3) stays within
 0.31 to 0.56 dB of them, the largest distance at ff_cold, where the model's
 P1dB is also furthest from the transient.
 
@@ -182,7 +167,7 @@ P1dB is also furthest from the transient.
 -----------
 
 The table below comes from the wake-up benches of the same run (WU and HG
-high, transient, extracted core). P1dB is read where the gain falls 1 dB
+high, transient, extracted macro). P1dB is read where the gain falls 1 dB
 below that of the lowest level, after the expansion.
 
 .. list-table::
@@ -195,41 +180,41 @@ below that of the lowest level, after the expansion.
      - ss_cold
      - ff_cold
    * - Small-signal gain at the lowest level, dB
-     - 19.48
-     - 17.46
-     - 18.91
-     - 20.85
+     - 19.92
+     - 17.54
+     - 19.03
+     - 21.56
    * - Greatest gain expansion, dB
-     - 2.34
-     - 3.30
-     - 3.37
-     - 1.58
+     - 2.08
+     - 3.17
+     - 3.22
+     - 1.29
    * - Level of the greatest expansion, dBm
      - -14
      - -12
      - -14
-     - -14
+     - -16
    * - P1dB wake-up, dBm
-     - -3.01
-     - -1.12
-     - -2.49
-     - -4.89
+     - -3.95
+     - -1.34
+     - -2.77
+     - -6.95
    * - IIP3 wake-up, dBm (-45 to -35 dBm a tone)
-     - -13.98
-     - -16.44
-     - -15.06
-     - -11.44
+     - -13.77
+     - -16.31
+     - -14.85
+     - -11.17
    * - IM3 slope between levels, least to greatest
-     - 2.38 to 2.86
-     - 1.61 to 2.54
-     - 2.78 to 2.91
-     - 2.85 to 2.98
+     - 2.28 to 2.83
+     - 1.56 to 2.53
+     - 2.80 to 2.89
+     - 2.78 to 2.94
 
 In wake-up M1 runs in moderate inversion near the zero of its gm3. The gain
-rises by 1.6 to 3.4 dB up to -14 to -12 dBm as the tone raises M1's mean
+rises by 1.3 to 3.2 dB up to -16 to -12 dBm as the tone raises M1's mean
 current, and then falls through 1 dB below its small-signal value between
--4.89 and -1.12 dBm. The IM3 slope lies below 3 at every corner and down to
-1.61 at ss_hot, so the wake-up IIP3 is a figure at the levels of iip3_wu and
+-6.95 and -1.34 dBm. The IM3 slope lies below 3 at every corner and down to
+1.56 at ss_hot, so the wake-up IIP3 is a figure at the levels of iip3_wu and
 not a third-order intercept (doc/failures.rst section 17). The wake-up rows
 are printed for the record and judged by no limit.
 
@@ -272,7 +257,7 @@ The same deck sweeps the reference current from 50 to 200 uA and reads M1's
 current against its own gate-source voltage, with the gate driven in place
 through the isolation resistor. The ratio a3/a1 of that DC sweep at the
 100 uA bias is listed below (model bench of the run of section 2, extracted
-core).
+macro).
 
 .. list-table::
    :header-rows: 1
@@ -300,7 +285,7 @@ compresses, but so weakly that its intercept lies at 1.7 V of gate-source
 amplitude. M1's DC cubic is therefore not used for any figure. The
 compression that the transient runs see comes from the rest of the chain,
 which a DC sweep of M1 does not hold. The low-gain intercept from the
-one-tone fit (iip3_lg_dbm, -1.47 to -0.29 dBm) is 1.4 to 2.6 dB below the
+one-tone fit (iip3_lg_dbm, -1.50 to -0.32 dBm) is 1.4 to 2.4 dB below the
 high-gain one with 12 dB less swing at RFOUT, so at these levels the cubic is
 set on the input side and not by the output swing.
 
@@ -308,7 +293,7 @@ set on the input side and not by the output swing.
 ================
 
 The record of section 2 covers the four sign-off corners on the extracted
-core. The crossing corners and the mismatch samples have not been run for
+macro. The crossing corners and the mismatch samples have not been run for
 linearity. Low-gain IIP3 and high-gain P1dB have no limit in the
 specification. They are printed for the record (model bench and
 compression_hg) and judged by no row.
