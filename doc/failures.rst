@@ -701,3 +701,16 @@ tt and 2.423 to 2.435 GHz at the other three corners, with gain_wu at ss_hot
 17.50 dB and the least mu 1.384 in high gain (ss_cold), 1.399 in low gain
 (ss_cold) and 1.133 in wake-up (ff_cold) from the sparam testbench on the
 same netlist.
+
+38. Model benches without the kit's buffer
+==========================================
+
+Once signoff/cicada.toml listed the kit's sky130_fd_sc_hd__buf_2 as a cell
+with the kit's own layout, in place of its SPICE netlist in [spice] include,
+the first whole ``signoff run -j 5 signoff/cicada.toml`` gave no value for
+p1db_lg, model_gain, rx_nf and view_error at any corner. The model's block
+decks instantiate the testbench's buffer, but a command bench's netlist
+holds only the cells named in its cell key, which named the macro alone, so
+ngspice stopped with "unknown subckt ... sky130_fd_sc_hd__buf_2". Both model
+benches now name the buffer beside the macro, and the next whole run ended
+SIGNOFF PASS.
