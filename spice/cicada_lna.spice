@@ -8,12 +8,12 @@
 .include coil.spice
 .include cicada_macro.spice
 
-.subckt cicada_lna RFIN RFOUT HG WU IBIAS VDD VSS
+.subckt cicada_lna RFIN RFOUT HG WU EN IBIAS VDD VSS
 
 * ----------------------------------------------------------------------------
 * Macro
 * ----------------------------------------------------------------------------
-Xmacro   RFIN RFOUT HG WU IBIAS src VDD VSS  cicada_macro
+Xmacro   RFIN RFOUT HG WU EN IBIAS src VDD VSS  cicada_macro
 
 * ----------------------------------------------------------------------------
 * Source degeneration
