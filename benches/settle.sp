@@ -14,7 +14,8 @@ Xboard   src rfin 0  board
 
 Vmode    mode_in 0  {vdd}
 Vwake    wake_in 0  pwl(0 0 50n 0 50.2n {vdd} 1.05u {vdd} 1.0502u 0)
-Xbed     rfin rfout mode_in wake_in vdd  testbed
+Venable  enable_in 0  {vdd}
+Xbed     rfin rfout mode_in wake_in enable_in vdd  testbed
 
 .control
 set num_threads=1

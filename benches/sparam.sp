@@ -18,7 +18,8 @@ Xboard   src rfin 0  board
 Iprobe   0 vdd  dc 0 ac 0
 Vmode    mode_in 0  {hg_level*vdd}
 Vwake    wake_in 0  {wu_level*vdd}
-Xbed     rfin rfout mode_in wake_in vdd  testbed
+Venable  enable_in 0  {vdd}
+Xbed     rfin rfout mode_in wake_in enable_in vdd  testbed
 * ideal DC block, part of the port and not of the macro
 Cport2   rfout port2  1u
 Vport2   port2 0  dc 0 portnum 2 z0 50

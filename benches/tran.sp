@@ -18,7 +18,8 @@ Xboard   src rfin 0  board
 
 Vmode    mode_in 0  pwl(0 {vdd} 30n {vdd} 30.2n 0 60n 0 60.2n {vdd})
 Vwake    wake_in 0  {wu_level*vdd}
-Xbed     rfin rfout mode_in wake_in vdd  testbed
+Venable  enable_in 0  {vdd}
+Xbed     rfin rfout mode_in wake_in enable_in vdd  testbed
 
 * ----------------------------------------------------------------------------
 * M1 replica finger

@@ -11,6 +11,7 @@ module cicada_macro (
     output wire RFOUT,
     input  wire HG,
     input  wire WU,
+    input  wire EN,
     input  wire IBIAS,
     inout  wire src,
     inout  wire VDD,

@@ -33,7 +33,8 @@ Cpad     rfin 0  {pad_cap}
 
 Vmode    mode_in 0  {hg_level*vdd}
 Vwake    wake_in 0  {wu_level*vdd}
-Xbed     rfin rfout mode_in wake_in vdd  testbed
+Venable  enable_in 0  {vdd}
+Xbed     rfin rfout mode_in wake_in enable_in vdd  testbed
 
 .control
 set num_threads=1
