@@ -9,7 +9,7 @@ L 4 -40 -640 1140 -640 {}
 L 4 -40 -550 220 -550 {}
 L 4 300 -550 1140 -550 {}
 T {mode_driver.sch} -30 -710 0 0 0.5 0.5 {}
-T {Cascode-gate drivers for the gain step, wake-up drivers} -30 -675 0 0 0.3 0.3 {}
+T {Cascode-gate drivers for the gain step, wake-up and power-down drivers} -30 -675 0 0 0.3 0.3 {}
 T {First typed out by a short Python script, now retired. Edit this schematic directly.} -30 -630 0 0 0.25 0.25 {}
 T {Ports} -40 -580 0 0 0.4 0.4 {}
 T {Inverters} 300 -580 0 0 0.4 0.4 {}
@@ -17,11 +17,14 @@ T {INV0} 340 -520 0 0 0.3 0.3 {}
 T {2:1 to the nfet} 340 -490 0 0 0.25 0.25 {}
 T {small input stage, one cell-sized load on hg} 340 -90 0 0 0.25 0.25 {}
 T {INV_HI} 640 -520 0 0 0.3 0.3 {}
-T {2:1 to the nfet} 640 -490 0 0 0.25 0.25 {}
-T {drives the 2.5 pF cg_hi bypass within about 1 ns} 640 -90 0 0 0.25 0.25 {}
+T {3:1 to the nfet, high-Vt pfet} 640 -490 0 0 0.25 0.25 {}
+T {drives the 2.5 pF cg_hi bypass within about 1 ns
+high Vt: off, it leaks 0.3 nA at ff 85 C (16 um of pfet_01v8: 0.76 uA)
+24 um keeps the rise at ss_cold within the cg_edge row} 640 -90 0 0 0.25 0.25 {}
 T {INV_LO} 940 -520 0 0 0.3 0.3 {}
-T {2:1 to the nfet} 940 -490 0 0 0.25 0.25 {}
-T {drives the 2.5 pF cg_lo bypass within about 1 ns} 940 -90 0 0 0.25 0.25 {}
+T {3:1 to the nfet, high-Vt pfet} 940 -490 0 0 0.25 0.25 {}
+T {drives the 2.5 pF cg_lo bypass within about 1 ns
+high Vt and 24 um as INV_HI} 940 -90 0 0 0.25 0.25 {}
 L 4 -40 50 1140 50 {}
 T {Wake-up drivers} 300 20 0 0 0.4 0.4 {}
 T {INV_W0} 340 80 0 0 0.3 0.3 {}
@@ -29,7 +32,8 @@ T {input stage, one cell-sized load on wu} 340 410 0 0 0.25 0.25 {}
 T {INV_WAKE} 640 80 0 0 0.3 0.3 {}
 T {gate of the mirror switch in the core} 640 410 0 0 0.25 0.25 {}
 T {INV_SPOIL} 940 80 0 0 0.3 0.3 {}
-T {gate of the spoiler switch, high raises the spoiler} 940 410 0 0 0.25 0.25 {}
+T {gate of the spoiler switch, high raises the spoiler
+high-Vt pfet, 6 um for the edge of the former 4 um one} 940 410 0 0 0.25 0.25 {}
 N 440 -410 440 -430 {lab=vdd}
 N 440 -380 500 -380 {lab=vdd}
 N 440 -150 440 -130 {lab=vss}
@@ -72,6 +76,9 @@ C {devices/opin.sym} 100 -420 0 0 {name=p3 lab=cg_lo}
 C {devices/ipin.sym} 100 -300 0 0 {name=p6 lab=wu}
 C {devices/opin.sym} 100 -260 0 0 {name=p7 lab=wake}
 C {devices/opin.sym} 100 -220 0 0 {name=p8 lab=spoil}
+C {devices/ipin.sym} 100 -180 0 0 {name=p9 lab=en}
+C {devices/opin.sym} 100 -140 0 0 {name=p10 lab=enable}
+C {devices/opin.sym} 100 -100 0 0 {name=p11 lab=disable}
 C {devices/iopin.sym} 100 -380 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} 100 -340 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 420 -380 0 0 {name=MP0
@@ -104,16 +111,16 @@ C {devices/lab_pin.sym} 440 -130 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 -180 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 340 -280 0 0 {name=l5 sig_type=std_logic lab=hg}
 C {devices/lab_pin.sym} 500 -280 0 1 {name=l6 sig_type=std_logic lab=hg_n}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -380 0 0 {name=MP_HI
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 -380 0 0 {name=MP_HI
 L=0.15
-W=16
-nf=8
+W=24
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 740 -430 0 1 {name=l7 sig_type=std_logic lab=vdd}
@@ -134,16 +141,16 @@ C {devices/lab_pin.sym} 740 -130 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 -180 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 -280 0 0 {name=l11 sig_type=std_logic lab=hg_n}
 C {devices/lab_pin.sym} 800 -280 0 1 {name=l12 sig_type=std_logic lab=cg_hi}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 -380 0 0 {name=MP_LO
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1020 -380 0 0 {name=MP_LO
 L=0.15
-W=16
-nf=8
+W=24
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1040 -430 0 1 {name=l13 sig_type=std_logic lab=vdd}
@@ -260,16 +267,16 @@ N 940 220 980 220 {lab=spoil_n}
 N 1040 150 1040 220 {lab=spoil}
 N 1040 220 1040 290 {lab=spoil}
 N 1040 220 1100 220 {lab=spoil}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 120 0 0 {name=MP_SPOIL
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1020 120 0 0 {name=MP_SPOIL
 L=0.15
-W=4
-nf=2
+W=6
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1020 320 0 0 {name=MN_SPOIL
@@ -508,3 +515,140 @@ mult=1}
 C {devices/lab_pin.sym} 1020 1040 0 1 {name=l236 sig_type=std_logic lab=rw12}
 C {devices/lab_pin.sym} 1020 1100 0 1 {name=l237 sig_type=std_logic lab=wu_slow}
 C {devices/lab_pin.sym} 1000 1070 0 0 {name=l238 sig_type=std_logic lab=vss}
+L 4 -40 1180 1140 1180 {}
+T {Power-down drivers} 300 1150 0 0 0.4 0.4 {}
+T {INV_EN0} 340 1210 0 0 0.3 0.3 {}
+T {input stage, one cell-sized load on en
+every pfet of this section is high-Vt} 340 1540 0 0 0.25 0.25 {}
+T {INV_ENABLE} 640 1210 0 0 0.3 0.3 {}
+T {2:1 to the nfet, drives the core's 80 um mirror switch
+and the bias pass switch (about 0.2 pF) in about 2 ns} 640 1540 0 0 0.25 0.25 {}
+T {INV_DISABLE} 940 1210 0 0 0.3 0.3 {}
+T {gate of the 1 um clamp on M1's gate. Fed from enable,
+so the clamp closes after the pass switch opens} 940 1540 0 0 0.25 0.25 {}
+N 440 1220 440 1200 {lab=vdd}
+N 440 1250 500 1250 {lab=vdd}
+N 440 1480 440 1500 {lab=vss}
+N 440 1450 500 1450 {lab=vss}
+N 400 1250 380 1250 {lab=en}
+N 380 1250 380 1350 {lab=en}
+N 380 1350 380 1450 {lab=en}
+N 380 1450 400 1450 {lab=en}
+N 340 1350 380 1350 {lab=en}
+N 440 1280 440 1350 {lab=en_n}
+N 440 1350 440 1420 {lab=en_n}
+N 440 1350 500 1350 {lab=en_n}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 1250 0 0 {name=MP_EN0
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1450 0 0 {name=MN_EN0
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 1200 0 1 {name=l301 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 500 1250 0 1 {name=l302 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 440 1500 0 1 {name=l303 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 1450 0 1 {name=l304 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 340 1350 0 0 {name=l305 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 500 1350 0 1 {name=l306 sig_type=std_logic lab=en_n}
+N 740 1220 740 1200 {lab=vdd}
+N 740 1250 800 1250 {lab=vdd}
+N 740 1480 740 1500 {lab=vss}
+N 740 1450 800 1450 {lab=vss}
+N 700 1250 680 1250 {lab=en_n}
+N 680 1250 680 1350 {lab=en_n}
+N 680 1350 680 1450 {lab=en_n}
+N 680 1450 700 1450 {lab=en_n}
+N 640 1350 680 1350 {lab=en_n}
+N 740 1280 740 1350 {lab=enable}
+N 740 1350 740 1420 {lab=enable}
+N 740 1350 800 1350 {lab=enable}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 1250 0 0 {name=MP_ENABLE
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1450 0 0 {name=MN_ENABLE
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 1200 0 1 {name=l307 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 800 1250 0 1 {name=l308 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 740 1500 0 1 {name=l309 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 1450 0 1 {name=l310 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 1350 0 0 {name=l311 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 800 1350 0 1 {name=l312 sig_type=std_logic lab=enable}
+N 1040 1220 1040 1200 {lab=vdd}
+N 1040 1250 1100 1250 {lab=vdd}
+N 1040 1480 1040 1500 {lab=vss}
+N 1040 1450 1100 1450 {lab=vss}
+N 1000 1250 980 1250 {lab=enable}
+N 980 1250 980 1350 {lab=enable}
+N 980 1350 980 1450 {lab=enable}
+N 980 1450 1000 1450 {lab=enable}
+N 940 1350 980 1350 {lab=enable}
+N 1040 1280 1040 1350 {lab=disable}
+N 1040 1350 1040 1420 {lab=disable}
+N 1040 1350 1100 1350 {lab=disable}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1020 1250 0 0 {name=MP_DISABLE
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1450 0 0 {name=MN_DISABLE
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1040 1200 0 1 {name=l313 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1100 1250 0 1 {name=l314 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1040 1500 0 1 {name=l315 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1100 1450 0 1 {name=l316 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 940 1350 0 0 {name=l317 sig_type=std_logic lab=enable}
+C {devices/lab_pin.sym} 1100 1350 0 1 {name=l318 sig_type=std_logic lab=disable}
