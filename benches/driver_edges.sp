@@ -1,24 +1,28 @@
-* cicada-rx driver edges testbench: cascode-gate edges into the core's load
+* cicada-rx driver edges testbench: output edges into the macro's loads
 * ============================================================================
-* driver_edges.sp   mode driver alone, cascode-gate edges and spoiler delay
+* driver_edges.sp   mode driver alone, output edges and spoiler delay
 * ============================================================================
-* HG rises at 20 ns and falls at 60 ns, WU rises at 100 ns. Each cascode gate
-* carries what the core hangs on it: its bypass capacitor, the gates of its
-* three cascode units and its wiring from the extracted core.
+* HG rises at 20 ns and falls at 60 ns, EN rises at 40 ns and falls at 80 ns,
+* WU rises at 100 ns. Each cascode gate carries what the core hangs on it: its
+* bypass capacitor, the gates of its three cascode units and its wiring from
+* the extracted core. enable and disable carry the gates of the power-down
+* switches and their wiring.
 
 * ----------------------------------------------------------------------------
 * Bench
 * ----------------------------------------------------------------------------
 Vsupply  vdd 0  {vdd}
 
-* Standard-cell buffers drive HG and WU, as on the chip (mode_drive in
+* Standard-cell buffers drive HG, WU and EN, as on the chip (mode_drive in
 * fixtures.spice, which is not included because it pulls in the macro)
-Vmode    mode_in 0  pwl(0 0 20n 0 20.2n {vdd} 60n {vdd} 60.2n 0)
-Vwake    wake_in 0  pwl(0 0 100n 0 100.2n {vdd})
-Xmode    mode_in 0 0 vdd vdd hg  sky130_fd_sc_hd__buf_2
-Xwake    wake_in 0 0 vdd vdd wu  sky130_fd_sc_hd__buf_2
+Vmode    mode_in 0    pwl(0 0 20n 0 20.2n {vdd} 60n {vdd} 60.2n 0)
+Venable  enable_in 0  pwl(0 0 40n 0 40.2n {vdd} 80n {vdd} 80.2n 0)
+Vwake    wake_in 0    pwl(0 0 100n 0 100.2n {vdd})
+Xmode    mode_in 0 0 vdd vdd hg      sky130_fd_sc_hd__buf_2
+Xenable  enable_in 0 0 vdd vdd en    sky130_fd_sc_hd__buf_2
+Xwake    wake_in 0 0 vdd vdd wu      sky130_fd_sc_hd__buf_2
 
-Xdut     hg cg_hi cg_lo wu wake spoil vdd 0  mode_driver
+Xdut     hg cg_hi cg_lo wu wake spoil en enable disable vdd 0  mode_driver
 
 * ----------------------------------------------------------------------------
 * Core load on cg_hi and cg_lo
@@ -51,9 +55,25 @@ Cwire_hi    cg_hi 0      307f
 Cwire_lo    cg_lo 0      316f
 Cwire_pair  cg_hi cg_lo  40f
 
+* ----------------------------------------------------------------------------
+* Power-down switch load on enable and disable
+* ----------------------------------------------------------------------------
+* enable drives the core's mirror-source switch (80 um) and the pass switch
+* of the bias isolation (4 um), disable the clamp on M1's gate (1 um). Source
+* and drain of each are held at 0, so a gate that is on shows its whole
+* channel.
+Xmirror_switch 0 enable 0 0  sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16
++        ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0 nrs=0 sa=0 sb=0 sd=0
+Xpass_switch   0 enable 0 0  sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
++        ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+Xclamp         0 disable 0 0  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++        ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+Cwire_enable   enable 0   50f
+Cwire_disable  disable 0  20f
+
 .control
 set num_threads=1
-save v(vdd) v(hg) v(cg_hi) v(cg_lo) v(spoil)
+save v(vdd) v(hg) v(cg_hi) v(cg_lo) v(spoil) v(enable) v(disable)
 tran 5p 450n 0 5p
 
 * ----------------------------------------------------------------------------
@@ -71,6 +91,14 @@ let cg_hi_fall_ns = 1e9*hi_fall
 let cg_lo_rise_ns = 1e9*lo_rise
 let cg_lo_fall_ns = 1e9*lo_fall
 let cg_edge_ns = max(max(cg_hi_rise_ns, cg_hi_fall_ns), max(cg_lo_rise_ns, cg_lo_fall_ns))
+meas tran en_rise trig v(enable) val=$&low rise=1 targ v(enable) val=$&high rise=1
+meas tran en_fall trig v(enable) val=$&high fall=1 targ v(enable) val=$&low fall=1
+meas tran dis_rise trig v(disable) val=$&low rise=1 targ v(disable) val=$&high rise=1
+meas tran dis_fall trig v(disable) val=$&high fall=1 targ v(disable) val=$&low fall=1
+let enable_rise_ns  = 1e9*en_rise
+let enable_fall_ns  = 1e9*en_fall
+let disable_rise_ns = 1e9*dis_rise
+let disable_fall_ns = 1e9*dis_fall
 
 * ----------------------------------------------------------------------------
 * Spoiler delay after WU rises
@@ -88,6 +116,10 @@ echo "cg_hi_fall_ns = $&cg_hi_fall_ns"
 echo "cg_lo_rise_ns = $&cg_lo_rise_ns"
 echo "cg_lo_fall_ns = $&cg_lo_fall_ns"
 echo "cg_edge_ns = $&cg_edge_ns"
+echo "enable_rise_ns = $&enable_rise_ns"
+echo "enable_fall_ns = $&enable_fall_ns"
+echo "disable_rise_ns = $&disable_rise_ns"
+echo "disable_fall_ns = $&disable_fall_ns"
 echo "spoil_delay_ns = $&spoil_delay_ns"
 .endc
 

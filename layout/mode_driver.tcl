@@ -28,35 +28,45 @@ proc driver_paint {layer llx lly urx ury} {
 # ----------------------------------------------------------------------------
 # Inverters: input, output, pfet W and fingers, nfet W and fingers
 set driver_inverters {
-    INV0      {hg      hg_n     1.3  1  0.65 1}
-    INV_W0    {wu      wu_n     1.3  1  0.65 1}
-    INV_DELAY {wu_slow wu_late  1.3  1  0.65 1}
-    INV_WAKE  {wu_n    wake     1.3  1  0.65 1}
-    INV_SPOIL {spoil_n spoil    4    2  2    1}
-    INV_HI    {hg_n    cg_hi    16   8  8    4}
-    INV_LO    {hg      cg_lo    16   8  8    4}
+    INV0        {hg      hg_n     1.3  1  0.65 1}
+    INV_W0      {wu      wu_n     1.3  1  0.65 1}
+    INV_DELAY   {wu_slow wu_late  1.3  1  0.65 1}
+    INV_WAKE    {wu_n    wake     1.3  1  0.65 1}
+    INV_SPOIL   {spoil_n spoil    6    3  2    1}
+    INV_HI      {hg_n    cg_hi    24   12 8    4}
+    INV_LO      {hg      cg_lo    24   12 8    4}
+    INV_EN0     {en      en_n     1.3  1  0.65 1}
+    INV_ENABLE  {en_n    enable   2    1  1    1}
+    INV_DISABLE {enable  disable  1.3  1  0.65 1}
 }
+
+# Columns whose pfets are high-Vt, painted as pfethvt over each channel
+set driver_high_vt {INV_SPOIL INV_HI INV_LO INV_EN0 INV_ENABLE INV_DISABLE}
 
 # Row order, left to right. RW is the delay resistor, drawn between the
 # gates; its capacitor lies under the whole row.
-set driver_order {INV0 INV_W0 RW INV_DELAY NAND INV_WAKE INV_SPOIL INV_HI INV_LO}
+set driver_order {
+    INV0 INV_W0 RW INV_DELAY NAND INV_WAKE INV_SPOIL INV_HI INV_LO
+    INV_EN0 INV_ENABLE INV_DISABLE
+}
 
 # Channel tracks, bottom up. Nets that share a track must not overlap. The
 # edge pins sit on every other track, so that their 1 um stubs clear.
 set driver_tracks {
     {cg_lo}
-    {wu_n}
+    {wu_n en_n}
     {cg_hi}
     {hg_n}
     {wake}
-    {wu_slow spoil_n}
+    {en}
     {spoil}
     {hg}
-    {wu_late}
+    {wu_late enable}
     {wu}
+    {wu_slow spoil_n disable}
 }
-set driver_left_pins  {hg wu}
-set driver_right_pins {cg_lo cg_hi wake spoil}
+set driver_left_pins  {en hg wu}
+set driver_right_pins {cg_lo cg_hi wake spoil enable disable}
 
 # Delay resistor: segments in series, each the kit's 0.35 um resistor.
 # Keep both equal to the schematic.
@@ -66,14 +76,14 @@ set driver_segment_length 8.34
 # ----------------------------------------------------------------------------
 # Floorplan (um)
 # ----------------------------------------------------------------------------
-set width      38.0
+set width      47.5
 set row_y      41.1         ;# bottom of the gate row, its vss rail
-set row_height 13.1
+set row_height 13.7
 set height     [expr {$row_y + $row_height}]
 
 # Heights within the row
 set nfet_top    3.10        ;# channel side of every nfet
-set pfet_bottom 10.00       ;# channel side of every pfet
+set pfet_bottom 10.60       ;# channel side of every pfet
 set track_y0    3.95
 set track_pitch 0.60
 
@@ -130,7 +140,7 @@ proc driver_nand_column {} {
 # One side of a column. The diffusion's channel edge is at edge; dir is +1
 # for an nfet (rail below, channel above) and -1 for a pfet. Returns the
 # end of each line on this side: net -> y.
-proc driver_device {side x edge dir device lines} {
+proc driver_device {side x edge dir device lines {high_vt 0}} {
     lassign $device w strips fingers
     set nf     [llength $fingers]
     set right  [expr {$x + [driver_device_width $nf]}]
@@ -160,6 +170,9 @@ proc driver_device {side x edge dir device lines} {
             set fx [driver_finger_x $x $k]
             driver_paint poly [expr {$fx - 0.075}] [expr {min($far - $dir * 0.13, $bar1)}] \
                 [expr {$fx + 0.075}] [expr {max($far - $dir * 0.13, $bar1)}]
+            if {$high_vt} {
+                driver_paint pfethvt [expr {$fx - 0.075}] $low [expr {$fx + 0.075}] $high
+            }
             set left      [expr {min($left, $fx - 0.075)}]
             set right_bar [expr {max($right_bar, $fx + 0.075)}]
         }
@@ -324,7 +337,8 @@ foreach name $driver_order {
     }
     set lines [dict get $column lines]
     set nends [driver_device n $x [expr {$row_y + $nfet_top}] 1 [dict get $column n] $lines]
-    set pends [driver_device p $x [expr {$row_y + $pfet_bottom}] -1 [dict get $column p] $lines]
+    set pends [driver_device p $x [expr {$row_y + $pfet_bottom}] -1 [dict get $column p] $lines \
+        [expr {$name in $driver_high_vt}]]
     foreach {net index} $lines {
         set lx [driver_strip_x $x $index]
         set y0 [expr {[dict exists $nends $net] ? [dict get $nends $net] : [driver_track_y $net] - 0.2}]
