@@ -19,8 +19,8 @@ T {small input stage, one cell-sized load on hg} 340 -90 0 0 0.25 0.25 {}
 T {INV_HI} 640 -520 0 0 0.3 0.3 {}
 T {3:1 to the nfet, high-Vt pfet} 640 -490 0 0 0.25 0.25 {}
 T {drives the 2.5 pF cg_hi bypass within about 1 ns
-high Vt: off, it leaks 0.3 nA at ff 85 C (16 um of pfet_01v8: 0.76 uA)
-24 um keeps the rise at ss_cold within the cg_edge row} 640 -90 0 0 0.25 0.25 {}
+high Vt: 0.3 nA off at ff 85 C, not 0.76 uA
+24 um holds the ss_cold rise within cg_edge} 640 -90 0 0 0.25 0.25 {}
 T {INV_LO} 940 -520 0 0 0.3 0.3 {}
 T {3:1 to the nfet, high-Vt pfet} 940 -490 0 0 0.25 0.25 {}
 T {drives the 2.5 pF cg_lo bypass within about 1 ns
@@ -521,8 +521,9 @@ T {INV_EN0} 340 1210 0 0 0.3 0.3 {}
 T {input stage, one cell-sized load on en
 every pfet of this section is high-Vt} 340 1540 0 0 0.25 0.25 {}
 T {INV_ENABLE} 640 1210 0 0 0.3 0.3 {}
-T {2:1 to the nfet, drives the core's 80 um mirror switch
-and the bias pass switch (about 0.2 pF) in about 2 ns} 640 1540 0 0 0.25 0.25 {}
+T {2:1 to the nfet. Drives the core's 80 um
+mirror switch and the bias pass switch,
+about 0.2 pF, in about 2 ns at ss_cold} 640 1540 0 0 0.25 0.25 {}
 T {INV_DISABLE} 940 1210 0 0 0.3 0.3 {}
 T {gate of the 1 um clamp on M1's gate. Fed from enable,
 so the clamp closes after the pass switch opens} 940 1540 0 0 0.25 0.25 {}
