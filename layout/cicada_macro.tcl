@@ -63,7 +63,7 @@ foreach leaf {cicada_core mode_driver cicada_load bias_iso} {
 
 # Leaf sizes (um), as their scripts print them
 set core_size   {176.95 264.40}
-set driver_size {38.00 54.20}
+set driver_size {47.50 54.80}
 set load_size   {46.00 59.00}
 set iso_size    {4.00 25.82}
 
@@ -71,14 +71,17 @@ set iso_size    {4.00 25.82}
 # right edge, and of hg and wu on its left edge. vdd is its metal3 band
 # along the top, vss its metal3 sheet below y 42.1.
 set driver_pins {
-    cg_lo {44.55 45.55}
-    cg_hi {45.75 46.75}
-    wake  {46.95 47.95}
-    spoil {48.15 49.15}
-    hg    {48.75 49.75}
-    wu    {49.95 50.95}
+    cg_lo   {44.55 45.55}
+    cg_hi   {45.75 46.75}
+    wake    {46.95 47.95}
+    spoil   {48.15 49.15}
+    enable  {49.35 50.35}
+    disable {50.55 51.55}
+    en      {47.55 48.55}
+    hg      {48.75 49.75}
+    wu      {49.95 50.95}
 }
-set driver_vdd {51.2 54.2}
+set driver_vdd {51.8 54.8}
 set driver_vss_top 42.1
 
 # ----------------------------------------------------------------------------
@@ -92,21 +95,21 @@ set driver_vss_top 42.1
 # the core, over the core's top, and down on the right.
 set driver_x 0.0
 set driver_y 0.0
-set core_x   58.0
+set core_x   67.5
 set core_y   0.0
-set iso_x    51.5
+set iso_x    61.0
 set iso_y    28.6925
 set load_x   [expr {$core_x + 181.0}]
 set load_y   0.0
 
 # Columns between the driver and the core, left to right: x and width
-set left_vdd   {39.0 2.0}
-set left_vss   {39.0 5.0}
-set left_spoil {42.5 0.6}
-set left_wake  {44.0 0.6}
-set cg_lo_via  {45.5 1.0}
-set cg_hi_via  {47.2 1.0}
-set ibias_x    {49.0 1.0}
+set left_vdd   {48.5 2.0}
+set left_vss   {48.5 5.0}
+set left_spoil {52.0 0.6}
+set left_wake  {53.5 0.6}
+set cg_lo_via  {55.0 1.0}
+set cg_hi_via  {56.7 1.0}
+set ibias_x    {58.5 1.0}
 
 # Columns on the right
 set right_wake  [list [expr {$core_x + 179.3}] 0.6]
@@ -314,11 +317,13 @@ macro_paint m5 $x0 $sy0 [expr {$x0 + $width}] $band_y1
 # Pins are in the schematic's order.
 lassign [driver_pad hg] hg_y0 hg_y1
 lassign [driver_pad wu] wu_y0 wu_y1
+lassign [driver_pad en] en_y0 en_y1
 lassign $ibias_x x0 width
 macro_pin RFIN  metal5 [expr {$core_x + 1.0}] $core_y [expr {$core_x + 55.0}] [expr {$core_y + 2.0}]
 macro_pin RFOUT metal4 $load_x $load_y [expr {$load_x + 4.0}] [expr {$load_y + 2.0}]
 macro_pin HG    metal2 $driver_x $hg_y0 [expr {$driver_x + 1.0}] $hg_y1
 macro_pin WU    metal2 $driver_x $wu_y0 [expr {$driver_x + 1.0}] $wu_y1
+macro_pin EN    metal2 $driver_x $en_y0 [expr {$driver_x + 1.0}] $en_y1
 macro_pin IBIAS metal2 $x0 $core_y [expr {$x0 + $width}] [expr {$core_y + 2.0}]
 macro_pin src   metal5 [expr {$core_x + 115.8}] $core_y [expr {$core_x + 169.065}] [expr {$core_y + 3.0}]
 macro_pin VDD   metal4 $drop_x0 [expr {$band_y1 - 2.0}] [expr {$core_x + 60.0}] $band_y1
@@ -329,6 +334,7 @@ foreach {name class use} {
     RFOUT output analog
     HG    input  signal
     WU    input  signal
+    EN    input  signal
     IBIAS input  analog
     src   inout  analog
     VDD   inout  power
