@@ -1,5 +1,5 @@
 * ============================================================================
-* fixtures.spice   board, supply, mixer and mode-drive models
+* fixtures.spice   board, supply, reference, mixer and mode-drive models
 * ============================================================================
 * Models of the board and of the next stage for every testbench. None of
 * this is part of the IP.
@@ -65,21 +65,46 @@ Xbuffer  IN VSS VSS VDD VDD HG  sky130_fd_sc_hd__buf_2
 .ends mode_drive
 
 * ----------------------------------------------------------------------------
+* Reference
+* ----------------------------------------------------------------------------
+* The chip's bias generator delivers IBIAS from a pfet mirror leg on VDD, so
+* the pin sees a real compliance. The pfet_01v8 threshold is near 1.05 V at
+* L 2 um, so the diode sits 1.1 to 1.35 V below VDD while the leg has only
+* 0.8 to 1.0 V. The long channel holds the copy error from that difference
+* to 0.6 % at ss_cold, and the width keeps vdsat below 0.2 V, so the leg
+* stays saturated with the pin at 1.0 V on a 1.62 V supply.
+.subckt reference_mirror VDD DIODE LEG
+Xdiode  DIODE DIODE VDD VDD  sky130_fd_pr__pfet_01v8 L=2 W=160 nf=16
++       ad=23.2 as=26.1 pd=164.64 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0
+Xleg    LEG DIODE VDD VDD    sky130_fd_pr__pfet_01v8 L=2 W=160 nf=16
++       ad=23.2 as=26.1 pd=164.64 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0
+.ends reference_mirror
+
+* ----------------------------------------------------------------------------
 * Testbed
 * ----------------------------------------------------------------------------
 * The macro as the chip runs it: supply through the bond wire, reference
-* current, buffered mode pins and the mixer gate on its own supply.
+* leg, buffered mode pins and the mixer gate on its own supply. Vmacro and
+* Vleg carry the currents of the power rows, the macro's own VDD pin and the
+* reference leg, while the buffers and the reference's diode side draw from
+* VDD outside them.
 .param iref     = 100u
 .param wu_level = 0
 .subckt testbed RFIN RFOUT MODE_IN WAKE_IN VDD
-Vsupply  supply 0  {vdd}
-Xfeed    supply VDD  supply_feed
-Iref     0 ibias  {iref}
-Xmode    MODE_IN hg VDD 0  mode_drive
-Xwake    WAKE_IN wu VDD 0  mode_drive
-Xdut     RFIN RFOUT hg wu ibias VDD 0  cicada_lna
-Vmixer   mvdd 0  1.8
-Xmixer   RFOUT mvdd 0  mixer_load
+Vsupply     supply 0  {vdd}
+Xfeed       supply VDD  supply_feed
+
+Iref        diode 0  {iref}
+Xreference  VDD diode leg  reference_mirror
+Vleg        leg ibias  0
+
+Xmode       MODE_IN hg VDD 0  mode_drive
+Xwake       WAKE_IN wu VDD 0  mode_drive
+
+Vmacro      VDD macro_vdd  0
+Xdut        RFIN RFOUT hg wu ibias macro_vdd 0  cicada_lna
+Vmixer      mvdd 0  1.8
+Xmixer      RFOUT mvdd 0  mixer_load
 .ends testbed
 
 * ----------------------------------------------------------------------------

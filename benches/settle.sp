@@ -18,7 +18,7 @@ Xbed     rfin rfout mode_in wake_in vdd  testbed
 
 .control
 set num_threads=1
-save i(l.xbed.xdut.xsource.lcoil) i(v.xbed.vsupply) v(xbed.supply) v(xbed.xdut.xmacro.spoil)
+save i(l.xbed.xdut.xsource.lcoil) i(v.xbed.vmacro) i(v.xbed.vleg) v(xbed.supply) v(xbed.xdut.xmacro.spoil)
 + v(wake_in) v(xbed.xdut.xmacro.wake) v(xbed.xdut.xmacro.gate)
 tran 1n 2.05u 0 1n
 
@@ -38,7 +38,8 @@ wrdata settle.dat wu wake spoil gate m1_ma
 * ----------------------------------------------------------------------------
 meas tran wu_final avg i(l.xbed.xdut.xsource.lcoil) from=0.95u to=1.05u
 meas tran full_final avg i(l.xbed.xdut.xsource.lcoil) from=1.95u to=2.05u
-meas tran supply_avg avg i(v.xbed.vsupply) from=0.95u to=1.05u
+meas tran macro_avg avg i(v.xbed.vmacro) from=0.95u to=1.05u
+meas tran leg_avg avg i(v.xbed.vleg) from=0.95u to=1.05u
 meas tran vdd_avg avg v(xbed.supply) from=0.95u to=1.05u
 
 * ----------------------------------------------------------------------------
@@ -77,7 +78,7 @@ let spoil_current_ratio = max(current_up, current_down)/wu_final
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-let power_wu_mw = 1e3*vdd_avg*(-supply_avg + 100u)
+let power_wu_mw = 1e3*vdd_avg*(macro_avg + leg_avg)
 let i_m1_ma = 1e3*wu_final
 let i_m1_full_ma = 1e3*full_final
 echo "power_wu_mw = $&power_wu_mw"

@@ -34,14 +34,16 @@ Xreplica  replica_drain replica_gate 0 replica_bulk  sky130_fd_pr__nfet_01v8 L=0
 
 .control
 set num_threads=1
-save v(emf) v(xbed.supply) v(xbed.ibias) v(xbed.xmixer.gate) i(v.xbed.vsupply) i(l.xbed.xdut.xsource.lcoil)
+save v(emf) v(xbed.supply) v(xbed.ibias) v(xbed.xmixer.gate) i(v.xbed.vmacro) i(v.xbed.vleg)
++ i(l.xbed.xdut.xsource.lcoil)
 save v(replica_drain) @m.xreplica.msky130_fd_pr__nfet_01v8[vdsat]
 tran 10.2459p 90n 0 10.2459p
 
 * ----------------------------------------------------------------------------
 * Supply power, M1 current and IBIAS pin voltage, high gain
 * ----------------------------------------------------------------------------
-meas tran supply_avg avg i(v.xbed.vsupply) from=20n to=29.836n
+meas tran macro_avg avg i(v.xbed.vmacro) from=20n to=29.836n
+meas tran leg_avg avg i(v.xbed.vleg) from=20n to=29.836n
 meas tran vdd_avg avg v(xbed.supply) from=20n to=29.836n
 meas tran m1_avg avg i(l.xbed.xdut.xsource.lcoil) from=20n to=29.836n
 meas tran ibias_v avg v(xbed.ibias) from=20n to=29.836n
@@ -97,7 +99,8 @@ let step_db = step_down_db
 if abs(step_up_db - 12) > abs(step_down_db - 12)
   let step_db = step_up_db
 end
-let power_mw = 1e3*tran1.vdd_avg*(-tran1.supply_avg + 100u)
+let power_mw = 1e3*tran1.vdd_avg*(tran1.macro_avg + tran1.leg_avg)
+let i_leg_ua = 1e6*tran1.leg_avg
 let i_m1_ma = 1e3*tran1.m1_avg
 let m1_vds_v = tran1.m1_vds
 let m1_vdsat_v = tran1.m1_vdsat
@@ -111,6 +114,7 @@ echo "step_up_db = $&step_up_db"
 echo "step_db = $&step_db"
 echo "power_mw = $&power_mw"
 echo "i_m1_ma = $&i_m1_ma"
+echo "i_leg_ua = $&i_leg_ua"
 echo "m1_vds_v = $&m1_vds_v"
 echo "m1_vdsat_v = $&m1_vdsat_v"
 echo "m1_vds_margin_v = $&m1_vds_margin_v"

@@ -2,9 +2,10 @@
 * ============================================================================
 * ibias_open.sp   gain, supply current and bias with no reference current
 * ============================================================================
-* The parts of the testbed are placed here so that the reference source can
-* be set to zero, which leaves IBIAS open. The first pass runs with the
-* 100 uA reference for comparison and the second with the pin open.
+* The parts of the testbed are placed here so that the reference current can
+* be set to zero, which turns the reference leg off and leaves IBIAS open.
+* The first pass runs with the 100 uA reference for comparison and the
+* second with the pin open.
 
 .include ../benches/fixtures.spice
 
@@ -20,12 +21,14 @@ Xboard     src rfin 0  board
 
 Vsupply    supply 0  {vdd}
 Xfeed      supply vdd  supply_feed
-Ireference 0 ibias  {reference}
+Ireference diode 0  {reference}
+Xreference vdd diode ibias  reference_mirror
 Vmode      mode_in 0  {hg_level*vdd}
 Vwake      wake_in 0  {wu_level*vdd}
 Xmode      mode_in hg vdd 0  mode_drive
 Xwake      wake_in wu vdd 0  mode_drive
-Xdut       rfin rfout hg wu ibias vdd 0  cicada_lna
+Vmacro     vdd macro_vdd  0
+Xdut       rfin rfout hg wu ibias macro_vdd 0  cicada_lna
 Vmixer     mvdd 0  1.8
 Xmixer     rfout mvdd 0  mixer_load
 
@@ -51,7 +54,7 @@ foreach current 100u 0
     reset
 
     op
-    let supply_ma = -1e3*i(Vsupply)
+    let supply_ma = 1e3*i(Vmacro)
     let m1_ma = 1e3*i(l.xdut.xsource.lcoil)
     let ibias_v = v(ibias)
     let gate_v = v(xdut.xmacro.gate)

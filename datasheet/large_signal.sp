@@ -37,13 +37,14 @@ foreach level 1 0
   alterparam hg_level = $level
   reset
 
-  save v(xbed.supply) v(xbed.xmixer.gate) i(v.xbed.vsupply)
+  save v(xbed.supply) v(xbed.xmixer.gate) i(v.xbed.vmacro) i(v.xbed.vleg)
   tran 10.2459p 100n 0 10.2459p
 
   * supply over the large tone, reference current included
-  meas tran supply_large_{$mode}_a avg i(v.xbed.vsupply) from=10n to=19.836n
+  meas tran macro_large_{$mode}_a avg i(v.xbed.vmacro) from=10n to=19.836n
+  meas tran leg_large_{$mode}_a avg i(v.xbed.vleg) from=10n to=19.836n
   meas tran vdd_large_{$mode}_v avg v(xbed.supply) from=10n to=19.836n
-  let power = 1e3*vdd_large_{$mode}_v*(-supply_large_{$mode}_a + 100u)
+  let power = 1e3*vdd_large_{$mode}_v*(macro_large_{$mode}_a + leg_large_{$mode}_a)
   echo "power_large_{$mode}_mw = $&power"
 
   * 40 uniform points a cycle, so sums over whole cycles reject the bias

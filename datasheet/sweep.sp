@@ -37,7 +37,7 @@ foreach level 1 0
   reset
 
   op
-  let power = 1e3*v(xbed.supply)*(-i(v.xbed.vsupply) + 100u)
+  let power = 1e3*v(xbed.supply)*(i(v.xbed.vmacro) + i(v.xbed.vleg))
   echo "power_{$mode}_mw = $&power"
   let m1 = 1e3*i(l.xbed.xdut.xsource.lcoil)
   echo "m1_{$mode}_ma = $&m1"

@@ -17,10 +17,13 @@ Xboard     src rfin 0  board
 
 Vsupply    supply 0  {vdd}
 Xfeed      supply vdd  supply_feed
-Ireference 0 ibias  100u
+Iref       diode 0  {iref}
+Xreference vdd diode leg  reference_mirror
+Vleg       leg ibias  0
 Vhg        hg 0  {vdd}
 Vwu        wu 0  {wu_level*vdd}
-Xdut       rfin rfout hg wu ibias vdd 0  cicada_lna
+Vmacro     vdd macro_vdd  0
+Xdut       rfin rfout hg wu ibias macro_vdd 0  cicada_lna
 Vmixer     mvdd 0  1.8
 Xmixer     rfout mvdd 0  mixer_load
 
@@ -46,12 +49,12 @@ foreach level 0 0.5 1
   reset
 
   op
-  let supply_ma = -1e3*i(Vsupply)
+  let supply_ma = 1e3*i(Vmacro)
   let driver_ma = -1e3*i(Vdriver)
   let m1_ma = 1e3*i(l.xdut.xsource.lcoil)
   let wake_v = v(xdut.xmacro.wake)
   let spoil_v = v(xdut.xmacro.spoil)
-  let power = 1e3*v(supply)*(-i(Vsupply) + 100u)
+  let power = 1e3*v(supply)*(i(Vmacro) + i(Vleg))
   let rail = v(supply)
   set rail = "$&rail"
   echo "supply_{$state}_ma = $&supply_ma"

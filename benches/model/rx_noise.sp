@@ -19,7 +19,8 @@ Xboard   src rfin 0  board
 * the testbed with noisy_mixer in place of mixer_load
 Vsupply  supply 0  {vdd}
 Xfeed    supply vdd  supply_feed
-Iref     0 ibias  100u
+Iref     diode 0  {iref}
+Xref     vdd diode ibias  reference_mirror
 Vmode    mode_in 0  {vdd}
 Vwake    wake_in 0  {wu_level*vdd}
 Xmode    mode_in hg vdd 0  mode_drive

@@ -15,7 +15,8 @@
 
 Vsupply  supply 0  {vdd}
 Xfeed    supply vdd  supply_feed
-Iref     0 ibias  100u
+Iref     diode 0  {iref}
+Xref     vdd diode ibias  reference_mirror
 Vmode    mode_in 0  {hg_level*vdd}
 Vwake    wake_in 0  {wu_level*vdd}
 Xmode    mode_in hg vdd 0  mode_drive
