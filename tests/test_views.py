@@ -32,7 +32,8 @@ def run(module, *arguments):
 
 def test_blackbox_has_the_macro_pins():
     assert pins.blackbox_pins(BLACKBOX, "cicada_macro") == {
-        "RFIN": "INPUT", "RFOUT": "OUTPUT", "HG": "INPUT", "WU": "INPUT", "IBIAS": "INPUT",
+        "RFIN": "INPUT", "RFOUT": "OUTPUT", "HG": "INPUT", "WU": "INPUT", "EN": "INPUT",
+        "IBIAS": "INPUT",
         "src": "INOUT", "VDD": "INOUT", "VSS": "INOUT"}
 
 
@@ -61,7 +62,7 @@ def test_blackbox_reader_fails(tmp_path, ports, message):
 def test_matching_lef_passes():
     result = run("views.pins", BLACKBOX, CASES / "views_macro_match.lef")
     assert result.returncode == 0, result.stderr
-    assert "same 8 pins" in result.stdout and "8 of them with a direction" in result.stdout
+    assert "same 9 pins" in result.stdout and "9 of them with a direction" in result.stdout
 
 
 def test_lef_without_directions_is_held_to_names():

@@ -19,9 +19,11 @@ Iref     diode 0  {iref}
 Xref     vdd diode ibias  reference_mirror
 Vmode    mode_in 0  {hg_level*vdd}
 Vwake    wake_in 0  {wu_level*vdd}
+Venable  enable_in 0  {vdd}
 Xmode    mode_in hg vdd 0  mode_drive
 Xwake    wake_in wu vdd 0  mode_drive
-Xdut     rfin rfout hg wu ibias vdd 0  cicada_lna
+Xenable  enable_in en vdd 0  mode_drive
+Xdut     rfin rfout hg wu en ibias vdd 0  cicada_lna
 
 Cpad     rfin 0  {pad_cap}
 Vport1   rfin 0  dc 0 portnum 1 z0 50
