@@ -53,9 +53,18 @@ T {Wake-up mirror} 1320 -1140 0 0 0.4 0.4 {}
 T {switched into the reference when wake is high, 2 um fingers as M1 and MB;
 40 fingers, set from the tt operating point for M1 near 0.44 mA and 0.97 mW} 1320 -880 0 0 0.25 0.25 {}
 T {series switch, about 120 ohm, small against the diode} 1620 -840 0 0 0.25 0.25 {}
+T {enable switch in the mirror's common source, 100 uA
+in every mode. The reference is cut here, at full gate
+drive, never in series with the diode. 320 um, so that
+its 0.3 to 0.4 mV moves M1 by at most 0.44 % in full
+bias and 0.75 % in wake-up (1.8 and 3.0 % at 80 um).} 1560 -800 0 0 0.25 0.25 {}
+N 1440 -770 1440 -790 {lab=mirror_src}
+N 1400 -740 1380 -740 {lab=enable}
+N 1440 -710 1440 -690 {lab=vss}
+N 1440 -740 1500 -740 {lab=vss}
 N 1440 -990 1440 -1010 {lab=wref}
 N 1400 -960 1380 -960 {lab=ibias}
-N 1440 -930 1440 -910 {lab=vss}
+N 1440 -930 1440 -910 {lab=mirror_src}
 N 1440 -960 1500 -960 {lab=vss}
 N 1740 -990 1740 -1010 {lab=ibias}
 N 1700 -960 1680 -960 {lab=wake}
@@ -67,7 +76,7 @@ N 520 -930 520 -910 {lab=src}
 N 520 -960 580 -960 {lab=vss}
 N 840 -990 840 -1010 {lab=ibias}
 N 800 -960 780 -960 {lab=ibias}
-N 840 -930 840 -910 {lab=vss}
+N 840 -930 840 -910 {lab=mirror_src}
 N 840 -960 900 -960 {lab=vss}
 N 1100 -990 1100 -1010 {lab=gate}
 N 1100 -930 1100 -910 {lab=rfin}
@@ -131,6 +140,7 @@ C {devices/opin.sym} 100 -900 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} 100 -860 0 0 {name=p6 lab=cg_hi}
 C {devices/ipin.sym} 100 -820 0 0 {name=p7 lab=cg_lo}
 C {devices/ipin.sym} 100 -700 0 0 {name=p10 lab=wake}
+C {devices/ipin.sym} 100 -660 0 0 {name=p11 lab=enable}
 C {devices/iopin.sym} 100 -780 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} 100 -740 0 0 {name=p9 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -960 0 0 {name=M1
@@ -163,7 +173,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 840 -1010 0 1 {name=l5 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 780 -960 0 0 {name=l6 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 840 -910 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 840 -910 0 1 {name=l7 sig_type=std_logic lab=mirror_src}
 C {devices/lab_pin.sym} 900 -960 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -960 0 0 {name=CDC model=cap_mim_m3_1 W=25 L=25 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -1010 0 1 {name=l9 sig_type=std_logic lab=gate}
@@ -365,7 +375,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1440 -1010 0 1 {name=l63 sig_type=std_logic lab=wref}
 C {devices/lab_pin.sym} 1380 -960 0 0 {name=l64 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 1440 -910 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1440 -910 0 1 {name=l65 sig_type=std_logic lab=mirror_src}
 C {devices/lab_pin.sym} 1500 -960 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1740 -1010 0 1 {name=l67 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1680 -960 0 0 {name=l68 sig_type=std_logic lab=wake}
@@ -383,3 +393,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/nfet_01v8.sym} 1420 -740 0 0 {name=MEN
+L=0.15
+W=320
+nf=64
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1440 -790 0 1 {name=l71 sig_type=std_logic lab=mirror_src}
+C {devices/lab_pin.sym} 1380 -740 0 0 {name=l72 sig_type=std_logic lab=enable}
+C {devices/lab_pin.sym} 1440 -690 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1500 -740 0 1 {name=l74 sig_type=std_logic lab=vss}

@@ -19,9 +19,10 @@ L 4 100 -40 140 -40 {}
 L 4 -140 40 -100 40 {}
 L 4 -140 80 -100 80 {}
 L 4 0 -160 0 -120 {}
-L 4 0 160 0 200 {}
+L 4 0 200 0 240 {}
 L 4 -140 120 -100 120 {}
-B 4 -100 -120 100 160 {}
+L 4 -140 160 -100 160 {}
+B 4 -100 -120 100 200 {}
 B 5 -142.5 -82.5 -137.5 -77.5 {name=rfin dir=in}
 B 5 -142.5 -42.5 -137.5 -37.5 {name=gate dir=inout}
 B 5 -142.5 -2.5 -137.5 2.5 {name=ibias dir=in}
@@ -30,17 +31,19 @@ B 5 137.5 -42.5 142.5 -37.5 {name=out dir=out}
 B 5 -142.5 37.5 -137.5 42.5 {name=cg_hi dir=in}
 B 5 -142.5 77.5 -137.5 82.5 {name=cg_lo dir=in}
 B 5 -142.5 117.5 -137.5 122.5 {name=wake dir=in}
+B 5 -142.5 157.5 -137.5 162.5 {name=enable dir=in}
 B 5 -2.5 -162.5 2.5 -157.5 {name=vdd dir=inout}
-B 5 -2.5 197.5 2.5 202.5 {name=vss dir=inout}
+B 5 -2.5 237.5 2.5 242.5 {name=vss dir=inout}
 T {@name} -100 -145 0 0 0.2 0.2 {}
-T {@symname} -100 165 0 0 0.2 0.2 {}
+T {@symname} -100 205 0 0 0.2 0.2 {}
 T {rfin} -95 -87 0 0 0.2 0.2 {}
 T {gate} -95 -47 0 0 0.2 0.2 {}
 T {ibias} -95 -7 0 0 0.2 0.2 {}
 T {cg_hi} -95 33 0 0 0.2 0.2 {}
 T {cg_lo} -95 73 0 0 0.2 0.2 {}
 T {wake} -95 113 0 0 0.2 0.2 {}
+T {enable} -95 153 0 0 0.2 0.2 {}
 T {out} 95 -47 0 1 0.2 0.2 {}
 T {src} 95 33 0 1 0.2 0.2 {}
 T {vdd} 5 -115 0 0 0.2 0.2 {}
-T {vss} 5 140 0 0 0.2 0.2 {}
+T {vss} 5 180 0 0 0.2 0.2 {}
