@@ -142,7 +142,7 @@ foreach net {cg_hi cg_lo vdd} {
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-foreach net {rfin gate vss cg_hi cg_lo vdd ibias} {
+foreach net {rfin gate enable vss cg_hi cg_lo vdd ibias} {
     core_port $net [core_pin $stacked $net 0 $stacked_x $stacked_y] 0.0
 }
 core_port out  [core_pin $stacked out 0 $stacked_x $stacked_y] $core_width

@@ -44,6 +44,11 @@ set stacked_row_rows {
 # Centre line of the row in the block
 set stacked_row_yc 35.5
 
+# Enable switch (MEN, 5 um fingers) in the mirror's common source. Keep it
+# equal to the schematic.
+set stacked_row_enable_fingers 64
+set stacked_row_enable_width   5
+
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
@@ -57,12 +62,12 @@ proc stacked_row_strip {x k} {
     return [expr {$x + 0.145 + 0.48 * $k}]
 }
 
-proc stacked_row_nfet {name x y nf} {
+proc stacked_row_nfet {name x y nf {width 2}} {
     set x [core_um $x]
     set y [core_um $y]
     box ${x}um ${y}um ${x}um ${y}um
     set parameters [sky130::sky130_fd_pr__nfet_01v8_defaults]
-    dict set parameters w     2
+    dict set parameters w     $width
     dict set parameters l     0.15
     dict set parameters nf    $nf
     dict set parameters guard 0
@@ -83,16 +88,16 @@ proc stacked_row_mim {name x y} {
 
 # Poly bars join the gate ends of a generated device at top and bottom, so
 # every finger is contacted at both ends although the generator alternates
-# its contacts.
-proc stacked_row_gate_bars {x yc nf} {
+# its contacts. half is half the finger width.
+proc stacked_row_gate_bars {x yc nf {half 1.0}} {
     set left  [expr {$x + 0.22}]
     set right [expr {$x + 0.48 * $nf + 0.07}]
     foreach side {1 -1} {
-        set outer [expr {$yc + $side * 1.44}]
-        set inner [expr {$yc + $side * 1.11}]
+        set outer [expr {$yc + $side * ($half + 0.44)}]
+        set inner [expr {$yc + $side * ($half + 0.11)}]
         core_paint poly $left [expr {min($inner, $outer)}] \
             $right [expr {max($inner, $outer)}]
-        set low  [expr {$yc + ($side > 0 ? 1.19 : -1.36)}]
+        set low  [expr {$yc + ($side > 0 ? $half + 0.19 : -$half - 0.36)}]
         set high [expr {$low + 0.17}]
         for {set finger 0} {$finger < $nf} {incr finger} {
             set gate [expr {$x + 0.385 + 0.48 * $finger}]
@@ -100,7 +105,7 @@ proc stacked_row_gate_bars {x yc nf} {
             core_paint mcon [expr {$gate - 0.085}] $low [expr {$gate + 0.085}] $high
         }
         core_paint li $left $low $right $high
-        set m1low  [expr {$yc + ($side > 0 ? 1.16 : -1.62)}]
+        set m1low  [expr {$yc + ($side > 0 ? $half + 0.16 : -$half - 0.62)}]
         core_paint m1 $left $m1low $right [expr {$m1low + 0.46}]
     }
 }
@@ -116,16 +121,34 @@ proc stacked_row_gate_tap {xs yc side} {
         [expr {$xs + 0.14}] [expr {$mid + 0.14}]
 }
 
-# Strip down to the ring's bottom side on metal2
-proc stacked_row_ground {xs yc} {
+# Mirror source strip down on metal2, across the ring's bottom side, to the
+# enable switch's drain bar at y0
+proc stacked_row_mirror_source {xs yc y0} {
     core_paint m1 [expr {$xs - 0.13}] [expr {$yc - 1.0}] \
         [expr {$xs + 0.13}] [expr {$yc + 1.0}]
     core_paint via1 [expr {$xs - 0.13}] [expr {$yc - 0.9}] \
         [expr {$xs + 0.13}] [expr {$yc - 0.3}]
-    core_paint m2 [expr {$xs - 0.13}] [expr {$yc - 2.6}] \
-        [expr {$xs + 0.13}] [expr {$yc - 0.25}]
-    core_paint via1 [expr {$xs - 0.13}] [expr {$yc - 2.55}] \
-        [expr {$xs + 0.13}] [expr {$yc - 2.15}]
+    core_paint m2 [expr {$xs - 0.13}] $y0 [expr {$xs + 0.13}] [expr {$yc - 0.25}]
+}
+
+# Substrate tap strip: p+ diffusion, li and metal1 with their contacts
+proc stacked_row_tap {llx lly urx ury} {
+    core_paint psd $llx $lly $urx $ury
+    core_paint li  $llx $lly $urx $ury
+    core_paint m1  $llx $lly $urx $ury
+    if {$urx - $llx > $ury - $lly} {
+        set mid [expr {($lly + $ury) / 2.0}]
+        core_paint psc  [expr {$llx + 0.165}] [expr {$mid - 0.085}] \
+            [expr {$urx - 0.165}] [expr {$mid + 0.085}]
+        core_paint mcon [expr {$llx + 0.165}] [expr {$mid - 0.085}] \
+            [expr {$urx - 0.165}] [expr {$mid + 0.085}]
+    } else {
+        set mid [expr {($llx + $urx) / 2.0}]
+        core_paint psc  [expr {$mid - 0.085}] [expr {$lly + 0.165}] \
+            [expr {$mid + 0.085}] [expr {$ury - 0.165}]
+        core_paint mcon [expr {$mid - 0.085}] [expr {$lly + 0.165}] \
+            [expr {$mid + 0.085}] [expr {$ury - 0.165}]
+    }
 }
 
 proc stacked_row_dummy {name x yc} {
@@ -275,13 +298,11 @@ proc stacked_row_casc_stack {xs yc} {
     core_paint via3 [expr {$xs - 0.16}] [expr {$yc - 0.16}] [expr {$xs + 0.16}] [expr {$yc + 0.16}]
 }
 
-# Horizontal bus from metal2 up to metal5, without metal4 and metal5 where
-# asked
-proc stacked_row_bus {llx lly urx ury {upper 1}} {
+# Horizontal bus from metal2 up to metal5
+proc stacked_row_bus {llx lly urx ury} {
     foreach layer {m2 m3} {core_paint $layer $llx $lly $urx $ury}
     core_paint via2 [expr {$llx + 0.2}] [expr {$lly + 0.2}] \
         [expr {$urx - 0.2}] [expr {$ury - 0.2}]
-    if {!$upper} return
     core_paint m4 $llx $lly $urx $ury
     core_paint m5 $llx $lly $urx $ury
     core_paint via3 [expr {$llx + 0.2}] [expr {$lly + 0.2}] \
@@ -312,6 +333,13 @@ proc draw_stacked_row {} {
     set ring_top    [expr {$yc + 2.4}]
     set bus_bottom  [expr {$yc - 8.2}]
     set bus_top     [expr {$yc - 3.2}]
+
+    # Enable switch under the mirror bypass, its drain bar just below the
+    # src bus
+    set enable_nf    $::stacked_row_enable_fingers
+    set enable_half  [expr {$::stacked_row_enable_width / 2.0}]
+    set enable_yc    [expr {$bus_bottom - 5.3}]
+    set drain_bar    [expr {$enable_yc + 4.0}]
 
     # Row placement
     # MW's halves flank MB so that the mirror tracks M1's halves. MS sits
@@ -364,7 +392,7 @@ proc draw_stacked_row {} {
         core_paint m1 [expr {$xs - 0.13}] [expr {$yc - 1.62}] \
             [expr {$xs + 0.13}] [expr {$yc + 1.62}]
     }
-    foreach k {1 3} {stacked_row_ground [stacked_row_strip $mb $k] $yc}
+    foreach k {1 3} {stacked_row_mirror_source [stacked_row_strip $mb $k] $yc $drain_bar}
     set xmb [stacked_row_strip $mb 2]
     core_paint via1 [expr {$xmb - 0.13}] [expr {$yc - 0.3}] \
         [expr {$xmb + 0.13}] [expr {$yc + 0.3}]
@@ -380,9 +408,10 @@ proc draw_stacked_row {} {
     core_paint via3 [expr {$xmb - 0.16}] [expr {$yc - 2.66}] \
         [expr {$xmb + 0.16}] [expr {$yc - 2.34}]
 
-    # Wake-up mirror fingers. The strips that face the dummies are vss, the
-    # others are wref. Each half joins its wref strips on metal2 and rises to
-    # the wref row, MWA at its last strip and MWB at the jog.
+    # Wake-up mirror fingers. The strips that face the dummies are
+    # mirror_src, the others are wref. Each half joins its wref strips on
+    # metal2 and rises to the wref row, MWA at its last strip and MWB at the
+    # jog.
     stacked_row_nfet MWA $mwa [expr {$yc - 1.44}] $wake_left
     stacked_row_nfet MWB $mwb [expr {$yc - 1.44}] $wake_right
     foreach {x nf flip} [list $mwa $wake_left 0 $mwb $wake_right $wake_right] {
@@ -390,7 +419,7 @@ proc draw_stacked_row {} {
         for {set k 0} {$k <= $nf} {incr k} {
             set xs [stacked_row_strip $x $k]
             if {($k + $flip) % 2 == 0} {
-                stacked_row_ground $xs $yc
+                stacked_row_mirror_source $xs $yc $drain_bar
             } else {
                 core_paint m1 [expr {$xs - 0.13}] [expr {$yc - 1.0}] \
                     [expr {$xs + 0.13}] [expr {$yc + 1.0}]
@@ -460,23 +489,7 @@ proc draw_stacked_row {} {
             [list $x0 [expr {$ring_top - 0.5}] $x1 $ring_top] \
             [list $x0 $ring_bottom [expr {$x0 + 0.5}] $ring_top] \
             [list [expr {$x1 - 0.5}] $ring_bottom $x1 $ring_top]] {
-        lassign $strip llx lly urx ury
-        core_paint psd $llx $lly $urx $ury
-        core_paint li  $llx $lly $urx $ury
-        core_paint m1  $llx $lly $urx $ury
-        if {$urx - $llx > $ury - $lly} {
-            set mid [expr {($lly + $ury) / 2.0}]
-            core_paint psc  [expr {$llx + 0.165}] [expr {$mid - 0.085}] \
-                [expr {$urx - 0.165}] [expr {$mid + 0.085}]
-            core_paint mcon [expr {$llx + 0.165}] [expr {$mid - 0.085}] \
-                [expr {$urx - 0.165}] [expr {$mid + 0.085}]
-        } else {
-            set mid [expr {($llx + $urx) / 2.0}]
-            core_paint psc  [expr {$mid - 0.085}] [expr {$lly + 0.165}] \
-                [expr {$mid + 0.085}] [expr {$ury - 0.165}]
-            core_paint mcon [expr {$mid - 0.085}] [expr {$lly + 0.165}] \
-                [expr {$mid + 0.085}] [expr {$ury - 0.165}]
-        }
+        stacked_row_tap {*}$strip
     }
 
     # Ring tap at the top left corner, over to the vss spine on metal3
@@ -497,14 +510,14 @@ proc draw_stacked_row {} {
     core_paint m3 0.5 [expr {$yc - 2.6}] 3.0 [expr {$yc - 1.25}]
     core_paint via3 0.7 [expr {$yc - 2.4}] 2.8 [expr {$yc - 1.45}]
 
-    # The bus keeps metal2 and metal3 only under the mirror, where ibias and
-    # vss rise from the caps below.
+    # The bus keeps only metal3 under the mirror, where ibias and vss rise
+    # from the caps below and mirror_src comes down on metal2.
     set bus_left  [expr {[stacked_row_strip $m1a 0] - 0.14}]
     set bus_right [expr {[stacked_row_strip $m1b 140] + 0.14}]
     set gap_left  [expr {[stacked_row_strip $m1a 140] + 0.14}]
     set gap_right [expr {[stacked_row_strip $m1b 0] - 0.14}]
     stacked_row_bus $bus_left  $bus_bottom $gap_left  $bus_top
-    stacked_row_bus $gap_left  $bus_bottom $gap_right $bus_top 0
+    core_paint m3   $gap_left  $bus_bottom $gap_right $bus_top
     stacked_row_bus $gap_right $bus_bottom $bus_right $bus_top
     set src_left 115.8
     core_paint m5 $src_left 0 $bus_right $bus_top
@@ -546,9 +559,71 @@ proc draw_stacked_row {} {
     core_paint via4 [expr {$vss_x + 0.3}] [expr {$yc - 5.0}] [expr {$vss_x + 2.7}] [expr {$yc - 3.6}]
     core_paint m3 $vss_x [expr {$yc - 2.8}] [expr {$vss_x + 3.0}] [expr {$yc - 2.1}]
     core_paint via3 [expr {$vss_x + 0.2}] [expr {$yc - 2.7}] [expr {$vss_x + 2.8}] [expr {$yc - 2.2}]
-    core_paint m2 $vss_x [expr {$yc - 2.8}] [expr {$vss_x + 3.0}] [expr {$yc - 2.1}]
-    core_paint via2 [expr {$vss_x + 0.2}] [expr {$yc - 2.7}] [expr {$vss_x + 2.8}] [expr {$yc - 2.2}]
-    core_paint via1 [expr {$vss_x + 0.2}] [expr {$yc - 2.55}] [expr {$vss_x + 2.8}] [expr {$yc - 2.15}]
+
+    # The caps' vss lands on the ring between the mirror_src lines
+    foreach k {5 7 9} {
+        set xs [stacked_row_strip $mwa $k]
+        core_paint m2   [expr {$xs - 0.2}]  [expr {$yc - 2.8}]  [expr {$xs + 0.2}]  [expr {$yc - 2.1}]
+        core_paint via2 [expr {$xs - 0.14}] [expr {$yc - 2.7}]  [expr {$xs + 0.14}] [expr {$yc - 2.2}]
+        core_paint via1 [expr {$xs - 0.13}] [expr {$yc - 2.55}] [expr {$xs + 0.13}] [expr {$yc - 2.15}]
+    }
+
+    # ------------------------------------------------------------------------
+    # Enable switch
+    # ------------------------------------------------------------------------
+    # MEN lies under the mirror bypass, centred on MB. Even strips are vss
+    # and odd strips mirror_src, and both rise on metal2 over the top gate
+    # bar: vss onto a metal1 bar whose columns join the ring, mirror_src
+    # into the drain bar that the mirror's source lines come down to.
+    set enable_width [stacked_row_width $enable_nf]
+    set enable_x  [expr {$xmb - $enable_width / 2.0}]
+    set enable_x1 [expr {$enable_x + $enable_width}]
+    set vss_bar   [expr {$enable_yc + $enable_half + 0.8}]
+    set tap_y     [expr {$enable_yc - $enable_half - 1.6}]
+    stacked_row_nfet MEN $enable_x [expr {$enable_yc - $enable_half - 0.44}] \
+        $enable_nf $::stacked_row_enable_width
+    stacked_row_gate_bars $enable_x $enable_yc $enable_nf $enable_half
+
+    core_paint m1 $enable_x $vss_bar [expr {$enable_x1 + 0.8}] [expr {$vss_bar + 0.5}]
+    core_paint m2 $enable_x $drain_bar $enable_x1 [expr {$drain_bar + 0.7}]
+    for {set k 0} {$k <= $enable_nf} {incr k} {
+        set xs [stacked_row_strip $enable_x $k]
+        core_paint m1 [expr {$xs - 0.13}] [expr {$enable_yc - $enable_half}] \
+            [expr {$xs + 0.13}] [expr {$enable_yc + $enable_half}]
+        core_paint via1 [expr {$xs - 0.13}] [expr {$enable_yc - 1.7}] \
+            [expr {$xs + 0.13}] [expr {$enable_yc + 2.2}]
+        if {$k % 2} {
+            core_paint m2 [expr {$xs - 0.13}] [expr {$enable_yc - 1.7}] \
+                [expr {$xs + 0.13}] [expr {$drain_bar + 0.7}]
+        } else {
+            core_paint m2 [expr {$xs - 0.13}] [expr {$enable_yc - 1.7}] \
+                [expr {$xs + 0.13}] [expr {$vss_bar + 0.5}]
+            core_paint via1 [expr {$xs - 0.13}] [expr {$vss_bar + 0.05}] \
+                [expr {$xs + 0.13}] [expr {$vss_bar + 0.45}]
+        }
+    }
+
+    # Substrate tap below, tied up the right end to the vss bar, and the vss
+    # bar up to the ring in columns
+    stacked_row_tap $enable_x $tap_y [expr {$enable_x1 + 0.8}] [expr {$tap_y + 0.5}]
+    core_paint m1 [expr {$enable_x1 + 0.3}] $tap_y [expr {$enable_x1 + 0.8}] [expr {$vss_bar + 0.5}]
+    for {set column 0} {$column < 8} {incr column} {
+        set cx [expr {$enable_x + 1.0 + 4.0 * $column}]
+        core_paint m1 $cx $vss_bar [expr {$cx + 1.2}] [expr {$ring_bottom + 0.25}]
+    }
+
+    # enable joins both gate bars at the left end and runs left on metal1
+    # under the caps to a metal2 stub at the core's left edge
+    set gate_low  [expr {$enable_yc - $enable_half - 0.62}]
+    set gate_high [expr {$enable_yc + $enable_half + 0.62}]
+    set stub_x 4.5
+    core_paint m1 [expr {$enable_x - 0.6}] $gate_low [expr {$enable_x - 0.2}] $gate_high
+    core_paint m1 [expr {$enable_x - 0.6}] [expr {$gate_high - 0.46}] [expr {$enable_x + 0.3}] $gate_high
+    core_paint m1 $stub_x $gate_low [expr {$enable_x + 0.3}] [expr {$gate_low + 0.46}]
+    core_paint via1 $stub_x $gate_low [expr {$stub_x + 0.6}] [expr {$gate_low + 0.46}]
+    set enable_pin [list metal2 0.0 [core_um [expr {$gate_low - 0.27}]] \
+        [expr {$stub_x + 0.6}] [core_um [expr {$gate_low + 0.73}]]]
+    core_paint m2 {*}[lrange $enable_pin 1 end]
 
     # ------------------------------------------------------------------------
     # Rows
@@ -607,6 +682,9 @@ proc draw_stacked_row {} {
     set rect [list metal3 [core_um [expr {$x1 - 1.0}]] [core_um [expr {$yc + $ry0}]] [core_um $x1] [core_um [expr {$yc + $ry1}]]]
     stacked_row_label out $rect
     dict set pins out [list $rect]
+
+    stacked_row_label enable $enable_pin
+    dict set pins enable [list $enable_pin]
 
     set rect [list metal1 [core_um [expr {$casc_a - 2.0}]] [core_um [expr {$yc - 0.2}]] [core_um $casc_a] [core_um [expr {$yc + 0.2}]]]
     stacked_row_label casc $rect
