@@ -56,8 +56,8 @@ T {series switch, about 120 ohm, small against the diode} 1620 -840 0 0 0.25 0.2
 T {enable switch in the mirror's common source, 100 uA
 in every mode. The reference is cut here, at full gate
 drive, never in series with the diode. 320 um, so that
-its 0.3 to 0.4 mV moves M1 by at most 0.44 % in full
-bias and 0.75 % in wake-up (1.8 and 3.0 % at 80 um).} 1560 -800 0 0 0.25 0.25 {}
+its 0.2 to 0.4 mV moves M1 by at most 0.44 % in full
+bias and 0.73 % in wake-up (1.8 and 3.0 % at 80 um).} 1560 -800 0 0 0.25 0.25 {}
 N 1440 -770 1440 -790 {lab=mirror_src}
 N 1400 -740 1380 -740 {lab=enable}
 N 1440 -710 1440 -690 {lab=vss}
