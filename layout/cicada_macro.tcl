@@ -65,7 +65,7 @@ foreach leaf {cicada_core mode_driver cicada_load bias_iso} {
 set core_size   {176.95 264.40}
 set driver_size {47.50 54.80}
 set load_size   {46.00 59.00}
-set iso_size    {4.00 25.82}
+set iso_size    {5.00 30.82}
 
 # Driver pins in its own frame: bottom and top of each metal2 pad on its
 # right edge, and of hg and wu on its left edge. vdd is its metal3 band
@@ -95,21 +95,23 @@ set driver_vss_top 42.1
 # the core, over the core's top, and down on the right.
 set driver_x 0.0
 set driver_y 0.0
-set core_x   67.5
+set core_x   69.5
 set core_y   0.0
-set iso_x    61.0
-set iso_y    28.6925
+set iso_x    63.0
+set iso_y    23.6925
 set load_x   [expr {$core_x + 181.0}]
 set load_y   0.0
 
 # Columns between the driver and the core, left to right: x and width
-set left_vdd   {48.5 2.0}
-set left_vss   {48.5 5.0}
-set left_spoil {52.0 0.6}
-set left_wake  {53.5 0.6}
-set cg_lo_via  {55.0 1.0}
-set cg_hi_via  {56.7 1.0}
-set ibias_x    {58.5 1.0}
+set left_enable  {47.8 0.6}
+set left_disable {48.9 0.6}
+set left_vdd     {50.5 2.0}
+set left_vss     {50.5 5.0}
+set left_spoil   {54.0 0.6}
+set left_wake    {55.5 0.6}
+set cg_lo_via    {57.0 1.0}
+set cg_hi_via    {58.7 1.0}
+set ibias_x      {60.5 1.0}
 
 # Columns on the right
 set right_wake  [list [expr {$core_x + 179.3}] 0.6]
@@ -173,7 +175,7 @@ set cg_hi_net [list $x0 [expr {$core_y + 45.5}] [expr {$x0 + 1.0}] [expr {$core_
 # ----------------------------------------------------------------------------
 # Isolation resistor to the core
 # ----------------------------------------------------------------------------
-set gate_strap [list $iso_right [expr {$iso_y + 0.86}] [expr {$core_x + 1.0}] [expr {$iso_y + 2.965}]]
+set gate_strap [list [expr {$iso_x + 4.0}] [expr {$iso_y + 2.2}] [expr {$core_x + 1.0}] [expr {$iso_y + 4.6}]]
 macro_paint m4 {*}$gate_strap
 macro_paint m4 $iso_right [expr {$core_y + 52.1}] [expr {$core_x + 1.0}] [expr {$core_y + 53.1}]
 
@@ -181,12 +183,59 @@ macro_paint m4 $iso_right [expr {$core_y + 52.1}] [expr {$core_x + 1.0}] [expr {
 # lines, and meets the resistor's upper pad on metal4.
 lassign $ibias_x x0 width
 set x1 [expr {$x0 + $width}]
-set pad_y0 [expr {$iso_y + 22.855}]
-set pad_y1 [expr {$iso_y + 24.96}]
+set pad_y0 [expr {$iso_y + 27.855}]
+set pad_y1 [expr {$iso_y + 29.96}]
 macro_paint m2 $x0 $core_y $x1 $pad_y1
 macro_paint via2 [expr {$x0 + 0.1}] [expr {$pad_y0 + 0.2}] [expr {$x1 - 0.1}] [expr {$pad_y1 - 0.2}]
 macro_paint via3 [expr {$x0 + 0.1}] [expr {$pad_y0 + 0.2}] [expr {$x1 - 0.1}] [expr {$pad_y1 - 0.2}]
 macro_paint m4 $x0 $pad_y0 [expr {$iso_x + 3.0}] $pad_y1
+
+# ----------------------------------------------------------------------------
+# enable and disable
+# ----------------------------------------------------------------------------
+# Both leave the driver's top pads, above wake and spoil, so they drop on
+# metal4 in their own columns beside the driver, over every line that leaves
+# it, and run right on metal4 under the isolation resistor. disable rises on
+# metal3 to the resistor's disable pin. enable rises to its enable pin and
+# goes on, down to metal2, into the core's enable port. The via pads stop
+# 0.1 um short of the top pads' upper edge, clear of the driver's vdd strap.
+set enable_y  {18.61 19.61}
+set disable_y {20.2 20.8}
+foreach net {enable disable} {
+    lassign [driver_pad $net] pad_y0 pad_y1
+    lassign [set left_$net] x0 width
+    set x1 [expr {$x0 + $width}]
+    lassign [set ${net}_y] line_y0 line_y1
+    set top [expr {$pad_y1 - 0.1}]
+    macro_paint m2 $driver_right $pad_y0 $x1 $pad_y1
+    macro_paint m3 $x0 $pad_y0 $x1 $top
+    macro_paint via2 [expr {$x0 + 0.1}] [expr {$pad_y0 + 0.2}] [expr {$x1 - 0.1}] [expr {$top - 0.2}]
+    macro_paint via3 [expr {$x0 + 0.1}] [expr {$pad_y0 + 0.2}] [expr {$x1 - 0.1}] [expr {$top - 0.2}]
+    macro_paint m4 $x0 $line_y0 $x1 $top
+}
+
+# Pins of the isolation resistor, in macro coordinates
+set iso_disable [list [expr {$iso_x + 0.5}] [expr {$iso_x + 1.2}]]
+set iso_enable  [list [expr {$iso_x + 1.97}] [expr {$iso_x + 2.67}]]
+set enable_via  [list [expr {$core_x - 3.0}] [expr {$core_x - 2.4}]]
+
+lassign $disable_y y0 y1
+lassign $iso_disable x0 x1
+macro_paint m4 [lindex $left_disable 0] $y0 $x1 $y1
+macro_paint via3 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+macro_paint m3 $x0 $y0 $x1 [expr {$iso_y + 0.6}]
+
+lassign $enable_y y0 y1
+lassign $enable_via via_x0 via_x1
+macro_paint m4 [lindex $left_enable 0] $y0 $via_x1 $y1
+lassign $iso_enable x0 x1
+macro_paint via3 [expr {$x0 + 0.1}] [expr {$y0 + 0.2}] [expr {$x1 - 0.1}] [expr {$y1 - 0.2}]
+macro_paint m3 $x0 $y0 $x1 [expr {$iso_y + 0.6}]
+macro_paint m3 $via_x0 $y0 $via_x1 $y1
+macro_paint via3 [expr {$via_x0 + 0.1}] [expr {$y0 + 0.2}] [expr {$via_x1 - 0.1}] [expr {$y1 - 0.2}]
+macro_paint via2 [expr {$via_x0 + 0.1}] [expr {$y0 + 0.2}] [expr {$via_x1 - 0.1}] [expr {$y1 - 0.2}]
+macro_paint m2 $via_x0 $y0 [expr {$core_x + 1.0}] $y1
+set enable_net [list $via_x0 $y0 $via_x1 $y1]
 
 # ----------------------------------------------------------------------------
 # Left supplies
@@ -345,6 +394,9 @@ foreach {name class use} {
 }
 
 macro_net gate  metal4 {*}$gate_strap
+macro_net enable metal2 {*}$enable_net
+macro_net disable metal3 [lindex $iso_disable 0] [expr {$iso_y - 1.0}] [lindex $iso_disable 1] \
+    [expr {$iso_y + 0.6}]
 macro_net cg_hi metal4 {*}$cg_hi_net
 macro_net cg_lo metal4 {*}$cg_lo_net
 lassign $left_wake x0 width
