@@ -20,6 +20,17 @@ Xbed     rfin rfout mode_in wake_in vdd  testbed
 * test current into the tank, off but for the tank run
 Itank    0 rfout  dc 0 ac 0
 
+* ----------------------------------------------------------------------------
+* Trim plate overlap
+* ----------------------------------------------------------------------------
+* Magic counts the metal4-over-metal3 overlap (84 aF/um2) across the whole
+* trim between its plates, although the top plate shields it. mim_overlap = 1
+* takes it back out with this negative capacitor on the extracted macro's
+* nets. trim_side must follow CTRIM in xschem/cicada_load.sch.
+.param mim_overlap = 0
+.param trim_side   = 11.0
+Coverlap  rfout xbed.xdut.xmacro.xload_trim_foot  {-mim_overlap*84e-18*trim_side*trim_side}
+
 .control
 set num_threads=1
 
