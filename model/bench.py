@@ -228,8 +228,8 @@ def view_header(corner, mode, gate_resistance):
         f"Reference impedance {Z0:g} ohm at both ports",
         f"Port 1 is the RFIN pin with the {fixtures['pad_cap'] * 1e15:g} fF pad included, "
         "port 2 is RFOUT behind an ideal DC block",
-        f"Bias: VDD {corner.vdd:g} V through the bond wire, IBIAS {fixtures['iref'] * 1e6:g} uA "
-        f"into the pin, {corner.temp:g} C",
+        f"Bias: VDD {corner.vdd:g} V through the bond wire, EN high, IBIAS from a pfet mirror leg "
+        f"copying {fixtures['iref'] * 1e6:g} uA, {corner.temp:g} C",
         "Source and tank coils of spice/cicada_lna.spice included",
         f"S-parameters {macro.SWEEP[0] / 1e9:g} to {macro.SWEEP[-1] / 1e9:g} GHz in 10 MHz steps "
         "from ngspice .sp, with no mixer at RFOUT",

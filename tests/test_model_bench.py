@@ -118,7 +118,8 @@ def test_views_come_back_from_their_files(tmp_path):
     assert figures["view_error_db"] < 1e-5
     text = corner.path("cicada_macro_hg_tt.s2p").read_text()
     assert "! Reference impedance 50 ohm at both ports" in text
-    assert "! Bias: VDD 1.8 V through the bond wire, IBIAS 100 uA into the pin, 27 C" in text
+    assert ("! Bias: VDD 1.8 V through the bond wire, EN high, IBIAS from a pfet mirror leg "
+            "copying 100 uA, 27 C") in text
     back = macro.read_touchstone(corner.path("cicada_macro_lg_tt.s2p"), noise_grid=noise.NOISE_GRID)
     assert back.noisy
 
