@@ -329,6 +329,40 @@ def plot_wake_change(runs, folder):
     save(figure, "datasheet_wake_change.png", folder)
 
 
+# Each EN edge of the pd testbench is shown from 50 ns before it: the fall
+# for 150 ns, each rise for 900 ns.
+EN_EDGES = (("EN falls, high gain", 0.5e-6, 0.15e-6),
+            ("EN rises into high gain", 2.0e-6, 0.9e-6),
+            ("EN rises into wake-up", 5.0e-6, 0.9e-6))
+CORNER_COLORS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple",
+                 "ff_cold": "tab:green"}
+
+
+def plot_power_down(runs, folder):
+    tables = {corner: read_table(runs / "pd" / corner / "pd.dat",
+                                 ("time", "en", "ibias", "gate", "m1_ma", "supply_ua"))
+              for corner in CORNERS}
+    figure, axes = plt.subplots(2, 3, figsize=(9.6, 5.2), sharex="col", sharey="row")
+    for column, (title, edge, span) in enumerate(EN_EDGES):
+        current, gate = axes[0, column], axes[1, column]
+        for corner, table in tables.items():
+            shown = (table["time"] >= edge - 0.05e-6) & (table["time"] <= edge + span)
+            time_ns = 1e9 * (table["time"][shown] - edge)
+            current.plot(time_ns, table["m1_ma"][shown], color=CORNER_COLORS[corner], label=corner)
+            gate.plot(time_ns, table["gate"][shown], color=CORNER_COLORS[corner])
+        current.set_title(title, fontsize=9)
+        gate.set_xlabel("time from the EN edge (ns)")
+        for axis in (current, gate):
+            axis.grid(True, linewidth=0.3)
+    axes[0, 0].set_ylabel("M1 current (mA)")
+    axes[1, 0].set_ylabel("M1 gate (V)")
+    axes[0, 2].legend(fontsize=8)
+    figure.suptitle(f"Power-down and turn-on, {MACRO['netlist']} macro, HG high, no tone, bench pd\n"
+                    f"{DATASHEET}", fontsize=9)
+    figure.tight_layout()
+    save(figure, "datasheet_power_down.png", folder)
+
+
 # ----------------------------------------------------------------------------
 # Wake-up table
 # ----------------------------------------------------------------------------
@@ -434,6 +468,7 @@ PLOTTERS = {
     "nf_smith_wake": lambda options: plot_nf_smith(read_model(options.model, "wake_up"), options.out,
                                                    "datasheet_nf_smith_wake.png"),
     "wake_change": lambda options: plot_wake_change(options.runs, options.out),
+    "power_down":  lambda options: plot_power_down(options.runs, options.out),
     "wake_table":  lambda options: write_wake_table(options.signoff_values, options.values, options.sheet),
     "compression": lambda options: plot_compression(options.compression or COMPRESSION, options.out),
 }

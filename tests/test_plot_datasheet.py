@@ -213,3 +213,27 @@ def test_wake_change_plot_draws(tmp_path):
     (folder / "settle.dat").write_text("\n".join(lines) + "\n")
     plot.plot_wake_change(tmp_path, tmp_path / "plots")
     assert (tmp_path / "plots" / "datasheet_wake_change.png").stat().st_size > 0
+
+
+def write_power_down(folder, corners=plot.CORNERS):
+    time = np.arange(0, 6.5e-6, 2e-9)
+    on = (time < 0.5e-6) | ((time >= 2e-6) & (time < 3.5e-6)) | (time >= 5e-6)
+    for corner in corners:
+        run = folder / "pd" / corner
+        run.mkdir(parents=True)
+        lines = [" time en ibias gate m1_ma supply_ua"]
+        lines += [f" {t:.9e} {1.8 * h} {0.79 if h else 1.8} {0.79 * h} {3.4 * h} {0.02}"
+                  for t, h in zip(time, on)]
+        (run / "pd.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_power_down_plot_draws(tmp_path):
+    write_power_down(tmp_path)
+    plot.plot_power_down(tmp_path, tmp_path / "plots")
+    assert (tmp_path / "plots" / "datasheet_power_down.png").stat().st_size > 0
+
+
+def test_power_down_plot_needs_every_corner(tmp_path):
+    write_power_down(tmp_path, corners=("tt", "ss_hot", "ss_cold"))
+    with pytest.raises(plot.InputError):
+        plot.plot_power_down(tmp_path, tmp_path / "plots")
