@@ -13,6 +13,8 @@ noise and power match. A split cascode gives a high-gain and a low-gain mode
 Q-spoiler, and it drives the gate of the chip's mixer directly. The WU pin
 selects a wake-up mode, in which M1 runs at about an eighth of its current
 and the Q-spoiler is raised, for the chip's duty-cycled wake-up receiver.
+With the EN pin low the macro is powered down and draws only leakage from
+VDD and IBIAS, while the chip's reference stays enabled (section 4.10).
 Every on-chip device is drawn in Magic, in four leaves placed into one macro
 (section 6), and the figures of this datasheet are taken on the macro
 extracted from that layout unless a figure names another source.
@@ -25,9 +27,10 @@ The macro is shown below with its off-chip match.
                                               |
  source ---+---[ gate coil 8.5 nH ]---+- RFIN -|--[ DC block ]--+-- gate of M1
   50 ohm   |                          |       |                |
-        1.1 pF                   pad 150 fF   |    IBIAS --[ isolation R ]
+        1.1 pF                   pad 150 fF   |    IBIAS --[ pass switch ]--[ isolation R ]-- gate, clamp to VSS
            |                          |       |     (mirror MB, and MW through
-           |                          |       |      switch MS when wake is high)
+           |                          |       |      switch MS when wake is high,
+           |                          |       |      their sources to VSS through MEN)
           VSS                        VSS      |
                                               |   M1 drain --> cascode split, 140 fingers
                                               |     main 20    gate on VDD      --> RFOUT
@@ -40,6 +43,7 @@ The macro is shown below with its off-chip match.
                                               |   RFOUT --> mixer gate (next stage)
                                               |   HG --> mode_driver --> cg_hi, cg_lo
                                               |   WU --> mode_driver --> wake, spoil
+                                              |   EN --> mode_driver --> enable (MEN, pass switch), disable (clamp)
 
 The cascode has as many fingers as M1 (140 of 2 um), split 20:60:60 into
 the main, high and dump units. In high gain the main and high units carry
@@ -49,8 +53,15 @@ fingers, so the input match holds in both modes. A 20 ohm poly resistor in
 series with the tank trim damps RFOUT above the band and raises mu at
 10 GHz (section 4.1).
 
-WU selects the bias and the load, and HG keeps selecting the cascode split,
-as the table below shows. With WU high the switch MS puts the wake-up mirror
+EN powers the macro down whatever HG and WU say. With EN low the switch MEN
+in the common source of MB and MW opens, so the reference's current stops
+where the switch has full gate drive, and the IBIAS pin runs up towards VDD
+as the chip's reference leaves its compliance. The pass switch between the
+mirror's diode node and the isolation resistor opens with it, and a clamp
+holds M1's gate at VSS. RFOUT stays at VDD through the tank coil, and the
+spoiler keeps following WU, so the mode that EN turns on into already has its
+load. WU selects the bias and the load, and HG keeps selecting the cascode
+split, as the table below shows. With WU high the switch MS puts the wake-up mirror
 fingers MW in parallel with MB, so the same 100 uA reference sets a lower M1
 current. Once M1 has settled near that current, the pfet in series with the
 two switched spoiler bars is turned off, so that only the fixed bar loads the
@@ -58,29 +69,40 @@ tank (section 4.8).
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 10 24 28 28
+   :widths: 8 8 8 22 28 26
 
-   * - WU
+   * - EN
+     - WU
      - HG
      - Mode
      - Cascode units that conduct
      - Q-spoiler
    * - 0
+     - x
+     - x
+     - power-down
+     - none, M1's gate clamped to VSS
+     - follows WU
+   * - 1
+     - 0
      - 1
      - high gain
      - main and high, to RFOUT
      - all three bars, 150 ohm
-   * - 0
+   * - 1
+     - 0
      - 0
      - low gain
      - main to RFOUT, dump to VDD
      - all three bars, 150 ohm
    * - 1
      - 1
+     - 1
      - wake-up
      - main and high, to RFOUT
      - fixed bar only, 4.9 kohm
    * - 1
+     - 1
      - 0
      - wake-up, low gain
      - main to RFOUT, dump to VDD

@@ -714,3 +714,28 @@ holds only the cells named in its cell key, which named the macro alone, so
 ngspice stopped with "unknown subckt ... sky130_fd_sc_hd__buf_2". Both model
 benches now name the buffer beside the macro, and the next whole run ended
 SIGNOFF PASS.
+
+39. Mirror source switch too narrow
+===================================
+
+The first cut of MEN, the nfet that joins the common source of MB and MW to
+vss, was 80 um wide at L 0.15. In a deck of the bias path on the schematic
+(the core's and the isolation leaf's netlists, a pfet reference leg, ideal
+enable and disable, run by hand with signoff's compatibility setting), its
+drop of 0.86 to 1.5 mV moved M1's current by 1.2 to 1.8 % in full bias and by
+2.1 to 3.0 % in wake-up against the same circuit with MEN shorted, because
+M1 runs at a gm/Id of about 13 and 22 there. The limit was 1 %. MEN is now
+320 um (64 fingers of 5 um), which drops 0.19 to 0.37 mV and moves M1 by at
+most 0.44 % in full bias and 0.73 % in wake-up in the same deck. A width of
+240 um gave 0.97 % in wake-up and was not kept.
+
+40. Pass switch too slow at ss_cold
+===================================
+
+The first pass switch between the isolation resistor and M1's gate was an
+nfet_01v8_lvt of 1 um. Its channel sits at 0.84 V at ss_cold, so with body
+effect it conducted only near threshold, and in the same bias-path deck M1
+took 716 ns after enable rose to settle within 2 % (648 ns with a plain
+nfet_01v8 of 5 um). The switch was widened to 2 um, which gave 401 ns on the
+schematic and 519 ns on the extracted core and leaf. Section 41 then moved
+the switch off the gate node altogether.
