@@ -65,7 +65,7 @@ foreach leaf {cicada_core mode_driver cicada_load bias_iso} {
 set core_size   {176.95 264.40}
 set driver_size {47.50 54.80}
 set load_size   {46.00 59.00}
-set iso_size    {5.00 30.82}
+set iso_size    {5.00 47.89}
 
 # Driver pins in its own frame: bottom and top of each metal2 pad on its
 # right edge, and of hg and wu on its left edge. vdd is its metal3 band
@@ -196,9 +196,10 @@ macro_paint m4 $x0 $pad_y0 [expr {$iso_x + 3.0}] $pad_y1
 # Both leave the driver's top pads, above wake and spoil, so they drop on
 # metal4 in their own columns beside the driver, over every line that leaves
 # it, and run right on metal4 under the isolation resistor. disable rises on
-# metal3 to the resistor's disable pin. enable rises to its enable pin and
-# goes on, down to metal2, into the core's enable port. The via pads stop
-# 0.1 um short of the top pads' upper edge, clear of the driver's vdd strap.
+# metal3 to the resistor's disable pin. enable goes on, down to metal2, into
+# the core's enable port, and meets the resistor's enable pin at its top edge
+# from above. The via pads stop 0.1 um short of the top pads' upper edge,
+# clear of the driver's vdd strap.
 set enable_y  {18.61 19.61}
 set disable_y {20.2 20.8}
 foreach net {enable disable} {
@@ -214,9 +215,11 @@ foreach net {enable disable} {
     macro_paint m4 $x0 $line_y0 $x1 $top
 }
 
-# Pins of the isolation resistor, in macro coordinates
+# Pins of the isolation resistor, in macro coordinates: disable at its
+# bottom edge, enable on metal4 at its top edge
+set iso_top     [expr {$iso_y + [lindex $iso_size 1]}]
 set iso_disable [list [expr {$iso_x + 0.5}] [expr {$iso_x + 1.2}]]
-set iso_enable  [list [expr {$iso_x + 1.97}] [expr {$iso_x + 2.67}]]
+set iso_enable  [list [expr {$iso_x + 1.32}] [expr {$iso_x + 2.42}]]
 set enable_via  [list [expr {$core_x - 3.0}] [expr {$core_x - 2.4}]]
 
 lassign $disable_y y0 y1
@@ -228,14 +231,22 @@ macro_paint m3 $x0 $y0 $x1 [expr {$iso_y + 0.6}]
 lassign $enable_y y0 y1
 lassign $enable_via via_x0 via_x1
 macro_paint m4 [lindex $left_enable 0] $y0 $via_x1 $y1
-lassign $iso_enable x0 x1
-macro_paint via3 [expr {$x0 + 0.1}] [expr {$y0 + 0.2}] [expr {$x1 - 0.1}] [expr {$y1 - 0.2}]
-macro_paint m3 $x0 $y0 $x1 [expr {$iso_y + 0.6}]
 macro_paint m3 $via_x0 $y0 $via_x1 $y1
 macro_paint via3 [expr {$via_x0 + 0.1}] [expr {$y0 + 0.2}] [expr {$via_x1 - 0.1}] [expr {$y1 - 0.2}]
 macro_paint via2 [expr {$via_x0 + 0.1}] [expr {$y0 + 0.2}] [expr {$via_x1 - 0.1}] [expr {$y1 - 0.2}]
 macro_paint m2 $via_x0 $y0 [expr {$core_x + 1.0}] $y1
 set enable_net [list $via_x0 $y0 $via_x1 $y1]
+
+# The enable column rises past the driver's top, runs right above the
+# resistor and comes down onto its pad. Above y 55 the macro is clear between
+# the column and the resistor on metal4.
+lassign $left_enable x0 width
+lassign $iso_enable pad_x0 pad_x1
+set line_y0 [expr {$iso_top + 0.4}]
+set line_y1 [expr {$line_y0 + 1.0}]
+macro_paint m4 $x0 [lindex [driver_pad enable] 0] [expr {$x0 + $width}] $line_y1
+macro_paint m4 $x0 $line_y0 $pad_x1 $line_y1
+macro_paint m4 $pad_x0 [expr {$iso_top - 1.0}] $pad_x1 $line_y1
 
 # ----------------------------------------------------------------------------
 # Left supplies
