@@ -43,6 +43,7 @@ COLORS    = {"high gain": "tab:blue", "low gain": "tab:orange", "wake-up": "tab:
 WAKE_UP    = "wu_level_1"
 WAKE_WHERE = "wu_level=1"
 DATASHEET = "signoff run datasheet/cicada_datasheet.toml"
+SIGNOFF   = "signoff run signoff/cicada.toml"
 PLANE     = "RFIN pin, pad included"
 DPI       = 80
 
@@ -358,7 +359,7 @@ def plot_power_down(runs, folder):
     axes[1, 0].set_ylabel("M1 gate (V)")
     axes[0, 2].legend(fontsize=8)
     figure.suptitle(f"Power-down and turn-on, {MACRO['netlist']} macro, HG high, no tone, bench pd\n"
-                    f"{DATASHEET}", fontsize=9)
+                    f"{SIGNOFF}", fontsize=9)
     figure.tight_layout()
     save(figure, "datasheet_power_down.png", folder)
 
@@ -468,7 +469,7 @@ PLOTTERS = {
     "nf_smith_wake": lambda options: plot_nf_smith(read_model(options.model, "wake_up"), options.out,
                                                    "datasheet_nf_smith_wake.png"),
     "wake_change": lambda options: plot_wake_change(options.runs, options.out),
-    "power_down":  lambda options: plot_power_down(options.runs, options.out),
+    "power_down":  lambda options: plot_power_down(SIGNOFF_VALUES.parent, options.out),
     "wake_table":  lambda options: write_wake_table(options.signoff_values, options.values, options.sheet),
     "compression": lambda options: plot_compression(options.compression or COMPRESSION, options.out),
 }
