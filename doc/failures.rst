@@ -739,3 +739,38 @@ took 716 ns after enable rose to settle within 2 % (648 ns with a plain
 nfet_01v8 of 5 um). The switch was widened to 2 um, which gave 401 ns on the
 schematic and 519 ns on the extracted core and leaf. Section 41 then moved
 the switch off the gate node altogether.
+
+41. Pass switch rectifying the tone on M1's gate
+================================================
+
+With the pass switch of section 40 between the isolation resistor and M1's
+gate, the first whole ``signoff run -j 4 signoff/cicada.toml`` on the macro
+with EN gave no value for p1db_lg and model_gain at ss_cold: the model's
+small-signal cubic in low gain expanded (a3/a1 = +0.92), because the gain in
+its block run rose from 7.47 dB at -24 dBm to 7.84 dB at -6 dBm before it
+compressed. At ss_cold the switch conducts only near threshold, and with
+the gate's RF swing across it, it rectified the tone and raised M1's bias
+with the level. The same block run by hand on a copy of the extracted netlist
+with the switch shorted gave 7.35 dB falling to 6.85 dB, which confirmed the
+cause. The switch now joins the mirror's diode node to the resistor's far
+end (x), where a 0.26 pF MOS capacitor (nfet_01v8, W 37.5 um, L 1 um) holds
+x to about 2 % of the gate's swing at 2.44 GHz, so the switch sees no RF. The
+resistor still takes its bias from the diode node, and nothing switches the
+reference's current. ``signoff sim signoff/cicada.toml model --corner
+ss_cold`` then gave 7.35 to 6.85 dB again, p1db_lg -3.43 dBm and iip3_hg
+0.19 dBm, and the turn-on at ss_cold fell from 603 to 572 ns.
+
+42. Tank trim and the MIM plate overlap
+=======================================
+
+Magic's extraction counts the metal4-over-metal3 overlap (84 aF/um2) across
+the whole area of every cap_mim_m3_1, between its two plates, although the
+capacitor's own top plate lies between those layers and shields them. On the
+10.75 um tank trim that put 9.7 fF too much between RFOUT and the trim's
+foot, and the tank peak sat at 2.457 GHz at tt only because of it. With the
+overlap removed (``signoff sim signoff/cicada.toml ac --corner tt --at
+mim_overlap=1``) the peak moved to 2.481 GHz, outside the 2.40 to 2.48 GHz
+window of tank_centre. The ac bench now takes the overlap out with a negative
+capacitor when mim_overlap is 1, and the trim was grown to 11.05 um in its
+schematic and its Magic script together. On the final macro the tank peaks at
+2.430 GHz with the overlap and 2.453 GHz without it (doc/tank_overlap.txt).
