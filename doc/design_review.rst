@@ -1095,3 +1095,77 @@ Before and after, on the extracted core alone (commit 6a25a9f, the trim
    * - Receiver NF, ss_hot (model)
      - 3.60 dB
      - 3.53 dB
+
+9. Power-down
+=============
+
+The macro gained the EN pin. A switch (MEN, 320 um) in the common source of
+MB and MW stops the reference's current, a pass switch joins the mirror's
+diode node to the isolation resistor through a MOS-bypassed node, and a clamp
+holds M1's gate at vss. The mode driver makes enable and disable from EN, and
+its output pfets are high-Vt. The testbench reference is a pfet mirror leg.
+The figures come from the whole ``signoff run -j 6 signoff/cicada.toml`` at
+commit 207d7f2 on the extracted macro, which ended SIGNOFF PASS with no
+error line, from the runs of the other three configurations at the same
+commit, each of which ended SIGNOFF PASS, and from ``signoff run -j 5
+crossings/cicada_crossings.toml`` at the same commit, which ended SIGNOFF
+PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - A switch between the IBIAS pin and the diode node leaves the
+       isolation resistor on the pin, which drives M1's gate to the
+       reference's compliance in power-down and over-biases M1 with EN
+       high.
+     - serious
+     - No switch stands between the pin and the diode node, so the pin is
+       the diode node. The resistor takes its bias from the diode node
+       through the pass switch, which carries no DC current, and the gate
+       is clamped in power-down.
+     - pd bench at every corner: M1's gate at 4.6 uV and M1 at 0.73 nA in
+       power-down at tt, row ibias_pin (0.844 V at ss_cold, at most
+       1.0 V). Fault bias_switch_wrong_phase (enable and disable swapped
+       where the macro wires them) fails pd_current.
+   * - D2
+     - No series switch can carry 100 uA at the 0.84 V diode node at
+       ss_cold, and the driver's off output pfets leak about 1.2 uA at ff,
+       1.98 V, 85 C.
+     - serious
+     - MEN has full gate drive and moves M1's current by at most 0.44 % in
+       full bias and 0.73 % in wake-up (doc/failures.rst section 39). The
+       driver's output pfets are pfet_01v8_hvt, 24 um for the cascode
+       gates, which keeps cg_edge at 3.29 ns at ss_cold. The pass switch
+       sees no RF (doc/failures.rst section 41).
+     - Rows pd_current (0.028 uA at ss_hot, at most 1 uA) and ibias_pin
+       at every corner, pd_current_fast_hot of the crossings (0.31 uA at
+       ff, 1.98 V, 85 C, at most 2 uA), cg_edge of
+       signoff/mode_driver.toml.
+   * - D3
+     - The ideal 100 uA reference forces its current through any off
+       switch and hides any loss of compliance.
+     - serious
+     - benches/fixtures.spice drives IBIAS from a pfet_01v8 mirror leg on
+       VDD (L 2 um, 160 um), fed by the ideal 100 uA into its diode side.
+       Every testbench and model block deck uses it, and the power rows
+       count the leg's current.
+     - Every row of signoff/cicada.toml. Rerun through the new reference
+       alone before any other change, the rows moved by 0.03 dB or less in
+       NF and gain and 0.02 mW in power; the mismatch rows moved by up to
+       0.3 dB because the two new devices shift the random draws.
+   * - D5
+     - Magic counts the metal4-over-metal3 overlap across every MIM
+       between its plates. Removed from the 10.75 um trim, it moves the
+       tank to 2.481 GHz at tt.
+     - moderate
+     - The trim is 11.05 um. The ac bench takes the overlap out with
+       mim_overlap = 1 (doc/failures.rst section 42).
+     - tank_centre (2.430 GHz at tt) and the run with the overlap removed
+       (2.453 GHz), recorded in doc/tank_overlap.txt.
