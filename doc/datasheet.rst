@@ -133,15 +133,21 @@ The pins of the macro are listed below.
      - CMOS input
      - High selects the wake-up bias and load, low the full bias, at 1.8 V
        CMOS levels. HG selects the gain in either state.
+   * - EN
+     - CMOS input
+     - High turns the macro on, low powers it down whatever HG and WU say,
+       at 1.8 V CMOS levels (section 4.10).
    * - IBIAS
      - Current input
-     - 100 uA flows into the pin. The pin sits at 0.79 V at tt and at 0.84 V
-       at ss_cold, so the reference source needs at least that much
-       compliance below its own supply.
+     - 100 uA flows into the pin with EN high. The pin sits at 0.79 V at tt
+       and at 0.84 V at ss_cold, so the reference source needs at least
+       that much compliance below its own supply. With EN low the macro
+       takes only leakage from the pin, and the pin runs up to the
+       reference's own supply.
    * - src
      - RF, to the source coil
      - Source of M1, joined to VSS through the 1.3 nH source coil outside
-       the macro. It carries M1's current, 3.33 mA at tt in full bias.
+       the macro. It carries M1's current, 3.34 mA at tt in full bias.
    * - VDD
      - Supply
      - 1.62 to 1.98 V.
@@ -151,8 +157,9 @@ The pins of the macro are listed below.
 
 The IBIAS voltages and the src current are the ``ibias_v`` and ``i_m1_ma``
 figures of the tran testbench in ``signoff run -j 6 signoff/cicada.toml`` at
-commit 23f0e07 on the extracted macro (0.77 V at ff_cold and 0.80 V at
-ss_hot), with WU low.
+commit 207d7f2 on the extracted macro (0.77 V at ff_cold and 0.80 V at
+ss_hot), with WU low and IBIAS driven by a pfet mirror leg that copies the
+reference's 100 uA (99.4 to 99.9 uA over the corners).
 
 The pins of the abstract are listed below as build/layout/cicada_macro.lef
 gives them after ``make layout``, in macro coordinates with the lower-left
@@ -170,12 +177,12 @@ views/cicada_macro.sv, which ``make views`` checks.
      - Use
    * - RFIN
      - met5
-     - 59.000, 0.000 to 113.000, 2.000
+     - 70.500, 0.000 to 124.500, 2.000
      - input
      - analog
    * - RFOUT
      - met4
-     - 239.000, 0.000 to 243.000, 2.000
+     - 250.500, 0.000 to 254.500, 2.000
      - output
      - analog
    * - HG
@@ -188,28 +195,33 @@ views/cicada_macro.sv, which ``make views`` checks.
      - 0.000, 49.950 to 1.000, 50.950
      - input
      - signal
+   * - EN
+     - met2
+     - 0.000, 47.550 to 1.000, 48.550
+     - input
+     - signal
    * - IBIAS
      - met2
-     - 49.000, 0.000 to 50.000, 2.000
+     - 60.500, 0.000 to 61.500, 2.000
      - input
      - analog
    * - src
      - met5
-     - 173.800, 0.000 to 227.065, 3.000
+     - 185.300, 0.000 to 238.565, 3.000
      - inout
      - analog
    * - VDD
      - met4
-     - 20.000, 273.000 to 118.000, 275.000
+     - 20.000, 273.000 to 129.500, 275.000
      - inout
      - power
    * - VSS
      - met5
-     - 138.000, 273.000 to 218.000, 275.000
+     - 149.500, 273.000 to 229.500, 275.000
      - inout
      - ground
 
-RFIN, RFOUT, IBIAS and src leave the bottom edge, HG and WU the left edge,
+RFIN, RFOUT, IBIAS and src leave the bottom edge, EN, HG and WU the left edge,
 and VDD and VSS the top edge.
 
 3. Operating conditions
@@ -297,6 +309,17 @@ figure is named in its row:
   extracted macro
 - transient and two-tone transient: ``make linearity`` at commit f0b0198 on
   the extracted macro (section 8).
+
+Sections 4.1 to 4.9 and section 7 were run before the EN pin was added, with
+an ideal 100 uA reference into IBIAS and the 10.75 um trim, and they have not
+been run again since. The whole sign-off run at commit 207d7f2 (EN high, the
+pfet reference leg, the 11.05 um trim) gives the worst figure of every row in
+the README's section 1. Against the run at 23f0e07 the worst figures of
+gain, NF and gain step moved by 0.02 dB or less, S11 by 0.62 dB or less
+(better in full bias, 0.14 dB worse in wake-up), mu by 0.005 or less, and the
+supply power at tt by 0.005 mW. The wake-up gain at ss_hot fell
+from 17.50 to 17.32 dB and the tank peak at tt from 2.457 to 2.430 GHz with
+the larger trim. Section 4.10 comes from the run at 207d7f2.
 
 Gain is twice the mixer-gate voltage over the source EMF, through the board
 match of section 5. NF is referred to a 50 ohm source at 290 K. S11 is the
@@ -1127,6 +1150,175 @@ the gate resistance). The rms residual of every fit in the three modes is
 The low-gain NF at 50 ohm agrees with the noise_sweep column of section 4.2,
 which comes from the transistor runs of another configuration.
 
+4.10 Power-down
+---------------
+
+With EN low the mirror's source switch MEN opens, so the chip's reference,
+which stays enabled, runs out of compliance and the IBIAS pin rises to the
+reference's supply. The pass switch between the mirror's diode node and the
+isolation resistor opens with it, and a clamp holds M1's gate at VSS. The
+macro then takes only leakage from VDD and IBIAS. When EN rises, MEN pulls
+the diode node down to its operating point, and M1's gate charges through
+the pass switch and the isolation resistor. The pass switch joins the
+resistor's far end, which a 0.26 pF MOS capacitor holds quiet at RF, so the
+switch never carries the gate's RF swing. The mode driver's output pfets are
+high-Vt devices, because their off leakage would otherwise dominate at the
+fast hot end.
+
+The table below gives the rows of the pd testbench in ``signoff run -j 6
+signoff/cicada.toml`` at commit 207d7f2 on the extracted macro. The testbench
+holds HG high, powers the macro down from high gain, turns it on into high
+gain, powers it down again, raises WU while it is off and turns it on into
+wake-up. The off current is the macro's VDD current and the reference leg's
+current into IBIAS added as magnitudes, in the worse of the two off states,
+averaged over the last 0.5 us of each. The turn-on is the time after EN
+rises, through the kit's buffer, for M1's current to stay within 2 % of its
+final value, and the turn-off the time for it to fall below 1 % of its on
+current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (extracted macro)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Off current, uA (row pd_current, at most 1)
+     - 0.020
+     - 0.028
+     - 0.017
+     - 0.016
+   * - Turn-on into high gain, ns
+     - 234
+     - 355
+     - 572
+     - 177
+   * - Turn-on into wake-up, ns
+     - 232
+     - 305
+     - 322
+     - 180
+   * - Turn-off, ns (row pd_turn_off, at most 1000)
+     - 7.4
+     - 14.6
+     - 10.8
+     - 4.2
+   * - IBIAS pin with EN high, V (row ibias_pin, at most 1.0)
+     - 0.787
+     - 0.798
+     - 0.844
+     - 0.772
+   * - IBIAS pin with EN low, V
+     - 1.80
+     - 1.62
+     - 1.62
+     - 1.98
+   * - M1's gate with EN low, uV
+     - 4.6
+     - 8.3
+     - 4.5
+     - 3.0
+   * - M1's current with EN low, nA
+     - 0.74
+     - 1.33
+     - 0.52
+     - 0.59
+
+The row pd_turn_on takes the slower of the two turn-ons at each corner, at
+most 1000 ns. The turn-on at ss_cold is set by the gate's time constant
+through the pass switch, which conducts weakly with its channel at 0.84 V
+there, and the isolation resistor. With EN low the spoiler follows WU: the
+spoil line sits at VDD within 0.01 % with WU high in the second off state.
+
+``signoff run -j 5 crossings/cicada_crossings.toml`` at the same commit
+ended SIGNOFF PASS and gives the off current at the crossing corners below.
+The fast hot crossing (ff, 1.98 V, 85 C) is held to 2 uA, the others to
+1 uA. The turn-on is 421 ns or less and the turn-off 12.8 ns or less at every
+crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Crossing
+     - Off current, uA
+     - Turn-on, ns
+   * - ff, 1.98 V, 85 C, low R and C
+     - 0.310
+     - 182
+   * - ff, 1.62 V, 85 C, low R and C
+     - 0.168
+     - 198
+   * - ff, 1.62 V, 85 C, high R and C
+     - 0.169
+     - 299
+   * - ss, 1.62 V, 85 C, low R and C
+     - 0.027
+     - 244
+   * - ss, 1.62 V, -20 C, low R and C
+     - 0.016
+     - 421
+   * - ff, 1.98 V, -20 C, high R and C
+     - 0.017
+     - 280
+
+At the fast hot end most of the off current is the mode driver's: its six
+1.3 um pfet_01v8 devices leak about 65 nA each, and its own VDD current is
+132 to 263 nA there, according to the state of HG and WU
+(benches/driver_leakage.sp, run with ``signoff sim signoff/mode_driver.toml
+driver_leakage --corner ff_cold --at temp=85`` at commit 8919f2c, whose
+driver is the one drawn now, on the extracted driver; the
+bench holds no row, so ``signoff run`` does not run it). The kit's models
+have igcmod = 0, so gate tunnelling is not simulated in any of these
+figures.
+
+.. figure:: plots/datasheet_power_down.png
+
+   M1's current and gate at each EN edge of the pd testbench at the four
+   corners, extracted macro, from ``signoff run -j 6 signoff/cicada.toml`` at
+   commit 207d7f2, drawn by ``python3 doc/plot_datasheet.py power_down``.
+
+In power-down the input is a reactive termination and the macro still
+isolates RFOUT from the antenna. The table below gives the off_state
+testbench of datasheet/cicada_datasheet.toml, run as ``signoff sim
+datasheet/cicada_datasheet.toml off_state --corner C`` at each corner at
+commit 207d7f2 on the extracted macro, with EN low, HG high and WU low, at
+the ports of the sparam testbench (the source side of the gate coil, and
+RFOUT with the mixer load attached). Each figure is the worst from 2.40 to
+2.48 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure, EN low (extracted macro)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - S11, dB
+     - -4.14
+     - -3.39
+     - -3.89
+     - -4.90
+   * - S21, dB
+     - -36.55
+     - -36.09
+     - -36.25
+     - -37.17
+   * - S12, dB
+     - -36.14
+     - -35.62
+     - -35.90
+     - -36.72
+   * - S22, dB
+     - -7.28
+     - -6.38
+     - -6.45
+     - -8.47
+
 5. Off-chip match and passives
 ==============================
 
@@ -1196,17 +1388,20 @@ remaining 17.4 ohm, so the simulations hold 17.4 ohm and the contacts add
 the rest. The trim was 11.25 um on the extracted core. The extracted macro
 puts about 26 fF more on RFOUT, mostly from the load's out band and its
 straps and around the trim's own plates, and at 11.25 um the tank peaked at
-2.410 GHz at tt. The trim is therefore 10.75 um, which sets the tank peak at
-2.457 GHz at tt (row tank_centre) and 2.424 to 2.435 GHz at the other
-corners (doc/failures.rst section 37).
+2.410 GHz at tt, so the trim was cut to 10.75 um (doc/failures.rst section
+37). Magic also counts the metal4-over-metal3 overlap across the trim
+between its plates, which the top plate shields, so the trim is now
+11.05 um, set so that the tank peak at tt lies either side of 2.44 GHz with
+the overlap counted (2.430 GHz, row tank_centre) and removed (2.453 GHz).
+doc/tank_overlap.txt records both runs (doc/failures.rst section 42).
 
 6. Layout
 =========
 
 Every on-chip device of the macro is drawn in Magic, in four leaves with a
 script each, and layout/cicada_macro.tcl places the leaves and draws the
-straps, pins and supply band between them. The macro measures 285.00 um by
-275.00 um, 78,375 um2 as ``make layout`` prints it and 78,381 um2 by
+straps, pins and supply band between them. The macro measures 296.50 um by
+275.00 um, 81,538 um2 as ``make layout`` prints it and 81,543 um2 by
 signoff's figure. The leaves are listed below with their sizes as their
 scripts print them in ``make layout``.
 
@@ -1221,7 +1416,8 @@ scripts print them in ``make layout``.
    * - cicada_core
      - layout/cicada_core.tcl
      - M1 and the cascode, the bias mirror with the wake-up mirror and its
-       switch, the DC block, the bypass capacitors and the decoupling bank
+       switch, the mirror's source switch MEN, the DC block, the bypass
+       capacitors and the decoupling bank
      - 176.95 x 264.40
    * - cicada_load
      - layout/cicada_load.tcl
@@ -1230,13 +1426,14 @@ scripts print them in ``make layout``.
      - 46.00 x 59.00
    * - mode_driver
      - layout/mode_driver.tcl
-     - The HG and WU gates that drive cg_hi, cg_lo, wake and spoil, with the
-       RC and NAND that delay spoil
-     - 38.00 x 54.20
+     - The HG, WU and EN gates that drive cg_hi, cg_lo, wake, spoil,
+       enable and disable, with the RC and NAND that delay spoil
+     - 47.50 x 54.80
    * - bias_iso
      - layout/bias_iso.tcl
-     - The bias isolation resistor between IBIAS and the gate of M1
-     - 4.00 x 25.82
+     - The pass switch from IBIAS with its MOS bypass, the bias isolation
+       resistor to the gate of M1, and the gate clamp
+     - 5.00 x 47.89
 
 The core and the load sit on the macro's bottom edge, so the core's RFIN and
 src plates and the load's out band end in pins on that edge, and the load
@@ -1245,7 +1442,11 @@ corner and faces the core's left edge, and the isolation resistor stands
 between them, next to the core's gate and ibias ports. wake and spoil rise
 in columns of their own between the driver and the core, cross over the
 core's top and come down on the right, wake to the core and spoil to the
-load. spoil climbs to metal3 where it passes the vdd riser, so the two lines
+load. enable and disable leave the driver's top pads and drop in two columns
+of their own beside the driver to metal4 lines under the isolation leaf.
+disable rises to the leaf's clamp, and enable goes on into the core's
+enable port, while a branch of it rises beside the driver and crosses over
+to the pass switch at the top of the isolation leaf. spoil climbs to metal3 where it passes the vdd riser, so the two lines
 never share a layer where they meet. vdd on metal4 and vss on metal5 share
 one band over the core's top, and their pins are on the macro's top edge.
 
@@ -1253,7 +1454,7 @@ one band over the core's top, and their pins are on the macro's top edge.
 
    The drawn macro, with the mode driver at the lower left, the core in the
    middle, the load at the lower right and the supply band along the top,
-   from build/layout/cicada_macro.gds by ``make plots`` at commit f0b0198.
+   from build/layout/cicada_macro.gds by ``make plots`` at commit 207d7f2.
 
 In the core, M1 and the cascode are drawn as one stacked row
 (layout/stacked_row.tcl). Every casc strip is a diffusion shared by one M1
@@ -1270,7 +1471,7 @@ gates hold the other end (section 4.4).
    The drawn core with the stacked row, from build/layout/cicada_core.gds
    by ``make plots``.
 
-The layout runs below were made at commit 23f0e07, and each ended SIGNOFF
+The layout runs below were made at commit 207d7f2, and each ended SIGNOFF
 PASS. The areas are signoff's figures.
 
 .. list-table::
@@ -1281,7 +1482,7 @@ PASS. The areas are signoff's figures.
      - Checks passed
    * - ``signoff run signoff/cicada_macro.toml``
      - DRC, LVS and extraction of the macro, of the load (2,715 um2) and of
-       the isolation resistor (101 um2), the macro's LEF, its own rows, among
+       the isolation leaf (238 um2), the macro's LEF, its own rows, among
        them the high-gain gain of the extracted macro with the board, coils
        and mixer as fixtures, and its planted fault
    * - ``signoff run signoff/cicada_core.toml``
@@ -1289,7 +1490,7 @@ PASS. The areas are signoff's figures.
        the extracted core with the rest of the macro as fixtures, and its
        planted fault
    * - ``signoff run signoff/mode_driver.toml``
-     - DRC, LVS and extraction of the driver (2,060 um2) and its own rows,
+     - DRC, LVS and extraction of the driver (2,603 um2) and its own rows,
        among them the cascode-gate edges at ss_cold
 
 The coils, the pad and the routes from the macro's pins to the pad and to
@@ -1511,9 +1712,11 @@ buffer.
 =======
 
 Every run below was made on the drawn design with the stacked core and the
-damped trim. The sign-off, datasheet and crossings runs simulate the whole
-macro extracted from its layout, with the 10.75 um trim. The linearity
-record was run on the extracted macro at commit f0b0198 too. Mismatch is not repeated here, and its figures are in the README.
+damped trim, and simulates the whole macro extracted from its layout. The
+runs at commits 23f0e07 and f0b0198 predate the EN pin, with an ideal
+reference and the 10.75 um trim. The runs at commit 207d7f2 hold the EN pin,
+the pfet reference leg and the 11.05 um trim. Mismatch is not repeated here,
+and its figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -1543,10 +1746,6 @@ record was run on the extracted macro at commit f0b0198 too. Mismatch is not rep
        power and M1 current of section 4.7, the tt table of section 4.8,
        section 7, and the plots of gain, S11 and NF against frequency and of
        the mode change, drawn by ``python3 doc/plot_datasheet.py``.
-   * - ``signoff run -j 3 crossings/cicada_crossings.toml`` (``make
-       crossings``) at commit f0b0198, extracted macro. It ended SIGNOFF
-       PASS in 3 min 3 s.
-     - doc/crossings.rst.
    * - ``make linearity`` (``signoff run -j 1
        linearity/cicada_linearity.toml`` and its compare step), four
        corners, at commit f0b0198, extracted macro, 29 min 12 s on one core
@@ -1557,10 +1756,25 @@ record was run on the extracted macro at commit f0b0198 too. Mismatch is not rep
        compression and IIP3 of section 4.7, the compression plot of section
        4.6 and the model-against-transient differences of section 4.2
        (doc/linearity.rst).
-   * - ``signoff run signoff/cicada_macro.toml``, ``signoff run
-       signoff/cicada_core.toml`` and ``signoff run signoff/mode_driver.toml``
-       at commit 23f0e07, each ended SIGNOFF PASS
-     - Areas, DRC, LVS, extraction and LEF in section 6.
    * - ``make layout`` and ``make views`` at commit f0b0198
+     - The views of section 4.9.
+   * - ``signoff run -j 6 signoff/cicada.toml`` at commit 207d7f2, four
+       corners, extracted macro. It ended SIGNOFF PASS with every row met
+       and printed no error line.
+     - Section 4.10 (bench pd), the IBIAS pin voltages and src current in
+       section 2, the tank peak and trim of section 5, and the power-down
+       plot.
+   * - ``signoff sim datasheet/cicada_datasheet.toml off_state --corner C``
+       at each corner, at commit 207d7f2, extracted macro
+     - The off-state S-parameters of section 4.10.
+   * - ``signoff run -j 5 crossings/cicada_crossings.toml`` at commit
+       207d7f2, seven crossing corners, extracted macro. It ended SIGNOFF
+       PASS in 2 min 27 s.
+     - The crossing table of section 4.10 and doc/crossings.rst.
+   * - ``signoff run`` of signoff/cicada_macro.toml, signoff/cicada_core.toml
+       and signoff/mode_driver.toml at commit 207d7f2, each -j 2, each
+       SIGNOFF PASS
+     - Areas, DRC, LVS, extraction and LEF in section 6.
+   * - ``make layout`` and ``make plots`` at commit 207d7f2
      - Sizes of the macro and its leaves in section 6, the LEF pins of
-       section 2 and the views of section 4.9.
+       section 2 and the layout pictures.

@@ -1130,7 +1130,7 @@ PASS.
        the diode node. The resistor takes its bias from the diode node
        through the pass switch, which carries no DC current, and the gate
        is clamped in power-down.
-     - pd bench at every corner: M1's gate at 4.6 uV and M1 at 0.73 nA in
+     - pd bench at every corner: M1's gate at 4.6 uV and M1 at 0.74 nA in
        power-down at tt, row ibias_pin (0.844 V at ss_cold, at most
        1.0 V). Fault bias_switch_wrong_phase (enable and disable swapped
        where the macro wires them) fails pd_current.
