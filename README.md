@@ -1,74 +1,78 @@
 # cicada-rx
 
-cicada-rx is a 2.44 GHz low-noise amplifier hard macro on SKY130 for the receiver of a wearable patient-monitor radio. It is an inductively degenerated cascode (nfet_01v8) whose input device is sized for a simultaneous noise and power match, so that the source sees 50 ohm and the noise minimum at the same time. A split cascode gives two gain modes that differ by 12 dB, and an LC tank with a poly Q-spoiler drives the gate of the chip's mixer. A wake-up mode for the chip's wake-up receiver cuts M1's current to about 0.43 mA and raises the Q-spoiler, while HG still selects the split, so the macro has four states. The off-chip gate coil, the source coil and the load coil are lumped models with Q of 30, 10 and 8. Every on-chip device is drawn in Magic, and every transistor figure below is taken on the whole macro's extracted netlist. doc/datasheet.rst describes every mode, the board match, the layout and the behaviour at the edges.
+cicada-rx is a 2.44 GHz low-noise amplifier hard macro on SKY130 for the receiver of a wearable patient-monitor radio. It is an inductively degenerated cascode (nfet_01v8) whose input device is sized for a simultaneous noise and power match, so that the source sees 50 ohm and the noise minimum at the same time. A split cascode gives two gain modes that differ by 12 dB, and an LC tank with a poly Q-spoiler drives the gate of the chip's mixer. A wake-up mode for the chip's wake-up receiver cuts M1's current to about 0.43 mA and raises the Q-spoiler, while HG still selects the split. The EN pin powers the macro down to leakage, with the chip's reference left enabled, and turns it back on within 0.6 us, so the macro has five states. The off-chip gate coil, the source coil and the load coil are lumped models with Q of 30, 10 and 8. Every on-chip device is drawn in Magic, and every transistor figure below is taken on the whole macro's extracted netlist. doc/datasheet.rst describes every mode, the board match, the layout and the behaviour at the edges.
 
 ## 1. Results
 
-The table below comes from the whole `signoff run -j 6 signoff/cicada.toml` at commit 23f0e07, which ends `SIGNOFF PASS` with no error line: every row of the specification and every row of the project's own is met. The whole macro (core, mode driver, load and isolation resistor, seams included) is extracted (capacitance only) from its layout, at the corners tt, ss_hot, ss_cold and ff_cold, and over 30 fixed-seed mismatch samples at tt. The kit's HG and WU buffers of the testbench are extracted from the kit's own layout, so no row is met on a schematic. The only later commit changes the directions of the LEF's pins. Rows marked model come from the model's two benches, which fit their parameters from block runs on the same extracted netlist at each corner: bench model (`python3 -m model.bench linearity`) gives the cubic figures and the gain check, and bench model_noise (`python3 -m model.bench noise`) the noise fit, the receiver NF, the wake-up figures and the Touchstone views. Each figure is the worst over the runs named, and the margin is its distance from the limit.
+The table below comes from the whole `signoff run -j 6 signoff/cicada.toml` at commit 207d7f2, which ends `SIGNOFF PASS` with no error line: every row of the specification and every row of the project's own is met. The whole macro (core, mode driver, load and isolation leaf, seams included) is extracted (capacitance only) from its layout, at the corners tt, ss_hot, ss_cold and ff_cold, and over 30 fixed-seed mismatch samples at tt. EN is high unless a row names power-down. The kit's HG, WU and EN buffers of the testbench are extracted from the kit's own layout, so no row is met on a schematic, and IBIAS is driven by a pfet_01v8 mirror leg on VDD that copies an ideal 100 uA (99.4 to 99.9 uA over the corners), as the chip's reference would. The later commits change only documents, plots and the plot script. Rows marked model come from the model's two benches, which fit their parameters from block runs on the same extracted netlist at each corner: bench model (`python3 -m model.bench linearity`) gives the cubic figures and the gain check, and bench model_noise (`python3 -m model.bench noise`) the noise fit, the receiver NF, the wake-up figures and the Touchstone views. Each figure is the worst over the runs named, and the margin is its distance from the limit.
 
 | Row | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
 | Voltage gain at 2.44 GHz, high gain | at least 15 dB | 18.12 dB | ff_cold | 3.12 dB |
-| Noise figure at 2.44 GHz, high gain | at most 4.5 dB | 2.39 dB | ss_hot | 2.11 dB |
-| S11 from 2.40 to 2.48 GHz, high gain | at most -8 dB | -15.93 dB | ff_cold | 7.93 dB |
-| S11 from 2.40 to 2.48 GHz, low gain | at most -8 dB | -12.13 dB | ff_cold | 4.13 dB |
-| Gain step | 10 to 14 dB | 11.59 to 11.80 dB | all corners | 1.59 dB |
-| Stability factor mu, 0.1 to 10 GHz, high gain | above 1 | 1.384 | ss_cold | 0.384 |
-| Stability factor mu, 0.1 to 10 GHz, low gain | above 1 | 1.399 | ss_cold | 0.399 |
-| Input P1dB, low gain (model) | at least -22 dBm | -4.28 dBm | ss_hot | 17.72 dB |
+| Noise figure at 2.44 GHz, high gain | at most 4.5 dB | 2.40 dB | ss_hot | 2.10 dB |
+| S11 from 2.40 to 2.48 GHz, high gain | at most -8 dB | -16.55 dB | ff_cold | 8.55 dB |
+| S11 from 2.40 to 2.48 GHz, low gain | at most -8 dB | -12.52 dB | ff_cold | 4.52 dB |
+| Gain step | 10 to 14 dB | 11.57 to 11.78 dB | all corners | 1.57 dB |
+| Stability factor mu, 0.1 to 10 GHz, high gain | above 1 | 1.389 | ss_cold | 0.389 |
+| Stability factor mu, 0.1 to 10 GHz, low gain | above 1 | 1.403 | ss_cold | 0.403 |
+| Input P1dB, low gain (model) | at least -22 dBm | -4.32 dBm | ss_hot | 17.68 dB |
 | Supply power at tt | at most 8 mW | 6.18 mW | tt | 1.82 mW |
 | Model against transistors, high-gain gain | within 0.5 dB | 0.0000 dB | all corners | 0.50 dB |
-| Transient gain, high gain, tt | at least 15 dB | 18.39 dB | tt | 3.39 dB |
+| Transient gain, high gain, tt | at least 15 dB | 18.37 dB | tt | 3.37 dB |
 | Transient gain, high gain | at least 15 dB | 18.11 dB | ff_cold | 3.11 dB |
-| Transient gain step, tt | 10 to 14 dB | 11.59 dB | tt | 1.59 dB |
-| Transient gain step, HG toggled high, low and high | 10 to 14 dB | 11.50 to 11.70 dB | all corners | 1.50 dB |
-| Gain step over mismatch | 10 to 14 dB | 11.46 to 11.79 dB | tt, 30 samples | 1.46 dB |
-| High-gain gain over mismatch | at least 15 dB | 18.15 dB | tt, 30 samples | 3.15 dB |
-| High-gain S11 over mismatch | at most -8 dB | -18.37 dB | tt, 30 samples | 10.37 dB |
-| Noise figure over mismatch | at most 4.5 dB | 1.92 dB | tt, 30 samples | 2.58 dB |
-| Receiver NF with the given mixer (model, own row) | at most 4.5 dB | 3.53 dB | ss_hot | 0.97 dB |
+| Transient gain step, tt | 10 to 14 dB | 11.57 dB | tt | 1.57 dB |
+| Transient gain step, HG toggled high, low and high | 10 to 14 dB | 11.48 to 11.68 dB | all corners | 1.48 dB |
+| Gain step over mismatch | 10 to 14 dB | 11.51 to 11.85 dB | tt, 30 samples | 1.51 dB |
+| High-gain gain over mismatch | at least 15 dB | 17.98 dB | tt, 30 samples | 2.98 dB |
+| High-gain S11 over mismatch | at most -8 dB | -18.93 dB | tt, 30 samples | 10.93 dB |
+| Noise figure over mismatch | at most 4.5 dB | 1.95 dB | tt, 30 samples | 2.55 dB |
+| Receiver NF with the given mixer (model, own row) | at most 4.5 dB | 3.55 dB | ss_hot | 0.95 dB |
 | Touchstone views read back, NF and gain (model, own row) | within 0.01 dB | 0.0000 dB | all corners | 0.01 dB |
-| Noise figure at tt (stretch) | at most 3.0 dB | 1.86 dB | tt | 1.14 dB |
-| Input IP3, high gain (model, stretch) | at least -10 dBm | 0.23 dBm | ss_cold | 10.23 dB |
+| Noise figure at tt (stretch) | at most 3.0 dB | 1.87 dB | tt | 1.13 dB |
+| Input IP3, high gain (model, stretch) | at least -10 dBm | 0.19 dBm | ss_cold | 10.19 dB |
 
-The wake-up rows below are the project's own, with WU and HG high unless named, together with the tank and stability margins. They are in the same run.
+The rows below are the project's own, in the same run: power-down with EN low, wake-up with WU and HG high unless named, and the tank and stability margins.
 
 | Row | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
-| wu_gain, gain at 2.44 GHz | at least 15 dB | 17.50 dB | ss_hot | 2.50 dB |
-| wu_nf, noise figure at 2.44 GHz | at most 7.0 dB | 6.36 dB | ss_hot | 0.64 dB |
-| wu_nf_typical, noise figure at tt (stretch) | at most 4.5 dB | 4.26 dB | tt | 0.24 dB |
-| wu_s11, S11 from 2.40 to 2.48 GHz | at most -8 dB | -11.17 dB | ff_cold | 3.17 dB |
-| wu_mu, mu in wake-up and in the states of the mode change | above 1 | 1.133 | ff_cold | 0.133 |
-| wu_power, supply power at tt from a transient (M1 at 0.428 mA) | at most 1.0 mW | 0.950 mW | tt | 0.050 mW |
-| wu_settle, M1 within 2 % after WU rises and falls | at most 1 us | 210 ns | ss_hot | 790 ns |
-| wu_sequence, M1 current at the spoiler edges over its wake-up value | at most 1.10 | 1.0027 | ss_hot | 0.097 |
-| wu_gain_mismatch, gain over mismatch | at least 15 dB | 19.48 dB | tt, 30 samples | 4.48 dB |
-| tank_centre, peak of the tank impedance, high gain | 2.40 to 2.48 GHz | 2.457 GHz | tt | 0.023 GHz |
-| mu_hg_stretch, mu in high gain (stretch) | at least 1.25 | 1.384 | ss_cold | 0.134 |
-| mu_lg_stretch, mu in low gain (stretch) | at least 1.25 | 1.399 | ss_cold | 0.149 |
+| pd_current, VDD and IBIAS currents added as magnitudes in power-down, from a transient | at most 1 uA | 0.028 uA | ss_hot | 0.972 uA |
+| pd_turn_on, M1 within 2 % after EN rises, into high gain and into wake-up | at most 1000 ns | 572 ns | ss_cold | 428 ns |
+| pd_turn_off, M1 below 1 % of its on current after EN falls | at most 1000 ns | 14.6 ns | ss_hot | 985 ns |
+| ibias_pin, IBIAS pin voltage with EN high | at most 1.0 V | 0.844 V | ss_cold | 0.156 V |
+| wu_gain, gain at 2.44 GHz | at least 15 dB | 17.32 dB | ss_hot | 2.32 dB |
+| wu_nf, noise figure at 2.44 GHz | at most 7.0 dB | 6.37 dB | ss_hot | 0.63 dB |
+| wu_nf_typical, noise figure at tt (stretch) | at most 4.5 dB | 4.27 dB | tt | 0.23 dB |
+| wu_s11, S11 from 2.40 to 2.48 GHz | at most -8 dB | -11.03 dB | ff_cold | 3.03 dB |
+| wu_mu, mu in wake-up and in the states of the mode change | above 1 | 1.138 | ff_cold | 0.138 |
+| wu_power, supply power at tt from a transient (M1 at 0.430 mA) | at most 1.0 mW | 0.954 mW | tt | 0.046 mW |
+| wu_settle, M1 within 2 % after WU rises and falls | at most 1 us | 461 ns | ss_cold | 539 ns |
+| wu_sequence, M1 current at the spoiler edges over its wake-up value | at most 1.10 | 1.0064 | ss_hot | 0.094 |
+| wu_gain_mismatch, gain over mismatch | at least 15 dB | 19.43 dB | tt, 30 samples | 4.43 dB |
+| tank_centre, peak of the tank impedance, high gain | 2.40 to 2.48 GHz | 2.430 GHz | tt | 0.030 GHz |
+| mu_hg_stretch, mu in high gain (stretch) | at least 1.25 | 1.389 | ss_cold | 0.139 |
+| mu_lg_stretch, mu in low gain (stretch) | at least 1.25 | 1.403 | ss_cold | 0.153 |
 
 The least mu lies at 10 GHz in every mode. It is given at each corner below, from the same run.
 
 | mu | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| high gain | 1.400 | 1.398 | 1.384 | 1.436 |
-| low gain | 1.421 | 1.410 | 1.399 | 1.473 |
-| wake-up and the mode change | 1.162 | 1.191 | 1.181 | 1.133 |
+| high gain | 1.401 | 1.405 | 1.389 | 1.432 |
+| low gain | 1.421 | 1.416 | 1.403 | 1.468 |
+| wake-up and the mode change | 1.168 | 1.199 | 1.188 | 1.138 |
 
-Against the run on the core alone (commit 6a25a9f), the extracted macro puts about 26 fF more on RFOUT, so the trim was cut from 11.25 to 10.75 um to keep the tank at 2.457 GHz. The least mu in full bias fell from 1.418 to 1.384, the high-gain gain at ff_cold rose from 17.73 to 18.12 dB, and the wake-up NF at ss_hot stayed at 6.36 dB (6.35 before). doc/design_review.rst section 8 gives the runs that cover the drawn macro.
+Against the last run before the EN pin (commit 23f0e07, an ideal 100 uA into IBIAS, the 10.75 um trim), the worst figures of gain, NF and gain step moved by 0.02 dB or less and mu by 0.005 or less. The trim was grown to 11.05 um, because Magic counts the metal4-over-metal3 overlap between every MIM's plates although the top plate shields it: the tank now peaks at 2.430 GHz at tt with the overlap counted and at 2.453 GHz with it removed (`signoff sim signoff/cicada.toml ac --corner tt --at mim_overlap=0,1`, doc/tank_overlap.txt). The larger trim lowered the wake-up gain at ss_hot from 17.50 to 17.32 dB. The wake-up settling at ss_cold rose from 210 ns (the worst corner before, ss_hot) to 461 ns, because M1's gate now charges through the pass switch as well as the isolation resistor. doc/design_review.rst section 9 gives the runs that cover the power-down plan, and `make crossings` at the same commit holds the off current at 0.31 uA at ff, 1.98 V, 85 C against 2 uA (doc/crossings.rst).
 
-The other configurations end `SIGNOFF PASS` at the same commit, each run with `-j 1` beside the others:
+The other configurations end `SIGNOFF PASS` at the same commit, each run with `-j 2` beside the others:
 
 | Configuration | Checks | Own row, worst | Time |
 |---|---|---|---|
-| signoff/cicada_macro.toml | DRC, LVS and extraction of the macro, the load and the isolation resistor; lef | high-gain gain of the extracted macro with the rest as fixtures, 18.12 dB at ff_cold (at least 15 dB) | 78 s |
-| signoff/mode_driver.toml | DRC, LVS and extraction of the driver | slowest cascode-gate edge into its bypass load at ss_cold, 3.58 ns (at most 4 ns) | 27 s |
-| signoff/cicada_core.toml | DRC, LVS and extraction of the core | high-gain gain of the extracted core with the rest as fixtures, 17.72 dB at ff_cold (at least 15 dB) | 64 s |
+| signoff/cicada_macro.toml | DRC, LVS and extraction of the macro, the load and the isolation leaf; lef | high-gain gain of the extracted macro with the rest as fixtures, 18.12 dB at ff_cold (at least 15 dB) | 38 s |
+| signoff/mode_driver.toml | DRC, LVS and extraction of the driver | slowest cascode-gate edge into its bypass load at ss_cold, 3.29 ns (at most 4 ns) | 24 s |
+| signoff/cicada_core.toml | DRC, LVS and extraction of the core | high-gain gain of the extracted core with the rest as fixtures, 17.72 dB at ff_cold (at least 15 dB) | 33 s |
 
-signoff/cicada.toml itself took 4 min 42 s with `-j 6` (its spec check 186 s and the three faults 95 s, as signoff prints them). The five planted faults are caught: cg_lo_from_hg (the driver's low-gain inverter fed from hg_n, in its schematic and its script together) fails gain_step, source_coil_quality fails the model row rx_nf, driver_outputs_swapped (the driver's wake and spoil outputs swapped where the macro wires them, in its schematic and its script together) fails wu_sequence, cg_hi_strap_on_cg_lo (a strap of the macro's assembly drawn onto the next port) fails lvs of signoff/cicada_macro.toml, and high_unit_gate_on_cg_lo fails lvs of signoff/cicada_core.toml.
+signoff/cicada.toml itself took 5 min 29 s with `-j 6` (its spec check 177 s and the four faults 152 s, as signoff prints them). The six planted faults are caught: cg_lo_from_hg (the driver's low-gain inverter fed from hg_n, in its schematic and its script together) fails gain_step, source_coil_quality fails the model row rx_nf, driver_outputs_swapped (the driver's wake and spoil outputs swapped where the macro wires them, in its schematic and its script together) fails wu_sequence, bias_switch_wrong_phase (the driver's enable and disable outputs swapped where the macro wires them, in the same way) fails pd_current, cg_hi_strap_on_cg_lo (a strap of the macro's assembly drawn onto the next port) fails lvs of signoff/cicada_macro.toml, and high_unit_gate_on_cg_lo fails lvs of signoff/cicada_core.toml.
 
-The noise figures are referred to a 50 ohm source at 290 K. The transistor rows hold no gate resistance, because the kit's models have rgatemod = 0. The model adds 2.62 ohm from the drawn fingers, each contacted at one end in the stacked row, worth 0.12 to 0.14 dB at 50 ohm, to its own NF figures and to rx_nf. The bank's channel and the damping resistor's contacts are not simulated either, and add 1.3 to 2.0 ohm to the simulated 0.47 ohm of damping (doc/design_review.rst, case b1). signoff/pending holds the open items, which CI prints.
+The noise figures are referred to a 50 ohm source at 290 K. The transistor rows hold no gate resistance, because the kit's models have rgatemod = 0. The model adds 2.62 ohm from the drawn fingers, each contacted at one end in the stacked row, worth 0.12 to 0.14 dB at 50 ohm, to its own NF figures and to rx_nf. The bank's channel and the damping resistor's contacts are not simulated either, and add 1.3 to 2.0 ohm to the simulated 0.47 ohm of damping (doc/design_review.rst, case b1). The kit's models have igcmod = 0, so the power-down figures hold no gate tunnelling. signoff/pending holds the open items, which CI prints.
 
 ## 2. Pins
 
@@ -77,26 +81,28 @@ The macro's pins are listed below.
 | Pin | Kind | Description |
 |---|---|---|
 | RFIN | RF input | to the pad and the off-chip gate coil, AC coupled inside |
-| RFOUT | RF output | tank node into the mixer gate, DC at VDD |
+| RFOUT | RF output | tank node into the mixer gate, DC at VDD in every state |
 | HG | CMOS input | 1 selects high gain, 0 low gain, 1.8 V levels, at either bias |
 | WU | CMOS input | 1 selects the wake-up bias and raises the Q-spoiler, 1.8 V levels |
-| IBIAS | current input | 100 uA flows into the pin, which sits at 0.79 V at tt and 0.84 V at ss_cold (tran testbench of the run in section 1, extracted macro) |
-| src | RF, to the source coil | source of M1, joined to VSS off chip through the 1.3 nH source coil, carries M1's 3.4 mA |
+| EN | CMOS input | 1 turns the macro on, 0 powers it down whatever HG and WU say, 1.8 V levels |
+| IBIAS | current input | 100 uA flows into the pin with EN high, at 0.79 V at tt and 0.84 V at ss_cold (pd testbench of the run in section 1, extracted macro); with EN low only leakage flows and the pin rises to the reference's supply |
+| src | RF, to the source coil | source of M1, joined to VSS off chip through the 1.3 nH source coil, carries M1's 3.3 mA |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | down-bonded |
 
-The drawn macro (layout/cicada_macro.tcl) is 285.00 um by 275.00 um, 78,375 um2 as `make layout` prints it and 78,381 um2 by signoff's figure. The core and the load sit on the bottom edge, the mode driver faces the core's left edge from the left edge, and the bias isolation resistor stands between them beside the core's gate and ibias ports. wake and spoil rise between the driver and the core, cross over the core's top and come down on the right, and vdd (metal4) and vss (metal5) share one band over the core's top. The pins are listed below, in macro coordinates from build/layout/cicada_macro.lef, with the lower-left corner at the origin.
+The drawn macro (layout/cicada_macro.tcl) is 296.50 um by 275.00 um, 81,538 um2 as `make layout` prints it and 81,543 um2 by signoff's figure. The core and the load sit on the bottom edge, the mode driver faces the core's left edge from the left edge, and the isolation leaf (the pass switch, its MOS bypass, the isolation resistor and the gate clamp) stands between them beside the core's gate and ibias ports. wake and spoil rise between the driver and the core, cross over the core's top and come down on the right. enable and disable drop beside the driver and run under the isolation leaf to the core's mirror switch and the clamp, and a branch of enable climbs to the pass switch at the leaf's top. vdd (metal4) and vss (metal5) share one band over the core's top. The pins are listed below, in macro coordinates from build/layout/cicada_macro.lef, with the lower-left corner at the origin.
 
 | Pin | Layer | Box (um) |
 |---|---|---|
-| RFIN | metal5 | 59.000, 0.000 to 113.000, 2.000 |
-| RFOUT | metal4 | 239.000, 0.000 to 243.000, 2.000 |
+| RFIN | metal5 | 70.500, 0.000 to 124.500, 2.000 |
+| RFOUT | metal4 | 250.500, 0.000 to 254.500, 2.000 |
 | HG | metal2 | 0.000, 48.750 to 1.000, 49.750 |
 | WU | metal2 | 0.000, 49.950 to 1.000, 50.950 |
-| IBIAS | metal2 | 49.000, 0.000 to 50.000, 2.000 |
-| src | metal5 | 173.800, 0.000 to 227.065, 3.000 |
-| VDD | metal4 | 20.000, 273.000 to 118.000, 275.000 |
-| VSS | metal5 | 138.000, 273.000 to 218.000, 275.000 |
+| EN | metal2 | 0.000, 47.550 to 1.000, 48.550 |
+| IBIAS | metal2 | 60.500, 0.000 to 61.500, 2.000 |
+| src | metal5 | 185.300, 0.000 to 238.565, 3.000 |
+| VDD | metal4 | 20.000, 273.000 to 129.500, 275.000 |
+| VSS | metal5 | 149.500, 273.000 to 229.500, 275.000 |
 
 
 ## 3. Use
