@@ -119,7 +119,7 @@ The tests, which are the whole of CI (netlists, layout, pytest and sign-off), ru
 make check
 ```
 
-`.ci/run` installs what the project needs and runs `make check`, then `make views`, which gathers the macro's LEF, its blackbox (views/cicada_macro.sv) and the twelve Touchstone views that bench model_noise wrote in that sign-off run in build/views (doc/datasheet.rst section 4.9). On a fresh clone of commit dfe50b3 with an empty HOME, `.ci/run` took 5 min 47 s on an 8-core machine whose packages were already installed, and every configuration ended `SIGNOFF PASS`. signoff printed these check times: for signoff/cicada.toml the spec check 133 s and the three faults 88 s, for signoff/cicada_macro.toml DRC 21 s, LVS 9 s, extraction 8 s, the spec check 11 s and its fault 18 s, for signoff/cicada_core.toml DRC 16 s, the spec check 9 s and its fault 19 s, and for signoff/mode_driver.toml the spec check 20 s. The fault source_coil_quality reruns only the short model_noise bench, since the model is split in two. With its low-gain ring, its rings swept from 2.30 to 2.60 GHz and the views, that bench took 41 s at tt and 42 s at ss_hot on one core (`signoff sim ... model_noise --corner C -j 1`, signoff's own steps included), against 33 and 35 s before, in runs made one after the other. The records outside CI are made by the targets below, and their results are committed in doc/.
+`.ci/run` installs what the project needs and runs `make check`, then `make views`, which gathers the macro's LEF, its blackbox (views/cicada_macro.sv) and the twelve Touchstone views that bench model_noise wrote in that sign-off run in build/views (doc/datasheet.rst section 4.9). On a fresh clone of commit 48b686b with an empty HOME, CI=true and no standard input, `.ci/run` took 7 min 26 s on an 8-core machine whose packages were already installed: pytest passed 223 tests, every configuration ended `SIGNOFF PASS` and no error line was printed. signoff printed these check times: for signoff/cicada.toml the spec check 193 s and the four faults 105 s, for signoff/cicada_macro.toml DRC 26 s, LVS 10 s, extraction 9 s, the spec check 12 s and its fault 22 s, for signoff/cicada_core.toml DRC 20 s, LVS 8 s, extraction 7 s, the spec check 10 s and its fault 20 s, and for signoff/mode_driver.toml DRC 4 s and the spec check 27 s. The clone had no copy of the locked limits beside it, so the lock check read N/A there. The power-down bench takes about 17 s a corner, so the fault bias_switch_wrong_phase reruns only it. The fault source_coil_quality reruns only the short model_noise bench, since the model is split in two. With its low-gain ring, its rings swept from 2.30 to 2.60 GHz and the views, that bench took 41 s at tt and 42 s at ss_hot on one core (`signoff sim ... model_noise --corner C -j 1`, signoff's own steps included), against 33 and 35 s before, in runs made one after the other. The records outside CI are made by the targets below, and their results are committed in doc/.
 
 | Target | What it runs |
 |---|---|
