@@ -4,8 +4,9 @@
 * ============================================================================
 * EN falls at 0.5 us and rises at 2 us into high gain. It falls again at
 * 3.5 us, WU rises at 3.6 us while the macro is off, and EN rises at 5 us into
-* wake-up. Each state holds 1.4 us or more, and every figure is taken from
-* the last 0.5 us of a state, never from the operating point. No RF tone.
+* wake-up. The first state, on from the operating point, holds 0.5 us and
+* every later one 1.5 us. Every figure is taken from a state's last 0.4 or
+* 0.5 us of transient. No RF tone.
 
 .include fixtures.spice
 
