@@ -1287,7 +1287,10 @@ datasheet/cicada_datasheet.toml off_state --corner C`` at each corner at
 commit 207d7f2 on the extracted macro, with EN low, HG high and WU low, at
 the ports of the sparam testbench (the source side of the gate coil, and
 RFOUT with the mixer load attached). Each figure is the worst from 2.40 to
-2.48 GHz.
+2.48 GHz. The same figures are printed rows (s11_off, s21_off, s12_off,
+s22_off, no limits) of datasheet/cicada_datasheet.toml, so the first step of
+``make datasheet`` prints them at the four corners; that whole run was not
+made on the macro with EN.
 
 .. list-table::
    :header-rows: 1
