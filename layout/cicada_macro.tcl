@@ -22,12 +22,21 @@ proc macro_paint {layer llx lly urx ury} {
     paint $layer
 }
 
-# Leaf with its origin at x y. Its GDS must lie within its drawn size, give
-# or take the implants that reach past a leaf's edge, so a leaf that has
-# grown stops the script.
-proc macro_place {cell x y width height} {
+# Leaf with its frame's lower-left corner at x y, mirrored left to right if
+# asked. Its GDS must lie within its drawn size, give or take the implants
+# that reach past a leaf's edge, so a leaf that has grown stops the script.
+proc macro_place {cell x y width height {mirror 0}} {
     macro_box $x $y $x $y
     getcell $cell child 0 0
+    if {$mirror} {
+        lassign [box values] llx - urx -
+        set left  [expr {$llx / 200.0 - $x}]
+        set right [expr {$x + $width - $urx / 200.0}]
+        sideways
+        lassign [box values] llx - - -
+        move e [macro_um [expr {$x + $right - $llx / 200.0}]]um
+        lassign [box values] llx lly urx ury
+    }
     lassign [box values] llx lly urx ury
     set frame [list [expr {$x - 0.2}] [expr {$y - 0.2}] \
         [expr {$x + $width + 0.2}] [expr {$y + $height + 0.2}]]
@@ -51,6 +60,12 @@ proc macro_net {name layer llx lly urx ury} {
     label $name c $layer
 }
 
+# Via of a given type inside a metal box, inset on every side
+proc macro_via {via inset llx lly urx ury} {
+    macro_paint $via [expr {$llx + $inset}] [expr {$lly + $inset}] \
+        [expr {$urx - $inset}] [expr {$ury - $inset}]
+}
+
 # ----------------------------------------------------------------------------
 # Leaves
 # ----------------------------------------------------------------------------
@@ -67,152 +82,202 @@ set driver_size {47.50 54.80}
 set load_size   {46.00 59.00}
 set iso_size    {5.00 47.89}
 
-# Driver pins in its own frame: bottom and top of each metal2 pad on its
-# right edge, and of hg and wu on its left edge. vdd is its metal3 band
-# along the top, vss its metal3 sheet below y 42.1.
-set driver_pins {
+# Driver pads in its own frame: bottom and top of each metal2 pad on its
+# right edge (outputs) and on its left edge (inputs). vdd is its metal3
+# band along the top, vss its metal3 sheet along the bottom.
+set driver_outputs {
+    mid_n   {43.35 44.35}
     cg_lo   {44.55 45.55}
     cg_hi   {45.75 46.75}
     wake    {46.95 47.95}
     spoil   {48.15 49.15}
     enable  {49.35 50.35}
     disable {50.55 51.55}
-    en      {47.55 48.55}
-    hg      {48.75 49.75}
-    wu      {49.95 50.95}
+}
+set driver_inputs {
+    mg {46.35 47.35}
+    en {47.55 48.55}
+    hg {48.75 49.75}
+    wu {49.95 50.95}
 }
 set driver_vdd {51.8 54.8}
-set driver_vss_top 42.1
+
+# Supply vias on the driver, in its own frame: vss on its sheet beside the
+# output pads, clear of its capacitor plate on metal4, and vdd on its band
+set driver_vss_via {38.5 10.0 45.5 36.0}
+set driver_vdd_via {29.5 52.0 35.5 54.6}
+
+# Load pins on its top edge, in its own frame: x range
+set load_pins {
+    spoil {11.85 12.35}
+    mid_n {15.75 16.25}
+    vdd   {25.00 28.00}
+    vss   {29.00 32.00}
+}
+
+# Core ports used, in its own frame
+set core_out        {176.50 38.50 176.95 40.70}
+set core_wake       {171.34 36.60 176.95 37.20}
+set core_gate_edge  {0.0 0.6}
+set core_vss_left   {37.7 41.5}
+set core_ibias      {52.1 53.1}
+set core_enable     {18.61 19.61}
+
+# Metal4 top plates of the core's bypass caps, which end at y 82.0, with
+# the x where each line drops onto its own cap
+set plate_top  82.0
+set cg_hi_drop {38.5 41.5}
+set cg_lo_drop {94.5 97.5}
+
+# Metal5 supply sheets of the core above its bypass caps: x range of the
+# part that each strap lands on, and the bottom of the straps
+set core_vss_sheet {24.0 74.0}
+set core_vdd_sheet {118.0 166.0}
+set sheet_y        88.0
 
 # ----------------------------------------------------------------------------
 # Floorplan (um)
 # ----------------------------------------------------------------------------
 # The core and the load sit on the macro's bottom edge, so the core's rfin
 # and src plates and the load's out band are pins where they end. The load
-# stands beside the core's out port. The driver faces the core's left edge
-# from the macro's left edge, and the isolation resistor stands next to the
-# core's gate and ibias ports. wake and spoil run up between the driver and
-# the core, over the core's top, and down on the right.
-set driver_x 0.0
-set driver_y 0.0
-set core_x   69.5
-set core_y   0.0
-set iso_x    63.0
-set iso_y    23.6925
-set load_x   [expr {$core_x + 181.0}]
-set load_y   0.0
+# abuts the core's out port, and the driver, mirrored so that its inputs
+# face the macro's right edge, stands on the load. The isolation resistor
+# and the IBIAS riser fill a narrow strip left of the core, next to its gate
+# and ibias ports. The driver's outputs drop in a channel between the
+# core's bank and the driver, and those bound for the left run across the
+# core under its bypass caps, where it has no wiring of its own.
+set strip_disable {0.0 0.6}
+set strip_enable  {1.0 0.6}
+set ibias_x       {2.0 0.8}
+set iso_x   3.3
+set iso_y   23.6925
+set core_x  [expr {$iso_x + [lindex $iso_size 0] + 1.25}]
+set core_y  0.0
+set load_x  [expr {$core_x + 177.15}]
+set load_y  0.0
+set driver_x $load_x
+set driver_y [expr {$load_y + [lindex $load_size 1] + 2.3}]
 
-# Columns between the driver and the core, left to right: x and width
-set left_enable  {47.8 0.6}
-set left_disable {48.9 0.6}
-set left_vdd     {50.5 2.0}
-set left_vss     {50.5 5.0}
-set left_spoil   {54.0 0.6}
-set left_wake    {55.5 0.6}
-set cg_lo_via    {57.0 1.0}
-set cg_hi_via    {58.7 1.0}
-set ibias_x      {60.5 1.0}
+# Channel columns on metal3 (core frame x, width 0.33) from west to east.
+# A line that turns west lower down stands further east, so no turn
+# crosses another column.
+set column_width 0.33
+set columns {
+    cg_hi   172.40
+    cg_lo   173.03
+    disable 173.66
+    enable  174.29
+    mid_n   174.92
+    spoil   175.55
+    wake    176.40
+}
 
-# Columns on the right
-set right_wake  [list [expr {$core_x + 179.3}] 0.6]
-set right_spoil [list [expr {$load_x + 11.85}] 0.5]
-set right_vdd   [list [expr {$load_x + 24.0}] 5.0]
-set right_vss   [list [expr {$load_x + 31.5}] 5.0]
+# Runs across the core: bottom edge and height. cg_hi and cg_lo on metal3
+# between the bypass caps and the bank, enable and disable on metal2 under
+# the caps' ground plates.
+set cg_hi_run   {85.30 0.60}
+set cg_lo_run   {83.90 0.60}
+set disable_run {77.00 0.60}
+set enable_run  {75.00 0.60}
 
-# Lines over the core's top: bottom edge and height. wake and spoil nest,
-# wake inside; vdd on metal4 and vss on metal5 share one band.
-set top_y     [expr {$core_y + [lindex $core_size 1]}]
-set wake_y    [list [expr {$top_y + 1.6}] 0.6]
-set spoil_y   [list [expr {$top_y + 3.0}] 0.6]
-set supply_y  [list [expr {$top_y + 4.6}] 6.0]
-set macro_top [expr {$top_y + 10.6}]
+# Turns above the load's top edge onto its pins
+set load_top  [expr {$load_y + [lindex $load_size 1]}]
+set spoil_run [list [expr {$load_top + 0.40}] 0.40]
+set mid_n_run [list [expr {$load_top + 1.30}] 0.40]
 
-# The left vdd comes down onto the driver's band here
-set driver_vdd_drop {20.0 30.0}
+# Supply straps: the core's own straps up to the top edge, vss across the
+# bank's top on metal4 to the driver, vdd on metal5 to the driver's band
+set core_top    [expr {$core_y + [lindex $core_size 1]}]
+set vss_run     [list [expr {$core_top - 20.0}] 8.0]
+set vdd_drop    {24.8 28.2}
 
 load cicada_macro -silent
-macro_place mode_driver $driver_x $driver_y {*}$driver_size
 macro_place cicada_core $core_x   $core_y   {*}$core_size
 macro_place cicada_load $load_x   $load_y   {*}$load_size
+macro_place mode_driver $driver_x $driver_y {*}$driver_size 1
 macro_place bias_iso    $iso_x    $iso_y    {*}$iso_size
 
-set driver_right [expr {$driver_x + [lindex $driver_size 0]}]
 set iso_right    [expr {$iso_x + [lindex $iso_size 0]}]
-set macro_right  [expr {$load_x + [lindex $load_size 0]}]
+set driver_width [lindex $driver_size 0]
+set macro_right  [expr {max($driver_x + $driver_width, $load_x + [lindex $load_size 0])}]
 
-# Driver pad, in macro coordinates
-proc driver_pad {net} {
-    global driver_pins driver_y
-    lassign [dict get $driver_pins $net] y0 y1
+# Driver pad in macro coordinates, bottom and top
+proc driver_pad {pins net} {
+    global driver_y
+    lassign [dict get $pins $net] y0 y1
     return [list [expr {$driver_y + $y0}] [expr {$driver_y + $y1}]]
 }
 
-# ----------------------------------------------------------------------------
-# Driver to core
-# ----------------------------------------------------------------------------
-# cg_lo and cg_hi leave the driver on metal2 in the opposite order to the
-# core's ports, so each rises to metal4 at its own via and cg_lo turns up
-# past cg_hi. cg_lo stays 0.4 um below the isolation resistor's ibias pad.
-lassign [driver_pad cg_lo] y0 y1
-lassign $cg_lo_via x0 width
-set x1 [expr {$x0 + $width}]
-macro_paint m2 $driver_right $y0 $x1 $y1
-macro_paint via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
-macro_paint via3 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
-macro_paint m4 $x0 $y0 $x1 [expr {$core_y + 51.15}]
-macro_paint m4 $x0 [expr {$core_y + 48.7}] [expr {$core_x + 1.0}] [expr {$core_y + 51.15}]
-set cg_lo_net [list $x0 [expr {$core_y + 48.7}] [expr {$x0 + 1.0}] [expr {$core_y + 51.15}]]
+# Driver frame box in macro coordinates, the driver being mirrored
+proc driver_box {llx lly urx ury} {
+    global driver_x driver_y driver_width
+    return [list [expr {$driver_x + $driver_width - $urx}] [expr {$driver_y + $lly}] \
+        [expr {$driver_x + $driver_width - $llx}] [expr {$driver_y + $ury}]]
+}
 
-lassign [driver_pad cg_hi] y0 y1
-lassign $cg_hi_via x0 width
-set x1 [expr {$x0 + $width}]
-macro_paint m2 $driver_right $y0 $x1 $y1
-macro_paint via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
-macro_paint via3 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
-macro_paint m4 $x0 [expr {$core_y + 45.5}] [expr {$core_x + 1.0}] [expr {$core_y + 47.5}]
-set cg_hi_net [list $x0 [expr {$core_y + 45.5}] [expr {$x0 + 1.0}] [expr {$core_y + 47.5}]]
+proc column {net} {
+    global columns column_width core_x
+    set x0 [expr {$core_x + [dict get $columns $net]}]
+    return [list $x0 [expr {$x0 + $column_width}]]
+}
+
+proc load_pin {net} {
+    global load_pins load_x
+    lassign [dict get $load_pins $net] x0 x1
+    return [list [expr {$load_x + $x0}] [expr {$load_x + $x1}]]
+}
 
 # ----------------------------------------------------------------------------
-# Isolation resistor to the core
+# Driver outputs into the channel
 # ----------------------------------------------------------------------------
-set gate_strap [list [expr {$iso_x + 4.0}] [expr {$iso_y + 2.2}] [expr {$core_x + 1.0}] [expr {$iso_y + 4.6}]]
-macro_paint m4 {*}$gate_strap
-macro_paint m4 $iso_right [expr {$core_y + 52.1}] [expr {$core_x + 1.0}] [expr {$core_y + 53.1}]
+# Each output leaves its pad on metal2 and turns down on metal3 in its own
+# column, so the pad lines pass under the columns of the pads above them.
+foreach {net -} $columns {
+    lassign [driver_pad $driver_outputs $net] pad_y0 pad_y1
+    lassign [column $net] x0 x1
+    macro_paint m2 $x0 $pad_y0 $driver_x $pad_y1
+    macro_paint m3 $x0 [expr {$pad_y0 + 0.15}] $x1 [expr {$pad_y1 - 0.15}]
+    macro_via via2 0.025 $x0 [expr {$pad_y0 + 0.15}] $x1 [expr {$pad_y1 - 0.15}]
+}
 
-# IBIAS comes up from the bottom edge on metal2, clear of the driver's
-# lines, and meets the resistor's upper pad on metal4.
-lassign $ibias_x x0 width
-set x1 [expr {$x0 + $width}]
-set pad_y0 [expr {$iso_y + 27.855}]
-set pad_y1 [expr {$iso_y + 29.96}]
-macro_paint m2 $x0 $core_y $x1 $pad_y1
-macro_paint via2 [expr {$x0 + 0.1}] [expr {$pad_y0 + 0.2}] [expr {$x1 - 0.1}] [expr {$pad_y1 - 0.2}]
-macro_paint via3 [expr {$x0 + 0.1}] [expr {$pad_y0 + 0.2}] [expr {$x1 - 0.1}] [expr {$pad_y1 - 0.2}]
-macro_paint m4 $x0 $pad_y0 [expr {$iso_x + 3.0}] $pad_y1
+# ----------------------------------------------------------------------------
+# cg_hi and cg_lo onto the core's bypass caps
+# ----------------------------------------------------------------------------
+# Each runs west on metal3 above the caps, climbs to metal4 and drops onto
+# the top plate of its own cap, which the core joins to its port.
+foreach net {cg_hi cg_lo} {
+    lassign [column $net] x0 x1
+    lassign [set ${net}_run] run_y0 height
+    set run_y1 [expr {$run_y0 + $height}]
+    lassign [set ${net}_drop] drop_x0 drop_x1
+    set drop_x0 [expr {$core_x + $drop_x0}]
+    set drop_x1 [expr {$core_x + $drop_x1}]
+    set pad_y1 [lindex [driver_pad $driver_outputs $net] 1]
+    macro_paint m3 $x0 $run_y0 $x1 [expr {$pad_y1 - 0.15}]
+    macro_paint m3 $drop_x0 $run_y0 $x1 $run_y1
+    macro_paint m3 $drop_x0 [expr {$run_y0 - 0.1}] $drop_x1 [expr {$run_y1 + 0.1}]
+    macro_paint m4 $drop_x0 [expr {$core_y + $plate_top - 0.5}] $drop_x1 [expr {$run_y1 + 0.1}]
+    macro_via via3 0.1 $drop_x0 [expr {$run_y0 - 0.1}] $drop_x1 [expr {$run_y1 + 0.1}]
+    set ${net}_net [list $drop_x0 $run_y0 [expr {$drop_x1 + 2.0}] $run_y1]
+}
 
 # ----------------------------------------------------------------------------
 # enable and disable
 # ----------------------------------------------------------------------------
-# Both leave the driver's top pads, above wake and spoil, so they drop on
-# metal4 in their own columns beside the driver, over every line that leaves
-# it, and run right on metal4 under the isolation resistor. disable rises on
-# metal3 to the resistor's disable pin. enable goes on, down to metal2, into
-# the core's enable port, and meets the resistor's enable pin at its top edge
-# from above. The via pads stop 0.1 um short of the top pads' upper edge,
-# clear of the driver's vdd strap.
-set enable_y  {18.61 19.61}
-set disable_y {20.2 20.8}
+# Both run west on metal2 under the bypass caps and drop beside the
+# isolation resistor. enable meets the resistor's top pin on the way and
+# ends in the core's enable port. disable ends in the resistor's bottom pin.
 foreach net {enable disable} {
-    lassign [driver_pad $net] pad_y0 pad_y1
-    lassign [set left_$net] x0 width
-    set x1 [expr {$x0 + $width}]
-    lassign [set ${net}_y] line_y0 line_y1
-    set top [expr {$pad_y1 - 0.1}]
-    macro_paint m2 $driver_right $pad_y0 $x1 $pad_y1
-    macro_paint m3 $x0 $pad_y0 $x1 $top
-    macro_paint via2 [expr {$x0 + 0.1}] [expr {$pad_y0 + 0.2}] [expr {$x1 - 0.1}] [expr {$top - 0.2}]
-    macro_paint via3 [expr {$x0 + 0.1}] [expr {$pad_y0 + 0.2}] [expr {$x1 - 0.1}] [expr {$top - 0.2}]
-    macro_paint m4 $x0 $line_y0 $x1 $top
+    lassign [column $net] x0 x1
+    lassign [set ${net}_run] run_y0 height
+    set run_y1 [expr {$run_y0 + $height}]
+    lassign [set strip_$net] strip_x0 width
+    set strip_x1 [expr {$strip_x0 + $width}]
+    set pad_y1 [lindex [driver_pad $driver_outputs $net] 1]
+    macro_paint m3 $x0 $run_y0 $x1 [expr {$pad_y1 - 0.15}]
+    macro_paint m2 $strip_x0 $run_y0 [expr {$x1 + 0.05}] $run_y1
+    macro_via via2 0.025 $x0 $run_y0 $x1 $run_y1
+    set ${net}_net [list [expr {$core_x + 100.0}] $run_y0 [expr {$core_x + 102.0}] $run_y1]
 }
 
 # Pins of the isolation resistor, in macro coordinates: disable at its
@@ -220,179 +285,176 @@ foreach net {enable disable} {
 set iso_top     [expr {$iso_y + [lindex $iso_size 1]}]
 set iso_disable [list [expr {$iso_x + 0.5}] [expr {$iso_x + 1.2}]]
 set iso_enable  [list [expr {$iso_x + 1.32}] [expr {$iso_x + 2.42}]]
-set enable_via  [list [expr {$core_x - 3.0}] [expr {$core_x - 2.4}]]
 
-lassign $disable_y y0 y1
+# enable down onto the resistor's top pin
+lassign $iso_enable x0 x1
+lassign $enable_run run_y0 height
+set run_y1 [expr {$run_y0 + $height}]
+macro_paint m4 $x0 [expr {$iso_top - 1.0}] $x1 [expr {$run_y1 + 0.2}]
+macro_paint m3 $x0 [expr {$run_y0 - 0.2}] $x1 [expr {$run_y1 + 0.2}]
+macro_paint m2 $x0 [expr {$run_y0 - 0.2}] $x1 [expr {$run_y1 + 0.2}]
+macro_via via2 0.1 $x0 [expr {$run_y0 - 0.2}] $x1 [expr {$run_y1 + 0.2}]
+macro_via via3 0.1 $x0 [expr {$run_y0 - 0.2}] $x1 [expr {$run_y1 + 0.2}]
+
+# Both columns come down the strip on metal2 and turn east on metal3 over
+# the IBIAS riser, below the resistor.
+set enable_low  $core_enable
+set disable_low {20.2 20.8}
+set enable_via  [list [expr {$core_x - 3.0}] [expr {$core_x - 2.4}]]
+foreach net {enable disable} {
+    lassign [set strip_$net] x0 width
+    set x1 [expr {$x0 + $width}]
+    lassign [set ${net}_low] y0 y1
+    macro_paint m2 $x0 $y0 $x1 [lindex [set ${net}_run] 0]
+    macro_paint m3 $x0 $y0 $x1 $y1
+    macro_via via2 0.06 $x0 $y0 $x1 $y1
+}
+
+lassign $enable_low y0 y1
+lassign $enable_via via_x0 via_x1
+macro_paint m3 [lindex $strip_enable 0] $y0 $via_x1 $y1
+macro_paint m2 $via_x0 $y0 [expr {$core_x + 0.6}] $y1
+macro_via via2 0.06 $via_x0 $y0 $via_x1 $y1
+
+lassign $disable_low y0 y1
 lassign $iso_disable x0 x1
-macro_paint m4 [lindex $left_disable 0] $y0 $x1 $y1
-macro_paint via3 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+macro_paint m3 [lindex $strip_disable 0] $y0 $x1 $y1
 macro_paint m3 $x0 $y0 $x1 [expr {$iso_y + 0.6}]
 
-lassign $enable_y y0 y1
-lassign $enable_via via_x0 via_x1
-macro_paint m4 [lindex $left_enable 0] $y0 $via_x1 $y1
-macro_paint m3 $via_x0 $y0 $via_x1 $y1
-macro_paint via3 [expr {$via_x0 + 0.1}] [expr {$y0 + 0.2}] [expr {$via_x1 - 0.1}] [expr {$y1 - 0.2}]
-macro_paint via2 [expr {$via_x0 + 0.1}] [expr {$y0 + 0.2}] [expr {$via_x1 - 0.1}] [expr {$y1 - 0.2}]
-macro_paint m2 $via_x0 $y0 [expr {$core_x + 1.0}] $y1
-set enable_net [list $via_x0 $y0 $via_x1 $y1]
-
-# The enable column rises past the driver's top, runs right above the
-# resistor and comes down onto its pad. Above y 55 the macro is clear between
-# the column and the resistor on metal4.
-lassign $left_enable x0 width
-lassign $iso_enable pad_x0 pad_x1
-set line_y0 [expr {$iso_top + 0.4}]
-set line_y1 [expr {$line_y0 + 1.0}]
-macro_paint m4 $x0 [lindex [driver_pad enable] 0] [expr {$x0 + $width}] $line_y1
-macro_paint m4 $x0 $line_y0 $pad_x1 $line_y1
-macro_paint m4 $pad_x0 [expr {$iso_top - 1.0}] $pad_x1 $line_y1
-
 # ----------------------------------------------------------------------------
-# Left supplies
+# Isolation resistor to the core, and IBIAS
 # ----------------------------------------------------------------------------
-# vss joins the driver's sheet, the isolation resistor's ring and the
-# core's vss port on one metal3 strap below the driver's pads.
-set vss_y0 [expr {$core_y + 37.7}]
-set vss_y1 [expr {$core_y + 41.5}]
-macro_paint m3 [expr {$driver_right - 1.0}] $vss_y0 [expr {$core_x + 1.0}] $vss_y1
+set gate_strap [list [expr {$iso_x + 4.0}] [expr {$iso_y + 2.2}] [expr {$core_x + 0.6}] [expr {$iso_y + 4.6}]]
+macro_paint m4 {*}$gate_strap
+lassign $core_ibias y0 y1
+macro_paint m4 $iso_right [expr {$core_y + $y0}] [expr {$core_x + 0.6}] [expr {$core_y + $y1}]
 
-# vdd leaves the driver's band on metal3, comes down beside the driver and
-# rises to metal4 under the cg lines into the core's vdd port.
-lassign $driver_vdd y0 y1
-lassign $left_vdd x0 width
+# vss of the resistor's ring to the core's vss port
+lassign $core_vss_left y0 y1
+macro_paint m3 [expr {$iso_x + 2.5}] [expr {$core_y + $y0}] [expr {$core_x + 0.6}] [expr {$core_y + $y1}]
+
+# IBIAS comes up from the bottom edge on metal2 and meets the resistor's
+# upper pad on metal4.
+lassign $ibias_x x0 width
 set x1 [expr {$x0 + $width}]
-macro_paint m3 [expr {$driver_right - 1.0}] [expr {$driver_y + $y0}] $x1 [expr {$driver_y + $y1}]
-macro_paint m3 $x0 [expr {$core_y + 42.0}] $x1 [expr {$driver_y + $y1}]
-macro_paint via3 [expr {$x0 + 0.1}] [expr {$core_y + 42.1}] [expr {$x1 - 0.1}] [expr {$core_y + 43.9}]
-macro_paint m4 $x0 [expr {$core_y + 41.7}] [expr {$core_x + 1.0}] [expr {$core_y + 44.0}]
+set pad_y0 [expr {$iso_y + 27.855}]
+set pad_y1 [expr {$iso_y + 29.96}]
+macro_paint m2 $x0 $core_y $x1 $pad_y1
+macro_paint m3 $x0 $pad_y0 $x1 $pad_y1
+macro_via via2 0.06 $x0 $pad_y0 $x1 $pad_y1
+macro_via via3 0.06 $x0 $pad_y0 $x1 $pad_y1
+macro_paint m4 $x0 $pad_y0 [expr {$iso_x + 3.0}] $pad_y1
 
 # ----------------------------------------------------------------------------
 # Core to load
 # ----------------------------------------------------------------------------
-# out leaves the core on metal3, rises to metal4 at once and meets the load's
-# band 4 um away. wake passes under it on metal2: the core has wake next to
-# out on its right edge and the driver on its left, so wake must cross out
-# or the RFIN and src plates, and out is crossed once, at right angles.
-set out_y0 [expr {$core_y + 38.5}]
-set out_y1 [expr {$core_y + 40.7}]
-macro_paint m3   [expr {$core_x + 176.5}] $out_y0 [expr {$core_x + 178.3}] $out_y1
-macro_paint via3 [expr {$core_x + 177.2}] [expr {$out_y0 + 0.1}] \
-    [expr {$core_x + 178.2}] [expr {$out_y1 - 0.1}]
-macro_paint m4   [expr {$core_x + 177.1}] $out_y0 [expr {$load_x + 1.0}] $out_y1
+# out leaves the core's port on metal3 and rises onto the load's band, which
+# abuts it. wake passes under it on metal2 in its own column, once and at
+# right angles, because the core has wake next to out on its right edge.
+lassign $core_out x0 y0 - y1
+set out_y0 [expr {$core_y + $y0}]
+set out_y1 [expr {$core_y + $y1}]
+macro_paint m3 [expr {$core_x + $x0}] $out_y0 [expr {$load_x + 1.6}] $out_y1
+macro_via via3 0.1 [expr {$load_x + 0.2}] $out_y0 [expr {$load_x + 1.6}] $out_y1
+
+lassign [column wake] x0 x1
+lassign $core_wake - wake_y0 - wake_y1
+set wake_y0 [expr {$core_y + $wake_y0}]
+set wake_y1 [expr {$core_y + $wake_y1}]
+set step_y [expr {$out_y1 + 0.3}]
+set pad_y1 [lindex [driver_pad $driver_outputs wake] 1]
+macro_paint m3 $x0 $step_y $x1 [expr {$pad_y1 - 0.15}]
+macro_paint m2 $x0 [expr {$wake_y0 - 0.1}] $x1 [expr {$step_y + 0.7}]
+macro_via via2 0.025 $x0 $step_y $x1 [expr {$step_y + 0.6}]
+macro_via via2 0.025 $x0 $wake_y0 $x1 $wake_y1
 
 # ----------------------------------------------------------------------------
-# wake and spoil
+# spoil and mid_n onto the load
 # ----------------------------------------------------------------------------
-# Each leaves the driver on metal2, rises in its own column to its own
-# height over the core and comes down on the right, wake to the core's wake
-# port and spoil to the load. spoil climbs to metal3 past the vdd riser, so
-# the two lines never share a layer where they meet, whichever driver pad
-# each starts from.
-set wake_port_y0 [expr {$core_y + 36.6}]
-set wake_port_y1 [expr {$core_y + 37.2}]
-lassign $right_wake x0 width
-set x1 [expr {$x0 + $width}]
-macro_paint m3   [expr {$core_x + 176.5}] $wake_port_y0 $x1 $wake_port_y1
-macro_paint via2 $x0 $wake_port_y0 $x1 $wake_port_y1
-
-set spoil_via_x [expr {[lindex $left_vdd 0] + [lindex $left_vdd 1] + 0.6}]
-set spoil_pin_y [expr {$load_y + 58.0}]
-foreach {net layer} {wake m2 spoil m3} {
-    lassign [driver_pad $net] pad_y0 pad_y1
-    set stub_y0 [expr {$pad_y0 + 0.2}]
-    set stub_y1 [expr {$pad_y1 - 0.2}]
-    lassign [set left_$net] left width
-    lassign [set right_$net] right -
-    lassign [set ${net}_y] line_y0 height
-    set line_y1 [expr {$line_y0 + $height}]
-    set bottom [expr {$net eq "wake" ? $wake_port_y0 : $spoil_pin_y}]
-    if {$layer eq "m2"} {
-        macro_paint m2 $driver_right $stub_y0 [expr {$left + $width}] $stub_y1
-    } else {
-        macro_paint m2 $driver_right $stub_y0 [expr {$spoil_via_x + 0.6}] $stub_y1
-        macro_paint via2 [expr {$spoil_via_x + 0.1}] [expr {$stub_y0 + 0.1}] \
-            [expr {$spoil_via_x + 0.5}] [expr {$stub_y1 - 0.1}]
-        macro_paint m3 $spoil_via_x $stub_y0 [expr {$left + $width}] $stub_y1
-        macro_paint m2 [expr {$right - 0.15}] $bottom [expr {$right + $width + 0.15}] \
-            [expr {$bottom + 1.0}]
-        macro_paint via2 $right [expr {$bottom + 0.15}] [expr {$right + $width}] \
-            [expr {$bottom + 0.85}]
-        macro_paint m3 [expr {$right - 0.15}] $bottom [expr {$right + $width + 0.15}] \
-            [expr {$bottom + 1.0}]
-    }
-    macro_paint $layer $left $stub_y0 [expr {$left + $width}] $line_y1
-    macro_paint $layer $left $line_y0 [expr {$right + $width}] $line_y1
-    macro_paint $layer $right $bottom [expr {$right + $width}] $line_y1
+# Both turn east on metal2 just above the load's top edge and drop onto
+# its pins. spoil turns lower, so neither turn crosses the other's drop.
+foreach net {spoil mid_n} {
+    lassign [column $net] x0 x1
+    lassign [set ${net}_run] run_y0 height
+    set run_y1 [expr {$run_y0 + $height}]
+    lassign [load_pin $net] pin_x0 pin_x1
+    set pad_y1 [lindex [driver_pad $driver_outputs $net] 1]
+    macro_paint m3 $x0 $run_y0 $x1 [expr {$pad_y1 - 0.15}]
+    macro_paint m2 [expr {$x0 - 0.05}] $run_y0 $pin_x1 $run_y1
+    macro_paint m2 $pin_x0 [expr {$load_top - 0.5}] $pin_x1 $run_y1
+    macro_via via2 0.025 $x0 $run_y0 $x1 $run_y1
+    set ${net}_net [list $x0 [expr {$run_y1 + 2.0}] $x1 [expr {$run_y1 + 4.0}]]
 }
 
 # ----------------------------------------------------------------------------
-# Supply band over the core
+# Supplies
 # ----------------------------------------------------------------------------
-# vdd on metal4 and vss on metal5 share the band over the core's top, and
-# their pins are on its upper edge.
-lassign $supply_y band_y0 height
-set band_y1 [expr {$band_y0 + $height}]
-lassign $driver_vdd_drop drop_x0 drop_x1
-macro_paint m4 $drop_x0 $band_y0 [expr {[lindex $right_vdd 0] + [lindex $right_vdd 1]}] $band_y1
-macro_paint m5 [lindex $left_vss 0] $band_y0 [expr {[lindex $right_vss 0] + [lindex $right_vss 1]}] $band_y1
-
-# vdd down onto the driver's band
-lassign $driver_vdd y0 y1
-macro_paint m4 $drop_x0 [expr {$driver_y + $y0}] $drop_x1 $band_y1
-macro_paint via3 [expr {$drop_x0 + 0.2}] [expr {$driver_y + $y0 + 0.2}] \
-    [expr {$drop_x1 - 0.2}] [expr {$driver_y + $y1 - 0.2}]
-
-# vss down beside the driver onto its metal3 strap
-lassign $left_vss x0 width
-set x1 [expr {$x0 + $width}]
-macro_paint m5 $x0 [expr {$vss_y0 - 0.2}] $x1 $band_y1
-macro_paint m4 $x0 $vss_y0 $x1 [expr {$vss_y1 - 0.2}]
-macro_paint via4 [expr {$x0 + 0.3}] [expr {$vss_y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$vss_y1 - 0.5}]
-macro_paint via3 [expr {$x0 + 0.3}] [expr {$vss_y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$vss_y1 - 0.5}]
-
-# Right: vdd steps down to the width of the load's pin, clear of the load's
-# own metal4 below it. vss runs from the load's metal2 pin to a via stack
-# beside it, under the vss column.
-lassign $right_vdd x0 width
-macro_paint m4 $x0 [expr {$load_y + 59.5}] [expr {$x0 + $width}] $band_y1
-macro_paint m4 [expr {$load_x + 25.0}] [expr {$load_y + 58.0}] [expr {$load_x + 28.0}] \
-    [expr {$load_y + 60.0}]
-lassign $right_vss x0 width
-set stack [list [expr {$load_x + 32.8}] [expr {$load_y + 57.0}] [expr {$load_x + 35.8}] \
-    [expr {$load_y + 59.0}]]
-lassign $stack sx0 sy0 sx1 sy1
-macro_paint m2 [expr {$load_x + 29.0}] $sy0 $sx1 $sy1
-foreach layer {m3 m4} {
-    macro_paint $layer {*}$stack
+# VSS and VDD come down from their pins on the top edge over the core's
+# bank, which has no metal5, and land on the core's own metal5 sheets above
+# its bypass caps.
+foreach {net sheet} [list vss $core_vss_sheet vdd $core_vdd_sheet] {
+    lassign $sheet x0 x1
+    macro_paint m5 [expr {$core_x + $x0}] [expr {$core_y + $sheet_y}] [expr {$core_x + $x1}] $core_top
 }
-foreach via {via2 via3 via4} {
-    macro_paint $via [expr {$sx0 + 0.2}] [expr {$sy0 + 0.2}] [expr {$sx1 - 0.2}] [expr {$sy1 - 0.2}]
-}
-macro_paint m5 $x0 $sy0 [expr {$x0 + $width}] $band_y1
+
+# vss to the driver: metal4 across the bank's top, where the bank has no
+# metal4, then down over the driver's output side onto its sheet
+lassign $core_vss_sheet x0 x1
+lassign $vss_run run_y0 height
+set run_y1 [expr {$run_y0 + $height}]
+lassign [driver_box {*}$driver_vss_via] via_x0 via_y0 via_x1 via_y1
+macro_paint m4 [expr {$core_x + $x0}] $run_y0 $via_x1 $run_y1
+macro_via via4 0.4 [expr {$core_x + $x0}] $run_y0 [expr {$core_x + $x1}] $run_y1
+macro_paint m4 $via_x0 $via_y0 $via_x1 $run_y1
+macro_via via3 0.2 $via_x0 $via_y0 $via_x1 $via_y1
+
+# vss of the load: its metal2 pin up to the driver's sheet on metal3
+lassign [load_pin vss] x0 x1
+macro_paint m3 [expr {$x0 + 0.2}] [expr {$load_top - 1.0}] [expr {$x1 - 0.2}] [expr {$driver_y + 1.0}]
+macro_via via2 0.1 [expr {$x0 + 0.2}] [expr {$load_top - 1.0}] [expr {$x1 - 0.2}] [expr {$load_top - 0.1}]
+
+# vdd to the driver's band, and on over the driver down to the load's pin
+lassign [driver_box {*}$driver_vdd_via] via_x0 via_y0 via_x1 via_y1
+lassign $core_vdd_sheet - x1
+lassign $vdd_drop drop_x0 drop_x1
+set drop_x0 [expr {$load_x + $drop_x0}]
+set drop_x1 [expr {$load_x + $drop_x1}]
+set band_y0 [expr {$driver_y + [lindex $driver_vdd 0]}]
+set band_y1 [expr {$driver_y + [lindex $driver_vdd 1]}]
+macro_paint m5 [expr {$core_x + $x1 - 4.0}] $band_y0 [expr {max($via_x1, $drop_x1)}] $band_y1
+macro_paint m4 $via_x0 $via_y0 $via_x1 $via_y1
+macro_via via3 0.1 $via_x0 $via_y0 $via_x1 $via_y1
+macro_via via4 0.3 $via_x0 $via_y0 $via_x1 $via_y1
+macro_paint m5 $drop_x0 [expr {$load_top - 2.0}] $drop_x1 $band_y1
+lassign [load_pin vdd] x0 x1
+macro_via via4 0.2 $x0 [expr {$load_top - 2.0}] $x1 $load_top
 
 # ----------------------------------------------------------------------------
 # Pins and inner nets
 # ----------------------------------------------------------------------------
-# Pins are in the schematic's order.
-lassign [driver_pad hg] hg_y0 hg_y1
-lassign [driver_pad wu] wu_y0 wu_y1
-lassign [driver_pad en] en_y0 en_y1
+# Pins are in the schematic's order. The driver's inputs face the right
+# edge, mirrored.
 lassign $ibias_x x0 width
+lassign $core_vss_sheet vss_x0 vss_x1
+lassign $core_vdd_sheet vdd_x0 vdd_x1
 macro_pin RFIN  metal5 [expr {$core_x + 1.0}] $core_y [expr {$core_x + 55.0}] [expr {$core_y + 2.0}]
 macro_pin RFOUT metal4 $load_x $load_y [expr {$load_x + 4.0}] [expr {$load_y + 2.0}]
-macro_pin HG    metal2 $driver_x $hg_y0 [expr {$driver_x + 1.0}] $hg_y1
-macro_pin WU    metal2 $driver_x $wu_y0 [expr {$driver_x + 1.0}] $wu_y1
-macro_pin EN    metal2 $driver_x $en_y0 [expr {$driver_x + 1.0}] $en_y1
+foreach net {HG MG WU EN} {
+    lassign [driver_pad $driver_inputs [string tolower $net]] y0 y1
+    macro_paint m2 [expr {$driver_x + $driver_width - 1.0}] $y0 $macro_right $y1
+    macro_pin $net metal2 [expr {$macro_right - 1.0}] $y0 $macro_right $y1
+}
 macro_pin IBIAS metal2 $x0 $core_y [expr {$x0 + $width}] [expr {$core_y + 2.0}]
 macro_pin src   metal5 [expr {$core_x + 115.8}] $core_y [expr {$core_x + 169.065}] [expr {$core_y + 3.0}]
-macro_pin VDD   metal4 $drop_x0 [expr {$band_y1 - 2.0}] [expr {$core_x + 60.0}] $band_y1
-macro_pin VSS   metal5 [expr {$core_x + 80.0}] [expr {$band_y1 - 2.0}] [expr {$core_x + 160.0}] $band_y1
+macro_pin VDD   metal5 [expr {$core_x + $vdd_x0}] [expr {$core_top - 2.0}] [expr {$core_x + $vdd_x1}] $core_top
+macro_pin VSS   metal5 [expr {$core_x + $vss_x0}] [expr {$core_top - 2.0}] [expr {$core_x + $vss_x1}] $core_top
+
 # Directions and uses for the LEF, as the blackbox declares them
 foreach {name class use} {
     RFIN  input  analog
     RFOUT output analog
     HG    input  signal
+    MG    input  signal
     WU    input  signal
     EN    input  signal
     IBIAS input  analog
@@ -404,16 +466,15 @@ foreach {name class use} {
     port $name use $use
 }
 
-macro_net gate  metal4 {*}$gate_strap
-macro_net enable metal2 {*}$enable_net
-macro_net disable metal3 [lindex $iso_disable 0] [expr {$iso_y - 1.0}] [lindex $iso_disable 1] \
-    [expr {$iso_y + 0.6}]
-macro_net cg_hi metal4 {*}$cg_hi_net
-macro_net cg_lo metal4 {*}$cg_lo_net
-lassign $left_wake x0 width
-macro_net wake  metal2 $x0 [expr {$core_y + 60.0}] [expr {$x0 + $width}] [expr {$core_y + 62.0}]
-lassign $left_spoil x0 width
-macro_net spoil metal3 $x0 [expr {$core_y + 60.0}] [expr {$x0 + $width}] [expr {$core_y + 62.0}]
+macro_net gate    metal4 {*}$gate_strap
+macro_net enable  metal2 {*}$enable_net
+macro_net disable metal2 {*}$disable_net
+macro_net cg_hi   metal3 {*}$cg_hi_net
+macro_net cg_lo   metal3 {*}$cg_lo_net
+lassign [column wake] x0 x1
+macro_net wake    metal3 $x0 [expr {$core_y + 60.0}] $x1 [expr {$core_y + 62.0}]
+macro_net spoil   metal3 {*}$spoil_net
+macro_net mid_n   metal3 {*}$mid_n_net
 
 # ----------------------------------------------------------------------------
 # Output
