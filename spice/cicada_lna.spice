@@ -8,12 +8,12 @@
 .include coil.spice
 .include cicada_macro.spice
 
-.subckt cicada_lna RFIN RFOUT HG WU EN IBIAS VDD VSS
+.subckt cicada_lna RFIN RFOUT HG MG WU EN IBIAS VDD VSS
 
 * ----------------------------------------------------------------------------
 * Macro
 * ----------------------------------------------------------------------------
-Xmacro   RFIN RFOUT HG WU EN IBIAS src VDD VSS  cicada_macro
+Xmacro   RFIN RFOUT HG MG WU EN IBIAS src VDD VSS  cicada_macro
 
 * ----------------------------------------------------------------------------
 * Source degeneration
@@ -25,7 +25,7 @@ Xsource  src VSS  coil inductance=1.3n quality=10
 * Load tank
 * ----------------------------------------------------------------------------
 * tank coil, resonates with about 0.6 pF of cascode drains, trim, spoiler
-* switch and mixer gate. The trim inside the macro keeps mu above 1 up to
+* switches and mixer gate. The trim inside the macro keeps mu above 1 up to
 * 10 GHz, where a larger capacitance at RFOUT pushes |S22| towards 1.
 Xload    VDD RFOUT  coil inductance=7n quality=8
 

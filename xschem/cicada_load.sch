@@ -4,13 +4,14 @@ K {}
 V {}
 S {}
 E {}
-L 4 -40 -720 1460 -720 {}
-L 4 -40 -640 1460 -640 {}
+L 4 -40 -720 2000 -720 {}
+L 4 -40 -640 2000 -640 {}
 L 4 -40 -550 220 -550 {}
 L 4 300 -550 680 -550 {}
 L 4 740 -550 1460 -550 {}
+L 4 1540 -550 2000 -550 {}
 T {cicada_load.sch} -30 -710 0 0 0.5 0.5 {}
-T {Tank trim and Q-spoiler on RFOUT} -30 -675 0 0 0.3 0.3 {}
+T {Tank trim, Q-spoiler and mid-gain bar on RFOUT} -30 -675 0 0 0.3 0.3 {}
 T {Ports} -40 -580 0 0 0.4 0.4 {}
 T {Tank trim} 300 -580 0 0 0.4 0.4 {}
 T {CTRIM} 420 -440 0 0 0.3 0.3 {}
@@ -44,6 +45,19 @@ swing, and at 40 um its resistance rising with the swing
 made the high-gain cubic expand at ff_cold. nrd and nrs
 are 0 as in the extracted layout, because the spoiler
 was set with the channel's resistance alone.} 1160 -240 0 0 0.2 0.2 {}
+T {Mid-gain bar} 1540 -580 0 0 0.4 0.4 {}
+T {RMID_1, RMID_2} 1700 -440 0 0 0.3 0.3 {}
+T {With MMID on they put about 105 ohm
+beside the full-bias spoiler, for 6.1 dB
+below high gain at tt and 5.8 dB at ss_hot.
+Short bars keep the switch's share, and
+with it the step's corner spread, small.} 1700 -410 0 0 0.2 0.2 {}
+T {MMID} 1700 -270 0 0 0.3 0.3 {}
+T {80 um, mid_n low turns it on. Wider than
+MSPOIL, because its resistance is a larger
+part of this bar. Its drain capacitance stays
+on the tank in every state, which the trim
+takes back.} 1700 -240 0 0 0.2 0.2 {}
 N 360 -430 360 -450 {lab=out}
 N 360 -370 360 -350 {lab=trim_foot}
 N 360 -280 360 -300 {lab=trim_foot}
@@ -61,8 +75,19 @@ N 1120 -280 1120 -300 {lab=vdd}
 N 1080 -250 1060 -250 {lab=spoil}
 N 1120 -220 1120 -200 {lab=spoiled}
 N 1120 -250 1140 -250 {lab=vdd}
+N 1560 -430 1560 -450 {lab=out}
+N 1560 -370 1560 -350 {lab=mid_bar}
+N 1540 -400 1520 -400 {lab=vss}
+N 1640 -430 1640 -450 {lab=out}
+N 1640 -370 1640 -350 {lab=mid_bar}
+N 1620 -400 1600 -400 {lab=vss}
+N 1660 -280 1660 -300 {lab=vdd}
+N 1620 -250 1600 -250 {lab=mid_n}
+N 1660 -220 1660 -200 {lab=mid_bar}
+N 1660 -250 1680 -250 {lab=vdd}
 C {devices/iopin.sym} 100 -500 0 0 {name=p1 lab=out}
 C {devices/ipin.sym} 100 -460 0 0 {name=p2 lab=spoil}
+C {devices/ipin.sym} 100 -440 0 0 {name=p5 lab=mid_n}
 C {devices/iopin.sym} 100 -420 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} 100 -380 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -400 0 0 {name=CTRIM model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
@@ -119,3 +144,37 @@ C {devices/lab_pin.sym} 1120 -300 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1060 -250 0 0 {name=l15 sig_type=std_logic lab=spoil}
 C {devices/lab_pin.sym} 1120 -200 0 1 {name=l16 sig_type=std_logic lab=spoiled}
 C {devices/lab_pin.sym} 1140 -250 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 1560 -400 0 0 {name=RMID_1
+W=5.73
+L=1.4
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1560 -450 0 1 {name=l18 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1560 -350 0 1 {name=l19 sig_type=std_logic lab=mid_bar}
+C {devices/lab_pin.sym} 1520 -400 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1640 -400 0 0 {name=RMID_2
+W=5.73
+L=1.4
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1640 -450 0 1 {name=l21 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1640 -350 0 1 {name=l22 sig_type=std_logic lab=mid_bar}
+C {devices/lab_pin.sym} 1600 -400 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 -250 0 0 {name=MMID
+L=0.15
+W=80
+nf=40
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1660 -300 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1600 -250 0 0 {name=l25 sig_type=std_logic lab=mid_n}
+C {devices/lab_pin.sym} 1660 -200 0 1 {name=l26 sig_type=std_logic lab=mid_bar}
+C {devices/lab_pin.sym} 1680 -250 0 1 {name=l27 sig_type=std_logic lab=vdd}
