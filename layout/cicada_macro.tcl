@@ -79,7 +79,7 @@ foreach leaf {cicada_core mode_driver cicada_load bias_iso} {
 # Leaf sizes (um), as their scripts print them
 set core_size   {176.95 264.40}
 set driver_size {47.50 54.80}
-set load_size   {46.00 59.00}
+set load_size   {46.00 67.00}
 set iso_size    {5.00 47.89}
 
 # Driver pads in its own frame: bottom and top of each metal2 pad on its
