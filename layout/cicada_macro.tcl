@@ -82,23 +82,21 @@ set driver_size {47.50 54.80}
 set load_size   {46.00 67.00}
 set iso_size    {5.00 47.89}
 
-# Driver pads in its own frame: bottom and top of each metal2 pad on its
-# right edge (outputs) and on its left edge (inputs). vdd is its metal3
-# band along the top, vss its metal3 sheet along the bottom.
-set driver_outputs {
-    mid_n   {43.35 44.35}
+# Driver pads in its own frame: bottom and top of each metal2 pad, outputs
+# on its right edge and en, hg, wu and mg on its left edge. vdd is its
+# metal3 band along the top, vss its metal3 sheet along the bottom.
+set driver_pins {
     cg_lo   {44.55 45.55}
     cg_hi   {45.75 46.75}
     wake    {46.95 47.95}
     spoil   {48.15 49.15}
     enable  {49.35 50.35}
     disable {50.55 51.55}
-}
-set driver_inputs {
-    mg {46.35 47.35}
-    en {47.55 48.55}
-    hg {48.75 49.75}
-    wu {49.95 50.95}
+    en      {47.55 48.55}
+    hg      {48.75 49.75}
+    wu      {49.95 50.95}
+    mg      {46.35 47.35}
+    mid_n   {43.35 44.35}
 }
 set driver_vdd {51.8 54.8}
 
@@ -233,7 +231,7 @@ proc load_pin {net} {
 # Each output leaves its pad on metal2 and turns down on metal3 in its own
 # column, so the pad lines pass under the columns of the pads above them.
 foreach {net -} $columns {
-    lassign [driver_pad $driver_outputs $net] pad_y0 pad_y1
+    lassign [driver_pad $driver_pins $net] pad_y0 pad_y1
     lassign [column $net] x0 x1
     macro_paint m2 $x0 $pad_y0 $driver_x $pad_y1
     macro_paint m3 $x0 [expr {$pad_y0 + 0.15}] $x1 [expr {$pad_y1 - 0.15}]
@@ -252,7 +250,7 @@ foreach net {cg_hi cg_lo} {
     lassign [set ${net}_drop] drop_x0 drop_x1
     set drop_x0 [expr {$core_x + $drop_x0}]
     set drop_x1 [expr {$core_x + $drop_x1}]
-    set pad_y1 [lindex [driver_pad $driver_outputs $net] 1]
+    set pad_y1 [lindex [driver_pad $driver_pins $net] 1]
     macro_paint m3 $x0 $run_y0 $x1 [expr {$pad_y1 - 0.15}]
     macro_paint m3 $drop_x0 $run_y0 $x1 $run_y1
     macro_paint m3 $drop_x0 [expr {$run_y0 - 0.1}] $drop_x1 [expr {$run_y1 + 0.1}]
@@ -273,7 +271,7 @@ foreach net {enable disable} {
     set run_y1 [expr {$run_y0 + $height}]
     lassign [set strip_$net] strip_x0 width
     set strip_x1 [expr {$strip_x0 + $width}]
-    set pad_y1 [lindex [driver_pad $driver_outputs $net] 1]
+    set pad_y1 [lindex [driver_pad $driver_pins $net] 1]
     macro_paint m3 $x0 $run_y0 $x1 [expr {$pad_y1 - 0.15}]
     macro_paint m2 $strip_x0 $run_y0 [expr {$x1 + 0.05}] $run_y1
     macro_via via2 0.025 $x0 $run_y0 $x1 $run_y1
@@ -362,7 +360,7 @@ lassign $core_wake - wake_y0 - wake_y1
 set wake_y0 [expr {$core_y + $wake_y0}]
 set wake_y1 [expr {$core_y + $wake_y1}]
 set step_y [expr {$out_y1 + 0.3}]
-set pad_y1 [lindex [driver_pad $driver_outputs wake] 1]
+set pad_y1 [lindex [driver_pad $driver_pins wake] 1]
 macro_paint m3 $x0 $step_y $x1 [expr {$pad_y1 - 0.15}]
 macro_paint m2 $x0 [expr {$wake_y0 - 0.1}] $x1 [expr {$step_y + 0.7}]
 macro_via via2 0.025 $x0 $step_y $x1 [expr {$step_y + 0.6}]
@@ -378,7 +376,7 @@ foreach net {spoil mid_n} {
     lassign [set ${net}_run] run_y0 height
     set run_y1 [expr {$run_y0 + $height}]
     lassign [load_pin $net] pin_x0 pin_x1
-    set pad_y1 [lindex [driver_pad $driver_outputs $net] 1]
+    set pad_y1 [lindex [driver_pad $driver_pins $net] 1]
     macro_paint m3 $x0 $run_y0 $x1 [expr {$pad_y1 - 0.15}]
     macro_paint m2 [expr {$x0 - 0.05}] $run_y0 $pin_x1 $run_y1
     macro_paint m2 $pin_x0 [expr {$load_top - 0.5}] $pin_x1 $run_y1
@@ -440,7 +438,7 @@ lassign $core_vdd_sheet vdd_x0 vdd_x1
 macro_pin RFIN  metal5 [expr {$core_x + 1.0}] $core_y [expr {$core_x + 55.0}] [expr {$core_y + 2.0}]
 macro_pin RFOUT metal4 $load_x $load_y [expr {$load_x + 4.0}] [expr {$load_y + 2.0}]
 foreach net {HG MG WU EN} {
-    lassign [driver_pad $driver_inputs [string tolower $net]] y0 y1
+    lassign [driver_pad $driver_pins [string tolower $net]] y0 y1
     macro_paint m2 [expr {$driver_x + $driver_width - 1.0}] $y0 $macro_right $y1
     macro_pin $net metal2 [expr {$macro_right - 1.0}] $y0 $macro_right $y1
 }
