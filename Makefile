@@ -93,19 +93,20 @@ check:
 # Views
 # ----------------------------------------------------------------------------
 
-# The macro's LEF from make layout, its blackbox and the Touchstone views that
-# the model_noise bench wrote in the last make signoff, three modes at each
-# corner. The blackbox's pins must be the LEF's, and every view must hold its
-# noise block.
-VIEWS_LEF := build/layout/cicada_macro.lef
-VIEWS_RUN := build/signoff/cicada
+# The macro's LEF from make layout, its blackbox, its xschem symbol and the
+# Touchstone views that the model_noise bench wrote in the last make signoff,
+# three modes at each corner. The blackbox's pins must be the LEF's and the
+# symbol's, and every view must hold its noise block.
+VIEWS_LEF    := build/layout/cicada_macro.lef
+VIEWS_SYMBOL := xschem/cicada_macro.sym
+VIEWS_RUN    := build/signoff/cicada
 
 views: layout
 	rm -rf build/views
 	@test -s $(VIEWS_LEF) || { echo "views: $(VIEWS_LEF) was not written by make layout" >&2; exit 1; }
-	python3 -m views.pins views/cicada_macro.sv $(VIEWS_LEF)
+	python3 -m views.pins views/cicada_macro.sv $(VIEWS_LEF) $(VIEWS_SYMBOL)
 	python3 -m views.gather signoff/cicada.toml $(VIEWS_RUN) build/views
-	cp $(VIEWS_LEF) views/cicada_macro.sv build/views/
+	cp $(VIEWS_LEF) views/cicada_macro.sv $(VIEWS_SYMBOL) build/views/
 
 # ----------------------------------------------------------------------------
 # Records outside CI

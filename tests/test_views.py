@@ -1,5 +1,5 @@
 # ============================================================================
-# test_views.py   blackbox pins, LEF pins and the gathered Touchstone views
+# test_views.py   blackbox, LEF and symbol pins, and Touchstone views
 # ============================================================================
 
 import json
@@ -17,6 +17,8 @@ from views import gather, pins
 ROOT     = pathlib.Path(__file__).resolve().parent.parent
 CASES    = ROOT / "tests" / "cases"
 BLACKBOX = ROOT / "views" / "cicada_macro.sv"
+SYMBOL   = ROOT / "xschem" / "cicada_macro.sym"
+LEF      = CASES / "views_macro_match.lef"
 CONFIG   = ROOT / "signoff" / "cicada.toml"
 CORNERS  = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
@@ -32,9 +34,14 @@ def run(module, *arguments):
 
 def test_blackbox_has_the_macro_pins():
     assert pins.blackbox_pins(BLACKBOX, "cicada_macro") == {
-        "RFIN": "INPUT", "RFOUT": "OUTPUT", "HG": "INPUT", "WU": "INPUT", "EN": "INPUT",
-        "IBIAS": "INPUT",
+        "RFIN": "INPUT", "RFOUT": "OUTPUT", "HG": "INPUT", "MG": "INPUT", "WU": "INPUT",
+        "EN": "INPUT", "IBIAS": "INPUT",
         "src": "INOUT", "VDD": "INOUT", "VSS": "INOUT"}
+
+
+def test_blackbox_ports_in_the_macro_order():
+    assert list(pins.blackbox_pins(BLACKBOX, "cicada_macro")) == [
+        "RFIN", "RFOUT", "HG", "MG", "WU", "EN", "IBIAS", "src", "VDD", "VSS"]
 
 
 def test_blackbox_holds_no_behaviour():
@@ -60,19 +67,19 @@ def test_blackbox_reader_fails(tmp_path, ports, message):
 # ----------------------------------------------------------------------------
 
 def test_matching_lef_passes():
-    result = run("views.pins", BLACKBOX, CASES / "views_macro_match.lef")
+    result = run("views.pins", BLACKBOX, LEF, SYMBOL)
     assert result.returncode == 0, result.stderr
-    assert "same 9 pins" in result.stdout and "9 of them with a direction" in result.stdout
+    assert "same 10 pins" in result.stdout and "10 of them with a direction" in result.stdout
 
 
 def test_lef_without_directions_is_held_to_names():
-    result = run("views.pins", BLACKBOX, CASES / "views_macro_bare.lef")
+    result = run("views.pins", BLACKBOX, CASES / "views_macro_bare.lef", SYMBOL)
     assert result.returncode == 0, result.stderr
     assert "0 of them with a direction" in result.stdout
 
 
 def test_differing_lef_fails_on_each_difference():
-    result = run("views.pins", BLACKBOX, CASES / "views_macro_differ.lef")
+    result = run("views.pins", BLACKBOX, CASES / "views_macro_differ.lef", SYMBOL)
     assert result.returncode != 0
     for line in ("RFOUT is OUTPUT in the blackbox and INPUT in the LEF",
                  "HG is in the blackbox and not in the LEF",
@@ -87,15 +94,76 @@ def test_differing_lef_fails_on_each_difference():
     (CASES / "twoport_rc.s2p",            "no MACRO cicada_macro"),
 ])
 def test_unreadable_lef_fails(lef, message):
-    result = run("views.pins", BLACKBOX, lef)
+    result = run("views.pins", BLACKBOX, lef, SYMBOL)
     assert result.returncode != 0 and message in result.stderr
 
 
 def test_lef_of_another_macro_fails(tmp_path):
     path = tmp_path / "other.lef"
-    path.write_text((CASES / "views_macro_match.lef").read_text().replace("cicada_macro", "nokit_macro"))
-    result = run("views.pins", BLACKBOX, path)
+    path.write_text(LEF.read_text().replace("cicada_macro", "nokit_macro"))
+    result = run("views.pins", BLACKBOX, path, SYMBOL)
     assert result.returncode != 0 and "no MACRO cicada_macro" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Symbol against the blackbox
+# ----------------------------------------------------------------------------
+
+def test_macro_symbol_has_the_blackbox_pins_in_order():
+    assert pins.symbol_pins(SYMBOL) == pins.blackbox_pins(BLACKBOX, "cicada_macro")
+    assert list(pins.symbol_pins(SYMBOL)) == list(pins.blackbox_pins(BLACKBOX, "cicada_macro"))
+
+
+def test_matching_symbol_passes():
+    result = run("views.pins", BLACKBOX, LEF, CASES / "views_macro_match.sym")
+    assert result.returncode == 0, result.stderr
+    assert "same 10 pins" in result.stdout
+
+
+def test_differing_symbol_fails_on_each_difference():
+    result = run("views.pins", BLACKBOX, LEF, CASES / "views_macro_differ.sym")
+    assert result.returncode != 0
+    for line in ("RFOUT is OUTPUT in the blackbox and INPUT in the symbol",
+                 "MG is in the blackbox and not in the symbol",
+                 "VSS is in the blackbox and not in the symbol",
+                 "mg is in the symbol and not in the blackbox"):
+        assert line in result.stderr
+
+
+def test_symbol_in_another_order_fails(tmp_path):
+    path = tmp_path / "cicada_macro.sym"
+    text = (CASES / "views_macro_match.sym").read_text()
+    path.write_text(text.replace("name=HG ", "name=TMP ").replace("name=MG ", "name=HG ")
+                    .replace("name=TMP ", "name=MG "))
+    result = run("views.pins", BLACKBOX, LEF, path)
+    assert result.returncode != 0 and "pin order RFIN RFOUT MG HG" in result.stderr
+
+
+@pytest.mark.parametrize("symbol, message", [
+    (CASES / "views_macro_truncated.sym", "cut short"),
+    (CASES / "views_macro_absent.sym",    "cannot read"),
+    (CASES / "views_macro_match.lef",     "no xschem header"),
+])
+def test_unreadable_symbol_fails(symbol, message):
+    result = run("views.pins", BLACKBOX, LEF, symbol)
+    assert result.returncode != 0 and message in result.stderr
+
+
+@pytest.mark.parametrize("record, message", [
+    ("B 5 0 0 5 5 {name=RFIN}", "cannot read pin"),
+    ("B 5 0 0 5 5 {name=RFIN dir=sideways}", "cannot read pin"),
+    ("B 5 0 0 5 5 {name=RFIN dir=in}\nB 5 0 10 5 15 {name=RFIN dir=in}", "repeated"),
+])
+def test_symbol_reader_fails(tmp_path, record, message):
+    path = tmp_path / "cicada_macro.sym"
+    path.write_text("v {xschem version=3.4.7 file_version=1.2}\nK {type=subcircuit}\n" + record + "\n")
+    with pytest.raises(pins.PinError, match=message):
+        pins.symbol_pins(path)
+
+
+def test_views_need_all_three_files():
+    result = run("views.pins", BLACKBOX, LEF)
+    assert result.returncode != 0 and "usage" in result.stderr
 
 
 # ----------------------------------------------------------------------------

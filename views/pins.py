@@ -1,5 +1,5 @@
 # ============================================================================
-# pins.py   blackbox pins against the macro's LEF abstract
+# pins.py   blackbox pins against the LEF abstract and symbol
 # ============================================================================
 
 import pathlib
@@ -7,6 +7,7 @@ import re
 import sys
 
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
+SYMBOL_DIRECTIONS = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT"}
 NET_TYPES  = ("wire", "tri", "logic", "interconnect")
 IDENTIFIER = re.compile(r"^[A-Za-z_][A-Za-z0-9_$]*$")
 
@@ -100,40 +101,116 @@ def lef_pins(path, macro):
 
 
 # ----------------------------------------------------------------------------
+# xschem symbol
+# ----------------------------------------------------------------------------
+# One record a tag, whose fields in braces may span lines. A pin is a box on
+# layer 5 with name and dir among its attributes, and the pins' order in the
+# file is the order of the symbol's netlist line.
+
+def symbol_records(path, text):
+    """Tag and text of each record, failing on a record cut short."""
+    records, index = [], 0
+    while index < len(text):
+        if text[index].isspace():
+            index += 1
+            continue
+        start, depth = index, 0
+        while index < len(text):
+            character = text[index]
+            if character == "\\":
+                index += 2
+                continue
+            if character == "{":
+                depth += 1
+            elif character == "}":
+                depth -= 1
+            elif character == "\n" and depth == 0:
+                break
+            index += 1
+        if depth != 0:
+            line = text.count("\n", 0, start) + 1
+            raise PinError(f"{path}:{line}: record has no closing brace, so the file is cut short")
+        records.append((text[start], text[start:index]))
+    return records
+
+
+def symbol_pins(path):
+    """Pin name and LEF direction of an xschem symbol, in order."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as failure:
+        raise PinError(f"cannot read {path}: {failure.strerror}") from None
+    except UnicodeDecodeError:
+        raise PinError(f"cannot read {path}: it is not text") from None
+    if not text.startswith("v {xschem"):
+        raise PinError(f"{path}: no xschem header, so it is no symbol")
+
+    records = symbol_records(path, text)
+    if not any(tag == "K" and "type=subcircuit" in record for tag, record in records):
+        raise PinError(f"{path}: no K record of type subcircuit")
+    pins = {}
+    for tag, record in records:
+        if tag != "B" or record.split()[1:2] != ["5"]:
+            continue
+        attributes = dict(re.findall(r"(\w+)=(\S+?)(?=[\s}])", record[record.find("{"):]))
+        name, direction = attributes.get("name"), attributes.get("dir")
+        if name is None or direction not in SYMBOL_DIRECTIONS or not IDENTIFIER.match(name):
+            raise PinError(f"{path}: cannot read pin {' '.join(record.split())!r}")
+        if name in pins:
+            raise PinError(f"{path}: pin {name} is repeated")
+        pins[name] = SYMBOL_DIRECTIONS[direction]
+    if not pins:
+        raise PinError(f"{path}: the symbol has no pins")
+    return pins
+
+
+# ----------------------------------------------------------------------------
 # Comparison
 # ----------------------------------------------------------------------------
 
-def differences(blackbox, lef):
-    """Each way in which the LEF's pins differ from the blackbox's."""
+def differences(blackbox, other, view="LEF"):
+    """Each way in which another view's pins differ from the blackbox's. A
+    direction of None (a LEF pin without one) is held to the name only."""
     found = []
     for name in blackbox:
-        if name not in lef:
-            found.append(f"{name} is in the blackbox and not in the LEF")
-        elif lef[name] is not None and lef[name] != blackbox[name]:
-            found.append(f"{name} is {blackbox[name]} in the blackbox and {lef[name]} in the LEF")
-    found += [f"{name} is in the LEF and not in the blackbox" for name in lef if name not in blackbox]
+        if name not in other:
+            found.append(f"{name} is in the blackbox and not in the {view}")
+        elif other[name] is not None and other[name] != blackbox[name]:
+            found.append(f"{name} is {blackbox[name]} in the blackbox and {other[name]} in the {view}")
+    found += [f"{name} is in the {view} and not in the blackbox" for name in other if name not in blackbox]
     return found
 
 
+# A symbol's pin order is its netlist's port order, so it must be the
+# blackbox's. The LEF has no port order.
+def order_difference(blackbox, symbol):
+    if set(symbol) != set(blackbox) or list(symbol) == list(blackbox):
+        return []
+    return [f"the symbol's pin order {' '.join(symbol)} is not the blackbox's {' '.join(blackbox)}"]
+
+
 def main(arguments=sys.argv[1:]):
-    if len(arguments) != 2:
-        sys.exit("usage: python3 -m views.pins BLACKBOX.sv MACRO.lef")
-    blackbox_path, lef_path = map(pathlib.Path, arguments)
+    if len(arguments) != 3:
+        sys.exit("usage: python3 -m views.pins BLACKBOX.sv MACRO.lef SYMBOL.sym")
+    blackbox_path, lef_path, symbol_path = map(pathlib.Path, arguments)
     module = blackbox_path.stem
     try:
         blackbox = blackbox_pins(blackbox_path, module)
         lef = {name: None if direction is None else direction.upper()
                for name, direction in lef_pins(lef_path, module).items()}
+        symbol = symbol_pins(symbol_path)
     except PinError as error:
         sys.exit(f"pins: {error}")
 
-    found = differences(blackbox, lef)
+    found = (differences(blackbox, lef) + differences(blackbox, symbol, "symbol")
+             + order_difference(blackbox, symbol))
     if found:
         print("\n".join(f"pins: {line}" for line in found), file=sys.stderr)
-        sys.exit(f"pins: {blackbox_path} and {lef_path} differ")
+        sys.exit(f"pins: {blackbox_path}, {lef_path} and {symbol_path} differ")
     compared = sum(direction is not None for direction in lef.values())
-    print(f"pins: {module} has the same {len(blackbox)} pins in {blackbox_path} and {lef_path}, "
-          f"{compared} of them with a direction in the LEF")
+    print(f"pins: {module} has the same {len(blackbox)} pins in {blackbox_path}, {lef_path} and "
+          f"{symbol_path}, {compared} of them with a direction in the LEF")
 
 
 if __name__ == "__main__":
