@@ -116,7 +116,6 @@ set load_pins {
 # Core ports used, in its own frame
 set core_out        {176.50 38.50 176.95 40.70}
 set core_wake       {171.34 36.60 176.95 37.20}
-set core_gate_edge  {0.0 0.6}
 set core_vss_left   {37.7 41.5}
 set core_ibias      {52.1 53.1}
 set core_enable     {18.61 19.61}
@@ -138,12 +137,17 @@ set sheet_y        88.0
 # ----------------------------------------------------------------------------
 # The core and the load sit on the macro's bottom edge, so the core's rfin
 # and src plates and the load's out band are pins where they end. The load
-# abuts the core's out port, and the driver, mirrored so that its inputs
-# face the macro's right edge, stands on the load. The isolation resistor
-# and the IBIAS riser fill a narrow strip left of the core, next to its gate
-# and ibias ports. The driver's outputs drop in a channel between the
-# core's bank and the driver, and those bound for the left run across the
-# core under its bypass caps, where it has no wiring of its own.
+# stands beside the core's out port, and the driver, mirrored so that its
+# inputs face the macro's right edge, stands on the load. The isolation
+# resistor and the IBIAS riser fill a narrow strip left of the core, next to
+# its gate and ibias ports. The driver's outputs drop in a channel between
+# the core's bank and the driver, and those bound for the left cross the
+# core between its bypass caps and its bank, where it has no wiring.
+#
+# The resistor stands 1.25 um off the core, the spacing of metal3 to the
+# core's MIM bottom plates. The driver stands 0.2 um past the core's frame,
+# so the wake column keeps 0.4 um from the driver's metal3 sheet, and the
+# load 1.45 um further, to keep the wake column off the load's out band.
 set strip_disable {0.0 0.6}
 set strip_enable  {1.0 0.6}
 set ibias_x       {2.0 0.8}
@@ -151,9 +155,9 @@ set iso_x   3.3
 set iso_y   23.6925
 set core_x  [expr {$iso_x + [lindex $iso_size 0] + 1.25}]
 set core_y  0.0
-set load_x  [expr {$core_x + 177.15}]
+set driver_x [expr {$core_x + 177.15}]
+set load_x  [expr {$driver_x + 1.45}]
 set load_y  0.0
-set driver_x $load_x
 set driver_y [expr {$load_y + [lindex $load_size 1] + 2.3}]
 
 # Channel columns on metal3 (core frame x, width 0.33) from west to east.
@@ -171,8 +175,8 @@ set columns {
 }
 
 # Runs across the core: bottom edge and height. cg_hi and cg_lo on metal3
-# between the bypass caps and the bank, enable and disable on metal2 under
-# the caps' ground plates.
+# between the bypass caps and the bank, 1.2 um clear of the caps' bottom
+# plates, and enable and disable on metal2 under the caps' ground plates.
 set cg_hi_run   {85.30 0.60}
 set cg_lo_run   {83.90 0.60}
 set disable_run {77.00 0.60}
