@@ -6,10 +6,10 @@ import pathlib
 import re
 import sys
 
-DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
+DIRECTIONS        = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 SYMBOL_DIRECTIONS = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT"}
-NET_TYPES  = ("wire", "tri", "logic", "interconnect")
-IDENTIFIER = re.compile(r"^[A-Za-z_][A-Za-z0-9_$]*$")
+NET_TYPES         = ("wire", "tri", "logic", "interconnect")
+IDENTIFIER        = re.compile(r"^[A-Za-z_][A-Za-z0-9_$]*$")
 
 
 class PinError(ValueError):
@@ -103,9 +103,10 @@ def lef_pins(path, macro):
 # ----------------------------------------------------------------------------
 # xschem symbol
 # ----------------------------------------------------------------------------
-# One record a tag, whose fields in braces may span lines. A pin is a box on
-# layer 5 with name and dir among its attributes, and the pins' order in the
-# file is the order of the symbol's netlist line.
+# Each record starts with a one-letter tag, and its fields in braces may span
+# lines. A pin is a box on layer 5 with name and dir among its attributes,
+# and the pins' order in the file is the port order of the symbol's netlist
+# line.
 
 def symbol_records(path, text):
     """Tag and text of each record, failing on a record cut short."""
