@@ -3,26 +3,29 @@
 * driver_edges.sp   mode driver alone, output edges and spoiler delay
 * ============================================================================
 * HG rises at 20 ns and falls at 60 ns, EN rises at 40 ns and falls at 80 ns,
-* WU rises at 100 ns. Each cascode gate carries what the core hangs on it: its
-* bypass capacitor, the gates of its three cascode units and its wiring from
-* the extracted core. enable and disable carry the gates of the power-down
-* switches and their wiring.
+* MG rises at 70 ns and falls at 88 ns with HG low, WU rises at 100 ns. Each
+* cascode gate carries what the core hangs on it: its bypass capacitor, the
+* gates of its three cascode units and its wiring from the extracted core.
+* enable and disable carry the gates of the power-down switches and their
+* wiring, mid_n the gate of the mid bar's switch.
 
 * ----------------------------------------------------------------------------
 * Bench
 * ----------------------------------------------------------------------------
 Vsupply  vdd 0  {vdd}
 
-* Standard-cell buffers drive HG, WU and EN, as on the chip (mode_drive in
+* Standard-cell buffers drive HG, MG, WU and EN, as on the chip (mode_drive in
 * fixtures.spice, which is not included because it pulls in the macro)
 Vmode    mode_in 0    pwl(0 0 20n 0 20.2n {vdd} 60n {vdd} 60.2n 0)
 Venable  enable_in 0  pwl(0 0 40n 0 40.2n {vdd} 80n {vdd} 80.2n 0)
 Vwake    wake_in 0    pwl(0 0 100n 0 100.2n {vdd})
+Vmid     mid_in 0     pwl(0 0 70n 0 70.2n {vdd} 88n {vdd} 88.2n 0)
 Xmode    mode_in 0 0 vdd vdd hg      sky130_fd_sc_hd__buf_2
 Xenable  enable_in 0 0 vdd vdd en    sky130_fd_sc_hd__buf_2
 Xwake    wake_in 0 0 vdd vdd wu      sky130_fd_sc_hd__buf_2
+Xmid     mid_in 0 0 vdd vdd mg       sky130_fd_sc_hd__buf_2
 
-Xdut     hg cg_hi cg_lo wu wake spoil en enable disable vdd 0  mode_driver
+Xdut     hg cg_hi cg_lo mg mid_n wu wake spoil en enable disable vdd 0  mode_driver
 
 * ----------------------------------------------------------------------------
 * Core load on cg_hi and cg_lo
@@ -71,9 +74,18 @@ Xclamp         0 disable 0 0  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 Cwire_enable   enable 0   50f
 Cwire_disable  disable 0  20f
 
+* ----------------------------------------------------------------------------
+* Mid-bar switch load on mid_n
+* ----------------------------------------------------------------------------
+* The switch of the mid bar in the load, a 70 um pfet, about 0.1 pF of gate.
+* Source and drain are held at vdd, where RFOUT sits, so that it shows its
+* whole channel when on. Its wiring is not counted.
+Xmid_switch    vdd mid_n vdd vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=70 nf=35
++        ad=10.44 as=10.44 pd=82.44 ps=82.44 nrd=0 nrs=0 sa=0 sb=0 sd=0
+
 .control
 set num_threads=1
-save v(vdd) v(hg) v(cg_hi) v(cg_lo) v(spoil) v(enable) v(disable)
+save v(vdd) v(hg) v(cg_hi) v(cg_lo) v(mid_n) v(spoil) v(enable) v(disable)
 tran 5p 450n 0 5p
 
 * ----------------------------------------------------------------------------
@@ -90,7 +102,25 @@ let cg_hi_rise_ns = 1e9*hi_rise
 let cg_hi_fall_ns = 1e9*hi_fall
 let cg_lo_rise_ns = 1e9*lo_rise
 let cg_lo_fall_ns = 1e9*lo_fall
-let cg_edge_ns = max(max(cg_hi_rise_ns, cg_hi_fall_ns), max(cg_lo_rise_ns, cg_lo_fall_ns))
+
+* Second edges of each gate, moved by MG with HG low
+meas tran hi_rise_mg trig v(cg_hi) val=$&low rise=2 targ v(cg_hi) val=$&high rise=2
+meas tran lo_fall_mg trig v(cg_lo) val=$&high fall=2 targ v(cg_lo) val=$&low fall=2
+meas tran hi_fall_mg trig v(cg_hi) val=$&high fall=2 targ v(cg_hi) val=$&low fall=2
+meas tran lo_rise_mg trig v(cg_lo) val=$&low rise=2 targ v(cg_lo) val=$&high rise=2
+let cg_hi_rise_mg_ns = 1e9*hi_rise_mg
+let cg_hi_fall_mg_ns = 1e9*hi_fall_mg
+let cg_lo_rise_mg_ns = 1e9*lo_rise_mg
+let cg_lo_fall_mg_ns = 1e9*lo_fall_mg
+let cg_edge_hg_ns = max(max(cg_hi_rise_ns, cg_hi_fall_ns), max(cg_lo_rise_ns, cg_lo_fall_ns))
+let cg_edge_mg_ns = max(max(cg_hi_rise_mg_ns, cg_hi_fall_mg_ns), max(cg_lo_rise_mg_ns, cg_lo_fall_mg_ns))
+let cg_edge_ns = max(cg_edge_hg_ns, cg_edge_mg_ns)
+
+meas tran mid_fall trig v(mid_n) val=$&high fall=1 targ v(mid_n) val=$&low fall=1
+meas tran mid_rise trig v(mid_n) val=$&low rise=1 targ v(mid_n) val=$&high rise=1
+let mid_n_fall_ns = 1e9*mid_fall
+let mid_n_rise_ns = 1e9*mid_rise
+let mid_n_edge_ns = max(mid_n_fall_ns, mid_n_rise_ns)
 meas tran en_rise trig v(enable) val=$&low rise=1 targ v(enable) val=$&high rise=1
 meas tran en_fall trig v(enable) val=$&high fall=1 targ v(enable) val=$&low fall=1
 meas tran dis_rise trig v(disable) val=$&low rise=1 targ v(disable) val=$&high rise=1
@@ -115,7 +145,14 @@ echo "cg_hi_rise_ns = $&cg_hi_rise_ns"
 echo "cg_hi_fall_ns = $&cg_hi_fall_ns"
 echo "cg_lo_rise_ns = $&cg_lo_rise_ns"
 echo "cg_lo_fall_ns = $&cg_lo_fall_ns"
+echo "cg_hi_rise_mg_ns = $&cg_hi_rise_mg_ns"
+echo "cg_hi_fall_mg_ns = $&cg_hi_fall_mg_ns"
+echo "cg_lo_rise_mg_ns = $&cg_lo_rise_mg_ns"
+echo "cg_lo_fall_mg_ns = $&cg_lo_fall_mg_ns"
 echo "cg_edge_ns = $&cg_edge_ns"
+echo "mid_n_rise_ns = $&mid_n_rise_ns"
+echo "mid_n_fall_ns = $&mid_n_fall_ns"
+echo "mid_n_edge_ns = $&mid_n_edge_ns"
 echo "enable_rise_ns = $&enable_rise_ns"
 echo "enable_fall_ns = $&enable_fall_ns"
 echo "disable_rise_ns = $&disable_rise_ns"

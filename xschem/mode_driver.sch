@@ -9,10 +9,10 @@ L 4 -40 -640 1140 -640 {}
 L 4 -40 -550 220 -550 {}
 L 4 300 -550 1140 -550 {}
 T {mode_driver.sch} -30 -710 0 0 0.5 0.5 {}
-T {Cascode-gate drivers for the gain step, wake-up and power-down drivers} -30 -675 0 0 0.3 0.3 {}
+T {Cascode-gate, mid-bar, wake-up and power-down drivers} -30 -675 0 0 0.3 0.3 {}
 T {First typed out by a short Python script, now retired. Edit this schematic directly.} -30 -630 0 0 0.25 0.25 {}
 T {Ports} -40 -580 0 0 0.4 0.4 {}
-T {Inverters} 300 -580 0 0 0.4 0.4 {}
+T {Cascode-gate drivers} 300 -580 0 0 0.4 0.4 {}
 T {INV0} 340 -520 0 0 0.3 0.3 {}
 T {2:1 to the nfet} 340 -490 0 0 0.25 0.25 {}
 T {small input stage, one cell-sized load on hg} 340 -90 0 0 0.25 0.25 {}
@@ -50,11 +50,11 @@ N 740 -410 740 -430 {lab=vdd}
 N 740 -380 800 -380 {lab=vdd}
 N 740 -150 740 -130 {lab=vss}
 N 740 -180 800 -180 {lab=vss}
-N 700 -380 680 -380 {lab=hg_n}
-N 680 -380 680 -280 {lab=hg_n}
-N 680 -280 680 -180 {lab=hg_n}
-N 680 -180 700 -180 {lab=hg_n}
-N 640 -280 680 -280 {lab=hg_n}
+N 700 -380 680 -380 {lab=gain_hi_n}
+N 680 -380 680 -280 {lab=gain_hi_n}
+N 680 -280 680 -180 {lab=gain_hi_n}
+N 680 -180 700 -180 {lab=gain_hi_n}
+N 640 -280 680 -280 {lab=gain_hi_n}
 N 740 -350 740 -280 {lab=cg_hi}
 N 740 -280 740 -210 {lab=cg_hi}
 N 740 -280 800 -280 {lab=cg_hi}
@@ -62,11 +62,11 @@ N 1040 -410 1040 -430 {lab=vdd}
 N 1040 -380 1100 -380 {lab=vdd}
 N 1040 -150 1040 -130 {lab=vss}
 N 1040 -180 1100 -180 {lab=vss}
-N 1000 -380 980 -380 {lab=hg}
-N 980 -380 980 -280 {lab=hg}
-N 980 -280 980 -180 {lab=hg}
-N 980 -180 1000 -180 {lab=hg}
-N 940 -280 980 -280 {lab=hg}
+N 1000 -380 980 -380 {lab=gain_hi}
+N 980 -380 980 -280 {lab=gain_hi}
+N 980 -280 980 -180 {lab=gain_hi}
+N 980 -180 1000 -180 {lab=gain_hi}
+N 940 -280 980 -280 {lab=gain_hi}
 N 1040 -350 1040 -280 {lab=cg_lo}
 N 1040 -280 1040 -210 {lab=cg_lo}
 N 1040 -280 1100 -280 {lab=cg_lo}
@@ -79,6 +79,8 @@ C {devices/opin.sym} 100 -220 0 0 {name=p8 lab=spoil}
 C {devices/ipin.sym} 100 -180 0 0 {name=p9 lab=en}
 C {devices/opin.sym} 100 -140 0 0 {name=p10 lab=enable}
 C {devices/opin.sym} 100 -100 0 0 {name=p11 lab=disable}
+C {devices/ipin.sym} 100 -60 0 0 {name=p12 lab=mg}
+C {devices/opin.sym} 100 -20 0 0 {name=p13 lab=mid_n}
 C {devices/iopin.sym} 100 -380 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} 100 -340 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 420 -380 0 0 {name=MP0
@@ -139,7 +141,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 740 -130 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 -180 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 640 -280 0 0 {name=l11 sig_type=std_logic lab=hg_n}
+C {devices/lab_pin.sym} 640 -280 0 0 {name=l11 sig_type=std_logic lab=gain_hi_n}
 C {devices/lab_pin.sym} 800 -280 0 1 {name=l12 sig_type=std_logic lab=cg_hi}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1020 -380 0 0 {name=MP_LO
 L=0.15
@@ -169,7 +171,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1040 -130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 -180 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 940 -280 0 0 {name=l17 sig_type=std_logic lab=hg}
+C {devices/lab_pin.sym} 940 -280 0 0 {name=l17 sig_type=std_logic lab=gain_hi}
 C {devices/lab_pin.sym} 1100 -280 0 1 {name=l18 sig_type=std_logic lab=cg_lo}
 N 440 90 440 70 {lab=vdd}
 N 440 120 500 120 {lab=vdd}
@@ -653,3 +655,351 @@ C {devices/lab_pin.sym} 1040 1500 0 1 {name=l315 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 1450 0 1 {name=l316 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 940 1350 0 0 {name=l317 sig_type=std_logic lab=enable}
 C {devices/lab_pin.sym} 1100 1350 0 1 {name=l318 sig_type=std_logic lab=disable}
+L 4 -40 1600 1140 1600 {}
+T {Gain logic} 300 1570 0 0 0.4 0.4 {}
+T {NAND_MG} 40 1630 0 0 0.3 0.3 {}
+T {1.3 um each, high-Vt pfets} 40 1655 0 0 0.25 0.25 {}
+T {mg and wu_n, one cell-sized load on mg} 40 1960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 120 1700 0 0 {name=MP_MGA
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 140 1670 0 1 {name=l401 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 100 1700 0 0 {name=l402 sig_type=std_logic lab=mg}
+C {devices/lab_pin.sym} 140 1730 0 1 {name=l403 sig_type=std_logic lab=mg_on_n}
+C {devices/lab_pin.sym} 140 1700 0 1 {name=l404 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 1700 0 0 {name=MP_MGB
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 1670 0 1 {name=l405 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 240 1700 0 0 {name=l406 sig_type=std_logic lab=wu_n}
+C {devices/lab_pin.sym} 280 1730 0 1 {name=l407 sig_type=std_logic lab=mg_on_n}
+C {devices/lab_pin.sym} 280 1700 0 1 {name=l408 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 120 1800 0 0 {name=MN_MGA
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 140 1770 0 1 {name=l409 sig_type=std_logic lab=mg_on_n}
+C {devices/lab_pin.sym} 100 1800 0 0 {name=l410 sig_type=std_logic lab=mg}
+C {devices/lab_pin.sym} 140 1830 0 1 {name=l411 sig_type=std_logic lab=mg_stack}
+C {devices/lab_pin.sym} 140 1800 0 1 {name=l412 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 120 1900 0 0 {name=MN_MGB
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 140 1870 0 1 {name=l413 sig_type=std_logic lab=mg_stack}
+C {devices/lab_pin.sym} 100 1900 0 0 {name=l414 sig_type=std_logic lab=wu_n}
+C {devices/lab_pin.sym} 140 1930 0 1 {name=l415 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 140 1900 0 1 {name=l416 sig_type=std_logic lab=vss}
+T {INV_MGON} 340 1630 0 0 0.3 0.3 {}
+T {2:1 to the nfet, high-Vt pfet} 340 1655 0 0 0.25 0.25 {}
+T {mg_on for the mid-bar gate} 340 1960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 1700 0 0 {name=MP_MGON
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 1670 0 1 {name=l417 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 1700 0 0 {name=l418 sig_type=std_logic lab=mg_on_n}
+C {devices/lab_pin.sym} 440 1730 0 1 {name=l419 sig_type=std_logic lab=mg_on}
+C {devices/lab_pin.sym} 440 1700 0 1 {name=l420 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1840 0 0 {name=MN_MGON
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 1810 0 1 {name=l421 sig_type=std_logic lab=mg_on}
+C {devices/lab_pin.sym} 400 1840 0 0 {name=l422 sig_type=std_logic lab=mg_on_n}
+C {devices/lab_pin.sym} 440 1870 0 1 {name=l423 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 1840 0 1 {name=l424 sig_type=std_logic lab=vss}
+T {NAND_HI} 640 1630 0 0 0.3 0.3 {}
+T {2 um each, high-Vt pfets} 640 1655 0 0 0.25 0.25 {}
+T {gain_hi = HG or (MG and not WU)
+wider, it drives the 32 um gate of INV_LO} 640 1960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 1700 0 0 {name=MP_HIA
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 1670 0 1 {name=l425 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 700 1700 0 0 {name=l426 sig_type=std_logic lab=hg_n}
+C {devices/lab_pin.sym} 740 1730 0 1 {name=l427 sig_type=std_logic lab=gain_hi}
+C {devices/lab_pin.sym} 740 1700 0 1 {name=l428 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 860 1700 0 0 {name=MP_HIB
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 880 1670 0 1 {name=l429 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 840 1700 0 0 {name=l430 sig_type=std_logic lab=mg_on_n}
+C {devices/lab_pin.sym} 880 1730 0 1 {name=l431 sig_type=std_logic lab=gain_hi}
+C {devices/lab_pin.sym} 880 1700 0 1 {name=l432 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1800 0 0 {name=MN_HIA
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 1770 0 1 {name=l433 sig_type=std_logic lab=gain_hi}
+C {devices/lab_pin.sym} 700 1800 0 0 {name=l434 sig_type=std_logic lab=hg_n}
+C {devices/lab_pin.sym} 740 1830 0 1 {name=l435 sig_type=std_logic lab=hi_stack}
+C {devices/lab_pin.sym} 740 1800 0 1 {name=l436 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1900 0 0 {name=MN_HIB
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 1870 0 1 {name=l437 sig_type=std_logic lab=hi_stack}
+C {devices/lab_pin.sym} 700 1900 0 0 {name=l438 sig_type=std_logic lab=mg_on_n}
+C {devices/lab_pin.sym} 740 1930 0 1 {name=l439 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 740 1900 0 1 {name=l440 sig_type=std_logic lab=vss}
+T {INV_GAIN} 940 1630 0 0 0.3 0.3 {}
+T {2:1 to the nfet, high-Vt pfet} 940 1655 0 0 0.25 0.25 {}
+T {drives the gate of INV_HI} 940 1960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1020 1700 0 0 {name=MP_GAIN
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1040 1670 0 1 {name=l441 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1000 1700 0 0 {name=l442 sig_type=std_logic lab=gain_hi}
+C {devices/lab_pin.sym} 1040 1730 0 1 {name=l443 sig_type=std_logic lab=gain_hi_n}
+C {devices/lab_pin.sym} 1040 1700 0 1 {name=l444 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1840 0 0 {name=MN_GAIN
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1040 1810 0 1 {name=l445 sig_type=std_logic lab=gain_hi_n}
+C {devices/lab_pin.sym} 1000 1840 0 0 {name=l446 sig_type=std_logic lab=gain_hi}
+C {devices/lab_pin.sym} 1040 1870 0 1 {name=l447 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1040 1840 0 1 {name=l448 sig_type=std_logic lab=vss}
+L 4 -40 2050 1140 2050 {}
+T {Mid-bar driver} 300 2020 0 0 0.4 0.4 {}
+T {NAND_MID} 40 2080 0 0 0.3 0.3 {}
+T {1.3 um each, high-Vt pfets} 40 2105 0 0 0.25 0.25 {}
+T {mid_on_n = not (MG and not HG and not WU)
+fed from mg_on rather than gain_hi, so an HG edge leaves no glitch} 40 2410 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 120 2150 0 0 {name=MP_MIDA
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 140 2120 0 1 {name=l449 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 100 2150 0 0 {name=l450 sig_type=std_logic lab=hg_n}
+C {devices/lab_pin.sym} 140 2180 0 1 {name=l451 sig_type=std_logic lab=mid_on_n}
+C {devices/lab_pin.sym} 140 2150 0 1 {name=l452 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 2150 0 0 {name=MP_MIDB
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 2120 0 1 {name=l453 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 240 2150 0 0 {name=l454 sig_type=std_logic lab=mg_on}
+C {devices/lab_pin.sym} 280 2180 0 1 {name=l455 sig_type=std_logic lab=mid_on_n}
+C {devices/lab_pin.sym} 280 2150 0 1 {name=l456 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 120 2250 0 0 {name=MN_MIDA
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 140 2220 0 1 {name=l457 sig_type=std_logic lab=mid_on_n}
+C {devices/lab_pin.sym} 100 2250 0 0 {name=l458 sig_type=std_logic lab=hg_n}
+C {devices/lab_pin.sym} 140 2280 0 1 {name=l459 sig_type=std_logic lab=mid_stack}
+C {devices/lab_pin.sym} 140 2250 0 1 {name=l460 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 120 2350 0 0 {name=MN_MIDB
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 140 2320 0 1 {name=l461 sig_type=std_logic lab=mid_stack}
+C {devices/lab_pin.sym} 100 2350 0 0 {name=l462 sig_type=std_logic lab=mg_on}
+C {devices/lab_pin.sym} 140 2380 0 1 {name=l463 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 140 2350 0 1 {name=l464 sig_type=std_logic lab=vss}
+T {INV_MID0} 340 2080 0 0 0.3 0.3 {}
+T {2:1 to the nfet, high-Vt pfet} 340 2105 0 0 0.25 0.25 {}
+T {drives the gate of INV_MID} 340 2410 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 2150 0 0 {name=MP_MID0
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 2120 0 1 {name=l465 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 2150 0 0 {name=l466 sig_type=std_logic lab=mid_on_n}
+C {devices/lab_pin.sym} 440 2180 0 1 {name=l467 sig_type=std_logic lab=mid_on}
+C {devices/lab_pin.sym} 440 2150 0 1 {name=l468 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2290 0 0 {name=MN_MID0
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 2260 0 1 {name=l469 sig_type=std_logic lab=mid_on}
+C {devices/lab_pin.sym} 400 2290 0 0 {name=l470 sig_type=std_logic lab=mid_on_n}
+C {devices/lab_pin.sym} 440 2320 0 1 {name=l471 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 2290 0 1 {name=l472 sig_type=std_logic lab=vss}
+T {INV_MID} 640 2080 0 0 0.3 0.3 {}
+T {3:1 to the nfet, high-Vt pfet} 640 2105 0 0 0.25 0.25 {}
+T {gate of the mid bar's 70 um pfet, about 0.1 pF
+high-Vt pfet, its size as INV_SPOIL} 640 2410 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 2150 0 0 {name=MP_MID
+L=0.15
+W=6
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 2120 0 1 {name=l473 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 700 2150 0 0 {name=l474 sig_type=std_logic lab=mid_on}
+C {devices/lab_pin.sym} 740 2180 0 1 {name=l475 sig_type=std_logic lab=mid_n}
+C {devices/lab_pin.sym} 740 2150 0 1 {name=l476 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2290 0 0 {name=MN_MID
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 2260 0 1 {name=l477 sig_type=std_logic lab=mid_n}
+C {devices/lab_pin.sym} 700 2290 0 0 {name=l478 sig_type=std_logic lab=mid_on}
+C {devices/lab_pin.sym} 740 2320 0 1 {name=l479 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 740 2290 0 1 {name=l480 sig_type=std_logic lab=vss}

@@ -9,7 +9,7 @@ S {}
 E {}
 T {----------------------------------------
 mode_driver.sym
-Symbol of the cascode-gate drivers
+Symbol of the mode driver
 ----------------------------------------} -80 -210 0 0 0.2 0.2 {hide=instance}
 L 4 -120 0 -80 0 {}
 L 4 80 -20 120 -20 {}
@@ -22,10 +22,14 @@ L 4 -120 80 -80 80 {}
 L 4 80 100 120 100 {}
 L 4 80 140 120 140 {}
 L 4 80 -60 120 -60 {}
+L 4 -120 120 -80 120 {}
+L 4 80 160 120 160 {}
 B 4 -80 -60 80 180 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=hg dir=in}
 B 5 117.5 -22.5 122.5 -17.5 {name=cg_hi dir=out}
 B 5 117.5 17.5 122.5 22.5 {name=cg_lo dir=out}
+B 5 -122.5 117.5 -117.5 122.5 {name=mg dir=in}
+B 5 117.5 157.5 122.5 162.5 {name=mid_n dir=out}
 B 5 -122.5 37.5 -117.5 42.5 {name=wu dir=in}
 B 5 117.5 57.5 122.5 62.5 {name=wake dir=out}
 B 5 117.5 -62.5 122.5 -57.5 {name=spoil dir=out}
@@ -46,4 +50,6 @@ T {vdd} 5 -55 0 0 0.2 0.2 {}
 T {en} -75 73 0 0 0.2 0.2 {}
 T {enable} 75 93 0 1 0.2 0.2 {}
 T {disable} 75 133 0 1 0.2 0.2 {}
+T {mg} -75 113 0 0 0.2 0.2 {}
+T {mid_n} 75 153 0 1 0.2 0.2 {}
 T {vss} 5 160 0 0 0.2 0.2 {}
