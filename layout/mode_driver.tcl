@@ -28,45 +28,66 @@ proc driver_paint {layer llx lly urx ury} {
 # ----------------------------------------------------------------------------
 # Inverters: input, output, pfet W and fingers, nfet W and fingers
 set driver_inverters {
-    INV0        {hg      hg_n     1.3  1  0.65 1}
-    INV_W0      {wu      wu_n     1.3  1  0.65 1}
-    INV_DELAY   {wu_slow wu_late  1.3  1  0.65 1}
-    INV_WAKE    {wu_n    wake     1.3  1  0.65 1}
-    INV_SPOIL   {spoil_n spoil    6    3  2    1}
-    INV_HI      {hg_n    cg_hi    24   12 8    4}
-    INV_LO      {hg      cg_lo    24   12 8    4}
-    INV_EN0     {en      en_n     1.3  1  0.65 1}
-    INV_ENABLE  {en_n    enable   2    1  1    1}
-    INV_DISABLE {enable  disable  1.3  1  0.65 1}
+    INV0        {hg        hg_n      1.3  1  0.65 1}
+    INV_W0      {wu        wu_n      1.3  1  0.65 1}
+    INV_DELAY   {wu_slow   wu_late   1.3  1  0.65 1}
+    INV_WAKE    {wu_n      wake      1.3  1  0.65 1}
+    INV_SPOIL   {spoil_n   spoil     6    3  2    1}
+    INV_MGON    {mg_on_n   mg_on     1.3  1  0.65 1}
+    INV_GAIN    {gain_hi   gain_hi_n 1.3  1  0.65 1}
+    INV_HI      {gain_hi_n cg_hi     24   12 8    4}
+    INV_LO      {gain_hi   cg_lo     24   12 8    4}
+    INV_MID0    {mid_on_n  mid_on    1.3  1  0.65 1}
+    INV_MID     {mid_on    mid_n     6    3  2    1}
+    INV_EN0     {en        en_n      1.3  1  0.65 1}
+    INV_ENABLE  {en_n      enable    2    1  1    1}
+    INV_DISABLE {enable    disable   1.3  1  0.65 1}
+}
+
+# NAND gates: inputs a and b, output, pfet W and nfet W of each finger. The
+# nfet of input a sits next to the output, as in the schematic.
+set driver_nands {
+    NAND        {wu        wu_late   spoil_n   1.3 1.3}
+    NAND_MG     {mg        wu_n      mg_on_n   1.3 1.3}
+    NAND_HI     {hg_n      mg_on_n   gain_hi   2   2}
+    NAND_MID    {hg_n      mg_on     mid_on_n  1.3 1.3}
 }
 
 # Columns whose pfets are high-Vt, painted as pfethvt over each channel
-set driver_high_vt {INV_SPOIL INV_HI INV_LO INV_EN0 INV_ENABLE INV_DISABLE}
+set driver_high_vt {
+    INV_SPOIL NAND_MG INV_MGON NAND_HI NAND_MID INV_GAIN INV_HI INV_LO
+    INV_MID0 INV_MID INV_EN0 INV_ENABLE INV_DISABLE
+}
 
 # Row order, left to right. RW is the delay resistor, drawn between the
 # gates; its capacitor lies under the whole row.
 set driver_order {
-    INV0 INV_W0 RW INV_DELAY NAND INV_WAKE INV_SPOIL INV_HI INV_LO
+    INV0 INV_W0 RW INV_DELAY NAND INV_WAKE INV_SPOIL
+    NAND_MG INV_MGON NAND_HI NAND_MID INV_GAIN INV_HI INV_LO INV_MID0 INV_MID
     INV_EN0 INV_ENABLE INV_DISABLE
 }
 
-# Channel tracks, bottom up. Nets that share a track must not overlap. The
-# edge pins sit on every other track, so that their 1 um stubs clear.
+# Channel tracks, bottom up, from two below the first. Nets that share a
+# track must not overlap. The edge pins sit on every other track, so that
+# their 1 um stubs clear. The lowest two run over the nfets, which hold
+# nothing above metal1.
 set driver_tracks {
-    {cg_lo}
+    {mid_n}
+    {}
+    {hg_n cg_lo}
     {wu_n en_n}
-    {cg_hi}
-    {hg_n}
+    {mg_on_n cg_hi}
+    {mg gain_hi_n mid_on}
     {wake}
     {en}
     {spoil}
-    {hg}
-    {wu_late enable}
+    {hg gain_hi}
+    {wu_late mg_on enable}
     {wu}
-    {wu_slow spoil_n disable}
+    {wu_slow spoil_n mid_on_n disable}
 }
-set driver_left_pins  {en hg wu}
-set driver_right_pins {cg_lo cg_hi wake spoil enable disable}
+set driver_left_pins  {mg en hg wu}
+set driver_right_pins {mid_n cg_lo cg_hi wake spoil enable disable}
 
 # Delay resistor: segments in series, each the kit's 0.35 um resistor.
 # Keep both equal to the schematic.
@@ -76,7 +97,7 @@ set driver_segment_length 8.34
 # ----------------------------------------------------------------------------
 # Floorplan (um)
 # ----------------------------------------------------------------------------
-set width      47.5
+set width      57.4
 set row_y      41.1         ;# bottom of the gate row, its vss rail
 set row_height 13.7
 set height     [expr {$row_y + $row_height}]
@@ -84,11 +105,11 @@ set height     [expr {$row_y + $row_height}]
 # Heights within the row
 set nfet_top    3.10        ;# channel side of every nfet
 set pfet_bottom 10.60       ;# channel side of every pfet
-set track_y0    3.95
+set track_y0    2.75
 set track_pitch 0.60
 
 set pitch      0.48         ;# finger pitch
-set column_gap 1.00
+set column_gap 0.70
 set first_x    1.80
 set pin_depth  1.50
 
@@ -128,12 +149,12 @@ proc driver_inverter_column {in out pw pnf nw nnf} {
     return $column
 }
 
-# The NAND shares one diffusion a side: parallel pfets about the output
-# strip, series nfets about nand_mid.
-proc driver_nand_column {} {
-    dict set column p     {1.3 {rail spoil_n rail}  {wu wu_late}}
-    dict set column n     {1.3 {spoil_n - rail}     {wu wu_late}}
-    dict set column lines {wu 0 spoil_n 1 wu_late 2}
+# A NAND shares one diffusion a side: parallel pfets about the output
+# strip, series nfets about their inner node.
+proc driver_nand_column {a b out pw nw} {
+    dict set column p     [list $pw [list rail $out rail] [list $a $b]]
+    dict set column n     [list $nw [list $out - rail]    [list $a $b]]
+    dict set column lines [list $a 0 $out 1 $b 2]
     return $column
 }
 
@@ -326,12 +347,14 @@ driver_paint metal4 [expr {$mim_x + 0.1}] [expr {$mim_y + 0.1}] \
 set x $first_x
 foreach name $driver_order {
     if {$name eq "RW"} {
-        set resistor [driver_resistor [expr {$x + 0.6}]]
+        # 1.6 um clear of the last pfet, as the nwell stops 1.2 um short of
+        # the resistor
+        set resistor [driver_resistor [expr {$x + 0.9}]]
         set x [expr {[lindex $resistor 1] + 2.2}]
         continue
     }
-    if {$name eq "NAND"} {
-        set column [driver_nand_column]
+    if {[dict exists $driver_nands $name]} {
+        set column [driver_nand_column {*}[dict get $driver_nands $name]]
     } else {
         set column [driver_inverter_column {*}[dict get $driver_inverters $name]]
     }
