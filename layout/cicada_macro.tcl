@@ -78,7 +78,7 @@ foreach leaf {cicada_core mode_driver cicada_load bias_iso} {
 
 # Leaf sizes (um), as their scripts print them
 set core_size   {176.95 264.40}
-set driver_size {47.50 54.80}
+set driver_size {57.40 54.80}
 set load_size   {46.00 67.00}
 set iso_size    {5.00 47.89}
 
@@ -102,7 +102,7 @@ set driver_vdd {51.8 54.8}
 
 # Supply vias on the driver, in its own frame: vss on its sheet beside the
 # output pads, clear of its capacitor plate on metal4, and vdd on its band
-set driver_vss_via {38.5 10.0 45.5 36.0}
+set driver_vss_via {48.0 10.0 55.0 36.0}
 set driver_vdd_via {29.5 52.0 35.5 54.6}
 
 # Load pins on its top edge, in its own frame: x range
@@ -139,8 +139,8 @@ set sheet_y        88.0
 # and src plates and the load's out band are pins where they end. The load
 # stands beside the core's out port, and the driver, mirrored so that its
 # inputs face the macro's right edge, stands on the load. The isolation
-# resistor and the IBIAS riser fill a narrow strip left of the core, next to
-# its gate and ibias ports. The driver's outputs drop in a channel between
+# resistor stands at the left edge, next to the core's gate and ibias ports,
+# and IBIAS comes in there. The driver's outputs drop in a channel between
 # the core's bank and the driver, and those bound for the left cross the
 # core between its bypass caps and its bank, where it has no wiring.
 #
@@ -148,13 +148,11 @@ set sheet_y        88.0
 # core's MIM bottom plates. The driver stands 0.2 um past the core's frame,
 # so the wake column keeps 0.4 um from the driver's metal3 sheet, and the
 # load 1.45 um further, to keep the wake column off the load's out band.
-set strip_disable {0.0 0.6}
-set strip_enable  {1.0 0.6}
-set ibias_x       {2.0 0.8}
-set iso_x   3.3
+set iso_x   0.4
 set iso_y   23.6925
 set core_x  [expr {$iso_x + [lindex $iso_size 0] + 1.25}]
 set core_y  0.0
+set iso_right [expr {$iso_x + [lindex $iso_size 0]}]
 set driver_x [expr {$core_x + 177.15}]
 set load_x  [expr {$driver_x + 1.45}]
 set load_y  0.0
@@ -167,8 +165,8 @@ set column_width 0.33
 set columns {
     cg_hi   172.40
     cg_lo   173.03
-    disable 173.66
-    enable  174.29
+    enable  173.66
+    disable 174.29
     mid_n   174.92
     spoil   175.55
     wake    176.40
@@ -179,8 +177,14 @@ set columns {
 # plates, and enable and disable on metal2 under the caps' ground plates.
 set cg_hi_run   {85.30 0.60}
 set cg_lo_run   {83.90 0.60}
-set disable_run {77.00 0.60}
-set enable_run  {75.00 0.60}
+set enable_run  {77.00 0.60}
+set disable_run {75.00 0.60}
+
+# Drops of enable at the left edge and of disable in the gap beside the
+# isolation resistor: x and width. disable turns west below the resistor.
+set enable_drop  {0.0 0.6}
+set disable_drop [list [expr {$iso_right + 0.3}] 0.4]
+set disable_low  {21.0 21.6}
 
 # Turns above the load's top edge onto its pins
 set load_top  [expr {$load_y + [lindex $load_size 1]}]
@@ -199,7 +203,6 @@ macro_place cicada_load $load_x   $load_y   {*}$load_size
 macro_place mode_driver $driver_x $driver_y {*}$driver_size 1
 macro_place bias_iso    $iso_x    $iso_y    {*}$iso_size
 
-set iso_right    [expr {$iso_x + [lindex $iso_size 0]}]
 set driver_width [lindex $driver_size 0]
 set macro_right  [expr {max($driver_x + $driver_width, $load_x + [lindex $load_size 0])}]
 
@@ -266,18 +269,17 @@ foreach net {cg_hi cg_lo} {
 # ----------------------------------------------------------------------------
 # enable and disable
 # ----------------------------------------------------------------------------
-# Both run west on metal2 under the bypass caps and drop beside the
-# isolation resistor. enable meets the resistor's top pin on the way and
-# ends in the core's enable port. disable ends in the resistor's bottom pin.
+# Both run west on metal2 under the bypass caps. disable drops in the gap
+# between the isolation resistor and the core and ends in the resistor's
+# bottom pin. enable runs on over the resistor, meets its top pin, drops at
+# the macro's left edge and ends in the core's enable port.
 foreach net {enable disable} {
     lassign [column $net] x0 x1
     lassign [set ${net}_run] run_y0 height
     set run_y1 [expr {$run_y0 + $height}]
-    lassign [set strip_$net] strip_x0 width
-    set strip_x1 [expr {$strip_x0 + $width}]
     set pad_y1 [lindex [driver_pad $driver_pins $net] 1]
     macro_paint m3 $x0 $run_y0 $x1 [expr {$pad_y1 - 0.15}]
-    macro_paint m2 $strip_x0 $run_y0 [expr {$x1 + 0.05}] $run_y1
+    macro_paint m2 [lindex [set ${net}_drop] 0] $run_y0 [expr {$x1 + 0.05}] $run_y1
     macro_via via2 0.025 $x0 $run_y0 $x1 $run_y1
     set ${net}_net [list [expr {$core_x + 100.0}] $run_y0 [expr {$core_x + 102.0}] $run_y1]
 }
@@ -288,7 +290,7 @@ set iso_top     [expr {$iso_y + [lindex $iso_size 1]}]
 set iso_disable [list [expr {$iso_x + 0.5}] [expr {$iso_x + 1.2}]]
 set iso_enable  [list [expr {$iso_x + 1.32}] [expr {$iso_x + 2.42}]]
 
-# enable down onto the resistor's top pin
+# enable onto the resistor's top pin
 lassign $iso_enable x0 x1
 lassign $enable_run run_y0 height
 set run_y1 [expr {$run_y0 + $height}]
@@ -298,30 +300,30 @@ macro_paint m2 $x0 [expr {$run_y0 - 0.2}] $x1 [expr {$run_y1 + 0.2}]
 macro_via via2 0.1 $x0 [expr {$run_y0 - 0.2}] $x1 [expr {$run_y1 + 0.2}]
 macro_via via3 0.1 $x0 [expr {$run_y0 - 0.2}] $x1 [expr {$run_y1 + 0.2}]
 
-# Both columns come down the strip on metal2 and turn east on metal3 over
-# the IBIAS riser, below the resistor.
-set enable_low  $core_enable
-set disable_low {20.2 20.8}
-set enable_via  [list [expr {$core_x - 3.0}] [expr {$core_x - 2.4}]]
-foreach net {enable disable} {
-    lassign [set strip_$net] x0 width
-    set x1 [expr {$x0 + $width}]
-    lassign [set ${net}_low] y0 y1
-    macro_paint m2 $x0 $y0 $x1 [lindex [set ${net}_run] 0]
-    macro_paint m3 $x0 $y0 $x1 $y1
-    macro_via via2 0.06 $x0 $y0 $x1 $y1
-}
-
-lassign $enable_low y0 y1
-lassign $enable_via via_x0 via_x1
-macro_paint m3 [lindex $strip_enable 0] $y0 $via_x1 $y1
-macro_paint m2 $via_x0 $y0 [expr {$core_x + 0.6}] $y1
+# enable turns east on metal3 below the resistor and steps down to metal2
+# 2.4 um short of the core, clear of the core's MIM plate on metal3.
+lassign $enable_drop x0 width
+set x1 [expr {$x0 + $width}]
+lassign $core_enable y0 y1
+set y0 [expr {$core_y + $y0}]
+set y1 [expr {$core_y + $y1}]
+set via_x0 [expr {$core_x - 3.0}]
+set via_x1 [expr {$core_x - 2.4}]
+macro_paint m2 $x0 $y0 $x1 $run_y0
+macro_paint m3 $x0 $y0 $via_x1 $y1
+macro_via via2 0.06 $x0 $y0 $x1 $y1
 macro_via via2 0.06 $via_x0 $y0 $via_x1 $y1
+macro_paint m2 $via_x0 $y0 [expr {$core_x + 0.6}] $y1
 
+# disable turns west on metal2 below the resistor and rises onto its pin
+lassign $disable_drop x0 width
+set x1 [expr {$x0 + $width}]
 lassign $disable_low y0 y1
-lassign $iso_disable x0 x1
-macro_paint m3 [lindex $strip_disable 0] $y0 $x1 $y1
-macro_paint m3 $x0 $y0 $x1 [expr {$iso_y + 0.6}]
+lassign $iso_disable pin_x0 pin_x1
+macro_paint m2 $x0 $y0 $x1 [lindex $disable_run 0]
+macro_paint m2 $pin_x0 $y0 $x1 $y1
+macro_paint m3 $pin_x0 $y0 $pin_x1 [expr {$iso_y + 0.6}]
+macro_via via2 0.06 $pin_x0 $y0 $pin_x1 $y1
 
 # ----------------------------------------------------------------------------
 # Isolation resistor to the core, and IBIAS
@@ -335,17 +337,10 @@ macro_paint m4 $iso_right [expr {$core_y + $y0}] [expr {$core_x + 0.6}] [expr {$
 lassign $core_vss_left y0 y1
 macro_paint m3 [expr {$iso_x + 2.5}] [expr {$core_y + $y0}] [expr {$core_x + 0.6}] [expr {$core_y + $y1}]
 
-# IBIAS comes up from the bottom edge on metal2 and meets the resistor's
-# upper pad on metal4.
-lassign $ibias_x x0 width
-set x1 [expr {$x0 + $width}]
-set pad_y0 [expr {$iso_y + 27.855}]
-set pad_y1 [expr {$iso_y + 29.96}]
-macro_paint m2 $x0 $core_y $x1 $pad_y1
-macro_paint m3 $x0 $pad_y0 $x1 $pad_y1
-macro_via via2 0.06 $x0 $pad_y0 $x1 $pad_y1
-macro_via via3 0.06 $x0 $pad_y0 $x1 $pad_y1
-macro_paint m4 $x0 $pad_y0 [expr {$iso_x + 3.0}] $pad_y1
+# IBIAS comes in from the left edge on metal4, straight onto the resistor's
+# upper pad, over the enable column.
+set ibias_y [list [expr {$iso_y + 27.855}] [expr {$iso_y + 29.96}]]
+macro_paint m4 0.0 [lindex $ibias_y 0] [expr {$iso_x + 3.0}] [lindex $ibias_y 1]
 
 # ----------------------------------------------------------------------------
 # Core to load
@@ -436,7 +431,6 @@ macro_via via4 0.2 $x0 [expr {$load_top - 2.0}] $x1 $load_top
 # ----------------------------------------------------------------------------
 # Pins are in the schematic's order. The driver's inputs face the right
 # edge, mirrored.
-lassign $ibias_x x0 width
 lassign $core_vss_sheet vss_x0 vss_x1
 lassign $core_vdd_sheet vdd_x0 vdd_x1
 macro_pin RFIN  metal5 [expr {$core_x + 1.0}] $core_y [expr {$core_x + 55.0}] [expr {$core_y + 2.0}]
@@ -446,7 +440,7 @@ foreach net {HG MG WU EN} {
     macro_paint m2 [expr {$driver_x + $driver_width - 1.0}] $y0 $macro_right $y1
     macro_pin $net metal2 [expr {$macro_right - 1.0}] $y0 $macro_right $y1
 }
-macro_pin IBIAS metal2 $x0 $core_y [expr {$x0 + $width}] [expr {$core_y + 2.0}]
+macro_pin IBIAS metal4 0.0 [lindex $ibias_y 0] 1.0 [lindex $ibias_y 1]
 macro_pin src   metal5 [expr {$core_x + 115.8}] $core_y [expr {$core_x + 169.065}] [expr {$core_y + 3.0}]
 macro_pin VDD   metal5 [expr {$core_x + $vdd_x0}] [expr {$core_top - 2.0}] [expr {$core_x + $vdd_x1}] $core_top
 macro_pin VSS   metal5 [expr {$core_x + $vss_x0}] [expr {$core_top - 2.0}] [expr {$core_x + $vss_x1}] $core_top
