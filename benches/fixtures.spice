@@ -59,8 +59,8 @@ Xgm      MVDD gate VSS VSS  sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=16
 * ----------------------------------------------------------------------------
 * Mode drive
 * ----------------------------------------------------------------------------
-* A standard-cell buffer drives HG, WU and EN so that their edges are those
-* of the chip.
+* A standard-cell buffer drives HG, MG, WU and EN so that their edges are
+* those of the chip.
 .subckt mode_drive IN HG VDD VSS
 Xbuffer  IN VSS VSS VDD VDD HG  sky130_fd_sc_hd__buf_2
 .ends mode_drive
@@ -91,7 +91,8 @@ Xleg    LEG DIODE VDD VDD    sky130_fd_pr__pfet_01v8 L=2 W=160 nf=16
 * VDD outside them.
 .param iref     = 100u
 .param wu_level = 0
-.subckt testbed RFIN RFOUT MODE_IN WAKE_IN ENABLE_IN VDD
+.param mg_level = 0
+.subckt testbed RFIN RFOUT MODE_IN MID_IN WAKE_IN ENABLE_IN VDD
 Vsupply     supply 0  {vdd}
 Xfeed       supply VDD  supply_feed
 
@@ -100,11 +101,12 @@ Xreference  VDD diode leg  reference_mirror
 Vleg        leg ibias  0
 
 Xmode       MODE_IN hg VDD 0  mode_drive
+Xmid        MID_IN mg VDD 0  mode_drive
 Xwake       WAKE_IN wu VDD 0  mode_drive
 Xenable     ENABLE_IN en VDD 0  mode_drive
 
 Vmacro      VDD macro_vdd  0
-Xdut        RFIN RFOUT hg wu en ibias macro_vdd 0  cicada_lna
+Xdut        RFIN RFOUT hg mg wu en ibias macro_vdd 0  cicada_lna
 Vmixer      mvdd 0  1.8
 Xmixer      RFOUT mvdd 0  mixer_load
 .ends testbed

@@ -17,10 +17,11 @@ Rsource  src 0  50
 Xboard   src rfin 0  board
 
 Vmode    mode_in 0    {vdd}
+Vmid     mid_in 0    {mg_level*vdd}
 Vwake    wake_in 0    pwl(0 0 3.6u 0 3.6002u {vdd})
 Venable  enable_in 0  pwl(0 {vdd} 0.5u {vdd} 0.5002u 0 2u 0 2.0002u {vdd}
 +                         3.5u {vdd} 3.5002u 0 5u 0 5.0002u {vdd})
-Xbed     rfin rfout mode_in wake_in enable_in vdd  testbed
+Xbed     rfin rfout mode_in mid_in wake_in enable_in vdd  testbed
 
 .control
 set num_threads=1

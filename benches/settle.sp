@@ -13,9 +13,10 @@ Rsource  src 0  50
 Xboard   src rfin 0  board
 
 Vmode    mode_in 0  {vdd}
+Vmid     mid_in 0  {mg_level*vdd}
 Vwake    wake_in 0  pwl(0 0 50n 0 50.2n {vdd} 1.05u {vdd} 1.0502u 0)
 Venable  enable_in 0  {vdd}
-Xbed     rfin rfout mode_in wake_in enable_in vdd  testbed
+Xbed     rfin rfout mode_in mid_in wake_in enable_in vdd  testbed
 
 .control
 set num_threads=1

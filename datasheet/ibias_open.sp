@@ -24,13 +24,15 @@ Xfeed      supply vdd  supply_feed
 Ireference diode 0  {reference}
 Xreference vdd diode ibias  reference_mirror
 Vmode      mode_in 0  {hg_level*vdd}
+Vmid       mid_in 0  {mg_level*vdd}
 Vwake      wake_in 0  {wu_level*vdd}
 Venable    enable_in 0  {vdd}
 Xmode      mode_in hg vdd 0  mode_drive
+Xmid       mid_in mg vdd 0  mode_drive
 Xwake      wake_in wu vdd 0  mode_drive
 Xenable    enable_in en vdd 0  mode_drive
 Vmacro     vdd macro_vdd  0
-Xdut       rfin rfout hg wu en ibias macro_vdd 0  cicada_lna
+Xdut       rfin rfout hg mg wu en ibias macro_vdd 0  cicada_lna
 Vmixer     mvdd 0  1.8
 Xmixer     rfout mvdd 0  mixer_load
 

@@ -18,9 +18,10 @@ Rsource  emf src  50 noisy=0
 Xboard   src rfin 0  board
 
 Vmode    mode_in 0  {hg_level*vdd}
+Vmid     mid_in 0  {mg_level*vdd}
 Vwake    wake_in 0  {wu_level*vdd}
 Venable  enable_in 0  {vdd}
-Xbed     rfin rfout mode_in wake_in enable_in vdd  testbed
+Xbed     rfin rfout mode_in mid_in wake_in enable_in vdd  testbed
 
 .control
 set num_threads=1

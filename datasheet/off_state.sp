@@ -14,9 +14,10 @@ Vport1   src 0  dc 0 portnum 1 z0 50
 Xboard   src rfin 0  board
 
 Vmode    mode_in 0  {vdd}
+Vmid     mid_in 0  {mg_level*vdd}
 Vwake    wake_in 0  {wu_level*vdd}
 Venable  enable_in 0  0
-Xbed     rfin rfout mode_in wake_in enable_in vdd  testbed
+Xbed     rfin rfout mode_in mid_in wake_in enable_in vdd  testbed
 * ideal DC block, part of the port and not of the macro
 Cport2   rfout port2  1u
 Vport2   port2 0  dc 0 portnum 2 z0 50

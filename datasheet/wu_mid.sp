@@ -21,16 +21,17 @@ Iref       diode 0  {iref}
 Xreference vdd diode leg  reference_mirror
 Vleg       leg ibias  0
 Vhg        hg 0  {vdd}
+Vmg        mg 0  {mg_level*vdd}
 Vwu        wu 0  {wu_level*vdd}
 Ven        en 0  {vdd}
 Vmacro     vdd macro_vdd  0
-Xdut       rfin rfout hg wu en ibias macro_vdd 0  cicada_lna
+Xdut       rfin rfout hg mg wu en ibias macro_vdd 0  cicada_lna
 Vmixer     mvdd 0  1.8
 Xmixer     rfout mvdd 0  mixer_load
 
 * driver copy
 Vdriver    driver_vdd 0  {vdd}
-Xreplica   driver_vdd replica_hi replica_lo wu replica_wake replica_spoil driver_vdd replica_enable replica_disable driver_vdd 0  mode_driver
+Xreplica   driver_vdd replica_hi replica_lo 0 replica_mid wu replica_wake replica_spoil driver_vdd replica_enable replica_disable driver_vdd 0  mode_driver
 
 .control
 set num_threads=1

@@ -32,9 +32,10 @@ Cpad     rfin 0  {pad_cap}
 .param hg_level = 1
 
 Vmode    mode_in 0  {hg_level*vdd}
+Vmid     mid_in 0  {mg_level*vdd}
 Vwake    wake_in 0  {wu_level*vdd}
 Venable  enable_in 0  {vdd}
-Xbed     rfin rfout mode_in wake_in enable_in vdd  testbed
+Xbed     rfin rfout mode_in mid_in wake_in enable_in vdd  testbed
 
 .control
 set num_threads=1
