@@ -1,6 +1,6 @@
-* cicada-rx noise testbench: noise figure at 2.44 GHz, high gain and wake-up
+* cicada-rx noise testbench: noise figure at 2.44 GHz, high gain, wake-up, mid gain
 * ============================================================================
-* noise.sp   noise figure at 2.44 GHz, nearby sources and wake-up
+* noise.sp   noise figure at 2.44 GHz, nearby sources, wake-up, mid gain
 * ============================================================================
 * The source resistor is noiseless, and nf.py adds 4kT0Rs with T0 = 290 K.
 * That holds the source at 290 K while the circuit runs at the corner
@@ -12,6 +12,8 @@
 * ----------------------------------------------------------------------------
 * Bench
 * ----------------------------------------------------------------------------
+.param hg_level = 1
+
 Vemf     emf 0  dc 0 ac 1
 Rsource  emf s1  50 noisy=0
 Lsource  s1 s2  1e-15
@@ -20,10 +22,11 @@ Csource  s2 src  1
 Rfloat   src 0  1e9 noisy=0
 Xboard   src rfin 0  board
 
-Vmode    mode_in 0  {vdd}
+Vmode    mode_in 0  {hg_level*vdd}
+Vmid     mid_in 0  {mg_level*vdd}
 Vwake    wake_in 0  {wu_level*vdd}
 Venable  enable_in 0  {vdd}
-Xbed     rfin rfout mode_in wake_in enable_in vdd  testbed
+Xbed     rfin rfout mode_in mid_in wake_in enable_in vdd  testbed
 
 .control
 set num_threads=1
@@ -81,6 +84,19 @@ noise v(xbed.xmixer.gate) Vemf lin 1 2.44e9 2.44e9
 let density = inoise_spectrum
 echo "inoise_wu = $&density"
 echo "rsource_wu = 50"
+
+* ----------------------------------------------------------------------------
+* Mid gain, matched source
+* ----------------------------------------------------------------------------
+alterparam wu_level = 0
+alterparam hg_level = 0
+alterparam mg_level = 1
+reset
+alter Csource = 1
+noise v(xbed.xmixer.gate) Vemf lin 1 2.44e9 2.44e9
+let density = inoise_spectrum
+echo "inoise_mg = $&density"
+echo "rsource_mg = 50"
 .endc
 
 .end

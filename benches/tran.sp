@@ -1,10 +1,11 @@
-* cicada-rx tran testbench: whole macro with a -40 dBm tone and HG toggled
+* cicada-rx tran testbench: whole macro with a -40 dBm tone, HG and MG toggled
 * ============================================================================
 * tran.sp   transient gain, supply power, M1 current and headroom
 * ============================================================================
-* HG is high, low from 30 ns and high again from 60 ns, so both mode changes
-* are judged. Each window is 24 whole RF cycles (9.836 ns) so that the
-* averages carry no part-cycle error.
+* HG is high, low from 30 ns, high again from 60 ns and low from 90 ns, so
+* both mode changes are judged. MG then rises at 120 ns and falls at 150 ns
+* with HG low, for both edges of the mid step. Each window is 24 whole RF
+* cycles (9.836 ns) so that the averages carry no part-cycle error.
 
 .include fixtures.spice
 
@@ -16,10 +17,11 @@ Vemf     emf 0  dc 0 sin(0 6.325m 2.44e9)
 Rsource  emf src  50
 Xboard   src rfin 0  board
 
-Vmode    mode_in 0  pwl(0 {vdd} 30n {vdd} 30.2n 0 60n 0 60.2n {vdd})
+Vmode    mode_in 0  pwl(0 {vdd} 30n {vdd} 30.2n 0 60n 0 60.2n {vdd} 90n {vdd} 90.2n 0)
+Vmid     mid_in 0   pwl(0 0 120n 0 120.2n {vdd} 150n {vdd} 150.2n 0)
 Vwake    wake_in 0  {wu_level*vdd}
 Venable  enable_in 0  {vdd}
-Xbed     rfin rfout mode_in wake_in enable_in vdd  testbed
+Xbed     rfin rfout mode_in mid_in wake_in enable_in vdd  testbed
 
 * ----------------------------------------------------------------------------
 * M1 replica finger
@@ -38,7 +40,7 @@ set num_threads=1
 save v(emf) v(xbed.supply) v(xbed.ibias) v(xbed.xmixer.gate) i(v.xbed.vmacro) i(v.xbed.vleg)
 + i(l.xbed.xdut.xsource.lcoil)
 save v(replica_drain) @m.xreplica.msky130_fd_pr__nfet_01v8[vdsat]
-tran 10.2459p 90n 0 10.2459p
+tran 10.2459p 180n 0 10.2459p
 
 * ----------------------------------------------------------------------------
 * Supply power, M1 current and IBIAS pin voltage, high gain
@@ -83,10 +85,27 @@ let last = first + 959
 let out_hg2 = 2*sqrt(mean(in_phase[first,last])^2 + mean(quadrature[first,last])^2)
 let emf_hg2 = 2*sqrt(mean(source_in[first,last])^2 + mean(source_quad[first,last])^2)
 
+* low gain, mid gain and low gain again, from 110, 140 and 170 ns
+let first = 10736
+let last = first + 959
+let out_lg2 = 2*sqrt(mean(in_phase[first,last])^2 + mean(quadrature[first,last])^2)
+let emf_lg2 = 2*sqrt(mean(source_in[first,last])^2 + mean(source_quad[first,last])^2)
+
+let first = 13664
+let last = first + 959
+let out_mg = 2*sqrt(mean(in_phase[first,last])^2 + mean(quadrature[first,last])^2)
+let emf_mg = 2*sqrt(mean(source_in[first,last])^2 + mean(source_quad[first,last])^2)
+
+let first = 16592
+let last = first + 959
+let out_lg3 = 2*sqrt(mean(in_phase[first,last])^2 + mean(quadrature[first,last])^2)
+let emf_lg3 = 2*sqrt(mean(source_in[first,last])^2 + mean(source_quad[first,last])^2)
+
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-* The lower high-gain window is judged, and the step farther from 12 dB.
+* The lower high-gain window is judged. Of the two edges of each pin the
+* step farther from its aim is judged, 12 dB for HG and 6 dB for MG.
 let gain_hg1_db = db(2*out_hg1/emf_hg1)
 let gain_hg2_db = db(2*out_hg2/emf_hg2)
 let gain_lg_db = db(2*out_lg/emf_lg)
@@ -99,6 +118,15 @@ let step_up_db = gain_hg2_db - gain_lg_db
 let step_db = step_down_db
 if abs(step_up_db - 12) > abs(step_down_db - 12)
   let step_db = step_up_db
+end
+let gain_lg2_db = db(2*out_lg2/emf_lg2)
+let gain_mg_db = db(2*out_mg/emf_mg)
+let gain_lg3_db = db(2*out_lg3/emf_lg3)
+let step_mg_up_db = gain_mg_db - gain_lg2_db
+let step_mg_down_db = gain_mg_db - gain_lg3_db
+let step_mg_db = step_mg_up_db
+if abs(step_mg_down_db - 6) > abs(step_mg_up_db - 6)
+  let step_mg_db = step_mg_down_db
 end
 let power_mw = 1e3*tran1.vdd_avg*(tran1.macro_avg + tran1.leg_avg)
 let i_leg_ua = 1e6*tran1.leg_avg
@@ -113,6 +141,10 @@ echo "gain_lg_db = $&gain_lg_db"
 echo "step_down_db = $&step_down_db"
 echo "step_up_db = $&step_up_db"
 echo "step_db = $&step_db"
+echo "gain_mg_db = $&gain_mg_db"
+echo "step_mg_up_db = $&step_mg_up_db"
+echo "step_mg_down_db = $&step_mg_down_db"
+echo "step_mg_db = $&step_mg_db"
 echo "power_mw = $&power_mw"
 echo "i_m1_ma = $&i_m1_ma"
 echo "i_leg_ua = $&i_leg_ua"
