@@ -196,6 +196,27 @@ def low_gain(corner, board, networks, mixer):
 
 
 # ----------------------------------------------------------------------------
+# Mid gain
+# ----------------------------------------------------------------------------
+# HG low, MG high and WU low: full bias, the split as in high gain and the mid
+# bar on RFOUT. Only the ring runs in this state, for the mid-gain view, as in
+# low gain.
+
+MID_GAIN   = {"hg_level": 0, "mg_level": 1}
+MID_RADIUS = noise.RING_RADIUS
+
+
+def mid_gain(corner, board, networks, mixer):
+    state = corner.state("mid_gain", **MID_GAIN)
+    fit = noise_fit(state, board, MID_RADIUS)
+    found = dict(fit.figures)
+    found["gain_model_db"] = chain_gain_db(networks["mg"], mixer, board)
+    found.update(fit.band_figures)
+    view = View(networks["mg"], fit.band, found["nf50_model_db"], found["gain_model_db"])
+    return {f"mg_{name}": value for name, value in found.items()}, fit.record, view
+
+
+# ----------------------------------------------------------------------------
 # Touchstone views
 # ----------------------------------------------------------------------------
 # One two-port for each mode at this corner, with its noise block, written
@@ -206,7 +227,8 @@ def low_gain(corner, board, networks, mixer):
 VIEW_NAME = "cicada_macro_{mode}_{corner}.s2p"
 VIEW_MODES = {
     "hg": "high gain, HG high and WU low",
-    "lg": "low gain, HG low and WU low",
+    "mg": "mid gain, HG low, MG high and WU low",
+    "lg": "low gain, HG low, MG low and WU low",
     "wu": "wake-up, HG high and WU high",
 }
 
@@ -286,15 +308,18 @@ def noise_part(corner, board):
     high = View(networks["hg"], band, figures["nf50_model_db"],
                 chain_gain_db(networks["hg"], mixer, board))
     figures["gain_model_db"] = high.gain_db
+    mid_found, mid_record, mid = mid_gain(corner, board, networks, mixer)
     low_found, low_record, low = low_gain(corner, board, networks, mixer)
     wake_found, wake_record, wake = wake_up(corner, board, mixer)
+    figures.update(mid_found)
     figures.update(low_found)
     figures.update(wake_found)
-    figures.update(write_views(corner, board, mixer, {"hg": high, "lg": low, "wu": wake},
-                               figures["gate_resistance_ohm"]))
+    views = {"hg": high, "mg": mid, "lg": low, "wu": wake}
+    figures.update(write_views(corner, board, mixer, views, figures["gate_resistance_ohm"]))
     centre = noise.board_centre(board)
     return figures, {
         "noise":    record,
+        "mid_gain": {"parameters": MID_GAIN, "noise": mid_record},
         "low_gain": {"parameters": LOW_GAIN, "noise": low_record},
         "wake_up":  {"parameters": WAKE_UP, "noise": wake_record},
         "board_source_impedance_ohm": [centre.real, centre.imag],

@@ -15,7 +15,7 @@ from model.noise import NoiseParameters
 from model.twoport import cascade, voltage_transfer
 
 Z0    = 50.0
-MODES = ("hg", "lg")
+MODES = ("hg", "mg", "lg")
 
 # twoport.sp sweeps 0.1 to 10 GHz and mixer.sp 1.5 to 3.5 GHz, both in 10 MHz
 # steps. The gain chain runs on the second.
@@ -255,7 +255,7 @@ def chain(frequency, macro_abcd, mixer, board=None, source=Z0):
 # ----------------------------------------------------------------------------
 
 def networks(corner):
-    """The macro in both modes over the whole sweep, from benches/model/twoport.sp."""
+    """The macro in each gain over the whole sweep, from benches/model/twoport.sp."""
     corner.run("twoport")
     return {mode: read_touchstone(corner.path(f"twoport_{mode}.s2p"), SWEEP) for mode in MODES}
 

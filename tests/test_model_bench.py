@@ -69,14 +69,15 @@ def test_noise_part_runs_no_cubic(monkeypatch):
     monkeypatch.setattr(bench, "noise_figures",
                         lambda *arguments: ({"rx_nf_db": 3.0, "nf50_model_db": 2.0,
                                              "gate_resistance_ohm": 2.6}, {}, []))
+    monkeypatch.setattr(bench, "mid_gain", lambda *arguments: ({"mg_nf50_model_db": 2.5}, {}, None))
     monkeypatch.setattr(bench, "low_gain", lambda *arguments: ({"lg_nf50_model_db": 7.0}, {}, None))
     monkeypatch.setattr(bench, "wake_up", lambda *arguments: ({"wu_rx_nf_db": 6.0}, {}, None))
     monkeypatch.setattr(bench, "write_views", lambda *arguments: {"view_error_db": 0.0})
     figures, record = bench.noise_part(None, None)
     assert figures == {"rx_nf_db": 3.0, "nf50_model_db": 2.0, "gate_resistance_ohm": 2.6,
-                       "gain_model_db": 18.0, "lg_nf50_model_db": 7.0, "wu_rx_nf_db": 6.0,
-                       "view_error_db": 0.0}
-    assert set(record) == {"noise", "low_gain", "wake_up", "board_source_impedance_ohm"}
+                       "gain_model_db": 18.0, "mg_nf50_model_db": 2.5, "lg_nf50_model_db": 7.0,
+                       "wu_rx_nf_db": 6.0, "view_error_db": 0.0}
+    assert set(record) == {"noise", "mid_gain", "low_gain", "wake_up", "board_source_impedance_ohm"}
 
 
 def test_unknown_part_stops():
@@ -106,21 +107,24 @@ def case_views(tmp_path):
     band = [(frequency, KNOWN) for frequency in noise.NOISE_GRID]
     nf50_db = float(noise.db(noise.through(board.abcd(DESIGN), KNOWN, corner.kelvin))[0])
     view = bench.View(network, band, nf50_db, bench.chain_gain_db(network, mixer, board))
-    return corner, board, mixer, {"hg": view, "lg": view}
+    return corner, board, mixer, {mode: view for mode in bench.VIEW_MODES}
 
 
 def test_views_come_back_from_their_files(tmp_path):
     corner, board, mixer, views = case_views(tmp_path)
     figures = bench.write_views(corner, board, mixer, views, 2.62)
 
-    assert set(figures) == {"view_hg_gain_error_db", "view_hg_nf_error_db",
-                            "view_lg_gain_error_db", "view_lg_nf_error_db", "view_error_db"}
+    assert set(figures) == {f"view_{mode}_{kind}_error_db" for mode in ("hg", "mg", "lg", "wu")
+                            for kind in ("gain", "nf")} | {"view_error_db"}
     assert figures["view_error_db"] < 1e-5
+    assert len(list(corner.folder.glob("cicada_macro_*_tt.s2p"))) == 4
     text = corner.path("cicada_macro_hg_tt.s2p").read_text()
     assert "! Reference impedance 50 ohm at both ports" in text
     assert ("! Bias: VDD 1.8 V through the bond wire, EN high, IBIAS from a pfet mirror leg "
             "copying 100 uA, 27 C") in text
-    back = macro.read_touchstone(corner.path("cicada_macro_lg_tt.s2p"), noise_grid=noise.NOISE_GRID)
+    mid = corner.path("cicada_macro_mg_tt.s2p").read_text()
+    assert "! cicada_macro mg: mid gain, HG low, MG high and WU low, corner tt" in mid
+    back = macro.read_touchstone(corner.path("cicada_macro_mg_tt.s2p"), noise_grid=noise.NOISE_GRID)
     assert back.noisy
 
 

@@ -12,6 +12,7 @@ import pytest
 import skrf
 
 from model import macro, noise
+from model.bench import VIEW_MODES
 from views import gather, pins
 
 ROOT     = pathlib.Path(__file__).resolve().parent.parent
@@ -117,7 +118,7 @@ def run_folder(tmp_path):
              for frequency in noise.NOISE_GRID]
     for corner in CORNERS:
         (folder / "spec" / "model_noise" / corner).mkdir(parents=True)
-        for mode in ("hg", "lg", "wu"):
+        for mode in VIEW_MODES:
             path = folder / "spec" / "model_noise" / corner / f"cicada_macro_{mode}_{corner}.s2p"
             macro.write_touchstone(path, network, block, [f"{mode} at {corner}"])
     (folder / "report.json").write_text(json.dumps({"verdict": "PASS"}))
@@ -128,10 +129,18 @@ def test_corners_come_from_the_locked_limits():
     assert gather.corners(CONFIG) == CORNERS
 
 
-def test_gather_copies_the_twelve_views(tmp_path):
+def test_gather_copies_the_sixteen_views(tmp_path):
     result = run("views.gather", CONFIG, run_folder(tmp_path), tmp_path / "views")
     assert result.returncode == 0, result.stderr
-    assert len(list((tmp_path / "views").glob("cicada_macro_*.s2p"))) == 12
+    assert sorted(VIEW_MODES) == ["hg", "lg", "mg", "wu"]
+    assert len(list((tmp_path / "views").glob("cicada_macro_*.s2p"))) == 16
+
+
+def test_gather_fails_on_a_missing_mid_view(tmp_path):
+    folder = run_folder(tmp_path)
+    (folder / "spec" / "model_noise" / "ff_cold" / "cicada_macro_mg_ff_cold.s2p").unlink()
+    result = run("views.gather", CONFIG, folder, tmp_path / "views")
+    assert result.returncode != 0 and "cicada_macro_mg_ff_cold.s2p is missing" in result.stderr
 
 
 def test_gather_fails_on_a_missing_view(tmp_path):

@@ -1,4 +1,4 @@
-* cicada-rx model deck: macro S-parameters from RFIN to RFOUT, both modes
+* cicada-rx model deck: macro S-parameters from RFIN to RFOUT, three gains
 * ============================================================================
 * twoport.sp   macro S-parameters at the RFIN and RFOUT pins
 * ============================================================================
@@ -18,12 +18,14 @@ Xfeed    supply vdd  supply_feed
 Iref     diode 0  {iref}
 Xref     vdd diode ibias  reference_mirror
 Vmode    mode_in 0  {hg_level*vdd}
+Vmid     mid_in 0  {mg_level*vdd}
 Vwake    wake_in 0  {wu_level*vdd}
 Venable  enable_in 0  {vdd}
 Xmode    mode_in hg vdd 0  mode_drive
+Xmid     mid_in mg vdd 0  mode_drive
 Xwake    wake_in wu vdd 0  mode_drive
 Xenable  enable_in en vdd 0  mode_drive
-Xdut     rfin rfout hg wu en ibias vdd 0  cicada_lna
+Xdut     rfin rfout hg mg wu en ibias vdd 0  cicada_lna
 
 Cpad     rfin 0  {pad_cap}
 Vport1   rfin 0  dc 0 portnum 1 z0 50
@@ -35,14 +37,23 @@ Vport2   port2 0  dc 0 portnum 2 z0 50
 set num_threads=1
 
 * ----------------------------------------------------------------------------
-* High gain, then low gain
+* High gain, mid gain, low gain
 * ----------------------------------------------------------------------------
-foreach level 1 0
-  set mode = hg
-  if $level = 0
-    set mode = lg
+foreach state 1 2 3
+  if $state = 1
+    set mode = hg
+    alterparam hg_level = 1
+    alterparam mg_level = 0
   end
-  alterparam hg_level = $level
+  if $state = 2
+    set mode = mg
+    alterparam hg_level = 0
+    alterparam mg_level = 1
+  end
+  if $state = 3
+    set mode = lg
+    alterparam mg_level = 0
+  end
   reset
   sp lin 991 0.1e9 10e9
   let Rbase = 50
