@@ -176,10 +176,10 @@ def wake_up(corner, board, mixer):
 # ----------------------------------------------------------------------------
 # Low gain
 # ----------------------------------------------------------------------------
-# HG and WU low. Only the ring runs in this state, for the low-gain view; the
-# transistor benches give the low-gain NF at 50 ohm. The ring is widened as in
-# wake-up, because Gamma_opt lies further out than in high gain and, with a
-# lossier source coil, left a ring of the full-bias radius at 2.30 GHz.
+# HG, MG and WU low. Only the ring runs in this state, for the low-gain view;
+# the transistor benches give the low-gain NF at 50 ohm. The ring is widened
+# as in wake-up, because Gamma_opt lies further out than in high gain and,
+# with a lossier source coil, left a ring of the full-bias radius at 2.30 GHz.
 
 LOW_GAIN   = {"hg_level": 0}
 LOW_RADIUS = 0.8
