@@ -73,8 +73,9 @@ echo "zvdd_max_ohm = $&zvdd_max_ohm"
 * wu_sequence). With WU low and the reference cut, the spoiler is in at the
 * wake-up current and at about a third of the full bias. The driver must
 * keep the mid bar off in wake-up, so wake-up runs again with MG high.
+* Wake-up low gain is printed apart and is not part of mu_wu_all_min.
 alterparam hg_level = 1
-foreach state 1 2 3 4 5
+foreach state 1 2 3 4 5 6
   if $state = 1
     set name = wu
     alterparam wu_level = 1
@@ -98,6 +99,11 @@ foreach state 1 2 3 4 5
     alterparam wu_level = 1
     alterparam mg_level = 1
     alterparam iref = 100u
+  end
+  if $state = 6
+    set name = wu_lg
+    alterparam mg_level = 0
+    alterparam hg_level = 0
   end
   reset
   sp dec 200 0.1e9 10e9
@@ -147,7 +153,7 @@ foreach state 1 2 3 4 5
   meas sp s22_{$name}_db max s22
 end
 
-let s12_db = max(max(max(sp9.s12_hg_db, sp10.s12_mg_db), max(sp11.s12_lg_db, sp12.s12_wu_db)), sp13.s12_wu_lg_db)
+let s12_db = max(max(max(sp10.s12_hg_db, sp11.s12_mg_db), max(sp12.s12_lg_db, sp13.s12_wu_db)), sp14.s12_wu_lg_db)
 echo "s12_db = $&s12_db"
 .endc
 
