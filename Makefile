@@ -95,7 +95,7 @@ check:
 
 # The macro's LEF from make layout, its blackbox, its xschem symbol and the
 # Touchstone views that the model_noise bench wrote in the last make signoff,
-# three modes at each corner. The blackbox's pins must be the LEF's and the
+# four modes at each corner. The blackbox's pins must be the LEF's and the
 # symbol's, and every view must hold its noise block.
 VIEWS_LEF    := build/layout/cicada_macro.lef
 VIEWS_SYMBOL := xschem/cicada_macro.sym
