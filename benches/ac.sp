@@ -30,7 +30,7 @@ Itank    0 rfout  dc 0 ac 0
 * takes it back out with this negative capacitor on the extracted macro's
 * nets. trim_side must follow CTRIM in xschem/cicada_load.sch.
 .param mim_overlap = 0
-.param trim_side   = 11.05
+.param trim_side   = 9.4
 Coverlap  rfout xbed.xdut.xmacro.xload_trim_foot  {-mim_overlap*84e-18*trim_side*trim_side}
 
 .control

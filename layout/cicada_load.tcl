@@ -4,9 +4,9 @@
 # Run headless from build/layout/cicada_load by make layout.
 
 # Side of the square tank trim in um, retuned on the extracted macro. The
-# schematic and the overlap switch of benches/ac.sp have 11.05; keep all three
+# schematic and the overlap switch of benches/ac.sp have 9.4; keep all three
 # equal, since LVS compares the sizes.
-set load_trim_side 11.05
+set load_trim_side 9.4
 
 if {[catch {
 # ----------------------------------------------------------------------------

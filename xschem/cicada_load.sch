@@ -15,10 +15,10 @@ T {Tank trim, Q-spoiler and mid-gain bar on RFOUT} -30 -675 0 0 0.3 0.3 {}
 T {Ports} -40 -580 0 0 0.4 0.4 {}
 T {Tank trim} 300 -580 0 0 0.4 0.4 {}
 T {CTRIM} 420 -440 0 0 0.3 0.3 {}
-T {11.05 um square, set on the extracted macro. Magic counts the
-metal4-over-metal3 overlap between the plates (10.3 fF), which
+T {9.4 um square, set on the extracted macro. Magic counts the
+metal4-over-metal3 overlap between the plates (7.4 fF), which
 the top plate shields, so the tank is set either side of
-2.44 GHz at tt: 2.432 GHz with the overlap and 2.455 GHz
+2.44 GHz at tt: 2.435 GHz with the overlap and 2.451 GHz
 without it. The tank moves about 30 MHz down at ss_hot. The
 top plate is on out, so the bottom plate's own capacitance
 lands on trim_foot.} 420 -410 0 0 0.2 0.2 {}
@@ -90,7 +90,7 @@ C {devices/ipin.sym} 100 -460 0 0 {name=p2 lab=spoil}
 C {devices/ipin.sym} 100 -440 0 0 {name=p5 lab=mid_n}
 C {devices/iopin.sym} 100 -420 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} 100 -380 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -400 0 0 {name=CTRIM model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -400 0 0 {name=CTRIM model=cap_mim_m3_1 W=9.4 L=9.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -450 0 1 {name=l1 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 360 -350 0 1 {name=l2 sig_type=std_logic lab=trim_foot}
 C {sky130_fd_pr/res_generic_po.sym} 360 -250 0 0 {name=RDAMP
