@@ -72,8 +72,8 @@ echo "zvdd_max_ohm = $&zvdd_max_ohm"
 * still runs above its wake-up current, which the settle bench bounds (row
 * wu_sequence). With WU low and the reference cut, the spoiler is in at the
 * wake-up current and at about a third of the full bias. The driver must
-* keep the mid bar off in wake-up, so wake-up runs again with MG high.
-* Wake-up low gain is printed apart and is not part of mu_wu_all_min.
+* keep the mid bar off in wake-up, so wake-up runs again with MG high, and
+* wake-up low gain closes the set.
 alterparam hg_level = 1
 foreach state 1 2 3 4 5 6
   if $state = 1
@@ -112,7 +112,7 @@ foreach state 1 2 3 4 5 6
   meas sp mu_{$name}_min min mu
 end
 
-let mu_wu_all_min = min(min(min(sp4.mu_wu_min, sp5.mu_late_min), min(sp6.mu_early_min, sp7.mu_middle_min)), sp8.mu_wu_mg_min)
+let mu_wu_all_min = min(min(min(sp4.mu_wu_min, sp5.mu_late_min), min(sp6.mu_early_min, sp7.mu_middle_min)), min(sp8.mu_wu_mg_min, sp9.mu_wu_lg_min))
 echo "mu_wu_all_min = $&mu_wu_all_min"
 
 * ----------------------------------------------------------------------------

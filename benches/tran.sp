@@ -2,9 +2,9 @@
 * ============================================================================
 * tran.sp   transient gain, supply power, M1 current and headroom
 * ============================================================================
-* HG is high, low from 30 ns, high again from 60 ns and low from 90 ns, so
-* both mode changes are judged. MG then rises at 120 ns and falls at 150 ns
-* with HG low, for both edges of the mid step. Each window is 24 whole RF
+* HG is high, low from 30 ns and high again from 60 ns, so both mode changes
+* are judged. At 120 ns HG falls as MG rises, and at 150 ns both go back, for
+* both edges of the step from high to mid gain. Each window is 24 whole RF
 * cycles (9.836 ns) so that the averages carry no part-cycle error.
 
 .include fixtures.spice
@@ -17,7 +17,7 @@ Vemf     emf 0  dc 0 sin(0 6.325m 2.44e9)
 Rsource  emf src  50
 Xboard   src rfin 0  board
 
-Vmode    mode_in 0  pwl(0 {vdd} 30n {vdd} 30.2n 0 60n 0 60.2n {vdd} 90n {vdd} 90.2n 0)
+Vmode    mode_in 0  pwl(0 {vdd} 30n {vdd} 30.2n 0 60n 0 60.2n {vdd} 120n {vdd} 120.2n 0 150n 0 150.2n {vdd})
 Vmid     mid_in 0   pwl(0 0 120n 0 120.2n {vdd} 150n {vdd} 150.2n 0)
 Vwake    wake_in 0  {wu_level*vdd}
 Venable  enable_in 0  {vdd}
@@ -85,11 +85,11 @@ let last = first + 959
 let out_hg2 = 2*sqrt(mean(in_phase[first,last])^2 + mean(quadrature[first,last])^2)
 let emf_hg2 = 2*sqrt(mean(source_in[first,last])^2 + mean(source_quad[first,last])^2)
 
-* low gain, mid gain and low gain again, from 110, 140 and 170 ns
+* high gain, mid gain and high gain again, from 110, 140 and 170 ns
 let first = 10736
 let last = first + 959
-let out_lg2 = 2*sqrt(mean(in_phase[first,last])^2 + mean(quadrature[first,last])^2)
-let emf_lg2 = 2*sqrt(mean(source_in[first,last])^2 + mean(source_quad[first,last])^2)
+let out_hg3 = 2*sqrt(mean(in_phase[first,last])^2 + mean(quadrature[first,last])^2)
+let emf_hg3 = 2*sqrt(mean(source_in[first,last])^2 + mean(source_quad[first,last])^2)
 
 let first = 13664
 let last = first + 959
@@ -98,8 +98,8 @@ let emf_mg = 2*sqrt(mean(source_in[first,last])^2 + mean(source_quad[first,last]
 
 let first = 16592
 let last = first + 959
-let out_lg3 = 2*sqrt(mean(in_phase[first,last])^2 + mean(quadrature[first,last])^2)
-let emf_lg3 = 2*sqrt(mean(source_in[first,last])^2 + mean(source_quad[first,last])^2)
+let out_hg4 = 2*sqrt(mean(in_phase[first,last])^2 + mean(quadrature[first,last])^2)
+let emf_hg4 = 2*sqrt(mean(source_in[first,last])^2 + mean(source_quad[first,last])^2)
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -119,11 +119,11 @@ let step_db = step_down_db
 if abs(step_up_db - 12) > abs(step_down_db - 12)
   let step_db = step_up_db
 end
-let gain_lg2_db = db(2*out_lg2/emf_lg2)
+let gain_hg3_db = db(2*out_hg3/emf_hg3)
 let gain_mg_db = db(2*out_mg/emf_mg)
-let gain_lg3_db = db(2*out_lg3/emf_lg3)
-let step_mg_up_db = gain_mg_db - gain_lg2_db
-let step_mg_down_db = gain_mg_db - gain_lg3_db
+let gain_hg4_db = db(2*out_hg4/emf_hg4)
+let step_mg_down_db = gain_hg3_db - gain_mg_db
+let step_mg_up_db = gain_hg4_db - gain_mg_db
 let step_mg_db = step_mg_up_db
 if abs(step_mg_down_db - 6) > abs(step_mg_up_db - 6)
   let step_mg_db = step_mg_down_db

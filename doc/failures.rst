@@ -774,3 +774,41 @@ window of tank_centre. The ac bench now takes the overlap out with a negative
 capacitor when mim_overlap is 1, and the trim was grown to 11.05 um in its
 schematic and its Magic script together. On the final macro the tank peaks at
 2.430 GHz with the overlap and 2.453 GHz without it (doc/tank_overlap.txt).
+
+43. Mode driver well over an input pfet
+=======================================
+
+To keep the mode driver with MG under 60 um wide, the gap between its gate
+columns was cut from 1.0 to 0.7 um. The delay resistor's position was tied
+to that gap, and the n-well, which stops 1.2 um short of the resistor, then
+ended 0.1 um past the pfet of INV_W0. DRC of signoff/mode_driver.toml gave
+19 tap.8 errors (n-well overlap of p-diffusion under 0.18 um). The resistor
+now starts 0.9 um after the gap, which restores the old 1.6 um clearance,
+and the row grew from 57.1 to 57.4 um. The script's own check then stopped
+it, because the row reached the right-edge pads, so the frame is 57.40 um.
+
+44. Compacted macro too close to the MIM plates
+===============================================
+
+The first compacted floorplan put the isolation resistor 0.6 um from the
+core and ran cg_lo 1.0 um above the core's bypass capacitors. Both broke the
+kit's spacing from metal3 to a MIM bottom plate (capm.2b_a, 1.2 um, in
+KLayout, and capm.11, 1.34 um, in Magic). The resistor now sits 1.25 um from
+the core and the cascode-gate runs keep at least 1.4 um above the plates'
+edges. With the mode driver as drawn (57.40 um, not 47.50 um) that floorplan
+worked out at 1.207 times the leaves' area, so IBIAS now comes in at the left
+edge on metal4 straight onto the resistor's pad and disable drops in the gap
+between the resistor and the core. That removed two columns, and the macro
+is 1.197 times its leaves.
+
+45. Tank pulled down by the mid-gain switch
+===========================================
+
+With the mid-gain bar and its 80 um switch in the load and the compacted
+floorplan, the 11.05 um trim put the tank peak at 2.316 GHz at tt with the
+overlap counted (``signoff sim signoff/cicada.toml ac --corner tt`` at
+commit 8a48621), 124 MHz below the window's centre. The switch's drain
+junctions stay on RFOUT in every state, and the load's out band now runs up
+to the mid-gain bars. The trim was cut to 9.6 um (2.418 and 2.434 GHz with
+the overlap counted and removed) and then to 9.4 um (2.435 and 2.451 GHz),
+which sets the two peaks either side of 2.44 GHz (doc/tank_overlap.txt).
