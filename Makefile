@@ -96,7 +96,8 @@ check:
 # The macro's LEF from make layout, its blackbox, its xschem symbol and the
 # Touchstone views that the model_noise bench wrote in the last make signoff,
 # four modes at each corner. The blackbox's pins must be the LEF's and the
-# symbol's, and every view must hold its noise block.
+# symbol's, every view must hold its noise block, and the macro must be at
+# most 1.2 times its leaves by the area figures of the same sign-off.
 VIEWS_LEF    := build/layout/cicada_macro.lef
 VIEWS_SYMBOL := xschem/cicada_macro.sym
 VIEWS_RUN    := build/signoff/cicada
@@ -105,6 +106,7 @@ views: layout
 	rm -rf build/views
 	@test -s $(VIEWS_LEF) || { echo "views: $(VIEWS_LEF) was not written by make layout" >&2; exit 1; }
 	python3 -m views.pins views/cicada_macro.sv $(VIEWS_LEF) $(VIEWS_SYMBOL)
+	python3 -m views.area build/signoff
 	python3 -m views.gather signoff/cicada.toml $(VIEWS_RUN) build/views
 	cp $(VIEWS_LEF) views/cicada_macro.sv $(VIEWS_SYMBOL) build/views/
 
