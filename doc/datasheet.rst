@@ -9,8 +9,10 @@ cicada-rx is a 2.44 GHz low-noise amplifier hard macro on SKY130 for the
 receiver of a wearable patient-monitor radio. It is an inductively degenerated
 cascode of nfet_01v8 devices whose input device is sized for a simultaneous
 noise and power match. A split cascode gives a high-gain and a low-gain mode
-12 dB apart, selected by the HG pin. The load is an LC tank with a res_high_po
-Q-spoiler, and it drives the gate of the chip's mixer directly. The WU pin
+12 dB apart, selected by the HG pin, and the MG pin switches one more spoiler
+bar onto the tank for a mid-gain mode 6 dB below high gain (section 4.11).
+The load is an LC tank with a res_high_po Q-spoiler, and it drives the gate
+of the chip's mixer directly. The WU pin
 selects a wake-up mode, in which M1 runs at about an eighth of its current
 and the Q-spoiler is raised, for the chip's duty-cycled wake-up receiver.
 With the EN pin low the macro is powered down and draws only leakage from
@@ -40,8 +42,9 @@ The macro is shown below with its off-chip match.
                                               |
                                               |   RFOUT --[ tank 7 nH | trim + 20 ohm | fixed spoiler bar ]-- VDD
                                               |   RFOUT --[ two switched spoiler bars ]--[ pfet, gate spoil ]-- VDD
+                                              |   RFOUT --[ two mid-gain bars ]--[ pfet, gate mid_n ]-- VDD
                                               |   RFOUT --> mixer gate (next stage)
-                                              |   HG --> mode_driver --> cg_hi, cg_lo
+                                              |   HG, MG --> mode_driver --> cg_hi, cg_lo, mid_n
                                               |   WU --> mode_driver --> wake, spoil
                                               |   EN --> mode_driver --> enable (MEN, pass switch), disable (clamp)
 
@@ -61,7 +64,10 @@ mirror's diode node and the isolation resistor opens with it, and a clamp
 holds M1's gate at VSS. RFOUT stays at VDD through the tank coil, and the
 spoiler keeps following WU, so the mode that EN turns on into already has its
 load. WU selects the bias and the load, and HG keeps selecting the cascode
-split, as the table below shows. With WU high the switch MS puts the wake-up mirror
+split, as the table below shows. MG acts in full bias with HG low only: the
+driver then holds the split as in high gain and turns on the pfet in series
+with the two mid-gain bars, which halves the tank's resistance. In wake-up
+the mid-gain bars stay off and HG alone sets the split. With WU high the switch MS puts the wake-up mirror
 fingers MW in parallel with MB, so the same 100 uA reference sets a lower M1
 current. Once M1 has settled near that current, the pfet in series with the
 two switched spoiler bars is turned off, so that only the fixed bar loads the
@@ -69,41 +75,54 @@ tank (section 4.8).
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 8 8 22 28 26
+   :widths: 7 7 7 7 20 27 25
 
    * - EN
      - WU
      - HG
+     - MG
      - Mode
      - Cascode units that conduct
      - Q-spoiler
    * - 0
      - x
      - x
+     - x
      - power-down
      - none, M1's gate clamped to VSS
-     - follows WU
+     - follows WU and MG
    * - 1
      - 0
      - 1
+     - x
      - high gain
      - main and high, to RFOUT
-     - all three bars, 150 ohm
+     - three bars, 150 ohm
    * - 1
+     - 0
+     - 0
+     - 1
+     - mid gain
+     - main and high, to RFOUT
+     - three bars and the mid-gain bars, about 63 ohm
+   * - 1
+     - 0
      - 0
      - 0
      - low gain
      - main to RFOUT, dump to VDD
-     - all three bars, 150 ohm
+     - three bars, 150 ohm
    * - 1
      - 1
      - 1
+     - x
      - wake-up
      - main and high, to RFOUT
      - fixed bar only, 4.9 kohm
    * - 1
      - 1
      - 0
+     - x
      - wake-up, low gain
      - main to RFOUT, dump to VDD
      - fixed bar only, 4.9 kohm
@@ -128,15 +147,20 @@ The pins of the macro are listed below.
      - Tank node, DC at VDD, connected to the mixer gate.
    * - HG
      - CMOS input
-     - High selects high gain and low selects low gain, at 1.8 V CMOS levels.
+     - High selects high gain and low selects low gain or mid gain, at 1.8 V
+       CMOS levels.
+   * - MG
+     - CMOS input
+     - High selects mid gain while HG is low, EN high and WU low, at 1.8 V
+       CMOS levels (section 4.11). It has no effect in high gain or wake-up.
    * - WU
      - CMOS input
      - High selects the wake-up bias and load, low the full bias, at 1.8 V
        CMOS levels. HG selects the gain in either state.
    * - EN
      - CMOS input
-     - High turns the macro on, low powers it down whatever HG and WU say,
-       at 1.8 V CMOS levels (section 4.10).
+     - High turns the macro on, low powers it down whatever HG, MG and WU
+       say, at 1.8 V CMOS levels (section 4.10).
    * - IBIAS
      - Current input
      - 100 uA flows into the pin with EN high. The pin sits at 0.79 V at tt
@@ -164,7 +188,8 @@ reference's 100 uA (99.4 to 99.9 uA over the corners).
 The pins of the abstract are listed below as build/layout/cicada_macro.lef
 gives them after ``make layout``, in macro coordinates with the lower-left
 corner at the origin. The directions agree with the blackbox
-views/cicada_macro.sv, which ``make views`` checks.
+views/cicada_macro.sv and the symbol xschem/cicada_macro.sym, which
+``make views`` checks.
 
 .. list-table::
    :header-rows: 1
@@ -177,52 +202,58 @@ views/cicada_macro.sv, which ``make views`` checks.
      - Use
    * - RFIN
      - met5
-     - 70.500, 0.000 to 124.500, 2.000
+     - 7.650, 0.000 to 61.650, 2.000
      - input
      - analog
    * - RFOUT
      - met4
-     - 250.500, 0.000 to 254.500, 2.000
+     - 185.250, 0.000 to 189.250, 2.000
      - output
      - analog
    * - HG
      - met2
-     - 0.000, 48.750 to 1.000, 49.750
+     - 240.200, 118.050 to 241.200, 119.050
+     - input
+     - signal
+   * - MG
+     - met2
+     - 240.200, 115.650 to 241.200, 116.650
      - input
      - signal
    * - WU
      - met2
-     - 0.000, 49.950 to 1.000, 50.950
+     - 240.200, 119.250 to 241.200, 120.250
      - input
      - signal
    * - EN
      - met2
-     - 0.000, 47.550 to 1.000, 48.550
+     - 240.200, 116.850 to 241.200, 117.850
      - input
      - signal
    * - IBIAS
-     - met2
-     - 60.500, 0.000 to 61.500, 2.000
+     - met4
+     - 0.000, 51.550 to 1.000, 53.655
      - input
      - analog
    * - src
      - met5
-     - 185.300, 0.000 to 238.565, 3.000
+     - 122.450, 0.000 to 175.715, 3.000
      - inout
      - analog
    * - VDD
-     - met4
-     - 20.000, 273.000 to 129.500, 275.000
+     - met5
+     - 124.650, 262.400 to 172.650, 264.400
      - inout
      - power
    * - VSS
      - met5
-     - 149.500, 273.000 to 229.500, 275.000
+     - 30.650, 262.400 to 80.650, 264.400
      - inout
      - ground
 
-RFIN, RFOUT, IBIAS and src leave the bottom edge, EN, HG and WU the left edge,
-and VDD and VSS the top edge.
+RFIN, RFOUT and src leave the bottom edge, HG, MG, WU and EN the right edge,
+IBIAS the left edge, and VDD and VSS the top edge. The xschem symbol
+xschem/cicada_macro.sym has the same pins in the same order.
 
 3. Operating conditions
 =======================
@@ -1000,10 +1031,12 @@ source, the spoiler is raised 13 to 21 ns later and restored 0.14 to
 
 The model_noise bench writes one two-port of the macro for each mode at each
 corner, cicada_macro_MODE_CORNER.s2p in its run folder, with MODE hg (HG high,
-WU low), lg (HG low, WU low) or wu (HG high, WU high). ``make views`` gathers
-the twelve files of the last sign-off run (build/signoff/cicada) in
-build/views, with the LEF abstract and the SystemVerilog blackbox, after
-checking that the blackbox and the LEF have the same pins and directions.
+WU low), mg (HG low, MG high, WU low), lg (HG and MG low, WU low) or wu (HG
+high, WU high). ``make views`` gathers the sixteen files of the last
+sign-off run (build/signoff/cicada) in build/views, with the LEF abstract,
+the SystemVerilog blackbox and the xschem symbol, after checking that the
+three have the same pins and directions and that the macro is at most 1.2
+times the area of its leaves.
 The views of the macro are listed below. Only the blackbox is committed, and
 every other view is built.
 
@@ -1016,27 +1049,32 @@ every other view is built.
      - Made by
      - Where ``make views`` puts it
    * - LEF abstract
-     - Size 285.000 by 275.000 um, the eight pins of section 2 with layer,
+     - Size 241.200 by 264.400 um, the ten pins of section 2 with layer,
        box, direction and use, and every other shape as obstruction
      - ``make layout`` (layout/cicada_macro.tcl), as
        build/layout/cicada_macro.lef
      - build/views/cicada_macro.lef
    * - SystemVerilog blackbox
-     - Module cicada_macro with its eight pins as wires, in the LEF's
+     - Module cicada_macro with its ten pins as wires, in the LEF's
        directions, and no behaviour
      - views/cicada_macro.sv, committed
      - build/views/cicada_macro.sv
+   * - xschem symbol
+     - Symbol cicada_macro with its ten pins in the blackbox's order and
+       directions, for placing the macro in a schematic
+     - xschem/cicada_macro.sym, committed
+     - build/views/cicada_macro.sym
    * - GDS
      - The drawn macro with its four leaves, every layer
      - ``make layout``, as build/layout/cicada_macro.gds
      - not copied, stays in build/layout
-   * - Touchstone, 12 files
+   * - Touchstone, 16 files
      - S-parameters and noise parameters of one mode at one corner, in the
        form given below
      - bench model_noise of ``signoff run signoff/cicada.toml``, in
        build/signoff/cicada/spec/model_noise/CORNER
-     - build/views/cicada_macro_MODE_CORNER.s2p, MODE hg, lg or wu, CORNER
-       tt, ss_hot, ss_cold or ff_cold
+     - build/views/cicada_macro_MODE_CORNER.s2p, MODE hg, mg, lg or wu,
+       CORNER tt, ss_hot, ss_cold or ff_cold
 
 ``make views`` at commit f0b0198, on the sign-off run at commit 23f0e07,
 gathered the twelve files and found the same eight pins in the blackbox and
@@ -1322,6 +1360,79 @@ made on the macro with EN.
      - -6.45
      - -8.47
 
+4.11 Mid gain
+-------------
+
+With HG low, MG high and WU low the mode driver holds the split cascode as
+in high gain and turns on the 80 um pfet in series with the two mid-gain
+bars, so about 110 ohm joins the full-bias spoiler's 148 ohm across the tank
+(both at tt, the bars and switches alone). The gain falls by about 6 dB,
+which spaces high, mid and low gain evenly, and the cascode still carries
+all of M1's current to RFOUT, so its channel noise stays inside it and the
+NF rises only by the bars' share at the output. The split's own mid state
+(cg_hi and cg_lo both high) is never used, because its NF reaches 4.46 dB
+at ss_hot (doc/design_review.rst section 10). In wake-up the driver keeps
+the mid-gain bars off whatever MG says.
+
+The table below comes from the whole ``signoff run -j 6 signoff/cicada.toml
+--out /tmp/full2`` at commit b38a90a on the extracted macro (benches ac,
+tran, noise and sparam). The transient step is taken from a -40 dBm tone
+while HG falls as MG rises through the kit's buffers, and back, and the
+worse of the two edges is given. S12 is taken at the ports of the sparam
+testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Mid gain (extracted macro)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Gain at 2.44 GHz, dB
+     - 12.60
+     - 13.06
+     - 13.45
+     - 12.20
+   * - Step from high gain, ac, dB (row step_mg, 4.5 to 7.5)
+     - 5.82
+     - 5.62
+     - 5.63
+     - 5.94
+   * - Step from high gain, transient, dB (row mode_step_mg)
+     - 5.82
+     - 5.62
+     - 5.63
+     - 5.94
+   * - NF at 2.44 GHz, dB (row nf_mg, at most 4.5)
+     - 2.19
+     - 2.74
+     - 1.94
+     - 1.75
+   * - Worst S11, 2.40 to 2.48 GHz, dB (row s11_mg, at most -8)
+     - -17.05
+     - -19.94
+     - -18.89
+     - -14.06
+   * - Least mu, 0.1 to 10 GHz (row mu_mg, above 1)
+     - 1.595
+     - 1.615
+     - 1.612
+     - 1.573
+   * - Worst S12, 2.40 to 2.48 GHz, dB
+     - -38.45
+     - -38.91
+     - -38.84
+     - -37.94
+
+The extra damping raises mu in mid gain above that of high gain. With MG
+high and HG high the gain is that of high gain within 0.0001 dB at every
+corner, as the truth table requires. The planted fault
+mid_bar_on_in_high_gain, whose mid-gain gate ignores HG, drops it by about
+6 dB and fails gain_hg. At the seven crossing corners nf_mg is CROSS_NF_MG
+(doc/crossings.rst).
+
 5. Off-chip match and passives
 ==============================
 
@@ -1403,61 +1514,103 @@ doc/tank_overlap.txt records both runs (doc/failures.rst section 42).
 
 Every on-chip device of the macro is drawn in Magic, in four leaves with a
 script each, and layout/cicada_macro.tcl places the leaves and draws the
-straps, pins and supply band between them. The macro measures 296.50 um by
-275.00 um, 81,538 um2 as ``make layout`` prints it and 81,543 um2 by
-signoff's figure. The leaves are listed below with their sizes as their
-scripts print them in ``make layout``.
+straps, pins and supply runs between them. The macro measures 241.20 um by
+264.40 um, 63,778 um2 by signoff's figure, which is 1.197 times the 53,286
+um2 of its leaves (at most 1.2, checked by ``make views``). The leaves are
+listed below with their sizes as their scripts print them in ``make
+layout`` and their areas as signoff gives them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 24 42 18
+   :widths: 14 22 40 12 12
 
    * - Leaf
      - Script
      - Contents
      - Size, um
+     - Area, um2
    * - cicada_core
      - layout/cicada_core.tcl
      - M1 and the cascode, the bias mirror with the wake-up mirror and its
        switch, the mirror's source switch MEN, the DC block, the bypass
        capacitors and the decoupling bank
      - 176.95 x 264.40
+     - 46,819
    * - cicada_load
      - layout/cicada_load.tcl
-     - The tank trim with its damping resistor, the three spoiler bars and
-       the pfet switch
-     - 46.00 x 59.00
+     - The tank trim with its damping resistor, the three spoiler bars with
+       their pfet switch, and the two mid-gain bars with theirs
+     - 46.00 x 67.00
+     - 3,083
    * - mode_driver
      - layout/mode_driver.tcl
-     - The HG, WU and EN gates that drive cg_hi, cg_lo, wake, spoil,
-       enable and disable, with the RC and NAND that delay spoil
-     - 47.50 x 54.80
+     - The HG, MG, WU and EN gates that drive cg_hi, cg_lo, mid_n, wake,
+       spoil, enable and disable, with the RC and NAND that delay spoil
+     - 57.40 x 54.80
+     - 3,146
    * - bias_iso
      - layout/bias_iso.tcl
      - The pass switch from IBIAS with its MOS bypass, the bias isolation
        resistor to the gate of M1, and the gate clamp
      - 5.00 x 47.89
+     - 238
 
 The core and the load sit on the macro's bottom edge, so the core's RFIN and
 src plates and the load's out band end in pins on that edge, and the load
-stands beside the core's out port. The mode driver sits in the lower-left
-corner and faces the core's left edge, and the isolation resistor stands
-between them, next to the core's gate and ibias ports. wake and spoil rise
-in columns of their own between the driver and the core, cross over the
-core's top and come down on the right, wake to the core and spoil to the
-load. enable and disable leave the driver's top pads and drop in two columns
-of their own beside the driver to metal4 lines under the isolation leaf.
-disable rises to the leaf's clamp, and enable goes on into the core's
-enable port, while a branch of it rises beside the driver and crosses over
-to the pass switch at the top of the isolation leaf. spoil climbs to metal3 where it passes the vdd riser, so the two lines
-never share a layer where they meet. vdd on metal4 and vss on metal5 share
-one band over the core's top, and their pins are on the macro's top edge.
+stands 1.45 um beside the core's out port, joined to it by 3.7 um of metal3.
+The mode driver is mirrored and stands on the load, so its inputs face the
+right edge, where HG, MG, WU and EN are pins on short metal2 stubs. Its
+outputs drop on metal3 in a 4.3 um channel between the core's bank and the
+driver. cg_hi and cg_lo run west on metal3 and rise onto the top plates of
+the core's cg_hi and cg_lo bypass capacitors, which are the same nets as the
+core's ports. enable and disable run west on metal2 across the core under
+the bypass capacitors' ground plates to the isolation leaf at the left edge,
+where IBIAS comes in on metal4 straight onto the leaf's pad. wake runs on
+metal2 under the out strap into the core's wake port, crossing RFOUT once at
+right angles, and spoil and mid_n come down their columns onto the load's
+top-edge pins, clear of every RF net. VDD and VSS come down on metal5 from
+the top edge onto the core's own metal5 sheets, and the driver and the load
+are fed by a metal4 VSS run across the top of the bank and a metal5 VDD
+branch.
 
 .. figure:: plots/cicada_macro.png
 
-   The drawn macro, with the mode driver at the lower left, the core in the
-   middle, the load at the lower right and the supply band along the top,
-   from build/layout/cicada_macro.gds by ``make plots`` at commit 207d7f2.
+   The drawn macro, with the core on the left, the load at the lower right
+   and the mode driver above it, from build/layout/cicada_macro.gds by
+   ``make plots`` at commit 8a48621.
+
+The extracted couplings from the mode lines to the RF nets are below, from
+``signoff extract`` of the macro at commit 8a48621. mid_n, MG, HG, WU and EN
+couple to no RF net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - RF net
+     - Mode line
+     - At commit 529ca72, fF
+     - Compacted, fF
+   * - rfin
+     - enable
+     - 4.20
+     - 4.21
+   * - gate
+     - enable, disable
+     - 0.13, 0.22
+     - 0.47, 0.88
+   * - rfout
+     - wake
+     - 0.54
+     - 0.68
+   * - rfout
+     - spoil
+     - 0.01
+     - 0.47
+   * - gate, casc, src, rfout
+     - cg_hi, cg_lo
+     - unchanged, inside the core
+     - unchanged
 
 In the core, M1 and the cascode are drawn as one stacked row
 (layout/stacked_row.tcl). Every casc strip is a diffusion shared by one M1
@@ -1474,8 +1627,9 @@ gates hold the other end (section 4.4).
    The drawn core with the stacked row, from build/layout/cicada_core.gds
    by ``make plots``.
 
-The layout runs below were made at commit 207d7f2, and each ended SIGNOFF
-PASS. The areas are signoff's figures.
+The layout runs below were made at commit b38a90a, each with ``--out`` to a
+folder of its own, and each ended SIGNOFF PASS. The areas are signoff's
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -1483,18 +1637,19 @@ PASS. The areas are signoff's figures.
 
    * - Run
      - Checks passed
-   * - ``signoff run signoff/cicada_macro.toml``
-     - DRC, LVS and extraction of the macro, of the load (2,715 um2) and of
-       the isolation leaf (238 um2), the macro's LEF, its own rows, among
-       them the high-gain gain of the extracted macro with the board, coils
-       and mixer as fixtures, and its planted fault
-   * - ``signoff run signoff/cicada_core.toml``
+   * - ``signoff run -j 2 signoff/cicada_macro.toml``
+     - DRC, LVS and extraction of the macro (63,778 um2), of the load
+       (3,083 um2) and of the isolation leaf (238 um2), the macro's LEF, its
+       own rows, among them the high-gain gain of the extracted macro with
+       the board, coils and mixer as fixtures, and its planted fault
+   * - ``signoff run -j 1 signoff/cicada_core.toml``
      - DRC, LVS and extraction of the core (46,819 um2), row core_gain_hg on
        the extracted core with the rest of the macro as fixtures, and its
        planted fault
-   * - ``signoff run signoff/mode_driver.toml``
-     - DRC, LVS and extraction of the driver (2,603 um2) and its own rows,
-       among them the cascode-gate edges at ss_cold
+   * - ``signoff run -j 1 signoff/mode_driver.toml``
+     - DRC, LVS and extraction of the driver (3,146 um2) and its own rows,
+       among them the cascode-gate edges at ss_cold (3.30 ns, with the MG
+       edges)
 
 The coils, the pad and the routes from the macro's pins to the pad and to
 the mixer are not drawn. The coils are lumped models (section 5), and each

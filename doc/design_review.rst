@@ -1169,3 +1169,41 @@ PASS.
        mim_overlap = 1 (doc/failures.rst section 42).
      - tank_centre (2.430 GHz at tt) and the run with the overlap removed
        (2.453 GHz), recorded in doc/tank_overlap.txt.
+
+10. Mid gain
+============
+
+The macro gained the MG pin. Two res_high_po bars (5.73 um by 1.4 um, in
+parallel) in series with an 80 um pfet switch join RFOUT to VDD beside the
+full-bias spoiler, about 110 ohm at tt against the spoiler's 148 ohm, and the
+mode driver turns the switch on with HG low, MG high and WU low, while it
+holds the split cascode as in high gain. The trim is 9.4 um for the switch's
+junctions. The figures come from the whole ``signoff run -j 6
+signoff/cicada.toml --out /tmp/full2`` at commit b38a90a on the extracted
+macro, which ended SIGNOFF PASS with no error line, and from ``signoff run
+-j 2 crossings/cicada_crossings.toml --out /tmp/cross2`` at the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D4
+     - A mid state made by the split (cg_hi and cg_lo both high) dumps
+       current to VDD, so each cascode group's channel noise divides between
+       RFOUT and VDD, and its NF reaches 4.46 dB at ss_hot and 4.61 dB at a
+       crossing corner.
+     - serious
+     - The split is never used for the mid state. The step is taken from the
+       load by the switched mid-gain bar, with the split as in high gain,
+       so the cascode's noise still circulates inside it. The step is
+       5.62 to 5.94 dB, spacing the three gains evenly.
+     - Rows step_mg (5.62 to 5.94 dB), mode_step_mg (5.62 to 5.94 dB),
+       s11_mg (-14.06 dB at ff_cold), mu_mg (1.573 at ff_cold) and nf_mg
+       (2.74 dB at ss_hot, at most 4.5 dB) at every corner, nf_mg of the
+       crossings (CROSS_NF_MG). Fault mid_bar_on_in_high_gain (the driver's
+       mid-gain gate blind to HG) fails gain_hg.

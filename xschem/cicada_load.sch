@@ -47,11 +47,10 @@ are 0 as in the extracted layout, because the spoiler
 was set with the channel's resistance alone.} 1160 -240 0 0 0.2 0.2 {}
 T {Mid-gain bar} 1540 -580 0 0 0.4 0.4 {}
 T {RMID_1, RMID_2} 1700 -440 0 0 0.3 0.3 {}
-T {With MMID on they put about 105 ohm
-beside the full-bias spoiler, for 6.1 dB
-below high gain at tt and 5.8 dB at ss_hot.
-Short bars keep the switch's share, and
-with it the step's corner spread, small.} 1700 -410 0 0 0.2 0.2 {}
+T {With MMID on they put about 110 ohm
+beside the full-bias spoiler, for 5.8 dB
+below high gain at tt and 5.6 dB at ss_hot
+on the extracted macro.} 1700 -410 0 0 0.2 0.2 {}
 T {MMID} 1700 -270 0 0 0.3 0.3 {}
 T {80 um, mid_n low turns it on. Wider than
 MSPOIL, because its resistance is a larger

@@ -1,76 +1,83 @@
 # cicada-rx
 
-cicada-rx is a 2.44 GHz low-noise amplifier hard macro on SKY130 for the receiver of a wearable patient-monitor radio. It is an inductively degenerated cascode (nfet_01v8) whose input device is sized for a simultaneous noise and power match, so that the source sees 50 ohm and the noise minimum at the same time. A split cascode gives two gain modes that differ by 12 dB, and an LC tank with a poly Q-spoiler drives the gate of the chip's mixer. A wake-up mode for the chip's wake-up receiver cuts M1's current to about 0.43 mA and raises the Q-spoiler, while HG still selects the split. The EN pin powers the macro down to leakage, with the chip's reference left enabled, and turns it back on within 0.6 us, so the macro has five states. The off-chip gate coil, the source coil and the load coil are lumped models with Q of 30, 10 and 8. Every on-chip device is drawn in Magic, and every transistor figure below is taken on the whole macro's extracted netlist. doc/datasheet.rst describes every mode, the board match, the layout and the behaviour at the edges.
+cicada-rx is a 2.44 GHz low-noise amplifier hard macro on SKY130 for the receiver of a wearable patient-monitor radio. It is an inductively degenerated cascode (nfet_01v8) whose input device is sized for a simultaneous noise and power match, so that the source sees 50 ohm and the noise minimum at the same time. A split cascode gives two gain modes that differ by 12 dB, the MG pin switches one more spoiler bar onto the tank for a mid gain 6 dB below high gain, and an LC tank with a poly Q-spoiler drives the gate of the chip's mixer. A wake-up mode for the chip's wake-up receiver cuts M1's current to about 0.43 mA and raises the Q-spoiler, while HG still selects the split. The EN pin powers the macro down to leakage, with the chip's reference left enabled, and turns it back on within 0.6 us, so the macro has six states. The off-chip gate coil, the source coil and the load coil are lumped models with Q of 30, 10 and 8. Every on-chip device is drawn in Magic, and every transistor figure below is taken on the whole macro's extracted netlist. doc/datasheet.rst describes every mode, the board match, the layout and the behaviour at the edges.
 
 ## 1. Results
 
-The table below comes from the whole `signoff run -j 6 signoff/cicada.toml` at commit 207d7f2, which ends `SIGNOFF PASS` with no error line: every row of the specification and every row of the project's own is met. The whole macro (core, mode driver, load and isolation leaf, seams included) is extracted (capacitance only) from its layout, at the corners tt, ss_hot, ss_cold and ff_cold, and over 30 fixed-seed mismatch samples at tt. EN is high unless a row names power-down. The kit's HG, WU and EN buffers of the testbench are extracted from the kit's own layout, so no row is met on a schematic, and IBIAS is driven by a pfet_01v8 mirror leg on VDD that copies an ideal 100 uA (99.4 to 99.9 uA over the corners), as the chip's reference would. The later commits change only documents, plots and the plot script. Rows marked model come from the model's two benches, which fit their parameters from block runs on the same extracted netlist at each corner: bench model (`python3 -m model.bench linearity`) gives the cubic figures and the gain check, and bench model_noise (`python3 -m model.bench noise`) the noise fit, the receiver NF, the wake-up figures and the Touchstone views. Each figure is the worst over the runs named, and the margin is its distance from the limit.
+The table below comes from the whole `signoff run -j 6 signoff/cicada.toml --out /tmp/full2` at commit b38a90a, which ends `SIGNOFF PASS` with no error line: every row of the specification and every row of the project's own is met. The whole macro (core, mode driver, load and isolation leaf, seams included) is extracted (capacitance only) from its layout, at the corners tt, ss_hot, ss_cold and ff_cold, and over 30 fixed-seed mismatch samples at tt. EN is high and MG low unless a row names power-down or mid gain, and high gain is taken as the worse of MG low and MG high, since HG high selects high gain whatever MG says. The kit's HG, MG, WU and EN buffers of the testbench are extracted from the kit's own layout, so no row is met on a schematic, and IBIAS is driven by a pfet_01v8 mirror leg on VDD that copies an ideal 100 uA, as the chip's reference would. Rows marked model come from the model's two benches, which fit their parameters from block runs on the same extracted netlist at each corner: bench model (`python3 -m model.bench linearity`) gives the cubic figures and the gain check, and bench model_noise (`python3 -m model.bench noise`) the noise fit, the receiver NF, the wake-up figures and the Touchstone views. Each figure is the worst over the runs named, and the margin is its distance from the limit.
 
 | Row | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
-| Voltage gain at 2.44 GHz, high gain | at least 15 dB | 18.12 dB | ff_cold | 3.12 dB |
+| Voltage gain at 2.44 GHz, high gain | at least 15 dB | 18.14 dB | ff_cold | 3.14 dB |
 | Noise figure at 2.44 GHz, high gain | at most 4.5 dB | 2.40 dB | ss_hot | 2.10 dB |
-| S11 from 2.40 to 2.48 GHz, high gain | at most -8 dB | -16.55 dB | ff_cold | 8.55 dB |
-| S11 from 2.40 to 2.48 GHz, low gain | at most -8 dB | -12.52 dB | ff_cold | 4.52 dB |
-| Gain step | 10 to 14 dB | 11.57 to 11.78 dB | all corners | 1.57 dB |
-| Stability factor mu, 0.1 to 10 GHz, high gain | above 1 | 1.389 | ss_cold | 0.389 |
-| Stability factor mu, 0.1 to 10 GHz, low gain | above 1 | 1.403 | ss_cold | 0.403 |
-| Input P1dB, low gain (model) | at least -22 dBm | -4.32 dBm | ss_hot | 17.68 dB |
+| S11 from 2.40 to 2.48 GHz, high gain | at most -8 dB | -16.63 dB | ff_cold | 8.63 dB |
+| S11 from 2.40 to 2.48 GHz, low gain | at most -8 dB | -12.57 dB | ff_cold | 4.57 dB |
+| Gain step | 10 to 14 dB | 11.58 to 11.78 dB | all corners | 1.58 dB |
+| Stability factor mu, 0.1 to 10 GHz, high gain | above 1 | 1.341 | ss_cold | 0.341 |
+| Stability factor mu, 0.1 to 10 GHz, low gain | above 1 | 1.354 | ss_cold | 0.354 |
+| Input P1dB, low gain (model) | at least -22 dBm | -4.33 dBm | ss_hot | 17.67 dB |
 | Supply power at tt | at most 8 mW | 6.18 mW | tt | 1.82 mW |
 | Model against transistors, high-gain gain | within 0.5 dB | 0.0000 dB | all corners | 0.50 dB |
-| Transient gain, high gain, tt | at least 15 dB | 18.37 dB | tt | 3.37 dB |
-| Transient gain, high gain | at least 15 dB | 18.11 dB | ff_cold | 3.11 dB |
+| Transient gain, high gain, tt | at least 15 dB | 18.41 dB | tt | 3.41 dB |
+| Transient gain, high gain | at least 15 dB | 18.13 dB | ff_cold | 3.13 dB |
 | Transient gain step, tt | 10 to 14 dB | 11.57 dB | tt | 1.57 dB |
-| Transient gain step, HG toggled high, low and high | 10 to 14 dB | 11.48 to 11.68 dB | all corners | 1.48 dB |
-| Gain step over mismatch | 10 to 14 dB | 11.51 to 11.85 dB | tt, 30 samples | 1.51 dB |
-| High-gain gain over mismatch | at least 15 dB | 17.98 dB | tt, 30 samples | 2.98 dB |
-| High-gain S11 over mismatch | at most -8 dB | -18.93 dB | tt, 30 samples | 10.93 dB |
-| Noise figure over mismatch | at most 4.5 dB | 1.95 dB | tt, 30 samples | 2.55 dB |
-| Receiver NF with the given mixer (model, own row) | at most 4.5 dB | 3.55 dB | ss_hot | 0.95 dB |
+| Transient gain step, HG toggled high, low and high | 10 to 14 dB | 11.49 to 11.68 dB | all corners | 1.49 dB |
+| Gain step over mismatch | 10 to 14 dB | 11.37 to 11.92 dB | tt, 30 samples | 1.37 dB |
+| High-gain gain over mismatch | at least 15 dB | 17.94 dB | tt, 30 samples | 2.94 dB |
+| High-gain S11 over mismatch | at most -8 dB | -19.50 dB | tt, 30 samples | 11.50 dB |
+| Noise figure over mismatch | at most 4.5 dB | 1.96 dB | tt, 30 samples | 2.54 dB |
+| Receiver NF with the given mixer (model, own row) | at most 4.5 dB | 3.53 dB | ss_hot | 0.97 dB |
 | Touchstone views read back, NF and gain (model, own row) | within 0.01 dB | 0.0000 dB | all corners | 0.01 dB |
 | Noise figure at tt (stretch) | at most 3.0 dB | 1.87 dB | tt | 1.13 dB |
-| Input IP3, high gain (model, stretch) | at least -10 dBm | 0.19 dBm | ss_cold | 10.19 dB |
+| Input IP3, high gain (model, stretch) | at least -10 dBm | 0.24 dBm | ss_cold | 10.24 dB |
 
-The rows below are the project's own, in the same run: power-down with EN low, wake-up with WU and HG high unless named, and the tank and stability margins.
+The rows below are the project's own, in the same run: mid gain with HG low and MG high, reverse isolation over every on state, power-down with EN low, wake-up with WU and HG high unless named, and the tank and stability margins.
 
 | Row | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
-| pd_current, VDD and IBIAS currents added as magnitudes in power-down, from a transient | at most 1 uA | 0.028 uA | ss_hot | 0.972 uA |
-| pd_turn_on, M1 within 2 % after EN rises, into high gain and into wake-up | at most 1000 ns | 572 ns | ss_cold | 428 ns |
-| pd_turn_off, M1 below 1 % of its on current after EN falls | at most 1000 ns | 14.6 ns | ss_hot | 985 ns |
+| step_mg, high-gain less mid-gain gain at 2.44 GHz | 4.5 to 7.5 dB | 5.62 to 5.94 dB | all corners | 1.12 dB |
+| mode_step_mg, transient step between high and mid gain, MG toggled | 4.5 to 7.5 dB | 5.62 to 5.94 dB | all corners | 1.12 dB |
+| s11_mg, S11 from 2.40 to 2.48 GHz, mid gain | at most -8 dB | -14.06 dB | ff_cold | 6.06 dB |
+| mu_mg, mu from 0.1 to 10 GHz, mid gain | above 1 | 1.573 | ff_cold | 0.573 |
+| nf_mg, noise figure at 2.44 GHz, mid gain | at most 4.5 dB | 2.74 dB | ss_hot | 1.76 dB |
+| s12, S12 from 2.40 to 2.48 GHz, every on state | at most -30 dB | -34.15 dB | ff_cold | 4.15 dB |
+| pd_current, VDD and IBIAS currents added as magnitudes in power-down, from a transient | at most 1 uA | 0.032 uA | ss_hot | 0.968 uA |
+| pd_turn_on, M1 within 2 % after EN rises, into high gain and into wake-up | at most 1000 ns | 573 ns | ss_cold | 427 ns |
+| pd_turn_off, M1 below 1 % of its on current after EN falls | at most 1000 ns | 16.4 ns | ss_hot | 984 ns |
 | ibias_pin, IBIAS pin voltage with EN high | at most 1.0 V | 0.844 V | ss_cold | 0.156 V |
-| wu_gain, gain at 2.44 GHz | at least 15 dB | 17.32 dB | ss_hot | 2.32 dB |
-| wu_nf, noise figure at 2.44 GHz | at most 7.0 dB | 6.37 dB | ss_hot | 0.63 dB |
-| wu_nf_typical, noise figure at tt (stretch) | at most 4.5 dB | 4.27 dB | tt | 0.23 dB |
-| wu_s11, S11 from 2.40 to 2.48 GHz | at most -8 dB | -11.03 dB | ff_cold | 3.03 dB |
-| wu_mu, mu in wake-up and in the states of the mode change | above 1 | 1.138 | ff_cold | 0.138 |
-| wu_power, supply power at tt from a transient (M1 at 0.430 mA) | at most 1.0 mW | 0.954 mW | tt | 0.046 mW |
+| wu_gain, gain at 2.44 GHz | at least 15 dB | 17.61 dB | ss_hot | 2.61 dB |
+| wu_nf, noise figure at 2.44 GHz | at most 7.0 dB | 6.35 dB | ss_hot | 0.65 dB |
+| wu_nf_typical, noise figure at tt (stretch) | at most 4.5 dB | 4.26 dB | tt | 0.24 dB |
+| wu_s11, S11 from 2.40 to 2.48 GHz | at most -8 dB | -11.12 dB | ff_cold | 3.12 dB |
+| wu_mu, mu in every wake-up state and in the states of the mode change | above 1 | 1.123 | ff_cold | 0.123 |
+| wu_power, supply power at tt from a transient | at most 1.0 mW | 0.954 mW | tt | 0.046 mW |
 | wu_settle, M1 within 2 % after WU rises and falls | at most 1 us | 461 ns | ss_cold | 539 ns |
-| wu_sequence, M1 current at the spoiler edges over its wake-up value | at most 1.10 | 1.0064 | ss_hot | 0.094 |
-| wu_gain_mismatch, gain over mismatch | at least 15 dB | 19.43 dB | tt, 30 samples | 4.43 dB |
-| tank_centre, peak of the tank impedance, high gain | 2.40 to 2.48 GHz | 2.430 GHz | tt | 0.030 GHz |
-| mu_hg_stretch, mu in high gain (stretch) | at least 1.25 | 1.389 | ss_cold | 0.139 |
-| mu_lg_stretch, mu in low gain (stretch) | at least 1.25 | 1.403 | ss_cold | 0.153 |
+| wu_sequence, M1 current at the spoiler edges over its wake-up value | at most 1.10 | 1.0063 | ss_hot | 0.094 |
+| wu_gain_mismatch, gain over mismatch | at least 15 dB | 19.62 dB | tt, 30 samples | 4.62 dB |
+| tank_centre, peak of the tank impedance, high gain | 2.40 to 2.48 GHz | 2.435 GHz | tt | 0.035 GHz |
+| mu_hg_stretch, mu in high gain (stretch) | at least 1.25 | 1.341 | ss_cold | 0.091 |
+| mu_lg_stretch, mu in low gain (stretch) | at least 1.25 | 1.354 | ss_cold | 0.104 |
 
 The least mu lies at 10 GHz in every mode. It is given at each corner below, from the same run.
 
 | mu | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| high gain | 1.401 | 1.405 | 1.389 | 1.432 |
-| low gain | 1.421 | 1.416 | 1.403 | 1.468 |
-| wake-up and the mode change | 1.168 | 1.199 | 1.188 | 1.138 |
+| high gain | 1.364 | 1.350 | 1.341 | 1.405 |
+| mid gain | 1.595 | 1.615 | 1.612 | 1.573 |
+| low gain | 1.383 | 1.361 | 1.354 | 1.439 |
+| every wake-up state and the mode change | 1.142 | 1.169 | 1.155 | 1.123 |
 
-Against the last run before the EN pin (commit 23f0e07, an ideal 100 uA into IBIAS, the 10.75 um trim), the worst figures of gain, NF and gain step moved by 0.02 dB or less and mu by 0.005 or less. The trim was grown to 11.05 um, because Magic counts the metal4-over-metal3 overlap between every MIM's plates although the top plate shields it: the tank now peaks at 2.430 GHz at tt with the overlap counted and at 2.453 GHz with it removed (`signoff sim signoff/cicada.toml ac --corner tt --at mim_overlap=0,1`, doc/tank_overlap.txt). The larger trim lowered the wake-up gain at ss_hot from 17.50 to 17.32 dB. The wake-up settling at ss_cold rose from 210 ns (the worst corner before, ss_hot) to 461 ns, because M1's gate now charges through the pass switch as well as the isolation resistor. doc/design_review.rst section 9 gives the runs that cover the power-down plan, and `make crossings` at the same commit holds the off current at 0.31 uA at ff, 1.98 V, 85 C against 2 uA (doc/crossings.rst).
+The mid-gain bar (two res_high_po bars in series with an 80 um pfet, about 110 ohm at tt) halves the tank's resistance, and its switch's drain junctions stay on RFOUT in every state. They pulled the tank down by about 115 MHz, so the trim was cut from 11.05 to 9.4 um: the tank now peaks at 2.435 GHz at tt with Magic's MIM plate overlap counted and at 2.451 GHz with it removed (`signoff sim signoff/cicada.toml ac --corner tt --at mim_overlap=0,1`, doc/tank_overlap.txt). Against the run on the macro with EN (commit 207d7f2), mu fell by 0.04 to 0.05 in high and low gain and by 0.015 in wake-up, where wake-up low gain now counts too, and the other figures moved by 0.3 dB or less. doc/design_review.rst section 10 gives the runs that cover the mid-gain plan, and `make crossings` holds nf_mg at 2.90 dB or less at the seven crossing corners (doc/crossings.rst).
 
-The other configurations end `SIGNOFF PASS` at the same commit, each run with `-j 2` beside the others:
+The other configurations end `SIGNOFF PASS` at the same commit, each run on its own beside signoff/cicada.toml:
 
-| Configuration | Checks | Own row, worst | Time |
-|---|---|---|---|
-| signoff/cicada_macro.toml | DRC, LVS and extraction of the macro, the load and the isolation leaf; lef | high-gain gain of the extracted macro with the rest as fixtures, 18.12 dB at ff_cold (at least 15 dB) | 38 s |
-| signoff/mode_driver.toml | DRC, LVS and extraction of the driver | slowest cascode-gate edge into its bypass load at ss_cold, 3.29 ns (at most 4 ns) | 24 s |
-| signoff/cicada_core.toml | DRC, LVS and extraction of the core | high-gain gain of the extracted core with the rest as fixtures, 17.72 dB at ff_cold (at least 15 dB) | 33 s |
+| Configuration | Checks | Own row, worst |
+|---|---|---|
+| signoff/cicada_macro.toml | DRC, LVS and extraction of the macro, the load and the isolation leaf; lef | high-gain gain of the extracted macro with the rest as fixtures, 18.14 dB at ff_cold (at least 15 dB) |
+| signoff/mode_driver.toml | DRC, LVS and extraction of the driver | slowest cascode-gate edge into its bypass load at ss_cold, HG and MG edges, 3.30 ns (at most 4 ns) |
+| signoff/cicada_core.toml | DRC, LVS and extraction of the core | high-gain gain of the extracted core with the rest as fixtures, 17.71 dB at ff_cold (at least 15 dB) |
 
-signoff/cicada.toml itself took 5 min 29 s with `-j 6` (its spec check 177 s and the four faults 152 s, as signoff prints them). The six planted faults are caught: cg_lo_from_hg (the driver's low-gain inverter fed from hg_n, in its schematic and its script together) fails gain_step, source_coil_quality fails the model row rx_nf, driver_outputs_swapped (the driver's wake and spoil outputs swapped where the macro wires them, in its schematic and its script together) fails wu_sequence, bias_switch_wrong_phase (the driver's enable and disable outputs swapped where the macro wires them, in the same way) fails pd_current, cg_hi_strap_on_cg_lo (a strap of the macro's assembly drawn onto the next port) fails lvs of signoff/cicada_macro.toml, and high_unit_gate_on_cg_lo fails lvs of signoff/cicada_core.toml.
+The seven planted faults are caught: cg_lo_from_hg (the driver's low-gain inverter fed from the wrong phase, in its schematic and its script together) fails gain_step, source_coil_quality fails the model row rx_nf, driver_outputs_swapped (the driver's wake and spoil outputs swapped where the macro wires them, in its schematic and its script together) fails wu_sequence, bias_switch_wrong_phase (the driver's enable and disable outputs swapped where the macro wires them, in the same way) fails pd_current, mid_bar_on_in_high_gain (the driver's mid-gain gate blind to HG, in its schematic and its script together) fails gain_hg, cg_hi_strap_on_cg_lo (a strap of the macro's assembly drawn onto the next port) fails lvs of signoff/cicada_macro.toml, and high_unit_gate_on_cg_lo fails lvs of signoff/cicada_core.toml.
 
 The noise figures are referred to a 50 ohm source at 290 K. The transistor rows hold no gate resistance, because the kit's models have rgatemod = 0. The model adds 2.62 ohm from the drawn fingers, each contacted at one end in the stacked row, worth 0.12 to 0.14 dB at 50 ohm, to its own NF figures and to rx_nf. The bank's channel and the damping resistor's contacts are not simulated either, and add 1.3 to 2.0 ohm to the simulated 0.47 ohm of damping (doc/design_review.rst, case b1). The kit's models have igcmod = 0, so the power-down figures hold no gate tunnelling. signoff/pending holds the open items, which CI prints.
 
@@ -82,27 +89,29 @@ The macro's pins are listed below.
 |---|---|---|
 | RFIN | RF input | to the pad and the off-chip gate coil, AC coupled inside |
 | RFOUT | RF output | tank node into the mixer gate, DC at VDD in every state |
-| HG | CMOS input | 1 selects high gain, 0 low gain, 1.8 V levels, at either bias |
+| HG | CMOS input | 1 selects high gain, 0 low or mid gain, 1.8 V levels, at either bias |
+| MG | CMOS input | 1 selects mid gain while HG is 0, in full bias only, 1.8 V levels |
 | WU | CMOS input | 1 selects the wake-up bias and raises the Q-spoiler, 1.8 V levels |
-| EN | CMOS input | 1 turns the macro on, 0 powers it down whatever HG and WU say, 1.8 V levels |
+| EN | CMOS input | 1 turns the macro on, 0 powers it down whatever HG, MG and WU say, 1.8 V levels |
 | IBIAS | current input | 100 uA flows into the pin with EN high, at 0.79 V at tt and 0.84 V at ss_cold (pd testbench of the run in section 1, extracted macro); with EN low only leakage flows and the pin rises to the reference's supply |
 | src | RF, to the source coil | source of M1, joined to VSS off chip through the 1.3 nH source coil, carries M1's 3.3 mA |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | down-bonded |
 
-The drawn macro (layout/cicada_macro.tcl) is 296.50 um by 275.00 um, 81,538 um2 as `make layout` prints it and 81,543 um2 by signoff's figure. The core and the load sit on the bottom edge, the mode driver faces the core's left edge from the left edge, and the isolation leaf (the pass switch, its MOS bypass, the isolation resistor and the gate clamp) stands between them beside the core's gate and ibias ports. wake and spoil rise between the driver and the core, cross over the core's top and come down on the right. enable and disable drop beside the driver and run under the isolation leaf to the core's mirror switch and the clamp, and a branch of enable climbs to the pass switch at the leaf's top. vdd (metal4) and vss (metal5) share one band over the core's top. The pins are listed below, in macro coordinates from build/layout/cicada_macro.lef, with the lower-left corner at the origin.
+The drawn macro (layout/cicada_macro.tcl) is 241.20 um by 264.40 um, 63,778 um2 by signoff's figure, 1.197 times the area of its four leaves (`make views` holds it to 1.2). The core and the load sit on the bottom edge, with the load 1.45 um beside the core's out port, and the mode driver is mirrored and stands on the load, so its inputs face the right edge. The driver's outputs drop in a channel between the core's bank and the driver, cg_hi and cg_lo run onto the core's cascode-gate bypass plates, and enable and disable cross the core under its bypass capacitors to the isolation leaf at the left edge, where IBIAS comes in. spoil and mid_n drop onto the load's top edge, clear of the RF nets. VDD and VSS come down on metal5 from the top edge onto the core's own sheets. The pins are listed below, in macro coordinates from build/layout/cicada_macro.lef, with the lower-left corner at the origin. The blackbox views/cicada_macro.sv and the xschem symbol xschem/cicada_macro.sym carry the same pins.
 
 | Pin | Layer | Box (um) |
 |---|---|---|
-| RFIN | metal5 | 70.500, 0.000 to 124.500, 2.000 |
-| RFOUT | metal4 | 250.500, 0.000 to 254.500, 2.000 |
-| HG | metal2 | 0.000, 48.750 to 1.000, 49.750 |
-| WU | metal2 | 0.000, 49.950 to 1.000, 50.950 |
-| EN | metal2 | 0.000, 47.550 to 1.000, 48.550 |
-| IBIAS | metal2 | 60.500, 0.000 to 61.500, 2.000 |
-| src | metal5 | 185.300, 0.000 to 238.565, 3.000 |
-| VDD | metal4 | 20.000, 273.000 to 129.500, 275.000 |
-| VSS | metal5 | 149.500, 273.000 to 229.500, 275.000 |
+| RFIN | metal5 | 7.650, 0.000 to 61.650, 2.000 |
+| RFOUT | metal4 | 185.250, 0.000 to 189.250, 2.000 |
+| HG | metal2 | 240.200, 118.050 to 241.200, 119.050 |
+| MG | metal2 | 240.200, 115.650 to 241.200, 116.650 |
+| WU | metal2 | 240.200, 119.250 to 241.200, 120.250 |
+| EN | metal2 | 240.200, 116.850 to 241.200, 117.850 |
+| IBIAS | metal4 | 0.000, 51.550 to 1.000, 53.655 |
+| src | metal5 | 122.450, 0.000 to 175.715, 3.000 |
+| VDD | metal5 | 124.650, 262.400 to 172.650, 264.400 |
+| VSS | metal5 | 30.650, 262.400 to 80.650, 264.400 |
 
 
 ## 3. Use
@@ -119,11 +128,11 @@ The tests, which are the whole of CI (netlists, layout, pytest and sign-off), ru
 make check
 ```
 
-`.ci/run` installs what the project needs and runs `make check`, then `make views`, which gathers the macro's LEF, its blackbox (views/cicada_macro.sv) and the twelve Touchstone views that bench model_noise wrote in that sign-off run in build/views (doc/datasheet.rst section 4.9). On a fresh clone of commit 48b686b with an empty HOME, CI=true and no standard input, `.ci/run` took 7 min 26 s on an 8-core machine whose packages were already installed: pytest passed 223 tests, every configuration ended `SIGNOFF PASS` and no error line was printed. signoff printed these check times: for signoff/cicada.toml the spec check 193 s and the four faults 105 s, for signoff/cicada_macro.toml DRC 26 s, LVS 10 s, extraction 9 s, the spec check 12 s and its fault 22 s, for signoff/cicada_core.toml DRC 20 s, LVS 8 s, extraction 7 s, the spec check 10 s and its fault 20 s, and for signoff/mode_driver.toml DRC 4 s and the spec check 27 s. The clone had no copy of the locked limits beside it, so the lock check read N/A there. The power-down bench takes about 17 s a corner, so the fault bias_switch_wrong_phase reruns only it. The fault source_coil_quality reruns only the short model_noise bench, since the model is split in two. With its low-gain ring, its rings swept from 2.30 to 2.60 GHz and the views, that bench took 41 s at tt and 42 s at ss_hot on one core (`signoff sim ... model_noise --corner C -j 1`, signoff's own steps included), against 33 and 35 s before, in runs made one after the other. The records outside CI are made by the targets below, and their results are committed in doc/.
+`.ci/run` installs what the project needs and runs `make check`, then `make views`, which checks the pins and the area and gathers the macro's LEF, its blackbox (views/cicada_macro.sv), its xschem symbol and the sixteen Touchstone views that bench model_noise wrote in that sign-off run in build/views (doc/datasheet.rst section 4.9). On a fresh clone of commit 48b686b with an empty HOME, CI=true and no standard input, `.ci/run` took 7 min 26 s on an 8-core machine whose packages were already installed: pytest passed 223 tests, every configuration ended `SIGNOFF PASS` and no error line was printed. signoff printed these check times: for signoff/cicada.toml the spec check 193 s and the four faults 105 s, for signoff/cicada_macro.toml DRC 26 s, LVS 10 s, extraction 9 s, the spec check 12 s and its fault 22 s, for signoff/cicada_core.toml DRC 20 s, LVS 8 s, extraction 7 s, the spec check 10 s and its fault 20 s, and for signoff/mode_driver.toml DRC 4 s and the spec check 27 s. The clone had no copy of the locked limits beside it, so the lock check read N/A there. The power-down bench takes about 17 s a corner, so the fault bias_switch_wrong_phase reruns only it. The fault source_coil_quality reruns only the short model_noise bench, since the model is split in two. With its low-gain ring, its rings swept from 2.30 to 2.60 GHz and the views, that bench took 41 s at tt and 42 s at ss_hot on one core (`signoff sim ... model_noise --corner C -j 1`, signoff's own steps included), against 33 and 35 s before, in runs made one after the other. The records outside CI are made by the targets below, and their results are committed in doc/.
 
 | Target | What it runs |
 |---|---|
-| `make linearity` | two-tone IIP3 and compression of the extracted macro at the four corners, in both gain modes and wake-up (doc/linearity.rst), about 18 min on one core |
+| `make linearity` | two-tone IIP3 and compression of the extracted macro at the four corners, in the three gain modes and wake-up (doc/linearity.rst) |
 | `make datasheet` | sweeps and edge runs of the extracted macro, then the plots of doc/datasheet.rst |
 | `make crossings` | every testbench on the extracted macro at the crossing corners (doc/crossings.rst) |
 | `make binning` | M1 as one device and as its 140 extracted fingers, with and without the finger-width binning that signoff sets |
@@ -140,12 +149,12 @@ The sources are laid out as below.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics and symbols (cicada_core, mode_driver, cicada_load, bias_iso), edited directly |
+| xschem/ | leaf schematics and symbols (cicada_core, mode_driver, cicada_load, bias_iso), edited directly, and the macro's symbol |
 | spice/ | hand-written macro level (cicada_macro), top level (cicada_lna) and the coil model |
 | layout/ | the Magic script of each drawn leaf and of the macro, and the procs of the core's three blocks |
 | benches/ | ngspice testbenches, board and mixer fixtures, the NF measure, the record decks, and the model's block decks (benches/model/) |
 | model/ | the Python model and its testbench |
-| views/ | the macro's SystemVerilog blackbox and the scripts of `make views` |
+| views/ | the macro's SystemVerilog blackbox and the scripts of `make views` (pins, area, Touchstone views) |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | crossings/, linearity/, datasheet/ | configurations and decks of the records outside CI |
 | tests/ | pytest cases, their inputs and the planted faults |
