@@ -185,14 +185,19 @@ LOW_GAIN   = {"hg_level": 0}
 LOW_RADIUS = 0.8
 
 
-def low_gain(corner, board, networks, mixer):
-    state = corner.state("low_gain", **LOW_GAIN)
-    fit = noise_fit(state, board, LOW_RADIUS)
+def ring_state(corner, board, networks, mixer, name, levels, radius, mode):
+    """Noise fit, gain and view of a state in which only the ring runs."""
+    state = corner.state(name, **levels)
+    fit = noise_fit(state, board, radius)
     found = dict(fit.figures)
-    found["gain_model_db"] = chain_gain_db(networks["lg"], mixer, board)
+    found["gain_model_db"] = chain_gain_db(networks[mode], mixer, board)
     found.update(fit.band_figures)
-    view = View(networks["lg"], fit.band, found["nf50_model_db"], found["gain_model_db"])
-    return {f"lg_{name}": value for name, value in found.items()}, fit.record, view
+    view = View(networks[mode], fit.band, found["nf50_model_db"], found["gain_model_db"])
+    return {f"{mode}_{key}": value for key, value in found.items()}, fit.record, view
+
+
+def low_gain(corner, board, networks, mixer):
+    return ring_state(corner, board, networks, mixer, "low_gain", LOW_GAIN, LOW_RADIUS, "lg")
 
 
 # ----------------------------------------------------------------------------
@@ -207,13 +212,7 @@ MID_RADIUS = noise.RING_RADIUS
 
 
 def mid_gain(corner, board, networks, mixer):
-    state = corner.state("mid_gain", **MID_GAIN)
-    fit = noise_fit(state, board, MID_RADIUS)
-    found = dict(fit.figures)
-    found["gain_model_db"] = chain_gain_db(networks["mg"], mixer, board)
-    found.update(fit.band_figures)
-    view = View(networks["mg"], fit.band, found["nf50_model_db"], found["gain_model_db"])
-    return {f"mg_{name}": value for name, value in found.items()}, fit.record, view
+    return ring_state(corner, board, networks, mixer, "mid_gain", MID_GAIN, MID_RADIUS, "mg")
 
 
 # ----------------------------------------------------------------------------
