@@ -60,26 +60,28 @@ macro, with the match of doc/match.rst.
 2. Results
 ==========
 
-The table below comes from ``signoff run -j 5 crossings/cicada_crossings.toml``
-(the command of ``make crossings``, on five cores) at commit 207d7f2, after
-``make netlists layout``. Every bench simulates the whole macro extracted from
-build/layout/cicada_macro.gds (capacitance only): the core with the mirror's
-source switch, the mode driver with its EN gates, the load with its spoiler
-bars, pfet switch and 11.05 um trim with its 20 ohm damping, and the
-isolation leaf with its pass switch and clamp, with the seams between them.
-The kit's buffers that drive HG, WU and EN are extracted from the kit's
-layout, and IBIAS is driven by a pfet mirror leg. The power-down rows come
-from the pd testbench. The run took 2 min 27 s (spec check 146 s) and ended
-SIGNOFF PASS: every row holds at every crossing.
+The table below comes from ``signoff run -j 2 crossings/cicada_crossings.toml
+--out /tmp/cross2`` (the configuration of ``make crossings``, on two cores
+beside other runs) at commit b38a90a, after ``make netlists layout``. Every
+bench simulates the whole macro extracted from build/layout/cicada_macro.gds
+(capacitance only): the core with the mirror's source switch, the mode driver
+with its MG and EN gates, the load with its spoiler bars, mid-gain bars, two
+pfet switches and 9.4 um trim with its 20 ohm damping, and the isolation
+leaf with its pass switch and clamp, with the seams between them. The kit's
+buffers that drive HG, MG, WU and EN are extracted from the kit's layout,
+and IBIAS is driven by a pfet mirror leg. The power-down rows come from the
+pd testbench. The spec check took 763 s, and the run ended SIGNOFF PASS:
+every row holds at every crossing.
 
-Gain falls to 17.44 dB at 85 C and 1.62 V with the low-value passives
-(ff_hot_1v62_low_rc), 2.44 dB above the limit. The wake-up noise figure is
-6.42 dB at ss_hot_low_rc, the worst crossing, against its 7.0 dB row, and the
-least wake-up gain is 17.15 dB and the worst wake-up S11 -11.16 dB there. The
-least mu is 1.370 in full bias and 1.134 in wake-up, both at
+Gain falls to 17.46 dB at 85 C and 1.62 V with the low-value passives
+(ff_hot_1v62_low_rc), 2.46 dB above the limit. The mid-gain NF is 2.89 dB at
+ss_hot_low_rc, the worst crossing, against its 4.5 dB row. The wake-up noise
+figure is 6.43 dB there against its 7.0 dB row, and the least wake-up gain is
+17.46 dB and the worst wake-up S11 -11.37 dB there. The least mu is 1.347 in
+full bias and 1.120 in wake-up, where wake-up low gain now counts, both at
 ss_cold_low_rc, and the slowest wake-up settling is 348 ns there. The off
-current is 0.310 uA at the fast hot crossing at 1.98 V, against its 2 uA
-limit, and 0.169 uA or less elsewhere, against 1 uA. Most of it is the mode
+current is 0.312 uA at the fast hot crossing at 1.98 V, against its 2 uA
+limit, and 0.174 uA or less elsewhere, against 1 uA. Most of it is the mode
 driver's leakage (doc/datasheet.rst section 4.10).
 
 .. list-table::
@@ -95,149 +97,157 @@ driver's leakage (doc/datasheet.rst section 4.10).
      - ff_hot 1.98 low
      - ff_cold 1.98 high
    * - Gain, dB (at least 15)
-     - 18.38
-     - 17.97
-     - 17.44
-     - 18.56
-     - 17.56
-     - 17.66
-     - 19.37
+     - 18.42
+     - 17.98
+     - 17.46
+     - 18.66
+     - 17.58
+     - 17.68
+     - 19.45
    * - NF, dB (at most 4.5)
      - 1.87
      - 1.75
      - 2.29
-     - 2.20
+     - 2.19
      - 2.49
      - 2.12
-     - 1.41
+     - 1.40
+   * - NF mid gain, dB (at most 4.5)
+     - 2.19
+     - 2.06
+     - 2.69
+     - 2.54
+     - 2.89
+     - 2.50
+     - 1.63
    * - S11 high gain, dB (at most -8)
-     - -20.30
-     - -18.79
-     - -20.88
-     - -22.47
-     - -19.53
-     - -18.94
-     - -19.23
+     - -20.44
+     - -18.89
+     - -21.02
+     - -22.15
+     - -19.65
+     - -19.05
+     - -19.47
    * - S11 low gain, dB (at most -8)
-     - -15.15
-     - -14.82
-     - -15.72
-     - -17.89
-     - -15.50
-     - -14.20
-     - -13.77
+     - -15.21
+     - -14.88
+     - -15.78
+     - -17.97
+     - -15.57
+     - -14.26
+     - -13.84
    * - Gain step, dB (10 to 14)
      - 11.67
-     - 11.68
+     - 11.67
      - 11.70
-     - 11.62
-     - 11.65
-     - 11.74
-     - 11.71
+     - 11.64
+     - 11.64
+     - 11.73
+     - 11.72
    * - mu high gain (above 1)
-     - 1.401
-     - 1.370
-     - 1.410
-     - 1.428
-     - 1.377
-     - 1.433
-     - 1.430
+     - 1.364
+     - 1.347
+     - 1.380
+     - 1.371
+     - 1.349
+     - 1.402
+     - 1.379
    * - mu low gain (above 1)
-     - 1.421
-     - 1.385
-     - 1.432
-     - 1.450
-     - 1.388
-     - 1.463
-     - 1.463
+     - 1.383
+     - 1.360
+     - 1.401
+     - 1.392
+     - 1.359
+     - 1.430
+     - 1.409
    * - Transient gain, dB (at least 15)
-     - 18.37
-     - 17.96
-     - 17.42
-     - 18.55
-     - 17.55
-     - 17.65
-     - 19.35
+     - 18.41
+     - 17.97
+     - 17.44
+     - 18.64
+     - 17.57
+     - 17.67
+     - 19.44
    * - Transient step, dB (10 to 14)
      - 11.57
+     - 11.59
      - 11.60
-     - 11.60
-     - 11.52
      - 11.55
+     - 11.54
+     - 11.62
      - 11.63
-     - 11.61
    * - Wake-up gain, dB (at least 15)
-     - 19.99
-     - 18.41
-     - 18.16
-     - 18.36
-     - 17.15
-     - 20.09
-     - 22.16
+     - 20.17
+     - 18.68
+     - 18.44
+     - 18.59
+     - 17.46
+     - 20.36
+     - 22.48
    * - Wake-up NF, dB (at most 7.0)
-     - 4.27
+     - 4.26
      - 4.36
      - 5.37
-     - 5.33
-     - 6.42
+     - 5.31
+     - 6.43
      - 4.38
-     - 2.75
+     - 2.73
    * - Wake-up S11, dB (at most -8)
-     - -12.55
-     - -11.90
-     - -11.50
-     - -12.39
-     - -11.16
-     - -11.42
-     - -12.18
+     - -12.58
+     - -12.06
+     - -11.78
+     - -12.43
+     - -11.37
+     - -11.81
+     - -11.85
    * - Wake-up mu, all states (above 1)
-     - 1.168
-     - 1.134
-     - 1.152
-     - 1.206
-     - 1.145
-     - 1.153
-     - 1.195
+     - 1.142
+     - 1.120
+     - 1.140
+     - 1.178
+     - 1.132
+     - 1.142
+     - 1.161
    * - Wake-up settling, ns (at most 1000)
      - 178
      - 348
      - 149
      - 229
      - 187
-     - 142
-     - 211
+     - 143
+     - 210
    * - Current at the spoiler edges (at most 1.10)
-     - 1.003
-     - 1.009
-     - 1.006
-     - 1.004
-     - 1.011
-     - 1.004
-     - 1.001
+     - 1.0032
+     - 1.0088
+     - 1.0061
+     - 1.0038
+     - 1.0107
+     - 1.0036
+     - 1.0013
    * - Off current, uA (at most 1, 2 at ff_hot 1.98)
-     - 0.020
-     - 0.016
-     - 0.168
-     - 0.169
-     - 0.027
-     - 0.310
+     - 0.023
      - 0.017
+     - 0.170
+     - 0.174
+     - 0.028
+     - 0.312
+     - 0.023
    * - Turn-on, ns (at most 1000)
      - 234
-     - 421
+     - 422
      - 198
-     - 299
-     - 244
-     - 182
+     - 300
+     - 245
+     - 183
      - 280
    * - Turn-off, ns (at most 1000)
-     - 7.4
-     - 9.5
-     - 8.4
+     - 8.3
+     - 11.0
      - 9.7
-     - 12.8
-     - 6.5
-     - 4.9
+     - 10.8
+     - 14.5
+     - 7.2
+     - 5.4
    * - IBIAS pin, V (at most 1.0)
      - 0.787
      - 0.844
@@ -247,14 +257,11 @@ driver's leakage (doc/datasheet.rst section 4.10).
      - 0.736
      - 0.772
 
-The previous record (commit f0b0198) was taken before the EN pin, with an
-ideal reference and the 10.75 um trim. Against it the high-gain gain moved by
-0.06 dB or less at every crossing. The wake-up gain rose by 0.12 to 0.26 dB
-at four crossings and fell by 0.16 dB at ff_hot_1v62_high_rc and by 0.11 dB
-at ff_cold_1v98_high_rc. The least full-bias mu fell from 1.372 to 1.370,
-and the wake-up mu rose by 0.008 or less. The wake-up settling at ss_cold_low_rc rose from 127 to 348 ns,
-because M1's gate now charges through the pass switch as well as the
-isolation resistor, which conducts weakly at the slow cold end.
+The previous record (commit 207d7f2) was taken before the MG pin, with the
+11.05 um trim and the floorplan before compaction. Against it the high-gain
+gain moved by 0.10 dB or less and the NF by 0.01 dB or less at every
+crossing, the least full-bias mu fell from 1.370 to 1.347 and the wake-up mu
+from 1.134 to 1.120, partly because wake-up low gain now counts.
 
 The configuration lives in crossings/, outside signoff/, because CI runs
 every configuration in signoff/.

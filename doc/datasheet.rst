@@ -350,7 +350,12 @@ gain, NF and gain step moved by 0.02 dB or less, S11 by 0.62 dB or less
 (better in full bias, 0.14 dB worse in wake-up), mu by 0.005 or less, and the
 supply power at tt by 0.005 mW. The wake-up gain at ss_hot fell
 from 17.50 to 17.32 dB and the tank peak at tt from 2.457 to 2.430 GHz with
-the larger trim. Section 4.10 comes from the run at 207d7f2.
+the larger trim. Section 4.10 comes from the run at 207d7f2. The whole
+sign-off run at commit b38a90a (the MG pin and its mid-gain bar, the
+compacted floorplan, the 9.4 um trim) gives the worst figures now in the
+README's section 1, and sections 4.11 and 4.12 come from it and from the
+datasheet run at the same commit. Against 207d7f2 the gains, noise figures
+and S11 moved by 0.3 dB or less and mu fell by 0.06 or less.
 
 Gain is twice the mixer-gate voltage over the source EMF, through the board
 match of section 5. NF is referred to a 50 ohm source at 290 K. S11 is the
@@ -1430,8 +1435,272 @@ The extra damping raises mu in mid gain above that of high gain. With MG
 high and HG high the gain is that of high gain within 0.0001 dB at every
 corner, as the truth table requires. The planted fault
 mid_bar_on_in_high_gain, whose mid-gain gate ignores HG, drops it by about
-6 dB and fails gain_hg. At the seven crossing corners nf_mg is CROSS_NF_MG
+6 dB and fails gain_hg. At the seven crossing corners nf_mg is 1.63 to 2.89 dB
 (doc/crossings.rst).
+
+4.12 Integrator's figures
+-------------------------
+
+The figures below are those that the receiver's integration needs beyond the
+rows: the output match into the mixer, the reverse isolation that holds the
+LO leaking back from the mixer's gate, the phase step that the demodulator
+sees when the gain changes, and the gain from the supply to the mixer gate.
+They come from ``signoff run -j 3 datasheet/cicada_datasheet.toml --out
+/tmp/ds2`` at commit 3eb2c28 (benches sparam, integrator and off_state, the
+circuit and layout of b38a90a) on the extracted macro, except S12 in the on
+states, which is the sparam bench of ``signoff run -j 6 signoff/cicada.toml
+--out /tmp/full2`` at commit b38a90a. The ports are those of the sparam
+testbench: the source side of the gate coil, and RFOUT behind an ideal DC
+block with the mixer load attached.
+
+S22 is the match of RFOUT with the mixer gate on it, seen from a 50 ohm
+port, so it is poor by design in high and low gain and close to total
+reflection in wake-up, where the spoiler is out. The mixer is driven as a
+voltage, not matched.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - S22, worst from 2.40 to 2.48 GHz, dB
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - High gain
+     - -8.04
+     - -6.94
+     - -7.04
+     - -9.48
+   * - Mid gain
+     - -20.73
+     - -15.78
+     - -16.18
+     - -26.82
+   * - Low gain
+     - -7.79
+     - -6.68
+     - -6.80
+     - -9.26
+   * - Wake-up
+     - -1.76
+     - -1.80
+     - -1.77
+     - -1.80
+   * - Wake-up, low gain
+     - -1.59
+     - -1.66
+     - -1.61
+     - -1.59
+   * - Power-down
+     - -7.25
+     - -6.32
+     - -6.38
+     - -8.47
+
+Row s12 holds the worst S12 over the on states to -30 dB at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - S12, worst from 2.40 to 2.48 GHz, dB
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - High gain
+     - -36.27
+     - -37.00
+     - -36.91
+     - -35.48
+   * - Mid gain
+     - -38.45
+     - -38.91
+     - -38.84
+     - -37.94
+   * - Low gain
+     - -40.49
+     - -40.59
+     - -40.55
+     - -40.35
+   * - Wake-up
+     - -34.75
+     - -35.29
+     - -35.54
+     - -34.15
+   * - Wake-up, low gain
+     - -37.74
+     - -37.48
+     - -37.84
+     - -37.95
+   * - Power-down
+     - -36.12
+     - -35.58
+     - -35.86
+     - -36.72
+
+The phase step is that of the mixer-gate voltage over the source EMF at
+2.44 GHz. Mid and low gain keep the tank as it is in high gain and move the
+phase by 4.2 degrees or less, while the wake-up states change the tank's
+damping and the input match with M1's current, so their phase moves with the
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Gain phase at 2.44 GHz less high gain's, degrees
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - High gain
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+   * - Mid gain
+     - 0.3
+     - 2.2
+     - 1.8
+     - -1.0
+   * - Low gain
+     - 3.9
+     - 3.4
+     - 3.8
+     - 4.2
+   * - Wake-up
+     - -8.3
+     - -28.7
+     - -21.7
+     - 8.3
+   * - Wake-up, low gain
+     - -1.0
+     - -24.9
+     - -16.1
+     - 18.0
+   * - Power-down
+     - -21.6
+     - -20.9
+     - -20.7
+     - -22.1
+
+The supply gain is the mixer-gate voltage over a test signal on the supply
+side of the 1 nH bond wire, with the source EMF at rest. At 2.44 GHz the
+supply reaches RFOUT through the tank coil, and the on-chip bypass and the
+tank's damping hold it 22 dB or more below the supply. At 1 MHz the tank coil
+is a short, and the mixer's own coupling capacitor and bias resistor set the
+figure in every state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - VDD to mixer gate at 2.44 GHz, dB
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - High gain
+     - -29.7
+     - -28.4
+     - -29.0
+     - -30.8
+   * - Mid gain
+     - -30.0
+     - -29.0
+     - -29.5
+     - -30.8
+   * - Low gain
+     - -32.0
+     - -31.1
+     - -31.7
+     - -33.0
+   * - Wake-up
+     - -22.4
+     - -22.5
+     - -22.5
+     - -23.0
+   * - Wake-up, low gain
+     - -22.0
+     - -22.4
+     - -22.2
+     - -22.6
+   * - Power-down
+     - -27.8
+     - -26.9
+     - -27.4
+     - -28.7
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - VDD to mixer gate at 1 MHz, dB
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - High gain
+     - -18.3
+     - -16.0
+     - -16.5
+     - -20.8
+   * - Mid gain
+     - -18.3
+     - -16.0
+     - -16.5
+     - -20.8
+   * - Low gain
+     - -18.1
+     - -15.9
+     - -16.4
+     - -20.6
+   * - Wake-up
+     - -18.1
+     - -15.9
+     - -16.3
+     - -20.6
+   * - Wake-up, low gain
+     - -18.1
+     - -15.9
+     - -16.3
+     - -20.6
+   * - Power-down
+     - -18.1
+     - -15.9
+     - -16.3
+     - -20.6
+
+In power-down the input is a reactive termination and the macro still
+isolates RFOUT from the antenna (bench off_state).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Power-down, EN low
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - S11, worst from 2.40 to 2.48 GHz, dB
+     - -4.15
+     - -3.40
+     - -3.90
+     - -4.91
+   * - S21, worst from 2.40 to 2.48 GHz, dB
+     - -36.54
+     - -36.06
+     - -36.22
+     - -37.16
+   * - S12, worst from 2.40 to 2.48 GHz, dB
+     - -36.12
+     - -35.58
+     - -35.86
+     - -36.72
+
 
 5. Off-chip match and passives
 ==============================
@@ -1577,7 +1846,7 @@ branch.
 
    The drawn macro, with the core on the left, the load at the lower right
    and the mode driver above it, from build/layout/cicada_macro.gds by
-   ``make plots`` at commit 8a48621.
+   ``make plots`` at commit 3eb2c28, whose layout is that of b38a90a.
 
 The extracted couplings from the mode lines to the RF nets are below, from
 ``signoff extract`` of the macro at commit 8a48621. mid_n, MG, HG, WU and EN
@@ -1873,7 +2142,9 @@ Every run below was made on the drawn design with the stacked core and the
 damped trim, and simulates the whole macro extracted from its layout. The
 runs at commits 23f0e07 and f0b0198 predate the EN pin, with an ideal
 reference and the 10.75 um trim. The runs at commit 207d7f2 hold the EN pin,
-the pfet reference leg and the 11.05 um trim. Mismatch is not repeated here,
+the pfet reference leg and the 11.05 um trim. The runs at commit b38a90a
+hold the MG pin, the compacted floorplan and the 9.4 um trim. Mismatch is
+not repeated here,
 and its figures are in the README.
 
 .. list-table::
@@ -1928,11 +2199,26 @@ and its figures are in the README.
    * - ``signoff run -j 5 crossings/cicada_crossings.toml`` at commit
        207d7f2, seven crossing corners, extracted macro. It ended SIGNOFF
        PASS in 2 min 27 s.
-     - The crossing table of section 4.10 and doc/crossings.rst.
-   * - ``signoff run`` of signoff/cicada_macro.toml, signoff/cicada_core.toml
-       and signoff/mode_driver.toml at commit 207d7f2, each -j 2, each
-       SIGNOFF PASS
+     - The crossing table of section 4.10.
+   * - ``signoff run -j 6 signoff/cicada.toml --out /tmp/full2`` at commit
+       b38a90a, four corners, extracted macro. It ended SIGNOFF PASS with
+       every row met, all five of its faults caught, and printed no error
+       line.
+     - Section 4.11 and the mid-gain S12 and mu of section 4.12.
+   * - ``signoff run -j 2 crossings/cicada_crossings.toml --out
+       /tmp/cross2`` at commit b38a90a, seven crossing corners, extracted
+       macro. It ended SIGNOFF PASS.
+     - doc/crossings.rst and the crossing NF of section 4.11.
+   * - ``signoff run -j 3 datasheet/cicada_datasheet.toml --out /tmp/ds2``
+       at commit 3eb2c28, whose circuit and layout are those of b38a90a,
+       four corners, extracted macro
+     - Section 4.12.
+   * - ``signoff run`` of signoff/cicada_macro.toml (-j 2),
+       signoff/cicada_core.toml (-j 1) and signoff/mode_driver.toml (-j 1)
+       at commit b38a90a, each SIGNOFF PASS
      - Areas, DRC, LVS, extraction and LEF in section 6.
-   * - ``make layout`` and ``make plots`` at commit 207d7f2
+   * - ``make layout`` at commit b38a90a and ``make plots`` at commit
+       3eb2c28
      - Sizes of the macro and its leaves in section 6, the LEF pins of
-       section 2 and the layout pictures.
+       section 2 and the macro's picture. The core's picture is unchanged
+       since commit 207d7f2.

@@ -1205,5 +1205,5 @@ macro, which ended SIGNOFF PASS with no error line, and from ``signoff run
      - Rows step_mg (5.62 to 5.94 dB), mode_step_mg (5.62 to 5.94 dB),
        s11_mg (-14.06 dB at ff_cold), mu_mg (1.573 at ff_cold) and nf_mg
        (2.74 dB at ss_hot, at most 4.5 dB) at every corner, nf_mg of the
-       crossings (CROSS_NF_MG). Fault mid_bar_on_in_high_gain (the driver's
+       crossings (2.89 dB at ss_hot_low_rc, the worst of the seven). Fault mid_bar_on_in_high_gain (the driver's
        mid-gain gate blind to HG) fails gain_hg.
