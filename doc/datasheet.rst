@@ -56,7 +56,7 @@ fingers, so the input match holds in both modes. A 20 ohm poly resistor in
 series with the tank trim damps RFOUT above the band and raises mu at
 10 GHz (section 4.1).
 
-EN powers the macro down whatever HG and WU say. With EN low the switch MEN
+EN powers the macro down whatever HG, MG and WU say. With EN low the switch MEN
 in the common source of MB and MW opens, so the reference's current stops
 where the switch has full gate drive, and the IBIAS pin runs up towards VDD
 as the chip's reference leaves its compliance. The pass switch between the
@@ -1311,9 +1311,11 @@ At the fast hot end most of the off current is the mode driver's: its six
 1.3 um pfet_01v8 devices leak about 65 nA each, and its own VDD current is
 132 to 263 nA there, according to the state of HG and WU
 (benches/driver_leakage.sp, run with ``signoff sim signoff/mode_driver.toml
-driver_leakage --corner ff_cold --at temp=85`` at commit 8919f2c, whose
-driver is the one drawn now, on the extracted driver; the
-bench holds no row, so ``signoff run`` does not run it). The kit's models
+driver_leakage --corner ff_cold --at temp=85`` at commit 8919f2c on the
+extracted driver before MG; the bench holds no row, so ``signoff run`` does
+not run it). The same run on the driver with MG (commit d0cb8a5, all 16
+states of EN, WU, HG and MG) gave 263.6 nA at worst, with EN, WU, HG and MG
+high, against 263.2 nA before, because its new gates use high-Vt pfets. The kit's models
 have igcmod = 0, so gate tunnelling is not simulated in any of these
 figures.
 
