@@ -77,11 +77,11 @@ Cwire_disable  disable 0  20f
 * ----------------------------------------------------------------------------
 * Mid-bar switch load on mid_n
 * ----------------------------------------------------------------------------
-* The switch of the mid bar in the load, a 70 um pfet, about 0.1 pF of gate.
+* The switch of the mid bar in the load, an 80 um pfet.
 * Source and drain are held at vdd, where RFOUT sits, so that it shows its
 * whole channel when on. Its wiring is not counted.
-Xmid_switch    vdd mid_n vdd vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=70 nf=35
-+        ad=10.44 as=10.44 pd=82.44 ps=82.44 nrd=0 nrs=0 sa=0 sb=0 sd=0
+Xmid_switch    vdd mid_n vdd vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=80 nf=40
++        ad=11.6 as=12.18 pd=91.6 ps=96.18 nrd=0 nrs=0 sa=0 sb=0 sd=0
 
 .control
 set num_threads=1

@@ -969,7 +969,7 @@ C {devices/lab_pin.sym} 440 2320 0 1 {name=l471 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 2290 0 1 {name=l472 sig_type=std_logic lab=vss}
 T {INV_MID} 640 2080 0 0 0.3 0.3 {}
 T {3:1 to the nfet, high-Vt pfet} 640 2105 0 0 0.25 0.25 {}
-T {gate of the mid bar's 70 um pfet, about 0.1 pF
+T {gate of the mid bar's 80 um pfet
 high-Vt pfet, its size as INV_SPOIL} 640 2410 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 2150 0 0 {name=MP_MID
 L=0.15
