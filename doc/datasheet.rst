@@ -1440,6 +1440,14 @@ mid_bar_on_in_high_gain, whose mid-gain gate ignores HG, drops it by about
 6 dB and fails gain_hg. At the seven crossing corners nf_mg is 1.63 to 2.89 dB
 (doc/crossings.rst).
 
+In mid gain the transient P1dB is -3.57 dBm or higher and the IIP3 -1.03 dBm
+or higher at the four corners (doc/linearity.rst section 2.2). The mid-gain
+switch costs high gain some linearity: off, its drain junction sits at zero
+bias against its well while RFOUT swings, and the transient high-gain P1dB
+fell from -5.04 to -7.43 dBm at tt. Row im3_slope_high of the linearity
+record (3.71 at ff_cold against 3.5) is open for that reason
+(doc/failures.rst section 46). Section 4.6 predates the switch.
+
 4.12 Integrator's figures
 -------------------------
 
@@ -2215,6 +2223,12 @@ and its figures are in the README.
        at commit 3eb2c28, whose circuit and layout are those of b38a90a,
        four corners, extracted macro
      - Section 4.12.
+   * - ``signoff run -j 5 linearity/cicada_linearity.toml --out /tmp/lin2``
+       and its compare step, at commit 3eb2c28, four corners, extracted
+       macro. It ended SIGNOFF FAIL on im3_slope_high alone, and the
+       compare step exited non-zero on the high-gain IIP3 at ss_hot.
+     - The mid-gain linearity of section 4.11 and doc/linearity.rst section
+       2.2.
    * - ``signoff run`` of signoff/cicada_macro.toml (-j 2),
        signoff/cicada_core.toml (-j 1) and signoff/mode_driver.toml (-j 1)
        at commit b38a90a, each SIGNOFF PASS

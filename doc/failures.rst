@@ -812,3 +812,36 @@ junctions stay on RFOUT in every state, and the load's out band now runs up
 to the mid-gain bars. The trim was cut to 9.6 um (2.418 and 2.434 GHz with
 the overlap counted and removed) and then to 9.4 um (2.435 and 2.451 GHz),
 which sets the two peaks either side of 2.44 GHz (doc/tank_overlap.txt).
+
+46. Mid-gain switch distorting high gain
+========================================
+
+In ``signoff run -j 5 linearity/cicada_linearity.toml --out /tmp/lin2`` on
+the macro with MG (commit 3eb2c28), row im3_slope_high read 3.71 at ff_cold
+against 3.5, the transient high-gain P1dB fell from -5.04 to -7.43 dBm at
+tt, and the compare step found the model 0.57 dB above the transient IIP3
+at ss_hot. With the mid-gain bar off, the 80 um pfet switch has its gate,
+source and well at VDD while its drain follows RFOUT through the bars. Its
+drain junction therefore sits at zero bias and its channel conducts as
+RFOUT swings above VDD, which adds odd-order distortion at RFOUT in high
+gain. The wake-up P1dB moved with it (-3.95 to -7.12 dBm at tt), since the
+switch is off in wake-up too, but that was not traced apart. The cause was confirmed on copies of the run folders
+(the extracted netlist edited by hand, the same decks and post-processing):
+
+- Switch removed: P1dB -5.06 dBm at tt and IM3 slope up to 3.47 at ff_cold.
+  The row had 0.03 of margin at ff_cold before MG (section 2 of
+  doc/linearity.rst).
+- Switch as pfet_01v8_hvt: P1dB -7.17 dBm and slope up to 3.68. A higher
+  threshold alone does not help, because the junction at zero bias remains.
+- Switch's drain taken off the bars through an ideal 4 pF capacitor and held
+  at VSS by an ideal 200 kohm resistor, so that its junction is reverse
+  biased by the supply and its channel stays off: P1dB -5.09 dBm and slope
+  up to 3.54.
+
+The third arrangement restores the high-gain compression but still leaves
+the slope above 3.5 at ff_cold, where the row had almost no margin before.
+It has not been drawn: it needs a MIM capacitor of about 4 pF in the load,
+a bias resistor of about 200 kohm that draws about 9 uA in mid gain, and a
+new trim, and the mid step must be checked again with the capacitor's
+reactance in series with the bars. Row im3_slope_high stays in
+signoff/pending until then.

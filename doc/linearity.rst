@@ -218,6 +218,54 @@ current, and then falls through 1 dB below its small-signal value between
 not a third-order intercept (doc/failures.rst section 17). The wake-up rows
 are printed for the record and judged by no limit.
 
+2.2 Mid gain and the macro with MG
+----------------------------------
+
+The record was run again on the macro with MG, its mid-gain bar and the
+9.4 um trim, as ``signoff run -j 5 linearity/cicada_linearity.toml --out
+/tmp/lin2`` at commit 3eb2c28 (the circuit and layout of b38a90a) with the
+compare step on its values. It took 906 s for its spec check and ended
+SIGNOFF FAIL on one row: im3_slope_high is 3.71 at ff_cold against 3.5, and
+signoff/pending holds it. The compare step exited non-zero, because the
+transient high-gain IIP3 at ss_hot fell to -0.17 dBm and the model lies
+0.57 dB above it, outside 0.5 dB. Every other row is met. The mid-gain
+benches (compression_mg and iip3_mg, HG low and MG high) give the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Mid gain (transient)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - P1dB, dBm
+     - -1.15
+     - -3.57
+     - -2.29
+     - +0.46
+   * - IIP3, dBm (-35 to -25 dBm a tone)
+     - -0.16
+     - -0.34
+     - -1.03
+     - -0.20
+   * - IM3 slope between levels, least to greatest
+     - 3.02 to 3.17
+     - 3.00 to 3.10
+     - 3.04 to 3.09
+     - 2.87 to 3.19
+
+The same run changed the high-gain figures. The transient high-gain P1dB is
+now -8.44 to -6.84 dBm against -6.41 to -4.16 dBm in section 2, and the
+high-gain IIP3 -0.22 to +2.13 dBm. The low-gain P1dB moved by 0.06 dB or
+less. The cause is the mid-gain switch. In high gain it is off with its
+gate, source and well at VDD, and its drain follows RFOUT through the
+mid-gain bars, so its drain junction sits at zero bias and its channel
+starts to conduct as RFOUT swings above VDD. The runs on copies of the
+extracted netlist that showed this are in doc/failures.rst section 46.
+
 3. Model term
 =============
 

@@ -79,6 +79,8 @@ The other configurations end `SIGNOFF PASS` at the same commit, each run on its 
 
 The seven planted faults are caught: cg_lo_from_hg (the driver's low-gain inverter fed from the wrong phase, in its schematic and its script together) fails gain_step, source_coil_quality fails the model row rx_nf, driver_outputs_swapped (the driver's wake and spoil outputs swapped where the macro wires them, in its schematic and its script together) fails wu_sequence, bias_switch_wrong_phase (the driver's enable and disable outputs swapped where the macro wires them, in the same way) fails pd_current, mid_bar_on_in_high_gain (the driver's mid-gain gate blind to HG, in its schematic and its script together) fails gain_hg, cg_hi_strap_on_cg_lo (a strap of the macro's assembly drawn onto the next port) fails lvs of signoff/cicada_macro.toml, and high_unit_gate_on_cg_lo fails lvs of signoff/cicada_core.toml.
 
+The linearity record (`make linearity`, run as `signoff run -j 5 linearity/cicada_linearity.toml` at commit 3eb2c28) gains the mid state, with a transient P1dB of -3.57 dBm or higher and an IIP3 of -1.03 dBm or higher, but it ends SIGNOFF FAIL on one row: the high-gain IM3 slope is 3.71 at ff_cold against 3.5. The mid-gain switch, off in high gain, has its drain junction at zero bias while RFOUT swings, which also lowered the transient high-gain P1dB from -5.04 to -7.43 dBm at tt. The row is in signoff/pending, and doc/failures.rst section 46 gives the runs and the change still to be drawn.
+
 The noise figures are referred to a 50 ohm source at 290 K. The transistor rows hold no gate resistance, because the kit's models have rgatemod = 0. The model adds 2.62 ohm from the drawn fingers, each contacted at one end in the stacked row, worth 0.12 to 0.14 dB at 50 ohm, to its own NF figures and to rx_nf. The bank's channel and the damping resistor's contacts are not simulated either, and add 1.3 to 2.0 ohm to the simulated 0.47 ohm of damping (doc/design_review.rst, case b1). The kit's models have igcmod = 0, so the power-down figures hold no gate tunnelling. signoff/pending holds the open items, which CI prints.
 
 ## 2. Pins
