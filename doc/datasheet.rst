@@ -1081,9 +1081,10 @@ every other view is built.
      - build/views/cicada_macro_MODE_CORNER.s2p, MODE hg, mg, lg or wu,
        CORNER tt, ss_hot, ss_cold or ff_cold
 
-``make views`` at commit f0b0198, on the sign-off run at commit 23f0e07,
-gathered the twelve files and found the same eight pins in the blackbox and
-the LEF. The form of the Touchstone files is given below.
+``make views`` in the ``.ci/run`` of a fresh clone of commit 5d4a77a, on
+the sign-off run of the same CI, gathered the sixteen files, found the same
+ten pins in the blackbox, the LEF and the symbol, and found the macro at
+1.197 times the area of its leaves. The form of the Touchstone files is given below.
 
 .. list-table::
    :header-rows: 1

@@ -130,7 +130,7 @@ The tests, which are the whole of CI (netlists, layout, pytest and sign-off), ru
 make check
 ```
 
-`.ci/run` installs what the project needs and runs `make check`, then `make views`, which checks the pins and the area and gathers the macro's LEF, its blackbox (views/cicada_macro.sv), its xschem symbol and the sixteen Touchstone views that bench model_noise wrote in that sign-off run in build/views (doc/datasheet.rst section 4.9). On a fresh clone of commit 48b686b with an empty HOME, CI=true and no standard input, `.ci/run` took 7 min 26 s on an 8-core machine whose packages were already installed: pytest passed 223 tests, every configuration ended `SIGNOFF PASS` and no error line was printed. signoff printed these check times: for signoff/cicada.toml the spec check 193 s and the four faults 105 s, for signoff/cicada_macro.toml DRC 26 s, LVS 10 s, extraction 9 s, the spec check 12 s and its fault 22 s, for signoff/cicada_core.toml DRC 20 s, LVS 8 s, extraction 7 s, the spec check 10 s and its fault 20 s, and for signoff/mode_driver.toml DRC 4 s and the spec check 27 s. The clone had no copy of the locked limits beside it, so the lock check read N/A there. The power-down bench takes about 17 s a corner, so the fault bias_switch_wrong_phase reruns only it. The fault source_coil_quality reruns only the short model_noise bench, since the model is split in two. With its low-gain ring, its rings swept from 2.30 to 2.60 GHz and the views, that bench took 41 s at tt and 42 s at ss_hot on one core (`signoff sim ... model_noise --corner C -j 1`, signoff's own steps included), against 33 and 35 s before, in runs made one after the other. The records outside CI are made by the targets below, and their results are committed in doc/.
+`.ci/run` installs what the project needs and runs `make check`, then `make views`, which checks the pins and the area and gathers the macro's LEF, its blackbox (views/cicada_macro.sv), its xschem symbol and the sixteen Touchstone views that bench model_noise wrote in that sign-off run in build/views (doc/datasheet.rst section 4.9). On a fresh clone of commit 5d4a77a with an empty HOME, CI=true and no standard input, `.ci/run` took 14 min 16 s on an 8-core machine whose packages were already installed: pytest passed 241 tests, every configuration ended `SIGNOFF PASS`, no error line was printed, and `make views` found the same ten pins in the LEF, the blackbox and the symbol, the macro at 1.197 times its leaves, and all sixteen Touchstone views with their noise blocks. signoff printed these check times: for signoff/cicada.toml the spec check 311 s and the five faults 341 s, for signoff/cicada_macro.toml DRC 30 s, LVS 13 s, extraction 11 s, the spec check 15 s and its fault 31 s, for signoff/cicada_core.toml DRC 26 s, LVS 12 s, extraction 11 s, the spec check 15 s and its fault 27 s, and for signoff/mode_driver.toml DRC 5 s and the spec check 49 s. The clone had no copy of the locked limits beside it, so the lock check read N/A there, while the runs in the project's own checkout compared the lock and passed it. The power-down bench takes about 17 s a corner, so the fault bias_switch_wrong_phase reruns only it, and the fault source_coil_quality reruns only the short model_noise bench, since the model is split in two. The records outside CI are made by the targets below, and their results are committed in doc/.
 
 | Target | What it runs |
 |---|---|
