@@ -2196,7 +2196,8 @@ and its figures are in the README.
        compression and IIP3 of section 4.7, the compression plot of section
        4.6 and the model-against-transient differences of section 4.2
        (doc/linearity.rst).
-   * - ``make layout`` and ``make views`` at commit f0b0198
+   * - ``.ci/run`` on a fresh clone of commit 5d4a77a (``make check``, then
+       ``make views``), which ended with every configuration SIGNOFF PASS
      - The views of section 4.9.
    * - ``signoff run -j 6 signoff/cicada.toml`` at commit 207d7f2, four
        corners, extracted macro. It ended SIGNOFF PASS with every row met
