@@ -48,9 +48,15 @@ linearity/cicada_linearity.toml``. Its benches are listed below.
      - linearity/iip3_wu.sp
      - Two tones as in iip3, in wake-up, at -45, -40 and -35 dBm in each
        tone.
+   * - compression_mg
+     - linearity/compression_mg.sp
+     - The same in mid gain (HG low, MG high), from -36 to +4 dBm.
+   * - iip3_mg
+     - linearity/iip3_mg.sp
+     - Two tones as in iip3, in mid gain, at the same levels.
    * - model
      - benches/model/cubic.sp
-     - The model's cubic terms (section 3) in both modes.
+     - The model's cubic terms (section 3) in high and low gain.
 
 The two-tone decks share linearity/two_tone.spice and the single-tone decks
 linearity/compression.spice. The wake-up decks set ``wu_level`` after the
