@@ -1315,7 +1315,7 @@ At the fast hot end most of the off current is the mode driver's: its six
 driver_leakage --corner ff_cold --at temp=85`` at commit 8919f2c on the
 extracted driver before MG; the bench holds no row, so ``signoff run`` does
 not run it). The same run on the driver with MG (commit d0cb8a5, all 16
-states of EN, WU, HG and MG) gave 263.6 nA at worst, with EN, WU, HG and MG
+states of EN, WU, HG and MG) gave 263.6 nA at worst on the extracted driver, with EN, WU, HG and MG
 high, against 263.2 nA before, because its new gates use high-Vt pfets. The kit's models
 have igcmod = 0, so gate tunnelling is not simulated in any of these
 figures.
@@ -1374,7 +1374,9 @@ made on the macro with EN.
 With HG low, MG high and WU low the mode driver holds the split cascode as
 in high gain and turns on the 80 um pfet in series with the two mid-gain
 bars, so about 110 ohm joins the full-bias spoiler's 148 ohm across the tank
-(both at tt, the bars and switches alone). The gain falls by about 6 dB,
+(both at tt, the small-signal resistance of the bars and their switch alone
+with the schematic's sizes on the kit's models, from an ngspice operating
+point run by hand and not kept in the project). The gain falls by about 6 dB,
 which spaces high, mid and low gain evenly, and the cascode still carries
 all of M1's current to RFOUT, so its channel noise stays inside it and the
 NF rises only by the bars' share at the output. The split's own mid state

@@ -1175,7 +1175,9 @@ PASS.
 
 The macro gained the MG pin. Two res_high_po bars (5.73 um by 1.4 um, in
 parallel) in series with an 80 um pfet switch join RFOUT to VDD beside the
-full-bias spoiler, about 110 ohm at tt against the spoiler's 148 ohm, and the
+full-bias spoiler, about 110 ohm at tt against the spoiler's 148 ohm (the
+bars and switches alone, schematic sizes, an ngspice operating point run by
+hand), and the
 mode driver turns the switch on with HG low, MG high and WU low, while it
 holds the split cascode as in high gain. The trim is 9.4 um for the switch's
 junctions. The figures come from the whole ``signoff run -j 6

@@ -796,10 +796,11 @@ kit's spacing from metal3 to a MIM bottom plate (capm.2b_a, 1.2 um, in
 KLayout, and capm.11, 1.34 um, in Magic). The resistor now sits 1.25 um from
 the core and the cascode-gate runs keep at least 1.4 um above the plates'
 edges. With the mode driver as drawn (57.40 um, not 47.50 um) that floorplan
-worked out at 1.207 times the leaves' area, so IBIAS now comes in at the left
+worked out at 1.207 times the leaves' area (computed from the frame sizes
+that the scripts print, not built), so IBIAS now comes in at the left
 edge on metal4 straight onto the resistor's pad and disable drops in the gap
 between the resistor and the core. That removed two columns, and the macro
-is 1.197 times its leaves.
+is 1.197 times its leaves by signoff's area figures.
 
 45. Tank pulled down by the mid-gain switch
 ===========================================
@@ -807,7 +808,7 @@ is 1.197 times its leaves.
 With the mid-gain bar and its 80 um switch in the load and the compacted
 floorplan, the 11.05 um trim put the tank peak at 2.316 GHz at tt with the
 overlap counted (``signoff sim signoff/cicada.toml ac --corner tt`` at
-commit 8a48621), 124 MHz below the window's centre. The switch's drain
+commit 8a48621, extracted macro), 124 MHz below the window's centre. The switch's drain
 junctions stay on RFOUT in every state, and the load's out band now runs up
 to the mid-gain bars. The trim was cut to 9.6 um (2.418 and 2.434 GHz with
 the overlap counted and removed) and then to 9.4 um (2.435 and 2.451 GHz),
@@ -845,3 +846,19 @@ a bias resistor of about 200 kohm that draws about 9 uA in mid gain, and a
 new trim, and the mid step must be checked again with the capacitor's
 reactance in series with the bars. Row im3_slope_high stays in
 signoff/pending until then.
+
+47. Mid-gain rows measuring the wrong states
+============================================
+
+The first cut of the mid-gain benches toggled MG with HG low in the tran
+bench, so row mode_step_mg measured mid against low gain (5.75 to 6.13 dB
+on the extracted macro, ``signoff sim signoff/cicada.toml tran`` at the four
+corners), which lies in the 6 dB window only because the three gains are
+evenly spaced. The same cut left wake-up low gain out of the least mu that
+row wu_mu holds, although wake-up low gain is a wake-up state. The tran
+bench now lets HG fall as MG rises and back, so the row measures high
+against mid gain (5.62 to 5.94 dB in the run at b38a90a), and the sparam
+bench takes wake-up low gain into mu_wu_all_min. Its mu lay 0.001 to 0.009
+below that of wake-up at the four corners in the first cut's own sparam runs
+(extracted, 11.05 um trim), and wu_mu is 1.123 at worst (ff_cold) in the run
+at b38a90a.

@@ -228,8 +228,8 @@ are printed for the record and judged by no limit.
 ----------------------------------
 
 The record was run again on the macro with MG, its mid-gain bar and the
-9.4 um trim, as ``signoff run -j 5 linearity/cicada_linearity.toml --out
-/tmp/lin2`` at commit 3eb2c28 (the circuit and layout of b38a90a) with the
+9.4 um trim, extracted as in section 1, as ``signoff run -j 5
+linearity/cicada_linearity.toml --out /tmp/lin2`` at commit 3eb2c28 (the circuit and layout of b38a90a) with the
 compare step on its values. It took 906 s for its spec check and ended
 SIGNOFF FAIL on one row: im3_slope_high is 3.71 at ff_cold against 3.5, and
 signoff/pending holds it. The compare step exited non-zero, because the

@@ -67,7 +67,7 @@ The least mu lies at 10 GHz in every mode. It is given at each corner below, fro
 | low gain | 1.383 | 1.361 | 1.354 | 1.439 |
 | every wake-up state and the mode change | 1.142 | 1.169 | 1.155 | 1.123 |
 
-The mid-gain bar (two res_high_po bars in series with an 80 um pfet, about 110 ohm at tt) about halves the tank's resistance, and its switch's drain junctions stay on RFOUT in every state. They pulled the tank down by about 115 MHz, so the trim was cut from 11.05 to 9.4 um: the tank now peaks at 2.435 GHz at tt with Magic's MIM plate overlap counted and at 2.451 GHz with it removed (`signoff sim signoff/cicada.toml ac --corner tt --at mim_overlap=0,1`, doc/tank_overlap.txt). Against the run on the macro with EN (commit 207d7f2), mu fell by 0.03 to 0.06 in high and low gain and by 0.015 to 0.033 in wake-up, where wake-up low gain now counts too, and the gains, noise figures and S11 moved by 0.3 dB or less. doc/design_review.rst section 10 gives the runs that cover the mid-gain plan, and `signoff run -j 2 crossings/cicada_crossings.toml` at the same commit holds nf_mg at 2.89 dB or less at the seven crossing corners (doc/crossings.rst).
+The mid-gain bar (two res_high_po bars in series with an 80 um pfet, about 110 ohm at tt by an ngspice operating point of the bars and switch alone with the schematic's sizes, run by hand) about halves the tank's resistance, and its switch's drain junctions stay on RFOUT in every state. They pulled the tank down by about 115 MHz, so the trim was cut from 11.05 to 9.4 um: the tank now peaks at 2.435 GHz at tt with Magic's MIM plate overlap counted and at 2.451 GHz with it removed (`signoff sim signoff/cicada.toml ac --corner tt --at mim_overlap=0,1`, doc/tank_overlap.txt). Against the run on the macro with EN (commit 207d7f2), mu fell by 0.03 to 0.06 in high and low gain and by 0.015 to 0.033 in wake-up, where wake-up low gain now counts too, and the gains, noise figures and S11 moved by 0.3 dB or less. doc/design_review.rst section 10 gives the runs that cover the mid-gain plan, and `signoff run -j 2 crossings/cicada_crossings.toml` at the same commit holds nf_mg at 2.89 dB or less at the seven crossing corners (doc/crossings.rst).
 
 The other configurations end `SIGNOFF PASS` at the same commit, each run on its own beside signoff/cicada.toml:
 
