@@ -1169,6 +1169,12 @@ PASS.
        mim_overlap = 1 (doc/failures.rst section 42).
      - tank_centre (2.430 GHz at tt) and the run with the overlap removed
        (2.453 GHz), recorded in doc/tank_overlap.txt.
+   * - D6
+     - The README gave the EN turn-on as 0.6 us. Mismatch at ss_cold, or
+       the fs process at 1.62 V and -20 C, exceeds it.
+     - minor
+     - The README gives 1 us.
+     - Row pd_turn_on (at most 1000 ns), nominal corners only.
 
 10. Mid gain
 ============

@@ -1,6 +1,6 @@
 # cicada-rx
 
-cicada-rx is a 2.44 GHz low-noise amplifier hard macro on SKY130 for the receiver of a wearable patient-monitor radio. It is an inductively degenerated cascode (nfet_01v8) whose input device is sized for a simultaneous noise and power match, so that the source sees 50 ohm and the noise minimum at the same time. A split cascode gives two gain modes that differ by 12 dB, the MG pin switches one more spoiler bar onto the tank for a mid gain 6 dB below high gain, and an LC tank with a poly Q-spoiler drives the gate of the chip's mixer. A wake-up mode for the chip's wake-up receiver cuts M1's current to about 0.43 mA and raises the Q-spoiler, while HG still selects the split. The EN pin powers the macro down to leakage, with the chip's reference left enabled, and turns it back on within 0.6 us, so the macro has six states. The off-chip gate coil, the source coil and the load coil are lumped models with Q of 30, 10 and 8. Every on-chip device is drawn in Magic, and every transistor figure below is taken on the whole macro's extracted netlist. doc/datasheet.rst describes every mode, the board match, the layout and the behaviour at the edges.
+cicada-rx is a 2.44 GHz low-noise amplifier hard macro on SKY130 for the receiver of a wearable patient-monitor radio. It is an inductively degenerated cascode (nfet_01v8) whose input device is sized for a simultaneous noise and power match, so that the source sees 50 ohm and the noise minimum at the same time. A split cascode gives two gain modes that differ by 12 dB, the MG pin switches one more spoiler bar onto the tank for a mid gain 6 dB below high gain, and an LC tank with a poly Q-spoiler drives the gate of the chip's mixer. A wake-up mode for the chip's wake-up receiver cuts M1's current to about 0.43 mA and raises the Q-spoiler, while HG still selects the split. The EN pin powers the macro down to leakage, with the chip's reference left enabled, and turns it back on within 1 us, so the macro has six states. The off-chip gate coil, the source coil and the load coil are lumped models with Q of 30, 10 and 8. Every on-chip device is drawn in Magic, and every transistor figure below is taken on the whole macro's extracted netlist. doc/datasheet.rst describes every mode, the board match, the layout and the behaviour at the edges.
 
 ## 1. Results
 
