@@ -1274,9 +1274,11 @@ The row pd_turn_on takes the slower of the two turn-ons at each corner, at
 most 1000 ns. The turn-on at ss_cold is set by the gate's time constant
 through the pass switch, which conducts weakly with its channel at 0.84 V
 there, and the isolation resistor. Over mismatch at ss_cold, and with a slow
-nfet and a fast pfet at 1.62 V and -20 C, the turn-on exceeds 0.6 us. With
-EN low the spoiler follows WU: the spoil line sits at VDD within 0.01 % with
-WU high in the second off state.
+nfet and a fast pfet at 1.62 V and -20 C, the turn-on exceeds 0.6 us. That
+comes from runs on the extracted macro in the way of the pd testbench, made
+outside the project's configurations and records; no configuration runs
+those cases. With EN low the spoiler follows WU: the spoil line sits at VDD
+within 0.01 % with WU high in the second off state.
 
 ``signoff run -j 5 crossings/cicada_crossings.toml`` at the same commit
 ended SIGNOFF PASS and gives the off current at the crossing corners below.

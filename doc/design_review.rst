@@ -1170,11 +1170,12 @@ PASS.
      - tank_centre (2.430 GHz at tt) and the run with the overlap removed
        (2.453 GHz), recorded in doc/tank_overlap.txt.
    * - D6
-     - The README gave the EN turn-on as 0.6 us. Mismatch at ss_cold, or
-       the fs process at 1.62 V and -20 C, exceeds it.
+     - The README gave 0.6 us for the EN turn-on, which extracted runs
+       outside the records exceed over mismatch at ss_cold and at fs,
+       1.62 V, -20 C.
      - minor
      - The README gives 1 us.
-     - Row pd_turn_on (at most 1000 ns), nominal corners only.
+     - Row pd_turn_on, nominal corners only.
 
 10. Mid gain
 ============
